@@ -1,0 +1,90 @@
+plumram design review
+=====================
+
+The plan (``architecture.md`` in the project's shared folder) was reviewed twice before design work by
+reviewers who had no part in it. The first round's findings R1 to R8 were fixed in the plan; the
+second round's cases S1 to S3 arrived with the first transistor cut. Each row names the failing
+case, its severity, the fix (or the reason for none) and the test or run that covers it. A row
+whose part is not built yet says so, and that part stands in ``signoff/pending``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - #
+     - failing case
+     - severity
+     - fix
+     - test or run
+   * - R1
+     - Write 1 over 0 at ss, -40 C, 1.08 V: a minimum-L N3 lifts Q to about 0.50 V, under N1's
+       0.53 V threshold, and the flip stalls (fs at -40 C as bad).
+     - high
+     - N3 at longer L (the kit's reverse short-channel effect lowers its threshold); N1, N2 at
+       minimum L; P1 long and weak; P2 not long. Fallback: WAZ under-driven by a kit MIM capacitor.
+     - ``benches/write1.sp``, project row ``write_margin`` (30 samples, ss_cold and fs at -40 C);
+       ``checkerboard`` at every corner.
+   * - R2
+     - A replica of k cells on k times the bitline load fires SAE when a read-0 bitline has fallen
+       only about 0.6 VDD; a -3 sigma cell then reads 1.
+     - high
+     - k cells with QZ tied to VDD on 2k times the load, detector copied from the sense amp's input
+       stage, replica at the far end of the rows.
+     - ``benches/read_margin.sp``, project row ``read_margin`` (30 samples, ss_hot and ss_cold).
+   * - R3
+     - CLK running in SLEEP toggles a clock-gate latch (about 1.9 uA) and self-test flops.
+     - high
+     - CLK gated by SLEEP at the control's first gate; the self-test clock taken from it.
+     - ``benches/standby.sp`` prints the current with CLK stopped and at 100 MHz and takes the
+       worse; the self-test part is not built yet (pending).
+   * - R4
+     - SLEEP 0.2 ns after a write edge cuts WL and WA; release in CLK high starts a runt access.
+     - high
+     - Pin contract (CEN = WEN = 1 in SLEEP); the cycle one-shot runs to completion whatever CLK
+       and SLEEP do; SLEEP forces idle only through cycle-done.
+     - ``benches/sleep.sp`` (SLEEP at 0.2, 0.8, 2 and 4 ns after a write edge, CLK running and
+       stopped, release in both phases, every cell checked), row ``sleep_retention``.
+   * - R5
+     - The standby budget left out the input flops and the self-test logic (about 3.1 uA at ff_hot).
+     - medium
+     - Budget lines for both; the standby deck takes the synthesized self-test netlist once it exists.
+     - ``standby_tt``, ``standby_ff``; self-test netlist in the standby deck: not built yet (pending).
+   * - R6
+     - CI CPU time was counted for three benches of nine; a standby run at a short TMAX is 10^7 steps.
+     - medium
+     - write_read and sleep kept near 8 accesses with data preset by .ic; standby with its own TMAX
+       while CLK is static; faults aimed at short tt rows.
+     - ``.ci/run`` prints its own time and each bench's CPU time; the README records them.
+   * - R7
+     - WADIS sampled by the self-test but live at the core: changed after TSTART, every part fails.
+     - medium
+     - The core's ADIS comes through the test mux (screen bit latched at TSTART; 0 when TM = 0).
+     - ``benches/weak_write.sp``, row ``weak_write`` (a nominal cell keeps its 0 with ADIS = 1); the
+       self-test case with WADIS changing after TSTART: not built yet (pending).
+   * - R8
+     - Growth to 64 words with a 4:1 column mux disturbs half-selected cells.
+     - medium
+     - Part of the growth plan (precharge every bitline every cycle, WAZ gated by column).
+     - None in the 16-word macro: the growth step carries it.
+   * - S1
+     - CLK gated directly by SLEEP: SLEEP falling with CLK high gives the flops a rising edge while
+       CEN, WEN, A and D still change; SLEEP rising 0.2 ns after an edge cuts the clock pulse.
+     - high
+     - The clock enable changes only while CLK is low (an enable latch in the control), and its
+       clocking is itself still in SLEEP so no node toggles with CLK running.
+     - ``benches/sleep.sp`` steps SLEEP's edges across the CLK period, including SLEEP falling with
+       CEN, WEN, address and data 0.3 ns after a CLK rise; ``benches/control_tt.sp``.
+   * - S2
+     - The standby deck holds only the core, while the limit is the macro's: the self-test logic and
+       any clock buffer toggling in SLEEP can take a passing core over the limit.
+     - high
+     - The standby deck will hold the routed self-test netlist and test mux (TM = 0, CLK running and
+       stopped); the self-test clock comes from the core's SLEEP-gated clock (GCLK).
+     - Not built yet: the self-test logic stands in ``signoff/pending``; GCLK is a port of the control.
+   * - S3
+     - The self-test clock is gated only by TM: in SLEEP it steps on and compares a held Q.
+     - high
+     - The self-test controller is clocked from the core's SLEEP-gated CLK (GCLK), so both pause
+       and resume together.
+     - Not built yet (pending): the self-test bench is to raise SLEEP during a read and during each
+       March element.

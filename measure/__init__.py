@@ -1,0 +1,1 @@
+"""plumram measurement code: static noise margin and data retention voltage from butterfly curves."""
