@@ -23,14 +23,20 @@ whose part is not built yet says so, and that part stands in ``signoff/pending``
      - N3 at longer L (the kit's reverse short-channel effect lowers its threshold); N1, N2 at
        minimum L; P1 long and weak; P2 not long. Fallback: WAZ under-driven by a kit MIM capacitor.
      - ``benches/write1.sp``, project row ``write_margin`` (30 samples, ss_cold and fs at -40 C);
-       ``checkerboard`` at every corner.
+       ``checkerboard`` at every corner. N3 at L = 1.0 um was not enough: N1 went to 0.5/0.35 um (its
+       threshold lowered the same way) and the control's write window was lengthened. Mean - 3 sigma:
+       fs at -40 C 184 mV (met), ss_cold about 97 mV (unmet, in ``signoff/pending``; the WAZ fallback
+       is not built). Attempts: ``doc/failures.md``.
    * - R2
      - A replica of k cells on k times the bitline load fires SAE when a read-0 bitline has fallen
        only about 0.6 VDD; a -3 sigma cell then reads 1.
      - high
      - k cells with QZ tied to VDD on 2k times the load, detector copied from the sense amp's input
        stage, replica at the far end of the rows.
-     - ``benches/read_margin.sp``, project row ``read_margin`` (30 samples, ss_hot and ss_cold).
+     - ``benches/read_margin.sp``, project row ``read_margin`` (30 samples, ss_hot and ss_cold):
+       the read-0 bitline is within a few mV of ground when SAE rises, about 0.5 V under the sense
+       threshold. The run also found the SAE pulse too short for the sense amp at ss_cold (fixed in
+       the control).
    * - R3
      - CLK running in SLEEP toggles a clock-gate latch (about 1.9 uA) and self-test flops.
      - high
@@ -73,7 +79,13 @@ whose part is not built yet says so, and that part stands in ``signoff/pending``
      - The clock enable changes only while CLK is low (an enable latch in the control), and its
        clocking is itself still in SLEEP so no node toggles with CLK running.
      - ``benches/sleep.sp`` steps SLEEP's edges across the CLK period, including SLEEP falling with
-       CEN, WEN, address and data 0.3 ns after a CLK rise; ``benches/control_tt.sp``.
+       CEN, WEN, address and data 0.3 ns after a CLK rise; ``benches/control_tt.sp`` (row
+       ``control_tt``) steps SLEEP in both CLK phases with CLK running and counts runt pulses and
+       internal toggles in SLEEP (none at tt). A sweep of SLEEP rising just before a CLK rise at tt
+       (debug decks, not in CI) found a window of about 50 ps, 0.19 ns before the edge, in which the
+       enable latch moves while CLK rises: no cycle starts and the flops' clock moves 9 mV, but GCLK
+       shows a 0.39 V runt. GCLK feeds only the self-test logic, which is not built yet; its entry in
+       ``signoff/pending`` carries the rule.
    * - S2
      - The standby deck holds only the core, while the limit is the macro's: the self-test logic and
        any clock buffer toggling in SLEEP can take a passing core over the limit.

@@ -1,0 +1,40 @@
+#!/usr/bin/env python3
+"""Prints the README's results table from the report of a `signoff run` (report.json), one line per
+row of the spec check as signoff judged it, with the commit that the run was made on.
+
+    python3 scripts/results_table.py [build/signoff/plumram/report.json] [COMMIT]
+
+Every figure comes from signoff's own text for the row (value, limit, corner); this script only
+lays it out. A report without a spec check is an error, never an empty table."""
+import json
+import sys
+from pathlib import Path
+
+
+def table(report, commit):
+    checks = report.get("checks", {})
+    if "spec" not in checks:
+        raise SystemExit("results_table: the report has no spec check")
+    items = checks["spec"].get("items", [])
+    if not items:
+        raise SystemExit("results_table: the spec check has no items")
+    lines = [f"From `signoff run signoff/plumram.toml` on commit {commit}, verdict {report.get('verdict')}; "
+             "every figure is from the schematic (kit models, estimated wire loads), no layout yet.",
+             "",
+             "| row | status | figure (limit) and corners |",
+             "|---|---|---|"]
+    for item in items:
+        text = str(item.get("text", "")).replace("|", "/").replace("\n", " ")
+        lines.append(f"| {item.get('name')} | {item.get('status')} | {text} |")
+    return "\n".join(lines)
+
+
+def main(argv):
+    path = Path(argv[1] if len(argv) > 1 else "build/signoff/plumram/report.json")
+    commit = argv[2] if len(argv) > 2 else "(not given)"
+    print(table(json.loads(path.read_text()), commit))
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv))

@@ -1,0 +1,50 @@
+"""Netlist consistency the simulations cannot show: the replica's cell must be the array's cell.
+
+The replica column (cells/replica.sp) times SAE with copies of the bit cell (design review R2). If
+wacell is resized and wacell_rep is not, SAE moves while every bench of the replica still passes;
+this test holds the two device lists equal (names, models, W, L, fingers)."""
+import re
+from pathlib import Path
+
+import pytest
+
+ROOT = Path(__file__).resolve().parents[1]
+
+
+def devices(path, subckt):
+    """Device name -> (model, w, l, ng) of one .subckt in a SPICE file (continuation lines joined)."""
+    text = Path(path).read_text().replace("\n+", " ")
+    body = re.search(rf"^\.subckt\s+{subckt}\b.*?^\.ends", text, re.M | re.S | re.I)
+    if body is None:
+        raise ValueError(f"{path}: no .subckt {subckt}")
+    found = {}
+    for line in body.group(0).splitlines()[1:-1]:
+        words = line.split()
+        if not words or words[0].startswith("*"):
+            continue
+        params = dict(w.split("=", 1) for w in words if "=" in w)
+        model = [w for w in words if "=" not in w][-1]
+        found[words[0].lower()] = (model, params.get("w"), params.get("l"), params.get("ng", "1"))
+    return found
+
+
+def test_replica_cell_equals_the_array_cell():
+    cell = devices(ROOT / "cells/wacell.sp", "wacell")
+    rep = devices(ROOT / "cells/replica.sp", "wacell_rep")
+    assert cell, "wacell has no devices"
+    assert rep == cell
+
+
+def test_a_resized_device_is_seen(tmp_path):
+    # The comparison itself: a copy with one W changed must differ.
+    text = (ROOT / "cells/wacell.sp").read_text()
+    m = re.search(r"^(x\w+\s.*?\bw=)([0-9.]+)u", text, re.M | re.I)
+    changed = text[:m.start(2)] + str(float(m.group(2)) * 2) + text[m.end(2):]
+    (tmp_path / "wacell.sp").write_text(changed)
+    assert devices(tmp_path / "wacell.sp", "wacell") != devices(ROOT / "cells/wacell.sp", "wacell")
+
+
+def test_a_missing_subckt_fails(tmp_path):
+    (tmp_path / "x.sp").write_text("* nothing here\n")
+    with pytest.raises(ValueError):
+        devices(tmp_path / "x.sp", "wacell")

@@ -1,0 +1,93 @@
+# plumram
+
+plumram is a 256-bit SRAM hard macro, 16 words by 16 bits, on IHP SG13G2 (sg13_lv devices, 1.08 to
+1.32 V, -40 to 125 C) for the always-on domain of an automotive body-control microcontroller. It
+holds wake-up state while the rest of the chip sleeps; its main figure is standby current with data
+held. It uses the single-ended write-assist 6T cell with leakage-biased bitlines (write-assist SRAM
+thesis, chapters 3 and 5): one nMOS access device on a single bitline, and a pMOS assist device,
+gated per row by WAZ, that pulls QZ toward the FGND rail during a write so that a 1 can be written
+through the single nMOS. In SLEEP the bitlines float at the level their own leakage sets, and the
+clock is gated at the control's first gate so nothing inside toggles.
+
+This is the first transistor cut of the whole macro (issue 2): every block is a hand-written SPICE
+subcircuit, the macro writes and reads at the typical corner, and every transistor row of the
+specification has its bench, run at its corners. Layout, the behavioural model, the self-test logic
+and the datasheet are not built yet; `signoff/pending` lists them.
+
+## Block diagram
+
+```
+ CLK SLEEP CEN  A[3:0]     WEN D[15:0]  ADIS (self-test mux: not built yet, pending)
+   |   |    |      |         |     |       |
+ +-v---v----v------v---------v-----v-------v----+
+ | control (cells/control.sp): SLEEP enable     |--> GCLK (SLEEP-gated clock for the self-test)
+ |  latch that changes only while CLK is low;   |
+ |  22 input flops; self-completing one-shot    |
+ |  -> PRE_N, WLEN, RWLEN, WE, WA; SAE from RDET|
+ +--+-------+--------+---------+---------+------+
+    |AR     |WLEN,WA |SAE      |WE,DR    |PRE_N
+ +--v----------+  +--v---------v---------v-------------------------------+
+ | row_decoder |  | 16 x column (cells/column.sp): precharge, 16 wacell  |
+ | 2+2 predec, |==|  on one BL, sense_amp (Q latch), write_driver       |--> Q[15:0]
+ | NAND3+INV WL|  +------------------------------------------------------+
+ | NAND2 WAZ   |==| replica (cells/replica.sp): k = 3 cells on 2k BL     |--> RDET
+ +-------------+  |  loads, detector = the sense amp's input stage       |
+                  +------------------------------------------------------+
+   WL[15:0], WAZ[15:0] (active low) run along rows; BL runs along each column; FGND = VSS
+```
+
+Blocks, one file each in `cells/`: `wacell`, `precharge`, `sense_amp`, `write_driver`, `column`,
+`row_decoder`, `replica`, `control`, and the top netlist `plumram_core` (typed out by
+`cells/gen_core.py`). Ports and the cycle's timing contract: `doc/blocks.md`.
+
+## Results
+
+RESULTS_TABLE
+
+## Design figures beside the rows
+
+Runs of one bench at one corner while designing (`signoff sim`, schematic, fixed seeds), on the
+netlists of this commit unless said; the table above is the CI run's.
+
+- Write-1 overdrive (`benches/write1.sp`, design review R1; the WL level by which the write still
+  completes): ss_cold mean 215 mV, sigma 39 mV, mean - 3 sigma about 97 mV (row: 100 mV, unmet);
+  fs at -40 C mean 248 mV, mean - 3 sigma 184 mV; 30 samples each.
+- Read-0 SNM (`benches/read_snm.sp`, 30 samples, mean - 3 sigma): tt 152, ss_hot 136, ss_cold 149,
+  ff_hot 125, fs_hot 98 mV. Hold DRV (`benches/hold_drv.sp`, tt, 30 samples, mean + 3 sigma):
+  0.17 V at -40 C, 0.20 V at 27 C, 0.25 V at 125 C.
+- Cell leakage (one-cell deck, tt 27 C): about 135 to 140 pA with the bitline at the stored level,
+  411 to 414 pA against it (N3); 256 cells are about 35 nA, over the plan's 30 nA array line (N1 at
+  L = 0.35 um, doc/failures.md); the macro's standby is measured whole by `benches/standby.sp`.
+- Read path at ss_hot (a work copy of `read_access` with internal nets saved, run on the control
+  before its last change, a buf_1 in the read window's path): CLK to WLEN 2.0 ns, far WL 0.28 ns
+  later, replica RWL to RDET 1.4 ns, RDET to SAE 0.58 ns, SAE to Q 0.46 ns. The row decoder's WL
+  (0.43 ns at tt) and the replica (WLEN to SAE 1.3 ns at tt) are slower than the plan's budget lines;
+  the read-0 bitline is near ground at SAE, so the replica could fire earlier (R2 fixes 2k loads).
+- No block has a feedback amplifier or a self-biased bias circuit, so no stability or start-up run
+  applies; the control's clock gate and the sense latch are checked in their benches.
+
+## Tools and commands
+
+The project needs ngspice 45, the IHP SG13G2 kit under `PDK_ROOT` and the **`signoff`** command (the
+project's sign-off, installed on the machine; the project does not write or wrap its checks). Only a
+`signoff run` whose last line is **SIGNOFF PASS** is signed off; SIGNOFF OPEN means that everything
+that failed stands in `signoff/pending`.
+
+- `make` runs the main job: the whole macro, every block as transistors, writes four words and reads
+  them back at tt (`signoff sim signoff/plumram.toml write_read --corner tt`), and prints what went
+  in and what came out.
+- `make test` checks that generated files are current, runs the pytest tests of the measurement
+  code and of the netlists, and runs `signoff run signoff/plumram.toml`.
+- `bash .ci/run` is CI: it installs what the project uses, runs `make test`, and prints
+  `signoff/pending`, each bench's ngspice CPU time and its own time.
+- `make generate` types out the generated netlist and decks (`cells/gen_core.py`,
+  `benches/gen_macro.py`).
+
+Python packages: `requirements.txt` (numpy and scipy for the SNM and DRV extraction in `measure/`).
+
+## Documents
+
+- `doc/blocks.md`: ports of every block and the cycle's timing contract.
+- `doc/design_review.rst`: the design review's cases, their fixes and the runs that cover them.
+- `doc/failures.md`: each design failure met so far, with cause and fix.
+- `signoff/pending`: every row not yet met (with its figure) and every part not built yet.

@@ -1,0 +1,243 @@
+# plumram design failures
+
+Each design failure met so far, with its cause and its fix (or why it stays open). Runs are
+`signoff sim` runs of one bench at one corner (schematic, kit models, fixed seeds), in work
+configurations of the blocks; a figure names its bench, corner and sample count. Rows still unmet
+stand in `signoff/pending` with their figures.
+
+## Cell and column periphery (cells/wacell.sp, precharge, sense_amp, write_driver, column)
+
+### write1 at ss_cold, first-cut wacell (N1 0.8/0.13, P1 0.15/1.0, N2 0.8/0.13, P2 0.65/0.25, N3 0.8/1.0, P3 3.0/0.3)
+
+- Run: `write1 --corner ss_cold --samples 30` (WL 2.0 ns, WA 1.4 ns, as the bench stood).
+  overdrive_mv 40 to 115 over the 30 samples, sigma 21.2 mV: mean - 3 sigma far below the
+  row's 100 mV (write_margin, design review R1). The folder was emptied by the next run
+  before the mean was taken; the range and sigma are from the run's printed summary.
+- Cause: the margin is set by time, not by the static ceiling. The same bench with WL 6.0 ns
+  and WA 5.4 ns (work copy) gives 325 mV at nominal ss_cold. With qz held near |Vtp| of P3
+  (about 0.55 V at ss, -40 C) and q's ceiling (about 0.6 V) only just over N1's threshold
+  (0.53 V at minimum L), the regeneration starts from near its balance point and takes
+  longer than the 1.4 ns assist window once WL is lowered by 70 mV.
+- Sizings tried against it (write1 at nominal ss_cold, 2.0 ns WL; read_snm at fs_hot, 30 samples,
+  mean - 3 sigma; first cut: 70 mV and 121 mV):
+  - P3 3.0/1.0 (lower |Vth| by the longer L): write fails even at WL = VDD (overdrive -128 mV).
+    Cause: a long P3 is too weak to pull qz down inside the assist window. Rejected.
+  - P3 3.0/0.2: 90 mV; P3 4.0/0.25 with N1 0.5/0.25: 125 mV (less than N1 alone). Rejected.
+  - P2 1.0/0.13: 65 mV (P2 is nearly off while qz sits near |Vtp|). Rejected.
+  - N2 0.5/0.13: 120 mV, read bump 125 mV, SNM 71 mV. N1 0.5/0.25 with N2 0.5: 180 mV but SNM
+    36 mV (fails the read_snm row). N1 0.5/0.25 with N2 0.65: 160 mV, SNM 64 mV (too close).
+    Cause: a weaker N2 and a lower-Vth N1 both shrink the read-0 lobe. Rejected.
+  - N1 0.5/0.25: 135 mV, SNM 85 mV. N1 0.5/0.35: 155 mV, SNM 78 mV. Fix taken: N1 0.5/0.35
+    (the kit's reverse short-channel effect lowers N1's Vth; N2 stays 0.8/0.13 for the SNM).
+- The longer-L N3 of the plan's first choice was already in the first cut (L = 1.0 um); a
+  still longer N3 lowers its current in proportion and was not run.
+
+### column_rw at ss_hot and ff_hot: write-0 lost (cause found, fixed by sizing)
+
+- Runs: `column_rw --corner ss_hot` and `--corner ff_hot` (WL 4.0 ns, WA 3.0 ns). Words 0 and 7,
+  written 0 over 1, kept 1 (errors = 4). At tt errors = 0.
+- Probe (copies of the two runs' run.sp with q, qz, WL, WAZ, BL of word 7 saved): during the
+  write-0 q fell only to 0.54 V (ss_hot) and 0.76 V (ff_hot) and sat there, qz stayed at 0 to 4
+  mV, and nothing moved after WAZ rose. At tt q reached 0.42 V and qz recovered.
+- Cause: static, not the WA-to-WL-end gap. qz = 0 holds P2 fully on, and q is the divider of N3
+  (0.8/1.0) against P2 (0.65/0.25) with BL held at 86 mV (ss_hot) / 120 mV (ff_hot) by the
+  1.0 um write driver; that level stayed above the trip of the N1/P1 inverter (N1 at L = 0.35 has
+  a low Vth, lower still when hot; P1 0.15/1.0 is weak), so P1 never lifts qz. P3 is not what holds
+  qz: a pMOS to FGND cannot pull qz below |Vtp|. A one-cell deck with the WL held 3 ns after WA
+  ended failed the same way at ss_hot, ff_hot, fs_hot and sf at 125 C.
+- Sizings tried (one-cell write-0 at 125 C; write1 nominal at ss_cold and fs -40 C; read SNM
+  nominal at fs_hot; first cut 155 / 260 / 98 mV and write-0 failing):
+  - P2 weaker (0.3/0.25, 0.15/0.25, 0.65/0.4, 0.65/0.5, 0.8/0.6, 1.0/1.0): write-0 passes, but
+    write-1 falls to 105 ... 145 mV (P2 completes the flip). Rejected.
+  - N3 1.2/1.0 alone: write-1 175 mV, SNM 62 mV. N3 and N2 both wider (1.2, 1.6): write-1 135,
+    110 mV. Rejected.
+  - Write driver pull-down 2.0 um alone: q 0.42 V (ss_hot), 0.67 V (ff_hot): still fails.
+  - P1 shorter (0.15/0.7 ... 0.15/0.4): raises the N1/P1 trip; read SNM up 15 ... 20 mV, write-1
+    unchanged in the old bench. Needed with a wider N3 for write-0 at ff_hot.
+- The write1 bench then hid a cost: its 15 row cells (written 0) shared one bitline held by a
+  kit buffer, and never flipped. With each on its own write driver they flip, and their q falling
+  under the WL (N3's gate-drain capacitance) slows the row's WL; write-1 nominal at ss_cold then
+  reads 155 mV for the first cut (whose row cells fail to write at the lowered WL) but 120 mV for
+  N3 1.2 um with P1 L 0.4 um (165 mV in the old bench), 120 mV for N3 1.0 um with P1 L 0.4 um,
+  105 mV for P1 L 0.3 um. The bench keeps the real drivers.
+- Fix taken: N3 1.0/1.0, P1 0.15/0.4, write driver pull-down 3.0 um (2 fingers) per device.
+  Write-0 passes at every hot corner nominally (the cell flips inside the assist window at
+  ff_hot). write1 now also prints w0_errors, t_w0_ns and t_w0_recover_ns from the row cells.
+
+### write_margin at ss_cold after the write-0 fix (open)
+
+- Run: `write1 --corner ss_cold --samples 30` (build/signoff/cell.fin.w1.ss_cold), cell N3
+  1.0/1.0, P1 0.15/0.4, row cells on real write drivers: overdrive_mv mean 116.7, sigma 18.5,
+  mean - 3 sigma 61 mV against 100 (missed). fs at -40 C: 190.3, 23.3, 120 mV (met).
+- Cause: write-1 here is limited by time (2.0 ns WL, 1.4 ns WA in the bench), and the real
+  write-0 of the row's other cells slows the WL; P1's shorter L and N3's width, which write-0
+  needs, do not buy it back.
+- Sizings tried against it (nominal write1 at ss_cold / read SNM at fs_hot, mV): N2 0.6/0.13:
+  145 / 86; N2 0.5/0.13: 165 / 65; N1 0.7/0.35: 135 / 103. None reaches about 156 nominal
+  (needed with sigma 18.5) with read SNM left above about 80 nominal. Not run with mismatch.
+- Longer write window (work copies of the bench, not a signoff row): WL 2.5 ns with WA 1.9 ns
+  gives 165 mV nominal and, over the same 30 seeds, mean 170.7, sigma 29.8, mean - 3 sigma 81 mV
+  (still missed); WL 3.0 ns with WA 2.4 ns gives 195 mV nominal (no mismatch run).
+- Longer window in the product: cells/control.sp went from three to five WL-length stages (WA
+  1.2 -> 2.1 ns, WLEN 2.0 -> 2.9 ns at tt; in the whole macro the row's WAZ is low 2.98 ns at
+  ss_cold and 2.50 ns at fs, -40 C). benches/write1.sp now uses the shorter of the two (WL 3.5 ns,
+  WAZ low about 2.45 ns). Run `write1 --corner ss_cold --samples 30`: mean 215 mV, sigma 39 mV,
+  mean - 3 sigma about 97 mV (min 165, max 275); fs at -40 C: 248, 21, 184 mV (met).
+- Still open after these three attempts (cell sizing, bench realism, the control's window): the
+  spread is wide (a few samples at 255 to 275 mV raise sigma), and the row stays in
+  signoff/pending with its figure. Next: a sixth WL-length stage, or the plan's fallback (WAZ
+  under-driven during WA), with the read SNM at fs_hot (98 mV mean - 3 sigma) watched.
+
+### Standby cost of N1 0.5/0.35 (cause found, open)
+
+- One-cell deck, each device on its own supply or rail source (tt 27 C; BL equal to q, and
+  opposite): holding 0, N1's off-current 81 pA (19 pA at 0.8/0.13), P3 off 21 pA, N2's gate 27
+  to 34 pA, P2 off 7 pA; holding 1, N1's gate current when on 116 pA (42 pA at 0.8/0.13; larger
+  gate area), N2 off 19 pA. So N1 at L = 0.35 um costs about 60 pA a cell in each state: its
+  lower Vth (reverse short-channel effect) in the off state and its gate area in the on state.
+- Final cell (N3 1.0/1.0, P1 0.15/0.4): per cell, BL at q's level / opposite: tt 135 / 411 pA
+  holding 0, 140 / 414 pA holding 1; ff_hot 30.9 / 71.0 nA holding 0, 8.4 / 48.5 nA holding 1
+  (the opposite-BL term is N3's, 276 pA at tt and 40 nA at ff_hot). 256 cells at BL level
+  already give 35 nA at tt (budget 30) and 7.9 uA at ff_hot (budget 6).
+- Lower-leakage sizings tried: N1 0.6/0.13 (66 / 65 pA at tt) gives write-1 55 mV nominal at
+  ss_cold; N1 0.5/0.2 (83 / 90 pA) gives 100 mV (both with N3 1.2 um, P1 L 0.5, P2 L 0.35 um,
+  old write1 bench). No sizing kept write_margin and cut the leakage. Open.
+
+## Row decoder, replica column and sense margin (cells/row_decoder.sp, cells/replica.sp)
+
+### row_decoder: WAZ driver too weak for 16 P3 gates
+- Tried: WAZ = NAND2(WL, WA), nMOS stack 1.2 um, pMOS 1.5 / 0.3 um (first cut).
+- Failed: decoder_tt at tt, "the measure twaz found nothing": the addressed row's far WAZ fell
+  only to 0.57 V in a 0.45 ns WA pulse, never under 10% of VDD. The load is 16 P3 gates of
+  3.0 x 0.3 um (about 200 fF with the wire) against a two-high stack of 1.2 um.
+- Fix: WAZ = NAND2 (1.0 um) -> inverter (1.0 / 0.5 um) -> inverter (pMOS 4 um, nMOS 3 um): far
+  WAZ under 10% about 0.4 ns after WA at tt. The bench now counts a measure that finds nothing
+  as a wrong line instead of stopping.
+
+### row_decoder: WL pMOS at minimum L for speed costs leakage
+- Tried (scratch, one row driver with its loads): WL pMOS 3 um at L = 0.13 um: far WL 90% 0.45 ns
+  after WLEN at tt, 0.67 ns at ss_hot, over the plan's 0.2 / 0.35 ns.
+- 6 um at 0.13 um: 0.28 / 0.42 ns but 145 nA a row at ff_hot (2.3 uA for 16 rows, over the
+  2 uA row-driver budget).
+- Chosen: 10 um at L = 0.25 um (5x less off-current per um, half the current): 0.35 / 0.50 ns
+  and about 100 nA a row at ff_hot. Still over the plan's WL budget (0.2 / 0.35 ns): recorded,
+  the read chain has slack against 5 ns.
+
+### replica: detector stand-in replaced by the sense amp's input stage
+- The first cut's detector was a static inverter with its own sizes (cells/sense_amp.sp did not
+  exist), so its threshold did not track the sense amp's (design review R2 asks for a copy).
+- Fix: the detector is now xsh/xsp/xsn/xsf of cells/sense_amp.sp, same sizes, enabled by rwlb
+  and RWL; the RWL driver copy follows the resized row driver; blunit uses cells/precharge.sp,
+  the write driver (off) and the sense amp's input-pair gates instead of a 4 fF estimate.
+
+### read_margin: initial operating point failed at ss_cold
+- Failed: 5 of 30 mismatch samples at ss_cold (-40 C) stopped with "Transient op failed,
+  timestep too small" (samples 12, 14, 24, 29, 30): nodes held only by fA leakage at -40 C.
+- Fix: .option rshunt=1e12 in the deck (1 pA per volt, under 1e-6 of the read current); sample
+  12 then ran (margin 522 mV). Both ss corners were rerun with it.
+
+### replica timing is slower than the plan's budget (not a margin failure)
+- WLEN to SAE is 1.31 ns at tt and about 2.17 ns at ss_hot against the plan's 0.6 / 1.1 ns.
+  At tt: RWL 50% 0.20 ns after RWLEN, RBL 50% 0.54 ns later, detector + buf_1 0.26 ns, FIRED
+  0.10 ns, nor2b + buf_4 to SAE 0.26 ns. The real BL is at about 6 mV when SAE rises, so the
+  margin (about 520 mV) is far above the 150 mV row.
+- Scratch runs at ss_hot, nominal: RBL load 4 or 3 bitline units instead of 2k = 6 gave WLEN to
+  SAE 1.88 / 1.73 ns (against 2.17) and margins 513 / 502 mV: the logic after RDET, not the
+  load ratio, sets most of the delay. Not changed here (R2 fixes 2k); left to the plan's owner.
+
+### read_margin: the read-0 misreads at ss_cold (sense amp / SAE pulse, not the margin)
+- Seen: at ss_cold all 30 samples have BL at about 4 mV and a threshold near 530 mV when SAE
+  rises, but Q (held 1 from before) stays at 0.86 to 1.08 V: sample 1 shows SAE high only
+  0.27 ns, the sense amp's x reaching its top 0.15 ns after SAE falls, y never pulled high, so
+  the feedback keeps the old 1. The transmission gate closes before the input stage has moved x.
+- Bench fix: margin_mv is printed only when Q ends low (a misread has no margin).
+- Design fix: the SAE pulse of cells/control.sp widened (see "control: SAE pulse too short"
+  below). After it, read_margin at ss_hot and ss_cold (30 samples each) reads correctly in every
+  sample: margin mean - 3 sigma 509 mV (ss_hot) and 516 mV (ss_cold).
+
+## Control (cells/control.sp) and its bench
+
+1. **Delay chain outputs shorted to data inputs.** First run at tt: WLEN of the write at 10 ns never
+   rose, GO stayed set for 10 ns, PRE_N stayed low 4.5 ns, D2/D6 sat at 0.36 V at the operating
+   point. Cause: the chain's internal nets were named d1, d2, d3, d5, d6, which SPICE (case-blind)
+   joins to the ports D1, D2, D3, D5, D6; the delay cells fought the bench's data buffers. Fix:
+   internal nets renamed dl1 ... dl6; no internal net now shares a name with a port. After the
+   fix (tt, 24 ns debug run): GO to WLEN 1.0 ns, write WLEN 2.0 ns, chain clears in 0.9 ns.
+
+2. **Bench: standby run far too slow.** Run 2 (200 us, SLEEP) was still stepping after 10 CPU
+   minutes. Cause: CLK was stopped by a kit AND2 after a pulse source that kept running, so the
+   source put a breakpoint every 5 ns through the whole 200 us. Fix: CLK from two pulse bursts
+   with a pulse count (run 2: 4 pulses, then 30 from 200 us) through a kit OR2 and buffer; no
+   source edge while CLK is stopped. Run 1 TMAX 20 ps -> 50 ps (edges still step finely).
+
+3. **Bench: draft check "no internal node swings over 5% of VDD in SLEEP".** It failed at tt with
+   60 mV on GCLK_N and 56 mV on FCK_N (5.0 and 4.6% of VDD). Cause: Miller coupling from CLK
+   through the gate capacitance of the first gates; no node makes a transition. The bench now
+   counts transitions (50% crossings) of GCLK, the flops' clock, PRE_N, WLEN, RWLEN, WE, WA,
+   SAE and the gate's own nets (must be zero) and prints the largest bump as sleep_bump_mv.
+
+4. **Open: SLEEP edge just before a CLK rise (review case S1).** Debug sweep at tt (read cycle,
+   CEN = 0, SLEEP rising): SLEEP 0.44, 0.34, 0.29, 0.24 ns before CLK: cycle blocked cleanly;
+   0.19 ns before: EN falls 0.11 ns after CLK rises, GCLK runt to 0.39 V, flops' clock 9 mV, no
+   cycle; 0.14 and 0.04 ns before: full cycle, EN changes at the next CLK low. Cause: the latch
+   LE = NOR(CLK, SAME) opens on the SLEEP edge and is closed again by CLK while EN is moving;
+   SLEEP is asynchronous, so a window of about 50 ps at tt remains. Not fixed: a delayed CLK
+   into the AND gates would close it but toggles in SLEEP (R3). Needs a decision: a SLEEP setup
+   and hold to CLK rise in the pin contract, or another gate.
+
+5. **Bench: run-1 figures lost.** The tt run printed errors = 0 and the standby currents but no
+   run-1 figure ("no such variable"): vectors made with let after the first tran belong to that
+   plot and are gone once run 2 makes a new one. Fix: run-1 figures are printed before run 2 and
+   the error count is carried over in a shell variable. Run 2 also stopped with "timestep too
+   small" at its very end (200.3 us, on the bench supply); the end moved to 200.32 us.
+
+6. **Open: no operating point at ss_cold.** At ss_cold (1.08 V, -40 C) gmin and source stepping
+   fail (trouble at the bench's CLK OR2, xckg.net2) and the transient op did not finish in
+   200 s; no ss_cold figure yet. Not yet diagnosed (a .nodeset on that node did not help).
+   Then run 2 still failed to evaluate its checks ("v(clk) gt 0.5*vd" invalid): vd and vlo were
+   run-1 vectors too. Fix: set again after the second tran (this last edit not yet rerun).
+
+## Whole macro, its benches and the SAE pulse
+
+### Whole macro and its benches (benches/gen_macro.py, cells/plumram_core.sp)
+
+- **Decks could not find the column.** First write_read at tt stopped with "unknown subckt
+  xcore.xcol0": `column` is a level above the listed leaf cells, so signoff does not supply it.
+  Fix: every macro deck `.include`s cells/column.sp before cells/plumram_core.sp.
+- **No DC operating point.** With 512 storage nodes set by .ic, ngspice's operating point of the
+  3,800-device macro (dynamic, then true gmin stepping) had not converged after 15 minutes of CPU.
+  Fix: the transient starts from the .ic states (`uic`); the two idle cycles at the start of every
+  deck let the rest of the nodes settle before the first access.
+- **Every figure void at tt.** The error counts compared each read with `vh = 0.5*v(vdd)[0]`, but
+  v(vdd) was not saved, so every comparison was invalid (signoff voided the run; the deck's own
+  `errors = 0` line was printed from the untouched start value). Fix: v(vdd) is saved.
+- **weak_write's figure void.** The deck read the stored values of word 6's cells, but saved them
+  only for decks with a cell check. Fix: a deck's own figures name the nodes they read
+  (`probes`), and those are saved.
+- **Macro benches too slow for CI.** write_read at tt took 769 s of CPU at reltol 1e-4 with the
+  SPARSE solver (about 24 s per ns of 111 ns); checkerboard at five corners would have taken hours
+  (design review R6). Measured on the same deck: KLU 676 s; reltol 1e-3 with KLU 264 s (TMAX 1 ns in
+  place of 0.2 ns: 272 s; trapezoidal integration: 220 s). Every variant read the same words and
+  left the same cell states. Fix: the macro decks run gear, reltol 1e-3 and KLU.
+
+### control: SAE pulse too short for the sense amp at ss_cold
+
+- Seen in benches/read_margin.sp at ss_cold (30 samples): BL at about 4 mV and the sense
+  threshold near 530 mV when SAE rose, yet Q kept its old 1 in every sample: SAE was high only
+  0.27 ns and the transmission gate closed before the input stage had moved the latch node.
+- Cause: SAE = FIRED AND NOT DLY(FIRED) with one dlygate4sd3 (0.26 ns at tt).
+- Fix: two dlygate4sd3 cells in the delay, in cells/control.sp and in the copy of that path in
+  benches/read_margin.sp. The bitline is frozen once WL is off, so the wider pulse costs only a
+  later end of the read cycle.
+
+### control: read access over 5 ns at ss_hot
+
+- Run: `read_access --corner ss_hot`: 5.07 ns against the 5 ns row (tt 3.11 ns).
+- Cause (a work copy of the deck with internal nets saved): from the CLK rise, the flops' clock
+  0.37 ns, GO 0.71 ns, PRE_N low 1.13 ns, then T1 (PRE_N's end), T2 (one dlygate4sd1 later) and
+  WLEN 0.47 ns after T2: the read window waited for a second chain stage that only the write's
+  WA spacing needs.
+- Fix 1: the T1 -> T2 delay cell became a buf_1: 4.98 ns. Fix 2: the read window opens from T1
+  (through a buf_1 that keeps WLEN >= 0.1 ns after PRE_N at the control's pins: 0.14 ns at tt);
+  writes keep T2. Result: 4.84 ns at ss_hot. The first cut of fix 2 (no buf_1) gave 0.08 ns
+  between PRE_N and WLEN at tt and failed control_tt's contract check; the buf_1 mended it.
