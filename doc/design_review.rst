@@ -42,14 +42,17 @@ whose part is not built yet says so, and that part stands in ``signoff/pending``
      - high
      - CLK gated by SLEEP at the control's first gate; the self-test clock taken from it.
      - ``benches/standby.sp`` prints the current with CLK stopped and at 100 MHz and takes the
-       worse; the self-test part is not built yet (pending).
+       worse: 84 nA at tt, 13.7 uA at ff_hot (core alone); ``benches/control_tt.sp`` counts no
+       internal toggle in SLEEP with CLK running. The self-test part is not built yet (pending).
    * - R4
      - SLEEP 0.2 ns after a write edge cuts WL and WA; release in CLK high starts a runt access.
      - high
      - Pin contract (CEN = WEN = 1 in SLEEP); the cycle one-shot runs to completion whatever CLK
        and SLEEP do; SLEEP forces idle only through cycle-done.
      - ``benches/sleep.sp`` (SLEEP at 0.2, 0.8, 2 and 4 ns after a write edge, CLK running and
-       stopped, release in both phases, every cell checked), row ``sleep_retention``.
+       stopped, release in both phases, every cell checked), row ``sleep_retention``: 0 errors at
+       all five corners; ``control_tt`` shows the write's WLEN and WA widths unchanged with SLEEP
+       raised 0.2 ns after its edge.
    * - R5
      - The standby budget left out the input flops and the self-test logic (about 3.1 uA at ff_hot).
      - medium
@@ -60,13 +63,16 @@ whose part is not built yet says so, and that part stands in ``signoff/pending``
      - medium
      - write_read and sleep kept near 8 accesses with data preset by .ic; standby with its own TMAX
        while CLK is static; faults aimed at short tt rows.
-     - ``.ci/run`` prints its own time and each bench's CPU time; the README records them.
+     - ``.ci/run`` prints its own time and each bench's CPU time; the README records them. The
+       macro decks needed reltol 1e-3 and KLU to get near the budget (``doc/failures.md``); the
+       checkerboard still takes about 35 to 40 CPU-minutes a corner, over the plan's estimate.
    * - R7
      - WADIS sampled by the self-test but live at the core: changed after TSTART, every part fails.
      - medium
      - The core's ADIS comes through the test mux (screen bit latched at TSTART; 0 when TM = 0).
-     - ``benches/weak_write.sp``, row ``weak_write`` (a nominal cell keeps its 0 with ADIS = 1); the
-       self-test case with WADIS changing after TSTART: not built yet (pending).
+     - ``benches/weak_write.sp``, row ``weak_write`` (a nominal cell keeps its 0 with ADIS = 1: no
+       bit flipped at tt); the self-test case with WADIS changing after TSTART: not built yet
+       (pending).
    * - R8
      - Growth to 64 words with a 4:1 column mux disturbs half-selected cells.
      - medium

@@ -8,7 +8,19 @@ Every figure comes from signoff's own text for the row (value, limit, corner); t
 lays it out. A report without a spec check is an error, never an empty table."""
 import json
 import sys
+import tomllib
 from pathlib import Path
+
+ROOT = Path(__file__).resolve().parents[1]
+
+
+def benches_of_rows():
+    """Row name -> the bench that prints its figure, from the configuration and the locked limits."""
+    rows = {}
+    for name in ("signoff/plumram.limits.toml", "signoff/plumram.toml"):
+        for spec in tomllib.loads((ROOT / name).read_text()).get("spec", []):
+            rows[spec["name"]] = spec["figure"].split(".")[0]
+    return rows
 
 
 def table(report, commit):
@@ -18,14 +30,16 @@ def table(report, commit):
     items = checks["spec"].get("items", [])
     if not items:
         raise SystemExit("results_table: the spec check has no items")
+    bench = benches_of_rows()
     lines = [f"From `signoff run signoff/plumram.toml` on commit {commit}, verdict {report.get('verdict')}; "
              "every figure is from the schematic (kit models, estimated wire loads), no layout yet.",
              "",
-             "| row | status | figure (limit) and corners |",
-             "|---|---|---|"]
+             "| row | bench | status | figure (limit) and corners |",
+             "|---|---|---|---|"]
     for item in items:
         text = str(item.get("text", "")).replace("|", "/").replace("\n", " ")
-        lines.append(f"| {item.get('name')} | {item.get('status')} | {text} |")
+        row = str(item.get("name"))
+        lines.append(f"| {row} | {bench.get(row.split('/')[0], '?')} | {item.get('status')} | {text} |")
     return "\n".join(lines)
 
 

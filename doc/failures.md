@@ -241,3 +241,12 @@ stand in `signoff/pending` with their figures.
   (through a buf_1 that keeps WLEN >= 0.1 ns after PRE_N at the control's pins: 0.14 ns at tt);
   writes keep T2. Result: 4.84 ns at ss_hot. The first cut of fix 2 (no buf_1) gave 0.08 ns
   between PRE_N and WLEN at tt and failed control_tt's contract check; the buf_1 mended it.
+
+### read_access at ss_hot: "timestep too small" at reltol 1e-3
+
+- Run: `read_access --corner ss_hot` on the final control (five WL-length stages): ngspice stopped
+  at 62.3 ns with "timestep too small", trouble at the flops' clock node (xcore.xctl.fck); no figure.
+  The same deck on the control one change earlier ran to the end (4.84 ns), and every other macro
+  deck ran at every corner at reltol 1e-3.
+- Fix: the read_access deck alone runs at reltol 1e-4 (the kit note's remedy for SG13G2 MOS);
+  it is seven cycles long, so the tighter tolerance costs a few CPU-minutes a corner.
