@@ -39,7 +39,10 @@ def table(report, commit):
     for item in items:
         text = str(item.get("text", "")).replace("|", "/").replace("\n", " ")
         row = str(item.get("name"))
-        lines.append(f"| {row} | {bench.get(row.split('/')[0], '?')} | {item.get('status')} | {text} |")
+        status = str(item.get("status"))
+        if item.get("pending"):
+            status += " (in signoff/pending)"
+        lines.append(f"| {row} | {bench.get(row.split('/')[0], '?')} | {status} | {text} |")
     return "\n".join(lines)
 
 

@@ -42,7 +42,47 @@ Blocks, one file each in `cells/`: `wacell`, `precharge`, `sense_amp`, `write_dr
 
 ## Results
 
-RESULTS_TABLE
+From `signoff run signoff/plumram.toml` on commit c5d83fc, verdict OPEN; every figure is from the schematic (kit models, estimated wire loads), no layout yet.
+
+| row | bench | status | figure (limit) and corners |
+|---|---|---|---|
+| access_time | read_access | pass | 4.68599 ns (at most 5) at ss_hot; 5 values from 2.4049 to 4.686 |
+| checkerboard | checkerboard | pass | 0 bits (at most 0) at tt; 5 values from 0 to 0 |
+| read_snm | read_snm | pass | 97.38921 mV (at least 60) at fs_hot, 3sigma of 30 samples; 10 values from 97.389 to 197.11 |
+| hold_drv | hold_drv | pass | 0.2484169 V (at most 0.6) at tt temp=125, 3sigma of 30 samples; 6 values from 0.11513 to 0.24842 |
+| standby_tt | standby | pass | 84.4021 nA (at most 200) at tt |
+| standby_ff | standby | pass | 13737.2 nA (at most 20000) at ff_hot |
+| active_current | active_current | pass | 0.344822 mA (at most 0.4) at tt |
+| model_access | model_access | fail (in signoff/pending) | there is no [[bench]] named model_access yet |
+| function_tt | write_read | pass | 0 bits (at most 0) at tt |
+| function | write_read | pass | 0 bits (at most 0) at tt; 5 values from 0 to 0 |
+| sleep_retention | sleep | pass | 0 bits (at most 0) at tt; 5 values from 0 to 0 |
+| read_disturb | checkerboard | pass | 0 cells (at most 0) at tt; 5 values from 0 to 0 |
+| bist_bench | bist | fail (in signoff/pending) | there is no [[bench]] named bist yet |
+| bist_reset | reset_test | fail (in signoff/pending) | there is no [[bench]] named reset_test yet |
+| flow_setup_slack | flow | fail (in signoff/pending) | there is no [[bench]] named flow yet |
+| flow_hold_slack | flow | fail (in signoff/pending) | there is no [[bench]] named flow yet |
+| flow_violations | flow | fail (in signoff/pending) | there is no [[bench]] named flow yet |
+| write_margin | write1 | fail (in signoff/pending) | 96.75858 mV (at least 100) at ss_cold temp=-40, 3sigma of 30 samples; 4 values from 96.759 to 333.24, 1 outside |
+| read_margin | read_margin | pass | 508.7902 mV (at least 150) at ss_hot, 3sigma of 30 samples; 4 values from 508.79 to 543.78 |
+| weak_write | weak_write | pass | 0 bits (at most 0) at tt |
+| column_tt | column_rw | pass | 0 bits (at most 0) at tt |
+| decoder_tt | decoder_tt | pass | 0 lines (at most 0) at tt |
+| control_tt | control_tt | pass | 0 checks (at most 0) at tt |
+
+The table was printed by `scripts/results_table.py` from that run's `report.json` (a clean clone
+with `bash .ci/run`, 8 cores). The planted fault (`tests/faults/assist_enable_polarity.patch`, the
+assist gate wired to ADIS instead of its inverse) was caught by `function_tt`: 32 bits read wrong
+at tt. Stretch rows, printed and gating nothing: access time 4.69 ns at ss_hot against 3.5 ns
+(missed at ss_hot, ss_cold and fs_hot), hold DRV 0.25 V against 0.45 V (met).
+
+CI took 3,486 s of wall time on that run (design review R6's aim is 30 minutes: missed). ngspice
+CPU time per bench, summed over corners and samples (`scripts/bench_times.py`): checkerboard 9,827
+s (5 corners), sleep 2,452 s, write1 2,240 s (60 samples), read_access 2,017 s, read_margin 1,408 s
+(60 samples), write_read 1,371 s, control_tt 602 s, standby 490 s, active_current 299 s,
+decoder_tt 287 s, weak_write 163 s, hold_drv 113 s (90 samples), column_rw 75 s, read_snm 43 s
+(150 samples); 356.5 CPU-minutes in all, against the plan's target of 100 (missed: the checkerboard
+alone is 164). `benches/replica_tt.sp` is a design bench with no row, so `signoff run` does not run it.
 
 ## Design figures beside the rows
 
