@@ -1,4 +1,6 @@
 column_rw: one plumram column writes 1 and 0 into three words and reads them back
+* Its PWL source strings were typed out once by a throwaway script that was not kept; they are a
+* plain part of this deck now, edited by hand.
 * The column (cells/column.sp) with its real neighbours: row-driver stand-ins made of kit cells
 * (per active row: NAND2 of row select and WLEN into an inverter for WL, NAND2 of row select and
 * WA for WAZ; idle rows held by kit inverters), PRE_N, SAE and WE through kit buffers that also
