@@ -37,8 +37,8 @@ and the datasheet are not built yet; `signoff/pending` lists them.
 ```
 
 Blocks, one file each in `cells/`: `wacell`, `precharge`, `sense_amp`, `write_driver`, `column`,
-`row_decoder`, `replica`, `control`, and the top netlist `plumram_core` (typed out by
-`cells/gen_core.py`). Ports and the cycle's timing contract: `doc/blocks.md`.
+`row_decoder`, `replica`, `control`, and the top netlist `plumram_core`; `column` and
+`plumram_core` are regular arrays typed out by `cells/gen_core.py`. Ports and the cycle's timing contract: `doc/blocks.md`.
 
 ## Results
 
