@@ -48,3 +48,28 @@ def test_a_missing_subckt_fails(tmp_path):
     (tmp_path / "x.sp").write_text("* nothing here\n")
     with pytest.raises(ValueError):
         devices(tmp_path / "x.sp", "wacell")
+
+
+def test_replica_n3_load_copies_equal_the_array_cell_n3():
+    # The replica's RWL carries 16 - k N3 gates (xg1..) and its bitline the N3 drains of the cells
+    # that a real BL carries (xd1.. in replica and blunit): copies of wacell's N3 typed by hand, which
+    # a resized cell once left behind. Each must have the cell's N3 model, W, L and fingers.
+    n3 = devices(ROOT / "cells/wacell.sp", "wacell")["xn3"]
+    copies = {}
+    for sub in ("replica", "blunit"):
+        for name, dev in devices(ROOT / "cells/replica.sp", sub).items():
+            if re.fullmatch(r"x[gd]\d+", name):
+                copies[f"{sub}.{name}"] = dev
+    assert len(copies) == 13 + 3 + 15
+    assert {k: v for k, v in copies.items() if v != n3} == {}
+
+
+def test_replica_detector_equals_the_sense_amp_input_stage():
+    # R2: the detector that fires SAE is a copy of the sense amp's input stage (xsh, xsp, xsn, xsf), so
+    # the two thresholds track; blunit carries copies of the input pair's gates as bitline load.
+    sa = devices(ROOT / "cells/sense_amp.sp", "sense_amp")
+    stage = {k: sa[k] for k in ("xsh", "xsp", "xsn", "xsf")}
+    rep = devices(ROOT / "cells/replica.sp", "replica")
+    assert {k: rep[k] for k in stage} == stage
+    unit = devices(ROOT / "cells/replica.sp", "blunit")
+    assert {k: unit[k] for k in ("xsp", "xsn")} == {k: stage[k] for k in ("xsp", "xsn")}
