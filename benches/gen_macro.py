@@ -2,6 +2,7 @@
 """Types out the whole-macro benches (plain ngspice decks) from their access lists.
 
     python3 benches/gen_macro.py            writes benches/{write_read,read_access,checkerboard,
+                                            checkerboard_inverse,
                                             active_current,sleep,weak_write,standby}.sp
 
 Every deck instantiates plumram_core (cells/plumram_core.sp) and drives its pins the same way: a
@@ -225,32 +226,44 @@ def read_access():
     return b.deck("\n".join(ctl), figures=("errors", "t_access_ns", "t_rise_ns", "t_fall_ns"), reltol="1e-4")
 
 
-def checkerboard():
-    # Checkerboard (bit b of word w is (w + b) & 1) and its inverse over all 16 words: 64 accesses.
-    cb = [sum(((w + bit) & 1) << bit for bit in range(BITS)) for w in range(WORDS)]
-    inv = [complement(x) for x in cb]
-    b = Bench("checkerboard", "checkerboard and inverse written to and read from all 16 words (64 "
-              "accesses); errors = bits read wrong, flips = cells whose value changed during the reads", inv)
+def checkerboard_deck(name, pattern, title):
+    # One pattern written over its inverse (preset by .ic, so every written bit flips) in all 16
+    # words, then read back: 32 accesses (design review R13: the 64-access deck of the first cut was
+    # over half an hour of one core at a corner; the two decks run as two jobs).
+    preset = [complement(x) for x in pattern]
+    b = Bench(name, title, preset)
     b.idle(2)
     for w in range(WORDS):
-        b.cycle("w", w, cb[w])
-    b.check_cells("before1")
-    for w in range(WORDS):
-        b.cycle("r", w)
-    b.check_cells("after1")
-    for w in range(WORDS):
-        b.cycle("w", w, inv[w])
-    b.check_cells("before2")
+        b.cycle("w", w, pattern[w])
+    b.check_cells("before")
     for w in range(WORDS):
         b.cycle("r", w)
     b.idle(1)
-    b.check_cells("after2")
+    b.check_cells("after")
     ctl = ["let flips = 0"]
-    for before, after in (("before1", "after1"), ("before2", "after2")):
-        for w in range(WORDS):
-            for bit in range(BITS):
-                ctl.append(f"let flips = flips + (({before}_{w}_{bit} gt vh) ne ({after}_{w}_{bit} gt vh))")
+    for w in range(WORDS):
+        for bit in range(BITS):
+            ctl.append(f"let flips = flips + ((before_{w}_{bit} gt vh) ne (after_{w}_{bit} gt vh))")
     return b.deck("\n".join(ctl), figures=("errors", "flips", "cell_errors"))
+
+
+def checkerboard_pattern():
+    """Bit b of word w is (w + b) & 1."""
+    return [sum(((w + bit) & 1) << bit for bit in range(BITS)) for w in range(WORDS)]
+
+
+def checkerboard():
+    return checkerboard_deck("checkerboard", checkerboard_pattern(),
+                             "checkerboard written over its inverse in all 16 words and read back "
+                             "(32 accesses); errors = bits read wrong, flips = cells whose value "
+                             "changed during the reads")
+
+
+def checkerboard_inverse():
+    return checkerboard_deck("checkerboard_inverse", [complement(x) for x in checkerboard_pattern()],
+                             "inverse checkerboard written over the checkerboard in all 16 words and "
+                             "read back (32 accesses); errors = bits read wrong, flips = cells whose "
+                             "value changed during the reads")
 
 
 def active_current():
@@ -344,7 +357,7 @@ def standby():
     # floating bitlines settle to the level that their own leakage sets (their time constant is
     # milliseconds at tt, so the settling runs with a long TMAX), then runs at 100 MHz: the current
     # is averaged over the last 0.5 ms of the settling and over 8 clock periods, and the worse counts.
-    cb = [sum(((w + bit) & 1) << bit for bit in range(BITS)) for w in range(WORDS)]
+    cb = checkerboard_pattern()
     patterns = {"all0": [0] * WORDS, "all1": [0xFFFF] * WORDS, "cb": cb, "icb": [complement(x) for x in cb]}
     settle, run = 6e6, 100.0              # ns: 6 ms static, then 100 ns of clock
     lines = ["* standby: macro standby current in SLEEP with worst-case stored data (R3, R6), CLK stopped and running",
@@ -396,6 +409,7 @@ def standby():
 
 
 DECKS = {"write_read": write_read, "read_access": read_access, "checkerboard": checkerboard,
+         "checkerboard_inverse": checkerboard_inverse,
          "active_current": active_current, "weak_write": weak_write, "sleep": sleep, "standby": standby}
 
 

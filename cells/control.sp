@@ -44,7 +44,7 @@
 *   If RDET never comes, the chain's end (TEND, GO reset) ends WLEN: the time-out.
 *   Write: WE = GO AND write, from GO's rise (DR valid at the same GCLK edge) to GO's reset.
 *
-* Output drivers, sized for the loads of doc/blocks.md (architecture, item 4 of the brief):
+* Output drivers, sized for the loads of doc/blocks.md:
 *   PRE_N buf_4: 17 precharge pMOS gates (about 1 um) + 20 fF wire, about 45 fF
 *   WLEN  buf_4: 16 NAND3 inputs of the row decoder + wire, about 55 fF
 *   RWLEN buf_1: one NAND3 input + short wire (same stage count as WLEN: the replica tracks it)

@@ -5,9 +5,9 @@
 *   P3 (gate WAZ, active low) joins qz and FGND during a write (the assist).
 * Sizes were set on benches/write1.sp (write-1 WL margin, ss_cold and fs at -40 C; write-0
 * of the row's other cells), benches/column_rw.sp (write-0 at the hot corners),
-* benches/read_snm.sp at fs_hot and a one-cell leakage run; doc/failures/cell.md keeps the
+* benches/read_snm.sp at fs_hot and a one-cell leakage run; doc/failures.md keeps the
 * sizings that failed and why. Open: write_margin at ss_cold is missed with these sizes
-* (write1, 30 samples: 61 mV mean - 3 sigma against 100 at the bench's 2.0 ns WL).
+* (signoff/pending has the figure of the last CI run).
 .subckt wacell BL WL WAZ FGND VDD VSS
 * N1: completes write-1 once q clears its threshold. L = 0.35 um: the kit's reverse
 * short-channel effect lowers its Vth below minimum L's, so the flip starts from q's ceiling
@@ -22,7 +22,7 @@ xn1 qz q   VSS VSS sg13_lv_nmos w=0.5u  l=0.35u ng=1
 * P1: weak, so P3 can pull qz toward FGND during the assist; still holds qz high against
 * N1 and P3 off-leakage (uA of drive at ff 125 C against nA). L = 0.4 um, not 1.0: P1 sets
 * the trip of the N1/P1 inverter, which a write-0 must pull q under against P2 (with P1 at
-* L = 1.0, q stalled above it at every hot corner: doc/failures/cell.md), and which the read-0
+* L = 1.0, q stalled above it at every hot corner: doc/failures.md), and which the read-0
 * bump must stay under (read SNM at fs_hot, nominal: 98 mV with N3 0.8 um and P1 L 1.0 um,
 * 118 mV with N3 1.0 um and P1 L 0.4 um). Not shorter: L = 0.3 um costs 15 mV of write-1.
 xp1 qz q   VDD VDD sg13_lv_pmos w=0.15u l=0.4u  ng=1

@@ -3,7 +3,8 @@ plumram design review
 
 The plan (``architecture.md`` in the project's shared folder) was reviewed twice before design work by
 reviewers who had no part in it. The first round's findings R1 to R8 were fixed in the plan; the
-second round's cases S1 to S3 arrived with the first transistor cut. Each row names the failing
+second round's cases S1 to S3 arrived with the first transistor cut. The review of the first cut
+(architecture, Revision 2) added R9 to R13 and the input-hold case H1. Each row names the failing
 case, its severity, the fix (or the reason for none) and the test or run that covers it. A row
 whose part is not built yet says so, and that part stands in ``signoff/pending``.
 
@@ -106,3 +107,54 @@ whose part is not built yet says so, and that part stands in ``signoff/pending``
        and resume together.
      - Not built yet (pending): the self-test bench is to raise SLEEP during a read and during each
        March element.
+   * - H1
+     - CEN, WEN, A and D launched 0.3 ns after the CLK rise by the user's logic on the same clock (as
+       a kit flip-flop launches them): at ss_cold reads return wrong words and writes overwrite
+       cells. The control's flop clock lags CLK by its gate and buffer (0.36 ns at ss_hot) while the
+       pins reach the flops' D inputs directly; every macro deck changes its inputs 5 ns from the
+       edge, so no row saw it.
+     - high
+     - Not mended yet: the hold is to be mended at its cause in the control and the macro decks'
+       inputs launched by a kit flip-flop on the bench's CLK; setup and hold of every input measured
+       at every corner for the pin contract.
+     - None yet: ``signoff/pending`` (key ``input_hold``).
+   * - R9
+     - CLK stopped high in SLEEP with precharge held while idle: the enable latch never sees SLEEP,
+       every bitline stays clamped at VDD and the array leaks about 18 uA at ff_hot (all-0 data).
+     - high
+     - PRE_N forced high by the SLEEP pin itself whenever no cycle runs, after the enable latch.
+     - Not built yet: the first cut's precharge is still inside the read (PRE_N high whenever no
+       cycle runs), so the case cannot arise in it; precharge while idle, its interlocks and the
+       CLK-stopped-high cases of the standby and sleep decks stand in ``signoff/pending``
+       (``precharge_idle``).
+   * - R10
+     - SAE stops tracking the cell at skewed corners: RBL at 0.5 VDD to SAE is nearly all gate delay
+       (0.98 ns at ss_hot), so at sf, -40 C, 1.08 V SAE comes about 0.15 ns early.
+     - high
+     - One or two gates from RDET to SAE; read_margin with mismatch at sf, -40 C, 1.08 V in the
+       crossings as well as at ss_hot and ss_cold in CI.
+     - Not built yet: ``signoff/pending`` (``replica_aim``, ``crossings``).
+   * - R11
+     - The 0.35 VDD aim leaves nothing above the 150 mV read_margin floor once the sense amp's and
+       replica's spreads and a 1% load error are counted.
+     - medium
+     - Aim a nominal read-0 bitline at or below about 0.3 VDD at SAE, derived from the read_margin
+       row; the replica's load from the same extraction as the column.
+     - Not built yet: ``signoff/pending`` (``replica_aim``); the first cut fires SAE with the read-0
+       bitline near ground (read_margin 509 mV at ss_hot, CI run of c5d83fc).
+   * - R12
+     - t_wake timed on bitlines that never drooped: after a real SLEEP a column of zeros floats near
+       0 V.
+     - medium
+     - t_wake measured from every BL and RBL at 0 V at every corner, in the pin contract.
+     - Not built yet: ``signoff/pending`` (``t_wake``).
+   * - R13
+     - The 64-access checkerboard is about 36 CPU-minutes at tt, one run over half an hour of wall
+       time.
+     - medium
+     - Two decks of 32 accesses, each presetting the opposite pattern so every write flips (locked
+       rows checkerboard, checkerboard_inverse, read_disturb, read_disturb_inverse).
+     - ``benches/checkerboard.sp`` and ``benches/checkerboard_inverse.sp`` (typed out by
+       ``benches/gen_macro.py``), at every corner in CI; their CPU times are printed by ``.ci/run``
+       and the CI budget (250 CPU-minutes, 25 minutes a run, 45 minutes of wall time) stands in
+       ``signoff/pending`` (``ci_time``) until measured met.

@@ -1,0 +1,157 @@
+"""The benches' hand copies of circuit parts follow the circuits.
+
+Some block benches stand in for a neighbour with copies typed by hand: read_margin copies the
+control's FIRED/SAE path, read_margin, replica_tt and decoder_tt load their rows with copies of
+the cell's N3 and P3, and the estimated wire loads of plumram_core (cells/gen_core.py) are typed
+again in the replica and in these benches. These tests hold each copy to its original."""
+import re
+from pathlib import Path
+
+import pytest
+
+ROOT = Path(__file__).resolve().parents[1]
+
+
+def instances(path, subckt=None):
+    """Instance name -> list of words (nets and model, no parameters) and its parameters, of one
+    .subckt or (subckt None) of the deck's top level; continuation lines joined, names lowered."""
+    text = Path(path).read_text().replace("\n+", " ")
+    if subckt:
+        m = re.search(rf"^\.subckt\s+{subckt}\b.*?^\.ends", text, re.M | re.S | re.I)
+        if m is None:
+            raise ValueError(f"{path}: no .subckt {subckt}")
+        body = m.group(0).splitlines()[1:-1]
+    else:
+        body, inside = [], False
+        for line in text.splitlines():
+            if re.match(r"\.subckt\b", line, re.I):
+                inside = True
+            elif re.match(r"\.ends\b", line, re.I):
+                inside = False
+            elif not inside:
+                body.append(line)
+    found = {}
+    for line in body:
+        words = line.split()
+        if not words or not words[0].lower().startswith("x"):
+            continue
+        params = dict(w.lower().split("=", 1) for w in words if "=" in w)
+        found[words[0].lower()] = ([w.lower() for w in words[1:] if "=" not in w], params)
+    if not found:
+        raise ValueError(f"{path}: no instances in {subckt or 'the top level'}")
+    return found
+
+
+def size(inst):
+    """model, w, l, ng of a device instance."""
+    words, params = inst
+    return (words[-1], params.get("w"), params.get("l"), params.get("ng", "1"))
+
+
+def farads(value):
+    m = re.fullmatch(r"([0-9.]+)([fp]?)", value)
+    if m is None:
+        raise ValueError(f"not a capacitance: {value}")
+    return float(m.group(1)) * {"f": 1e-15, "p": 1e-12, "": 1.0}[m.group(2)]
+
+
+CELL = instances(ROOT / "cells/wacell.sp", "wacell")
+CORE = instances(ROOT / "cells/plumram_core.sp", "plumram_core")
+
+
+def test_read_margin_copies_the_controls_fired_sae_path():
+    # Same model and nets, the control's VDD/VSS being the bench's vdd/0. The bench holds a read's
+    # static levels: the write window n2 is 1 (vdd) in a read. xn1 opens the read window from a
+    # bench source (t2) in place of the control's T1 tap and registered read: model only.
+    ctl = instances(ROOT / "cells/control.sp", "control")
+    bench = instances(ROOT / "benches/read_margin.sp")
+    rename = {"vdd": "vdd", "vss": "0", "n2": "vdd"}
+    path = ["xwl", "xwlb", "xrw", "xrwb", "xsn", "xfi", "xfh", "xfdl1", "xfdl", "xsae", "xsaeb"]
+    for name in path:
+        want = [rename.get(w, w) for w in ctl[name][0]]
+        assert bench[name][0] == want, name
+    assert bench["xn1"][0][-1] == ctl["xn1"][0][-1]
+
+
+@pytest.mark.parametrize("deck,pattern,count", [
+    ("benches/read_margin.sp", r"xg\d+", 15),
+    ("benches/replica_tt.sp", r"xg\d+_\d+", 30),
+])
+def test_row_n3_load_copies_equal_the_cell_n3(deck, pattern, count):
+    copies = {k: size(v) for k, v in instances(ROOT / deck).items() if re.fullmatch(pattern, k)}
+    assert len(copies) == count
+    assert set(copies.values()) == {size(CELL["xn3"])}
+
+
+def test_read_margin_p3_copies_equal_the_cell_p3():
+    copies = {k: size(v) for k, v in instances(ROOT / "benches/read_margin.sp").items()
+              if re.fullmatch(r"xz\d+", k)}
+    assert len(copies) == 15
+    assert set(copies.values()) == {size(CELL["xp3"])}
+
+
+@pytest.mark.parametrize("sub,device", [("wlload", "xn3"), ("wazload", "xp3")])
+def test_decoder_row_loads_copy_the_cell(sub, device):
+    inst = instances(ROOT / "benches/decoder_tt.sp", sub)
+    gates = {size(v) for k, v in inst.items() if re.fullmatch(r"xg\d+", k)}
+    assert gates == {size(CELL[device])}
+    assert len([k for k in inst if re.fullmatch(r"xg\d+", k)]) == 16
+
+
+def core_wire(name):
+    return farads(CORE[name][1]["c"])
+
+
+def test_bitline_wire_is_the_same_in_column_and_replica():
+    column = instances(ROOT / "cells/column.sp", "column")
+    unit = instances(ROOT / "cells/replica.sp", "blunit")
+    assert farads(unit["xw"][1]["c"]) == farads(column["xwbl"][1]["c"])
+
+
+def test_row_wires_in_replica_and_benches_equal_the_core_estimate():
+    wl = core_wire("xwwl0")
+    assert {core_wire(f"xwwl{r}") for r in range(16)} | {core_wire(f"xwwaz{r}") for r in range(16)} == {wl}
+    assert farads(instances(ROOT / "cells/replica.sp", "replica")["xcw"][1]["c"]) == wl
+    rm = instances(ROOT / "benches/read_margin.sp")
+    assert farads(rm["xw_wl0"][1]["c"]) == wl and farads(rm["xw_waz0"][1]["c"]) == wl
+    rt = instances(ROOT / "benches/replica_tt.sp")
+    for r in range(16):
+        assert farads(rt[f"xwwl{r}"][1]["c"]) == wl and farads(rt[f"xwwaz{r}"][1]["c"]) == wl
+
+
+def test_decoder_bench_row_wire_is_not_lighter_than_the_core_estimate():
+    # decoder_tt draws the row wire as four RC segments (10 fF in all, a distributed load for the
+    # far-end delay); it must carry at least the core's lumped estimate.
+    for sub in ("wlload", "wazload"):
+        inst = instances(ROOT / "benches/decoder_tt.sp", sub)
+        total = sum(farads(v[1]["c"]) for k, v in inst.items() if re.fullmatch(r"xc\d+", k))
+        assert total >= core_wire("xwwl0")
+
+
+def test_control_net_wires_equal_the_core_estimate():
+    bench = {"benches/read_margin.sp": {"xw_wlen": "xw_wlen", "xw_rwlen": "xw_rwlen",
+                                        "xw_rdet": "xw_rdet", "xw_pre": "xw_pre_n", "xw_sae": "xw_sae"},
+             "benches/replica_tt.sp": {"xwwlen": "xw_wlen", "xwrwlen": "xw_rwlen",
+                                       "xwrdet": "xw_rdet", "xwpre": "xw_pre_n"}}
+    for deck, pairs in bench.items():
+        inst = instances(ROOT / deck)
+        for mine, core in pairs.items():
+            assert farads(inst[mine][1]["c"]) == core_wire(core), (deck, mine)
+
+
+def test_a_changed_copy_is_seen(tmp_path):
+    # The comparison itself: read_margin with one N3 copy made wider must fail the N3 test.
+    text = (ROOT / "benches/read_margin.sp").read_text()
+    changed = re.sub(r"^(xg1\s.*?w=)1\.0u", r"\g<1>2.0u", text, count=1, flags=re.M)
+    assert changed != text
+    (tmp_path / "rm.sp").write_text(changed)
+    copies = {size(v) for k, v in instances(tmp_path / "rm.sp").items() if re.fullmatch(r"xg\d+", k)}
+    assert copies != {size(CELL["xn3"])}
+
+
+def test_a_deck_with_no_instances_fails(tmp_path):
+    (tmp_path / "x.sp").write_text("* title\n.end\n")
+    with pytest.raises(ValueError):
+        instances(tmp_path / "x.sp")
+    with pytest.raises(ValueError):
+        farads("eight")

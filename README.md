@@ -9,10 +9,12 @@ gated per row by WAZ, that pulls QZ toward the FGND rail during a write so that 
 through the single nMOS. In SLEEP the bitlines float at the level their own leakage sets, and the
 clock is gated at the control's first gate so nothing inside toggles.
 
-This is the first transistor cut of the whole macro (issue 2): every block is a hand-written SPICE
+This is the first transistor cut of the whole macro: every block is a hand-written SPICE
 subcircuit, the macro writes and reads at the typical corner, and every transistor row of the
-specification has its bench, run at its corners. Layout, the behavioural model, the self-test logic
-and the datasheet are not built yet; `signoff/pending` lists them.
+specification has its bench, run at its corners. The column's layout, the read path of the
+architecture's Revision 2 (precharge while idle, the replica's 0.3 VDD aim), the input-hold mend,
+the behavioural model, the self-test logic and the datasheet are not built yet; `signoff/pending`
+lists them.
 
 ## Block diagram
 
