@@ -44,12 +44,13 @@ Blocks, one file each in `cells/`: `wacell`, `precharge`, `sense_amp`, `write_dr
 
 ## Results
 
-From `signoff run signoff/plumram.toml` on commit c5d83fc, verdict OPEN; every figure is from the schematic (kit models, estimated wire loads), no layout yet.
+From `signoff run signoff/plumram.toml` on commit 9273847, verdict OPEN; every figure is from the schematic (kit models, estimated wire loads), no layout yet.
 
 | row | bench | status | figure (limit) and corners |
 |---|---|---|---|
 | access_time | read_access | pass | 4.68599 ns (at most 5) at ss_hot; 5 values from 2.4049 to 4.686 |
 | checkerboard | checkerboard | pass | 0 bits (at most 0) at tt; 5 values from 0 to 0 |
+| checkerboard_inverse | checkerboard_inverse | pass | 0 bits (at most 0) at tt; 5 values from 0 to 0 |
 | read_snm | read_snm | pass | 97.38921 mV (at least 60) at fs_hot, 3sigma of 30 samples; 10 values from 97.389 to 197.11 |
 | hold_drv | hold_drv | pass | 0.2484169 V (at most 0.6) at tt temp=125, 3sigma of 30 samples; 6 values from 0.11513 to 0.24842 |
 | standby_tt | standby | pass | 84.4021 nA (at most 200) at tt |
@@ -60,6 +61,7 @@ From `signoff run signoff/plumram.toml` on commit c5d83fc, verdict OPEN; every f
 | function | write_read | pass | 0 bits (at most 0) at tt; 5 values from 0 to 0 |
 | sleep_retention | sleep | pass | 0 bits (at most 0) at tt; 5 values from 0 to 0 |
 | read_disturb | checkerboard | pass | 0 cells (at most 0) at tt; 5 values from 0 to 0 |
+| read_disturb_inverse | checkerboard_inverse | pass | 0 cells (at most 0) at tt; 5 values from 0 to 0 |
 | bist_bench | bist | fail (in signoff/pending) | there is no [[bench]] named bist yet |
 | bist_reset | reset_test | fail (in signoff/pending) | there is no [[bench]] named reset_test yet |
 | flow_setup_slack | flow | fail (in signoff/pending) | there is no [[bench]] named flow yet |
@@ -73,18 +75,21 @@ From `signoff run signoff/plumram.toml` on commit c5d83fc, verdict OPEN; every f
 | control_tt | control_tt | pass | 0 checks (at most 0) at tt |
 
 The table was printed by `scripts/results_table.py` from that run's `report.json` (a clean clone
-with `bash .ci/run`, 8 cores). The planted fault (`tests/faults/assist_enable_polarity.patch`, the
-assist gate wired to ADIS instead of its inverse) was caught by `function_tt`: 32 bits read wrong
-at tt. Stretch rows, printed and gating nothing: access time 4.69 ns at ss_hot against 3.5 ns
-(missed at ss_hot, ss_cold and fs_hot), hold DRV 0.25 V against 0.45 V (met).
+with `bash .ci/run`, 8 cores, exit 0). The planted fault (`tests/faults/assist_enable_polarity.patch`,
+the assist gate wired to ADIS instead of its inverse) was caught: the faults check passed, 1 of 1.
+Stretch rows, printed and gating nothing: access time 4.69 ns at ss_hot against 3.5 ns (missed),
+hold DRV against 0.45 V (met).
 
-CI took 3,486 s of wall time on that run (design review R6's aim is 30 minutes: missed). ngspice
-CPU time per bench, summed over corners and samples (`scripts/bench_times.py`): checkerboard 9,827
-s (5 corners), sleep 2,452 s, write1 2,240 s (60 samples), read_access 2,017 s, read_margin 1,408 s
-(60 samples), write_read 1,371 s, control_tt 602 s, standby 490 s, active_current 299 s,
-decoder_tt 287 s, weak_write 163 s, hold_drv 113 s (90 samples), column_rw 75 s, read_snm 43 s
-(150 samples); 356.5 CPU-minutes in all, against the plan's target of 100 (missed: the checkerboard
-alone is 164). `benches/replica_tt.sp` is a design bench with no row, so `signoff run` does not run it.
+CI took 4,801 s of wall time on that run (Revision 2's budget: 45 minutes, aim 30: missed) and
+515.2 ngspice CPU-minutes (budget 250: missed), summed over corners and samples by
+`scripts/bench_times.py`: checkerboard_inverse 7,199 s and checkerboard 7,054 s (5 corners each),
+sleep 3,552 s, write1 3,482 s (60 samples), read_access 2,819 s, write_read 1,976 s, read_margin
+1,889 s (60 samples), standby 805 s, control_tt 793 s, active_current 475 s, decoder_tt 381 s,
+weak_write 196 s, hold_drv 151 s (90 samples), column_rw 91 s, read_snm 45 s (150 samples). The
+longest single run was checkerboard_inverse at ff_hot, 1,535 s (the 64-access deck of the first
+cut took 35 to 44 minutes a corner). Benches whose decks did not change ran about 40% longer than
+in the CI run of c5d83fc (write1 3,482 s against 2,240 s), so CPU figures compare only within one
+run. `benches/replica_tt.sp` is a design bench with no row, so `signoff run` does not run it.
 
 ## Design figures beside the rows
 

@@ -250,3 +250,28 @@ stand in `signoff/pending` with their figures.
   deck ran at every corner at reltol 1e-3.
 - Fix: the read_access deck alone runs at reltol 1e-4 (the kit note's remedy for SG13G2 MOS);
   it is seven cycles long, so the tighter tolerance costs a few CPU-minutes a corner.
+
+## Review of the first cut (architecture, Revision 2)
+
+### Input hold at ss_cold (open: doc/design_review.rst H1)
+
+- Seen by the review of the first cut, not by a row: with CEN, WEN, A and D launched 0.3 ns after
+  the CLK rise (as the user's flip-flops on the same clock launch them), reads and writes at
+  ss_cold returned wrong words and overwrote cells; launched 1.5 ns after the rise, the same
+  sequence ran clean, and fs_hot ran clean at 0.3 ns.
+- Cause: the control's flop clock lags CLK by its first gate and the inv_4 that drives 22 flops
+  (0.36 ns at ss_hot), while the pins reach the flops' D inputs and the CEN latch directly. Every
+  macro deck changed its inputs 5 ns from the edge, so no row could see it.
+- Fix: not made yet (signoff/pending, input_hold). The mend belongs in the control (the data paths
+  delayed past the clock's insertion delay, or the insertion delay taken out), with the macro decks'
+  inputs launched by a kit flip-flop on the bench's CLK so the rows check the interface as used.
+
+### One checkerboard run over half an hour (design review R13)
+
+- Seen in the CI run of c5d83fc: the 64-access checkerboard was 164 of 356.5 ngspice CPU-minutes,
+  35 to 44 minutes a corner, the longest jobs of CI.
+- Cause: 64 accesses of the whole macro (about 3,600 PSP devices, about 30 CPU-s an access at tt)
+  in one deck; a corner is one job on one core, so the deck set CI's floor.
+- Fix: two decks of 32 accesses (benches/checkerboard.sp, benches/checkerboard_inverse.sp, typed
+  out by benches/gen_macro.py), each presetting the opposite pattern by .ic so that every write
+  flips; the locked rows are split the same way. Their times are in the README's CI figures.
