@@ -5,10 +5,9 @@ control_tt: plumram control block, cycle sequence, SLEEP clock gating and standb
 * Outputs carry the loads of the control's header as kit gates, device instances and kit
 * cparasitic wires (subcircuits below).
 * RDET: a stand-in for the replica column in this block bench only (no ideal element): RWLEN
-* through a kit delay chain (sd3 + sd1, about 0.6 ns at tt) discharges a stand-in RBL, a NAND2
-* set-reset pair that PRE_N precharges. So RDET, like the replica's detector, rises about 0.6 ns
-* after RWLEN and stays high from the end of a read until the next read's PRE_N. The real
-* replica (cells/replica.sp) sets RDET in the core decks.
+* AND a kit delay of it (sd3 + sd1, about 0.6 ns at tt). So RDET, like the replica's detector,
+* rises about 0.6 ns after RWLEN and falls when RWLEN falls. The real replica (cells/replica.sp)
+* sets RDET in the core decks.
 *
 * Run 1 (0 to 127 ns), cycles at the CLK rises:
 *   10 write A=5   D=0x5555     | 20 read A=5 | 30 write ADIS=1 A=10 D=0xAAAA (no WA)
@@ -88,14 +87,10 @@ xdut clk cen wen sleep adis a0 a1 a2 a3
 + pre_n wlen rwlen we wa sae gclk vddc 0 control
 
 * ---- RDET stand-in for the replica (this block bench only) ----------------------------------
-* rwlen -> sd3 + sd1 delay (replica discharge time) -> rbl_s falls (latched) -> RDET rises;
-* PRE_N low sets rbl_s high again (precharge) -> RDET falls.
+* rwlen -> sd3 + sd1 delay (replica discharge time); RDET = RWLEN AND the delayed copy
 xr1   rd1 rwlen vddb 0 sg13g2_dlygate4sd3_1
 xr2   rd2 rd1 vddb 0 sg13g2_dlygate4sd1_1
-xr3   rd2n rd2 vddb 0 sg13g2_inv_1
-xr4   rbl_s pre_n rx vddb 0 sg13g2_nand2_1
-xr5   rx rbl_s rd2n vddb 0 sg13g2_nand2_1
-xr6   rdet rbl_s vddb 0 sg13g2_inv_1
+xr3   rdet rwlen rd2 vddb 0 sg13g2_and2_1
 xwrd  rdet 0 cparasitic c=5f
 
 * ---- loads ------------------------------------------------------------------------------------
@@ -313,10 +308,24 @@ if (t_clk_we_end_ns gt 9) | (t_clk_done_write_ns gt 9)
 end
 meas tran w1_sae max v(sae) from=10n to=19.9n
 meas tran w1_rwl max v(rwlen) from=10n to=19.9n
-meas tran w1_pre min v(pre_n) from=10n to=19.9n
-if (w1_sae gt vlo) | (w1_rwl gt vlo) | (w1_pre lt vhi)
+if (w1_sae gt vlo) | (w1_rwl gt vlo)
   let errors = errors + 1
-  echo "FAIL SAE, RWLEN or PRE_N moved in a write"
+  echo "FAIL SAE or RWLEN moved in a write"
+end
+* R9: the precharge is off before WE and WLEN rise and on again only after both fall
+let pre_r1 = -1
+let pre_f1 = -1
+meas tran pre_r1 when v(pre_n)=$&vh rise=1 td=9n
+meas tran pre_f1 when v(pre_n)=$&vh fall=1 td=9n
+if (pre_r1 lt 0) | (pre_f1 lt 0)
+  let nmiss = nmiss + 1
+end
+let t_pre_we_write_ns = (we_r1 - pre_r1)*1e9
+let t_pre_wl_write_ns = (wl_r1 - pre_r1)*1e9
+let t_we_pre_end_ns = (pre_f1 - we_f1)*1e9
+if (t_pre_we_write_ns le 0) | (t_pre_wl_write_ns lt 0.1) | (t_we_pre_end_ns le 0) | (pre_f1 lt wl_f1)
+  let errors = errors + 1
+  echo "FAIL PRE_N not high across WE and WLEN in a write"
 end
 
 * --- read at 20 ns ---
@@ -348,8 +357,8 @@ end
 if (rwl_f2 lt 0) | (rdet_r2 lt 0) | (sae_r2 lt 0) | (sae_f2 lt 0) | (go_f2 lt 0)
   let nmiss = nmiss + 1
 end
-let t_clk_pre_ns = (pre_f2 - tck2)*1e9
-let t_pre_low_ns = (pre_r2 - pre_f2)*1e9
+let t_clk_pre_ns = (pre_r2 - tck2)*1e9
+let t_sae_pre_end_ns = (pre_f2 - sae_f2)*1e9
 let t_pre_wl_gap_ns = (wl_r2 - pre_r2)*1e9
 let t_clk_wlen_ns = (wl_r2 - tck2)*1e9
 let t_rwl_wl_skew_ns = (rwl_r2 - wl_r2)*1e9
@@ -361,10 +370,10 @@ let t_sae_wl_off_ns = (wl_f2 - sae_r2)*1e9
 let t_sae_rwl_off_ns = (rwl_f2 - sae_r2)*1e9
 let t_clk_done_read_ns = (go_f2 - tck2)*1e9
 let t_clk_sae_end_ns = (sae_f2 - tck2)*1e9
-* PRE_N low about 0.5 ns
-if (t_pre_low_ns lt 0.3) | (t_pre_low_ns gt 0.9)
+* R9: the precharge back on only after SAE and WLEN have fallen
+if (t_sae_pre_end_ns le 0) | (pre_f2 lt wl_f2) | (pre_f2 lt rwl_f2)
   let errors = errors + 1
-  echo "FAIL PRE_N low time"
+  echo "FAIL PRE_N low before SAE, WLEN or RWLEN fell"
 end
 if t_pre_wl_gap_ns lt 0.1
   let errors = errors + 1
@@ -378,10 +387,10 @@ if (t_sae_width_ns lt 0.2) | (t_sae_width_ns gt 1)
   let errors = errors + 1
   echo "FAIL SAE width"
 end
-* WLEN/RWLEN fall right after SAE rises: after it, within 0.3 ns
-if (t_sae_wl_off_ns lt 0) | (t_sae_wl_off_ns gt 0.3) | (t_sae_rwl_off_ns lt 0) | (t_sae_rwl_off_ns gt 0.3)
+* WLEN falls right after SAE rises (within 0.3 ns); RWLEN only after SAE has fallen (RDET holds SAE)
+if (t_sae_wl_off_ns lt 0) | (t_sae_wl_off_ns gt 0.3) | (rwl_f2 lt sae_f2)
   let errors = errors + 1
-  echo "FAIL WLEN or RWLEN not ended right after SAE"
+  echo "FAIL WLEN not ended right after SAE, or RWLEN ended before SAE"
 end
 if (t_clk_sae_end_ns gt 9) | (t_clk_done_read_ns gt 9)
   let errors = errors + 1
@@ -409,7 +418,7 @@ meas tran c4_we max v(we) from=40n to=49.9n
 meas tran c4_wa max v(wa) from=40n to=49.9n
 meas tran c4_sae max v(sae) from=40n to=49.9n
 meas tran c4_rwl max v(rwlen) from=40n to=49.9n
-meas tran c4_pre min v(pre_n) from=40n to=49.9n
+meas tran c4_pre max v(pre_n) from=40n to=49.9n
 meas tran c4_ar0 max v(ar0) from=36n to=49.9n
 meas tran c4_dr0 max v(dr0) from=36n to=49.9n
 meas tran c4_fck max v(xdut.fck) from=36n to=49.9n
@@ -417,9 +426,9 @@ if (c4_wl gt vlo) | (c4_we gt vlo) | (c4_wa gt vlo) | (c4_sae gt vlo) | (c4_rwl 
   let errors = errors + 1
   echo "FAIL a pulse in a CEN = 1 cycle"
 end
-if (c4_pre lt vhi) | (c4_ar0 gt vlo) | (c4_dr0 gt vlo) | (c4_fck gt vlo)
+if (c4_pre gt vlo) | (c4_ar0 gt vlo) | (c4_dr0 gt vlo) | (c4_fck gt vlo)
   let errors = errors + 1
-  echo "FAIL PRE_N, AR, DR or the flops' clock moved in a CEN = 1 cycle"
+  echo "FAIL PRE_N left the precharge, or AR, DR or the flops' clock moved, in a CEN = 1 cycle"
 end
 
 * --- R4: write at 50 ns, SLEEP rises at 50.2 ns: full WL and WA ---
@@ -459,6 +468,13 @@ foreach nd gclk xdut.fck pre_n wlen rwlen we wa sae xdut.gclk_n xdut.fck_n xdut.
 end
 if n_toggle_sleep gt 0.5
   let errors = errors + 1
+end
+* R9: the SLEEP pin holds the precharge off
+meas tran sl_pre1 min v(pre_n) from=56n to=71.9n
+meas tran sl_pre2 min v(pre_n) from=87n to=96.9n
+if (sl_pre1 lt vhi) | (sl_pre2 lt vhi)
+  let errors = errors + 1
+  echo "FAIL PRE_N low in SLEEP"
 end
 * largest bump (coupling from CLK, not a transition) on a gated net, for the record
 let sleep_bump_mv = 0
@@ -611,6 +627,8 @@ let ak = v(wa) gt vh
 let n_wa = mean((ak[1,nt-1] - ak[0,nt-2]) gt 0.5)*(nt-1)
 let ek2 = v(we) gt vh
 let n_we = mean((ek2[1,nt-1] - ek2[0,nt-2]) gt 0.5)*(nt-1)
+* PRE_N falls at the end of each awake cycle (7) and at each release of SLEEP (2), less the
+* write at 50 ns, which SLEEP follows: 8
 let pk = v(pre_n) lt vh
 let n_pre = mean((pk[1,nt-1] - pk[0,nt-2]) gt 0.5)*(nt-1)
 let rk = v(rwlen) gt vh
@@ -619,9 +637,9 @@ if abs(n_wlen - 7) gt 0.5
   let errors = errors + 1
   echo "FAIL WLEN pulses $&n_wlen (7 expected)"
 end
-if (abs(n_sae - 3) gt 0.5) | (abs(n_rwl - 3) gt 0.5) | (abs(n_pre - 3) gt 0.5)
+if (abs(n_sae - 3) gt 0.5) | (abs(n_rwl - 3) gt 0.5) | (abs(n_pre - 8) gt 0.5)
   let errors = errors + 1
-  echo "FAIL SAE, RWLEN or PRE_N pulses $&n_sae $&n_rwl $&n_pre (3 each expected)"
+  echo "FAIL SAE, RWLEN or PRE_N pulses $&n_sae $&n_rwl $&n_pre (3, 3 and 8 expected)"
 end
 if (abs(n_wa - 3) gt 0.5) | (abs(n_we - 4) gt 0.5)
   let errors = errors + 1
@@ -640,7 +658,11 @@ while kc le 11
   meas tran ls max v(sae) from=$&tw0 to=$&tw1
   meas tran lg max v(xdut.go) from=$&tw0 to=$&tw1
   meas tran lp min v(pre_n) from=$&tw0 to=$&tw1
-  if (lw gt vlo) | (lr gt vlo) | (lwe gt vlo) | (la gt vlo) | (ls gt vlo) | (lg gt vlo) | (lp lt vhi)
+  meas tran lpx max v(pre_n) from=$&tw0 to=$&tw1
+  * precharge on in the last ns of an awake cycle, off in SLEEP (cycles 5, 6 and 8)
+  let asleep = (kc eq 5) | (kc eq 6) | (kc eq 8)
+  let lpbad = (asleep & (lp lt vhi)) | ((asleep eq 0) & (lpx gt vlo))
+  if (lw gt vlo) | (lr gt vlo) | (lwe gt vlo) | (la gt vlo) | (ls gt vlo) | (lg gt vlo) | lpbad
     let n_late = n_late + 1
     echo "FAIL a pulse still on in the last ns of cycle $&kc"
   end
@@ -661,7 +683,9 @@ else
   echo "t_clk_gclk_ns = $&t_clk_gclk_ns"
   echo "t_clk_fck_ns = $&t_clk_fck_ns"
   echo "t_clk_pre_ns = $&t_clk_pre_ns"
-  echo "t_pre_low_ns = $&t_pre_low_ns"
+  echo "t_sae_pre_end_ns = $&t_sae_pre_end_ns"
+  echo "t_pre_we_write_ns = $&t_pre_we_write_ns"
+  echo "t_we_pre_end_ns = $&t_we_pre_end_ns"
   echo "t_pre_wl_gap_ns = $&t_pre_wl_gap_ns"
   echo "t_clk_wlen_ns = $&t_clk_wlen_ns"
   echo "t_rwl_wl_skew_ns = $&t_rwl_wl_skew_ns"

@@ -5,11 +5,14 @@
                                             checkerboard_inverse,
                                             active_current,sleep,weak_write,standby}.sp
 
-Every deck instantiates plumram_core (cells/plumram_core.sp) and drives its pins the same way: a
-piecewise-linear source per pin through a kit buffer (sg13g2_buf_2, CLK through sg13g2_buf_4) with
-its own supply, so each pin sees real edges and a real source impedance and the macro's supply
-current is only the macro's. Each Q drives a kit flip-flop's D input (sg13g2_dfrbpq_1) and 10 fF of
-wire. Inputs change 5 ns before the CLK rise they are sampled at (half a 100 MHz period of setup).
+Every deck instantiates plumram_core (cells/plumram_core.sp) and drives its pins as the user's
+logic does: CLK through a kit buffer (sg13g2_buf_8), and every synchronous input that changes
+(CEN, WEN, A, D) from a kit flip-flop (sg13g2_dfrbp_1) clocked by that same CLK net, so each input
+moves one clock-to-Q after the CLK rise before the one that samples it (the hold case of design
+review H1). SLEEP, which the decks move at chosen times, and pins that never change come from a
+source through a kit buffer (sg13g2_buf_2). The bench's drivers have their own supply, so the
+macro's supply current is only the macro's. Each Q carries a kit flip-flop's D input (1.42 fF,
+sg13g2_dfrbpq_1 in the kit's typical Liberty) and 10 fF of wire as one capacitor.
 Data that is not under test is preset in the cells by .ic; a cell's storage nets are q and qz.
 
 Figures are taken with 'meas ... find ... at=' (which always measures) or, for delays, 'when'
@@ -21,6 +24,11 @@ from pathlib import Path
 WORDS, BITS = 16, 16
 PERIOD = 10.0          # ns, 100 MHz
 EDGE = 0.05            # ns, source edge before the kit buffer shapes it
+LAUNCH = 0.75 * PERIOD # ns: a launch flop's D moves this long before the cycle's start (2.5 ns
+                       # before the CLK rise that launches it)
+WAKE = (2.0, 1.0, 0.5, 0.25)  # ns: SLEEP released this long before a read's CLK rise (R12)
+RESET = 1.0            # ns: the launch flops are held reset until then
+Q_LOAD = "11.42f"      # a kit flop's D input (1.42 fF) and 10 fF of wire
 CELL = "xcore.xcol{bit}.xcell{word}"   # a cell's instance path: bit = column, word = row
 HERE = Path(__file__).resolve().parent
 
@@ -43,11 +51,21 @@ class Pin:
             raise ValueError(f"{self.name}: an edge at {t} ns overlaps the one at {last_t} ns")
         self.points += [(t, last_level), (t + EDGE, level)]
 
-    def source(self):
-        if len(self.points) == 1:
-            return f"V{self.name}_s {self.name}_s 0 {'{vdd}' if self.points[0][1] else '0'}"
-        pairs = " ".join(f"{t:g}n {{{lvl}*vdd}}" if lvl else f"{t:g}n 0" for t, lvl in self.points)
-        return f"V{self.name}_s {self.name}_s 0 pwl({pairs})"
+    def changes(self):
+        return len(self.points) > 1
+
+    def source(self, node=None, shift=0.0, invert=False):
+        """The pin's PWL source on `node`, its times moved by `shift` ns, levels inverted on request."""
+        node = node or f"{self.name}_s"
+        lvl = (lambda v: 1 - v) if invert else (lambda v: v)
+        if not self.changes():
+            return f"V{self.name}_s {node} 0 {'{vdd}' if lvl(self.points[0][1]) else '0'}"
+        pts = [(0.0, self.points[0][1])] + [(t + shift, v) for t, v in self.points[1:]]
+        if pts[1][0] < RESET:
+            raise ValueError(f"{self.name}: its first change at {self.points[1][0]} ns comes before "
+                             f"the launch flops leave reset")
+        pairs = " ".join(f"{t:g}n {{vdd}}" if lvl(v) else f"{t:g}n 0" for t, v in pts)
+        return f"V{self.name}_s {node} 0 pwl({pairs})"
 
 
 class Bench:
@@ -63,18 +81,20 @@ class Bench:
         self.pins["wen"].points = [(0.0, 1)]
         self.pins["adis"].points = [(0.0, adis)]
         self.t = 0.0                                 # start of the next cycle (inputs change here)
-        self.reads = []                              # (sample time, expected word, label)
+        self.reads = []                              # (sample time, expected word, label, tally)
         self.cell_checks = []                        # (time, expected memory, label)
         self.log = []                                # what went in, for the deck to echo
         self.probes = []                             # more nodes that the deck's own figures read
+        self.extra_sources = []                      # bench instruments (switches and their sources)
 
     # -- cycles ------------------------------------------------------------------------------
-    def cycle(self, op=None, addr=0, data=0, clock=True, inputs_at=0.0, expect=None):
-        """One 10 ns cycle: inputs set at its start (or inputs_at ns from it: -4.7 is 0.3 ns after the
-        previous CLK rise), CLK rises 5 ns in and falls at 10 ns. `expect` is what a write leaves in
-        the word where that is not the data (an unassisted write)."""
+    def cycle(self, op=None, addr=0, data=0, clock=True, expect=None, tally="errors"):
+        """One 10 ns cycle: CLK rises 5 ns in and falls at 10 ns (clock="rise": rises and stays
+        high). Its inputs are launched by the bench's flops at the previous CLK rise. `expect` is
+        what a write leaves in the word where that is not the data (an unassisted write); a read's
+        wrong bits add to `tally`."""
         t0 = self.t
-        t_in = t0 + inputs_at
+        t_in = t0
         self.pins["cen"].set(t_in, 0 if op else 1)
         self.pins["wen"].set(t_in, 0 if op == "w" else 1)
         if op:
@@ -88,11 +108,12 @@ class Bench:
         edge = t0 + PERIOD / 2
         if clock:
             self.pins["clk"].set(edge, 1)
-            self.pins["clk"].set(t0 + PERIOD, 0)
+            if clock != "rise":
+                self.pins["clk"].set(t0 + PERIOD, 0)
         if op == "r":
             # Q is valid within the access time and held to the next read: sample before the next edge
             label = f"r{len(self.reads)}w{addr}"
-            self.reads.append((edge + PERIOD - 0.5, self.mem[addr], label))
+            self.reads.append((edge + PERIOD - 0.5, self.mem[addr], label, tally))
             self.log.append((label, addr, self.mem[addr]))
         self.t = t0 + PERIOD
         return edge
@@ -116,17 +137,27 @@ class Bench:
                  "Vddb vddb 0 {vdd}",
                  "XCORE clk cen wen sleep adis a0 a1 a2 a3 " + " ".join(f"d{b}" for b in range(BITS)) + " "
                  + " ".join(f"q{b}" for b in range(BITS)) + " 0 vdd 0 plumram_core"]
-        lines.append("* pin drivers: a source through a kit buffer, with a short wire to the pin")
+        lines.append("* pin drivers, each with a short wire to the pin: CLK and SLEEP through kit buffers; the")
+        lines.append("* synchronous inputs that change from kit flops on the same CLK net (held reset until")
+        lines.append(f"* {RESET:g} ns; a pin that starts at 1 takes the flop's Q_N), the static ones through buffers")
+        lines.append(f"Vrstb rstb 0 pwl(0 0 {RESET:g}n 0 {RESET + EDGE:g}n {{vdd}})")
         for name, pin in self.pins.items():
-            lines.append(pin.source())
-            buf = "sg13g2_buf_4" if name == "clk" else "sg13g2_buf_2"
-            lines.append(f"Xdrv_{name} {name} {name}_s vddb 0 {buf}")
+            if name in ("clk", "sleep") or not pin.changes():
+                lines.append(pin.source())
+                buf = "sg13g2_buf_8" if name == "clk" else "sg13g2_buf_2"
+                lines.append(f"Xdrv_{name} {name} {name}_s vddb 0 {buf}")
+            else:
+                high = pin.points[0][1] == 1
+                lines.append(pin.source(f"{name}_dn", shift=-LAUNCH, invert=high))
+                q, qn = (f"{name}_nc", name) if high else (name, f"{name}_nc")
+                lines.append(f"Xdrv_{name} {q} {qn} clk {name}_dn rstb vddb 0 sg13g2_dfrbp_1")
             lines.append(f"xw_{name} {name} 0 cparasitic c=5f")
-        lines.append("* Q loads: a kit flip-flop's D input (its clock held low) and 10 fF of wire each")
-        lines.append("Vqclk qclk 0 0")
+        lines.append("* Q loads: a kit flip-flop's D input and 10 fF of wire each, as one capacitor")
         for b in range(BITS):
-            lines.append(f"Xld{b} ldq{b} qclk q{b} vddb vddb 0 sg13g2_dfrbpq_1")
-            lines.append(f"xwq{b} q{b} 0 cparasitic c=10f")
+            lines.append(f"xwq{b} q{b} 0 cparasitic c={Q_LOAD}")
+        if self.extra_sources:
+            lines.append("* bench instruments")
+            lines += self.extra_sources
         lines.append("* stored data before the first cycle (the words not under test hold their own pattern)")
         for w in range(WORDS):
             for b, v in enumerate(bits_of(self.preset[w])):
@@ -148,11 +179,12 @@ class Bench:
         # 512 forced nodes did not converge in 15 minutes); two idle cycles settle the rest first.
         lines.append(tran or f"tran 20p {t_end:g}n 0 0.2n uic")
         lines.append("let vh = 0.5*v(vdd)[0]")
-        lines.append("let errors = 0")
-        for t, word, label in self.reads:
+        for tally in sorted({r[3] for r in self.reads} | {"errors"}):
+            lines.append(f"let {tally} = 0")
+        for t, word, label, tally in self.reads:
             for b, v in enumerate(bits_of(word)):
                 lines.append(f"meas tran {label}b{b} find v(q{b}) at={t:g}n")
-                lines.append(f"let errors = errors + (({label}b{b} gt vh) ne {v})")
+                lines.append(f"let {tally} = {tally} + (({label}b{b} gt vh) ne {v})")
         for item in self.log:
             if isinstance(item, str):
                 lines.append(item)
@@ -309,40 +341,87 @@ def weak_write():
 
 def sleep():
     # R4 and the second review's case 1: SLEEP raised 0.2, 0.8, 2 and 4 ns after a write's CLK edge,
-    # with CLK running or stopped, released in either CLK phase with CEN = 1, and once released with
-    # the first access's CEN, WEN, address and data arriving 0.3 ns after a CLK rise (CLK high).
-    # Every written word is read back and every cell checked at the end.
+    # with CLK running, stopped low or stopped high (R9), released in either CLK phase with CEN = 1,
+    # and once released with the first access's CEN, WEN, address and data launched at the same CLK
+    # rise. Every written word is read back and every cell checked; PRE_N must stay high (precharge
+    # off) through every SLEEP window. Then the wake cases (R12): asleep with every BL and RBL pulled
+    # to 0 V by bench switches (a long SLEEP over zeros), SLEEP released t ns before a read's CLK
+    # rise for t in WAKE; each read's wrong bits and the word's cells after it are tallied apart, and
+    # t_wake_ns is the shortest t from which every longer one read right.
     preset = [(0x3C3C + 0x0101 * w) & 0xFFFF for w in range(WORDS)]
     b = Bench("sleep", "data written just before SLEEP survives and reads back; SLEEP at 0.2, 0.8, 2 and "
-              "4 ns after a write edge, CLK running and stopped, released in both CLK phases (R4)", preset)
+              "4 ns after a write edge, CLK running, stopped low and stopped high, released in both CLK "
+              "phases (R4, R9); wake from bitlines at 0 V (R12)", preset)
     sl = b.pins["sleep"]
+    clk = b.pins["clk"]
+    windows = []                                    # (from, to) ns: asleep, no cycle running
     b.idle(2)
-    cases = [(3, 0.2, True, "high"), (5, 0.8, False, "low"), (9, 2.0, True, "low"), (12, 4.0, False, "high")]
-    for word, delay, running, release in cases:
+    cases = [(3, 0.2, "running", "high"), (5, 0.8, "low", "low"), (9, 2.0, "running", "low"),
+             (12, 4.0, "high", "high")]
+    for word, delay, clock, release in cases:
         data = complement(b.mem[word])
-        edge = b.cycle("w", word, data)
+        edge = b.cycle("w", word, data, clock="rise" if clock == "high" else True)
         sl.set(edge + delay, 1)
-        b.idle(3, clock=running)                    # SLEEP with CEN = 1; CLK running or stopped
-        if not running:
+        b.idle(3, clock=clock == "running")         # SLEEP with CEN = 1; CLK running or stopped
+        if clock == "high":
+            clk.set(b.t - 1.0, 0)
+        if clock != "running":
             b.idle(1, clock=True)
         # release: in the CLK-high phase (edge + 1 ns) or the low phase (edge + 6 ns) of the next cycle
         t_rel = b.t + (PERIOD / 2 + 1.0 if release == "high" else 1.0)
+        windows.append((edge + delay + 5.0, t_rel))
         sl.set(t_rel, 0)
         b.idle(1)
         b.cycle("r", word)
     # Second review, case 1: asleep with CLK running; at a CLK rise the user's flops launch SLEEP = 0
-    # with CEN = 0, WEN = 0, address and data, arriving 0.3 ns later while CLK is high. The next CLK
-    # rise must be the first access: a write of word 7, no partial access at the earlier edge.
+    # with CEN = 0, WEN = 0, address and data, arriving about 0.3 ns later while CLK is high. The
+    # next CLK rise must be the first access: a write of word 7, no partial access at the earlier edge.
     b.cycle(None)
     sl.set(b.t - PERIOD + 0.3, 1)
     b.idle(2)
     word, data = 7, complement(b.mem[7])
-    b.cycle("w", word, data, inputs_at=-PERIOD / 2 + 0.3)
-    sl.set(b.t - PERIOD - PERIOD / 2 + 0.3, 0)
+    sl.set(b.t - PERIOD / 2 + 0.3, 0)
+    windows.append((b.t - 2 * PERIOD, b.t - PERIOD / 2))
+    b.cycle("w", word, data)
     b.cycle("r", word)
     b.idle(1)
     b.check_cells("end")
-    return b.deck(figures=("errors", "cell_errors"))
+    # Wake cases (R12), after the final cell check: a too-early wake may misread and disturb the word
+    dump = Pin("bldump")
+    wake = []
+    for k, t in enumerate(WAKE):
+        word = (2 + 5 * k) % WORDS
+        b.cycle(None)
+        sl.set(b.t - PERIOD + 0.5, 1)               # asleep in the CLK-low phase
+        dump.set(b.t - PERIOD + 1.5, 1)             # bitlines pulled to 0 V while asleep
+        t_rel = b.t + PERIOD / 2 - t
+        dump.set(t_rel - 0.1, 0)
+        sl.set(t_rel, 0)
+        b.cycle("r", word, tally=f"wake_{k}")
+        wake.append((k, t, word, b.t - 0.5))
+    b.idle(1)
+    b.probes += ["pre_n".join(["xcore.", ""])]
+    ctl = ["let precharge_in_sleep = 0"]
+    for i, (t0, t1) in enumerate(windows):
+        ctl.append(f"meas tran slpre{i} min v(xcore.pre_n) from={t0:g}n to={t1:g}n")
+        ctl.append(f"let precharge_in_sleep = precharge_in_sleep + (slpre{i} lt vh)")
+    for k, t, word, at in wake:
+        for bit, v in enumerate(bits_of(b.mem[word])):
+            cell = CELL.format(bit=bit, word=word)
+            b.probes.append(f"{cell}.q")
+            ctl.append(f"meas tran wk{k}c{bit} find v({cell}.q) at={at:g}n")
+            ctl.append(f"let wake_{k} = wake_{k} + ((wk{k}c{bit} gt vh) ne {v})")
+        ctl.append(f'echo "wake_{t:g}ns_errors = $&wake_{k}"')
+    # t_wake: the shortest release distance from which every longer one read right (99 if none)
+    ctl.append("let t_wake_ns = 99")
+    ctl.append("let wake_ok = 1")
+    for k, t, _, _ in sorted(wake, key=lambda w: -w[1]):
+        ctl.append(f"if wake_ok & (wake_{k} eq 0)\n  let t_wake_ns = {t:g}\nelse\n  let wake_ok = 0\nend")
+    b.extra_sources.append(dump.source())
+    b.extra_sources += [f"Sdump{bit} xcore.xcol{bit}.bl 0 bldump_s 0 bldump" for bit in range(BITS)]
+    b.extra_sources += ["Sdumpr xcore.xrep.rbl 0 bldump_s 0 bldump",
+                        ".model bldump sw vt={0.5*vdd} vh=0 ron=100 roff=1e13"]
+    return b.deck("\n".join(ctl), figures=("errors", "cell_errors", "precharge_in_sleep", "t_wake_ns"))
 
 
 def sec(ns):
@@ -353,13 +432,14 @@ def sec(ns):
 def standby():
     # Four copies of the macro in one deck, each on its own supply and holding one pattern (all 0,
     # all 1, checkerboard, inverse) set by .ic: the patterns are simulated at once and the worst is
-    # printed. SLEEP = 1, CEN = 1, WEN = 1 throughout (the pin contract). CLK is stopped while the
-    # floating bitlines settle to the level that their own leakage sets (their time constant is
-    # milliseconds at tt, so the settling runs with a long TMAX), then runs at 100 MHz: the current
-    # is averaged over the last 0.5 ms of the settling and over 8 clock periods, and the worse counts.
+    # printed. SLEEP = 1, CEN = 1, WEN = 1 throughout (the pin contract). CLK is stopped high (R9)
+    # while the floating bitlines settle to the level that their own leakage sets (their time
+    # constant is milliseconds at tt, so the settling runs with a long TMAX), then runs at 100 MHz,
+    # then stops low: the current is averaged over the last 0.5 ms of the settling, over 8 clock
+    # periods and over the last 1 us stopped low, and the worst counts.
     cb = checkerboard_pattern()
     patterns = {"all0": [0] * WORDS, "all1": [0xFFFF] * WORDS, "cb": cb, "icb": [complement(x) for x in cb]}
-    settle, run = 6e6, 100.0              # ns: 6 ms static, then 100 ns of clock
+    settle, run, low = 6e6, 100.0, 2000.0  # ns: 6 ms stopped high, 100 ns of clock, 2 us stopped low
     lines = ["* standby: macro standby current in SLEEP with worst-case stored data (R3, R6), CLK stopped and running",
              "* Generated by benches/gen_macro.py; edit the generator, not this file.",
              ".include cells/column.sp",
@@ -373,19 +453,20 @@ def standby():
     for name, level in static.items():
         lines.append(f"V{name}_s {name}_s 0 {'{vdd}' if level else '0'}")
         lines.append(f"Xdrv_{name} {name} {name}_s vddb 0 sg13g2_buf_2")
-    edges = []
+    edges = [f"{sec(1)} 0", f"{sec(1.05)} {{vdd}}", f"{sec(settle)} {{vdd}}", f"{sec(settle + 0.05)} 0"]
     t = settle
     while t < settle + run:
         edges += [f"{sec(t + 5)} 0", f"{sec(t + 5.05)} {{vdd}}", f"{sec(t + 10)} {{vdd}}", f"{sec(t + 10.05)} 0"]
         t += PERIOD
     lines.append(f"Vclk_s clk_s 0 pwl(0 0 {' '.join(edges)})")
+    t_end = t + low
     lines.append("Xdrv_clk clk clk_s vddb 0 sg13g2_buf_4")
     pins = "clk cen wen sleep adis " + " ".join(f"a{i}" for i in range(4)) + " " + " ".join(f"d{b}" for b in range(BITS))
     for name, words in patterns.items():
         lines.append(f"Vdd_{name} vdd_{name} 0 {{vdd}}")
         lines.append(f"X{name} {pins} " + " ".join(f"q{b}_{name}" for b in range(BITS)) + f" 0 vdd_{name} 0 plumram_core")
         for b in range(BITS):
-            lines.append(f"Xld{b}_{name} ldq{b}_{name} 0 q{b}_{name} vddb vddb 0 sg13g2_dfrbpq_1")
+            lines.append(f"xwq{b}_{name} q{b}_{name} 0 cparasitic c={Q_LOAD}")
         for w in range(WORDS):
             for b, v in enumerate(bits_of(words[w])):
                 cell = CELL.replace("xcore", f"x{name}").format(bit=b, word=w)
@@ -394,14 +475,16 @@ def standby():
     lines.append(".option method=gear reltol=1e-3 klu")
     lines += [".control", "set num_threads=1",
               f"* TMAX 20 us while everything is static; the clock's edges are breakpoints of its source",
-              f"tran 1n {sec(settle + run)} 0 20u uic",
+              f"tran 1n {sec(t_end)} 0 20u uic",
               "let i_standby_na = 0"]
     for name in patterns:
         lines.append(f"meas tran st_{name} avg vdd_{name}#branch from={sec(settle - 5e5)} to={sec(settle)}")
         lines.append(f"meas tran ck_{name} avg vdd_{name}#branch from={sec(settle + 20)} to={sec(settle + run)}")
-        lines.append(f"let i_{name}_stopped_na = -st_{name}*1e9")
+        lines.append(f"meas tran lo_{name} avg vdd_{name}#branch from={sec(t_end - 1000)} to={sec(t_end)}")
+        lines.append(f"let i_{name}_stopped_high_na = -st_{name}*1e9")
         lines.append(f"let i_{name}_clocked_na = -ck_{name}*1e9")
-        for kind in ("stopped", "clocked"):
+        lines.append(f"let i_{name}_stopped_low_na = -lo_{name}*1e9")
+        for kind in ("stopped_high", "clocked", "stopped_low"):
             lines.append(f"if i_{name}_{kind}_na gt i_standby_na\n  let i_standby_na = i_{name}_{kind}_na\nend")
             lines.append(f'echo "i_{name}_{kind}_na = $&i_{name}_{kind}_na"')
     lines += ['echo "i_standby_na = $&i_standby_na"', "rusage totalcputime", ".endc", ".end"]

@@ -4,11 +4,10 @@ read_margin: sense margin at SAE of a far-end read-0 (design review R2), cell, r
 * read; cells 1..15 hold 1, so their N3 leakage lifts BL against the read (the worse case).
 * WL0 comes from the row decoder itself (cells/row_decoder.sp, address 0, WA = 0), carrying the
 * 15 other columns' N3 gates and the row wire; WAZ0 from the same row driver.
-* SAE comes from RDET through the control's own path (cells/control.sp, FIRED/SAE): set_n =
-* NAND2(RDET, rwl_i), the FIRED NAND2 latch held by GO, SAE = FIRED AND NOT DLY(FIRED)
-* (two dlygate4sd3 + nor2b), buffer buf_4; WLEN and RWLEN come from the same n1 = NAND3(T2, RD,
-* FH_N) as in the control (nand2 + buf_4, inv + buf_1), so FIRED ends the WL as in the macro.
-* GO, T2 and PRE_N come from PWL sources through kit buffers (the control's earlier stages);
+* SAE comes from RDET through the control's own path (cells/control.sp): the FIRED latch ends
+* WLEN, SAE = NAND2(RDET, NOT DLY(FIRED)) and inv_4; WLEN and RWLEN open when PRE_N is high, as
+* in the control (nand3, nand2 + buf_4; nand3, inv + buf_1).
+* GO and PRE_N come from PWL sources through kit buffers (the control's earlier stages);
 * every net has its next stage's load: WLEN the decoder's 16 NAND3 inputs, PRE_N the 15
 * other columns' precharge gates, SAE the 15 other sense amps' SAE gates, plus the core's wires.
 * Mismatch: every device draws its own sample (signoff's --samples), so cell, replica and sense
@@ -35,29 +34,31 @@ vdd vdd 0 {vdd}
 * nodes); 1 pA per volt is under 1e-6 of the read current and of the sense amp's drive.
 .option rshunt=1e12
 
-* ---- control stages before this path: GO, T2, PRE_N from PWL sources through kit buffers ----
-* GO 0.3 to 5.5 ns (buf_2 as gob in the control); PRE_N low 0.4 to 0.9 ns (buf_4);
-* T2 rises 0.15 ns after PRE_N rises (>= 0.1 ns at the buffer outputs) until GO falls.
+* ---- control stages before this path: GO and PRE_N from PWL sources through kit buffers ----
+* GO 0.3 to 5.5 ns (buf_2 as gob in the control); PRE_N (buf_4) high from 0.45 ns, after GO as
+* in the control, and low again at 5.6 ns, after GO falls.
 vgo  gos  0 pwl(0 0 0.3n 0 0.33n {vdd} 5.5n {vdd} 5.53n 0)
-vpre pres 0 pwl(0 {vdd} 0.4n {vdd} 0.43n 0 0.9n 0 0.93n {vdd})
-vt2  t2s  0 pwl(0 0 1.05n 0 1.08n {vdd} 5.5n {vdd} 5.53n 0)
+vpre pres 0 pwl(0 0 0.45n 0 0.48n {vdd} 5.6n {vdd} 5.63n 0)
 xbgo  gob   gos  vdd 0 sg13g2_buf_2
 xbpre pre_n pres vdd 0 sg13g2_buf_4
-xbt2  t2    t2s  vdd 0 sg13g2_buf_1
 
 * ---- the control's read path (cells/control.sp; a read: RD = 1, WRT = 0 so n2 = 1) ----
-xn1   n1 t2 vdd fh_n vdd 0 sg13g2_nand3_1
+xrgo  rgo gob vdd vdd 0 sg13g2_and2_1
+xn1   n1 pre_n rgo fh_n vdd 0 sg13g2_nand3_1
+xn1r  n1r pre_n rgo fdl_n vdd 0 sg13g2_nand3_1
 xwl   wlen_i n1 vdd vdd 0 sg13g2_nand2_1
 xwlb  wlen wlen_i vdd 0 sg13g2_buf_4
-xrw   rwl_i n1 vdd 0 sg13g2_inv_1
+xrw   rwl_i n1r vdd 0 sg13g2_inv_1
 xrwb  rwlen rwl_i vdd 0 sg13g2_buf_1
 xsn   set_n rdet rwl_i vdd 0 sg13g2_nand2_1
 xfi   fired set_n fh_n vdd 0 sg13g2_nand2_1
 xfh   fh_n fired gob vdd 0 sg13g2_nand2_1
 xfdl1 fdl1 fired vdd 0 sg13g2_dlygate4sd3_1
-xfdl  fdl fdl1 vdd 0 sg13g2_dlygate4sd3_1
-xsae  sae_i fdl fired vdd 0 sg13g2_nor2b_1
-xsaeb sae sae_i vdd 0 sg13g2_buf_4
+xfdl2 fdl2 fdl1 vdd 0 sg13g2_dlygate4sd3_1
+xfdl  fdl fired fdl2 vdd 0 sg13g2_and2_1
+xfdn  fdl_n fdl vdd 0 sg13g2_inv_1
+xsae  sae_n rdet fdl_n vdd 0 sg13g2_nand2_2
+xsaeb sae sae_n vdd 0 sg13g2_inv_4
 * core wires (plumram_core): WLEN, RWLEN, RDET 4 fF; PRE_N, SAE 12 fF
 xw_wlen  wlen  0 cparasitic c=4f
 xw_rwlen rwlen 0 cparasitic c=4f

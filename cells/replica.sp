@@ -1,25 +1,4 @@
-* replica: replica bitline column that times SAE in plumram (design review R2).
-* Ports (doc/blocks.md): RWLEN PRE_N RDET VDD VSS.
-*
-* RWLEN -> copy of the row decoder's WL driver (NAND3 + inverter, the other NAND3 inputs tied
-* to VDD) -> RWL, loaded as a real WL: 16 cell gates and the WL wire, the k replica cells at
-* the far end. The k = 3 replica cells (wacell_rep: QZ tied to VDD, so Q is held by N2 and every
-* read is a read-0 through N3 and N2 in series, as in a real cell) discharge RBL, which carries
-* 2k = 6 bitline loads (blunit), each with its own precharge on PRE_N. RBL thus falls at half
-* the rate of a real read-0 bitline: when it crosses the detector's threshold (about VDD/2,
-* the sense amp's own threshold), a nominal real read-0 BL has fallen about VDD.
-* Why k = 3: the replica's current spread falls as 1/sqrt(k) (sigma of one cell's read current
-* over sqrt(3)), so an early SAE from a fast replica is rarer; k = 3 keeps RBL at 6 bitline
-* loads and PRE_N at 6 extra precharge gates. Figures: benches/replica_tt.sp,
-* benches/read_margin.sp.
-*
-* Detector: a copy of the sense amp's input stage (cells/sense_amp.sp, devices xsh xsp xsn xsf,
-* same sizes), so its threshold tracks the sense amp's over process, supply and temperature.
-* Its enables: the header's gate is rwlb (NOT RWLEN, the NAND3 output, as saeb in the sense
-* amp) and the foot's gate is RWL (as SAE): it conducts only while the replica row is open.
-* A reset nMOS (gate rwlb) holds its output low while RWLEN is low, so RDET is low when a read
-* window opens and there is no DC path whatever level RBL floats at in SLEEP.
-* RDET: kit sg13g2_buf_1; its load is one nand2_1 input of the control and about 4 fF of wire.
+* replica: replica bitline column that times SAE in plumram
 
 .subckt replica RWLEN PRE_N RDET VDD VSS
 * ---- RWL driver: copy of row_decoder's rowdrv WL path (keep the sizes equal) ----
@@ -34,8 +13,7 @@ xnw  rwl  rwlb  VSS VSS sg13_lv_nmos w=1.5u l=0.13u ng=1
 * the WAZ NAND2's WL-input gate pair that a real WL also carries
 xpzb wazr rwl   VDD VDD sg13_lv_pmos w=0.5u l=0.13u ng=1
 xnzb wazs rwl   VSS VSS sg13_lv_nmos w=1.0u l=0.13u ng=1
-* ---- RWL wire (8 fF over 16 columns, as in plumram_core) and 16 - k dummy N3 gates ----
-* (the WL's Metal1 resistance, about 30 ohm end to end, adds about 1 ps and is left out)
+* ---- RWL wire (8 fF, as in plumram_core) and 16 - k = 10 dummy N3 gates ----
 xcw rwl VSS cparasitic c=8f
 xg1  VSS rwl VSS VSS sg13_lv_nmos w=1.0u l=1.0u ng=1
 xg2  VSS rwl VSS VSS sg13_lv_nmos w=1.0u l=1.0u ng=1
@@ -47,23 +25,20 @@ xg7  VSS rwl VSS VSS sg13_lv_nmos w=1.0u l=1.0u ng=1
 xg8  VSS rwl VSS VSS sg13_lv_nmos w=1.0u l=1.0u ng=1
 xg9  VSS rwl VSS VSS sg13_lv_nmos w=1.0u l=1.0u ng=1
 xg10 VSS rwl VSS VSS sg13_lv_nmos w=1.0u l=1.0u ng=1
-xg11 VSS rwl VSS VSS sg13_lv_nmos w=1.0u l=1.0u ng=1
-xg12 VSS rwl VSS VSS sg13_lv_nmos w=1.0u l=1.0u ng=1
-xg13 VSS rwl VSS VSS sg13_lv_nmos w=1.0u l=1.0u ng=1
-* ---- k = 3 replica cells at the far end of RWL ----
+* ---- k = 6 replica cells at the far end of RWL ----
+* RBL has n = 3 bitlines' load for 6 cells, so it falls twice as fast as a read-0 BL: with the
+* detector and the two SAE gates after it, SAE comes with a nominal read-0 BL well under 0.3 VDD
+* at ss_hot (R11; sizing in doc/failures.md)
 xc_1 rbl rwl VDD VSS VDD VSS wacell_rep
 xc_2 rbl rwl VDD VSS VDD VSS wacell_rep
 xc_3 rbl rwl VDD VSS VDD VSS wacell_rep
-* ---- RBL: 2k = 6 bitline loads; 6 x 16 cell positions less the 3 replica cells ----
+xc_4 rbl rwl VDD VSS VDD VSS wacell_rep
+xc_5 rbl rwl VDD VSS VDD VSS wacell_rep
+xc_6 rbl rwl VDD VSS VDD VSS wacell_rep
+* ---- RBL: n = 3 bitline loads, 3 x 16 cell positions with the 6 replica cells ----
 xb1 rbl PRE_N VDD VSS blunit
 xb2 rbl PRE_N VDD VSS blunit
 xb3 rbl PRE_N VDD VSS blunit
-xb4 rbl PRE_N VDD VSS blunit
-xb5 rbl PRE_N VDD VSS blunit
-xb6 rbl PRE_N VDD VSS blunit
-xd1 rbl VSS VDD VSS sg13_lv_nmos w=1.0u l=1.0u ng=1
-xd2 rbl VSS VDD VSS sg13_lv_nmos w=1.0u l=1.0u ng=1
-xd3 rbl VSS VDD VSS sg13_lv_nmos w=1.0u l=1.0u ng=1
 * ---- detector: copy of the sense amp's input stage (keep equal to cells/sense_amp.sp) ----
 xsh  sh   rwlb VDD VDD sg13_lv_pmos w=2.0u l=0.13u ng=1
 xsp  det  rbl  sh  VDD sg13_lv_pmos w=2.0u l=0.25u ng=1
@@ -71,14 +46,13 @@ xsn  det  rbl  sf  VSS sg13_lv_nmos w=0.6u l=0.25u ng=1
 xsf  sf   rwl  VSS VSS sg13_lv_nmos w=1.0u l=0.13u ng=1
 * reset: det low while RWLEN is low (RDET low when the next read window opens)
 xdr  det  rwlb VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1
-xbuf RDET det VDD VSS sg13g2_buf_1
+* RDET: one nand2_2 and one nand2_1 input of the control and 4 fF of wire
+xbuf RDET det VDD VSS sg13g2_buf_2
 .ends replica
 
-* One bitline's worth of load on RBL, as a real column's BL carries it (cells/column.sp):
-* 15 cell positions (N3 drain junction and overlap; gate at VSS, source at VDD as a cell
-* holding 1), the column's precharge (it also precharges RBL, so RBL's precharge per unit of
-* load equals a real BL's), the BL wire (8 fF, as in the column), the sense amp's input pair
-* gates (copies of xsp and xsn, cut as while SAE is low) and the write driver (off: WE = 0).
+* One bitline's load on RBL (cells/column.sp) less two cell positions, which the replica cells
+* fill: 14 cell positions (N3 drain; gate at VSS, source at VDD as a cell holding 1), the
+* column's precharge, the BL wire, the sense amp's input pair gates and the write driver (off)
 .subckt blunit RBL PRE_N VDD VSS
 xpre RBL PRE_N VDD precharge
 xw   RBL VSS cparasitic c=8f
@@ -99,7 +73,6 @@ xd11 RBL VSS VDD VSS sg13_lv_nmos w=1.0u l=1.0u ng=1
 xd12 RBL VSS VDD VSS sg13_lv_nmos w=1.0u l=1.0u ng=1
 xd13 RBL VSS VDD VSS sg13_lv_nmos w=1.0u l=1.0u ng=1
 xd14 RBL VSS VDD VSS sg13_lv_nmos w=1.0u l=1.0u ng=1
-xd15 RBL VSS VDD VSS sg13_lv_nmos w=1.0u l=1.0u ng=1
 .ends blunit
 
 * Replica cell: wacell with QZ tied to VDD. Its devices and sizes MUST equal wacell's

@@ -61,16 +61,15 @@ CORE = instances(ROOT / "cells/plumram_core.sp", "plumram_core")
 
 def test_read_margin_copies_the_controls_fired_sae_path():
     # Same model and nets, the control's VDD/VSS being the bench's vdd/0. The bench holds a read's
-    # static levels: the write window n2 is 1 (vdd) in a read. xn1 opens the read window from a
-    # bench source (t2) in place of the control's T1 tap and registered read: model only.
+    # static levels: the write window n2 is 1 (vdd) and the registered read rd is 1 (vdd).
     ctl = instances(ROOT / "cells/control.sp", "control")
     bench = instances(ROOT / "benches/read_margin.sp")
-    rename = {"vdd": "vdd", "vss": "0", "n2": "vdd"}
-    path = ["xwl", "xwlb", "xrw", "xrwb", "xsn", "xfi", "xfh", "xfdl1", "xfdl", "xsae", "xsaeb"]
+    rename = {"vdd": "vdd", "vss": "0", "n2": "vdd", "rd": "vdd"}
+    path = ["xrgo", "xn1", "xn1r", "xwl", "xwlb", "xrw", "xrwb", "xsn", "xfi", "xfh",
+            "xfdl1", "xfdl2", "xfdl", "xfdn", "xsae", "xsaeb"]
     for name in path:
         want = [rename.get(w, w) for w in ctl[name][0]]
         assert bench[name][0] == want, name
-    assert bench["xn1"][0][-1] == ctl["xn1"][0][-1]
 
 
 @pytest.mark.parametrize("deck,pattern,count", [

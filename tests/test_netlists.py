@@ -60,8 +60,18 @@ def test_replica_n3_load_copies_equal_the_array_cell_n3():
         for name, dev in devices(ROOT / "cells/replica.sp", sub).items():
             if re.fullmatch(r"x[gd]\d+", name):
                 copies[f"{sub}.{name}"] = dev
-    assert len(copies) == 13 + 3 + 15
     assert {k: v for k, v in copies.items() if v != n3} == {}
+    # counts: RWL carries 16 cell gates (k replica cells and 16 - k copies); RBL carries 16 cell
+    # positions a bitline load (n blunits), the k replica cells among them
+    text = (ROOT / "cells/replica.sp").read_text()
+    k = len(re.findall(r"^xc_\d+\s.*wacell_rep\s*$", text, re.M))
+    n = len(re.findall(r"^xb\d+\s+rbl\s.*blunit\s*$", text, re.M))
+    rwl = sum(1 for c in copies if re.fullmatch(r"replica\.xg\d+", c))
+    rbl_top = sum(1 for c in copies if re.fullmatch(r"replica\.xd\d+", c))
+    per_unit = sum(1 for c in copies if c.startswith("blunit."))
+    assert k > 0 and n > 0
+    assert rwl == 16 - k
+    assert n * per_unit + rbl_top + k == 16 * n
 
 
 def test_replica_detector_equals_the_sense_amp_input_stage():
