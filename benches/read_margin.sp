@@ -33,6 +33,8 @@ vdd vdd 0 {vdd}
 * at ss_cold (-40 C) in 5 of 30 samples, on nodes held only by fA leakage (stack and header
 * nodes); 1 pA per volt is under 1e-6 of the read current and of the sense amp's drive.
 .option rshunt=1e12
+* KLU: with the default sparse solver the operating point failed at ss_cold (doc/failures.md)
+.option klu
 
 * ---- control stages before this path: GO and PRE_N from PWL sources through kit buffers ----
 * GO 0.3 to 5.5 ns (buf_2 as gob in the control); PRE_N (buf_4) high from 0.45 ns, after GO as
