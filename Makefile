@@ -4,7 +4,7 @@ SIGNOFF ?= signoff
 CONFIG  := signoff/plumram.toml
 PYTHON  ?= python3
 
-.PHONY: all generate check-generated pytest test signoff crossings clean
+.PHONY: all generate check-generated pytest pin-timing test signoff signoff-column layout extract crossings clean
 
 # The main job: the whole macro, every block as transistors, writes words and reads them back at tt.
 all: check-generated
@@ -15,22 +15,70 @@ all: check-generated
 generate:
 	$(PYTHON) cells/gen_core.py
 	$(PYTHON) benches/gen_macro.py
+	$(PYTHON) benches/gen_pin_timing.py
 
 # The committed generated files equal what their generators write now.
 check-generated:
 	@rm -rf build/gencheck && mkdir -p build/gencheck && cp -r cells benches build/gencheck/
-	@cd build/gencheck && $(PYTHON) cells/gen_core.py >/dev/null && $(PYTHON) benches/gen_macro.py >/dev/null
+	@cd build/gencheck && $(PYTHON) cells/gen_core.py >/dev/null && $(PYTHON) benches/gen_macro.py >/dev/null \
+	  && $(PYTHON) benches/gen_pin_timing.py >/dev/null
 	@diff -r -q cells build/gencheck/cells && diff -r -q benches build/gencheck/benches \
 	  || { echo "generated files differ from their generators: run make generate"; exit 1; }
 	@echo "generated files are current"
 
+# The drawn column (layout/column.py, klayout.db): its GDS, the schematic that LVS compares it with
+# (cells/column.sp less the estimated BL wire xwbl, an ideal element) and the picture in doc/.
+KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
+layout: build/layout/column.gds build/layout/column.lvs.sp
+
+build/layout/column.gds: layout/column.py
+	$(KLAYOUT_PYTHON) layout/column.py $@
+
+build/layout/column.lvs.sp: cells/column.sp
+	@mkdir -p $(dir $@)
+	grep -v '^xwbl ' $< > $@
+
+doc/column_layout.png: build/layout/column.gds layout/plot.py
+	$(KLAYOUT_PYTHON) layout/plot.py $< $@
+
+# The column's extracted netlist (build/extracted/column.spice), read by the tests
+extract: layout
+	$(SIGNOFF) extract signoff/column.toml column
+
+# The column's own sign-off: DRC, LVS, extraction and column_rw at five corners on the extraction.
+signoff-column: layout
+	$(SIGNOFF) run signoff/column.toml
+
 pytest:
 	$(PYTHON) -m pytest -q tests
 
-signoff:
+# Setup and hold of the synchronous pins at the five corners (outside CI; doc/blocks.md, pin contract)
+PIN_CORNERS ?= tt ss_hot ss_cold ff_hot fs_hot
+pin-timing:
+	@for c in $(PIN_CORNERS); do \
+	  $(SIGNOFF) sim $(CONFIG) pin_timing --corner $$c --out build/pin_timing/$$c >/dev/null 2>&1 & \
+	done; wait; status=0; for c in $(PIN_CORNERS); do \
+	  log=$$(ls build/pin_timing/$$c/spec/pin_timing/*/run.log 2>/dev/null | head -1); \
+	  if [ -z "$$log" ] || ! grep -q '^hold_d_ns' "$$log"; then echo "$$c: no result"; status=1; continue; fi; \
+	  echo "$$c: $$(grep -hE '^(setup|hold)_' $$log | tr '\n' ' ')"; \
+	  if grep -qE '^(setup|hold)_[a-z]+_ns = 99' "$$log"; then status=1; fi; \
+	done; exit $$status
+
+signoff: layout
 	$(SIGNOFF) run $(CONFIG)
 
-test: check-generated pytest signoff
+# Block benches at the corner crossings outside CI; results in doc/crossings.md. Subsets:
+# make crossings BENCHES="control_tt replica_tt" CORNERS="sf_cold_lv"
+crossings:
+	SIGNOFF=$(SIGNOFF) $(PYTHON) scripts/crossings.py -j 3 \
+	  $(if $(BENCHES),--benches "$(BENCHES)") $(if $(CORNERS),--corners "$(CORNERS)")
+
+test: check-generated layout extract pytest signoff-column layout-rules signoff
 
 clean:
 	rm -rf build
+
+# The project's own measure of LU.b and the wide-line spacing on the drawn column (doc/blocks.md).
+.PHONY: layout-rules
+layout-rules: layout
+	$(PYTHON) scripts/layout_rules.py build/layout/column.gds --expect Metal2,Metal3

@@ -13,7 +13,8 @@ review H1). SLEEP, which the decks move at chosen times, and pins that never cha
 source through a kit buffer (sg13g2_buf_2). The bench's drivers have their own supply, so the
 macro's supply current is only the macro's. Each Q carries a kit flip-flop's D input (1.42 fF,
 sg13g2_dfrbpq_1 in the kit's typical Liberty) and 10 fF of wire as one capacitor.
-Data that is not under test is preset in the cells by .ic; a cell's storage nets are q and qz.
+Data that is not under test is preset in the cells by .ic; a cell's storage nets are q and qz,
+xcellN_q and xcellN_qz in the extracted column (the decks simulate the drawn column).
 
 Figures are taken with 'meas ... find ... at=' (which always measures) or, for delays, 'when'
 (which voids the run if an edge never comes: then the figure is missing and the row fails).
@@ -29,7 +30,8 @@ LAUNCH = 0.75 * PERIOD # ns: a launch flop's D moves this long before the cycle'
 WAKE = (2.0, 1.0, 0.5, 0.25)  # ns: SLEEP released this long before a read's CLK rise (R12)
 RESET = 1.0            # ns: the launch flops are held reset until then
 Q_LOAD = "11.42f"      # a kit flop's D input (1.42 fF) and 10 fF of wire
-CELL = "xcore.xcol{bit}.xcell{word}"   # a cell's instance path: bit = column, word = row
+CELL = "xcore.xcol{bit}.xcell{word}_"  # a cell's net prefix in the extracted column (flat: xcellN_q,
+                                       # xcellN_qz): bit = column, word = row
 HERE = Path(__file__).resolve().parent
 
 
@@ -162,13 +164,13 @@ class Bench:
         for w in range(WORDS):
             for b, v in enumerate(bits_of(self.preset[w])):
                 cell = CELL.format(bit=b, word=w)
-                lines.append(f".ic v({cell}.q)={'{vdd}' if v else '0'} v({cell}.qz)={'0' if v else '{vdd}'}")
+                lines.append(f".ic v({cell}q)={'{vdd}' if v else '0'} v({cell}qz)={'0' if v else '{vdd}'}")
         save = ["clk", "sleep", "vdd"] + [f"q{b}" for b in range(BITS)] + ["vdd#branch"]
         save += self.probes
         for t, m, label in self.cell_checks:
             for w in range(WORDS):
                 for b in range(BITS):
-                    save.append(f"{CELL.format(bit=b, word=w)}.q")
+                    save.append(f"{CELL.format(bit=b, word=w)}q")
         lines.append(".save " + " ".join(sorted(set(f"v({s})" if "#" not in s else s for s in save))))
         # reltol 1e-3 and KLU for the 3,800-device macro: write_read at tt took 769 s of CPU at reltol
         # 1e-4 (SPARSE), 676 s with KLU and 264 s at 1e-3 with KLU, with the same reads and cell states.
@@ -197,7 +199,7 @@ class Bench:
         for t, m, label in self.cell_checks:
             for w in range(WORDS):
                 for b, v in enumerate(bits_of(m[w])):
-                    lines.append(f"meas tran {label}_{w}_{b} find v({CELL.format(bit=b, word=w)}.q) at={t:g}n")
+                    lines.append(f"meas tran {label}_{w}_{b} find v({CELL.format(bit=b, word=w)}q) at={t:g}n")
                     lines.append(f"let cell_errors = cell_errors + (({label}_{w}_{b} gt vh) ne {v})")
         lines.append(extra_control.rstrip())
         for f in figures:
@@ -331,9 +333,9 @@ def weak_write():
     b.idle(1)
     ctl = ["let weak_kept_bits = 0"]
     t = b.t - 0.5
-    b.probes += [f"{CELL.format(bit=bit, word=6)}.q" for bit in range(BITS)]
+    b.probes += [f"{CELL.format(bit=bit, word=6)}q" for bit in range(BITS)]
     for bit in range(BITS):
-        ctl.append(f"meas tran ww{bit} find v({CELL.format(bit=bit, word=6)}.q) at={t:g}n")
+        ctl.append(f"meas tran ww{bit} find v({CELL.format(bit=bit, word=6)}q) at={t:g}n")
         ctl.append(f"let weak_kept_bits = weak_kept_bits + (ww{bit} lt vh)")
     ctl.append("let weak_flipped_bits = 16 - weak_kept_bits")
     return b.deck("\n".join(ctl), figures=("errors", "weak_flipped_bits"))
@@ -408,8 +410,8 @@ def sleep():
     for k, t, word, at in wake:
         for bit, v in enumerate(bits_of(b.mem[word])):
             cell = CELL.format(bit=bit, word=word)
-            b.probes.append(f"{cell}.q")
-            ctl.append(f"meas tran wk{k}c{bit} find v({cell}.q) at={at:g}n")
+            b.probes.append(f"{cell}q")
+            ctl.append(f"meas tran wk{k}c{bit} find v({cell}q) at={at:g}n")
             ctl.append(f"let wake_{k} = wake_{k} + ((wk{k}c{bit} gt vh) ne {v})")
         ctl.append(f'echo "wake_{t:g}ns_errors = $&wake_{k}"')
     # t_wake: the shortest release distance from which every longer one read right (99 if none)
@@ -470,7 +472,7 @@ def standby():
         for w in range(WORDS):
             for b, v in enumerate(bits_of(words[w])):
                 cell = CELL.replace("xcore", f"x{name}").format(bit=b, word=w)
-                lines.append(f".ic v({cell}.q)={'{vdd}' if v else '0'} v({cell}.qz)={'0' if v else '{vdd}'}")
+                lines.append(f".ic v({cell}q)={'{vdd}' if v else '0'} v({cell}qz)={'0' if v else '{vdd}'}")
     lines.append(".save " + " ".join(f"vdd_{n}#branch" for n in patterns) + " v(clk)")
     lines.append(".option method=gear reltol=1e-3 klu")
     lines += [".control", "set num_threads=1",

@@ -60,9 +60,9 @@ column += [
     "xpre bl PRE_N VDD precharge",
     "xsa  bl SAE Q VDD VSS sense_amp",
     "xwd  bl D WE VDD VSS write_driver",
-    "* BL wire: about 40 um of Metal2 over 16 cell pitches at about 0.2 fF/um; the cells' N3",
-    "* drain junctions and the foot devices' junctions and gates come with their instances",
-    "xwbl bl VSS cparasitic c=8f",
+    "* BL wire for schematic runs: the drawn column's extracted wiring on bl (12.3 fF; the macro",
+    "* decks simulate the extraction itself); junctions and gates come with their instances",
+    "xwbl bl VSS cparasitic c=12f",
     ".ends column",
 ]
 Path(__file__).with_name("column.sp").write_text("\n".join(column) + "\n")

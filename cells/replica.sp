@@ -55,7 +55,8 @@ xbuf RDET det VDD VSS sg13g2_buf_2
 * column's precharge, the BL wire, the sense amp's input pair gates and the write driver (off)
 .subckt blunit RBL PRE_N VDD VSS
 xpre RBL PRE_N VDD precharge
-xw   RBL VSS cparasitic c=8f
+* BL wire: the drawn column's extracted wiring on bl (12.3 fF; a test holds it)
+xw   RBL VSS cparasitic c=12f
 xsp  VDD RBL VDD VDD sg13_lv_pmos w=2.0u l=0.25u ng=1
 xsn  VSS RBL VSS VSS sg13_lv_nmos w=0.6u l=0.25u ng=1
 xwd  RBL VSS VSS VDD VSS write_driver

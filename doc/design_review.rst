@@ -114,40 +114,50 @@ whose part is not built yet says so, and that part stands in ``signoff/pending``
        pins reach the flops' D inputs directly; every macro deck changes its inputs 5 ns from the
        edge, so no row saw it.
      - high
-     - Not mended yet: the hold is to be mended at its cause in the control and the macro decks'
-       inputs launched by a kit flip-flop on the bench's CLK; setup and hold of every input measured
-       at every corner for the pin contract.
-     - None yet: ``signoff/pending`` (key ``input_hold``).
+     - Every synchronous pin reaches its flop or the CEN latch through a kit delay cell
+       (dlygate4sd1) that outlasts the clock's insertion delay.
+     - Every macro deck (write_read, read_access, both checkerboards, active_current, weak_write,
+       sleep) launches its changing inputs from kit flip-flops on the bench's CLK net, at every
+       corner in CI; ``benches/pin_timing.sp`` (``make pin-timing``, outside CI) measures setup and
+       hold of CEN, WEN, A, D and SLEEP at the five corners for the pin contract (doc/blocks.md).
    * - R9
      - CLK stopped high in SLEEP with precharge held while idle: the enable latch never sees SLEEP,
        every bitline stays clamped at VDD and the array leaks about 18 uA at ff_hot (all-0 data).
      - high
-     - PRE_N forced high by the SLEEP pin itself whenever no cycle runs, after the enable latch.
-     - Not built yet: the first cut's precharge is still inside the read (PRE_N high whenever no
-       cycle runs), so the case cannot arise in it; precharge while idle, its interlocks and the
-       CLK-stopped-high cases of the standby and sleep decks stand in ``signoff/pending``
-       (``precharge_idle``).
+     - Precharge held while awake and idle: PRE_N = NAND2(NOR4(GO, SAE, WE, WLEN), NOT SLEEP), so
+       the SLEEP pin itself holds it off whenever no cycle runs; WLEN, RWLEN and WE are gated by
+       PRE_N high, and PRE_N falls again only after SAE, WE and WLEN have fallen.
+     - Project row ``sleep_precharge`` (sleep deck: PRE_N high through every SLEEP window, CLK
+       running, stopped low and stopped high) at every corner; standby deck settles with CLK
+       stopped high, then runs and stops low; ``control_tt`` checks the interlocks (PRE_N before WE
+       and WLEN, after SAE, WE, WLEN, RWLEN; low in a CEN = 1 cycle; high in SLEEP).
    * - R10
      - SAE stops tracking the cell at skewed corners: RBL at 0.5 VDD to SAE is nearly all gate delay
        (0.98 ns at ss_hot), so at sf, -40 C, 1.08 V SAE comes about 0.15 ns early.
      - high
-     - One or two gates from RDET to SAE; read_margin with mismatch at sf, -40 C, 1.08 V in the
-       crossings as well as at ss_hot and ss_cold in CI.
-     - Not built yet: ``signoff/pending`` (``replica_aim``, ``crossings``).
+     - SAE = NAND2(RDET, NOT DLY(FIRED)) and an inv_4: two gates from RDET (0.235 ns at ss_hot,
+       against 0.56 ns for the first cut's four). The replica's detector still adds about 0.33 ns
+       (doc/failures.md).
+     - ``read_margin`` (30 samples) at ss_hot and ss_cold in CI; at sf, -40 C, 1.08 V in the
+       crossings (``make crossings``, doc/crossings.md).
    * - R11
      - The 0.35 VDD aim leaves nothing above the 150 mV read_margin floor once the sense amp's and
        replica's spreads and a 1% load error are counted.
      - medium
-     - Aim a nominal read-0 bitline at or below about 0.3 VDD at SAE, derived from the read_margin
-       row; the replica's load from the same extraction as the column.
-     - Not built yet: ``signoff/pending`` (``replica_aim``); the first cut fires SAE with the read-0
-       bitline near ground (read_margin 509 mV at ss_hot, CI run of c5d83fc).
+     - 6 replica cells on 3 bitline loads: nominal read-0 BL at SAE 175 mV (0.16 VDD) at ss_hot and
+       80 mV at ss_cold, under the 0.3 VDD aim.
+     - ``read_margin`` row: 299 mV (ss_hot) and 433 mV (ss_cold) mean - 3 sigma of 30 samples
+       (``signoff sim signoff/plumram.toml read_margin --corner ss_hot`` and ``ss_cold``, on the
+       schematic). The replica's load against the extracted column: ``signoff/pending``
+       (``column_layout``).
    * - R12
      - t_wake timed on bitlines that never drooped: after a real SLEEP a column of zeros floats near
        0 V.
      - medium
-     - t_wake measured from every BL and RBL at 0 V at every corner, in the pin contract.
-     - Not built yet: ``signoff/pending`` (``t_wake``).
+     - The precharge turns on with SLEEP's fall itself (not with a clock edge).
+     - Sleep deck's wake cases: every BL and RBL pulled to 0 V by bench switches while asleep,
+       SLEEP released 2, 1, 0.5 and 0.25 ns before a read's CLK rise; project row ``t_wake``
+       (at most 1 ns, the pin contract's figure) at every corner.
    * - R13
      - The 64-access checkerboard is about 36 CPU-minutes at tt, one run over half an hour of wall
        time.

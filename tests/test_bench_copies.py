@@ -107,6 +107,34 @@ def test_bitline_wire_is_the_same_in_column_and_replica():
     assert farads(unit["xw"][1]["c"]) == farads(column["xwbl"][1]["c"])
 
 
+def extracted_bl_wiring(path):
+    """Sum of the extracted coupling and ground capacitors on net bl (signoff extract's netlist)."""
+    total = 0.0
+    for line in Path(path).read_text().splitlines():
+        w = line.split()
+        if len(w) >= 4 and w[0].lower().startswith("c") and "bl" in (w[1].lower(), w[2].lower()):
+            total += float(w[3])
+    return total
+
+
+def test_replica_bitline_wire_follows_the_extraction():
+    # R11: the replica's bitline load comes from the drawn column. build/extracted/column.spice is
+    # written by `make extract` (signoff extract), which `make test` runs before pytest; a missing
+    # extraction fails here.
+    path = ROOT / "build/extracted/column.spice"
+    assert path.exists(), "no extraction: run make extract"
+    wiring = extracted_bl_wiring(path)
+    assert wiring > 5e-15
+    unit = farads(instances(ROOT / "cells/replica.sp", "blunit")["xw"][1]["c"])
+    assert abs(unit - wiring) <= 0.05 * wiring, (unit, wiring)
+
+
+def test_extracted_wiring_sum_reads_a_netlist(tmp_path):
+    deck = tmp_path / "x.spice"
+    deck.write_text("X1 bl WL0 q VSS sg13_lv_nmos w=1u l=1u\nCw1 bl VSS 1e-15\nCw2 SAE bl 2e-15\nCw3 SAE Q 5e-15\n")
+    assert abs(extracted_bl_wiring(deck) - 3e-15) < 1e-20
+
+
 def test_row_wires_in_replica_and_benches_equal_the_core_estimate():
     wl = core_wire("xwwl0")
     assert {core_wire(f"xwwl{r}") for r in range(16)} | {core_wire(f"xwwaz{r}") for r in range(16)} == {wl}

@@ -9,12 +9,14 @@ gated per row by WAZ, that pulls QZ toward the FGND rail during a write so that 
 through the single nMOS. In SLEEP the bitlines float at the level their own leakage sets, and the
 clock is gated at the control's first gate so nothing inside toggles.
 
-This is the first transistor cut of the whole macro: every block is a hand-written SPICE
-subcircuit, the macro writes and reads at the typical corner, and every transistor row of the
-specification has its bench, run at its corners. The column's layout, the read path of the
-architecture's Revision 2 (precharge while idle, the replica's 0.3 VDD aim), the input-hold mend,
-the behavioural model, the self-test logic and the datasheet are not built yet; `signoff/pending`
-lists them.
+This is the second cut of the whole macro: every block is a hand-written SPICE subcircuit, the
+bitline column is drawn (`layout/column.py`, klayout.db) and signed off alone
+(`signoff/column.toml`), and every whole-macro bench simulates the extracted column in all 16
+places with the other blocks as schematics. The read path follows the architecture's Revision 2
+(precharge held while awake and idle, SAE two gates after the replica, whose aim is a read-0
+bitline well under 0.3 VDD), and every synchronous input has its hold mended in the control. The
+behavioural model, the self-test logic and the datasheet are not built yet; `signoff/pending` lists
+them.
 
 ## Block diagram
 
@@ -105,11 +107,10 @@ netlists of this commit unless said; the table above is the CI run's.
 - Cell leakage (one-cell deck, tt 27 C): about 135 to 140 pA with the bitline at the stored level,
   411 to 414 pA against it (N3); 256 cells are about 35 nA, over the plan's 30 nA array line (N1 at
   L = 0.35 um, doc/failures.md); the macro's standby is measured whole by `benches/standby.sp`.
-- Read path at ss_hot (a work copy of `read_access` with internal nets saved, run on the control
-  before its last change, a buf_1 in the read window's path): CLK to WLEN 2.0 ns, far WL 0.28 ns
-  later, replica RWL to RDET 1.4 ns, RDET to SAE 0.58 ns, SAE to Q 0.46 ns. The row decoder's WL
-  (0.43 ns at tt) and the replica (WLEN to SAE 1.3 ns at tt) are slower than the plan's budget lines;
-  the read-0 bitline is near ground at SAE, so the replica could fire earlier (R2 fixes 2k loads).
+- Read path at ss_hot (`read_margin` deck re-run with added measures, nominal, schematic; times
+  from the bench's GO at 0.3 ns): WLEN 1.04 ns, WL0 1.36, read-0 BL at 0.5 VDD 1.89, RBL at
+  0.5 VDD 1.69, RDET 2.02, SAE 2.26 ns with the BL at 175 mV (doc/failures.md). Read access on the
+  schematic: 3.17 ns at ss_hot (`signoff sim signoff/plumram.toml read_access --corner ss_hot`).
 - No block has a feedback amplifier or a self-biased bias circuit, so no stability or start-up run
   applies; the control's clock gate and the sense latch are checked in their benches.
 
@@ -123,14 +124,21 @@ that failed stands in `signoff/pending`.
 - `make` runs the main job: the whole macro, every block as transistors, writes four words and reads
   them back at tt (`signoff sim signoff/plumram.toml write_read --corner tt`), and prints what went
   in and what came out.
-- `make test` checks that generated files are current, runs the pytest tests of the measurement
-  code and of the netlists, and runs `signoff run signoff/plumram.toml`.
+- `make test` checks that generated files are current, draws the column (`make layout`: GDS in
+  `build/layout/`, never committed) and extracts it (`make extract`), runs the pytest tests,
+  signs off the drawn column (`make signoff-column`: `signoff run signoff/column.toml`), measures
+  LU.b and the wide-line spacing on its GDS (`make layout-rules`), and runs `signoff run
+  signoff/plumram.toml`.
+- Outside CI: `make pin-timing` (setup and hold of the synchronous pins at the five corners,
+  `benches/pin_timing.sp`), `make crossings` (each block's bench at the corner crossings,
+  `doc/crossings.md`), `make doc/column_layout.png` (the layout picture).
 - `bash .ci/run` is CI: it installs what the project uses, runs `make test`, and prints
   `signoff/pending`, each bench's ngspice CPU time and its own time.
 - `make generate` types out the generated netlist and decks (`cells/gen_core.py`,
   `benches/gen_macro.py`).
 
-Python packages: `requirements.txt` (numpy and scipy for the SNM and DRV extraction in `measure/`).
+Python packages: `requirements.txt` (numpy and scipy for the SNM and DRV extraction in `measure/`;
+klayout for the layout and its rule scripts).
 
 ## Documents
 

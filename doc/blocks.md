@@ -13,29 +13,117 @@ between the blocks; the plan behind it is the architecture (shared with the spec
 | write_driver | BL D WE VDD VSS | drives BL to D while WE is high; both devices off otherwise |
 | column | WL0..WL15 WAZ0..WAZ15 PRE_N SAE WE D Q FGND VDD VSS | 16 wacells on one BL (net `bl`), precharge, sense_amp, write_driver; BL wire load |
 | row_decoder | AR0 AR1 AR2 AR3 WLEN WA WL0..WL15 WAZ0..WAZ15 VDD VSS | 2-to-4 predecoders; WLi = SELi & WLEN (NAND3 + inverter); WAZi = NAND2(SELi, WA) |
-| replica | RWLEN PRE_N RDET VDD VSS | copy of the WL driver (NAND3 + inverter, 16-cell load on RWL); k cells with QZ tied to VDD on 2k x the BL load; RBL precharged by PRE_N; detector = copy of the sense amp's input stage; RDET rises when RBL has fallen past it |
+| replica | RWLEN PRE_N RDET VDD VSS | copy of the WL driver (NAND3 + inverter, 16-cell load on RWL); 6 cells with QZ tied to VDD on 3 BL loads (RBL falls twice as fast as a read-0 BL); RBL precharged by PRE_N; detector = copy of the sense amp's input stage; RDET rises when RBL has fallen past it and falls when RWLEN falls |
 | control | CLK CEN WEN SLEEP ADIS A0..A3 D0..D15 RDET AR0..AR3 DR0..DR15 PRE_N WLEN RWLEN WE WA SAE GCLK VDD VSS | clock gate (SLEEP), input flops, self-completing one-shot |
 | plumram_core | CLK CEN WEN SLEEP ADIS A0..A3 D0..D15 Q0..Q15 FGND VDD VSS | top netlist (not a listed cell); decks .include it |
 
 ## Cycle (all events from the rising CLK edge; GCLK = CLK gated by SLEEP)
 
+Idle and awake (SLEEP = 0, no cycle running): PRE_N low, every BL and RBL held at VDD.
+
 Read (WEN = 1, CEN = 0 registered):
-1. GCLK rises; flops register A, D, CEN, WEN (AR, DR).
-2. PRE_N falls (precharge BL and the replica RBL), overlapping the decode; rises again.
-3. At least 0.1 ns after PRE_N rises: WLEN and RWLEN rise (WL of the addressed row, RWL).
-4. The replica discharges RBL; RDET rises; control raises SAE (read cycles only).
-5. The sense amplifier resolves at SAE and holds Q; WLEN/RWLEN fall right after SAE rises.
-6. SAE falls, the cycle ends; PRE_N stays high (the BL floats) until the next read.
+1. The flops' clock rises; the flops register A, D, WEN (AR, DR) and GO rises.
+2. PRE_N rises (precharge off); only then WLEN and RWLEN rise (WL of the addressed row, RWL):
+   both windows are gated by PRE_N itself.
+3. The replica discharges RBL; RDET rises; SAE = RDET AND NOT DLY(FIRED), two gates after RDET.
+4. The FIRED latch (set by RDET) ends WLEN; the sense amplifier resolves at SAE and holds Q.
+5. SAE falls two sd3 cells after FIRED; RWLEN falls after it; at the chain's end GO resets.
+6. PRE_N falls again only when GO, SAE, WE and WLEN are all low (NOR4), unless SLEEP is high.
 
 Write (WEN = 0):
-1. As read step 1; WE rises, so the write driver drives BL to DR before WLEN rises.
-2. WLEN rises; WA (assist, WAZ low on the addressed row) rises >= 0.1 ns after WLEN and falls
-   >= 0.3 ns before WLEN falls; ADIS = 1 holds WA low.
-3. The WL pulse is as long as a write-1 needs at ss_cold; WE falls after WLEN.
+1. As read step 1; PRE_N rises; WE rises only once PRE_N is high (AND3), so the write driver
+   drives BL to DR before WLEN rises.
+2. WLEN rises at T2, also gated by PRE_N; WA (assist, WAZ low on the addressed row) rises
+   >= 0.1 ns after WLEN and falls >= 0.3 ns before WLEN falls; ADIS = 1 holds WA low.
+3. The WL pulse is as long as a write-1 needs at ss_cold; WE falls after WLEN (GO reset).
    No SAE in a write: Q keeps the last read.
 
 SLEEP: gates the clock at the control's first gate; the enable changes only while CLK is low, so no
-cut or extra clock edge reaches the flops; a cycle already started completes. In SLEEP: PRE_N high;
-WLEN, RWLEN, WA, WE, SAE low; nothing toggles inside with CLK running.
+cut or extra clock edge reaches the flops; a cycle already started completes. The SLEEP pin itself
+holds PRE_N high whenever no cycle runs (R9), whatever CLK does (running, stopped low or high). In
+SLEEP: WLEN, RWLEN, WA, WE, SAE low; the bitlines float; nothing toggles inside with CLK running.
+
+Input hold: every synchronous input (CEN, WEN, A0..A3, D0..D15) reaches its flop or latch through a
+kit delay cell (sg13g2_dlygate4sd1_1) that outlasts the flops' clock insertion (CLK through NAND3
+and inv_4), so an input launched by a kit flip-flop on the same CLK edge is captured right
+(design review H1).
 
 GCLK is the SLEEP-gated clock, an output for the self-test logic (it must pause with the core).
+
+## Layout rule scripts
+
+`scripts/layout_rules.py GDS [--cell TOP] [--expect LAYER,...]` (`make layout-rules` on
+build/layout/column.gds, with Metal2 and Metal3 expected) measures two kit rules on the project's
+own layout. It is not the sign-off DRC, which stays `signoff`'s. Kit values from SG13G2 Layout Rules Rev. 0.4
+(`$PDK_ROOT/ihp-sg13g2/libs.doc/doc/SG13G2_os_layout_rules.pdf`); the kit's KLayout deck
+(`libs.tech/klayout/tech/drc/rule_decks/sg13g2_tech_default.json`) holds the same numbers.
+
+| rule | kit text | value | source |
+|---|---|---|---|
+| LU.b | Max. space from any portion of N+Activ inside PWell to a pSD-PWell tie | 20.00 um | 7.2.2; deck LU_b |
+| M1.e | Min. space of Metal1 lines if at least one line is wider than 0.3 um and the parallel run is more than 1.0 um | 0.22 um | 5.16; deck M1_e, M1_e_w, M1_e_cr |
+| M1.f | as M1.e, wider than 10.0 um, run more than 10.0 um | 0.60 um | 5.16; deck M1_f |
+| Mn.e | Metal2 to Metal5: wider than 0.39 um, run more than 1.0 um | 0.24 um | 5.17; deck Mn_e |
+| Mn.f | Metal2 to Metal5: wider than 10.0 um, run more than 10.0 um | 0.60 um | 5.17; deck Mn_f |
+| TM2.bR | TopMetal2: wider than 5.0 um, run more than 50.0 um; not checked within IND | 5.00 um | 5.25; deck TM2_bR |
+
+TopMetal1 has no wide-line rule in the kit (TM1.b, 1.64 um, holds at every width).
+
+What it measures:
+- LU.b: layers derived as in Layout Rules 4.2 (PWell = not (NWell or PWell:block) or PWell:drawing;
+  N+Activ = Activ and nSD, nSD = not (pSD or nSD:block) or nSD:drawing; substrate tie = Activ and pSD
+  in PWell). A tie counts only with a Cont on it. The worst figure is the largest distance from any
+  point of N+Activ in PWell to the nearest tie: the smallest radius, bisected to 1 dbu, at which the
+  ties grown by a 256-gon inscribed in a circle cover all N+Activ (a figure up to 4 nm over the true
+  one at 20 um). Violations: N+Activ shapes with any part beyond 20 um.
+- Wide-line spacing: drawing layers only (x/0). The wide part of a line is the opening of the layer
+  by a square of side equal to the threshold, so a line counts only when strictly wider. Facing edges
+  of the wide part and of any metal of the same layer (other lines and notches) closer than the limit
+  are joined into runs along each wide edge; a run longer than the rule's run is a violation, counted
+  once per merged marker. The worst figure is the smallest space at which such a run exists, searched
+  up to twice the limit.
+- Errors exit 2 and print no figures: no GDS, an unreadable GDS, a missing top cell (or more than one
+  without --cell), an empty required layer (Activ, Cont, pSD, NWell, Metal1, and those named by
+  --expect), no N+Activ in PWell, a crash. Violations exit 1. A metal layer with no shapes and not
+  expected is printed as not measured.
+
+What it does not measure: LU.a (P+Activ in NWell to an NWell tie) and LU.c to LU.d1; whether a tie is
+connected to VSS; filler (x/22) and slit layers; the 45-degree rules (M1.i, Mn.i) and the plain space
+rules (M1.b, Mn.b, TM1.b, TM2.b), which are sign-off DRC's alone.
+
+Tests: `python3 -m pytest -q tests/test_layout_rules.py` builds layouts of known answer in a tmp dir
+(a pass and a violation for each rule, the strict width threshold, a jogged neighbour, the IND
+exemption, the missing or unreadable GDS and top cell, each empty required layer).
+
+## Drawn column (layout/column.py)
+
+One klayout.db script draws the column by hand (every device drawn, sizes as in the schematics; no
+PCell); `make layout` writes build/layout/column.gds and the LVS schematic, `make doc/column_layout.png`
+the picture (doc/column_layout.png), `make signoff-column` runs signoff/column.toml (SIGNOFF PASS:
+DRC clean in the kit's deck, LVS match of 119 devices and 40 ports, column_rw 0 errors at tt, ss_hot,
+ss_cold, ff_hot and fs_hot on the extraction).
+
+- Array: 16 wacells in 8 pairs mirrored about their BL line; a pair shares the N3 drains and one
+  BL contact row (y = H) and, with the next pair, the VSS, VDD and FGND sources and a substrate tie
+  on its rail line (y = 0); an NWell tie on each BL line. Gates run across (W along x), so P3's
+  3.0 um sets the width. Word r is cell r from the foot. BL, VSS, VDD and FGND run along the column
+  on Metal2; WL and WAZ across on Metal3 (labelled at the left edge).
+- Foot: row R1, the sense amplifier (one nMOS and one pMOS strip, gate columns aligned; the input
+  pair on one straight poly line in the middle of both strips, L 0.25, 1.8 um or more from the
+  well's edges); row R2, the write driver (two-finger stacks around the BL drains) and the
+  precharge, which shares the pull-up's BL drain. Ports: SAE, PRE_N on Metal3 at the left edge;
+  Q, D, WE on Metal3 at the right edge; VDD, VSS, FGND on Metal2; bl labelled (not a port).
+
+| figure | value | measured by |
+|---|---|---|
+| cell pitch along BL | 2.2 um (pair 4.4 um) | layout/column.py (H) |
+| column pitch (width) | 9.89 um | bounding box of build/layout/column.gds |
+| size | 9.89 x 54.58 um (array 35.2 um, foot 18.4 um) | bounding box of build/layout/column.gds |
+| area | 539.8 um2 | `signoff run signoff/column.toml --only lvs` (column.area_um2) |
+| wiring capacitance, all nets | 103.3 fF | `signoff run signoff/column.toml --only pex` (column.wiring_fF) |
+| BL wiring capacitance | 12.3 fF (3.9 to VSS, 1.2 to VDD, 1.8 to the WLs, 0.9 to the cells' q, 0.8 to the write driver's wez, 0.8 to saeb, 0.7 to PRE_N, 0.7 to SAE, 0.4 to the WAZs, 0.4 to WE, 0.7 to other nets) | sum of the capacitors on bl in build/extracted/column.spice from `signoff extract signoff/column.toml column` |
+| LU.b | worst 2.65 um (limit 20) | `make layout-rules` |
+
+The BL's devices (16 N3 drains, the sense pair's gates, the precharge and write-driver drains) are
+in the extracted netlist with their drawn junctions, as in the schematic. Not drawn for abutment:
+the column is a block with its own edges (the neighbour's well and WL pads are not shared).

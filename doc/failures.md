@@ -253,18 +253,22 @@ stand in `signoff/pending` with their figures.
 
 ## Review of the first cut (architecture, Revision 2)
 
-### Input hold at ss_cold (open: doc/design_review.rst H1)
+### Input hold at ss_cold (design review H1)
 
 - Seen by the review of the first cut, not by a row: with CEN, WEN, A and D launched 0.3 ns after
   the CLK rise (as the user's flip-flops on the same clock launch them), reads and writes at
   ss_cold returned wrong words and overwrote cells; launched 1.5 ns after the rise, the same
   sequence ran clean, and fs_hot ran clean at 0.3 ns.
 - Cause: the control's flop clock lags CLK by its first gate and the inv_4 that drives 22 flops
-  (0.36 ns at ss_hot), while the pins reach the flops' D inputs and the CEN latch directly. Every
+  (0.36 ns at ss_hot), while the pins reached the flops' D inputs and the CEN latch directly. Every
   macro deck changed its inputs 5 ns from the edge, so no row could see it.
-- Fix: not made yet (signoff/pending, input_hold). The mend belongs in the control (the data paths
-  delayed past the clock's insertion delay, or the insertion delay taken out), with the macro decks'
-  inputs launched by a kit flip-flop on the bench's CLK so the rows check the interface as used.
+- Fix: each synchronous pin reaches its flop (or the CEN latch) through a kit delay cell
+  (sg13g2_dlygate4sd1_1, 23 cells). The macro decks now launch every changing input from a kit
+  flip-flop (sg13g2_dfrbp_1) on the bench's CLK net, so each input moves one clock-to-Q after the
+  rise before the one that samples it; the Q loads became capacitors of the same value (a kit
+  flop's D input and the wire), which keeps the deck size about where it was. Measured at tt
+  (`signoff sim signoff/plumram.toml pin_timing --corner tt`): D hold 0.07 ns, setup -0.04 ns;
+  the other corners are in doc/blocks.md (pin contract).
 
 ### One checkerboard run over half an hour (design review R13)
 
@@ -275,3 +279,109 @@ stand in `signoff/pending` with their figures.
 - Fix: two decks of 32 accesses (benches/checkerboard.sp, benches/checkerboard_inverse.sp, typed
   out by benches/gen_macro.py), each presetting the opposite pattern by .ic so that every write
   flips; the locked rows are split the same way. Their times are in the README's CI figures.
+
+## Read path and precharge of the second cut (design review R9 to R12)
+
+Runs (schematic, nominal unless said): `signoff sim signoff/plumram.toml read_margin --corner
+ss_hot --samples 0` and its deck re-run by hand with added measures of WL0, BL at 0.5 and 0.3 VDD,
+RBL at 0.5 VDD, RDET and SAE (times from the bench's start, GO at 0.3 ns).
+
+### SAE with the read-0 bitline near ground (R10, R11)
+
+- Seen: with the precharge released at the cycle start the read WL opens about 0.7 ns sooner, but
+  with the first cut's replica (3 cells on 6 bitline loads) and the new two-gate SAE path, SAE still
+  came with the read-0 BL at 18 mV at ss_hot (WL0 1.37 ns, BL at 0.5 VDD 1.89, at 0.3 VDD 2.07, RBL
+  at 0.5 VDD 2.22, RDET 2.67, SAE 2.92).
+- Cause: from RBL at 0.5 VDD to SAE takes 0.57 ns at ss_hot whatever the replica (detector 0.33 to
+  0.45 ns, the two gates 0.235 ns), while the read-0 BL falls about 1.1 VDD a ns; the replica had
+  to cross earlier, so RBL must fall faster than a BL.
+- Tried on the same deck: 4, 5 and 6 cells on 3 bitline loads gave the BL at SAE 121, 151 and
+  175 mV; the same three with RDET taken straight from the detector (no buffer) gave 101, 130 and
+  155 mV: the detector is then slower to drive the control's gates than the buffer (RDET to SAE
+  0.31 ns against 0.235).
+- Fix: 6 replica cells on 3 bitline loads (RBL 2 x faster than a read-0 BL), detector through a
+  buf_2. The bitline load unit now has 14 cell positions, so RBL carries exactly 3 x 16. Nominal
+  read-0 BL at SAE 175 mV (0.16 VDD) at ss_hot and 80 mV at ss_cold (aim: at or below about
+  0.3 VDD); read access 3.17 ns at ss_hot (`signoff sim signoff/plumram.toml read_access --corner
+  ss_hot`, target 3.2).
+
+### read_margin's operating point at ss_cold
+
+- Seen: after the control change the deck stopped at ss_cold: "Transient op failed, timestep too
+  small", trouble with node xbgo.net1 (the GO buffer), and the threshold's DC sweep failed too.
+- Tried: gmin 1e-11 and 1e-10, rshunt 1e10, .nodeset in place of the .ic on Q: all failed. Starting
+  from the .ic states (uic) ran the transient, but the threshold then had to come from a BL ramp,
+  which read 599 mV over 20 ns and 561 mV over 80 ns against the DC sweep's 532 mV (Q lags near
+  the threshold): an optimistic margin, not used.
+- Fix: `.option klu` (the solver the macro decks already use): operating point and DC sweep
+  converge; ss_cold nominal margin 452 mV, threshold 532 mV.
+
+### Bitlines clamped by a stopped CLK (R9): prevented by construction
+
+- The first cut released the precharge only inside a read; Revision 2 holds it while awake and
+  idle. PRE_N = NAND2(NOR4(GO, SAE, WE, WLEN), NOT SLEEP): the SLEEP pin itself holds the precharge
+  off, after the enable latch, so CLK stopped high cannot keep it on. Checked by the sleep deck's
+  CLK-stopped-high case (precharge_in_sleep = 0 at tt) and the standby deck's settling with CLK
+  stopped high.
+
+## Column layout (layout/column.py, signoff/column.toml)
+
+Runs: `signoff run signoff/column.toml --only drc` and `--only lvs`, `signoff extract
+signoff/column.toml column`, `signoff sim signoff/column.toml column_rw --corner ss_hot` (the
+extracted column with its real neighbours' kit cells, also extracted).
+
+### DRC at the two ends of the array
+
+- Seen: NW.c, NW.d, NW.f, pSD.c, pSD.i, M2.c1, Cnt.g1 and Cnt.g2 at y = 0 and y = 35.2 only, and
+  600 contacts off the 5 nm grid.
+- Cause: a cell draws its shared rail-line features (S/D contacts, ties, vias on the vertical Metal2
+  lines) across its own edge, but the NWell, the pSD of the pMOS column and the Metal2 lines stop at
+  the edge, where the mirrored neighbour takes over; the first and last rail lines have no
+  neighbour. Contact rows spread over a device's width fell between grid points.
+- Fix: the top cell carries the well, the pSD and the Metal2 lines 0.3 to 0.6 um past both end
+  lines; every rectangle is snapped to the 5 nm grid when it is drawn (device edges and gate
+  lengths are multiples of 5 nm, so no size moves).
+
+### DRC of the foot, first drawing
+
+- Seen: Gat.d (poly 0 um from Activ) at every S/D between gates of different W; M2.b 0.12 um
+  between Metal2 stubs that end on adjacent tracks at one x; M2.d on single-via Metal2 pads; V1.c
+  on vias at the ends of S/D strips; Gat.b and M1.b 0.17 um between two gate pads' corners; one
+  gate drawn twice (a common poly on the header's column, an index slip).
+- Cause: the stepped active put the step flush with the narrower gate's poly end cap; the track
+  pitch (0.41 um) left no room for two stub end caps; a 0.2 x 0.29 um pad is under 0.144 um2.
+- Fix: the step sits 0.07 um or more from the narrower gate, with 0.23 um of the wider device's
+  S/D (Act.c); tracks at 0.5 um; single-via Metal2 pads 0.74 um long; S/D vias just past the active
+  on a Metal1 extension; the pMOS-only contact row moved 0.1 um; the common gates by their index.
+
+### LVS: the column's schematic and the bench's loads
+
+- Seen: "the schematic of column has no .subckt wacell"; with the leaf cells listed as cells with no
+  layout, LVS passed but the row failed: "precharge, sense_amp, write_driver has no layout yet; met
+  on the schematic" (column_rw instantiates them as the other 15 columns' loads).
+- Cause: cells/column.sp holds the column alone, and xwbl (the estimated BL wire, a cparasitic) is an
+  ideal element, which LVS refuses; kind analog judges a row on the schematic whenever a cell of the
+  bench has no layout.
+- Fix: the column's schematic for LVS is build/layout/column.lvs.sp (cells/column.sp less xwbl,
+  written by `make layout`) with the four leaf cells' files; the bench's loads come in through
+  [spice] include as plain subcircuits, simulated from their schematics.
+
+### column_rw at ss_hot on the extracted column: read 0 misread twice
+
+- Seen: errors = 2 (both reads of 0 returned 1; Q 1.08 V after words 7 and 0), bl_at_sae_mv 658
+  (schematic: 635 mV and 0 errors). The input stage's output x began to rise only about 0.25 ns
+  after SAE, and the latch node y reached 0.62 V as SAE fell; the feedback then took y back to 0.
+- Cause: the drawn sense amplifier, not the bitline alone. The schematic column with 12 fF of BL
+  wire and the same extracted kit cells reads right (bl_at_sae_mv 677, t_sae_q_ns 0.638). The first
+  foot gave saeb 1.05 um2 of drain junction (twice the schematic's 0.51: the stepped S/D took the taller device's
+  height over 0.7 um) and 4.4 fF of wiring, x 1.7 fF and y 3.4 fF, with SAE coupled 1.3 fF into saeb
+  and 1.0 fF into y (the SAE gate stubs on Metal2 beside y's Metal2 column); BL had 14.0 fF of
+  wiring (its trunk beside the VSS trunk for 15 um, down to the bottom of the write driver). The
+  latch resolves at the end of the 0.5 ns SAE pulse even on the schematic, so little margin is left.
+- Fix: the wider device's S/D goes on only 0.23 um beyond its gate; the end S/D columns (saeb, Q)
+  are 0.38 um with their Metal2 outside the strips; x and y cross the channel on narrow Metal1, not
+  Metal2; the VSS trunk moved to the right edge and the BL trunk ends at the write driver's first
+  track. Now BL 12.3 fF, saeb 3.6 fF, y 2.6 fF, x 1.1 fF of wiring; column_rw passes at all five
+  corners, t_sae_q_ns 0.646 at ss_hot (schematic with 8 fF: 0.568).
+- Still thin: SAE is at a fixed time in column_rw and the latch settles after SAE falls at ss_hot;
+  the replica and the control (Revision 2, replica_aim) set the real margin.
