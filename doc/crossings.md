@@ -1,0 +1,1659 @@
+# plumram crossings
+
+Each block's shortest bench, run once outside CI at the corner crossings that the locked corners
+leave out (`signoff/pending`: crossings). Schematic netlists with estimated wire loads; no layout.
+
+## Command
+
+`make crossings` runs every bench at every crossing; `make crossings BENCHES="control_tt replica_tt"
+CORNERS="sf_cold_lv"` runs a subset and replaces only those rows below. It calls
+`scripts/crossings.py`, which runs `signoff sim -j 1 signoff/crossings.toml BENCH --corner CROSSING`
+for each pair, at most three at once (one ngspice thread each, one folder each under
+`build/crossings/`, signoff's fixed seeds), longest first. `signoff/crossings.toml` includes
+nothing locked: its corners are the crossings and its rows repeat the limits of the macro's rows.
+A run is met only when signoff exits 0 and every row it printed is met; a miss, an ngspice error or
+a run that printed no row verdict is recorded as such, and the target exits 1 after writing all
+results.
+
+## Crossings
+
+Passives as in the locked file: ss at wcs, ff at bcs, the others typical.
+
+| name | process | VDD | temp | res, cap, hbt |
+|---|---|---|---|---|
+| fs_cold_lv | fs | 1.08 V | -40 C | typ |
+| sf_cold_lv | sf | 1.08 V | -40 C | typ |
+| ff_hot_lv | ff | 1.08 V | 125 C | bcs |
+| ff_cold_hv | ff | 1.32 V | -40 C | bcs |
+| ss_hot_hv | ss | 1.32 V | 125 C | wcs |
+| tt_cold | tt | 1.2 V | -40 C | typ |
+| tt_hot | tt | 1.2 V | 125 C | typ |
+
+## Benches and limits
+
+| block | bench | row here (macro row it repeats) | why this bench |
+|---|---|---|---|
+| cell | read_snm | snm_mv >= 60 mV, mean - 3 sigma of 30 samples (read_snm) | shortest cell bench (about 0.3 CPU-s a sample) |
+| cell | hold_drv | drv_v <= 0.6 V, mean + 3 sigma of 30 samples (hold_drv) | cheap (about 2 CPU-s a sample); the locked row runs tt only |
+| cell | write1 | overdrive_mv >= 100 mV, nominal sample only (write_margin) | about 60 CPU-s a sample: 30 samples at seven crossings would be about 3.5 CPU-hours, so the nominal cell only; this judges less than the row's mean - 3 sigma |
+| column | column_rw | errors = 0 (column_tt) | the column's only bench |
+| row decoder | decoder_tt | errors = 0 (decoder_tt) | the decoder's only bench |
+| control | control_tt | errors = 0 (control_tt) | the control's only bench; the longest here |
+| replica | replica_tt | no macro row: t_rdet_ps and t_rdet2_ps printed (RDET rises in the read-0 and the read-1 cycle), bl_read0_frac <= 0.5, bl_read1_frac >= 0.5 (BL on the right side of the VDD/2 sense threshold at RDET) | the replica's only bench |
+| sense amp with replica | read_margin | margin_mv >= 150 mV: mean - 3 sigma of 30 samples at sf_cold_lv, the nominal sample elsewhere (read_margin) | the issue asks for mismatch at sf, -40 C, 1.08 V |
+
+Not run here: the whole-macro decks (write_read, checkerboard, read_access, sleep, standby,
+active_current, weak_write).
+
+## Runs recorded here
+
+- `make crossings`, 2026-12-24 17:36 to 18:45 UTC, exit 1: 50 of 56 runs met; the six misses
+  are all control_tt. HEAD moved from 199327b to 43dd80d during the run, and cells and benches
+  had uncommitted edits: each section below names its own netlist state. read_margin at
+  sf_cold_lv (the mismatch run) ran on 199327b with the control edited (the replica before
+  43dd80d); replica_tt, read_margin elsewhere and every cell, column and decoder run ran on
+  43dd80d.
+- `make crossings BENCHES=control_tt`, from 19:14 UTC on 196de41 (cells/control.sp and
+  benches/control_tt.sp committed and unedited): its rows replace the first run's. The first
+  run's control_tt figures compared (SAE width, WLEN end, leakage, errors) were the same to the
+  digit at every crossing, and sf_cold_lv and ff_cold_hv failed the same way.
+
+## Misses
+
+All in control_tt; every other block met its row at every crossing.
+
+| crossing | what control_tt printed | cause | block failure? |
+|---|---|---|---|
+| sf_cold_lv | no figure: "Transient op failed, timestep too small", initial timepoint, trouble with node xckg.net2 (the bench's CLK OR gate), after gmin and source stepping failed; 134 s, both runs | with the project's options the deck's operating point does not converge at sf, -40 C, 1.08 V; with KLU it does (Diagnosis) | the run fails and judges nothing; the KLU copy shows the SAE width and WLEN-end bounds missed there too |
+| fs_cold_lv | FAIL WLEN not ended right after SAE: t_sae_wl_off_ns = 0.304 against the bench's 0.3 ns; errors = 1 | WLEN ends 3.6 ps late at slow pMOS, -40 C, 1.08 V | timing bound of the bench missed by 1%; the read itself is not judged wrong |
+| ff_hot_lv | FAIL SAE width 1.037 ns (bench: 0.2 to 1 ns); FAIL control leakage in SLEEP 3,749 nA (bench: 40 nA); errors = 2 | SAE falls two sd3 delay cells after FIRED (doc/blocks.md, cycle step 5); the delay cells are slowest at 125 C and at sf -40 C. The 40 nA is the tt 27 C budget share (benches/control_tt.sp, its comment above the check), applied at every corner | SAE width: a bench bound missed at every 125 C crossing and at sf_cold_lv; it is for the control's owner to say whether 1 ns is the contract (then the chain is mended) or a tt figure. Leakage: not a block failure against the specification, whose hot limit is the macro's 20 uA at ff_hot |
+| ss_hot_hv | FAIL SAE width 1.018 ns; FAIL control leakage 170 nA; errors = 2 | as ff_hot_lv | as ff_hot_lv |
+| tt_hot | FAIL SAE width 1.025 ns; FAIL control leakage 836 nA; errors = 2 | as ff_hot_lv | as ff_hot_lv |
+| ff_cold_hv | run 1 (0 to 127 ns) printed no FAIL; run 2 (the 200 us SLEEP transient) had not finished when signoff stopped ngspice at the bench's 30 minutes | the whole bench takes 12 to 15 minutes at the other crossings; at ff, -40 C, 1.32 V run 2 alone does not end in the time left; cause not found | unknown: standby current and SLEEP toggles not judged there |
+
+Figures met but close or worth a look (from the sections below):
+
+- replica_tt: the read-0 bitline at RDET is 0.32 to 0.40 VDD at -40 C and 0.43 to 0.44 VDD at
+  125 C (row here: at most 0.5; the pending item replica_aim wants about 0.3 VDD at SAE).
+- read_margin (nominal): 258.6 mV at ff_hot_lv and 303 mV at tt_hot, the least (limit 150).
+- read_snm: 95.2 mV at ff_hot_lv (mean - 3 sigma; limit 60).
+- write1: the nominal overdrive is 245 mV at fs_cold_lv; at the 125 C crossings and ff_cold_hv
+  it is 640 mV, the end of the bench's search (the write completes at VDD - 0.64 V).
+
+## Diagnosis (work copy, not a row)
+
+control_tt at sf_cold_lv: the rerun's `run.sp` copied to `build/crossings/diag/sf_klu/`, its
+`.option` line given `klu`, run by `ngspice -b run.sp` (19:44 UTC, 196de41). The operating
+point converged; run 1 printed FAIL SAE width (t_sae_width_ns = 1.0269) and FAIL WLEN not ended
+right after SAE (t_sae_wl_off_ns = 0.31794); t_clk_sae_ns = 2.06784, t_clk_done_read_ns =
+5.22405. Run 2 (SLEEP, 200 us) finished: i_leak_na = 14.9353, n_toggle_standby = 0;
+errors = 2, 744 CPU-s.
+The project's `[spice]` options (no KLU) were not changed: the crossings run with the options
+CI uses.
+
+## Run times
+
+ngspice CPU seconds of one crossing (the runs' `rusage`), from the sections below: control_tt
+797 to 912 s (745 to 864 s in the first run; ff_cold_hv stopped at the 30-minute time-out,
+sf_cold_lv failed its operating point after 134 s); read_margin 19 to 49 s a nominal crossing and 1,567 s for the 30 samples at
+sf_cold_lv; replica_tt 11 to 16 s; decoder_tt 261 to 348 s; column_rw 76 to 91 s; write1 11 to
+41 s; hold_drv 38 to 43 s and read_snm 6 to 8 s for 30 samples. The whole first run took 69
+minutes of wall time on 3 cores; `make crossings BENCHES="control_tt replica_tt read_margin"`
+needs about 50 (the read_margin mismatch run and the ff_cold_hv time-out set it).
+
+<!-- crossings: results, written by scripts/crossings.py -->
+
+## Results
+
+Written by `make crossings`; each row's command, output and netlist state are in its section below.
+
+| crossing | block | bench | result | rows | CPU s | wall s | run |
+|---|---|---|---|---|---|---|---|
+| fs_cold_lv | cell | read_snm | met | cell_read_snm: met on the schematic: 117.5346 mV (at least 60) at fs_cold_lv, 3sigma of 30 samples; 2 values from 117.53 to 162.61 | 8 | 14 | 2026-12-24 18:38 UTC |
+| fs_cold_lv | cell | hold_drv | met | cell_hold_drv: met on the schematic: 0.2187116 V (at most 0.6) at fs_cold_lv, 3sigma of 30 samples; 2 values from 0.16033 to 0.21871 | 38 | 47 | 2026-12-24 18:34 UTC |
+| fs_cold_lv | cell | write1 | met | cell_write1: met on the schematic: 245 mV (at least 100) at fs_cold_lv | 41 | 42 | 2026-12-24 18:33 UTC |
+| fs_cold_lv | column | column_rw | met | column: met on the schematic: 0 bits (at most 0) at fs_cold_lv | 80 | 81 | 2026-12-24 18:27 UTC |
+| fs_cold_lv | row decoder | decoder_tt | met | decoder: met on the schematic: 0 lines (at most 0) at fs_cold_lv | 314 | 315 | 2026-12-24 18:17 UTC |
+| fs_cold_lv | control | control_tt | MISSED (exit 1) | control: missed on the schematic: 1 checks (at most 0) at fs_cold_lv | 842 | 843 | 2026-12-24 19:14 UTC |
+| fs_cold_lv | replica | replica_tt | met | replica_rdet0: met on the schematic: 696.496 ps (at least 0) at fs_cold_lv<br>replica_rdet1: met on the schematic: 693.495 ps (at least 0) at fs_cold_lv<br>replica_bl0: met on the schematic: 0.322493 (at most 0.5) at fs_cold_lv<br>replica_bl1: met on the schematic: 1.03628 (at least 0.5) at fs_cold_lv | 13 | 14 | 2026-12-24 18:37 UTC |
+| fs_cold_lv | sense amp with replica | read_margin | met | sense_margin: met on the schematic: 417.063 mV (at least 150) at fs_cold_lv | 33 | 34 | 2026-12-24 18:36 UTC |
+| sf_cold_lv | cell | read_snm | met | cell_read_snm: met on the schematic: 144.6783 mV (at least 60) at sf_cold_lv, 3sigma of 30 samples; 2 values from 144.68 to 193.2 | 7 | 14 | 2026-12-24 18:38 UTC |
+| sf_cold_lv | cell | hold_drv | met | cell_hold_drv: met on the schematic: 0.1588657 V (at most 0.6) at sf_cold_lv, 3sigma of 30 samples; 2 values from 0.0983 to 0.15887 | 40 | 48 | 2026-12-24 18:34 UTC |
+| sf_cold_lv | cell | write1 | met | cell_write1: met on the schematic: 415 mV (at least 100) at sf_cold_lv | 40 | 41 | 2026-12-24 18:33 UTC |
+| sf_cold_lv | column | column_rw | met | column: met on the schematic: 0 bits (at most 0) at sf_cold_lv | 82 | 83 | 2026-12-24 18:29 UTC |
+| sf_cold_lv | row decoder | decoder_tt | met | decoder: met on the schematic: 0 lines (at most 0) at sf_cold_lv | 313 | 314 | 2026-12-24 18:17 UTC |
+| sf_cold_lv | control | control_tt | FAILED: not measured (exit 1) | control: not measured: 1 of 1 runs gave no value: at sf_cold_lv, ngspice: Error: Transient op failed, timestep too small, Error: The operating point could not be simulated successfully. and 133 more; see build/crossings/control_tt/sf_cold_lv/spec/control_tt/sf_cold_lv/run.log | 133 | 135 | 2026-12-24 19:14 UTC |
+| sf_cold_lv | replica | replica_tt | met | replica_rdet0: met on the schematic: 693.633 ps (at least 0) at sf_cold_lv<br>replica_rdet1: met on the schematic: 693.692 ps (at least 0) at sf_cold_lv<br>replica_bl0: met on the schematic: 0.366495 (at most 0.5) at sf_cold_lv<br>replica_bl1: met on the schematic: 1.04171 (at least 0.5) at sf_cold_lv | 13 | 14 | 2026-12-24 18:37 UTC |
+| sf_cold_lv | sense amp with replica | read_margin | met | sense_margin_mc: met on the schematic: 531.1019 mV (at least 150) at sf_cold_lv, 3sigma of 30 samples; 2 values from 531.1 to 558.96<br>sense_margin: met on the schematic: 544.663 mV (at least 150) at sf_cold_lv | 1567 | 1570 | 2026-12-24 17:36 UTC |
+| ff_hot_lv | cell | read_snm | met | cell_read_snm: met on the schematic: 95.20527 mV (at least 60) at ff_hot_lv, 3sigma of 30 samples; 2 values from 95.205 to 135.87 | 8 | 14 | 2026-12-24 18:38 UTC |
+| ff_hot_lv | cell | hold_drv | met | cell_hold_drv: met on the schematic: 0.2384723 V (at most 0.6) at ff_hot_lv, 3sigma of 30 samples; 2 values from 0.17916 to 0.23847 | 41 | 49 | 2026-12-24 18:34 UTC |
+| ff_hot_lv | cell | write1 | met | cell_write1: met on the schematic: 640 mV (at least 100) at ff_hot_lv | 11 | 12 | 2026-12-24 18:33 UTC |
+| ff_hot_lv | column | column_rw | met | column: met on the schematic: 0 bits (at most 0) at ff_hot_lv | 78 | 79 | 2026-12-24 18:30 UTC |
+| ff_hot_lv | row decoder | decoder_tt | met | decoder: met on the schematic: 0 lines (at most 0) at ff_hot_lv | 261 | 262 | 2026-12-24 18:20 UTC |
+| ff_hot_lv | control | control_tt | MISSED (exit 1) | control: missed on the schematic: 2 checks (at most 0) at ff_hot_lv | 797 | 798 | 2026-12-24 19:14 UTC |
+| ff_hot_lv | replica | replica_tt | met | replica_rdet0: met on the schematic: 739.018 ps (at least 0) at ff_hot_lv<br>replica_rdet1: met on the schematic: 738.887 ps (at least 0) at ff_hot_lv<br>replica_bl0: met on the schematic: 0.432285 (at most 0.5) at ff_hot_lv<br>replica_bl1: met on the schematic: 1.02981 (at least 0.5) at ff_hot_lv | 11 | 12 | 2026-12-24 18:37 UTC |
+| ff_hot_lv | sense amp with replica | read_margin | met | sense_margin: met on the schematic: 258.6 mV (at least 150) at ff_hot_lv | 19 | 19 | 2026-12-24 18:36 UTC |
+| ff_cold_hv | cell | read_snm | met | cell_read_snm: met on the schematic: 142.2611 mV (at least 60) at ff_cold_hv, 3sigma of 30 samples; 2 values from 142.26 to 186.7 | 6 | 12 | 2026-12-24 18:38 UTC |
+| ff_cold_hv | cell | hold_drv | met | cell_hold_drv: met on the schematic: 0.1497584 V (at most 0.6) at ff_cold_hv, 3sigma of 30 samples; 2 values from 0.09274 to 0.14976 | 40 | 48 | 2026-12-24 18:35 UTC |
+| ff_cold_hv | cell | write1 | met | cell_write1: met on the schematic: 640 mV (at least 100) at ff_cold_hv | 11 | 12 | 2026-12-24 18:34 UTC |
+| ff_cold_hv | column | column_rw | met | column: met on the schematic: 0 bits (at most 0) at ff_cold_hv | 91 | 92 | 2026-12-24 18:30 UTC |
+| ff_cold_hv | row decoder | decoder_tt | met | decoder: met on the schematic: 0 lines (at most 0) at ff_cold_hv | 328 | 329 | 2026-12-24 18:22 UTC |
+| ff_cold_hv | control | control_tt | FAILED: not measured (exit 1) | control: not measured: 1 of 1 runs gave no value: at ff_cold_hv, ngspice had not finished after 30 minutes (patience = 3 triples every time-out); see build/crossings/control_tt/ff_cold_hv/spec/control_tt/ff_cold_hv/run.log | 0 | 1801 | 2026-12-24 19:16 UTC |
+| ff_cold_hv | replica | replica_tt | met | replica_rdet0: met on the schematic: 415.362 ps (at least 0) at ff_cold_hv<br>replica_rdet1: met on the schematic: 415.508 ps (at least 0) at ff_cold_hv<br>replica_bl0: met on the schematic: 0.402109 (at most 0.5) at ff_cold_hv<br>replica_bl1: met on the schematic: 1.04599 (at least 0.5) at ff_cold_hv | 14 | 15 | 2026-12-24 18:37 UTC |
+| ff_cold_hv | sense amp with replica | read_margin | met | sense_margin: met on the schematic: 434.186 mV (at least 150) at ff_cold_hv | 31 | 32 | 2026-12-24 18:36 UTC |
+| ss_hot_hv | cell | read_snm | met | cell_read_snm: met on the schematic: 178.6925 mV (at least 60) at ss_hot_hv, 3sigma of 30 samples; 2 values from 178.69 to 220.92 | 6 | 12 | 2026-12-24 18:38 UTC |
+| ss_hot_hv | cell | hold_drv | met | cell_hold_drv: met on the schematic: 0.2569458 V (at most 0.6) at ss_hot_hv, 3sigma of 30 samples; 2 values from 0.20681 to 0.25695 | 39 | 47 | 2026-12-24 18:35 UTC |
+| ss_hot_hv | cell | write1 | met | cell_write1: met on the schematic: 640 mV (at least 100) at ss_hot_hv | 11 | 12 | 2026-12-24 18:34 UTC |
+| ss_hot_hv | column | column_rw | met | column: met on the schematic: 0 bits (at most 0) at ss_hot_hv | 86 | 87 | 2026-12-24 18:31 UTC |
+| ss_hot_hv | row decoder | decoder_tt | met | decoder: met on the schematic: 0 lines (at most 0) at ss_hot_hv | 299 | 300 | 2026-12-24 18:22 UTC |
+| ss_hot_hv | control | control_tt | MISSED (exit 1) | control: missed on the schematic: 2 checks (at most 0) at ss_hot_hv | 851 | 853 | 2026-12-24 19:27 UTC |
+| ss_hot_hv | replica | replica_tt | met | replica_rdet0: met on the schematic: 710.133 ps (at least 0) at ss_hot_hv<br>replica_rdet1: met on the schematic: 708.483 ps (at least 0) at ss_hot_hv<br>replica_bl0: met on the schematic: 0.442952 (at most 0.5) at ss_hot_hv<br>replica_bl1: met on the schematic: 1.0322 (at least 0.5) at ss_hot_hv | 16 | 17 | 2026-12-24 18:37 UTC |
+| ss_hot_hv | sense amp with replica | read_margin | met | sense_margin: met on the schematic: 351.277 mV (at least 150) at ss_hot_hv | 20 | 20 | 2026-12-24 18:36 UTC |
+| tt_cold | cell | read_snm | met | cell_read_snm: met on the schematic: 151.2879 mV (at least 60) at tt_cold, 3sigma of 30 samples; 2 values from 151.29 to 197.26 | 6 | 12 | 2026-12-24 18:38 UTC |
+| tt_cold | cell | hold_drv | met | cell_hold_drv: met on the schematic: 0.168243 V (at most 0.6) at tt_cold, 3sigma of 30 samples; 2 values from 0.11513 to 0.16824 | 43 | 52 | 2026-12-24 18:35 UTC |
+| tt_cold | cell | write1 | met | cell_write1: met on the schematic: 440 mV (at least 100) at tt_cold | 39 | 40 | 2026-12-24 18:34 UTC |
+| tt_cold | column | column_rw | met | column: met on the schematic: 0 bits (at most 0) at tt_cold | 85 | 86 | 2026-12-24 18:32 UTC |
+| tt_cold | row decoder | decoder_tt | met | decoder: met on the schematic: 0 lines (at most 0) at tt_cold | 348 | 349 | 2026-12-24 18:24 UTC |
+| tt_cold | control | control_tt | met | control: met on the schematic: 0 checks (at most 0) at tt_cold | 912 | 914 | 2026-12-24 19:28 UTC |
+| tt_cold | replica | replica_tt | met | replica_rdet0: met on the schematic: 559.175 ps (at least 0) at tt_cold<br>replica_rdet1: met on the schematic: 559.17 ps (at least 0) at tt_cold<br>replica_bl0: met on the schematic: 0.363886 (at most 0.5) at tt_cold<br>replica_bl1: met on the schematic: 1.04259 (at least 0.5) at tt_cold | 15 | 16 | 2026-12-24 18:37 UTC |
+| tt_cold | sense amp with replica | read_margin | met | sense_margin: met on the schematic: 450.8 mV (at least 150) at tt_cold | 49 | 50 | 2026-12-24 18:36 UTC |
+| tt_hot | cell | read_snm | met | cell_read_snm: met on the schematic: 135.4869 mV (at least 60) at tt_hot, 3sigma of 30 samples; 2 values from 135.49 to 176.77 | 7 | 14 | 2026-12-24 18:38 UTC |
+| tt_hot | cell | hold_drv | met | cell_hold_drv: met on the schematic: 0.2484169 V (at most 0.6) at tt_hot, 3sigma of 30 samples; 2 values from 0.19554 to 0.24842 | 43 | 52 | 2026-12-24 18:35 UTC |
+| tt_hot | cell | write1 | met | cell_write1: met on the schematic: 640 mV (at least 100) at tt_hot | 11 | 12 | 2026-12-24 18:34 UTC |
+| tt_hot | column | column_rw | met | column: met on the schematic: 0 bits (at most 0) at tt_hot | 76 | 77 | 2026-12-24 18:32 UTC |
+| tt_hot | row decoder | decoder_tt | met | decoder: met on the schematic: 0 lines (at most 0) at tt_hot | 306 | 307 | 2026-12-24 18:27 UTC |
+| tt_hot | control | control_tt | MISSED (exit 1) | control: missed on the schematic: 2 checks (at most 0) at tt_hot | 838 | 839 | 2026-12-24 19:42 UTC |
+| tt_hot | replica | replica_tt | met | replica_rdet0: met on the schematic: 724.094 ps (at least 0) at tt_hot<br>replica_rdet1: met on the schematic: 723.407 ps (at least 0) at tt_hot<br>replica_bl0: met on the schematic: 0.43758 (at most 0.5) at tt_hot<br>replica_bl1: met on the schematic: 1.03413 (at least 0.5) at tt_hot | 13 | 13 | 2026-12-24 18:37 UTC |
+| tt_hot | sense amp with replica | read_margin | met | sense_margin: met on the schematic: 302.984 mV (at least 150) at tt_hot | 42 | 43 | 2026-12-24 18:37 UTC |
+
+## What each run printed
+
+<!-- run {"bench": "read_snm", "corner": "fs_cold_lv", "result": "met", "cpu_s": 8, "wall_s": 14, "runs": 30, "runs_without_time": 0, "date": "2026-12-24 18:38 UTC", "git": "43dd80d1e15fb747ee9817b6a3c1dfb5b788c353, cells and benches: M benches/read_margin.sp; ?? benches/gen_pin_timing.py; ?? benches/pin_timing.sp", "rows": ["cell_read_snm: met on the schematic: 117.5346 mV (at least 60) at fs_cold_lv, 3sigma of 30 samples; 2 values from 117.53 to 162.61"]} -->
+### read_snm at fs_cold_lv: met
+
+`signoff sim -j 1 signoff/crossings.toml read_snm --corner fs_cold_lv --out build/crossings/read_snm/fs_cold_lv`, 2026-12-24 18:38 UTC, exit 0, 14 s wall, 8 ngspice CPU-s over 30 runs; netlists at 43dd80d1e15fb747ee9817b6a3c1dfb5b788c353, cells and benches: M benches/read_margin.sp; ?? benches/gen_pin_timing.py; ?? benches/pin_timing.sp.
+
+```
+read_snm fs_cold_lv mismatch: snm_mv=115.79..151.38(sigma 7.51), snm_read1_mv=451.73..488.32(sigma 8.21)
+row cell_read_snm, met on the schematic: 117.5346 mV (at least 60) at fs_cold_lv, 3sigma of 30 samples; 2 values from 117.53 to 162.61
+Not a sign-off. Schematic of wacell; runs in build/crossings/read_snm/fs_cold_lv/spec
+```
+
+<!-- end run -->
+
+<!-- run {"bench": "read_snm", "corner": "sf_cold_lv", "result": "met", "cpu_s": 7, "wall_s": 14, "runs": 30, "runs_without_time": 0, "date": "2026-12-24 18:38 UTC", "git": "43dd80d1e15fb747ee9817b6a3c1dfb5b788c353, cells and benches: M benches/read_margin.sp; ?? benches/gen_pin_timing.py; ?? benches/pin_timing.sp", "rows": ["cell_read_snm: met on the schematic: 144.6783 mV (at least 60) at sf_cold_lv, 3sigma of 30 samples; 2 values from 144.68 to 193.2"]} -->
+### read_snm at sf_cold_lv: met
+
+`signoff sim -j 1 signoff/crossings.toml read_snm --corner sf_cold_lv --out build/crossings/read_snm/sf_cold_lv`, 2026-12-24 18:38 UTC, exit 0, 14 s wall, 7 ngspice CPU-s over 30 runs; netlists at 43dd80d1e15fb747ee9817b6a3c1dfb5b788c353, cells and benches: M benches/read_margin.sp; ?? benches/gen_pin_timing.py; ?? benches/pin_timing.sp.
+
+```
+read_snm sf_cold_lv mismatch: snm_mv=142.85..180.5(sigma 8.09), snm_read1_mv=487.17..521.44(sigma 7.33)
+row cell_read_snm, met on the schematic: 144.6783 mV (at least 60) at sf_cold_lv, 3sigma of 30 samples; 2 values from 144.68 to 193.2
+Not a sign-off. Schematic of wacell; runs in build/crossings/read_snm/sf_cold_lv/spec
+```
+
+<!-- end run -->
+
+<!-- run {"bench": "read_snm", "corner": "ff_hot_lv", "result": "met", "cpu_s": 8, "wall_s": 14, "runs": 30, "runs_without_time": 0, "date": "2026-12-24 18:38 UTC", "git": "43dd80d1e15fb747ee9817b6a3c1dfb5b788c353, cells and benches: M benches/read_margin.sp; ?? benches/gen_pin_timing.py; ?? benches/pin_timing.sp", "rows": ["cell_read_snm: met on the schematic: 95.20527 mV (at least 60) at ff_hot_lv, 3sigma of 30 samples; 2 values from 95.205 to 135.87"]} -->
+### read_snm at ff_hot_lv: met
+
+`signoff sim -j 1 signoff/crossings.toml read_snm --corner ff_hot_lv --out build/crossings/read_snm/ff_hot_lv`, 2026-12-24 18:38 UTC, exit 0, 14 s wall, 8 ngspice CPU-s over 30 runs; netlists at 43dd80d1e15fb747ee9817b6a3c1dfb5b788c353, cells and benches: M benches/read_margin.sp; ?? benches/gen_pin_timing.py; ?? benches/pin_timing.sp.
+
+```
+read_snm ff_hot_lv mismatch: snm_mv=95.511..126.84(sigma 6.78), snm_read1_mv=392.51..430.2(sigma 7.97)
+row cell_read_snm, met on the schematic: 95.20527 mV (at least 60) at ff_hot_lv, 3sigma of 30 samples; 2 values from 95.205 to 135.87
+Not a sign-off. Schematic of wacell; runs in build/crossings/read_snm/ff_hot_lv/spec
+```
+
+<!-- end run -->
+
+<!-- run {"bench": "read_snm", "corner": "ff_cold_hv", "result": "met", "cpu_s": 6, "wall_s": 12, "runs": 30, "runs_without_time": 0, "date": "2026-12-24 18:38 UTC", "git": "43dd80d1e15fb747ee9817b6a3c1dfb5b788c353, cells and benches: M benches/read_margin.sp; ?? benches/gen_pin_timing.py; ?? benches/pin_timing.sp", "rows": ["cell_read_snm: met on the schematic: 142.2611 mV (at least 60) at ff_cold_hv, 3sigma of 30 samples; 2 values from 142.26 to 186.7"]} -->
+### read_snm at ff_cold_hv: met
+
+`signoff sim -j 1 signoff/crossings.toml read_snm --corner ff_cold_hv --out build/crossings/read_snm/ff_cold_hv`, 2026-12-24 18:38 UTC, exit 0, 12 s wall, 6 ngspice CPU-s over 30 runs; netlists at 43dd80d1e15fb747ee9817b6a3c1dfb5b788c353, cells and benches: M benches/read_margin.sp; ?? benches/gen_pin_timing.py; ?? benches/pin_timing.sp.
+
+```
+read_snm ff_cold_hv mismatch: snm_mv=141.34..176.23(sigma 7.41), snm_read1_mv=519.48..558.74(sigma 8.29)
+row cell_read_snm, met on the schematic: 142.2611 mV (at least 60) at ff_cold_hv, 3sigma of 30 samples; 2 values from 142.26 to 186.7
+Not a sign-off. Schematic of wacell; runs in build/crossings/read_snm/ff_cold_hv/spec
+```
+
+<!-- end run -->
+
+<!-- run {"bench": "read_snm", "corner": "ss_hot_hv", "result": "met", "cpu_s": 6, "wall_s": 12, "runs": 30, "runs_without_time": 0, "date": "2026-12-24 18:38 UTC", "git": "43dd80d1e15fb747ee9817b6a3c1dfb5b788c353, cells and benches: M benches/read_margin.sp; ?? benches/gen_pin_timing.py; ?? benches/pin_timing.sp", "rows": ["cell_read_snm: met on the schematic: 178.6925 mV (at least 60) at ss_hot_hv, 3sigma of 30 samples; 2 values from 178.69 to 220.92"]} -->
+### read_snm at ss_hot_hv: met
+
+`signoff sim -j 1 signoff/crossings.toml read_snm --corner ss_hot_hv --out build/crossings/read_snm/ss_hot_hv`, 2026-12-24 18:38 UTC, exit 0, 12 s wall, 6 ngspice CPU-s over 30 runs; netlists at 43dd80d1e15fb747ee9817b6a3c1dfb5b788c353, cells and benches: M benches/read_margin.sp; ?? benches/gen_pin_timing.py; ?? benches/pin_timing.sp.
+
+```
+read_snm ss_hot_hv mismatch: snm_mv=178.94..210.72(sigma 7.04), snm_read1_mv=509.26..547.96(sigma 8.17)
+row cell_read_snm, met on the schematic: 178.6925 mV (at least 60) at ss_hot_hv, 3sigma of 30 samples; 2 values from 178.69 to 220.92
+Not a sign-off. Schematic of wacell; runs in build/crossings/read_snm/ss_hot_hv/spec
+```
+
+<!-- end run -->
+
+<!-- run {"bench": "read_snm", "corner": "tt_cold", "result": "met", "cpu_s": 6, "wall_s": 12, "runs": 30, "runs_without_time": 0, "date": "2026-12-24 18:38 UTC", "git": "43dd80d1e15fb747ee9817b6a3c1dfb5b788c353, cells and benches: M benches/read_margin.sp; ?? benches/gen_pin_timing.py; ?? benches/pin_timing.sp", "rows": ["cell_read_snm: met on the schematic: 151.2879 mV (at least 60) at tt_cold, 3sigma of 30 samples; 2 values from 151.29 to 197.26"]} -->
+### read_snm at tt_cold: met
+
+`signoff sim -j 1 signoff/crossings.toml read_snm --corner tt_cold --out build/crossings/read_snm/tt_cold`, 2026-12-24 18:38 UTC, exit 0, 12 s wall, 6 ngspice CPU-s over 30 runs; netlists at 43dd80d1e15fb747ee9817b6a3c1dfb5b788c353, cells and benches: M benches/read_margin.sp; ?? benches/gen_pin_timing.py; ?? benches/pin_timing.sp.
+
+```
+read_snm tt_cold mismatch: snm_mv=149.5..185.71(sigma 7.66), snm_read1_mv=509.18..546.07(sigma 7.99)
+row cell_read_snm, met on the schematic: 151.2879 mV (at least 60) at tt_cold, 3sigma of 30 samples; 2 values from 151.29 to 197.26
+Not a sign-off. Schematic of wacell; runs in build/crossings/read_snm/tt_cold/spec
+```
+
+<!-- end run -->
+
+<!-- run {"bench": "read_snm", "corner": "tt_hot", "result": "met", "cpu_s": 7, "wall_s": 14, "runs": 30, "runs_without_time": 0, "date": "2026-12-24 18:38 UTC", "git": "43dd80d1e15fb747ee9817b6a3c1dfb5b788c353, cells and benches: M benches/read_margin.sp; ?? benches/gen_pin_timing.py; ?? benches/pin_timing.sp", "rows": ["cell_read_snm: met on the schematic: 135.4869 mV (at least 60) at tt_hot, 3sigma of 30 samples; 2 values from 135.49 to 176.77"]} -->
+### read_snm at tt_hot: met
+
+`signoff sim -j 1 signoff/crossings.toml read_snm --corner tt_hot --out build/crossings/read_snm/tt_hot`, 2026-12-24 18:38 UTC, exit 0, 14 s wall, 7 ngspice CPU-s over 30 runs; netlists at 43dd80d1e15fb747ee9817b6a3c1dfb5b788c353, cells and benches: M benches/read_margin.sp; ?? benches/gen_pin_timing.py; ?? benches/pin_timing.sp.
+
+```
+read_snm tt_hot mismatch: snm_mv=135.71..167.18(sigma 6.88), snm_read1_mv=449.44..487.64(sigma 8.07)
+row cell_read_snm, met on the schematic: 135.4869 mV (at least 60) at tt_hot, 3sigma of 30 samples; 2 values from 135.49 to 176.77
+Not a sign-off. Schematic of wacell; runs in build/crossings/read_snm/tt_hot/spec
+```
+
+<!-- end run -->
+
+<!-- run {"bench": "hold_drv", "corner": "fs_cold_lv", "result": "met", "cpu_s": 38, "wall_s": 47, "runs": 30, "runs_without_time": 0, "date": "2026-12-24 18:34 UTC", "git": "43dd80d1e15fb747ee9817b6a3c1dfb5b788c353, cells and benches: M benches/read_margin.sp; ?? benches/gen_pin_timing.py; ?? benches/pin_timing.sp", "rows": ["cell_hold_drv: met on the schematic: 0.2187116 V (at most 0.6) at fs_cold_lv, 3sigma of 30 samples; 2 values from 0.16033 to 0.21871"]} -->
+### hold_drv at fs_cold_lv: met
+
+`signoff sim -j 1 signoff/crossings.toml hold_drv --corner fs_cold_lv --out build/crossings/hold_drv/fs_cold_lv`, 2026-12-24 18:34 UTC, exit 0, 47 s wall, 38 ngspice CPU-s over 30 runs; netlists at 43dd80d1e15fb747ee9817b6a3c1dfb5b788c353, cells and benches: M benches/read_margin.sp; ?? benches/gen_pin_timing.py; ?? benches/pin_timing.sp.
+
+```
+hold_drv fs_cold_lv mismatch: drv_v=0.1724..0.20794(sigma 0.00973)
+row cell_hold_drv, met on the schematic: 0.2187116 V (at most 0.6) at fs_cold_lv, 3sigma of 30 samples; 2 values from 0.16033 to 0.21871
+Not a sign-off. Schematic of wacell; runs in build/crossings/hold_drv/fs_cold_lv/spec
+```
+
+<!-- end run -->
+
+<!-- run {"bench": "hold_drv", "corner": "sf_cold_lv", "result": "met", "cpu_s": 40, "wall_s": 48, "runs": 30, "runs_without_time": 0, "date": "2026-12-24 18:34 UTC", "git": "43dd80d1e15fb747ee9817b6a3c1dfb5b788c353, cells and benches: M benches/read_margin.sp; ?? benches/gen_pin_timing.py; ?? benches/pin_timing.sp", "rows": ["cell_hold_drv: met on the schematic: 0.1588657 V (at most 0.6) at sf_cold_lv, 3sigma of 30 samples; 2 values from 0.0983 to 0.15887"]} -->
+### hold_drv at sf_cold_lv: met
+
+`signoff sim -j 1 signoff/crossings.toml hold_drv --corner sf_cold_lv --out build/crossings/hold_drv/sf_cold_lv`, 2026-12-24 18:34 UTC, exit 0, 48 s wall, 40 ngspice CPU-s over 30 runs; netlists at 43dd80d1e15fb747ee9817b6a3c1dfb5b788c353, cells and benches: M benches/read_margin.sp; ?? benches/gen_pin_timing.py; ?? benches/pin_timing.sp.
+
+```
+hold_drv sf_cold_lv mismatch: drv_v=0.11046..0.15626(sigma 0.0101)
+row cell_hold_drv, met on the schematic: 0.1588657 V (at most 0.6) at sf_cold_lv, 3sigma of 30 samples; 2 values from 0.0983 to 0.15887
+Not a sign-off. Schematic of wacell; runs in build/crossings/hold_drv/sf_cold_lv/spec
+```
+
+<!-- end run -->
+
+<!-- run {"bench": "hold_drv", "corner": "ff_hot_lv", "result": "met", "cpu_s": 41, "wall_s": 49, "runs": 30, "runs_without_time": 0, "date": "2026-12-24 18:34 UTC", "git": "43dd80d1e15fb747ee9817b6a3c1dfb5b788c353, cells and benches: M benches/read_margin.sp; ?? benches/gen_pin_timing.py; ?? benches/pin_timing.sp", "rows": ["cell_hold_drv: met on the schematic: 0.2384723 V (at most 0.6) at ff_hot_lv, 3sigma of 30 samples; 2 values from 0.17916 to 0.23847"]} -->
+### hold_drv at ff_hot_lv: met
+
+`signoff sim -j 1 signoff/crossings.toml hold_drv --corner ff_hot_lv --out build/crossings/hold_drv/ff_hot_lv`, 2026-12-24 18:34 UTC, exit 0, 49 s wall, 41 ngspice CPU-s over 30 runs; netlists at 43dd80d1e15fb747ee9817b6a3c1dfb5b788c353, cells and benches: M benches/read_margin.sp; ?? benches/gen_pin_timing.py; ?? benches/pin_timing.sp.
+
+```
+hold_drv ff_hot_lv mismatch: drv_v=0.19423..0.23525(sigma 0.00989)
+row cell_hold_drv, met on the schematic: 0.2384723 V (at most 0.6) at ff_hot_lv, 3sigma of 30 samples; 2 values from 0.17916 to 0.23847
+Not a sign-off. Schematic of wacell; runs in build/crossings/hold_drv/ff_hot_lv/spec
+```
+
+<!-- end run -->
+
+<!-- run {"bench": "hold_drv", "corner": "ff_cold_hv", "result": "met", "cpu_s": 40, "wall_s": 48, "runs": 30, "runs_without_time": 0, "date": "2026-12-24 18:35 UTC", "git": "43dd80d1e15fb747ee9817b6a3c1dfb5b788c353, cells and benches: M benches/read_margin.sp; ?? benches/gen_pin_timing.py; ?? benches/pin_timing.sp", "rows": ["cell_hold_drv: met on the schematic: 0.1497584 V (at most 0.6) at ff_cold_hv, 3sigma of 30 samples; 2 values from 0.09274 to 0.14976"]} -->
+### hold_drv at ff_cold_hv: met
+
+`signoff sim -j 1 signoff/crossings.toml hold_drv --corner ff_cold_hv --out build/crossings/hold_drv/ff_cold_hv`, 2026-12-24 18:35 UTC, exit 0, 48 s wall, 40 ngspice CPU-s over 30 runs; netlists at 43dd80d1e15fb747ee9817b6a3c1dfb5b788c353, cells and benches: M benches/read_margin.sp; ?? benches/gen_pin_timing.py; ?? benches/pin_timing.sp.
+
+```
+hold_drv ff_cold_hv mismatch: drv_v=0.10459..0.14624(sigma 0.0095)
+row cell_hold_drv, met on the schematic: 0.1497584 V (at most 0.6) at ff_cold_hv, 3sigma of 30 samples; 2 values from 0.09274 to 0.14976
+Not a sign-off. Schematic of wacell; runs in build/crossings/hold_drv/ff_cold_hv/spec
+```
+
+<!-- end run -->
+
+<!-- run {"bench": "hold_drv", "corner": "ss_hot_hv", "result": "met", "cpu_s": 39, "wall_s": 47, "runs": 30, "runs_without_time": 0, "date": "2026-12-24 18:35 UTC", "git": "43dd80d1e15fb747ee9817b6a3c1dfb5b788c353, cells and benches: M benches/read_margin.sp; ?? benches/gen_pin_timing.py; ?? benches/pin_timing.sp", "rows": ["cell_hold_drv: met on the schematic: 0.2569458 V (at most 0.6) at ss_hot_hv, 3sigma of 30 samples; 2 values from 0.20681 to 0.25695"]} -->
+### hold_drv at ss_hot_hv: met
+
+`signoff sim -j 1 signoff/crossings.toml hold_drv --corner ss_hot_hv --out build/crossings/hold_drv/ss_hot_hv`, 2026-12-24 18:35 UTC, exit 0, 47 s wall, 39 ngspice CPU-s over 30 runs; netlists at 43dd80d1e15fb747ee9817b6a3c1dfb5b788c353, cells and benches: M benches/read_margin.sp; ?? benches/gen_pin_timing.py; ?? benches/pin_timing.sp.
+
+```
+hold_drv ss_hot_hv mismatch: drv_v=0.21987..0.25304(sigma 0.00836)
+row cell_hold_drv, met on the schematic: 0.2569458 V (at most 0.6) at ss_hot_hv, 3sigma of 30 samples; 2 values from 0.20681 to 0.25695
+Not a sign-off. Schematic of wacell; runs in build/crossings/hold_drv/ss_hot_hv/spec
+```
+
+<!-- end run -->
+
+<!-- run {"bench": "hold_drv", "corner": "tt_cold", "result": "met", "cpu_s": 43, "wall_s": 52, "runs": 30, "runs_without_time": 0, "date": "2026-12-24 18:35 UTC", "git": "43dd80d1e15fb747ee9817b6a3c1dfb5b788c353, cells and benches: M benches/read_margin.sp; ?? benches/gen_pin_timing.py; ?? benches/pin_timing.sp", "rows": ["cell_hold_drv: met on the schematic: 0.168243 V (at most 0.6) at tt_cold, 3sigma of 30 samples; 2 values from 0.11513 to 0.16824"]} -->
+### hold_drv at tt_cold: met
+
+`signoff sim -j 1 signoff/crossings.toml hold_drv --corner tt_cold --out build/crossings/hold_drv/tt_cold`, 2026-12-24 18:35 UTC, exit 0, 52 s wall, 43 ngspice CPU-s over 30 runs; netlists at 43dd80d1e15fb747ee9817b6a3c1dfb5b788c353, cells and benches: M benches/read_margin.sp; ?? benches/gen_pin_timing.py; ?? benches/pin_timing.sp.
+
+```
+hold_drv tt_cold mismatch: drv_v=0.12686..0.16285(sigma 0.00885)
+row cell_hold_drv, met on the schematic: 0.168243 V (at most 0.6) at tt_cold, 3sigma of 30 samples; 2 values from 0.11513 to 0.16824
+Not a sign-off. Schematic of wacell; runs in build/crossings/hold_drv/tt_cold/spec
+```
+
+<!-- end run -->
+
+<!-- run {"bench": "hold_drv", "corner": "tt_hot", "result": "met", "cpu_s": 43, "wall_s": 52, "runs": 30, "runs_without_time": 0, "date": "2026-12-24 18:35 UTC", "git": "43dd80d1e15fb747ee9817b6a3c1dfb5b788c353, cells and benches: M benches/read_margin.sp; ?? benches/gen_pin_timing.py; ?? benches/pin_timing.sp", "rows": ["cell_hold_drv: met on the schematic: 0.2484169 V (at most 0.6) at tt_hot, 3sigma of 30 samples; 2 values from 0.19554 to 0.24842"]} -->
+### hold_drv at tt_hot: met
+
+`signoff sim -j 1 signoff/crossings.toml hold_drv --corner tt_hot --out build/crossings/hold_drv/tt_hot`, 2026-12-24 18:35 UTC, exit 0, 52 s wall, 43 ngspice CPU-s over 30 runs; netlists at 43dd80d1e15fb747ee9817b6a3c1dfb5b788c353, cells and benches: M benches/read_margin.sp; ?? benches/gen_pin_timing.py; ?? benches/pin_timing.sp.
+
+```
+hold_drv tt_hot mismatch: drv_v=0.20935..0.24402(sigma 0.00881)
+row cell_hold_drv, met on the schematic: 0.2484169 V (at most 0.6) at tt_hot, 3sigma of 30 samples; 2 values from 0.19554 to 0.24842
+Not a sign-off. Schematic of wacell; runs in build/crossings/hold_drv/tt_hot/spec
+```
+
+<!-- end run -->
+
+<!-- run {"bench": "write1", "corner": "fs_cold_lv", "result": "met", "cpu_s": 41, "wall_s": 42, "runs": 1, "runs_without_time": 0, "date": "2026-12-24 18:33 UTC", "git": "43dd80d1e15fb747ee9817b6a3c1dfb5b788c353, cells and benches: M benches/read_margin.sp; ?? benches/gen_pin_timing.py; ?? benches/pin_timing.sp", "rows": ["cell_write1: met on the schematic: 245 mV (at least 100) at fs_cold_lv"]} -->
+### write1 at fs_cold_lv: met
+
+`signoff sim -j 1 signoff/crossings.toml write1 --corner fs_cold_lv --out build/crossings/write1/fs_cold_lv`, 2026-12-24 18:33 UTC, exit 0, 42 s wall, 41 ngspice CPU-s over 1 runs; netlists at 43dd80d1e15fb747ee9817b6a3c1dfb5b788c353, cells and benches: M benches/read_margin.sp; ?? benches/gen_pin_timing.py; ?? benches/pin_timing.sp.
+
+```
+write1 fs_cold_lv: tqz1=2.2599e-09, tqz2=2.2599e-09, tqz3=2.2599e-09, tqz4=2.2599e-09, tqz5=2.2599e-09, tqz6=2.2599e-09, tqz7=2.2599e-09, tqz8=2.2599e-09, tqz9=2.2599e-09, tqz10=2.2599e-09, tqz11=2.2599e-09, tqz12=2.2599e-09, tqz13=2.2599e-09, tqz14=2.2599e-09, tqz15=2.2599e-09, w0_errors=0, twl0=1.2256e-09, twazr0=3.9638e-09, t_w0_ns=1.0343, t_w0_recover_ns=-1.7038, twl=1.2256e-09, tq9=2.2371e-09, twaz=1.5506e-09, twazr=3.9638e-09, twlf=4.7806e-09, t_flip_ns=1.0115, t_wa_after_wl_ns=0.32503, t_wa_before_wlend_ns=0.81686, qmax=0.42661, q_ceiling_mv=426.61 and 3 more
+row cell_write1, met on the schematic: 245 mV (at least 100) at fs_cold_lv
+Not a sign-off. Schematic of sg13g2_buf_1, sg13g2_inv_4, sg13g2_nand2_2, sg13g2_and2_2, write_driver and 1 more; runs in build/crossings/write1/fs_cold_lv/spec
+```
+
+Figures and FAIL lines of its run.log:
+
+```
+w0_errors = 0
+t_w0_ns = 1.03434
+t_w0_recover_ns = -1.70384
+t_flip_ns = 1.01154
+t_wa_after_wl_ns = 0.325032
+t_wa_before_wlend_ns = 0.816856
+q_ceiling_mv = 426.612
+overdrive_mv = 245
+read0_bump_mv = 112.339
+```
+
+<!-- end run -->
+
+<!-- run {"bench": "write1", "corner": "sf_cold_lv", "result": "met", "cpu_s": 40, "wall_s": 41, "runs": 1, "runs_without_time": 0, "date": "2026-12-24 18:33 UTC", "git": "43dd80d1e15fb747ee9817b6a3c1dfb5b788c353, cells and benches: M benches/read_margin.sp; ?? benches/gen_pin_timing.py; ?? benches/pin_timing.sp", "rows": ["cell_write1: met on the schematic: 415 mV (at least 100) at sf_cold_lv"]} -->
+### write1 at sf_cold_lv: met
+
+`signoff sim -j 1 signoff/crossings.toml write1 --corner sf_cold_lv --out build/crossings/write1/sf_cold_lv`, 2026-12-24 18:33 UTC, exit 0, 41 s wall, 40 ngspice CPU-s over 1 runs; netlists at 43dd80d1e15fb747ee9817b6a3c1dfb5b788c353, cells and benches: M benches/read_margin.sp; ?? benches/gen_pin_timing.py; ?? benches/pin_timing.sp.
+
+```
+write1 sf_cold_lv: tqz1=2.2195e-09, tqz2=2.2195e-09, tqz3=2.2195e-09, tqz4=2.2195e-09, tqz5=2.2195e-09, tqz6=2.2195e-09, tqz7=2.2195e-09, tqz8=2.2195e-09, tqz9=2.2195e-09, tqz10=2.2195e-09, tqz11=2.2195e-09, tqz12=2.2195e-09, tqz13=2.2195e-09, tqz14=2.2195e-09, tqz15=2.2195e-09, w0_errors=0, twl0=1.2002e-09, twazr0=3.9321e-09, t_w0_ns=1.0192, t_w0_recover_ns=-1.7127, twl=1.2002e-09, tq9=2.3337e-09, twaz=1.6008e-09, twazr=3.9321e-09, twlf=4.7998e-09, t_flip_ns=1.1335, t_wa_after_wl_ns=0.40062, t_wa_before_wlend_ns=0.86771, qmax=0.51801, q_ceiling_mv=518.01 and 3 more
+row cell_write1, met on the schematic: 415 mV (at least 100) at sf_cold_lv
+Not a sign-off. Schematic of sg13g2_buf_1, sg13g2_inv_4, sg13g2_nand2_2, sg13g2_and2_2, write_driver and 1 more; runs in build/crossings/write1/sf_cold_lv/spec
+```
+
+Figures and FAIL lines of its run.log:
+
+```
+w0_errors = 0
+t_w0_ns = 1.01924
+t_w0_recover_ns = -1.71265
+t_flip_ns = 1.13349
+t_wa_after_wl_ns = 0.400616
+t_wa_before_wlend_ns = 0.867713
+q_ceiling_mv = 518.006
+overdrive_mv = 415
+read0_bump_mv = 108.34
+```
+
+<!-- end run -->
+
+<!-- run {"bench": "write1", "corner": "ff_hot_lv", "result": "met", "cpu_s": 11, "wall_s": 12, "runs": 1, "runs_without_time": 0, "date": "2026-12-24 18:33 UTC", "git": "43dd80d1e15fb747ee9817b6a3c1dfb5b788c353, cells and benches: M benches/read_margin.sp; ?? benches/gen_pin_timing.py; ?? benches/pin_timing.sp", "rows": ["cell_write1: met on the schematic: 640 mV (at least 100) at ff_hot_lv"]} -->
+### write1 at ff_hot_lv: met
+
+`signoff sim -j 1 signoff/crossings.toml write1 --corner ff_hot_lv --out build/crossings/write1/ff_hot_lv`, 2026-12-24 18:33 UTC, exit 0, 12 s wall, 11 ngspice CPU-s over 1 runs; netlists at 43dd80d1e15fb747ee9817b6a3c1dfb5b788c353, cells and benches: M benches/read_margin.sp; ?? benches/gen_pin_timing.py; ?? benches/pin_timing.sp.
+
+```
+write1 ff_hot_lv: tqz1=3.8066e-09, tqz2=3.8066e-09, tqz3=3.8066e-09, tqz4=3.8066e-09, tqz5=3.8066e-09, tqz6=3.8066e-09, tqz7=3.8066e-09, tqz8=3.8066e-09, tqz9=3.8066e-09, tqz10=3.8066e-09, tqz11=3.8066e-09, tqz12=3.8066e-09, tqz13=3.8066e-09, tqz14=3.8066e-09, tqz15=3.8066e-09, w0_errors=0, twl0=1.1908e-09, twazr0=3.9043e-09, t_w0_ns=2.6158, t_w0_recover_ns=-0.09772, twl=1.1908e-09, tq9=2.1135e-09, twaz=1.5349e-09, twazr=3.9043e-09, twlf=4.7434e-09, t_flip_ns=0.92271, t_wa_after_wl_ns=0.34415, t_wa_before_wlend_ns=0.8391, overdrive_above_mv=640, overdrive_mv=640 and 2 more
+row cell_write1, met on the schematic: 640 mV (at least 100) at ff_hot_lv
+Not a sign-off. Schematic of sg13g2_buf_1, sg13g2_inv_4, sg13g2_nand2_2, sg13g2_and2_2, write_driver and 1 more; runs in build/crossings/write1/ff_hot_lv/spec
+```
+
+Figures and FAIL lines of its run.log:
+
+```
+w0_errors = 0
+t_w0_ns = 2.61582
+t_w0_recover_ns = -0.09772
+t_flip_ns = 0.922707
+t_wa_after_wl_ns = 0.344147
+t_wa_before_wlend_ns = 0.839099
+overdrive_above_mv = 640
+overdrive_mv = 640
+read0_bump_mv = 94.8794
+```
+
+<!-- end run -->
+
+<!-- run {"bench": "write1", "corner": "ff_cold_hv", "result": "met", "cpu_s": 11, "wall_s": 12, "runs": 1, "runs_without_time": 0, "date": "2026-12-24 18:34 UTC", "git": "43dd80d1e15fb747ee9817b6a3c1dfb5b788c353, cells and benches: M benches/read_margin.sp; ?? benches/gen_pin_timing.py; ?? benches/pin_timing.sp", "rows": ["cell_write1: met on the schematic: 640 mV (at least 100) at ff_cold_hv"]} -->
+### write1 at ff_cold_hv: met
+
+`signoff sim -j 1 signoff/crossings.toml write1 --corner ff_cold_hv --out build/crossings/write1/ff_cold_hv`, 2026-12-24 18:34 UTC, exit 0, 12 s wall, 11 ngspice CPU-s over 1 runs; netlists at 43dd80d1e15fb747ee9817b6a3c1dfb5b788c353, cells and benches: M benches/read_margin.sp; ?? benches/gen_pin_timing.py; ?? benches/pin_timing.sp.
+
+```
+write1 ff_cold_hv: tqz1=1.8042e-09, tqz2=1.8042e-09, tqz3=1.8042e-09, tqz4=1.8042e-09, tqz5=1.8042e-09, tqz6=1.8042e-09, tqz7=1.8042e-09, tqz8=1.8042e-09, tqz9=1.8042e-09, tqz10=1.8042e-09, tqz11=1.8042e-09, tqz12=1.8042e-09, tqz13=1.8042e-09, tqz14=1.8042e-09, tqz15=1.8042e-09, w0_errors=0, twl0=1.132e-09, twazr0=3.8455e-09, t_w0_ns=0.67217, t_w0_recover_ns=-2.0413, twl=1.132e-09, tq9=1.7925e-09, twaz=1.4354e-09, twazr=3.8455e-09, twlf=4.6685e-09, t_flip_ns=0.6605, t_wa_after_wl_ns=0.30344, t_wa_before_wlend_ns=0.82306, overdrive_above_mv=640, overdrive_mv=640 and 2 more
+row cell_write1, met on the schematic: 640 mV (at least 100) at ff_cold_hv
+Not a sign-off. Schematic of sg13g2_buf_1, sg13g2_inv_4, sg13g2_nand2_2, sg13g2_and2_2, write_driver and 1 more; runs in build/crossings/write1/ff_cold_hv/spec
+```
+
+Figures and FAIL lines of its run.log:
+
+```
+w0_errors = 0
+t_w0_ns = 0.672168
+t_w0_recover_ns = -2.04133
+t_flip_ns = 0.660502
+t_wa_after_wl_ns = 0.303442
+t_wa_before_wlend_ns = 0.823056
+overdrive_above_mv = 640
+overdrive_mv = 640
+read0_bump_mv = 140
+```
+
+<!-- end run -->
+
+<!-- run {"bench": "write1", "corner": "ss_hot_hv", "result": "met", "cpu_s": 11, "wall_s": 12, "runs": 1, "runs_without_time": 0, "date": "2026-12-24 18:34 UTC", "git": "43dd80d1e15fb747ee9817b6a3c1dfb5b788c353, cells and benches: M benches/read_margin.sp; ?? benches/gen_pin_timing.py; ?? benches/pin_timing.sp", "rows": ["cell_write1: met on the schematic: 640 mV (at least 100) at ss_hot_hv"]} -->
+### write1 at ss_hot_hv: met
+
+`signoff sim -j 1 signoff/crossings.toml write1 --corner ss_hot_hv --out build/crossings/write1/ss_hot_hv`, 2026-12-24 18:34 UTC, exit 0, 12 s wall, 11 ngspice CPU-s over 1 runs; netlists at 43dd80d1e15fb747ee9817b6a3c1dfb5b788c353, cells and benches: M benches/read_margin.sp; ?? benches/gen_pin_timing.py; ?? benches/pin_timing.sp.
+
+```
+write1 ss_hot_hv: tqz1=2.8318e-09, tqz2=2.8318e-09, tqz3=2.8318e-09, tqz4=2.8318e-09, tqz5=2.8318e-09, tqz6=2.8318e-09, tqz7=2.8318e-09, tqz8=2.8318e-09, tqz9=2.8318e-09, tqz10=2.8318e-09, tqz11=2.8318e-09, tqz12=2.8318e-09, tqz13=2.8318e-09, tqz14=2.8318e-09, tqz15=2.8318e-09, w0_errors=0, twl0=1.1992e-09, twazr0=3.9223e-09, t_w0_ns=1.6326, t_w0_recover_ns=-1.0905, twl=1.1992e-09, tq9=2.1225e-09, twaz=1.529e-09, twazr=3.9223e-09, twlf=4.7577e-09, t_flip_ns=0.9233, t_wa_after_wl_ns=0.32984, t_wa_before_wlend_ns=0.8354, overdrive_above_mv=640, overdrive_mv=640 and 2 more
+row cell_write1, met on the schematic: 640 mV (at least 100) at ss_hot_hv
+Not a sign-off. Schematic of sg13g2_buf_1, sg13g2_inv_4, sg13g2_nand2_2, sg13g2_and2_2, write_driver and 1 more; runs in build/crossings/write1/ss_hot_hv/spec
+```
+
+Figures and FAIL lines of its run.log:
+
+```
+w0_errors = 0
+t_w0_ns = 1.63265
+t_w0_recover_ns = -1.09049
+t_flip_ns = 0.923304
+t_wa_after_wl_ns = 0.329838
+t_wa_before_wlend_ns = 0.835403
+overdrive_above_mv = 640
+overdrive_mv = 640
+read0_bump_mv = 94.7963
+```
+
+<!-- end run -->
+
+<!-- run {"bench": "write1", "corner": "tt_cold", "result": "met", "cpu_s": 39, "wall_s": 40, "runs": 1, "runs_without_time": 0, "date": "2026-12-24 18:34 UTC", "git": "43dd80d1e15fb747ee9817b6a3c1dfb5b788c353, cells and benches: M benches/read_margin.sp; ?? benches/gen_pin_timing.py; ?? benches/pin_timing.sp", "rows": ["cell_write1: met on the schematic: 440 mV (at least 100) at tt_cold"]} -->
+### write1 at tt_cold: met
+
+`signoff sim -j 1 signoff/crossings.toml write1 --corner tt_cold --out build/crossings/write1/tt_cold`, 2026-12-24 18:34 UTC, exit 0, 40 s wall, 39 ngspice CPU-s over 1 runs; netlists at 43dd80d1e15fb747ee9817b6a3c1dfb5b788c353, cells and benches: M benches/read_margin.sp; ?? benches/gen_pin_timing.py; ?? benches/pin_timing.sp.
+
+```
+write1 tt_cold: tqz1=2.0117e-09, tqz2=2.0117e-09, tqz3=2.0117e-09, tqz4=2.0117e-09, tqz5=2.0117e-09, tqz6=2.0117e-09, tqz7=2.0117e-09, tqz8=2.0117e-09, tqz9=2.0117e-09, tqz10=2.0117e-09, tqz11=2.0117e-09, tqz12=2.0117e-09, tqz13=2.0117e-09, tqz14=2.0117e-09, tqz15=2.0117e-09, w0_errors=0, twl0=1.1748e-09, twazr0=3.902e-09, t_w0_ns=0.83685, t_w0_recover_ns=-1.8903, twl=1.1748e-09, tq9=2.036e-09, twaz=1.5041e-09, twazr=3.902e-09, twlf=4.7327e-09, t_flip_ns=0.86115, t_wa_after_wl_ns=0.32931, t_wa_before_wlend_ns=0.83075, qmax=0.4546, q_ceiling_mv=454.6 and 3 more
+row cell_write1, met on the schematic: 440 mV (at least 100) at tt_cold
+Not a sign-off. Schematic of sg13g2_buf_1, sg13g2_inv_4, sg13g2_nand2_2, sg13g2_and2_2, write_driver and 1 more; runs in build/crossings/write1/tt_cold/spec
+```
+
+Figures and FAIL lines of its run.log:
+
+```
+w0_errors = 0
+t_w0_ns = 0.836852
+t_w0_recover_ns = -1.89031
+t_flip_ns = 0.861145
+t_wa_after_wl_ns = 0.329307
+t_wa_before_wlend_ns = 0.830746
+q_ceiling_mv = 454.599
+overdrive_mv = 440
+read0_bump_mv = 118.498
+```
+
+<!-- end run -->
+
+<!-- run {"bench": "write1", "corner": "tt_hot", "result": "met", "cpu_s": 11, "wall_s": 12, "runs": 1, "runs_without_time": 0, "date": "2026-12-24 18:34 UTC", "git": "43dd80d1e15fb747ee9817b6a3c1dfb5b788c353, cells and benches: M benches/read_margin.sp; ?? benches/gen_pin_timing.py; ?? benches/pin_timing.sp", "rows": ["cell_write1: met on the schematic: 640 mV (at least 100) at tt_hot"]} -->
+### write1 at tt_hot: met
+
+`signoff sim -j 1 signoff/crossings.toml write1 --corner tt_hot --out build/crossings/write1/tt_hot`, 2026-12-24 18:34 UTC, exit 0, 12 s wall, 11 ngspice CPU-s over 1 runs; netlists at 43dd80d1e15fb747ee9817b6a3c1dfb5b788c353, cells and benches: M benches/read_margin.sp; ?? benches/gen_pin_timing.py; ?? benches/pin_timing.sp.
+
+```
+write1 tt_hot: tqz1=3.8042e-09, tqz2=3.8042e-09, tqz3=3.8042e-09, tqz4=3.8042e-09, tqz5=3.8042e-09, tqz6=3.8042e-09, tqz7=3.8042e-09, tqz8=3.8042e-09, tqz9=3.8042e-09, tqz10=3.8042e-09, tqz11=3.8042e-09, tqz12=3.8042e-09, tqz13=3.8042e-09, tqz14=3.8042e-09, tqz15=3.8042e-09, w0_errors=0, twl0=1.1959e-09, twazr0=3.915e-09, t_w0_ns=2.6083, t_w0_recover_ns=-0.11073, twl=1.1959e-09, tq9=2.1149e-09, twaz=1.5281e-09, twazr=3.915e-09, twlf=4.7477e-09, t_flip_ns=0.91902, t_wa_after_wl_ns=0.33223, t_wa_before_wlend_ns=0.83271, overdrive_above_mv=640, overdrive_mv=640 and 2 more
+row cell_write1, met on the schematic: 640 mV (at least 100) at tt_hot
+Not a sign-off. Schematic of sg13g2_buf_1, sg13g2_inv_4, sg13g2_nand2_2, sg13g2_and2_2, write_driver and 1 more; runs in build/crossings/write1/tt_hot/spec
+```
+
+Figures and FAIL lines of its run.log:
+
+```
+w0_errors = 0
+t_w0_ns = 2.60834
+t_w0_recover_ns = -0.110733
+t_flip_ns = 0.919016
+t_wa_after_wl_ns = 0.332226
+t_wa_before_wlend_ns = 0.832715
+overdrive_above_mv = 640
+overdrive_mv = 640
+read0_bump_mv = 93.3468
+```
+
+<!-- end run -->
+
+<!-- run {"bench": "column_rw", "corner": "fs_cold_lv", "result": "met", "cpu_s": 80, "wall_s": 81, "runs": 1, "runs_without_time": 0, "date": "2026-12-24 18:27 UTC", "git": "43dd80d1e15fb747ee9817b6a3c1dfb5b788c353, cells and benches: M benches/read_margin.sp", "rows": ["column: met on the schematic: 0 bits (at most 0) at fs_cold_lv"]} -->
+### column_rw at fs_cold_lv: met
+
+`signoff sim -j 1 signoff/crossings.toml column_rw --corner fs_cold_lv --out build/crossings/column_rw/fs_cold_lv`, 2026-12-24 18:27 UTC, exit 0, 81 s wall, 80 ngspice CPU-s over 1 runs; netlists at 43dd80d1e15fb747ee9817b6a3c1dfb5b788c353, cells and benches: M benches/read_margin.sp.
+
+```
+column_rw fs_cold_lv: qa=1.08, qb=9.1727e-07, qc=1.08, qd=8.4937e-07, q_read_errors=0, errors=0, tsqr=2.0866e-10, tsqf=3.2291e-10, t_sae_q_ns=0.32291, bl0=0.13499, bl1=1.1317, bl_at_sae_mv=134.99, bl1_at_sae_mv=1131.7, twl=9.6139e-10, twaz=1.1423e-09, twazr=2.6134e-09, twlf=2.9463e-09, t_wa_after_wl_ns=0.18089, t_wa_before_wlend_ns=0.33287
+row column, met on the schematic: 0 bits (at most 0) at fs_cold_lv
+Not a sign-off. Schematic of sg13g2_buf_4, sg13g2_buf_1, sg13g2_buf_8, sg13g2_nand2_1, sg13g2_inv_4 and 7 more; runs in build/crossings/column_rw/fs_cold_lv/spec
+```
+
+Figures and FAIL lines of its run.log:
+
+```
+q_read_errors = 0
+errors = 0
+t_sae_q_ns = 0.322906
+bl_at_sae_mv = 134.993
+bl1_at_sae_mv = 1131.68
+t_wa_after_wl_ns = 0.180891
+t_wa_before_wlend_ns = 0.332874
+```
+
+<!-- end run -->
+
+<!-- run {"bench": "column_rw", "corner": "sf_cold_lv", "result": "met", "cpu_s": 82, "wall_s": 83, "runs": 1, "runs_without_time": 0, "date": "2026-12-24 18:29 UTC", "git": "43dd80d1e15fb747ee9817b6a3c1dfb5b788c353, cells and benches: M benches/read_margin.sp; ?? benches/gen_pin_timing.py", "rows": ["column: met on the schematic: 0 bits (at most 0) at sf_cold_lv"]} -->
+### column_rw at sf_cold_lv: met
+
+`signoff sim -j 1 signoff/crossings.toml column_rw --corner sf_cold_lv --out build/crossings/column_rw/sf_cold_lv`, 2026-12-24 18:29 UTC, exit 0, 83 s wall, 82 ngspice CPU-s over 1 runs; netlists at 43dd80d1e15fb747ee9817b6a3c1dfb5b788c353, cells and benches: M benches/read_margin.sp; ?? benches/gen_pin_timing.py.
+
+```
+column_rw sf_cold_lv: qa=1.08, qb=9.5018e-07, qc=1.08, qd=8.8059e-07, q_read_errors=0, errors=0, tsqr=2.1393e-10, tsqf=3.2144e-10, t_sae_q_ns=0.32144, bl0=0.15785, bl1=1.1325, bl_at_sae_mv=157.85, bl1_at_sae_mv=1132.5, twl=9.5113e-10, twaz=1.2424e-09, twazr=2.533e-09, twlf=2.9495e-09, t_wa_after_wl_ns=0.29125, t_wa_before_wlend_ns=0.41643
+row column, met on the schematic: 0 bits (at most 0) at sf_cold_lv
+Not a sign-off. Schematic of sg13g2_buf_4, sg13g2_buf_1, sg13g2_buf_8, sg13g2_nand2_1, sg13g2_inv_4 and 7 more; runs in build/crossings/column_rw/sf_cold_lv/spec
+```
+
+Figures and FAIL lines of its run.log:
+
+```
+q_read_errors = 0
+errors = 0
+t_sae_q_ns = 0.321444
+bl_at_sae_mv = 157.852
+bl1_at_sae_mv = 1132.49
+t_wa_after_wl_ns = 0.29125
+t_wa_before_wlend_ns = 0.416434
+```
+
+<!-- end run -->
+
+<!-- run {"bench": "column_rw", "corner": "ff_hot_lv", "result": "met", "cpu_s": 78, "wall_s": 79, "runs": 1, "runs_without_time": 0, "date": "2026-12-24 18:30 UTC", "git": "43dd80d1e15fb747ee9817b6a3c1dfb5b788c353, cells and benches: M benches/read_margin.sp; ?? benches/gen_pin_timing.py", "rows": ["column: met on the schematic: 0 bits (at most 0) at ff_hot_lv"]} -->
+### column_rw at ff_hot_lv: met
+
+`signoff sim -j 1 signoff/crossings.toml column_rw --corner ff_hot_lv --out build/crossings/column_rw/ff_hot_lv`, 2026-12-24 18:30 UTC, exit 0, 79 s wall, 78 ngspice CPU-s over 1 runs; netlists at 43dd80d1e15fb747ee9817b6a3c1dfb5b788c353, cells and benches: M benches/read_margin.sp; ?? benches/gen_pin_timing.py.
+
+```
+column_rw ff_hot_lv: qa=1.08, qb=2.5543e-05, qc=1.08, qd=2.5425e-05, q_read_errors=0, errors=0, tsqr=1.6953e-10, tsqf=2.7286e-10, t_sae_q_ns=0.27286, bl0=0.28063, bl1=1.1196, bl_at_sae_mv=280.63, bl1_at_sae_mv=1119.6, twl=9.2328e-10, twaz=1.1903e-09, twazr=2.4871e-09, twlf=2.8876e-09, t_wa_after_wl_ns=0.26697, t_wa_before_wlend_ns=0.40045
+row column, met on the schematic: 0 bits (at most 0) at ff_hot_lv
+Not a sign-off. Schematic of sg13g2_buf_4, sg13g2_buf_1, sg13g2_buf_8, sg13g2_nand2_1, sg13g2_inv_4 and 7 more; runs in build/crossings/column_rw/ff_hot_lv/spec
+```
+
+Figures and FAIL lines of its run.log:
+
+```
+q_read_errors = 0
+errors = 0
+t_sae_q_ns = 0.272863
+bl_at_sae_mv = 280.626
+bl1_at_sae_mv = 1119.59
+t_wa_after_wl_ns = 0.266974
+t_wa_before_wlend_ns = 0.400451
+```
+
+<!-- end run -->
+
+<!-- run {"bench": "column_rw", "corner": "ff_cold_hv", "result": "met", "cpu_s": 91, "wall_s": 92, "runs": 1, "runs_without_time": 0, "date": "2026-12-24 18:30 UTC", "git": "43dd80d1e15fb747ee9817b6a3c1dfb5b788c353, cells and benches: M benches/read_margin.sp; ?? benches/gen_pin_timing.py", "rows": ["column: met on the schematic: 0 bits (at most 0) at ff_cold_hv"]} -->
+### column_rw at ff_cold_hv: met
+
+`signoff sim -j 1 signoff/crossings.toml column_rw --corner ff_cold_hv --out build/crossings/column_rw/ff_cold_hv`, 2026-12-24 18:30 UTC, exit 0, 92 s wall, 91 ngspice CPU-s over 1 runs; netlists at 43dd80d1e15fb747ee9817b6a3c1dfb5b788c353, cells and benches: M benches/read_margin.sp; ?? benches/gen_pin_timing.py.
+
+```
+column_rw ff_cold_hv: qa=1.32, qb=7.1418e-07, qc=1.32, qd=6.6762e-07, q_read_errors=0, errors=0, tsqr=1.0828e-10, tsqf=1.6041e-10, t_sae_q_ns=0.16041, bl0=0.019432, bl1=1.3883, bl_at_sae_mv=19.432, bl1_at_sae_mv=1388.3, twl=8.1381e-10, twaz=1.0271e-09, twazr=2.3963e-09, twlf=2.7997e-09, t_wa_after_wl_ns=0.21328, t_wa_before_wlend_ns=0.40336
+row column, met on the schematic: 0 bits (at most 0) at ff_cold_hv
+Not a sign-off. Schematic of sg13g2_buf_4, sg13g2_buf_1, sg13g2_buf_8, sg13g2_nand2_1, sg13g2_inv_4 and 7 more; runs in build/crossings/column_rw/ff_cold_hv/spec
+```
+
+Figures and FAIL lines of its run.log:
+
+```
+q_read_errors = 0
+errors = 0
+t_sae_q_ns = 0.16041
+bl_at_sae_mv = 19.4316
+bl1_at_sae_mv = 1388.35
+t_wa_after_wl_ns = 0.213283
+t_wa_before_wlend_ns = 0.40336
+```
+
+<!-- end run -->
+
+<!-- run {"bench": "column_rw", "corner": "ss_hot_hv", "result": "met", "cpu_s": 86, "wall_s": 87, "runs": 1, "runs_without_time": 0, "date": "2026-12-24 18:31 UTC", "git": "43dd80d1e15fb747ee9817b6a3c1dfb5b788c353, cells and benches: M benches/read_margin.sp; ?? benches/gen_pin_timing.py; ?? benches/pin_timing.sp", "rows": ["column: met on the schematic: 0 bits (at most 0) at ss_hot_hv"]} -->
+### column_rw at ss_hot_hv: met
+
+`signoff sim -j 1 signoff/crossings.toml column_rw --corner ss_hot_hv --out build/crossings/column_rw/ss_hot_hv`, 2026-12-24 18:31 UTC, exit 0, 87 s wall, 86 ngspice CPU-s over 1 runs; netlists at 43dd80d1e15fb747ee9817b6a3c1dfb5b788c353, cells and benches: M benches/read_margin.sp; ?? benches/gen_pin_timing.py; ?? benches/pin_timing.sp.
+
+```
+column_rw ss_hot_hv: qa=1.32, qb=2.0232e-06, qc=1.32, qd=1.9308e-06, q_read_errors=0, errors=0, tsqr=1.8737e-10, tsqf=2.9177e-10, t_sae_q_ns=0.29177, bl0=0.34776, bl1=1.3759, bl_at_sae_mv=347.76, bl1_at_sae_mv=1375.9, twl=9.198e-10, twaz=1.163e-09, twazr=2.5275e-09, twlf=2.9057e-09, t_wa_after_wl_ns=0.24325, t_wa_before_wlend_ns=0.37821
+row column, met on the schematic: 0 bits (at most 0) at ss_hot_hv
+Not a sign-off. Schematic of sg13g2_buf_4, sg13g2_buf_1, sg13g2_buf_8, sg13g2_nand2_1, sg13g2_inv_4 and 7 more; runs in build/crossings/column_rw/ss_hot_hv/spec
+```
+
+Figures and FAIL lines of its run.log:
+
+```
+q_read_errors = 0
+errors = 0
+t_sae_q_ns = 0.291767
+bl_at_sae_mv = 347.763
+bl1_at_sae_mv = 1375.91
+t_wa_after_wl_ns = 0.243247
+t_wa_before_wlend_ns = 0.378207
+```
+
+<!-- end run -->
+
+<!-- run {"bench": "column_rw", "corner": "tt_cold", "result": "met", "cpu_s": 85, "wall_s": 86, "runs": 1, "runs_without_time": 0, "date": "2026-12-24 18:32 UTC", "git": "43dd80d1e15fb747ee9817b6a3c1dfb5b788c353, cells and benches: M benches/read_margin.sp; ?? benches/gen_pin_timing.py; ?? benches/pin_timing.sp", "rows": ["column: met on the schematic: 0 bits (at most 0) at tt_cold"]} -->
+### column_rw at tt_cold: met
+
+`signoff sim -j 1 signoff/crossings.toml column_rw --corner tt_cold --out build/crossings/column_rw/tt_cold`, 2026-12-24 18:32 UTC, exit 0, 86 s wall, 85 ngspice CPU-s over 1 runs; netlists at 43dd80d1e15fb747ee9817b6a3c1dfb5b788c353, cells and benches: M benches/read_margin.sp; ?? benches/gen_pin_timing.py; ?? benches/pin_timing.sp.
+
+```
+column_rw tt_cold: qa=1.2, qb=7.567e-07, qc=1.2, qd=7.0147e-07, q_read_errors=0, errors=0, tsqr=1.6199e-10, tsqf=2.4605e-10, t_sae_q_ns=0.24605, bl0=0.054885, bl1=1.2583, bl_at_sae_mv=54.886, bl1_at_sae_mv=1258.3, twl=8.8498e-10, twaz=1.1052e-09, twazr=2.4983e-09, twlf=2.8789e-09, t_wa_after_wl_ns=0.22027, t_wa_before_wlend_ns=0.38056
+row column, met on the schematic: 0 bits (at most 0) at tt_cold
+Not a sign-off. Schematic of sg13g2_buf_4, sg13g2_buf_1, sg13g2_buf_8, sg13g2_nand2_1, sg13g2_inv_4 and 7 more; runs in build/crossings/column_rw/tt_cold/spec
+```
+
+Figures and FAIL lines of its run.log:
+
+```
+q_read_errors = 0
+errors = 0
+t_sae_q_ns = 0.246053
+bl_at_sae_mv = 54.8855
+bl1_at_sae_mv = 1258.31
+t_wa_after_wl_ns = 0.22027
+t_wa_before_wlend_ns = 0.380561
+```
+
+<!-- end run -->
+
+<!-- run {"bench": "column_rw", "corner": "tt_hot", "result": "met", "cpu_s": 76, "wall_s": 77, "runs": 1, "runs_without_time": 0, "date": "2026-12-24 18:32 UTC", "git": "43dd80d1e15fb747ee9817b6a3c1dfb5b788c353, cells and benches: M benches/read_margin.sp; ?? benches/gen_pin_timing.py; ?? benches/pin_timing.sp", "rows": ["column: met on the schematic: 0 bits (at most 0) at tt_hot"]} -->
+### column_rw at tt_hot: met
+
+`signoff sim -j 1 signoff/crossings.toml column_rw --corner tt_hot --out build/crossings/column_rw/tt_hot`, 2026-12-24 18:32 UTC, exit 0, 77 s wall, 76 ngspice CPU-s over 1 runs; netlists at 43dd80d1e15fb747ee9817b6a3c1dfb5b788c353, cells and benches: M benches/read_margin.sp; ?? benches/gen_pin_timing.py; ?? benches/pin_timing.sp.
+
+```
+column_rw tt_hot: qa=1.2, qb=5.9532e-06, qc=1.2, qd=5.8461e-06, q_read_errors=0, errors=0, tsqr=1.762e-10, tsqf=2.827e-10, t_sae_q_ns=0.2827, bl0=0.31325, bl1=1.2512, bl_at_sae_mv=313.25, bl1_at_sae_mv=1251.2, twl=9.198e-10, twaz=1.169e-09, twazr=2.5127e-09, twlf=2.8955e-09, t_wa_after_wl_ns=0.24919, t_wa_before_wlend_ns=0.38277
+row column, met on the schematic: 0 bits (at most 0) at tt_hot
+Not a sign-off. Schematic of sg13g2_buf_4, sg13g2_buf_1, sg13g2_buf_8, sg13g2_nand2_1, sg13g2_inv_4 and 7 more; runs in build/crossings/column_rw/tt_hot/spec
+```
+
+Figures and FAIL lines of its run.log:
+
+```
+q_read_errors = 0
+errors = 0
+t_sae_q_ns = 0.282702
+bl_at_sae_mv = 313.251
+bl1_at_sae_mv = 1251.16
+t_wa_after_wl_ns = 0.249193
+t_wa_before_wlend_ns = 0.382765
+```
+
+<!-- end run -->
+
+<!-- run {"bench": "decoder_tt", "corner": "fs_cold_lv", "result": "met", "cpu_s": 314, "wall_s": 315, "runs": 1, "runs_without_time": 0, "date": "2026-12-24 18:17 UTC", "git": "199327b3ddf8e90cfc506dbeef59fab57d1def07, cells and benches: M benches/active_current.sp; M benches/checkerboard.sp; M benches/checkerboard_inverse.sp; M benches/control_tt.sp; M benches/gen_macro.py; M benches/read_access.sp; M benches/read_margin.sp; M benches/sleep.sp; M benches/standby.sp; M benches/weak_write.sp; M benches/write_read.sp; M cells/control.sp; M cells/replica.sp", "rows": ["decoder: met on the schematic: 0 lines (at most 0) at fs_cold_lv"]} -->
+### decoder_tt at fs_cold_lv: met
+
+`signoff sim -j 1 signoff/crossings.toml decoder_tt --corner fs_cold_lv --out build/crossings/decoder_tt/fs_cold_lv`, 2026-12-24 18:17 UTC, exit 0, 315 s wall, 314 ngspice CPU-s over 1 runs; netlists at 199327b3ddf8e90cfc506dbeef59fab57d1def07, cells and benches: M benches/active_current.sp; M benches/checkerboard.sp; M benches/checkerboard_inverse.sp; M benches/control_tt.sp; M benches/gen_macro.py; M benches/read_access.sp; M benches/read_margin.sp; M benches/sleep.sp; M benches/standby.sp; M benches/weak_write.sp; M benches/write_read.sp; M cells/control.sp; M cells/replica.sp.
+
+```
+decoder_tt fs_cold_lv: wmax=0.00076318..1.1081, zmin=-0.0079745..1.08, te=1.2103e-09..1.2521e-07, tw9=1.7115e-09..1.2571e-07, tw1=1.3752e-09..1.2537e-07, ta=1.3629e-09..1.2136e-07, tz=1.9123e-09..1.2192e-07, twlf=7.0207e-10, twazr=5.6136e-10, errors=0, lines_checked=1024, t_wl_ps=502.1, t_wl_rise_ps=337.1, t_waz_ps=555.5, t_wl_fall_ps=702.07, t_waz_rise_ps=561.36, iidle=-2.1687e-09, i_idle_na=2.1687
+row decoder, met on the schematic: 0 lines (at most 0) at fs_cold_lv
+Not a sign-off. Schematic of sg13g2_buf_2, sg13g2_buf_4, row_decoder; runs in build/crossings/decoder_tt/fs_cold_lv/spec
+```
+
+Figures and FAIL lines of its run.log:
+
+```
+errors = 0
+lines_checked = 1024
+t_wl_ps = 502.1
+t_wl_rise_ps = 337.1
+t_waz_ps = 555.5
+t_wl_fall_ps = 702.07
+t_waz_rise_ps = 561.358
+i_idle_na = 2.16873
+```
+
+<!-- end run -->
+
+<!-- run {"bench": "decoder_tt", "corner": "sf_cold_lv", "result": "met", "cpu_s": 313, "wall_s": 314, "runs": 1, "runs_without_time": 0, "date": "2026-12-24 18:17 UTC", "git": "199327b3ddf8e90cfc506dbeef59fab57d1def07, cells and benches: M benches/active_current.sp; M benches/checkerboard.sp; M benches/checkerboard_inverse.sp; M benches/control_tt.sp; M benches/gen_macro.py; M benches/read_access.sp; M benches/read_margin.sp; M benches/sleep.sp; M benches/standby.sp; M benches/weak_write.sp; M benches/write_read.sp; M cells/control.sp; M cells/replica.sp", "rows": ["decoder: met on the schematic: 0 lines (at most 0) at sf_cold_lv"]} -->
+### decoder_tt at sf_cold_lv: met
+
+`signoff sim -j 1 signoff/crossings.toml decoder_tt --corner sf_cold_lv --out build/crossings/decoder_tt/sf_cold_lv`, 2026-12-24 18:17 UTC, exit 0, 314 s wall, 313 ngspice CPU-s over 1 runs; netlists at 199327b3ddf8e90cfc506dbeef59fab57d1def07, cells and benches: M benches/active_current.sp; M benches/checkerboard.sp; M benches/checkerboard_inverse.sp; M benches/control_tt.sp; M benches/gen_macro.py; M benches/read_access.sp; M benches/read_margin.sp; M benches/sleep.sp; M benches/standby.sp; M benches/weak_write.sp; M benches/write_read.sp; M cells/control.sp; M cells/replica.sp.
+
+```
+decoder_tt sf_cold_lv: wmax=0.0005318..1.1125, zmin=-0.0069403..1.08, te=1.198e-09..1.252e-07, tw9=1.654e-09..1.2565e-07, tw1=1.366e-09..1.2537e-07, ta=1.3606e-09..1.2136e-07, tz=1.9297e-09..1.2194e-07, twlf=7.4399e-10, twazr=5.0996e-10, errors=0, lines_checked=1024, t_wl_ps=456.9, t_wl_rise_ps=288.71, t_waz_ps=575.5, t_wl_fall_ps=743.99, t_waz_rise_ps=509.96, iidle=-2.5115e-09, i_idle_na=2.5115
+row decoder, met on the schematic: 0 lines (at most 0) at sf_cold_lv
+Not a sign-off. Schematic of sg13g2_buf_2, sg13g2_buf_4, row_decoder; runs in build/crossings/decoder_tt/sf_cold_lv/spec
+```
+
+Figures and FAIL lines of its run.log:
+
+```
+errors = 0
+lines_checked = 1024
+t_wl_ps = 456.9
+t_wl_rise_ps = 288.71
+t_waz_ps = 575.5
+t_wl_fall_ps = 743.992
+t_waz_rise_ps = 509.964
+i_idle_na = 2.51147
+```
+
+<!-- end run -->
+
+<!-- run {"bench": "decoder_tt", "corner": "ff_hot_lv", "result": "met", "cpu_s": 261, "wall_s": 262, "runs": 1, "runs_without_time": 0, "date": "2026-12-24 18:20 UTC", "git": "199327b3ddf8e90cfc506dbeef59fab57d1def07, cells and benches: M benches/active_current.sp; M benches/checkerboard.sp; M benches/checkerboard_inverse.sp; M benches/control_tt.sp; M benches/gen_macro.py; M benches/read_access.sp; M benches/read_margin.sp; M benches/sleep.sp; M benches/standby.sp; M benches/weak_write.sp; M benches/write_read.sp; M cells/control.sp; M cells/replica.sp", "rows": ["decoder: met on the schematic: 0 lines (at most 0) at ff_hot_lv"]} -->
+### decoder_tt at ff_hot_lv: met
+
+`signoff sim -j 1 signoff/crossings.toml decoder_tt --corner ff_hot_lv --out build/crossings/decoder_tt/ff_hot_lv`, 2026-12-24 18:20 UTC, exit 0, 262 s wall, 261 ngspice CPU-s over 1 runs; netlists at 199327b3ddf8e90cfc506dbeef59fab57d1def07, cells and benches: M benches/active_current.sp; M benches/checkerboard.sp; M benches/checkerboard_inverse.sp; M benches/control_tt.sp; M benches/gen_macro.py; M benches/read_access.sp; M benches/read_margin.sp; M benches/sleep.sp; M benches/standby.sp; M benches/weak_write.sp; M benches/write_read.sp; M cells/control.sp; M cells/replica.sp.
+
+```
+decoder_tt ff_hot_lv: wmax=0.00063094..1.1033, zmin=-0.0049654..1.08, te=1.1716e-09..1.2517e-07, tw9=1.6682e-09..1.2567e-07, tw1=1.3089e-09..1.2531e-07, ta=1.3367e-09..1.2134e-07, tz=1.8209e-09..1.2183e-07, twlf=7.0795e-10, twazr=4.6814e-10, errors=0, lines_checked=1024, t_wl_ps=501.88, t_wl_rise_ps=362.21, t_waz_ps=492.5, t_wl_fall_ps=707.95, t_waz_rise_ps=468.14, iidle=-1.0816e-06, i_idle_na=1081.6
+row decoder, met on the schematic: 0 lines (at most 0) at ff_hot_lv
+Not a sign-off. Schematic of sg13g2_buf_2, sg13g2_buf_4, row_decoder; runs in build/crossings/decoder_tt/ff_hot_lv/spec
+```
+
+Figures and FAIL lines of its run.log:
+
+```
+errors = 0
+lines_checked = 1024
+t_wl_ps = 501.88
+t_wl_rise_ps = 362.21
+t_waz_ps = 492.5
+t_wl_fall_ps = 707.949
+t_waz_rise_ps = 468.137
+i_idle_na = 1081.62
+```
+
+<!-- end run -->
+
+<!-- run {"bench": "decoder_tt", "corner": "ff_cold_hv", "result": "met", "cpu_s": 328, "wall_s": 329, "runs": 1, "runs_without_time": 0, "date": "2026-12-24 18:22 UTC", "git": "199327b3ddf8e90cfc506dbeef59fab57d1def07, cells and benches: M benches/active_current.sp; M benches/checkerboard.sp; M benches/checkerboard_inverse.sp; M benches/control_tt.sp; M benches/gen_macro.py; M benches/read_access.sp; M benches/read_margin.sp; M benches/sleep.sp; M benches/standby.sp; M benches/weak_write.sp; M benches/write_read.sp; M cells/control.sp; M cells/replica.sp", "rows": ["decoder: met on the schematic: 0 lines (at most 0) at ff_cold_hv"]} -->
+### decoder_tt at ff_cold_hv: met
+
+`signoff sim -j 1 signoff/crossings.toml decoder_tt --corner ff_cold_hv --out build/crossings/decoder_tt/ff_cold_hv`, 2026-12-24 18:22 UTC, exit 0, 329 s wall, 328 ngspice CPU-s over 1 runs; netlists at 199327b3ddf8e90cfc506dbeef59fab57d1def07, cells and benches: M benches/active_current.sp; M benches/checkerboard.sp; M benches/checkerboard_inverse.sp; M benches/control_tt.sp; M benches/gen_macro.py; M benches/read_access.sp; M benches/read_margin.sp; M benches/sleep.sp; M benches/standby.sp; M benches/weak_write.sp; M benches/write_read.sp; M cells/control.sp; M cells/replica.sp.
+
+```
+decoder_tt ff_cold_hv: wmax=0.00084605..1.3511, zmin=-0.0072272..1.32, te=1.1264e-09..1.2513e-07, tw9=1.4406e-09..1.2544e-07, tw1=1.2122e-09..1.2521e-07, ta=1.3028e-09..1.213e-07, tz=1.5499e-09..1.2155e-07, twlf=4.4385e-10, twazr=3.1159e-10, errors=0, lines_checked=1024, t_wl_ps=315.61, t_wl_rise_ps=229.63, t_waz_ps=249.82, t_wl_fall_ps=443.85, t_waz_rise_ps=311.59, iidle=-1.4678e-08, i_idle_na=14.678
+row decoder, met on the schematic: 0 lines (at most 0) at ff_cold_hv
+Not a sign-off. Schematic of sg13g2_buf_2, sg13g2_buf_4, row_decoder; runs in build/crossings/decoder_tt/ff_cold_hv/spec
+```
+
+Figures and FAIL lines of its run.log:
+
+```
+errors = 0
+lines_checked = 1024
+t_wl_ps = 315.61
+t_wl_rise_ps = 229.634
+t_waz_ps = 249.82
+t_wl_fall_ps = 443.847
+t_waz_rise_ps = 311.591
+i_idle_na = 14.6782
+```
+
+<!-- end run -->
+
+<!-- run {"bench": "decoder_tt", "corner": "ss_hot_hv", "result": "met", "cpu_s": 299, "wall_s": 300, "runs": 1, "runs_without_time": 0, "date": "2026-12-24 18:22 UTC", "git": "199327b3ddf8e90cfc506dbeef59fab57d1def07, cells and benches: M benches/active_current.sp; M benches/checkerboard.sp; M benches/checkerboard_inverse.sp; M benches/control_tt.sp; M benches/gen_macro.py; M benches/read_access.sp; M benches/read_margin.sp; M benches/sleep.sp; M benches/standby.sp; M benches/weak_write.sp; M benches/write_read.sp; M cells/control.sp; M cells/replica.sp", "rows": ["decoder: met on the schematic: 0 lines (at most 0) at ss_hot_hv"]} -->
+### decoder_tt at ss_hot_hv: met
+
+`signoff sim -j 1 signoff/crossings.toml decoder_tt --corner ss_hot_hv --out build/crossings/decoder_tt/ss_hot_hv`, 2026-12-24 18:22 UTC, exit 0, 300 s wall, 299 ngspice CPU-s over 1 runs; netlists at 199327b3ddf8e90cfc506dbeef59fab57d1def07, cells and benches: M benches/active_current.sp; M benches/checkerboard.sp; M benches/checkerboard_inverse.sp; M benches/control_tt.sp; M benches/gen_macro.py; M benches/read_access.sp; M benches/read_margin.sp; M benches/sleep.sp; M benches/standby.sp; M benches/weak_write.sp; M benches/write_read.sp; M cells/control.sp; M cells/replica.sp.
+
+```
+decoder_tt ss_hot_hv: wmax=0.0006701..1.3482, zmin=-0.0065386..1.32, te=1.1858e-09..1.2518e-07, tw9=1.6453e-09..1.2565e-07, tw1=1.3151e-09..1.2532e-07, ta=1.3475e-09..1.2135e-07, tz=1.808e-09..1.2182e-07, twlf=7.0286e-10, twazr=5.086e-10, errors=0, lines_checked=1024, t_wl_ps=463.89, t_wl_rise_ps=333.2, t_waz_ps=470.1, t_wl_fall_ps=702.86, t_waz_rise_ps=508.6, iidle=-7.6212e-08, i_idle_na=76.212
+row decoder, met on the schematic: 0 lines (at most 0) at ss_hot_hv
+Not a sign-off. Schematic of sg13g2_buf_2, sg13g2_buf_4, row_decoder; runs in build/crossings/decoder_tt/ss_hot_hv/spec
+```
+
+Figures and FAIL lines of its run.log:
+
+```
+errors = 0
+lines_checked = 1024
+t_wl_ps = 463.89
+t_wl_rise_ps = 333.2
+t_waz_ps = 470.1
+t_wl_fall_ps = 702.863
+t_waz_rise_ps = 508.599
+i_idle_na = 76.2115
+```
+
+<!-- end run -->
+
+<!-- run {"bench": "decoder_tt", "corner": "tt_cold", "result": "met", "cpu_s": 348, "wall_s": 349, "runs": 1, "runs_without_time": 0, "date": "2026-12-24 18:24 UTC", "git": "43dd80d1e15fb747ee9817b6a3c1dfb5b788c353, cells and benches: clean", "rows": ["decoder: met on the schematic: 0 lines (at most 0) at tt_cold"]} -->
+### decoder_tt at tt_cold: met
+
+`signoff sim -j 1 signoff/crossings.toml decoder_tt --corner tt_cold --out build/crossings/decoder_tt/tt_cold`, 2026-12-24 18:24 UTC, exit 0, 349 s wall, 348 ngspice CPU-s over 1 runs; netlists at 43dd80d1e15fb747ee9817b6a3c1dfb5b788c353, cells and benches: clean.
+
+```
+decoder_tt tt_cold: wmax=0.00073004..1.2316, zmin=-0.007956..1.2, te=1.1686e-09..1.2517e-07, tw9=1.5646e-09..1.2556e-07, tw1=1.2956e-09..1.253e-07, ta=1.3345e-09..1.2133e-07, tz=1.7354e-09..1.2174e-07, twlf=5.8515e-10, twazr=4.3432e-10, errors=0, lines_checked=1024, t_wl_ps=397, t_wl_rise_ps=270.01, t_waz_ps=406.5, t_wl_fall_ps=585.15, t_waz_rise_ps=434.32, iidle=-2.9268e-09, i_idle_na=2.9268
+row decoder, met on the schematic: 0 lines (at most 0) at tt_cold
+Not a sign-off. Schematic of sg13g2_buf_2, sg13g2_buf_4, row_decoder; runs in build/crossings/decoder_tt/tt_cold/spec
+```
+
+Figures and FAIL lines of its run.log:
+
+```
+errors = 0
+lines_checked = 1024
+t_wl_ps = 397
+t_wl_rise_ps = 270.01
+t_waz_ps = 406.5
+t_wl_fall_ps = 585.149
+t_waz_rise_ps = 434.322
+i_idle_na = 2.92678
+```
+
+<!-- end run -->
+
+<!-- run {"bench": "decoder_tt", "corner": "tt_hot", "result": "met", "cpu_s": 306, "wall_s": 307, "runs": 1, "runs_without_time": 0, "date": "2026-12-24 18:27 UTC", "git": "43dd80d1e15fb747ee9817b6a3c1dfb5b788c353, cells and benches: M benches/read_margin.sp", "rows": ["decoder: met on the schematic: 0 lines (at most 0) at tt_hot"]} -->
+### decoder_tt at tt_hot: met
+
+`signoff sim -j 1 signoff/crossings.toml decoder_tt --corner tt_hot --out build/crossings/decoder_tt/tt_hot`, 2026-12-24 18:27 UTC, exit 0, 307 s wall, 306 ngspice CPU-s over 1 runs; netlists at 43dd80d1e15fb747ee9817b6a3c1dfb5b788c353, cells and benches: M benches/read_margin.sp.
+
+```
+decoder_tt tt_hot: wmax=0.00068128..1.2257, zmin=-0.0058507..1.2, te=1.1785e-09..1.2518e-07, tw9=1.6586e-09..1.2566e-07, tw1=1.3108e-09..1.2531e-07, ta=1.3409e-09..1.2134e-07, tz=1.8102e-09..1.2182e-07, twlf=6.9205e-10, twazr=4.9121e-10, errors=0, lines_checked=1024, t_wl_ps=485, t_wl_rise_ps=351, t_waz_ps=478.1, t_wl_fall_ps=692.05, t_waz_rise_ps=491.21, iidle=-2.8561e-07, i_idle_na=285.61
+row decoder, met on the schematic: 0 lines (at most 0) at tt_hot
+Not a sign-off. Schematic of sg13g2_buf_2, sg13g2_buf_4, row_decoder; runs in build/crossings/decoder_tt/tt_hot/spec
+```
+
+Figures and FAIL lines of its run.log:
+
+```
+errors = 0
+lines_checked = 1024
+t_wl_ps = 485
+t_wl_rise_ps = 351
+t_waz_ps = 478.1
+t_wl_fall_ps = 692.048
+t_waz_rise_ps = 491.211
+i_idle_na = 285.609
+```
+
+<!-- end run -->
+
+<!-- run {"bench": "control_tt", "corner": "fs_cold_lv", "result": "MISSED (exit 1)", "cpu_s": 842, "wall_s": 843, "runs": 1, "runs_without_time": 0, "date": "2026-12-24 19:14 UTC", "git": "196de4181462db7fee47ecebd71f5e0a0c785a4f, cells and benches: M benches/active_current.sp; M benches/checkerboard.sp; M benches/checkerboard_inverse.sp; M benches/gen_macro.py; M benches/read_access.sp; M benches/sleep.sp; M benches/standby.sp; M benches/weak_write.sp; M benches/write_read.sp; M cells/column.sp; M cells/gen_core.py; M cells/replica.sp (diff sha256 a3e632a628d1)", "rows": ["control: missed on the schematic: 1 checks (at most 0) at fs_cold_lv"]} -->
+### control_tt at fs_cold_lv: MISSED (exit 1)
+
+`signoff sim -j 1 signoff/crossings.toml control_tt --corner fs_cold_lv --out build/crossings/control_tt/fs_cold_lv`, 2026-12-24 19:14 UTC, exit 1, 843 s wall, 842 ngspice CPU-s over 1 runs; netlists at 196de4181462db7fee47ecebd71f5e0a0c785a4f, cells and benches: M benches/active_current.sp; M benches/checkerboard.sp; M benches/checkerboard_inverse.sp; M benches/gen_macro.py; M benches/read_access.sp; M benches/sleep.sp; M benches/standby.sp; M benches/weak_write.sp; M benches/write_read.sp; M cells/column.sp; M cells/gen_core.py; M cells/replica.sp (diff sha256 a3e632a628d1).
+
+```
+control_tt fs_cold_lv: tck1=1.02e-08, gck1=1.0378e-08, fck1=1.0488e-08, we_r1=1.1444e-08, we_f1=1.5683e-08, wl_r1=1.1899e-08, wl_f1=1.5074e-08, wa_r1=1.2192e-08, wa_f1=1.4478e-08, go_f1=1.5357e-08, w1_sae=0.0031747, w1_rwl=2.8734e-06, pre_r1=1.1113e-08, pre_f1=1.613e-08, tck2=2.02e-08, pre_f2=2.5894e-08, pre_r2=2.1116e-08, wl_r2=2.1438e-08, wl_f2=2.2579e-08, rwl_r2=2.1395e-08, rwl_f2=2.3348e-08, rdet_r2=2.2082e-08, sae_r2=2.2275e-08, sae_f2=2.3268e-08, go_f2=2.535e-08, r2_we=0.0028021, r2_wa=0.00051772, a3_wa=0.00079559, a3_wl=1.1092, a3_we=1.1079 and 81 more
+row control, missed on the schematic: 1 checks (at most 0) at fs_cold_lv
+Not a sign-off. Schematic of sg13g2_or2_1, sg13g2_buf_4, sg13g2_buf_2, sg13g2_buf_1, control and 7 more; runs in build/crossings/control_tt/fs_cold_lv/spec
+```
+
+Figures and FAIL lines of its run.log:
+
+```
+FAIL WLEN not ended right after SAE, or RWLEN ended before SAE
+t_clk_gclk_ns = 0.17852
+t_clk_fck_ns = 0.28848
+t_clk_pre_ns = 0.91674
+t_sae_pre_end_ns = 2.62553
+t_pre_we_write_ns = 0.33045
+t_we_pre_end_ns = 0.4468
+t_pre_wl_gap_ns = 0.32124
+t_clk_wlen_ns = 1.23798
+t_rwl_wl_skew_ns = -0.04219
+t_rwl_rdet_ns = 0.68625
+t_rdet_sae_ns = 0.19341
+t_clk_sae_ns = 2.07545
+t_sae_width_ns = 0.99338
+t_sae_wl_off_ns = 0.30357
+t_clk_done_read_ns = 5.15041
+t_clk_we_ns = 1.24398
+t_clk_wlen_write_ns = 1.69963
+t_wl_write_ns = 3.1746
+t_wa_width_ns = 2.28665
+t_wa_lead_ns = 0.29264
+t_wa_tail_ns = 0.59531
+t_we_lead_ns = 0.45565
+t_we_lag_ns = 0.60909
+t_clk_done_write_ns = 5.15751
+t_wl_write_sleep_ns = 3.17331
+t_wa_width_sleep_ns = 2.29246
+t_gclk_min_ns = 5.00997
+t_fck_min_ns = 4.93652
+en_clk_max_mv = 1.3001
+sleep_bump_mv = 52.0889
+q_seq_pc = 13.3369
+n_gclk = 9
+n_fck = 7
+n_runt = 0
+n_toggle_sleep = 0
+i_leak_stopped_na = 5.08181
+i_leak_na = 3.41342
+n_toggle_standby = 0
+errors = 1
+```
+
+<!-- end run -->
+
+<!-- run {"bench": "control_tt", "corner": "sf_cold_lv", "result": "FAILED: not measured (exit 1)", "cpu_s": 133, "wall_s": 135, "runs": 1, "runs_without_time": 0, "date": "2026-12-24 19:14 UTC", "git": "196de4181462db7fee47ecebd71f5e0a0c785a4f, cells and benches: M benches/active_current.sp; M benches/checkerboard.sp; M benches/checkerboard_inverse.sp; M benches/gen_macro.py; M benches/read_access.sp; M benches/sleep.sp; M benches/standby.sp; M benches/weak_write.sp; M benches/write_read.sp; M cells/column.sp; M cells/gen_core.py; M cells/replica.sp (diff sha256 a3e632a628d1)", "rows": ["control: not measured: 1 of 1 runs gave no value: at sf_cold_lv, ngspice: Error: Transient op failed, timestep too small, Error: The operating point could not be simulated successfully. and 133 more; see build/crossings/control_tt/sf_cold_lv/spec/control_tt/sf_cold_lv/run.log"]} -->
+### control_tt at sf_cold_lv: FAILED: not measured (exit 1)
+
+`signoff sim -j 1 signoff/crossings.toml control_tt --corner sf_cold_lv --out build/crossings/control_tt/sf_cold_lv`, 2026-12-24 19:14 UTC, exit 1, 135 s wall, 133 ngspice CPU-s over 1 runs; netlists at 196de4181462db7fee47ecebd71f5e0a0c785a4f, cells and benches: M benches/active_current.sp; M benches/checkerboard.sp; M benches/checkerboard_inverse.sp; M benches/gen_macro.py; M benches/read_access.sp; M benches/sleep.sp; M benches/standby.sp; M benches/weak_write.sp; M benches/write_read.sp; M cells/column.sp; M cells/gen_core.py; M cells/replica.sp (diff sha256 a3e632a628d1).
+
+```
+control_tt sf_cold_lv: ngspice: Error: Transient op failed, timestep too small, Error: The operating point could not be simulated successfully. and 133 more; see build/crossings/control_tt/sf_cold_lv/spec/control_tt/sf_cold_lv/run.log
+row control, not measured: 1 of 1 runs gave no value: at sf_cold_lv, ngspice: Error: Transient op failed, timestep too small, Error: The operating point could not be simulated successfully. and 133 more; see build/crossings/control_tt/sf_cold_lv/spec/control_tt/sf_cold_lv/run.log
+Not a sign-off. Schematic of sg13g2_or2_1, sg13g2_buf_4, sg13g2_buf_2, sg13g2_buf_1, control and 7 more; runs in build/crossings/control_tt/sf_cold_lv/spec
+```
+
+Figures and FAIL lines of its run.log:
+
+```
+FAIL write WL pulse shorter than 1.5 ns
+FAIL WA rises less than 0.1 ns after WLEN
+FAIL WA falls less than 0.3 ns before WLEN
+FAIL WE does not span WLEN
+FAIL PRE_N not high across WE and WLEN in a write
+FAIL PRE_N low before SAE, WLEN or RWLEN fell
+FAIL WLEN less than 0.1 ns after PRE_N rises
+FAIL SAE not after RDET
+FAIL SAE width
+FAIL first read after SLEEP
+FAIL write after SLEEP
+FAIL read at 110 ns
+FAIL GCLK rises 0 times (9 expected)
+FAIL the flops' clock rises 0 times (7 expected)
+FAIL 6 measures failed: no timing figure printed
+n_gclk = 0
+n_fck = 0
+n_runt = 0
+n_toggle_sleep = 0
+FAIL a standby measure failed: no current printed
+n_toggle_standby = 0
+errors = 16
+139 distinct ngspice error lines, first: Error: &vh: no such variable.
+```
+
+<!-- end run -->
+
+<!-- run {"bench": "control_tt", "corner": "ff_hot_lv", "result": "MISSED (exit 1)", "cpu_s": 797, "wall_s": 798, "runs": 1, "runs_without_time": 0, "date": "2026-12-24 19:14 UTC", "git": "196de4181462db7fee47ecebd71f5e0a0c785a4f, cells and benches: M benches/active_current.sp; M benches/checkerboard.sp; M benches/checkerboard_inverse.sp; M benches/gen_macro.py; M benches/read_access.sp; M benches/sleep.sp; M benches/standby.sp; M benches/weak_write.sp; M benches/write_read.sp; M cells/column.sp; M cells/gen_core.py; M cells/replica.sp (diff sha256 a3e632a628d1)", "rows": ["control: missed on the schematic: 2 checks (at most 0) at ff_hot_lv"]} -->
+### control_tt at ff_hot_lv: MISSED (exit 1)
+
+`signoff sim -j 1 signoff/crossings.toml control_tt --corner ff_hot_lv --out build/crossings/control_tt/ff_hot_lv`, 2026-12-24 19:14 UTC, exit 1, 798 s wall, 797 ngspice CPU-s over 1 runs; netlists at 196de4181462db7fee47ecebd71f5e0a0c785a4f, cells and benches: M benches/active_current.sp; M benches/checkerboard.sp; M benches/checkerboard_inverse.sp; M benches/gen_macro.py; M benches/read_access.sp; M benches/sleep.sp; M benches/standby.sp; M benches/weak_write.sp; M benches/write_read.sp; M cells/column.sp; M cells/gen_core.py; M cells/replica.sp (diff sha256 a3e632a628d1).
+
+```
+control_tt ff_hot_lv: tck1=1.0171e-08, gck1=1.0319e-08, fck1=1.042e-08, we_r1=1.1168e-08, we_f1=1.5376e-08, wl_r1=1.1651e-08, wl_f1=1.4901e-08, wa_r1=1.1897e-08, wa_f1=1.4302e-08, go_f1=1.5117e-08, w1_sae=0.0052589, w1_rwl=2.3168e-05, pre_r1=1.0903e-08, pre_f1=1.5706e-08, tck2=2.0171e-08, pre_f2=2.5529e-08, pre_r2=2.0904e-08, wl_r2=2.1158e-08, wl_f2=2.218e-08, rwl_r2=2.1122e-08, rwl_f2=2.3027e-08, rdet_r2=2.1782e-08, sae_r2=2.1932e-08, sae_f2=2.2969e-08, go_f2=2.5117e-08, r2_we=0.0047895, r2_wa=0.00049894, a3_wa=0.00097733, a3_wl=1.0985, a3_we=1.1011 and 81 more
+row control, missed on the schematic: 2 checks (at most 0) at ff_hot_lv
+Not a sign-off. Schematic of sg13g2_or2_1, sg13g2_buf_4, sg13g2_buf_2, sg13g2_buf_1, control and 7 more; runs in build/crossings/control_tt/ff_hot_lv/spec
+```
+
+Figures and FAIL lines of its run.log:
+
+```
+FAIL SAE width
+t_clk_gclk_ns = 0.14848
+t_clk_fck_ns = 0.24917
+t_clk_pre_ns = 0.73314
+t_sae_pre_end_ns = 2.55994
+t_pre_we_write_ns = 0.26509
+t_we_pre_end_ns = 0.33005
+t_pre_wl_gap_ns = 0.25441
+t_clk_wlen_ns = 0.98755
+t_rwl_wl_skew_ns = -0.03638
+t_rwl_rdet_ns = 0.65991
+t_rdet_sae_ns = 0.15044
+t_clk_sae_ns = 1.76152
+t_sae_width_ns = 1.03703
+t_sae_wl_off_ns = 0.2481
+t_clk_done_read_ns = 4.94593
+t_clk_we_ns = 0.99724
+t_clk_wlen_write_ns = 1.48033
+t_wl_write_ns = 3.24968
+t_wa_width_ns = 2.405
+t_wa_lead_ns = 0.24583
+t_wa_tail_ns = 0.59885
+t_we_lead_ns = 0.48309
+t_we_lag_ns = 0.47569
+t_clk_done_write_ns = 4.94594
+t_wl_write_sleep_ns = 3.249
+t_wa_width_sleep_ns = 2.40487
+t_gclk_min_ns = 4.97864
+t_fck_min_ns = 4.90993
+en_clk_max_mv = 2.04105
+sleep_bump_mv = 49.6951
+q_seq_pc = 14.6114
+n_gclk = 9
+n_fck = 7
+n_runt = 0
+n_toggle_sleep = 0
+FAIL control leakage in SLEEP above the 40 nA share of its group
+i_leak_stopped_na = 3706.01
+i_leak_na = 3749.09
+n_toggle_standby = 0
+errors = 2
+```
+
+<!-- end run -->
+
+<!-- run {"bench": "control_tt", "corner": "ff_cold_hv", "result": "FAILED: not measured (exit 1)", "cpu_s": 0, "wall_s": 1801, "runs": 1, "runs_without_time": 1, "date": "2026-12-24 19:16 UTC", "git": "196de4181462db7fee47ecebd71f5e0a0c785a4f, cells and benches: M benches/active_current.sp; M benches/checkerboard.sp; M benches/checkerboard_inverse.sp; M benches/gen_macro.py; M benches/read_access.sp; M benches/sleep.sp; M benches/standby.sp; M benches/weak_write.sp; M benches/write_read.sp; M cells/column.sp; M cells/gen_core.py; M cells/replica.sp (diff sha256 a3e632a628d1)", "rows": ["control: not measured: 1 of 1 runs gave no value: at ff_cold_hv, ngspice had not finished after 30 minutes (patience = 3 triples every time-out); see build/crossings/control_tt/ff_cold_hv/spec/control_tt/ff_cold_hv/run.log"]} -->
+### control_tt at ff_cold_hv: FAILED: not measured (exit 1)
+
+`signoff sim -j 1 signoff/crossings.toml control_tt --corner ff_cold_hv --out build/crossings/control_tt/ff_cold_hv`, 2026-12-24 19:16 UTC, exit 1, 1801 s wall, 0 ngspice CPU-s over 1 runs (1 with no time line); netlists at 196de4181462db7fee47ecebd71f5e0a0c785a4f, cells and benches: M benches/active_current.sp; M benches/checkerboard.sp; M benches/checkerboard_inverse.sp; M benches/gen_macro.py; M benches/read_access.sp; M benches/sleep.sp; M benches/standby.sp; M benches/weak_write.sp; M benches/write_read.sp; M cells/column.sp; M cells/gen_core.py; M cells/replica.sp (diff sha256 a3e632a628d1).
+
+```
+control_tt ff_cold_hv: ngspice had not finished after 30 minutes (patience = 3 triples every time-out); see build/crossings/control_tt/ff_cold_hv/spec/control_tt/ff_cold_hv/run.log
+row control, not measured: 1 of 1 runs gave no value: at ff_cold_hv, ngspice had not finished after 30 minutes (patience = 3 triples every time-out); see build/crossings/control_tt/ff_cold_hv/spec/control_tt/ff_cold_hv/run.log
+Not a sign-off. Schematic of sg13g2_or2_1, sg13g2_buf_4, sg13g2_buf_2, sg13g2_buf_1, control and 7 more; runs in build/crossings/control_tt/ff_cold_hv/spec
+```
+
+Figures and FAIL lines of its run.log:
+
+```
+t_clk_gclk_ns = 0.09479
+t_clk_fck_ns = 0.15766
+t_clk_pre_ns = 0.47838
+t_sae_pre_end_ns = 1.53901
+t_pre_we_write_ns = 0.17278
+t_we_pre_end_ns = 0.21935
+t_pre_wl_gap_ns = 0.16547
+t_clk_wlen_ns = 0.64385
+t_rwl_wl_skew_ns = -0.02367
+t_rwl_rdet_ns = 0.39875
+t_rdet_sae_ns = 0.09904
+t_clk_sae_ns = 1.11797
+t_sae_width_ns = 0.6116
+t_sae_wl_off_ns = 0.1599
+t_clk_done_read_ns = 2.9962
+t_clk_we_ns = 0.64995
+t_clk_wlen_write_ns = 0.92942
+t_wl_write_ns = 1.92738
+t_wa_width_ns = 1.4132
+t_wa_lead_ns = 0.15732
+t_wa_tail_ns = 0.35686
+t_we_lead_ns = 0.27947
+t_we_lag_ns = 0.31395
+t_clk_done_write_ns = 2.99905
+t_wl_write_sleep_ns = 1.92556
+t_wa_width_sleep_ns = 1.41518
+t_gclk_min_ns = 4.99073
+t_fck_min_ns = 4.94937
+en_clk_max_mv = 2.31193
+sleep_bump_mv = 67.011
+q_seq_pc = 17.1306
+n_gclk = 9
+n_fck = 7
+n_runt = 0
+n_toggle_sleep = 0
+```
+
+<!-- end run -->
+
+<!-- run {"bench": "control_tt", "corner": "ss_hot_hv", "result": "MISSED (exit 1)", "cpu_s": 851, "wall_s": 853, "runs": 1, "runs_without_time": 0, "date": "2026-12-24 19:27 UTC", "git": "85a2ae0a8329ad8d523e95dd69a3075fbe3ad5ba, cells and benches: clean", "rows": ["control: missed on the schematic: 2 checks (at most 0) at ss_hot_hv"]} -->
+### control_tt at ss_hot_hv: MISSED (exit 1)
+
+`signoff sim -j 1 signoff/crossings.toml control_tt --corner ss_hot_hv --out build/crossings/control_tt/ss_hot_hv`, 2026-12-24 19:27 UTC, exit 1, 853 s wall, 851 ngspice CPU-s over 1 runs; netlists at 85a2ae0a8329ad8d523e95dd69a3075fbe3ad5ba, cells and benches: clean.
+
+```
+control_tt ss_hot_hv: tck1=1.0178e-08, gck1=1.0329e-08, fck1=1.0417e-08, we_r1=1.12e-08, we_f1=1.5359e-08, wl_r1=1.1659e-08, wl_f1=1.4856e-08, wa_r1=1.1895e-08, wa_f1=1.427e-08, go_f1=1.5084e-08, w1_sae=0.0050841, w1_rwl=3.9966e-06, pre_r1=1.0927e-08, pre_f1=1.5714e-08, tck2=2.0178e-08, pre_f2=2.5515e-08, pre_r2=2.0926e-08, wl_r2=2.119e-08, wl_f2=2.2227e-08, rwl_r2=2.1153e-08, rwl_f2=2.3057e-08, rdet_r2=2.1817e-08, sae_r2=2.1975e-08, sae_f2=2.2993e-08, go_f2=2.5075e-08, r2_we=0.0044064, r2_wa=0.00055088, a3_wa=0.00096822, a3_wl=1.3451, a3_we=1.3447 and 81 more
+row control, missed on the schematic: 2 checks (at most 0) at ss_hot_hv
+Not a sign-off. Schematic of sg13g2_or2_1, sg13g2_buf_4, sg13g2_buf_2, sg13g2_buf_1, control and 7 more; runs in build/crossings/control_tt/ss_hot_hv/spec
+```
+
+Figures and FAIL lines of its run.log:
+
+```
+FAIL SAE width
+t_clk_gclk_ns = 0.15153
+t_clk_fck_ns = 0.23914
+t_clk_pre_ns = 0.74812
+t_sae_pre_end_ns = 2.52128
+t_pre_we_write_ns = 0.27338
+t_we_pre_end_ns = 0.35447
+t_pre_wl_gap_ns = 0.264
+t_clk_wlen_ns = 1.01212
+t_rwl_wl_skew_ns = -0.03698
+t_rwl_rdet_ns = 0.6638
+t_rdet_sae_ns = 0.15799
+t_clk_sae_ns = 1.79693
+t_sae_width_ns = 1.01829
+t_sae_wl_off_ns = 0.25202
+t_clk_done_read_ns = 4.89703
+t_clk_we_ns = 1.02236
+t_clk_wlen_write_ns = 1.48102
+t_wl_write_ns = 3.19731
+t_wa_width_ns = 2.37468
+t_wa_lead_ns = 0.23624
+t_wa_tail_ns = 0.58639
+t_we_lead_ns = 0.45866
+t_we_lag_ns = 0.50278
+t_clk_done_write_ns = 4.90584
+t_wl_write_sleep_ns = 3.19548
+t_wa_width_sleep_ns = 2.3771
+t_gclk_min_ns = 4.99117
+t_fck_min_ns = 4.93387
+en_clk_max_mv = 1.84334
+sleep_bump_mv = 64.2807
+q_seq_pc = 16.4917
+n_gclk = 9
+n_fck = 7
+n_runt = 0
+n_toggle_sleep = 0
+FAIL control leakage in SLEEP above the 40 nA share of its group
+i_leak_stopped_na = 145.258
+i_leak_na = 170.017
+n_toggle_standby = 0
+errors = 2
+```
+
+<!-- end run -->
+
+<!-- run {"bench": "control_tt", "corner": "tt_cold", "result": "met", "cpu_s": 912, "wall_s": 914, "runs": 1, "runs_without_time": 0, "date": "2026-12-24 19:28 UTC", "git": "85a2ae0a8329ad8d523e95dd69a3075fbe3ad5ba, cells and benches: clean", "rows": ["control: met on the schematic: 0 checks (at most 0) at tt_cold"]} -->
+### control_tt at tt_cold: met
+
+`signoff sim -j 1 signoff/crossings.toml control_tt --corner tt_cold --out build/crossings/control_tt/tt_cold`, 2026-12-24 19:28 UTC, exit 0, 914 s wall, 912 ngspice CPU-s over 1 runs; netlists at 85a2ae0a8329ad8d523e95dd69a3075fbe3ad5ba, cells and benches: clean.
+
+```
+control_tt tt_cold: tck1=1.0166e-08, gck1=1.0305e-08, fck1=1.039e-08, we_r1=1.1124e-08, we_f1=1.4551e-08, wl_r1=1.1492e-08, wl_f1=1.4084e-08, wa_r1=1.1722e-08, wa_f1=1.36e-08, go_f1=1.4299e-08, w1_sae=0.004126, w1_rwl=3.4478e-06, pre_r1=1.0868e-08, pre_f1=1.4886e-08, tck2=2.0165e-08, pre_f2=2.4704e-08, pre_r2=2.0869e-08, wl_r2=2.1114e-08, wl_f2=2.2014e-08, rwl_r2=2.1081e-08, rwl_f2=2.2654e-08, rdet_r2=2.1631e-08, sae_r2=2.1778e-08, sae_f2=2.2596e-08, go_f2=2.4295e-08, r2_we=0.0037001, r2_wa=0.00054426, a3_wa=0.00097777, a3_wl=1.2313, a3_we=1.2299 and 81 more
+row control, met on the schematic: 0 checks (at most 0) at tt_cold
+Not a sign-off. Schematic of sg13g2_or2_1, sg13g2_buf_4, sg13g2_buf_2, sg13g2_buf_1, control and 7 more; runs in build/crossings/control_tt/tt_cold/spec
+```
+
+Figures and FAIL lines of its run.log:
+
+```
+t_clk_gclk_ns = 0.13859
+t_clk_fck_ns = 0.22419
+t_clk_pre_ns = 0.70372
+t_sae_pre_end_ns = 2.10817
+t_pre_we_write_ns = 0.25622
+t_we_pre_end_ns = 0.33413
+t_pre_wl_gap_ns = 0.24531
+t_clk_wlen_ns = 0.94903
+t_rwl_wl_skew_ns = -0.03355
+t_rwl_rdet_ns = 0.55072
+t_rdet_sae_ns = 0.14616
+t_clk_sae_ns = 1.61236
+t_sae_width_ns = 0.81798
+t_sae_wl_off_ns = 0.23632
+t_clk_done_read_ns = 4.12994
+t_clk_we_ns = 0.95777
+t_clk_wlen_write_ns = 1.32598
+t_wl_write_ns = 2.59176
+t_wa_width_ns = 1.87844
+t_wa_lead_ns = 0.22983
+t_wa_tail_ns = 0.48349
+t_we_lead_ns = 0.36821
+t_we_lag_ns = 0.46765
+t_clk_done_write_ns = 4.13301
+t_wl_write_sleep_ns = 2.5885
+t_wa_width_sleep_ns = 1.88153
+t_gclk_min_ns = 4.99584
+t_fck_min_ns = 4.93875
+en_clk_max_mv = 1.57285
+sleep_bump_mv = 59.5834
+q_seq_pc = 14.9737
+n_gclk = 9
+n_fck = 7
+n_runt = 0
+n_toggle_sleep = 0
+i_leak_stopped_na = 6.64536
+i_leak_na = 7.19746
+n_toggle_standby = 0
+errors = 0
+```
+
+<!-- end run -->
+
+<!-- run {"bench": "control_tt", "corner": "tt_hot", "result": "MISSED (exit 1)", "cpu_s": 838, "wall_s": 839, "runs": 1, "runs_without_time": 0, "date": "2026-12-24 19:42 UTC", "git": "85a2ae0a8329ad8d523e95dd69a3075fbe3ad5ba, cells and benches: clean", "rows": ["control: missed on the schematic: 2 checks (at most 0) at tt_hot"]} -->
+### control_tt at tt_hot: MISSED (exit 1)
+
+`signoff sim -j 1 signoff/crossings.toml control_tt --corner tt_hot --out build/crossings/control_tt/tt_hot`, 2026-12-24 19:42 UTC, exit 1, 839 s wall, 838 ngspice CPU-s over 1 runs; netlists at 85a2ae0a8329ad8d523e95dd69a3075fbe3ad5ba, cells and benches: clean.
+
+```
+control_tt tt_hot: tck1=1.0173e-08, gck1=1.0322e-08, fck1=1.0416e-08, we_r1=1.118e-08, we_f1=1.5359e-08, wl_r1=1.1651e-08, wl_f1=1.487e-08, wa_r1=1.1891e-08, wa_f1=1.4279e-08, go_f1=1.5092e-08, w1_sae=0.0050786, w1_rwl=7.8255e-06, pre_r1=1.0912e-08, pre_f1=1.5702e-08, tck2=2.0173e-08, pre_f2=2.5516e-08, pre_r2=2.0912e-08, wl_r2=2.1171e-08, wl_f2=2.2199e-08, rwl_r2=2.1135e-08, rwl_f2=2.3035e-08, rdet_r2=2.1795e-08, sae_r2=2.195e-08, sae_f2=2.2975e-08, go_f2=2.5088e-08, r2_we=0.0045491, r2_wa=0.00053525, a3_wa=0.00096292, a3_wl=1.2222, a3_we=1.2237 and 81 more
+row control, missed on the schematic: 2 checks (at most 0) at tt_hot
+Not a sign-off. Schematic of sg13g2_or2_1, sg13g2_buf_4, sg13g2_buf_2, sg13g2_buf_1, control and 7 more; runs in build/crossings/control_tt/tt_hot/spec
+```
+
+Figures and FAIL lines of its run.log:
+
+```
+FAIL SAE width
+t_clk_gclk_ns = 0.14913
+t_clk_fck_ns = 0.24317
+t_clk_pre_ns = 0.73935
+t_sae_pre_end_ns = 2.54121
+t_pre_we_write_ns = 0.26846
+t_we_pre_end_ns = 0.34349
+t_pre_wl_gap_ns = 0.25884
+t_clk_wlen_ns = 0.99819
+t_rwl_wl_skew_ns = -0.03626
+t_rwl_rdet_ns = 0.66064
+t_rdet_sae_ns = 0.15424
+t_clk_sae_ns = 1.77681
+t_sae_width_ns = 1.02549
+t_sae_wl_off_ns = 0.24921
+t_clk_done_read_ns = 4.91521
+t_clk_we_ns = 1.00752
+t_clk_wlen_write_ns = 1.47792
+t_wl_write_ns = 3.21897
+t_wa_width_ns = 2.38801
+t_wa_lead_ns = 0.24001
+t_wa_tail_ns = 0.59095
+t_we_lead_ns = 0.4704
+t_we_lag_ns = 0.48896
+t_clk_done_write_ns = 4.91864
+t_wl_write_sleep_ns = 3.21908
+t_wa_width_sleep_ns = 2.3904
+t_gclk_min_ns = 4.98898
+t_fck_min_ns = 4.92638
+en_clk_max_mv = 1.8895
+sleep_bump_mv = 57.7848
+q_seq_pc = 15.4235
+n_gclk = 9
+n_fck = 7
+n_runt = 0
+n_toggle_sleep = 0
+FAIL control leakage in SLEEP above the 40 nA share of its group
+i_leak_stopped_na = 796.586
+i_leak_na = 835.588
+n_toggle_standby = 0
+errors = 2
+```
+
+<!-- end run -->
+
+<!-- run {"bench": "replica_tt", "corner": "fs_cold_lv", "result": "met", "cpu_s": 13, "wall_s": 14, "runs": 1, "runs_without_time": 0, "date": "2026-12-24 18:37 UTC", "git": "43dd80d1e15fb747ee9817b6a3c1dfb5b788c353, cells and benches: M benches/read_margin.sp; ?? benches/gen_pin_timing.py; ?? benches/pin_timing.sp", "rows": ["replica_rdet0: met on the schematic: 696.496 ps (at least 0) at fs_cold_lv", "replica_rdet1: met on the schematic: 693.495 ps (at least 0) at fs_cold_lv", "replica_bl0: met on the schematic: 0.322493 (at most 0.5) at fs_cold_lv", "replica_bl1: met on the schematic: 1.03628 (at least 0.5) at fs_cold_lv"]} -->
+### replica_tt at fs_cold_lv: met
+
+`signoff sim -j 1 signoff/crossings.toml replica_tt --corner fs_cold_lv --out build/crossings/replica_tt/fs_cold_lv`, 2026-12-24 18:37 UTC, exit 0, 14 s wall, 13 ngspice CPU-s over 1 runs; netlists at 43dd80d1e15fb747ee9817b6a3c1dfb5b788c353, cells and benches: M benches/read_margin.sp; ?? benches/gen_pin_timing.py; ?? benches/pin_timing.sp.
+
+```
+replica_tt fs_cold_lv: trdet=6.965e-10, trdet2=6.935e-10, tr0=1.9645e-09, tr1=6.9615e-09, bl0=0.34829, rbl0=0.063634, bl1=1.1192, q0max=0.099974, q1min=1.07, t_rdet_ps=696.5, t_rdet2_ps=693.5, bl_read0_mv=348.29, bl_read0_frac=0.32249, rbl_at_rdet_mv=63.634, bl_read1_mv=1119.2, bl_read1_frac=1.0363, q0_max_mv=99.975, q1_min_mv=1070
+row replica_rdet0, met on the schematic: 696.496 ps (at least 0) at fs_cold_lv
+row replica_rdet1, met on the schematic: 693.495 ps (at least 0) at fs_cold_lv
+row replica_bl0, met on the schematic: 0.322493 (at most 0.5) at fs_cold_lv
+row replica_bl1, met on the schematic: 1.03628 (at least 0.5) at fs_cold_lv
+Not a sign-off. Schematic of sg13g2_buf_4, sg13g2_buf_1, sg13g2_buf_2, replica, sg13g2_nand2_1 and 5 more; runs in build/crossings/replica_tt/fs_cold_lv/spec
+```
+
+Figures and FAIL lines of its run.log:
+
+```
+t_rdet_ps = 696.496
+t_rdet2_ps = 693.495
+bl_read0_mv = 348.292
+bl_read0_frac = 0.322493
+rbl_at_rdet_mv = 63.6337
+bl_read1_mv = 1119.18
+bl_read1_frac = 1.03628
+q0_max_mv = 99.9745
+q1_min_mv = 1069.97
+```
+
+<!-- end run -->
+
+<!-- run {"bench": "replica_tt", "corner": "sf_cold_lv", "result": "met", "cpu_s": 13, "wall_s": 14, "runs": 1, "runs_without_time": 0, "date": "2026-12-24 18:37 UTC", "git": "43dd80d1e15fb747ee9817b6a3c1dfb5b788c353, cells and benches: M benches/read_margin.sp; ?? benches/gen_pin_timing.py; ?? benches/pin_timing.sp", "rows": ["replica_rdet0: met on the schematic: 693.633 ps (at least 0) at sf_cold_lv", "replica_rdet1: met on the schematic: 693.692 ps (at least 0) at sf_cold_lv", "replica_bl0: met on the schematic: 0.366495 (at most 0.5) at sf_cold_lv", "replica_bl1: met on the schematic: 1.04171 (at least 0.5) at sf_cold_lv"]} -->
+### replica_tt at sf_cold_lv: met
+
+`signoff sim -j 1 signoff/crossings.toml replica_tt --corner sf_cold_lv --out build/crossings/replica_tt/sf_cold_lv`, 2026-12-24 18:37 UTC, exit 0, 14 s wall, 13 ngspice CPU-s over 1 runs; netlists at 43dd80d1e15fb747ee9817b6a3c1dfb5b788c353, cells and benches: M benches/read_margin.sp; ?? benches/gen_pin_timing.py; ?? benches/pin_timing.sp.
+
+```
+replica_tt sf_cold_lv: trdet=6.9363e-10, trdet2=6.9369e-10, tr0=1.958e-09, tr1=6.9583e-09, bl0=0.39581, rbl0=0.081054, bl1=1.125, q0max=0.10045, q1min=1.0739, t_rdet_ps=693.63, t_rdet2_ps=693.69, bl_read0_mv=395.81, bl_read0_frac=0.3665, rbl_at_rdet_mv=81.054, bl_read1_mv=1125, bl_read1_frac=1.0417, q0_max_mv=100.44, q1_min_mv=1073.9
+row replica_rdet0, met on the schematic: 693.633 ps (at least 0) at sf_cold_lv
+row replica_rdet1, met on the schematic: 693.692 ps (at least 0) at sf_cold_lv
+row replica_bl0, met on the schematic: 0.366495 (at most 0.5) at sf_cold_lv
+row replica_bl1, met on the schematic: 1.04171 (at least 0.5) at sf_cold_lv
+Not a sign-off. Schematic of sg13g2_buf_4, sg13g2_buf_1, sg13g2_buf_2, replica, sg13g2_nand2_1 and 5 more; runs in build/crossings/replica_tt/sf_cold_lv/spec
+```
+
+Figures and FAIL lines of its run.log:
+
+```
+t_rdet_ps = 693.633
+t_rdet2_ps = 693.692
+bl_read0_mv = 395.815
+bl_read0_frac = 0.366495
+rbl_at_rdet_mv = 81.0544
+bl_read1_mv = 1125.05
+bl_read1_frac = 1.04171
+q0_max_mv = 100.445
+q1_min_mv = 1073.93
+```
+
+<!-- end run -->
+
+<!-- run {"bench": "replica_tt", "corner": "ff_hot_lv", "result": "met", "cpu_s": 11, "wall_s": 12, "runs": 1, "runs_without_time": 0, "date": "2026-12-24 18:37 UTC", "git": "43dd80d1e15fb747ee9817b6a3c1dfb5b788c353, cells and benches: M benches/read_margin.sp; ?? benches/gen_pin_timing.py; ?? benches/pin_timing.sp", "rows": ["replica_rdet0: met on the schematic: 739.018 ps (at least 0) at ff_hot_lv", "replica_rdet1: met on the schematic: 738.887 ps (at least 0) at ff_hot_lv", "replica_bl0: met on the schematic: 0.432285 (at most 0.5) at ff_hot_lv", "replica_bl1: met on the schematic: 1.02981 (at least 0.5) at ff_hot_lv"]} -->
+### replica_tt at ff_hot_lv: met
+
+`signoff sim -j 1 signoff/crossings.toml replica_tt --corner ff_hot_lv --out build/crossings/replica_tt/ff_hot_lv`, 2026-12-24 18:37 UTC, exit 0, 12 s wall, 11 ngspice CPU-s over 1 runs; netlists at 43dd80d1e15fb747ee9817b6a3c1dfb5b788c353, cells and benches: M benches/read_margin.sp; ?? benches/gen_pin_timing.py; ?? benches/pin_timing.sp.
+
+```
+replica_tt ff_hot_lv: trdet=7.3902e-10, trdet2=7.3889e-10, tr0=1.9889e-09, tr1=6.9888e-09, bl0=0.46687, rbl0=0.18628, bl1=1.1122, q0max=0.080653, q1min=1.072, t_rdet_ps=739.02, t_rdet2_ps=738.89, bl_read0_mv=466.87, bl_read0_frac=0.43228, rbl_at_rdet_mv=186.28, bl_read1_mv=1112.2, bl_read1_frac=1.0298, q0_max_mv=80.653, q1_min_mv=1072
+row replica_rdet0, met on the schematic: 739.018 ps (at least 0) at ff_hot_lv
+row replica_rdet1, met on the schematic: 738.887 ps (at least 0) at ff_hot_lv
+row replica_bl0, met on the schematic: 0.432285 (at most 0.5) at ff_hot_lv
+row replica_bl1, met on the schematic: 1.02981 (at least 0.5) at ff_hot_lv
+Not a sign-off. Schematic of sg13g2_buf_4, sg13g2_buf_1, sg13g2_buf_2, replica, sg13g2_nand2_1 and 5 more; runs in build/crossings/replica_tt/ff_hot_lv/spec
+```
+
+Figures and FAIL lines of its run.log:
+
+```
+t_rdet_ps = 739.018
+t_rdet2_ps = 738.887
+bl_read0_mv = 466.868
+bl_read0_frac = 0.432285
+rbl_at_rdet_mv = 186.281
+bl_read1_mv = 1112.2
+bl_read1_frac = 1.02981
+q0_max_mv = 80.6528
+q1_min_mv = 1071.99
+```
+
+<!-- end run -->
+
+<!-- run {"bench": "replica_tt", "corner": "ff_cold_hv", "result": "met", "cpu_s": 14, "wall_s": 15, "runs": 1, "runs_without_time": 0, "date": "2026-12-24 18:37 UTC", "git": "43dd80d1e15fb747ee9817b6a3c1dfb5b788c353, cells and benches: M benches/read_margin.sp; ?? benches/gen_pin_timing.py; ?? benches/pin_timing.sp", "rows": ["replica_rdet0: met on the schematic: 415.362 ps (at least 0) at ff_cold_hv", "replica_rdet1: met on the schematic: 415.508 ps (at least 0) at ff_cold_hv", "replica_bl0: met on the schematic: 0.402109 (at most 0.5) at ff_cold_hv", "replica_bl1: met on the schematic: 1.04599 (at least 0.5) at ff_cold_hv"]} -->
+### replica_tt at ff_cold_hv: met
+
+`signoff sim -j 1 signoff/crossings.toml replica_tt --corner ff_cold_hv --out build/crossings/replica_tt/ff_cold_hv`, 2026-12-24 18:37 UTC, exit 0, 15 s wall, 14 ngspice CPU-s over 1 runs; netlists at 43dd80d1e15fb747ee9817b6a3c1dfb5b788c353, cells and benches: M benches/read_margin.sp; ?? benches/gen_pin_timing.py; ?? benches/pin_timing.sp.
+
+```
+replica_tt ff_cold_hv: trdet=4.1536e-10, trdet2=4.1551e-10, tr0=1.6435e-09, tr1=6.6434e-09, bl0=0.53078, rbl0=0.15986, bl1=1.3807, q0max=0.1217, q1min=1.3101, t_rdet_ps=415.36, t_rdet2_ps=415.51, bl_read0_mv=530.78, bl_read0_frac=0.40211, rbl_at_rdet_mv=159.86, bl_read1_mv=1380.7, bl_read1_frac=1.046, q0_max_mv=121.7, q1_min_mv=1310.1
+row replica_rdet0, met on the schematic: 415.362 ps (at least 0) at ff_cold_hv
+row replica_rdet1, met on the schematic: 415.508 ps (at least 0) at ff_cold_hv
+row replica_bl0, met on the schematic: 0.402109 (at most 0.5) at ff_cold_hv
+row replica_bl1, met on the schematic: 1.04599 (at least 0.5) at ff_cold_hv
+Not a sign-off. Schematic of sg13g2_buf_4, sg13g2_buf_1, sg13g2_buf_2, replica, sg13g2_nand2_1 and 5 more; runs in build/crossings/replica_tt/ff_cold_hv/spec
+```
+
+Figures and FAIL lines of its run.log:
+
+```
+t_rdet_ps = 415.362
+t_rdet2_ps = 415.508
+bl_read0_mv = 530.784
+bl_read0_frac = 0.402109
+rbl_at_rdet_mv = 159.856
+bl_read1_mv = 1380.71
+bl_read1_frac = 1.04599
+q0_max_mv = 121.7
+q1_min_mv = 1310.13
+```
+
+<!-- end run -->
+
+<!-- run {"bench": "replica_tt", "corner": "ss_hot_hv", "result": "met", "cpu_s": 16, "wall_s": 17, "runs": 1, "runs_without_time": 0, "date": "2026-12-24 18:37 UTC", "git": "43dd80d1e15fb747ee9817b6a3c1dfb5b788c353, cells and benches: M benches/read_margin.sp; ?? benches/gen_pin_timing.py; ?? benches/pin_timing.sp", "rows": ["replica_rdet0: met on the schematic: 710.133 ps (at least 0) at ss_hot_hv", "replica_rdet1: met on the schematic: 708.483 ps (at least 0) at ss_hot_hv", "replica_bl0: met on the schematic: 0.442952 (at most 0.5) at ss_hot_hv", "replica_bl1: met on the schematic: 1.0322 (at least 0.5) at ss_hot_hv"]} -->
+### replica_tt at ss_hot_hv: met
+
+`signoff sim -j 1 signoff/crossings.toml replica_tt --corner ss_hot_hv --out build/crossings/replica_tt/ss_hot_hv`, 2026-12-24 18:37 UTC, exit 0, 17 s wall, 16 ngspice CPU-s over 1 runs; netlists at 43dd80d1e15fb747ee9817b6a3c1dfb5b788c353, cells and benches: M benches/read_margin.sp; ?? benches/gen_pin_timing.py; ?? benches/pin_timing.sp.
+
+```
+replica_tt ss_hot_hv: trdet=7.1013e-10, trdet2=7.0848e-10, tr0=1.9668e-09, tr1=6.9655e-09, bl0=0.5847, rbl0=0.20566, bl1=1.3625, q0max=0.086153, q1min=1.3105, t_rdet_ps=710.13, t_rdet2_ps=708.48, bl_read0_mv=584.7, bl_read0_frac=0.44295, rbl_at_rdet_mv=205.66, bl_read1_mv=1362.5, bl_read1_frac=1.0322, q0_max_mv=86.153, q1_min_mv=1310.5
+row replica_rdet0, met on the schematic: 710.133 ps (at least 0) at ss_hot_hv
+row replica_rdet1, met on the schematic: 708.483 ps (at least 0) at ss_hot_hv
+row replica_bl0, met on the schematic: 0.442952 (at most 0.5) at ss_hot_hv
+row replica_bl1, met on the schematic: 1.0322 (at least 0.5) at ss_hot_hv
+Not a sign-off. Schematic of sg13g2_buf_4, sg13g2_buf_1, sg13g2_buf_2, replica, sg13g2_nand2_1 and 5 more; runs in build/crossings/replica_tt/ss_hot_hv/spec
+```
+
+Figures and FAIL lines of its run.log:
+
+```
+t_rdet_ps = 710.133
+t_rdet2_ps = 708.483
+bl_read0_mv = 584.697
+bl_read0_frac = 0.442952
+rbl_at_rdet_mv = 205.662
+bl_read1_mv = 1362.5
+bl_read1_frac = 1.0322
+q0_max_mv = 86.1534
+q1_min_mv = 1310.49
+```
+
+<!-- end run -->
+
+<!-- run {"bench": "replica_tt", "corner": "tt_cold", "result": "met", "cpu_s": 15, "wall_s": 16, "runs": 1, "runs_without_time": 0, "date": "2026-12-24 18:37 UTC", "git": "43dd80d1e15fb747ee9817b6a3c1dfb5b788c353, cells and benches: M benches/read_margin.sp; ?? benches/gen_pin_timing.py; ?? benches/pin_timing.sp", "rows": ["replica_rdet0: met on the schematic: 559.175 ps (at least 0) at tt_cold", "replica_rdet1: met on the schematic: 559.17 ps (at least 0) at tt_cold", "replica_bl0: met on the schematic: 0.363886 (at most 0.5) at tt_cold", "replica_bl1: met on the schematic: 1.04259 (at least 0.5) at tt_cold"]} -->
+### replica_tt at tt_cold: met
+
+`signoff sim -j 1 signoff/crossings.toml replica_tt --corner tt_cold --out build/crossings/replica_tt/tt_cold`, 2026-12-24 18:37 UTC, exit 0, 16 s wall, 15 ngspice CPU-s over 1 runs; netlists at 43dd80d1e15fb747ee9817b6a3c1dfb5b788c353, cells and benches: M benches/read_margin.sp; ?? benches/gen_pin_timing.py; ?? benches/pin_timing.sp.
+
+```
+replica_tt tt_cold: trdet=5.5918e-10, trdet2=5.5917e-10, tr0=1.8087e-09, tr1=6.8086e-09, bl0=0.43666, rbl0=0.098506, bl1=1.2511, q0max=0.10641, q1min=1.1887, t_rdet_ps=559.17, t_rdet2_ps=559.17, bl_read0_mv=436.66, bl_read0_frac=0.36389, rbl_at_rdet_mv=98.506, bl_read1_mv=1251.1, bl_read1_frac=1.0426, q0_max_mv=106.41, q1_min_mv=1188.7
+row replica_rdet0, met on the schematic: 559.175 ps (at least 0) at tt_cold
+row replica_rdet1, met on the schematic: 559.17 ps (at least 0) at tt_cold
+row replica_bl0, met on the schematic: 0.363886 (at most 0.5) at tt_cold
+row replica_bl1, met on the schematic: 1.04259 (at least 0.5) at tt_cold
+Not a sign-off. Schematic of sg13g2_buf_4, sg13g2_buf_1, sg13g2_buf_2, replica, sg13g2_nand2_1 and 5 more; runs in build/crossings/replica_tt/tt_cold/spec
+```
+
+Figures and FAIL lines of its run.log:
+
+```
+t_rdet_ps = 559.175
+t_rdet2_ps = 559.17
+bl_read0_mv = 436.663
+bl_read0_frac = 0.363886
+rbl_at_rdet_mv = 98.5062
+bl_read1_mv = 1251.11
+bl_read1_frac = 1.04259
+q0_max_mv = 106.407
+q1_min_mv = 1188.68
+```
+
+<!-- end run -->
+
+<!-- run {"bench": "replica_tt", "corner": "tt_hot", "result": "met", "cpu_s": 13, "wall_s": 13, "runs": 1, "runs_without_time": 0, "date": "2026-12-24 18:37 UTC", "git": "43dd80d1e15fb747ee9817b6a3c1dfb5b788c353, cells and benches: M benches/read_margin.sp; ?? benches/gen_pin_timing.py; ?? benches/pin_timing.sp", "rows": ["replica_rdet0: met on the schematic: 724.094 ps (at least 0) at tt_hot", "replica_rdet1: met on the schematic: 723.407 ps (at least 0) at tt_hot", "replica_bl0: met on the schematic: 0.43758 (at most 0.5) at tt_hot", "replica_bl1: met on the schematic: 1.03413 (at least 0.5) at tt_hot"]} -->
+### replica_tt at tt_hot: met
+
+`signoff sim -j 1 signoff/crossings.toml replica_tt --corner tt_hot --out build/crossings/replica_tt/tt_hot`, 2026-12-24 18:37 UTC, exit 0, 13 s wall, 13 ngspice CPU-s over 1 runs; netlists at 43dd80d1e15fb747ee9817b6a3c1dfb5b788c353, cells and benches: M benches/read_margin.sp; ?? benches/gen_pin_timing.py; ?? benches/pin_timing.sp.
+
+```
+replica_tt tt_hot: trdet=7.2409e-10, trdet2=7.2341e-10, tr0=1.9773e-09, tr1=6.9766e-09, bl0=0.5251, rbl0=0.19512, bl1=1.241, q0max=0.082915, q1min=1.1912, t_rdet_ps=724.09, t_rdet2_ps=723.41, bl_read0_mv=525.1, bl_read0_frac=0.43758, rbl_at_rdet_mv=195.12, bl_read1_mv=1241, bl_read1_frac=1.0341, q0_max_mv=82.915, q1_min_mv=1191.2
+row replica_rdet0, met on the schematic: 724.094 ps (at least 0) at tt_hot
+row replica_rdet1, met on the schematic: 723.407 ps (at least 0) at tt_hot
+row replica_bl0, met on the schematic: 0.43758 (at most 0.5) at tt_hot
+row replica_bl1, met on the schematic: 1.03413 (at least 0.5) at tt_hot
+Not a sign-off. Schematic of sg13g2_buf_4, sg13g2_buf_1, sg13g2_buf_2, replica, sg13g2_nand2_1 and 5 more; runs in build/crossings/replica_tt/tt_hot/spec
+```
+
+Figures and FAIL lines of its run.log:
+
+```
+t_rdet_ps = 724.094
+t_rdet2_ps = 723.407
+bl_read0_mv = 525.096
+bl_read0_frac = 0.43758
+rbl_at_rdet_mv = 195.121
+bl_read1_mv = 1240.95
+bl_read1_frac = 1.03413
+q0_max_mv = 82.9146
+q1_min_mv = 1191.2
+```
+
+<!-- end run -->
+
+<!-- run {"bench": "read_margin", "corner": "fs_cold_lv", "result": "met", "cpu_s": 33, "wall_s": 34, "runs": 1, "runs_without_time": 0, "date": "2026-12-24 18:36 UTC", "git": "43dd80d1e15fb747ee9817b6a3c1dfb5b788c353, cells and benches: M benches/read_margin.sp; ?? benches/gen_pin_timing.py; ?? benches/pin_timing.sp", "rows": ["sense_margin: met on the schematic: 417.063 mV (at least 150) at fs_cold_lv"]} -->
+### read_margin at fs_cold_lv: met
+
+`signoff sim -j 1 signoff/crossings.toml read_margin --corner fs_cold_lv --out build/crossings/read_margin/fs_cold_lv --samples 0`, 2026-12-24 18:36 UTC, exit 0, 34 s wall, 33 ngspice CPU-s over 1 runs; netlists at 43dd80d1e15fb747ee9817b6a3c1dfb5b788c353, cells and benches: M benches/read_margin.sp; ?? benches/gen_pin_timing.py; ?? benches/pin_timing.sp.
+
+```
+read_margin fs_cold_lv: twlen=9.2606e-10, qstart=1.08, q_start_mv=1080, tsae=1.7638e-09, blsae=0.081899, qread=0.0015685, qend=0.0010841, bl_sae_mv=81.899, t_sae_ps=837.75, q_read_mv=1.5685, q_end_mv=1.0841, vth=0.49896, vth_sa_mv=498.96, margin_mv=417.06
+row sense_margin, met on the schematic: 417.063 mV (at least 150) at fs_cold_lv
+Not a sign-off. Schematic of sg13g2_buf_2, sg13g2_buf_4, sg13g2_and2_1, sg13g2_nand3_1, sg13g2_nand2_1 and 12 more; runs in build/crossings/read_margin/fs_cold_lv/spec
+```
+
+Figures and FAIL lines of its run.log:
+
+```
+q_start_mv = 1080
+bl_sae_mv = 81.8992
+t_sae_ps = 837.747
+q_read_mv = 1.56851
+q_end_mv = 1.08415
+vth_sa_mv = 498.963
+margin_mv = 417.063
+```
+
+<!-- end run -->
+
+<!-- run {"bench": "read_margin", "corner": "sf_cold_lv", "result": "met", "cpu_s": 1567, "wall_s": 1570, "runs": 31, "runs_without_time": 0, "date": "2026-12-24 17:36 UTC", "git": "199327b3ddf8e90cfc506dbeef59fab57d1def07, cells and benches: M benches/control_tt.sp; M benches/read_margin.sp; M cells/control.sp", "rows": ["sense_margin_mc: met on the schematic: 531.1019 mV (at least 150) at sf_cold_lv, 3sigma of 30 samples; 2 values from 531.1 to 558.96", "sense_margin: met on the schematic: 544.663 mV (at least 150) at sf_cold_lv"]} -->
+### read_margin at sf_cold_lv: met
+
+`signoff sim -j 1 signoff/crossings.toml read_margin --corner sf_cold_lv --out build/crossings/read_margin/sf_cold_lv`, 2026-12-24 17:36 UTC, exit 0, 1570 s wall, 1567 ngspice CPU-s over 31 runs; netlists at 199327b3ddf8e90cfc506dbeef59fab57d1def07, cells and benches: M benches/control_tt.sp; M benches/read_margin.sp; M cells/control.sp.
+
+```
+read_margin sf_cold_lv mismatch: twlen=9.0448e-10..9.3773e-10(sigma 7.05e-12), tsae=2.1482e-09..2.1864e-09(sigma 9.47e-12), blsae=0.0072191..0.010504(sigma 0.000747), qread=-0.00060193..0.0037881(sigma 0.00108), qend=0.00077792..0.0011797(sigma 7.91e-05), bl_sae_mv=7.2191..10.504(sigma 0.747), t_sae_ps=1223.4..1260.6(sigma 10.3), q_read_mv=-0.60193..3.7881(sigma 1.08), q_end_mv=0.77792..1.1797(sigma 0.0791), vth=0.54413..0.56656(sigma 0.00492), vth_sa_mv=544.13..566.55(sigma 4.92), margin_mv=536.32..557.52(sigma 4.64)
+read_margin sf_cold_lv: twlen=9.2555e-10, tsae=2.1674e-09, blsae=0.0085135, qread=-4.6935e-05, qend=0.00096808, bl_sae_mv=8.5135, t_sae_ps=1241.9, q_read_mv=-0.046935, q_end_mv=0.96808, vth=0.55318, vth_sa_mv=553.18, margin_mv=544.66
+row sense_margin_mc, met on the schematic: 531.1019 mV (at least 150) at sf_cold_lv, 3sigma of 30 samples; 2 values from 531.1 to 558.96
+row sense_margin, met on the schematic: 544.663 mV (at least 150) at sf_cold_lv
+Not a sign-off. Schematic of sg13g2_buf_2, sg13g2_buf_4, sg13g2_and2_1, sg13g2_nand3_1, sg13g2_nand2_1 and 12 more; runs in build/crossings/read_margin/sf_cold_lv/spec
+```
+
+<!-- end run -->
+
+<!-- run {"bench": "read_margin", "corner": "ff_hot_lv", "result": "met", "cpu_s": 19, "wall_s": 19, "runs": 1, "runs_without_time": 0, "date": "2026-12-24 18:36 UTC", "git": "43dd80d1e15fb747ee9817b6a3c1dfb5b788c353, cells and benches: M benches/read_margin.sp; ?? benches/gen_pin_timing.py; ?? benches/pin_timing.sp", "rows": ["sense_margin: met on the schematic: 258.6 mV (at least 150) at ff_hot_lv"]} -->
+### read_margin at ff_hot_lv: met
+
+`signoff sim -j 1 signoff/crossings.toml read_margin --corner ff_hot_lv --out build/crossings/read_margin/ff_hot_lv --samples 0`, 2026-12-24 18:36 UTC, exit 0, 19 s wall, 19 ngspice CPU-s over 1 runs; netlists at 43dd80d1e15fb747ee9817b6a3c1dfb5b788c353, cells and benches: M benches/read_margin.sp; ?? benches/gen_pin_timing.py; ?? benches/pin_timing.sp.
+
+```
+read_margin ff_hot_lv: twlen=8.3586e-10, qstart=1.08, q_start_mv=1080, tsae=1.6822e-09, blsae=0.26795, qread=0.00015028, qend=0.0013534, bl_sae_mv=267.95, t_sae_ps=846.37, q_read_mv=0.15028, q_end_mv=1.3534, vth=0.52655, vth_sa_mv=526.55, margin_mv=258.6
+row sense_margin, met on the schematic: 258.6 mV (at least 150) at ff_hot_lv
+Not a sign-off. Schematic of sg13g2_buf_2, sg13g2_buf_4, sg13g2_and2_1, sg13g2_nand3_1, sg13g2_nand2_1 and 12 more; runs in build/crossings/read_margin/ff_hot_lv/spec
+```
+
+Figures and FAIL lines of its run.log:
+
+```
+q_start_mv = 1079.99
+bl_sae_mv = 267.946
+t_sae_ps = 846.365
+q_read_mv = 0.150282
+q_end_mv = 1.35342
+vth_sa_mv = 526.546
+margin_mv = 258.6
+```
+
+<!-- end run -->
+
+<!-- run {"bench": "read_margin", "corner": "ff_cold_hv", "result": "met", "cpu_s": 31, "wall_s": 32, "runs": 1, "runs_without_time": 0, "date": "2026-12-24 18:36 UTC", "git": "43dd80d1e15fb747ee9817b6a3c1dfb5b788c353, cells and benches: M benches/read_margin.sp; ?? benches/gen_pin_timing.py; ?? benches/pin_timing.sp", "rows": ["sense_margin: met on the schematic: 434.186 mV (at least 150) at ff_cold_hv"]} -->
+### read_margin at ff_cold_hv: met
+
+`signoff sim -j 1 signoff/crossings.toml read_margin --corner ff_cold_hv --out build/crossings/read_margin/ff_cold_hv --samples 0`, 2026-12-24 18:36 UTC, exit 0, 32 s wall, 31 ngspice CPU-s over 1 runs; netlists at 43dd80d1e15fb747ee9817b6a3c1dfb5b788c353, cells and benches: M benches/read_margin.sp; ?? benches/gen_pin_timing.py; ?? benches/pin_timing.sp.
+
+```
+read_margin ff_cold_hv: twlen=7.0982e-10, qstart=1.32, q_start_mv=1320, tsae=1.1965e-09, blsae=0.20343, qread=1.1087e-05, qend=-0.00014702, bl_sae_mv=203.43, t_sae_ps=486.65, q_read_mv=0.011087, q_end_mv=-0.14702, vth=0.63761, vth_sa_mv=637.61, margin_mv=434.19
+row sense_margin, met on the schematic: 434.186 mV (at least 150) at ff_cold_hv
+Not a sign-off. Schematic of sg13g2_buf_2, sg13g2_buf_4, sg13g2_and2_1, sg13g2_nand3_1, sg13g2_nand2_1 and 12 more; runs in build/crossings/read_margin/ff_cold_hv/spec
+```
+
+Figures and FAIL lines of its run.log:
+
+```
+q_start_mv = 1320
+bl_sae_mv = 203.427
+t_sae_ps = 486.65
+q_read_mv = 0.0110869
+q_end_mv = -0.147019
+vth_sa_mv = 637.613
+margin_mv = 434.186
+```
+
+<!-- end run -->
+
+<!-- run {"bench": "read_margin", "corner": "ss_hot_hv", "result": "met", "cpu_s": 20, "wall_s": 20, "runs": 1, "runs_without_time": 0, "date": "2026-12-24 18:36 UTC", "git": "43dd80d1e15fb747ee9817b6a3c1dfb5b788c353, cells and benches: M benches/read_margin.sp; ?? benches/gen_pin_timing.py; ?? benches/pin_timing.sp", "rows": ["sense_margin: met on the schematic: 351.277 mV (at least 150) at ss_hot_hv"]} -->
+### read_margin at ss_hot_hv: met
+
+`signoff sim -j 1 signoff/crossings.toml read_margin --corner ss_hot_hv --out build/crossings/read_margin/ss_hot_hv --samples 0`, 2026-12-24 18:36 UTC, exit 0, 20 s wall, 20 ngspice CPU-s over 1 runs; netlists at 43dd80d1e15fb747ee9817b6a3c1dfb5b788c353, cells and benches: M benches/read_margin.sp; ?? benches/gen_pin_timing.py; ?? benches/pin_timing.sp.
+
+```
+read_margin ss_hot_hv: twlen=8.5006e-10, qstart=1.32, q_start_mv=1320, tsae=1.6717e-09, blsae=0.30054, qread=7.3649e-05, qend=0.0012882, bl_sae_mv=300.54, t_sae_ps=821.62, q_read_mv=0.073649, q_end_mv=1.2882, vth=0.65181, vth_sa_mv=651.81, margin_mv=351.28
+row sense_margin, met on the schematic: 351.277 mV (at least 150) at ss_hot_hv
+Not a sign-off. Schematic of sg13g2_buf_2, sg13g2_buf_4, sg13g2_and2_1, sg13g2_nand3_1, sg13g2_nand2_1 and 12 more; runs in build/crossings/read_margin/ss_hot_hv/spec
+```
+
+Figures and FAIL lines of its run.log:
+
+```
+q_start_mv = 1320
+bl_sae_mv = 300.536
+t_sae_ps = 821.624
+q_read_mv = 0.0736487
+q_end_mv = 1.28821
+vth_sa_mv = 651.813
+margin_mv = 351.277
+```
+
+<!-- end run -->
+
+<!-- run {"bench": "read_margin", "corner": "tt_cold", "result": "met", "cpu_s": 49, "wall_s": 50, "runs": 1, "runs_without_time": 0, "date": "2026-12-24 18:36 UTC", "git": "43dd80d1e15fb747ee9817b6a3c1dfb5b788c353, cells and benches: M benches/read_margin.sp; ?? benches/gen_pin_timing.py; ?? benches/pin_timing.sp", "rows": ["sense_margin: met on the schematic: 450.8 mV (at least 150) at tt_cold"]} -->
+### read_margin at tt_cold: met
+
+`signoff sim -j 1 signoff/crossings.toml read_margin --corner tt_cold --out build/crossings/read_margin/tt_cold --samples 0`, 2026-12-24 18:36 UTC, exit 0, 50 s wall, 49 ngspice CPU-s over 1 runs; netlists at 43dd80d1e15fb747ee9817b6a3c1dfb5b788c353, cells and benches: M benches/read_margin.sp; ?? benches/gen_pin_timing.py; ?? benches/pin_timing.sp.
+
+```
+read_margin tt_cold: twlen=8.1997e-10, qstart=1.2, q_start_mv=1200, tsae=1.4837e-09, blsae=0.1341, qread=3.3137e-05, qend=0.00095541, bl_sae_mv=134.1, t_sae_ps=663.72, q_read_mv=0.033137, q_end_mv=0.95541, vth=0.5849, vth_sa_mv=584.9, margin_mv=450.8
+row sense_margin, met on the schematic: 450.8 mV (at least 150) at tt_cold
+Not a sign-off. Schematic of sg13g2_buf_2, sg13g2_buf_4, sg13g2_and2_1, sg13g2_nand3_1, sg13g2_nand2_1 and 12 more; runs in build/crossings/read_margin/tt_cold/spec
+```
+
+Figures and FAIL lines of its run.log:
+
+```
+q_start_mv = 1200
+bl_sae_mv = 134.098
+t_sae_ps = 663.718
+q_read_mv = 0.0331373
+q_end_mv = 0.955409
+vth_sa_mv = 584.898
+margin_mv = 450.8
+```
+
+<!-- end run -->
+
+<!-- run {"bench": "read_margin", "corner": "tt_hot", "result": "met", "cpu_s": 42, "wall_s": 43, "runs": 1, "runs_without_time": 0, "date": "2026-12-24 18:37 UTC", "git": "43dd80d1e15fb747ee9817b6a3c1dfb5b788c353, cells and benches: M benches/read_margin.sp; ?? benches/gen_pin_timing.py; ?? benches/pin_timing.sp", "rows": ["sense_margin: met on the schematic: 302.984 mV (at least 150) at tt_hot"]} -->
+### read_margin at tt_hot: met
+
+`signoff sim -j 1 signoff/crossings.toml read_margin --corner tt_hot --out build/crossings/read_margin/tt_hot --samples 0`, 2026-12-24 18:37 UTC, exit 0, 43 s wall, 42 ngspice CPU-s over 1 runs; netlists at 43dd80d1e15fb747ee9817b6a3c1dfb5b788c353, cells and benches: M benches/read_margin.sp; ?? benches/gen_pin_timing.py; ?? benches/pin_timing.sp.
+
+```
+read_margin tt_hot: twlen=8.4205e-10, qstart=1.2, q_start_mv=1200, tsae=1.6761e-09, blsae=0.28425, qread=0.00012119, qend=0.0013755, bl_sae_mv=284.25, t_sae_ps=834.07, q_read_mv=0.12119, q_end_mv=1.3755, vth=0.58723, vth_sa_mv=587.23, margin_mv=302.98
+row sense_margin, met on the schematic: 302.984 mV (at least 150) at tt_hot
+Not a sign-off. Schematic of sg13g2_buf_2, sg13g2_buf_4, sg13g2_and2_1, sg13g2_nand3_1, sg13g2_nand2_1 and 12 more; runs in build/crossings/read_margin/tt_hot/spec
+```
+
+Figures and FAIL lines of its run.log:
+
+```
+q_start_mv = 1200
+bl_sae_mv = 284.247
+t_sae_ps = 834.073
+q_read_mv = 0.121188
+q_end_mv = 1.37548
+vth_sa_mv = 587.231
+margin_mv = 302.984
+```
+
+<!-- end run -->
+<!-- crossings: end of results -->
