@@ -146,10 +146,12 @@ whose part is not built yet says so, and that part stands in ``signoff/pending``
      - medium
      - 6 replica cells on 3 bitline loads: nominal read-0 BL at SAE 175 mV (0.16 VDD) at ss_hot and
        80 mV at ss_cold, under the 0.3 VDD aim.
-     - ``read_margin`` row: 299 mV (ss_hot) and 433 mV (ss_cold) mean - 3 sigma of 30 samples
-       (``signoff sim signoff/plumram.toml read_margin --corner ss_hot`` and ``ss_cold``, on the
-       schematic). The replica's load against the extracted column: ``signoff/pending``
-       (``column_layout``).
+     - ``read_margin`` row: 299.7 mV mean - 3 sigma of 30 samples at ss_hot, the lower of its two
+       corners, in the CI run of 85a2ae0 (433 mV at ss_cold in ``signoff sim signoff/plumram.toml
+       read_margin --corner ss_cold``); 380.5 mV at sf, -40 C, 1.08 V in the crossings. The
+       replica's bitline wire equals the extracted bitline's within 5%
+       (``tests/test_bench_copies.py``, on ``make extract``). Read access with the extracted column:
+       1.64 to 3.38 ns over the five corners (target 4.0).
    * - R12
      - t_wake timed on bitlines that never drooped: after a real SLEEP a column of zeros floats near
        0 V.

@@ -32,7 +32,10 @@ def table(report, commit):
         raise SystemExit("results_table: the spec check has no items")
     bench = benches_of_rows()
     lines = [f"From `signoff run signoff/plumram.toml` on commit {commit}, verdict {report.get('verdict')}; "
-             "every figure is from the schematic (kit models, estimated wire loads), no layout yet.",
+             "the whole-macro benches simulate the drawn column from its extraction in all 16 places, "
+             "the other blocks (control, row decoder, replica) from their schematics with estimated wire "
+             "loads; the block benches run on schematics (signoff prints \"met on the schematic\" while "
+             "any block has no layout).",
              "",
              "| row | bench | status | figure (limit) and corners |",
              "|---|---|---|---|"]

@@ -46,18 +46,18 @@ Blocks, one file each in `cells/`: `wacell`, `precharge`, `sense_amp`, `write_dr
 
 ## Results
 
-From `signoff run signoff/plumram.toml` on commit 9273847, verdict OPEN; every figure is from the schematic (kit models, estimated wire loads), no layout yet.
+From `signoff run signoff/plumram.toml` on commit 85a2ae0, verdict OPEN; the whole-macro benches simulate the drawn column from its extraction in all 16 places, the other blocks (control, row decoder, replica) from their schematics with estimated wire loads; the block benches run on schematics (signoff prints "met on the schematic" while any block has no layout).
 
 | row | bench | status | figure (limit) and corners |
 |---|---|---|---|
-| access_time | read_access | pass | 4.68599 ns (at most 5) at ss_hot; 5 values from 2.4049 to 4.686 |
+| access_time | read_access | pass | 3.37859 ns (at most 5) at ss_hot; 5 values from 1.6443 to 3.3786 |
 | checkerboard | checkerboard | pass | 0 bits (at most 0) at tt; 5 values from 0 to 0 |
 | checkerboard_inverse | checkerboard_inverse | pass | 0 bits (at most 0) at tt; 5 values from 0 to 0 |
 | read_snm | read_snm | pass | 97.38921 mV (at least 60) at fs_hot, 3sigma of 30 samples; 10 values from 97.389 to 197.11 |
 | hold_drv | hold_drv | pass | 0.2484169 V (at most 0.6) at tt temp=125, 3sigma of 30 samples; 6 values from 0.11513 to 0.24842 |
-| standby_tt | standby | pass | 84.4021 nA (at most 200) at tt |
-| standby_ff | standby | pass | 13737.2 nA (at most 20000) at ff_hot |
-| active_current | active_current | pass | 0.344822 mA (at most 0.4) at tt |
+| standby_tt | standby | pass | 87.4536 nA (at most 200) at tt |
+| standby_ff | standby | pass | 14749.8 nA (at most 20000) at ff_hot |
+| active_current | active_current | pass | 0.379879 mA (at most 0.4) at tt |
 | model_access | model_access | fail (in signoff/pending) | there is no [[bench]] named model_access yet |
 | function_tt | write_read | pass | 0 bits (at most 0) at tt |
 | function | write_read | pass | 0 bits (at most 0) at tt; 5 values from 0 to 0 |
@@ -70,28 +70,34 @@ From `signoff run signoff/plumram.toml` on commit 9273847, verdict OPEN; every f
 | flow_hold_slack | flow | fail (in signoff/pending) | there is no [[bench]] named flow yet |
 | flow_violations | flow | fail (in signoff/pending) | there is no [[bench]] named flow yet |
 | write_margin | write1 | fail (in signoff/pending) | 96.75858 mV (at least 100) at ss_cold temp=-40, 3sigma of 30 samples; 4 values from 96.759 to 333.24, 1 outside |
-| read_margin | read_margin | pass | 508.7902 mV (at least 150) at ss_hot, 3sigma of 30 samples; 4 values from 508.79 to 543.78 |
+| read_margin | read_margin | pass | 299.68 mV (at least 150) at ss_hot, 3sigma of 30 samples; 4 values from 299.68 to 477.56 |
 | weak_write | weak_write | pass | 0 bits (at most 0) at tt |
 | column_tt | column_rw | pass | 0 bits (at most 0) at tt |
 | decoder_tt | decoder_tt | pass | 0 lines (at most 0) at tt |
 | control_tt | control_tt | pass | 0 checks (at most 0) at tt |
+| sleep_precharge | sleep | pass | 0 windows (at most 0) at tt; 5 values from 0 to 0 |
+| t_wake | sleep | pass | 0.5 ns (at most 1) at ss_hot; 5 values from 0.25 to 0.5 |
 
-The table was printed by `scripts/results_table.py` from that run's `report.json` (a clean clone
-with `bash .ci/run`, 8 cores, exit 0). The planted fault (`tests/faults/assist_enable_polarity.patch`,
-the assist gate wired to ADIS instead of its inverse) was caught: the faults check passed, 1 of 1.
-Stretch rows, printed and gating nothing: access time 4.69 ns at ss_hot against 3.5 ns (missed),
-hold DRV against 0.45 V (met).
+Stretch rows, printed and gating nothing: access time 3.38 ns at ss_hot against 3.5 ns (met;
+the extracted column, 1.64 to 3.38 ns over the five corners, against the 4.0 ns target), hold DRV
+against 0.45 V (met). Active current 0.380 mA at tt is close to its 0.4 mA row.
 
-CI took 4,801 s of wall time on that run (Revision 2's budget: 45 minutes, aim 30: missed) and
-515.2 ngspice CPU-minutes (budget 250: missed), summed over corners and samples by
-`scripts/bench_times.py`: checkerboard_inverse 7,199 s and checkerboard 7,054 s (5 corners each),
-sleep 3,552 s, write1 3,482 s (60 samples), read_access 2,819 s, write_read 1,976 s, read_margin
-1,889 s (60 samples), standby 805 s, control_tt 793 s, active_current 475 s, decoder_tt 381 s,
-weak_write 196 s, hold_drv 151 s (90 samples), column_rw 91 s, read_snm 45 s (150 samples). The
-longest single run was checkerboard_inverse at ff_hot, 1,535 s (the 64-access deck of the first
-cut took 35 to 44 minutes a corner). Benches whose decks did not change ran about 40% longer than
-in the CI run of c5d83fc (write1 3,482 s against 2,240 s), so CPU figures compare only within one
-run. `benches/replica_tt.sp` is a design bench with no row, so `signoff run` does not run it.
+The drawn column's own sign-off in the same CI run (`signoff run signoff/column.toml`): SIGNOFF
+PASS, DRC clean, LVS match, column_rw on the extraction 0 errors at all five corners, the planted
+via fault caught by LVS; column.area_um2 = 539.8, wiring 103.3 fF (12.3 fF of it on the bitline).
+`make layout-rules` on its GDS: LU.b worst 2.65 um (limit 20 um), no wide-line spacing violation.
+
+CI took 5,656 s of wall time on that run (Revision 2's budget: 45 minutes, aim 30: missed) and
+600.4 ngspice CPU-minutes (budget 250: missed), summed over corners and samples by
+`scripts/bench_times.py`: checkerboard 9,959 s and checkerboard_inverse 8,458 s (5 corners each),
+sleep 4,585 s, read_access 4,385 s, write1 2,708 s (60 samples), write_read 1,921 s, read_margin
+1,144 s (60 samples), control_tt 819 s, standby 747 s (2 corners), active_current 485 s, decoder_tt
+298 s, weak_write 221 s, hold_drv 148 s (90 samples), column_rw 78 s, read_snm 69 s (150 samples).
+The longest single runs were checkerboard at ss_cold and tt, 2,120 s each. The whole-macro decks
+now simulate the extracted column (write_read at tt: 414 s against 339 s on the schematic, one
+run each under the same load) and the sleep deck has the CLK-stopped-high and wake cases.
+`benches/replica_tt.sp` and `benches/pin_timing.sp` are design benches with no row, so `signoff
+run` does not run them.
 
 ## Design figures beside the rows
 

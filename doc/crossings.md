@@ -57,6 +57,10 @@ active_current, weak_write).
   benches/control_tt.sp committed and unedited): its rows replace the first run's. The first
   run's control_tt figures compared (SAE width, WLEN end, leakage, errors) were the same to the
   digit at every crossing, and sf_cold_lv and ff_cold_hv failed the same way.
+- `make crossings BENCHES="read_margin replica_tt"`, 2026-12-24 20:00 UTC on 1c9f5a2 (the replica
+  of 6 cells on 3 bitline loads with the 12 fF wire, the control of 43dd80d), exit 0: 14 of 14
+  met; its rows replace the earlier ones for these two benches, including the mismatch run at
+  sf_cold_lv (380.5 mV mean - 3 sigma of 30 samples).
 
 ## Misses
 
@@ -73,9 +77,10 @@ All in control_tt; every other block met its row at every crossing.
 
 Figures met but close or worth a look (from the sections below):
 
-- replica_tt: the read-0 bitline at RDET is 0.32 to 0.40 VDD at -40 C and 0.43 to 0.44 VDD at
-  125 C (row here: at most 0.5; the pending item replica_aim wants about 0.3 VDD at SAE).
-- read_margin (nominal): 258.6 mV at ff_hot_lv and 303 mV at tt_hot, the least (limit 150).
+- replica_tt: the read-0 bitline at RDET is 0.35 to 0.39 VDD at -40 C and 0.45 to 0.47 VDD at
+  125 C (row here: at most 0.5). SAE comes two gates later, so at SAE it is lower: 175 mV
+  (0.16 VDD) at ss_hot in read_margin's nominal sample (doc/failures.md).
+- read_margin (nominal): 229.3 mV at ff_hot_lv and 265.6 mV at tt_hot, the least (limit 150).
 - read_snm: 95.2 mV at ff_hot_lv (mean - 3 sigma; limit 60).
 - write1: the nominal overdrive is 245 mV at fs_cold_lv; at the 125 C crossings and ff_cold_hv
   it is 640 mV, the end of the bench's search (the write completes at VDD - 0.64 V).
@@ -115,56 +120,56 @@ Written by `make crossings`; each row's command, output and netlist state are in
 | fs_cold_lv | column | column_rw | met | column: met on the schematic: 0 bits (at most 0) at fs_cold_lv | 80 | 81 | 2026-12-24 18:27 UTC |
 | fs_cold_lv | row decoder | decoder_tt | met | decoder: met on the schematic: 0 lines (at most 0) at fs_cold_lv | 314 | 315 | 2026-12-24 18:17 UTC |
 | fs_cold_lv | control | control_tt | MISSED (exit 1) | control: missed on the schematic: 1 checks (at most 0) at fs_cold_lv | 842 | 843 | 2026-12-24 19:14 UTC |
-| fs_cold_lv | replica | replica_tt | met | replica_rdet0: met on the schematic: 696.496 ps (at least 0) at fs_cold_lv<br>replica_rdet1: met on the schematic: 693.495 ps (at least 0) at fs_cold_lv<br>replica_bl0: met on the schematic: 0.322493 (at most 0.5) at fs_cold_lv<br>replica_bl1: met on the schematic: 1.03628 (at least 0.5) at fs_cold_lv | 13 | 14 | 2026-12-24 18:37 UTC |
-| fs_cold_lv | sense amp with replica | read_margin | met | sense_margin: met on the schematic: 417.063 mV (at least 150) at fs_cold_lv | 33 | 34 | 2026-12-24 18:36 UTC |
+| fs_cold_lv | replica | replica_tt | met | replica_rdet0: met on the schematic: 711.762 ps (at least 0) at fs_cold_lv<br>replica_rdet1: met on the schematic: 706.986 ps (at least 0) at fs_cold_lv<br>replica_bl0: met on the schematic: 0.348734 (at most 0.5) at fs_cold_lv<br>replica_bl1: met on the schematic: 1.02254 (at least 0.5) at fs_cold_lv | 13 | 14 | 2026-12-24 20:01 UTC |
+| fs_cold_lv | sense amp with replica | read_margin | met | sense_margin: met on the schematic: 395.482 mV (at least 150) at fs_cold_lv | 18 | 19 | 2026-12-24 20:00 UTC |
 | sf_cold_lv | cell | read_snm | met | cell_read_snm: met on the schematic: 144.6783 mV (at least 60) at sf_cold_lv, 3sigma of 30 samples; 2 values from 144.68 to 193.2 | 7 | 14 | 2026-12-24 18:38 UTC |
 | sf_cold_lv | cell | hold_drv | met | cell_hold_drv: met on the schematic: 0.1588657 V (at most 0.6) at sf_cold_lv, 3sigma of 30 samples; 2 values from 0.0983 to 0.15887 | 40 | 48 | 2026-12-24 18:34 UTC |
 | sf_cold_lv | cell | write1 | met | cell_write1: met on the schematic: 415 mV (at least 100) at sf_cold_lv | 40 | 41 | 2026-12-24 18:33 UTC |
 | sf_cold_lv | column | column_rw | met | column: met on the schematic: 0 bits (at most 0) at sf_cold_lv | 82 | 83 | 2026-12-24 18:29 UTC |
 | sf_cold_lv | row decoder | decoder_tt | met | decoder: met on the schematic: 0 lines (at most 0) at sf_cold_lv | 313 | 314 | 2026-12-24 18:17 UTC |
 | sf_cold_lv | control | control_tt | FAILED: not measured (exit 1) | control: not measured: 1 of 1 runs gave no value: at sf_cold_lv, ngspice: Error: Transient op failed, timestep too small, Error: The operating point could not be simulated successfully. and 133 more; see build/crossings/control_tt/sf_cold_lv/spec/control_tt/sf_cold_lv/run.log | 133 | 135 | 2026-12-24 19:14 UTC |
-| sf_cold_lv | replica | replica_tt | met | replica_rdet0: met on the schematic: 693.633 ps (at least 0) at sf_cold_lv<br>replica_rdet1: met on the schematic: 693.692 ps (at least 0) at sf_cold_lv<br>replica_bl0: met on the schematic: 0.366495 (at most 0.5) at sf_cold_lv<br>replica_bl1: met on the schematic: 1.04171 (at least 0.5) at sf_cold_lv | 13 | 14 | 2026-12-24 18:37 UTC |
-| sf_cold_lv | sense amp with replica | read_margin | met | sense_margin_mc: met on the schematic: 531.1019 mV (at least 150) at sf_cold_lv, 3sigma of 30 samples; 2 values from 531.1 to 558.96<br>sense_margin: met on the schematic: 544.663 mV (at least 150) at sf_cold_lv | 1567 | 1570 | 2026-12-24 17:36 UTC |
+| sf_cold_lv | replica | replica_tt | met | replica_rdet0: met on the schematic: 711.43 ps (at least 0) at sf_cold_lv<br>replica_rdet1: met on the schematic: 710.708 ps (at least 0) at sf_cold_lv<br>replica_bl0: met on the schematic: 0.393916 (at most 0.5) at sf_cold_lv<br>replica_bl1: met on the schematic: 1.03498 (at least 0.5) at sf_cold_lv | 14 | 15 | 2026-12-24 20:01 UTC |
+| sf_cold_lv | sense amp with replica | read_margin | met | sense_margin_mc: met on the schematic: 380.5418 mV (at least 150) at sf_cold_lv, 3sigma of 30 samples; 2 values from 380.54 to 427.67<br>sense_margin: met on the schematic: 404.496 mV (at least 150) at sf_cold_lv | 677 | 680 | 2026-12-24 20:00 UTC |
 | ff_hot_lv | cell | read_snm | met | cell_read_snm: met on the schematic: 95.20527 mV (at least 60) at ff_hot_lv, 3sigma of 30 samples; 2 values from 95.205 to 135.87 | 8 | 14 | 2026-12-24 18:38 UTC |
 | ff_hot_lv | cell | hold_drv | met | cell_hold_drv: met on the schematic: 0.2384723 V (at most 0.6) at ff_hot_lv, 3sigma of 30 samples; 2 values from 0.17916 to 0.23847 | 41 | 49 | 2026-12-24 18:34 UTC |
 | ff_hot_lv | cell | write1 | met | cell_write1: met on the schematic: 640 mV (at least 100) at ff_hot_lv | 11 | 12 | 2026-12-24 18:33 UTC |
 | ff_hot_lv | column | column_rw | met | column: met on the schematic: 0 bits (at most 0) at ff_hot_lv | 78 | 79 | 2026-12-24 18:30 UTC |
 | ff_hot_lv | row decoder | decoder_tt | met | decoder: met on the schematic: 0 lines (at most 0) at ff_hot_lv | 261 | 262 | 2026-12-24 18:20 UTC |
 | ff_hot_lv | control | control_tt | MISSED (exit 1) | control: missed on the schematic: 2 checks (at most 0) at ff_hot_lv | 797 | 798 | 2026-12-24 19:14 UTC |
-| ff_hot_lv | replica | replica_tt | met | replica_rdet0: met on the schematic: 739.018 ps (at least 0) at ff_hot_lv<br>replica_rdet1: met on the schematic: 738.887 ps (at least 0) at ff_hot_lv<br>replica_bl0: met on the schematic: 0.432285 (at most 0.5) at ff_hot_lv<br>replica_bl1: met on the schematic: 1.02981 (at least 0.5) at ff_hot_lv | 11 | 12 | 2026-12-24 18:37 UTC |
-| ff_hot_lv | sense amp with replica | read_margin | met | sense_margin: met on the schematic: 258.6 mV (at least 150) at ff_hot_lv | 19 | 19 | 2026-12-24 18:36 UTC |
+| ff_hot_lv | replica | replica_tt | met | replica_rdet0: met on the schematic: 758.755 ps (at least 0) at ff_hot_lv<br>replica_rdet1: met on the schematic: 758.274 ps (at least 0) at ff_hot_lv<br>replica_bl0: met on the schematic: 0.452351 (at most 0.5) at ff_hot_lv<br>replica_bl1: met on the schematic: 1.02547 (at least 0.5) at ff_hot_lv | 13 | 14 | 2026-12-24 20:01 UTC |
+| ff_hot_lv | sense amp with replica | read_margin | met | sense_margin: met on the schematic: 229.317 mV (at least 150) at ff_hot_lv | 21 | 23 | 2026-12-24 20:00 UTC |
 | ff_cold_hv | cell | read_snm | met | cell_read_snm: met on the schematic: 142.2611 mV (at least 60) at ff_cold_hv, 3sigma of 30 samples; 2 values from 142.26 to 186.7 | 6 | 12 | 2026-12-24 18:38 UTC |
 | ff_cold_hv | cell | hold_drv | met | cell_hold_drv: met on the schematic: 0.1497584 V (at most 0.6) at ff_cold_hv, 3sigma of 30 samples; 2 values from 0.09274 to 0.14976 | 40 | 48 | 2026-12-24 18:35 UTC |
 | ff_cold_hv | cell | write1 | met | cell_write1: met on the schematic: 640 mV (at least 100) at ff_cold_hv | 11 | 12 | 2026-12-24 18:34 UTC |
 | ff_cold_hv | column | column_rw | met | column: met on the schematic: 0 bits (at most 0) at ff_cold_hv | 91 | 92 | 2026-12-24 18:30 UTC |
 | ff_cold_hv | row decoder | decoder_tt | met | decoder: met on the schematic: 0 lines (at most 0) at ff_cold_hv | 328 | 329 | 2026-12-24 18:22 UTC |
 | ff_cold_hv | control | control_tt | FAILED: not measured (exit 1) | control: not measured: 1 of 1 runs gave no value: at ff_cold_hv, ngspice had not finished after 30 minutes (patience = 3 triples every time-out); see build/crossings/control_tt/ff_cold_hv/spec/control_tt/ff_cold_hv/run.log | 0 | 1801 | 2026-12-24 19:16 UTC |
-| ff_cold_hv | replica | replica_tt | met | replica_rdet0: met on the schematic: 415.362 ps (at least 0) at ff_cold_hv<br>replica_rdet1: met on the schematic: 415.508 ps (at least 0) at ff_cold_hv<br>replica_bl0: met on the schematic: 0.402109 (at most 0.5) at ff_cold_hv<br>replica_bl1: met on the schematic: 1.04599 (at least 0.5) at ff_cold_hv | 14 | 15 | 2026-12-24 18:37 UTC |
-| ff_cold_hv | sense amp with replica | read_margin | met | sense_margin: met on the schematic: 434.186 mV (at least 150) at ff_cold_hv | 31 | 32 | 2026-12-24 18:36 UTC |
+| ff_cold_hv | replica | replica_tt | met | replica_rdet0: met on the schematic: 425.303 ps (at least 0) at ff_cold_hv<br>replica_rdet1: met on the schematic: 425.473 ps (at least 0) at ff_cold_hv<br>replica_bl0: met on the schematic: 0.425278 (at most 0.5) at ff_cold_hv<br>replica_bl1: met on the schematic: 1.04082 (at least 0.5) at ff_cold_hv | 15 | 16 | 2026-12-24 20:01 UTC |
+| ff_cold_hv | sense amp with replica | read_margin | met | sense_margin: met on the schematic: 399.91 mV (at least 150) at ff_cold_hv | 28 | 29 | 2026-12-24 20:00 UTC |
 | ss_hot_hv | cell | read_snm | met | cell_read_snm: met on the schematic: 178.6925 mV (at least 60) at ss_hot_hv, 3sigma of 30 samples; 2 values from 178.69 to 220.92 | 6 | 12 | 2026-12-24 18:38 UTC |
 | ss_hot_hv | cell | hold_drv | met | cell_hold_drv: met on the schematic: 0.2569458 V (at most 0.6) at ss_hot_hv, 3sigma of 30 samples; 2 values from 0.20681 to 0.25695 | 39 | 47 | 2026-12-24 18:35 UTC |
 | ss_hot_hv | cell | write1 | met | cell_write1: met on the schematic: 640 mV (at least 100) at ss_hot_hv | 11 | 12 | 2026-12-24 18:34 UTC |
 | ss_hot_hv | column | column_rw | met | column: met on the schematic: 0 bits (at most 0) at ss_hot_hv | 86 | 87 | 2026-12-24 18:31 UTC |
 | ss_hot_hv | row decoder | decoder_tt | met | decoder: met on the schematic: 0 lines (at most 0) at ss_hot_hv | 299 | 300 | 2026-12-24 18:22 UTC |
 | ss_hot_hv | control | control_tt | MISSED (exit 1) | control: missed on the schematic: 2 checks (at most 0) at ss_hot_hv | 851 | 853 | 2026-12-24 19:27 UTC |
-| ss_hot_hv | replica | replica_tt | met | replica_rdet0: met on the schematic: 710.133 ps (at least 0) at ss_hot_hv<br>replica_rdet1: met on the schematic: 708.483 ps (at least 0) at ss_hot_hv<br>replica_bl0: met on the schematic: 0.442952 (at most 0.5) at ss_hot_hv<br>replica_bl1: met on the schematic: 1.0322 (at least 0.5) at ss_hot_hv | 16 | 17 | 2026-12-24 18:37 UTC |
-| ss_hot_hv | sense amp with replica | read_margin | met | sense_margin: met on the schematic: 351.277 mV (at least 150) at ss_hot_hv | 20 | 20 | 2026-12-24 18:36 UTC |
+| ss_hot_hv | replica | replica_tt | met | replica_rdet0: met on the schematic: 731.258 ps (at least 0) at ss_hot_hv<br>replica_rdet1: met on the schematic: 728.43 ps (at least 0) at ss_hot_hv<br>replica_bl0: met on the schematic: 0.465318 (at most 0.5) at ss_hot_hv<br>replica_bl1: met on the schematic: 1.02209 (at least 0.5) at ss_hot_hv | 19 | 20 | 2026-12-24 20:02 UTC |
+| ss_hot_hv | sense amp with replica | read_margin | met | sense_margin: met on the schematic: 306.683 mV (at least 150) at ss_hot_hv | 22 | 24 | 2026-12-24 20:00 UTC |
 | tt_cold | cell | read_snm | met | cell_read_snm: met on the schematic: 151.2879 mV (at least 60) at tt_cold, 3sigma of 30 samples; 2 values from 151.29 to 197.26 | 6 | 12 | 2026-12-24 18:38 UTC |
 | tt_cold | cell | hold_drv | met | cell_hold_drv: met on the schematic: 0.168243 V (at most 0.6) at tt_cold, 3sigma of 30 samples; 2 values from 0.11513 to 0.16824 | 43 | 52 | 2026-12-24 18:35 UTC |
 | tt_cold | cell | write1 | met | cell_write1: met on the schematic: 440 mV (at least 100) at tt_cold | 39 | 40 | 2026-12-24 18:34 UTC |
 | tt_cold | column | column_rw | met | column: met on the schematic: 0 bits (at most 0) at tt_cold | 85 | 86 | 2026-12-24 18:32 UTC |
 | tt_cold | row decoder | decoder_tt | met | decoder: met on the schematic: 0 lines (at most 0) at tt_cold | 348 | 349 | 2026-12-24 18:24 UTC |
 | tt_cold | control | control_tt | met | control: met on the schematic: 0 checks (at most 0) at tt_cold | 912 | 914 | 2026-12-24 19:28 UTC |
-| tt_cold | replica | replica_tt | met | replica_rdet0: met on the schematic: 559.175 ps (at least 0) at tt_cold<br>replica_rdet1: met on the schematic: 559.17 ps (at least 0) at tt_cold<br>replica_bl0: met on the schematic: 0.363886 (at most 0.5) at tt_cold<br>replica_bl1: met on the schematic: 1.04259 (at least 0.5) at tt_cold | 15 | 16 | 2026-12-24 18:37 UTC |
-| tt_cold | sense amp with replica | read_margin | met | sense_margin: met on the schematic: 450.8 mV (at least 150) at tt_cold | 49 | 50 | 2026-12-24 18:36 UTC |
+| tt_cold | replica | replica_tt | met | replica_rdet0: met on the schematic: 573.748 ps (at least 0) at tt_cold<br>replica_rdet1: met on the schematic: 572.822 ps (at least 0) at tt_cold<br>replica_bl0: met on the schematic: 0.390161 (at most 0.5) at tt_cold<br>replica_bl1: met on the schematic: 1.03653 (at least 0.5) at tt_cold | 21 | 22 | 2026-12-24 20:02 UTC |
+| tt_cold | sense amp with replica | read_margin | met | sense_margin: met on the schematic: 420.026 mV (at least 150) at tt_cold | 25 | 26 | 2026-12-24 20:01 UTC |
 | tt_hot | cell | read_snm | met | cell_read_snm: met on the schematic: 135.4869 mV (at least 60) at tt_hot, 3sigma of 30 samples; 2 values from 135.49 to 176.77 | 7 | 14 | 2026-12-24 18:38 UTC |
 | tt_hot | cell | hold_drv | met | cell_hold_drv: met on the schematic: 0.2484169 V (at most 0.6) at tt_hot, 3sigma of 30 samples; 2 values from 0.19554 to 0.24842 | 43 | 52 | 2026-12-24 18:35 UTC |
 | tt_hot | cell | write1 | met | cell_write1: met on the schematic: 640 mV (at least 100) at tt_hot | 11 | 12 | 2026-12-24 18:34 UTC |
 | tt_hot | column | column_rw | met | column: met on the schematic: 0 bits (at most 0) at tt_hot | 76 | 77 | 2026-12-24 18:32 UTC |
 | tt_hot | row decoder | decoder_tt | met | decoder: met on the schematic: 0 lines (at most 0) at tt_hot | 306 | 307 | 2026-12-24 18:27 UTC |
 | tt_hot | control | control_tt | MISSED (exit 1) | control: missed on the schematic: 2 checks (at most 0) at tt_hot | 838 | 839 | 2026-12-24 19:42 UTC |
-| tt_hot | replica | replica_tt | met | replica_rdet0: met on the schematic: 724.094 ps (at least 0) at tt_hot<br>replica_rdet1: met on the schematic: 723.407 ps (at least 0) at tt_hot<br>replica_bl0: met on the schematic: 0.43758 (at most 0.5) at tt_hot<br>replica_bl1: met on the schematic: 1.03413 (at least 0.5) at tt_hot | 13 | 13 | 2026-12-24 18:37 UTC |
-| tt_hot | sense amp with replica | read_margin | met | sense_margin: met on the schematic: 302.984 mV (at least 150) at tt_hot | 42 | 43 | 2026-12-24 18:37 UTC |
+| tt_hot | replica | replica_tt | met | replica_rdet0: met on the schematic: 744.765 ps (at least 0) at tt_hot<br>replica_rdet1: met on the schematic: 743.146 ps (at least 0) at tt_hot<br>replica_bl0: met on the schematic: 0.458626 (at most 0.5) at tt_hot<br>replica_bl1: met on the schematic: 1.02689 (at least 0.5) at tt_hot | 16 | 17 | 2026-12-24 20:02 UTC |
+| tt_hot | sense amp with replica | read_margin | met | sense_margin: met on the schematic: 265.616 mV (at least 150) at tt_hot | 21 | 22 | 2026-12-24 20:01 UTC |
 
 ## What each run printed
 
@@ -1282,377 +1287,371 @@ errors = 2
 
 <!-- end run -->
 
-<!-- run {"bench": "replica_tt", "corner": "fs_cold_lv", "result": "met", "cpu_s": 13, "wall_s": 14, "runs": 1, "runs_without_time": 0, "date": "2026-12-24 18:37 UTC", "git": "43dd80d1e15fb747ee9817b6a3c1dfb5b788c353, cells and benches: M benches/read_margin.sp; ?? benches/gen_pin_timing.py; ?? benches/pin_timing.sp", "rows": ["replica_rdet0: met on the schematic: 696.496 ps (at least 0) at fs_cold_lv", "replica_rdet1: met on the schematic: 693.495 ps (at least 0) at fs_cold_lv", "replica_bl0: met on the schematic: 0.322493 (at most 0.5) at fs_cold_lv", "replica_bl1: met on the schematic: 1.03628 (at least 0.5) at fs_cold_lv"]} -->
+<!-- run {"bench": "replica_tt", "corner": "fs_cold_lv", "result": "met", "cpu_s": 13, "wall_s": 14, "runs": 1, "runs_without_time": 0, "date": "2026-12-24 20:01 UTC", "git": "1c9f5a29a58cbdd8b97d8e9b9f5d82bfbcf4da75, cells and benches: clean", "rows": ["replica_rdet0: met on the schematic: 711.762 ps (at least 0) at fs_cold_lv", "replica_rdet1: met on the schematic: 706.986 ps (at least 0) at fs_cold_lv", "replica_bl0: met on the schematic: 0.348734 (at most 0.5) at fs_cold_lv", "replica_bl1: met on the schematic: 1.02254 (at least 0.5) at fs_cold_lv"]} -->
 ### replica_tt at fs_cold_lv: met
 
-`signoff sim -j 1 signoff/crossings.toml replica_tt --corner fs_cold_lv --out build/crossings/replica_tt/fs_cold_lv`, 2026-12-24 18:37 UTC, exit 0, 14 s wall, 13 ngspice CPU-s over 1 runs; netlists at 43dd80d1e15fb747ee9817b6a3c1dfb5b788c353, cells and benches: M benches/read_margin.sp; ?? benches/gen_pin_timing.py; ?? benches/pin_timing.sp.
+`signoff sim -j 1 signoff/crossings.toml replica_tt --corner fs_cold_lv --out build/crossings/replica_tt/fs_cold_lv`, 2026-12-24 20:01 UTC, exit 0, 14 s wall, 13 ngspice CPU-s over 1 runs; netlists at 1c9f5a29a58cbdd8b97d8e9b9f5d82bfbcf4da75, cells and benches: clean.
 
 ```
-replica_tt fs_cold_lv: trdet=6.965e-10, trdet2=6.935e-10, tr0=1.9645e-09, tr1=6.9615e-09, bl0=0.34829, rbl0=0.063634, bl1=1.1192, q0max=0.099974, q1min=1.07, t_rdet_ps=696.5, t_rdet2_ps=693.5, bl_read0_mv=348.29, bl_read0_frac=0.32249, rbl_at_rdet_mv=63.634, bl_read1_mv=1119.2, bl_read1_frac=1.0363, q0_max_mv=99.975, q1_min_mv=1070
-row replica_rdet0, met on the schematic: 696.496 ps (at least 0) at fs_cold_lv
-row replica_rdet1, met on the schematic: 693.495 ps (at least 0) at fs_cold_lv
-row replica_bl0, met on the schematic: 0.322493 (at most 0.5) at fs_cold_lv
-row replica_bl1, met on the schematic: 1.03628 (at least 0.5) at fs_cold_lv
+replica_tt fs_cold_lv: trdet=7.1176e-10, trdet2=7.0699e-10, tr0=1.9797e-09, tr1=6.975e-09, bl0=0.37663, rbl0=0.07051, bl1=1.1043, q0max=0.10169, q1min=1.0699, t_rdet_ps=711.76, t_rdet2_ps=706.99, bl_read0_mv=376.63, bl_read0_frac=0.34873, rbl_at_rdet_mv=70.51, bl_read1_mv=1104.3, bl_read1_frac=1.0225, q0_max_mv=101.69, q1_min_mv=1069.9
+row replica_rdet0, met on the schematic: 711.762 ps (at least 0) at fs_cold_lv
+row replica_rdet1, met on the schematic: 706.986 ps (at least 0) at fs_cold_lv
+row replica_bl0, met on the schematic: 0.348734 (at most 0.5) at fs_cold_lv
+row replica_bl1, met on the schematic: 1.02254 (at least 0.5) at fs_cold_lv
 Not a sign-off. Schematic of sg13g2_buf_4, sg13g2_buf_1, sg13g2_buf_2, replica, sg13g2_nand2_1 and 5 more; runs in build/crossings/replica_tt/fs_cold_lv/spec
 ```
 
 Figures and FAIL lines of its run.log:
 
 ```
-t_rdet_ps = 696.496
-t_rdet2_ps = 693.495
-bl_read0_mv = 348.292
-bl_read0_frac = 0.322493
-rbl_at_rdet_mv = 63.6337
-bl_read1_mv = 1119.18
-bl_read1_frac = 1.03628
-q0_max_mv = 99.9745
-q1_min_mv = 1069.97
+t_rdet_ps = 711.762
+t_rdet2_ps = 706.986
+bl_read0_mv = 376.632
+bl_read0_frac = 0.348734
+rbl_at_rdet_mv = 70.5095
+bl_read1_mv = 1104.34
+bl_read1_frac = 1.02254
+q0_max_mv = 101.692
+q1_min_mv = 1069.93
 ```
 
 <!-- end run -->
 
-<!-- run {"bench": "replica_tt", "corner": "sf_cold_lv", "result": "met", "cpu_s": 13, "wall_s": 14, "runs": 1, "runs_without_time": 0, "date": "2026-12-24 18:37 UTC", "git": "43dd80d1e15fb747ee9817b6a3c1dfb5b788c353, cells and benches: M benches/read_margin.sp; ?? benches/gen_pin_timing.py; ?? benches/pin_timing.sp", "rows": ["replica_rdet0: met on the schematic: 693.633 ps (at least 0) at sf_cold_lv", "replica_rdet1: met on the schematic: 693.692 ps (at least 0) at sf_cold_lv", "replica_bl0: met on the schematic: 0.366495 (at most 0.5) at sf_cold_lv", "replica_bl1: met on the schematic: 1.04171 (at least 0.5) at sf_cold_lv"]} -->
+<!-- run {"bench": "replica_tt", "corner": "sf_cold_lv", "result": "met", "cpu_s": 14, "wall_s": 15, "runs": 1, "runs_without_time": 0, "date": "2026-12-24 20:01 UTC", "git": "1c9f5a29a58cbdd8b97d8e9b9f5d82bfbcf4da75, cells and benches: clean", "rows": ["replica_rdet0: met on the schematic: 711.43 ps (at least 0) at sf_cold_lv", "replica_rdet1: met on the schematic: 710.708 ps (at least 0) at sf_cold_lv", "replica_bl0: met on the schematic: 0.393916 (at most 0.5) at sf_cold_lv", "replica_bl1: met on the schematic: 1.03498 (at least 0.5) at sf_cold_lv"]} -->
 ### replica_tt at sf_cold_lv: met
 
-`signoff sim -j 1 signoff/crossings.toml replica_tt --corner sf_cold_lv --out build/crossings/replica_tt/sf_cold_lv`, 2026-12-24 18:37 UTC, exit 0, 14 s wall, 13 ngspice CPU-s over 1 runs; netlists at 43dd80d1e15fb747ee9817b6a3c1dfb5b788c353, cells and benches: M benches/read_margin.sp; ?? benches/gen_pin_timing.py; ?? benches/pin_timing.sp.
+`signoff sim -j 1 signoff/crossings.toml replica_tt --corner sf_cold_lv --out build/crossings/replica_tt/sf_cold_lv`, 2026-12-24 20:01 UTC, exit 0, 15 s wall, 14 ngspice CPU-s over 1 runs; netlists at 1c9f5a29a58cbdd8b97d8e9b9f5d82bfbcf4da75, cells and benches: clean.
 
 ```
-replica_tt sf_cold_lv: trdet=6.9363e-10, trdet2=6.9369e-10, tr0=1.958e-09, tr1=6.9583e-09, bl0=0.39581, rbl0=0.081054, bl1=1.125, q0max=0.10045, q1min=1.0739, t_rdet_ps=693.63, t_rdet2_ps=693.69, bl_read0_mv=395.81, bl_read0_frac=0.3665, rbl_at_rdet_mv=81.054, bl_read1_mv=1125, bl_read1_frac=1.0417, q0_max_mv=100.44, q1_min_mv=1073.9
-row replica_rdet0, met on the schematic: 693.633 ps (at least 0) at sf_cold_lv
-row replica_rdet1, met on the schematic: 693.692 ps (at least 0) at sf_cold_lv
-row replica_bl0, met on the schematic: 0.366495 (at most 0.5) at sf_cold_lv
-row replica_bl1, met on the schematic: 1.04171 (at least 0.5) at sf_cold_lv
+replica_tt sf_cold_lv: trdet=7.1143e-10, trdet2=7.1071e-10, tr0=1.9758e-09, tr1=6.9755e-09, bl0=0.42543, rbl0=0.090245, bl1=1.1178, q0max=0.10186, q1min=1.0739, t_rdet_ps=711.43, t_rdet2_ps=710.71, bl_read0_mv=425.43, bl_read0_frac=0.39392, rbl_at_rdet_mv=90.245, bl_read1_mv=1117.8, bl_read1_frac=1.035, q0_max_mv=101.86, q1_min_mv=1073.9
+row replica_rdet0, met on the schematic: 711.43 ps (at least 0) at sf_cold_lv
+row replica_rdet1, met on the schematic: 710.708 ps (at least 0) at sf_cold_lv
+row replica_bl0, met on the schematic: 0.393916 (at most 0.5) at sf_cold_lv
+row replica_bl1, met on the schematic: 1.03498 (at least 0.5) at sf_cold_lv
 Not a sign-off. Schematic of sg13g2_buf_4, sg13g2_buf_1, sg13g2_buf_2, replica, sg13g2_nand2_1 and 5 more; runs in build/crossings/replica_tt/sf_cold_lv/spec
 ```
 
 Figures and FAIL lines of its run.log:
 
 ```
-t_rdet_ps = 693.633
-t_rdet2_ps = 693.692
-bl_read0_mv = 395.815
-bl_read0_frac = 0.366495
-rbl_at_rdet_mv = 81.0544
-bl_read1_mv = 1125.05
-bl_read1_frac = 1.04171
-q0_max_mv = 100.445
+t_rdet_ps = 711.43
+t_rdet2_ps = 710.708
+bl_read0_mv = 425.43
+bl_read0_frac = 0.393916
+rbl_at_rdet_mv = 90.2448
+bl_read1_mv = 1117.78
+bl_read1_frac = 1.03498
+q0_max_mv = 101.86
 q1_min_mv = 1073.93
 ```
 
 <!-- end run -->
 
-<!-- run {"bench": "replica_tt", "corner": "ff_hot_lv", "result": "met", "cpu_s": 11, "wall_s": 12, "runs": 1, "runs_without_time": 0, "date": "2026-12-24 18:37 UTC", "git": "43dd80d1e15fb747ee9817b6a3c1dfb5b788c353, cells and benches: M benches/read_margin.sp; ?? benches/gen_pin_timing.py; ?? benches/pin_timing.sp", "rows": ["replica_rdet0: met on the schematic: 739.018 ps (at least 0) at ff_hot_lv", "replica_rdet1: met on the schematic: 738.887 ps (at least 0) at ff_hot_lv", "replica_bl0: met on the schematic: 0.432285 (at most 0.5) at ff_hot_lv", "replica_bl1: met on the schematic: 1.02981 (at least 0.5) at ff_hot_lv"]} -->
+<!-- run {"bench": "replica_tt", "corner": "ff_hot_lv", "result": "met", "cpu_s": 13, "wall_s": 14, "runs": 1, "runs_without_time": 0, "date": "2026-12-24 20:01 UTC", "git": "1c9f5a29a58cbdd8b97d8e9b9f5d82bfbcf4da75, cells and benches: clean", "rows": ["replica_rdet0: met on the schematic: 758.755 ps (at least 0) at ff_hot_lv", "replica_rdet1: met on the schematic: 758.274 ps (at least 0) at ff_hot_lv", "replica_bl0: met on the schematic: 0.452351 (at most 0.5) at ff_hot_lv", "replica_bl1: met on the schematic: 1.02547 (at least 0.5) at ff_hot_lv"]} -->
 ### replica_tt at ff_hot_lv: met
 
-`signoff sim -j 1 signoff/crossings.toml replica_tt --corner ff_hot_lv --out build/crossings/replica_tt/ff_hot_lv`, 2026-12-24 18:37 UTC, exit 0, 12 s wall, 11 ngspice CPU-s over 1 runs; netlists at 43dd80d1e15fb747ee9817b6a3c1dfb5b788c353, cells and benches: M benches/read_margin.sp; ?? benches/gen_pin_timing.py; ?? benches/pin_timing.sp.
+`signoff sim -j 1 signoff/crossings.toml replica_tt --corner ff_hot_lv --out build/crossings/replica_tt/ff_hot_lv`, 2026-12-24 20:01 UTC, exit 0, 14 s wall, 13 ngspice CPU-s over 1 runs; netlists at 1c9f5a29a58cbdd8b97d8e9b9f5d82bfbcf4da75, cells and benches: clean.
 
 ```
-replica_tt ff_hot_lv: trdet=7.3902e-10, trdet2=7.3889e-10, tr0=1.9889e-09, tr1=6.9888e-09, bl0=0.46687, rbl0=0.18628, bl1=1.1122, q0max=0.080653, q1min=1.072, t_rdet_ps=739.02, t_rdet2_ps=738.89, bl_read0_mv=466.87, bl_read0_frac=0.43228, rbl_at_rdet_mv=186.28, bl_read1_mv=1112.2, bl_read1_frac=1.0298, q0_max_mv=80.653, q1_min_mv=1072
-row replica_rdet0, met on the schematic: 739.018 ps (at least 0) at ff_hot_lv
-row replica_rdet1, met on the schematic: 738.887 ps (at least 0) at ff_hot_lv
-row replica_bl0, met on the schematic: 0.432285 (at most 0.5) at ff_hot_lv
-row replica_bl1, met on the schematic: 1.02981 (at least 0.5) at ff_hot_lv
+replica_tt ff_hot_lv: trdet=7.5875e-10, trdet2=7.5827e-10, tr0=2.0086e-09, tr1=7.0081e-09, bl0=0.48854, rbl0=0.19657, bl1=1.1075, q0max=0.081573, q1min=1.072, t_rdet_ps=758.75, t_rdet2_ps=758.27, bl_read0_mv=488.54, bl_read0_frac=0.45235, rbl_at_rdet_mv=196.57, bl_read1_mv=1107.5, bl_read1_frac=1.0255, q0_max_mv=81.573, q1_min_mv=1072
+row replica_rdet0, met on the schematic: 758.755 ps (at least 0) at ff_hot_lv
+row replica_rdet1, met on the schematic: 758.274 ps (at least 0) at ff_hot_lv
+row replica_bl0, met on the schematic: 0.452351 (at most 0.5) at ff_hot_lv
+row replica_bl1, met on the schematic: 1.02547 (at least 0.5) at ff_hot_lv
 Not a sign-off. Schematic of sg13g2_buf_4, sg13g2_buf_1, sg13g2_buf_2, replica, sg13g2_nand2_1 and 5 more; runs in build/crossings/replica_tt/ff_hot_lv/spec
 ```
 
 Figures and FAIL lines of its run.log:
 
 ```
-t_rdet_ps = 739.018
-t_rdet2_ps = 738.887
-bl_read0_mv = 466.868
-bl_read0_frac = 0.432285
-rbl_at_rdet_mv = 186.281
-bl_read1_mv = 1112.2
-bl_read1_frac = 1.02981
-q0_max_mv = 80.6528
+t_rdet_ps = 758.755
+t_rdet2_ps = 758.274
+bl_read0_mv = 488.539
+bl_read0_frac = 0.452351
+rbl_at_rdet_mv = 196.572
+bl_read1_mv = 1107.5
+bl_read1_frac = 1.02547
+q0_max_mv = 81.5727
 q1_min_mv = 1071.99
 ```
 
 <!-- end run -->
 
-<!-- run {"bench": "replica_tt", "corner": "ff_cold_hv", "result": "met", "cpu_s": 14, "wall_s": 15, "runs": 1, "runs_without_time": 0, "date": "2026-12-24 18:37 UTC", "git": "43dd80d1e15fb747ee9817b6a3c1dfb5b788c353, cells and benches: M benches/read_margin.sp; ?? benches/gen_pin_timing.py; ?? benches/pin_timing.sp", "rows": ["replica_rdet0: met on the schematic: 415.362 ps (at least 0) at ff_cold_hv", "replica_rdet1: met on the schematic: 415.508 ps (at least 0) at ff_cold_hv", "replica_bl0: met on the schematic: 0.402109 (at most 0.5) at ff_cold_hv", "replica_bl1: met on the schematic: 1.04599 (at least 0.5) at ff_cold_hv"]} -->
+<!-- run {"bench": "replica_tt", "corner": "ff_cold_hv", "result": "met", "cpu_s": 15, "wall_s": 16, "runs": 1, "runs_without_time": 0, "date": "2026-12-24 20:01 UTC", "git": "1c9f5a29a58cbdd8b97d8e9b9f5d82bfbcf4da75, cells and benches: clean", "rows": ["replica_rdet0: met on the schematic: 425.303 ps (at least 0) at ff_cold_hv", "replica_rdet1: met on the schematic: 425.473 ps (at least 0) at ff_cold_hv", "replica_bl0: met on the schematic: 0.425278 (at most 0.5) at ff_cold_hv", "replica_bl1: met on the schematic: 1.04082 (at least 0.5) at ff_cold_hv"]} -->
 ### replica_tt at ff_cold_hv: met
 
-`signoff sim -j 1 signoff/crossings.toml replica_tt --corner ff_cold_hv --out build/crossings/replica_tt/ff_cold_hv`, 2026-12-24 18:37 UTC, exit 0, 15 s wall, 14 ngspice CPU-s over 1 runs; netlists at 43dd80d1e15fb747ee9817b6a3c1dfb5b788c353, cells and benches: M benches/read_margin.sp; ?? benches/gen_pin_timing.py; ?? benches/pin_timing.sp.
+`signoff sim -j 1 signoff/crossings.toml replica_tt --corner ff_cold_hv --out build/crossings/replica_tt/ff_cold_hv`, 2026-12-24 20:01 UTC, exit 0, 16 s wall, 15 ngspice CPU-s over 1 runs; netlists at 1c9f5a29a58cbdd8b97d8e9b9f5d82bfbcf4da75, cells and benches: clean.
 
 ```
-replica_tt ff_cold_hv: trdet=4.1536e-10, trdet2=4.1551e-10, tr0=1.6435e-09, tr1=6.6434e-09, bl0=0.53078, rbl0=0.15986, bl1=1.3807, q0max=0.1217, q1min=1.3101, t_rdet_ps=415.36, t_rdet2_ps=415.51, bl_read0_mv=530.78, bl_read0_frac=0.40211, rbl_at_rdet_mv=159.86, bl_read1_mv=1380.7, bl_read1_frac=1.046, q0_max_mv=121.7, q1_min_mv=1310.1
-row replica_rdet0, met on the schematic: 415.362 ps (at least 0) at ff_cold_hv
-row replica_rdet1, met on the schematic: 415.508 ps (at least 0) at ff_cold_hv
-row replica_bl0, met on the schematic: 0.402109 (at most 0.5) at ff_cold_hv
-row replica_bl1, met on the schematic: 1.04599 (at least 0.5) at ff_cold_hv
+replica_tt ff_cold_hv: trdet=4.253e-10, trdet2=4.2547e-10, tr0=1.6535e-09, tr1=6.6536e-09, bl0=0.56137, rbl0=0.17114, bl1=1.3739, q0max=0.12385, q1min=1.3101, t_rdet_ps=425.3, t_rdet2_ps=425.47, bl_read0_mv=561.37, bl_read0_frac=0.42528, rbl_at_rdet_mv=171.13, bl_read1_mv=1373.9, bl_read1_frac=1.0408, q0_max_mv=123.85, q1_min_mv=1310.1
+row replica_rdet0, met on the schematic: 425.303 ps (at least 0) at ff_cold_hv
+row replica_rdet1, met on the schematic: 425.473 ps (at least 0) at ff_cold_hv
+row replica_bl0, met on the schematic: 0.425278 (at most 0.5) at ff_cold_hv
+row replica_bl1, met on the schematic: 1.04082 (at least 0.5) at ff_cold_hv
 Not a sign-off. Schematic of sg13g2_buf_4, sg13g2_buf_1, sg13g2_buf_2, replica, sg13g2_nand2_1 and 5 more; runs in build/crossings/replica_tt/ff_cold_hv/spec
 ```
 
 Figures and FAIL lines of its run.log:
 
 ```
-t_rdet_ps = 415.362
-t_rdet2_ps = 415.508
-bl_read0_mv = 530.784
-bl_read0_frac = 0.402109
-rbl_at_rdet_mv = 159.856
-bl_read1_mv = 1380.71
-bl_read1_frac = 1.04599
-q0_max_mv = 121.7
-q1_min_mv = 1310.13
+t_rdet_ps = 425.303
+t_rdet2_ps = 425.473
+bl_read0_mv = 561.367
+bl_read0_frac = 0.425278
+rbl_at_rdet_mv = 171.135
+bl_read1_mv = 1373.88
+bl_read1_frac = 1.04082
+q0_max_mv = 123.846
+q1_min_mv = 1310.14
 ```
 
 <!-- end run -->
 
-<!-- run {"bench": "replica_tt", "corner": "ss_hot_hv", "result": "met", "cpu_s": 16, "wall_s": 17, "runs": 1, "runs_without_time": 0, "date": "2026-12-24 18:37 UTC", "git": "43dd80d1e15fb747ee9817b6a3c1dfb5b788c353, cells and benches: M benches/read_margin.sp; ?? benches/gen_pin_timing.py; ?? benches/pin_timing.sp", "rows": ["replica_rdet0: met on the schematic: 710.133 ps (at least 0) at ss_hot_hv", "replica_rdet1: met on the schematic: 708.483 ps (at least 0) at ss_hot_hv", "replica_bl0: met on the schematic: 0.442952 (at most 0.5) at ss_hot_hv", "replica_bl1: met on the schematic: 1.0322 (at least 0.5) at ss_hot_hv"]} -->
+<!-- run {"bench": "replica_tt", "corner": "ss_hot_hv", "result": "met", "cpu_s": 19, "wall_s": 20, "runs": 1, "runs_without_time": 0, "date": "2026-12-24 20:02 UTC", "git": "1c9f5a29a58cbdd8b97d8e9b9f5d82bfbcf4da75, cells and benches: clean", "rows": ["replica_rdet0: met on the schematic: 731.258 ps (at least 0) at ss_hot_hv", "replica_rdet1: met on the schematic: 728.43 ps (at least 0) at ss_hot_hv", "replica_bl0: met on the schematic: 0.465318 (at most 0.5) at ss_hot_hv", "replica_bl1: met on the schematic: 1.02209 (at least 0.5) at ss_hot_hv"]} -->
 ### replica_tt at ss_hot_hv: met
 
-`signoff sim -j 1 signoff/crossings.toml replica_tt --corner ss_hot_hv --out build/crossings/replica_tt/ss_hot_hv`, 2026-12-24 18:37 UTC, exit 0, 17 s wall, 16 ngspice CPU-s over 1 runs; netlists at 43dd80d1e15fb747ee9817b6a3c1dfb5b788c353, cells and benches: M benches/read_margin.sp; ?? benches/gen_pin_timing.py; ?? benches/pin_timing.sp.
+`signoff sim -j 1 signoff/crossings.toml replica_tt --corner ss_hot_hv --out build/crossings/replica_tt/ss_hot_hv`, 2026-12-24 20:02 UTC, exit 0, 20 s wall, 19 ngspice CPU-s over 1 runs; netlists at 1c9f5a29a58cbdd8b97d8e9b9f5d82bfbcf4da75, cells and benches: clean.
 
 ```
-replica_tt ss_hot_hv: trdet=7.1013e-10, trdet2=7.0848e-10, tr0=1.9668e-09, tr1=6.9655e-09, bl0=0.5847, rbl0=0.20566, bl1=1.3625, q0max=0.086153, q1min=1.3105, t_rdet_ps=710.13, t_rdet2_ps=708.48, bl_read0_mv=584.7, bl_read0_frac=0.44295, rbl_at_rdet_mv=205.66, bl_read1_mv=1362.5, bl_read1_frac=1.0322, q0_max_mv=86.153, q1_min_mv=1310.5
-row replica_rdet0, met on the schematic: 710.133 ps (at least 0) at ss_hot_hv
-row replica_rdet1, met on the schematic: 708.483 ps (at least 0) at ss_hot_hv
-row replica_bl0, met on the schematic: 0.442952 (at most 0.5) at ss_hot_hv
-row replica_bl1, met on the schematic: 1.0322 (at least 0.5) at ss_hot_hv
+replica_tt ss_hot_hv: trdet=7.3126e-10, trdet2=7.2843e-10, tr0=1.9883e-09, tr1=6.9854e-09, bl0=0.61422, rbl0=0.22202, bl1=1.3492, q0max=0.087077, q1min=1.3105, t_rdet_ps=731.26, t_rdet2_ps=728.43, bl_read0_mv=614.22, bl_read0_frac=0.46532, rbl_at_rdet_mv=222.02, bl_read1_mv=1349.2, bl_read1_frac=1.0221, q0_max_mv=87.076, q1_min_mv=1310.5
+row replica_rdet0, met on the schematic: 731.258 ps (at least 0) at ss_hot_hv
+row replica_rdet1, met on the schematic: 728.43 ps (at least 0) at ss_hot_hv
+row replica_bl0, met on the schematic: 0.465318 (at most 0.5) at ss_hot_hv
+row replica_bl1, met on the schematic: 1.02209 (at least 0.5) at ss_hot_hv
 Not a sign-off. Schematic of sg13g2_buf_4, sg13g2_buf_1, sg13g2_buf_2, replica, sg13g2_nand2_1 and 5 more; runs in build/crossings/replica_tt/ss_hot_hv/spec
 ```
 
 Figures and FAIL lines of its run.log:
 
 ```
-t_rdet_ps = 710.133
-t_rdet2_ps = 708.483
-bl_read0_mv = 584.697
-bl_read0_frac = 0.442952
-rbl_at_rdet_mv = 205.662
-bl_read1_mv = 1362.5
-bl_read1_frac = 1.0322
-q0_max_mv = 86.1534
+t_rdet_ps = 731.258
+t_rdet2_ps = 728.43
+bl_read0_mv = 614.219
+bl_read0_frac = 0.465318
+rbl_at_rdet_mv = 222.02
+bl_read1_mv = 1349.16
+bl_read1_frac = 1.02209
+q0_max_mv = 87.0765
 q1_min_mv = 1310.49
 ```
 
 <!-- end run -->
 
-<!-- run {"bench": "replica_tt", "corner": "tt_cold", "result": "met", "cpu_s": 15, "wall_s": 16, "runs": 1, "runs_without_time": 0, "date": "2026-12-24 18:37 UTC", "git": "43dd80d1e15fb747ee9817b6a3c1dfb5b788c353, cells and benches: M benches/read_margin.sp; ?? benches/gen_pin_timing.py; ?? benches/pin_timing.sp", "rows": ["replica_rdet0: met on the schematic: 559.175 ps (at least 0) at tt_cold", "replica_rdet1: met on the schematic: 559.17 ps (at least 0) at tt_cold", "replica_bl0: met on the schematic: 0.363886 (at most 0.5) at tt_cold", "replica_bl1: met on the schematic: 1.04259 (at least 0.5) at tt_cold"]} -->
+<!-- run {"bench": "replica_tt", "corner": "tt_cold", "result": "met", "cpu_s": 21, "wall_s": 22, "runs": 1, "runs_without_time": 0, "date": "2026-12-24 20:02 UTC", "git": "1c9f5a29a58cbdd8b97d8e9b9f5d82bfbcf4da75, cells and benches: clean", "rows": ["replica_rdet0: met on the schematic: 573.748 ps (at least 0) at tt_cold", "replica_rdet1: met on the schematic: 572.822 ps (at least 0) at tt_cold", "replica_bl0: met on the schematic: 0.390161 (at most 0.5) at tt_cold", "replica_bl1: met on the schematic: 1.03653 (at least 0.5) at tt_cold"]} -->
 ### replica_tt at tt_cold: met
 
-`signoff sim -j 1 signoff/crossings.toml replica_tt --corner tt_cold --out build/crossings/replica_tt/tt_cold`, 2026-12-24 18:37 UTC, exit 0, 16 s wall, 15 ngspice CPU-s over 1 runs; netlists at 43dd80d1e15fb747ee9817b6a3c1dfb5b788c353, cells and benches: M benches/read_margin.sp; ?? benches/gen_pin_timing.py; ?? benches/pin_timing.sp.
+`signoff sim -j 1 signoff/crossings.toml replica_tt --corner tt_cold --out build/crossings/replica_tt/tt_cold`, 2026-12-24 20:02 UTC, exit 0, 22 s wall, 21 ngspice CPU-s over 1 runs; netlists at 1c9f5a29a58cbdd8b97d8e9b9f5d82bfbcf4da75, cells and benches: clean.
 
 ```
-replica_tt tt_cold: trdet=5.5918e-10, trdet2=5.5917e-10, tr0=1.8087e-09, tr1=6.8086e-09, bl0=0.43666, rbl0=0.098506, bl1=1.2511, q0max=0.10641, q1min=1.1887, t_rdet_ps=559.17, t_rdet2_ps=559.17, bl_read0_mv=436.66, bl_read0_frac=0.36389, rbl_at_rdet_mv=98.506, bl_read1_mv=1251.1, bl_read1_frac=1.0426, q0_max_mv=106.41, q1_min_mv=1188.7
-row replica_rdet0, met on the schematic: 559.175 ps (at least 0) at tt_cold
-row replica_rdet1, met on the schematic: 559.17 ps (at least 0) at tt_cold
-row replica_bl0, met on the schematic: 0.363886 (at most 0.5) at tt_cold
-row replica_bl1, met on the schematic: 1.04259 (at least 0.5) at tt_cold
+replica_tt tt_cold: trdet=5.7375e-10, trdet2=5.7282e-10, tr0=1.8233e-09, tr1=6.8219e-09, bl0=0.46819, rbl0=0.10803, bl1=1.2438, q0max=0.10828, q1min=1.1887, t_rdet_ps=573.75, t_rdet2_ps=572.82, bl_read0_mv=468.19, bl_read0_frac=0.39016, rbl_at_rdet_mv=108.03, bl_read1_mv=1243.8, bl_read1_frac=1.0365, q0_max_mv=108.28, q1_min_mv=1188.7
+row replica_rdet0, met on the schematic: 573.748 ps (at least 0) at tt_cold
+row replica_rdet1, met on the schematic: 572.822 ps (at least 0) at tt_cold
+row replica_bl0, met on the schematic: 0.390161 (at most 0.5) at tt_cold
+row replica_bl1, met on the schematic: 1.03653 (at least 0.5) at tt_cold
 Not a sign-off. Schematic of sg13g2_buf_4, sg13g2_buf_1, sg13g2_buf_2, replica, sg13g2_nand2_1 and 5 more; runs in build/crossings/replica_tt/tt_cold/spec
 ```
 
 Figures and FAIL lines of its run.log:
 
 ```
-t_rdet_ps = 559.175
-t_rdet2_ps = 559.17
-bl_read0_mv = 436.663
-bl_read0_frac = 0.363886
-rbl_at_rdet_mv = 98.5062
-bl_read1_mv = 1251.11
-bl_read1_frac = 1.04259
-q0_max_mv = 106.407
+t_rdet_ps = 573.748
+t_rdet2_ps = 572.822
+bl_read0_mv = 468.194
+bl_read0_frac = 0.390161
+rbl_at_rdet_mv = 108.033
+bl_read1_mv = 1243.84
+bl_read1_frac = 1.03653
+q0_max_mv = 108.284
 q1_min_mv = 1188.68
 ```
 
 <!-- end run -->
 
-<!-- run {"bench": "replica_tt", "corner": "tt_hot", "result": "met", "cpu_s": 13, "wall_s": 13, "runs": 1, "runs_without_time": 0, "date": "2026-12-24 18:37 UTC", "git": "43dd80d1e15fb747ee9817b6a3c1dfb5b788c353, cells and benches: M benches/read_margin.sp; ?? benches/gen_pin_timing.py; ?? benches/pin_timing.sp", "rows": ["replica_rdet0: met on the schematic: 724.094 ps (at least 0) at tt_hot", "replica_rdet1: met on the schematic: 723.407 ps (at least 0) at tt_hot", "replica_bl0: met on the schematic: 0.43758 (at most 0.5) at tt_hot", "replica_bl1: met on the schematic: 1.03413 (at least 0.5) at tt_hot"]} -->
+<!-- run {"bench": "replica_tt", "corner": "tt_hot", "result": "met", "cpu_s": 16, "wall_s": 17, "runs": 1, "runs_without_time": 0, "date": "2026-12-24 20:02 UTC", "git": "1c9f5a29a58cbdd8b97d8e9b9f5d82bfbcf4da75, cells and benches: clean", "rows": ["replica_rdet0: met on the schematic: 744.765 ps (at least 0) at tt_hot", "replica_rdet1: met on the schematic: 743.146 ps (at least 0) at tt_hot", "replica_bl0: met on the schematic: 0.458626 (at most 0.5) at tt_hot", "replica_bl1: met on the schematic: 1.02689 (at least 0.5) at tt_hot"]} -->
 ### replica_tt at tt_hot: met
 
-`signoff sim -j 1 signoff/crossings.toml replica_tt --corner tt_hot --out build/crossings/replica_tt/tt_hot`, 2026-12-24 18:37 UTC, exit 0, 13 s wall, 13 ngspice CPU-s over 1 runs; netlists at 43dd80d1e15fb747ee9817b6a3c1dfb5b788c353, cells and benches: M benches/read_margin.sp; ?? benches/gen_pin_timing.py; ?? benches/pin_timing.sp.
+`signoff sim -j 1 signoff/crossings.toml replica_tt --corner tt_hot --out build/crossings/replica_tt/tt_hot`, 2026-12-24 20:02 UTC, exit 0, 17 s wall, 16 ngspice CPU-s over 1 runs; netlists at 1c9f5a29a58cbdd8b97d8e9b9f5d82bfbcf4da75, cells and benches: clean.
 
 ```
-replica_tt tt_hot: trdet=7.2409e-10, trdet2=7.2341e-10, tr0=1.9773e-09, tr1=6.9766e-09, bl0=0.5251, rbl0=0.19512, bl1=1.241, q0max=0.082915, q1min=1.1912, t_rdet_ps=724.09, t_rdet2_ps=723.41, bl_read0_mv=525.1, bl_read0_frac=0.43758, rbl_at_rdet_mv=195.12, bl_read1_mv=1241, bl_read1_frac=1.0341, q0_max_mv=82.915, q1_min_mv=1191.2
-row replica_rdet0, met on the schematic: 724.094 ps (at least 0) at tt_hot
-row replica_rdet1, met on the schematic: 723.407 ps (at least 0) at tt_hot
-row replica_bl0, met on the schematic: 0.43758 (at most 0.5) at tt_hot
-row replica_bl1, met on the schematic: 1.03413 (at least 0.5) at tt_hot
+replica_tt tt_hot: trdet=7.4476e-10, trdet2=7.4315e-10, tr0=1.9979e-09, tr1=6.9963e-09, bl0=0.55035, rbl0=0.20802, bl1=1.2323, q0max=0.083833, q1min=1.1912, t_rdet_ps=744.76, t_rdet2_ps=743.15, bl_read0_mv=550.35, bl_read0_frac=0.45863, rbl_at_rdet_mv=208.01, bl_read1_mv=1232.3, bl_read1_frac=1.0269, q0_max_mv=83.833, q1_min_mv=1191.2
+row replica_rdet0, met on the schematic: 744.765 ps (at least 0) at tt_hot
+row replica_rdet1, met on the schematic: 743.146 ps (at least 0) at tt_hot
+row replica_bl0, met on the schematic: 0.458626 (at most 0.5) at tt_hot
+row replica_bl1, met on the schematic: 1.02689 (at least 0.5) at tt_hot
 Not a sign-off. Schematic of sg13g2_buf_4, sg13g2_buf_1, sg13g2_buf_2, replica, sg13g2_nand2_1 and 5 more; runs in build/crossings/replica_tt/tt_hot/spec
 ```
 
 Figures and FAIL lines of its run.log:
 
 ```
-t_rdet_ps = 724.094
-t_rdet2_ps = 723.407
-bl_read0_mv = 525.096
-bl_read0_frac = 0.43758
-rbl_at_rdet_mv = 195.121
-bl_read1_mv = 1240.95
-bl_read1_frac = 1.03413
-q0_max_mv = 82.9146
+t_rdet_ps = 744.765
+t_rdet2_ps = 743.146
+bl_read0_mv = 550.351
+bl_read0_frac = 0.458626
+rbl_at_rdet_mv = 208.015
+bl_read1_mv = 1232.27
+bl_read1_frac = 1.02689
+q0_max_mv = 83.8331
 q1_min_mv = 1191.2
 ```
 
 <!-- end run -->
 
-<!-- run {"bench": "read_margin", "corner": "fs_cold_lv", "result": "met", "cpu_s": 33, "wall_s": 34, "runs": 1, "runs_without_time": 0, "date": "2026-12-24 18:36 UTC", "git": "43dd80d1e15fb747ee9817b6a3c1dfb5b788c353, cells and benches: M benches/read_margin.sp; ?? benches/gen_pin_timing.py; ?? benches/pin_timing.sp", "rows": ["sense_margin: met on the schematic: 417.063 mV (at least 150) at fs_cold_lv"]} -->
+<!-- run {"bench": "read_margin", "corner": "fs_cold_lv", "result": "met", "cpu_s": 18, "wall_s": 19, "runs": 1, "runs_without_time": 0, "date": "2026-12-24 20:00 UTC", "git": "1c9f5a29a58cbdd8b97d8e9b9f5d82bfbcf4da75, cells and benches: clean", "rows": ["sense_margin: met on the schematic: 395.482 mV (at least 150) at fs_cold_lv"]} -->
 ### read_margin at fs_cold_lv: met
 
-`signoff sim -j 1 signoff/crossings.toml read_margin --corner fs_cold_lv --out build/crossings/read_margin/fs_cold_lv --samples 0`, 2026-12-24 18:36 UTC, exit 0, 34 s wall, 33 ngspice CPU-s over 1 runs; netlists at 43dd80d1e15fb747ee9817b6a3c1dfb5b788c353, cells and benches: M benches/read_margin.sp; ?? benches/gen_pin_timing.py; ?? benches/pin_timing.sp.
+`signoff sim -j 1 signoff/crossings.toml read_margin --corner fs_cold_lv --out build/crossings/read_margin/fs_cold_lv --samples 0`, 2026-12-24 20:00 UTC, exit 0, 19 s wall, 18 ngspice CPU-s over 1 runs; netlists at 1c9f5a29a58cbdd8b97d8e9b9f5d82bfbcf4da75, cells and benches: clean.
 
 ```
-read_margin fs_cold_lv: twlen=9.2606e-10, qstart=1.08, q_start_mv=1080, tsae=1.7638e-09, blsae=0.081899, qread=0.0015685, qend=0.0010841, bl_sae_mv=81.899, t_sae_ps=837.75, q_read_mv=1.5685, q_end_mv=1.0841, vth=0.49896, vth_sa_mv=498.96, margin_mv=417.06
-row sense_margin, met on the schematic: 417.063 mV (at least 150) at fs_cold_lv
+read_margin fs_cold_lv: twlen=9.2607e-10, tsae=1.7813e-09, blsae=0.10348, qread=0.0017608, qend=0.0010698, bl_sae_mv=103.48, t_sae_ps=855.27, q_read_mv=1.7608, q_end_mv=1.0698, vth=0.49896, vth_sa_mv=498.96, margin_mv=395.48
+row sense_margin, met on the schematic: 395.482 mV (at least 150) at fs_cold_lv
 Not a sign-off. Schematic of sg13g2_buf_2, sg13g2_buf_4, sg13g2_and2_1, sg13g2_nand3_1, sg13g2_nand2_1 and 12 more; runs in build/crossings/read_margin/fs_cold_lv/spec
 ```
 
 Figures and FAIL lines of its run.log:
 
 ```
-q_start_mv = 1080
-bl_sae_mv = 81.8992
-t_sae_ps = 837.747
-q_read_mv = 1.56851
-q_end_mv = 1.08415
+bl_sae_mv = 103.481
+t_sae_ps = 855.273
+q_read_mv = 1.76083
+q_end_mv = 1.06985
 vth_sa_mv = 498.963
-margin_mv = 417.063
+margin_mv = 395.482
 ```
 
 <!-- end run -->
 
-<!-- run {"bench": "read_margin", "corner": "sf_cold_lv", "result": "met", "cpu_s": 1567, "wall_s": 1570, "runs": 31, "runs_without_time": 0, "date": "2026-12-24 17:36 UTC", "git": "199327b3ddf8e90cfc506dbeef59fab57d1def07, cells and benches: M benches/control_tt.sp; M benches/read_margin.sp; M cells/control.sp", "rows": ["sense_margin_mc: met on the schematic: 531.1019 mV (at least 150) at sf_cold_lv, 3sigma of 30 samples; 2 values from 531.1 to 558.96", "sense_margin: met on the schematic: 544.663 mV (at least 150) at sf_cold_lv"]} -->
+<!-- run {"bench": "read_margin", "corner": "sf_cold_lv", "result": "met", "cpu_s": 677, "wall_s": 680, "runs": 31, "runs_without_time": 0, "date": "2026-12-24 20:00 UTC", "git": "1c9f5a29a58cbdd8b97d8e9b9f5d82bfbcf4da75, cells and benches: clean", "rows": ["sense_margin_mc: met on the schematic: 380.5418 mV (at least 150) at sf_cold_lv, 3sigma of 30 samples; 2 values from 380.54 to 427.67", "sense_margin: met on the schematic: 404.496 mV (at least 150) at sf_cold_lv"]} -->
 ### read_margin at sf_cold_lv: met
 
-`signoff sim -j 1 signoff/crossings.toml read_margin --corner sf_cold_lv --out build/crossings/read_margin/sf_cold_lv`, 2026-12-24 17:36 UTC, exit 0, 1570 s wall, 1567 ngspice CPU-s over 31 runs; netlists at 199327b3ddf8e90cfc506dbeef59fab57d1def07, cells and benches: M benches/control_tt.sp; M benches/read_margin.sp; M cells/control.sp.
+`signoff sim -j 1 signoff/crossings.toml read_margin --corner sf_cold_lv --out build/crossings/read_margin/sf_cold_lv`, 2026-12-24 20:00 UTC, exit 0, 680 s wall, 677 ngspice CPU-s over 31 runs; netlists at 1c9f5a29a58cbdd8b97d8e9b9f5d82bfbcf4da75, cells and benches: clean.
 
 ```
-read_margin sf_cold_lv mismatch: twlen=9.0448e-10..9.3773e-10(sigma 7.05e-12), tsae=2.1482e-09..2.1864e-09(sigma 9.47e-12), blsae=0.0072191..0.010504(sigma 0.000747), qread=-0.00060193..0.0037881(sigma 0.00108), qend=0.00077792..0.0011797(sigma 7.91e-05), bl_sae_mv=7.2191..10.504(sigma 0.747), t_sae_ps=1223.4..1260.6(sigma 10.3), q_read_mv=-0.60193..3.7881(sigma 1.08), q_end_mv=0.77792..1.1797(sigma 0.0791), vth=0.54413..0.56656(sigma 0.00492), vth_sa_mv=544.13..566.55(sigma 4.92), margin_mv=536.32..557.52(sigma 4.64)
-read_margin sf_cold_lv: twlen=9.2555e-10, tsae=2.1674e-09, blsae=0.0085135, qread=-4.6935e-05, qend=0.00096808, bl_sae_mv=8.5135, t_sae_ps=1241.9, q_read_mv=-0.046935, q_end_mv=0.96808, vth=0.55318, vth_sa_mv=553.18, margin_mv=544.66
-row sense_margin_mc, met on the schematic: 531.1019 mV (at least 150) at sf_cold_lv, 3sigma of 30 samples; 2 values from 531.1 to 558.96
-row sense_margin, met on the schematic: 544.663 mV (at least 150) at sf_cold_lv
+read_margin sf_cold_lv mismatch: twlen=8.9926e-10..9.32e-10(sigma 6.96e-12), tsae=1.746e-09..1.7753e-09(sigma 8.16e-12), blsae=0.13041..0.16114(sigma 0.00827), qread=-0.00053724..0.0045671(sigma 0.0014), qend=0.0007813..0.0010298(sigma 6e-05), bl_sae_mv=130.41..161.14(sigma 8.27), t_sae_ps=825.14..854.48(sigma 8.25), q_read_mv=-0.53724..4.5671(sigma 1.4), q_end_mv=0.7813..1.0298(sigma 0.06), vth=0.54082..0.56399(sigma 0.00605), vth_sa_mv=540.82..563.99(sigma 6.05), margin_mv=391.01..424.32(sigma 7.85)
+read_margin sf_cold_lv: twlen=9.2004e-10, tsae=1.7602e-09, blsae=0.14868, qread=0.00037457, qend=0.00089676, bl_sae_mv=148.68, t_sae_ps=840.17, q_read_mv=0.37457, q_end_mv=0.89676, vth=0.55318, vth_sa_mv=553.18, margin_mv=404.5
+row sense_margin_mc, met on the schematic: 380.5418 mV (at least 150) at sf_cold_lv, 3sigma of 30 samples; 2 values from 380.54 to 427.67
+row sense_margin, met on the schematic: 404.496 mV (at least 150) at sf_cold_lv
 Not a sign-off. Schematic of sg13g2_buf_2, sg13g2_buf_4, sg13g2_and2_1, sg13g2_nand3_1, sg13g2_nand2_1 and 12 more; runs in build/crossings/read_margin/sf_cold_lv/spec
 ```
 
 <!-- end run -->
 
-<!-- run {"bench": "read_margin", "corner": "ff_hot_lv", "result": "met", "cpu_s": 19, "wall_s": 19, "runs": 1, "runs_without_time": 0, "date": "2026-12-24 18:36 UTC", "git": "43dd80d1e15fb747ee9817b6a3c1dfb5b788c353, cells and benches: M benches/read_margin.sp; ?? benches/gen_pin_timing.py; ?? benches/pin_timing.sp", "rows": ["sense_margin: met on the schematic: 258.6 mV (at least 150) at ff_hot_lv"]} -->
+<!-- run {"bench": "read_margin", "corner": "ff_hot_lv", "result": "met", "cpu_s": 21, "wall_s": 23, "runs": 1, "runs_without_time": 0, "date": "2026-12-24 20:00 UTC", "git": "1c9f5a29a58cbdd8b97d8e9b9f5d82bfbcf4da75, cells and benches: clean", "rows": ["sense_margin: met on the schematic: 229.317 mV (at least 150) at ff_hot_lv"]} -->
 ### read_margin at ff_hot_lv: met
 
-`signoff sim -j 1 signoff/crossings.toml read_margin --corner ff_hot_lv --out build/crossings/read_margin/ff_hot_lv --samples 0`, 2026-12-24 18:36 UTC, exit 0, 19 s wall, 19 ngspice CPU-s over 1 runs; netlists at 43dd80d1e15fb747ee9817b6a3c1dfb5b788c353, cells and benches: M benches/read_margin.sp; ?? benches/gen_pin_timing.py; ?? benches/pin_timing.sp.
+`signoff sim -j 1 signoff/crossings.toml read_margin --corner ff_hot_lv --out build/crossings/read_margin/ff_hot_lv --samples 0`, 2026-12-24 20:00 UTC, exit 0, 23 s wall, 21 ngspice CPU-s over 1 runs; netlists at 1c9f5a29a58cbdd8b97d8e9b9f5d82bfbcf4da75, cells and benches: clean.
 
 ```
-read_margin ff_hot_lv: twlen=8.3586e-10, qstart=1.08, q_start_mv=1080, tsae=1.6822e-09, blsae=0.26795, qread=0.00015028, qend=0.0013534, bl_sae_mv=267.95, t_sae_ps=846.37, q_read_mv=0.15028, q_end_mv=1.3534, vth=0.52655, vth_sa_mv=526.55, margin_mv=258.6
-row sense_margin, met on the schematic: 258.6 mV (at least 150) at ff_hot_lv
+read_margin ff_hot_lv: twlen=8.3587e-10, tsae=1.7024e-09, blsae=0.29723, qread=0.00018132, qend=0.0013946, bl_sae_mv=297.23, t_sae_ps=866.55, q_read_mv=0.18132, q_end_mv=1.3946, vth=0.52655, vth_sa_mv=526.55, margin_mv=229.32
+row sense_margin, met on the schematic: 229.317 mV (at least 150) at ff_hot_lv
 Not a sign-off. Schematic of sg13g2_buf_2, sg13g2_buf_4, sg13g2_and2_1, sg13g2_nand3_1, sg13g2_nand2_1 and 12 more; runs in build/crossings/read_margin/ff_hot_lv/spec
 ```
 
 Figures and FAIL lines of its run.log:
 
 ```
-q_start_mv = 1079.99
-bl_sae_mv = 267.946
-t_sae_ps = 846.365
-q_read_mv = 0.150282
-q_end_mv = 1.35342
+bl_sae_mv = 297.229
+t_sae_ps = 866.553
+q_read_mv = 0.18132
+q_end_mv = 1.39456
 vth_sa_mv = 526.546
-margin_mv = 258.6
+margin_mv = 229.317
 ```
 
 <!-- end run -->
 
-<!-- run {"bench": "read_margin", "corner": "ff_cold_hv", "result": "met", "cpu_s": 31, "wall_s": 32, "runs": 1, "runs_without_time": 0, "date": "2026-12-24 18:36 UTC", "git": "43dd80d1e15fb747ee9817b6a3c1dfb5b788c353, cells and benches: M benches/read_margin.sp; ?? benches/gen_pin_timing.py; ?? benches/pin_timing.sp", "rows": ["sense_margin: met on the schematic: 434.186 mV (at least 150) at ff_cold_hv"]} -->
+<!-- run {"bench": "read_margin", "corner": "ff_cold_hv", "result": "met", "cpu_s": 28, "wall_s": 29, "runs": 1, "runs_without_time": 0, "date": "2026-12-24 20:00 UTC", "git": "1c9f5a29a58cbdd8b97d8e9b9f5d82bfbcf4da75, cells and benches: clean", "rows": ["sense_margin: met on the schematic: 399.91 mV (at least 150) at ff_cold_hv"]} -->
 ### read_margin at ff_cold_hv: met
 
-`signoff sim -j 1 signoff/crossings.toml read_margin --corner ff_cold_hv --out build/crossings/read_margin/ff_cold_hv --samples 0`, 2026-12-24 18:36 UTC, exit 0, 32 s wall, 31 ngspice CPU-s over 1 runs; netlists at 43dd80d1e15fb747ee9817b6a3c1dfb5b788c353, cells and benches: M benches/read_margin.sp; ?? benches/gen_pin_timing.py; ?? benches/pin_timing.sp.
+`signoff sim -j 1 signoff/crossings.toml read_margin --corner ff_cold_hv --out build/crossings/read_margin/ff_cold_hv --samples 0`, 2026-12-24 20:00 UTC, exit 0, 29 s wall, 28 ngspice CPU-s over 1 runs; netlists at 1c9f5a29a58cbdd8b97d8e9b9f5d82bfbcf4da75, cells and benches: clean.
 
 ```
-read_margin ff_cold_hv: twlen=7.0982e-10, qstart=1.32, q_start_mv=1320, tsae=1.1965e-09, blsae=0.20343, qread=1.1087e-05, qend=-0.00014702, bl_sae_mv=203.43, t_sae_ps=486.65, q_read_mv=0.011087, q_end_mv=-0.14702, vth=0.63761, vth_sa_mv=637.61, margin_mv=434.19
-row sense_margin, met on the schematic: 434.186 mV (at least 150) at ff_cold_hv
+read_margin ff_cold_hv: twlen=7.0986e-10, tsae=1.2063e-09, blsae=0.2377, qread=1.2838e-05, qend=-8.6532e-05, bl_sae_mv=237.7, t_sae_ps=496.45, q_read_mv=0.012838, q_end_mv=-0.086532, vth=0.63761, vth_sa_mv=637.61, margin_mv=399.91
+row sense_margin, met on the schematic: 399.91 mV (at least 150) at ff_cold_hv
 Not a sign-off. Schematic of sg13g2_buf_2, sg13g2_buf_4, sg13g2_and2_1, sg13g2_nand3_1, sg13g2_nand2_1 and 12 more; runs in build/crossings/read_margin/ff_cold_hv/spec
 ```
 
 Figures and FAIL lines of its run.log:
 
 ```
-q_start_mv = 1320
-bl_sae_mv = 203.427
-t_sae_ps = 486.65
-q_read_mv = 0.0110869
-q_end_mv = -0.147019
+bl_sae_mv = 237.703
+t_sae_ps = 496.449
+q_read_mv = 0.0128383
+q_end_mv = -0.0865317
 vth_sa_mv = 637.613
-margin_mv = 434.186
+margin_mv = 399.91
 ```
 
 <!-- end run -->
 
-<!-- run {"bench": "read_margin", "corner": "ss_hot_hv", "result": "met", "cpu_s": 20, "wall_s": 20, "runs": 1, "runs_without_time": 0, "date": "2026-12-24 18:36 UTC", "git": "43dd80d1e15fb747ee9817b6a3c1dfb5b788c353, cells and benches: M benches/read_margin.sp; ?? benches/gen_pin_timing.py; ?? benches/pin_timing.sp", "rows": ["sense_margin: met on the schematic: 351.277 mV (at least 150) at ss_hot_hv"]} -->
+<!-- run {"bench": "read_margin", "corner": "ss_hot_hv", "result": "met", "cpu_s": 22, "wall_s": 24, "runs": 1, "runs_without_time": 0, "date": "2026-12-24 20:00 UTC", "git": "1c9f5a29a58cbdd8b97d8e9b9f5d82bfbcf4da75, cells and benches: clean", "rows": ["sense_margin: met on the schematic: 306.683 mV (at least 150) at ss_hot_hv"]} -->
 ### read_margin at ss_hot_hv: met
 
-`signoff sim -j 1 signoff/crossings.toml read_margin --corner ss_hot_hv --out build/crossings/read_margin/ss_hot_hv --samples 0`, 2026-12-24 18:36 UTC, exit 0, 20 s wall, 20 ngspice CPU-s over 1 runs; netlists at 43dd80d1e15fb747ee9817b6a3c1dfb5b788c353, cells and benches: M benches/read_margin.sp; ?? benches/gen_pin_timing.py; ?? benches/pin_timing.sp.
+`signoff sim -j 1 signoff/crossings.toml read_margin --corner ss_hot_hv --out build/crossings/read_margin/ss_hot_hv --samples 0`, 2026-12-24 20:00 UTC, exit 0, 24 s wall, 22 ngspice CPU-s over 1 runs; netlists at 1c9f5a29a58cbdd8b97d8e9b9f5d82bfbcf4da75, cells and benches: clean.
 
 ```
-read_margin ss_hot_hv: twlen=8.5006e-10, qstart=1.32, q_start_mv=1320, tsae=1.6717e-09, blsae=0.30054, qread=7.3649e-05, qend=0.0012882, bl_sae_mv=300.54, t_sae_ps=821.62, q_read_mv=0.073649, q_end_mv=1.2882, vth=0.65181, vth_sa_mv=651.81, margin_mv=351.28
-row sense_margin, met on the schematic: 351.277 mV (at least 150) at ss_hot_hv
+read_margin ss_hot_hv: twlen=8.4999e-10, tsae=1.6949e-09, blsae=0.34513, qread=7.3347e-05, qend=0.0011734, bl_sae_mv=345.13, t_sae_ps=844.87, q_read_mv=0.073347, q_end_mv=1.1734, vth=0.65181, vth_sa_mv=651.81, margin_mv=306.68
+row sense_margin, met on the schematic: 306.683 mV (at least 150) at ss_hot_hv
 Not a sign-off. Schematic of sg13g2_buf_2, sg13g2_buf_4, sg13g2_and2_1, sg13g2_nand3_1, sg13g2_nand2_1 and 12 more; runs in build/crossings/read_margin/ss_hot_hv/spec
 ```
 
 Figures and FAIL lines of its run.log:
 
 ```
-q_start_mv = 1320
-bl_sae_mv = 300.536
-t_sae_ps = 821.624
-q_read_mv = 0.0736487
-q_end_mv = 1.28821
+bl_sae_mv = 345.13
+t_sae_ps = 844.87
+q_read_mv = 0.0733468
+q_end_mv = 1.17343
 vth_sa_mv = 651.813
-margin_mv = 351.277
+margin_mv = 306.683
 ```
 
 <!-- end run -->
 
-<!-- run {"bench": "read_margin", "corner": "tt_cold", "result": "met", "cpu_s": 49, "wall_s": 50, "runs": 1, "runs_without_time": 0, "date": "2026-12-24 18:36 UTC", "git": "43dd80d1e15fb747ee9817b6a3c1dfb5b788c353, cells and benches: M benches/read_margin.sp; ?? benches/gen_pin_timing.py; ?? benches/pin_timing.sp", "rows": ["sense_margin: met on the schematic: 450.8 mV (at least 150) at tt_cold"]} -->
+<!-- run {"bench": "read_margin", "corner": "tt_cold", "result": "met", "cpu_s": 25, "wall_s": 26, "runs": 1, "runs_without_time": 0, "date": "2026-12-24 20:01 UTC", "git": "1c9f5a29a58cbdd8b97d8e9b9f5d82bfbcf4da75, cells and benches: clean", "rows": ["sense_margin: met on the schematic: 420.026 mV (at least 150) at tt_cold"]} -->
 ### read_margin at tt_cold: met
 
-`signoff sim -j 1 signoff/crossings.toml read_margin --corner tt_cold --out build/crossings/read_margin/tt_cold --samples 0`, 2026-12-24 18:36 UTC, exit 0, 50 s wall, 49 ngspice CPU-s over 1 runs; netlists at 43dd80d1e15fb747ee9817b6a3c1dfb5b788c353, cells and benches: M benches/read_margin.sp; ?? benches/gen_pin_timing.py; ?? benches/pin_timing.sp.
+`signoff sim -j 1 signoff/crossings.toml read_margin --corner tt_cold --out build/crossings/read_margin/tt_cold --samples 0`, 2026-12-24 20:01 UTC, exit 0, 26 s wall, 25 ngspice CPU-s over 1 runs; netlists at 1c9f5a29a58cbdd8b97d8e9b9f5d82bfbcf4da75, cells and benches: clean.
 
 ```
-read_margin tt_cold: twlen=8.1997e-10, qstart=1.2, q_start_mv=1200, tsae=1.4837e-09, blsae=0.1341, qread=3.3137e-05, qend=0.00095541, bl_sae_mv=134.1, t_sae_ps=663.72, q_read_mv=0.033137, q_end_mv=0.95541, vth=0.5849, vth_sa_mv=584.9, margin_mv=450.8
-row sense_margin, met on the schematic: 450.8 mV (at least 150) at tt_cold
+read_margin tt_cold: twlen=8.1998e-10, tsae=1.4978e-09, blsae=0.16487, qread=3.7098e-05, qend=0.00093792, bl_sae_mv=164.87, t_sae_ps=677.87, q_read_mv=0.037097, q_end_mv=0.93792, vth=0.5849, vth_sa_mv=584.9, margin_mv=420.03
+row sense_margin, met on the schematic: 420.026 mV (at least 150) at tt_cold
 Not a sign-off. Schematic of sg13g2_buf_2, sg13g2_buf_4, sg13g2_and2_1, sg13g2_nand3_1, sg13g2_nand2_1 and 12 more; runs in build/crossings/read_margin/tt_cold/spec
 ```
 
 Figures and FAIL lines of its run.log:
 
 ```
-q_start_mv = 1200
-bl_sae_mv = 134.098
-t_sae_ps = 663.718
-q_read_mv = 0.0331373
-q_end_mv = 0.955409
+bl_sae_mv = 164.872
+t_sae_ps = 677.873
+q_read_mv = 0.0370975
+q_end_mv = 0.937922
 vth_sa_mv = 584.898
-margin_mv = 450.8
+margin_mv = 420.026
 ```
 
 <!-- end run -->
 
-<!-- run {"bench": "read_margin", "corner": "tt_hot", "result": "met", "cpu_s": 42, "wall_s": 43, "runs": 1, "runs_without_time": 0, "date": "2026-12-24 18:37 UTC", "git": "43dd80d1e15fb747ee9817b6a3c1dfb5b788c353, cells and benches: M benches/read_margin.sp; ?? benches/gen_pin_timing.py; ?? benches/pin_timing.sp", "rows": ["sense_margin: met on the schematic: 302.984 mV (at least 150) at tt_hot"]} -->
+<!-- run {"bench": "read_margin", "corner": "tt_hot", "result": "met", "cpu_s": 21, "wall_s": 22, "runs": 1, "runs_without_time": 0, "date": "2026-12-24 20:01 UTC", "git": "1c9f5a29a58cbdd8b97d8e9b9f5d82bfbcf4da75, cells and benches: clean", "rows": ["sense_margin: met on the schematic: 265.616 mV (at least 150) at tt_hot"]} -->
 ### read_margin at tt_hot: met
 
-`signoff sim -j 1 signoff/crossings.toml read_margin --corner tt_hot --out build/crossings/read_margin/tt_hot --samples 0`, 2026-12-24 18:37 UTC, exit 0, 43 s wall, 42 ngspice CPU-s over 1 runs; netlists at 43dd80d1e15fb747ee9817b6a3c1dfb5b788c353, cells and benches: M benches/read_margin.sp; ?? benches/gen_pin_timing.py; ?? benches/pin_timing.sp.
+`signoff sim -j 1 signoff/crossings.toml read_margin --corner tt_hot --out build/crossings/read_margin/tt_hot --samples 0`, 2026-12-24 20:01 UTC, exit 0, 22 s wall, 21 ngspice CPU-s over 1 runs; netlists at 1c9f5a29a58cbdd8b97d8e9b9f5d82bfbcf4da75, cells and benches: clean.
 
 ```
-read_margin tt_hot: twlen=8.4205e-10, qstart=1.2, q_start_mv=1200, tsae=1.6761e-09, blsae=0.28425, qread=0.00012119, qend=0.0013755, bl_sae_mv=284.25, t_sae_ps=834.07, q_read_mv=0.12119, q_end_mv=1.3755, vth=0.58723, vth_sa_mv=587.23, margin_mv=302.98
-row sense_margin, met on the schematic: 302.984 mV (at least 150) at tt_hot
+read_margin tt_hot: twlen=8.4213e-10, tsae=1.6972e-09, blsae=0.32161, qread=0.00014425, qend=0.0013225, bl_sae_mv=321.62, t_sae_ps=855.1, q_read_mv=0.14425, q_end_mv=1.3224, vth=0.58723, vth_sa_mv=587.23, margin_mv=265.62
+row sense_margin, met on the schematic: 265.616 mV (at least 150) at tt_hot
 Not a sign-off. Schematic of sg13g2_buf_2, sg13g2_buf_4, sg13g2_and2_1, sg13g2_nand3_1, sg13g2_nand2_1 and 12 more; runs in build/crossings/read_margin/tt_hot/spec
 ```
 
 Figures and FAIL lines of its run.log:
 
 ```
-q_start_mv = 1200
-bl_sae_mv = 284.247
-t_sae_ps = 834.073
-q_read_mv = 0.121188
-q_end_mv = 1.37548
+bl_sae_mv = 321.615
+t_sae_ps = 855.103
+q_read_mv = 0.144254
+q_end_mv = 1.32245
 vth_sa_mv = 587.231
-margin_mv = 302.984
+margin_mv = 265.616
 ```
 
 <!-- end run -->

@@ -316,6 +316,33 @@ RBL at 0.5 VDD, RDET and SAE (times from the bench's start, GO at 0.3 ns).
 - Fix: `.option klu` (the solver the macro decks already use): operating point and DC sweep
   converge; ss_cold nominal margin 452 mV, threshold 532 mV.
 
+### The read's bitline undershoot (issue item 5)
+
+- Seen: in read_access at ss_hot a read-0 bitline goes to -85 mV (-78 mV in the first cut's CI run),
+  on every read-0 column at once.
+- Where it comes from (read_access at ss_hot on the schematic column, re-run by hand with WLEN,
+  SAE, PRE_N and the BL of column 4 saved, times from the first read's cycle, CLK at 25 ns): WLEN
+  falls at 28.20 ns; the BL, floating near 0 V once the cell has discharged it, passes -80 mV at
+  28.89 ns and reaches -84.6 mV at 29.22 ns; SAE falls at 29.25 ns; PRE_N restores the BL at
+  32.79 ns. It follows the WL's fall, not SAE: the 1 um x 1 um N3 of the read cell gives its
+  channel charge and its gate overlap to the floating bitline as its WL turns off.
+- Does it disturb an unselected cell holding 1? Such a cell's N3 sees Vgs = +85 mV for the few ns
+  until the precharge: its leakage from Q to the bitline grows by under a decade, still nA against
+  P2's uA hold current. The read_disturb and read_disturb_inverse rows (every cell checked before
+  and after 16 reads of the whole array, every read-0 column undershooting) count the cells that
+  changed: 0 at all five corners, ff_hot among them, in the CI run of 85a2ae0 on the extracted
+  column. It does not disturb; no mend was made.
+
+### Macro decks on the extracted column
+
+- Seen: with the column's layout key set, write_read stopped at tt: ".ic syntax error" on
+  `v(xcore.xcol0.xcell0.q)` (`signoff sim signoff/plumram.toml write_read --corner tt`).
+- Cause: the extraction is flat, so a cell's storage nets are `xcell0_q` and `xcell0_qz` inside
+  each column; signoff renames such paths only in a deck's top-level instances, and the columns
+  sit inside plumram_core.
+- Fix: benches/gen_macro.py names the cells' nets as in the extraction; write_read then ran clean
+  at tt on the extracted column in 414 s against 339 s on the schematic, under the same load.
+
 ### Bitlines clamped by a stopped CLK (R9): prevented by construction
 
 - The first cut released the precharge only inside a read; Revision 2 holds it while awake and
