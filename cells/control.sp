@@ -15,8 +15,9 @@ xsame same en SLEEP VDD VSS sg13g2_xor2_1
 xle   le CLK same VDD VSS sg13g2_nor2_1
 xgn   gclk_n en CLK VDD VSS sg13g2_nand2_1
 xfn   fck_n en cenl_n CLK VDD VSS sg13g2_nand3_1
-* GCLK port and flop clock
+* GCLK port: the self-test logic's clock tree input
 xgck  GCLK gclk_n VDD VSS sg13g2_inv_2
+* flops' clock: 22 flop clock inputs (about 2.5 fF each) and wire
 xfck  fck fck_n VDD VSS sg13g2_inv_4
 * CEN latched while GCLK is low (GATE = GCLK_N high)
 xcl   cenl cen_d gclk_n VDD VSS sg13g2_dlhq_1
@@ -48,10 +49,12 @@ xhd14 d14_d D14 VDD VSS sg13g2_dlygate4sd1_1
 xhd15 d15_d D15 VDD VSS sg13g2_dlygate4sd1_1
 
 * ---- input flops (Q CLK D RESET_B) -----------------------------------------------------
+* dfrbpq_1: the kit's lowest-leakage flop (0.36 to 0.41 nA at tt, 73 to 91 nA at ff_hot)
 xfa0  ar0_i fck a0_d VDD VDD VSS sg13g2_dfrbpq_1
 xfa1  ar1_i fck a1_d VDD VDD VSS sg13g2_dfrbpq_1
 xfa2  ar2_i fck a2_d VDD VDD VSS sg13g2_dfrbpq_1
 xfa3  ar3_i fck a3_d VDD VDD VSS sg13g2_dfrbpq_1
+* AR: 4 to 8 predecoder gate inputs each
 xba0  AR0 ar0_i VDD VSS sg13g2_buf_2
 xba1  AR1 ar1_i VDD VSS sg13g2_buf_2
 xba2  AR2 ar2_i VDD VSS sg13g2_buf_2
@@ -111,6 +114,7 @@ xrst  rst_n tend VDD VSS sg13g2_inv_1
 xidl  idle gob SAE WE WLEN VDD VSS sg13g2_nor4_1
 * the SLEEP pin itself holds it off whenever no cycle runs, whatever CLK does
 xpn   pre_i idle sleep_n VDD VSS sg13g2_nand2_1
+* 17 precharge pMOS gates (about 1 um each) and 20 fF of wire, about 45 fF
 xpb   PRE_N pre_i VDD VSS sg13g2_buf_4
 
 * ---- WLEN / RWLEN: open only once PRE_N is high -----------------------------------------
@@ -123,6 +127,7 @@ xn1r  n1r PRE_N rgo fdl_n VDD VSS sg13g2_nand3_1
 xtwn  tw_n tw VDD VSS sg13g2_inv_1
 xn2   n2 t2 wrt tw_n PRE_N VDD VSS sg13g2_nand4_1
 xwl   wlen_i n1 n2 VDD VSS sg13g2_nand2_1
+* 16 NAND3 inputs of the row decoder and wire, about 55 fF
 xwlb  WLEN wlen_i VDD VSS sg13g2_buf_4
 * same stage count as WLEN: the replica row tracks the real one
 xrw   rwl_i n1r VDD VSS sg13g2_inv_1
@@ -145,9 +150,11 @@ xsaeb SAE sae_n VDD VSS sg13g2_inv_4
 * ---- WE and WA (writes) ------------------------------------------------------------------
 * WE only once PRE_N is high
 xwe   we_i gob wrt PRE_N VDD VSS sg13g2_and3_1
+* 16 write drivers and 20 fF of wire, about 70 fF
 xweb  WE we_i VDD VSS sg13g2_buf_4
 xadn  adis_n ADIS VDD VSS sg13g2_inv_1
 xta2n ta2_n ta2 VDD VSS sg13g2_inv_1
 xwa   wa_n wrt adis_n ta1 ta2_n VDD VSS sg13g2_nand4_1
+* 16 NAND2 inputs of the WAZ drivers and wire, about 45 fF
 xwab  WA wa_n VDD VSS sg13g2_inv_4
 .ends control
