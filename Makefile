@@ -6,8 +6,9 @@ PYTHON  ?= python3
 
 .PHONY: all generate check-generated pytest pin-timing test signoff signoff-column layout extract crossings clean
 
-# The main job: the whole macro, every block as transistors, writes words and reads them back at tt.
-all: check-generated
+# The main job: the whole macro as transistors (the drawn column from its extraction, so the layout
+# is built first) writes words and reads them back at tt.
+all: check-generated layout
 	$(SIGNOFF) sim $(CONFIG) write_read --corner tt
 	@grep -E '^(write|read) word|errors' build/signoff/plumram.sim.write_read/spec/write_read/tt/run.log
 
@@ -54,7 +55,7 @@ pytest:
 
 # Setup and hold of the synchronous pins at the five corners (outside CI; doc/blocks.md, pin contract)
 PIN_CORNERS ?= tt ss_hot ss_cold ff_hot fs_hot
-pin-timing:
+pin-timing: layout
 	@for c in $(PIN_CORNERS); do \
 	  $(SIGNOFF) sim $(CONFIG) pin_timing --corner $$c --out build/pin_timing/$$c >/dev/null 2>&1 & \
 	done; wait; status=0; for c in $(PIN_CORNERS); do \
