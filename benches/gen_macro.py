@@ -402,7 +402,7 @@ def sleep():
         b.cycle("r", word, tally=f"wake_{k}")
         wake.append((k, t, word, b.t - 0.5))
     b.idle(1)
-    b.probes += ["pre_n".join(["xcore.", ""])]
+    b.probes += ["xcore.pre_n"]
     ctl = ["let precharge_in_sleep = 0"]
     for i, (t0, t1) in enumerate(windows):
         ctl.append(f"meas tran slpre{i} min v(xcore.pre_n) from={t0:g}n to={t1:g}n")
