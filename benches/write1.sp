@@ -3,11 +3,12 @@ write1: write-1 over a stored 0 in one wacell; WL-level margin of the completing
 * WL driver's own rail VWL = VDD - delta can sit below VDD with the write still completing and
 * holding after WL and WAZ are released. Q's ceiling is a source follower of WL (through N3),
 * so delta is the margin by which Q clears the trip of N1 (the completing path) at this corner
-* and mismatch sample. Found by bisection inside .control: delta = 0 first, then 0.64 V, then
-* 7 halvings (5 mV). If delta = 0 fails, the bisection runs upward (VWL above VDD, up to
-* +0.4 V) and overdrive_mv is printed negative: the WL level the write lacks. At the search's
-* ends overdrive_mv is printed as the bound (640 when the write completes at VDD - 0.64 V,
-* -400 when it fails at VDD + 0.4 V), so every sample prints it.
+* and mismatch sample. Found by bisection inside .control: delta = 0 first, then 7 halvings
+* of (0, 0.64 V) (5 mV), and 0.64 V itself only if every halving wrote. If delta = 0 fails,
+* the bisection runs upward (VWL above VDD, up to +0.4 V) and overdrive_mv is printed
+* negative: the WL level the write lacks. At the search's ends overdrive_mv is printed as the
+* bound (640 when the write completes at VDD - 0.64 V, -400 when it fails at VDD + 0.4 V), so
+* every sample prints it.
 * q_ceiling_mv: highest Q reached while WL is on, at the first failing level (delta just above
 * the margin): the level of Q that is one step short of flipping the cell.
 * read0_bump_mv: a second case on the same cell, stored 0, WL at VDD, write driver off,
@@ -145,6 +146,7 @@ let dl = 0
 let ok = 0
 let pass0 = 0
 let topok = 0
+let qfail = 0
 * --- delta = 0 ---------------------------------------------------------------------
 tran 5p 7.5n 0 20p
 let vtmp = v(vdd)[0]
@@ -364,51 +366,52 @@ if pass0 = 1
   echo "t_flip_ns = $&t_flip_ns"
   echo "t_wa_after_wl_ns = $&t_wa_after_wl_ns"
   echo "t_wa_before_wlend_ns = $&t_wa_before_wlend_ns"
-  * --- downward bisection on delta ---------------------------------------------------
-  alter vwl dc = $vddv - hi
-  tran 5p 7.5n 0 20p
-  let n = length(time) - 1
-  let ok = 0
-  if v(xdut.q)[n] gt 0.9*$vddv
-    if v(xdut.qz)[n] lt 0.1*$vddv
-      let ok = 1
+  * --- downward bisection on delta over (0, 0.64 V), 7 halvings ----------------------
+  * Q's highest level is kept from each failing run, so the last one is at the final hi.
+  repeat 7
+    let dl = (lo + hi)/2
+    alter vwl dc = $vddv - dl
+    tran 5p 7.5n 0 20p
+    let n = length(time) - 1
+    let ok = 0
+    if v(xdut.q)[n] gt 0.9*$vddv
+      if v(xdut.qz)[n] lt 0.1*$vddv
+        let ok = 1
+      end
+    end
+    if ok = 1
+      let lo = dl
+    else
+      let hi = dl
+      meas tran qm max v(xdut.q) from=1.0n to=4.5n
+      let qfail = qm
     end
   end
-  let topok = ok
+  if hi gt 0.639
+    * every halving wrote: the search's top end, 0.64 V, is run only now
+    alter vwl dc = $vddv - hi
+    tran 5p 7.5n 0 20p
+    let n = length(time) - 1
+    if v(xdut.q)[n] gt 0.9*$vddv
+      if v(xdut.qz)[n] lt 0.1*$vddv
+        let topok = 1
+      end
+    end
+    if topok = 0
+      meas tran qm max v(xdut.q) from=1.0n to=4.5n
+      let qfail = qm
+    end
+  end
   if topok = 1
     * still writes with WL 0.64 V low: the margin is at least that (printed as a bound)
-    let lo = hi
     let overdrive_above_mv = hi*1000
     echo "overdrive_above_mv = $&overdrive_above_mv"
     * printed as overdrive_mv too (a lower bound: the write still completes at the search's end)
     let overdrive_mv = hi*1000
     echo "overdrive_mv = $&overdrive_mv"
   else
-    repeat 7
-      let dl = (lo + hi)/2
-      alter vwl dc = $vddv - dl
-      tran 5p 7.5n 0 20p
-      let n = length(time) - 1
-      let ok = 0
-      if v(xdut.q)[n] gt 0.9*$vddv
-        if v(xdut.qz)[n] lt 0.1*$vddv
-          let ok = 1
-        end
-      end
-      if ok = 1
-        let lo = dl
-      else
-        let hi = dl
-      end
-    end
-    * Q's highest level at the first failing WL level
-    alter vwl dc = $vddv - hi
-    tran 5p 7.5n 0 20p
-    meas tran qmax max v(xdut.q) from=1.0n to=4.5n
-    let q_ceiling_mv = qmax*1000
+    let q_ceiling_mv = qfail*1000
     echo "q_ceiling_mv = $&q_ceiling_mv"
-  end
-  if topok = 0
     let overdrive_mv = lo*1000
     echo "overdrive_mv = $&overdrive_mv"
   end
