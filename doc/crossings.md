@@ -40,7 +40,7 @@ Passives as in the locked file: ss at wcs, ff at bcs, the others typical.
 | row decoder | decoder_tt | errors = 0 (decoder_tt) | the decoder's only bench |
 | control | control_tt | errors = 0 (control_tt) | the control's only bench; the longest here |
 | replica | replica_tt | no macro row: t_rdet_ps and t_rdet2_ps printed (RDET rises in the read-0 and the read-1 cycle), bl_read0_frac <= 0.5, bl_read1_frac >= 0.5 (BL on the right side of the VDD/2 sense threshold at RDET) | the replica's only bench |
-| sense amp with replica | read_margin | margin_mv >= 150 mV: mean - 3 sigma of 30 samples at sf_cold_lv, the nominal sample elsewhere (read_margin) | the issue asks for mismatch at sf, -40 C, 1.08 V |
+| sense amp with replica | read_margin | margin_mv >= 150 mV: mean - 3 sigma of 30 samples at sf_cold_lv, the nominal sample elsewhere (read_margin) | architecture Revision 2 asks for mismatch at sf, -40 C, 1.08 V |
 
 Not run here: the whole-macro decks (write_read, checkerboard, read_access, sleep, standby,
 active_current, weak_write).

@@ -316,7 +316,7 @@ RBL at 0.5 VDD, RDET and SAE (times from the bench's start, GO at 0.3 ns).
 - Fix: `.option klu` (the solver the macro decks already use): operating point and DC sweep
   converge; ss_cold nominal margin 452 mV, threshold 532 mV.
 
-### The read's bitline undershoot (issue item 5)
+### The read's bitline undershoot
 
 - Seen: in read_access at ss_hot a read-0 bitline goes to -85 mV (-78 mV in the first cut's CI run),
   on every read-0 column at once.
