@@ -28,6 +28,9 @@ control_tt: plumram control block, cycle sequence, SLEEP clock gating and standb
 *   internal nets counted for transitions while CLK runs.
 
 .param run2=0 np1={1e6 - run2*(1e6 - 4)} t2={1 - run2*(1 - 200u)}
+* KLU (without it the operating point failed at sf, -40 C, 1.08 V) and TMAX 0.1 ns in run 1:
+* at tt the timings moved by at most 4 ps, the SLEEP currents by 1.2 nA, the run took 32% less
+.option klu
 
 * ---- supplies: the control alone on vddc (its current is measured); bench parts on vddb --
 vc   vddc 0 {vdd}
@@ -238,7 +241,7 @@ let errors = 0
 * nmiss counts failed measures: a figure is printed only when every measure it uses succeeded
 let nmiss = 0
 * ================= run 1: the cycle sequence =================
-tran 5p 127n 0 50p
+tran 5p 127n 0 0.1n
 let vd = v(vddc)[0]
 let vh = 0.5*vd
 let vlo = 0.1*vd
