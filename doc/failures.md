@@ -280,6 +280,36 @@ stand in `signoff/pending` with their figures.
   out by benches/gen_macro.py), each presetting the opposite pattern by .ic so that every write
   flips; the locked rows are split the same way. Their times are in the README's CI figures.
 
+### CI over its budget with the extracted column (design review R6, R13)
+
+- Seen: CI on a clean clone of 85a2ae0 took 5,656 s and 600.4 ngspice CPU-minutes, the CI run of
+  ec83fb8 4,301 s and 478.4 (checkerboard 6,488 s and checkerboard_inverse 6,703 s over five corners,
+  sleep 4,843, write1 2,683, read_access 2,128, write_read 1,990); budget 250 CPU-minutes, no run
+  over 25 minutes, 45 minutes of wall time. The same checkerboard deck at tt took 2,120 s in the
+  first of those runs and 1,215 s run by hand beside up to eight other ngspice runs.
+- Cause: a whole-macro deck is 4,386 PSP devices (the core 3,638: 16 columns of 123, the control
+  1,234, the decoder 296, the replica 140; the 22 launch flip-flops 748) at about 36 ms an
+  iteration, 92% of it in device evaluation (`rusage all` on the checkerboard at tt), and a cycle
+  takes about 1,100 iterations (checkerboard at tt: 38,272 iterations, 7,617 timepoints, 35
+  cycles). The locked rows' decks hold 668 cycles over their corners (checkerboards 350, sleep 215,
+  write_read 55, read_access 35, active_current 13): about 400 CPU-minutes at that rate, before
+  the block and mismatch benches. Neither the cycles (locked rows) nor the devices (the design and
+  the launch flip-flops of H1) can go, so the budget is out of reach with the extracted column.
+- Attempt 1 (R13, above): the checkerboard split into two decks, the Q-load flip-flops made
+  capacitors.
+- Attempt 2, the block and mismatch benches, kept: write1 runs the 0.64 V end of its search only
+  when every halving wrote and keeps Q's ceiling from the last failing halving, 9 transients a
+  sample in place of 11 (tt, 3 samples: the same figures, 107.7 s against 127.3 s);
+  control_tt runs with KLU and TMAX 0.1 ns in its cycle run (tt: timings within 4 ps, SLEEP
+  currents within 1.2 nA, 515 s against 756 s). control_tt at reltol 1e-3 was twice as fast but
+  moved its timings by 3 to 5% (CLK to the read's end 4.43 to 4.57 ns): not used.
+- Attempt 3, the checkerboard's step control, measured at tt and not used: method=trap 999 s and
+  reltol 2e-3 1,033 s against 1,215 s with gear and reltol 1e-3, all three 0 errors and 0 flips,
+  every cell level within 2.3 mV (trap) and 10.3 mV (reltol 2e-3). Neither closes the budget
+  (at best about 40 of the 228 CPU-minutes over), and the other corners, where gear was the kit's
+  remedy for "timestep too small", were not run.
+- Stays pending (`ci_time`) with the CI run's figures.
+
 ## Read path and precharge of the second cut (design review R9 to R12)
 
 Runs (schematic, nominal unless said): `signoff sim signoff/plumram.toml read_margin --corner
