@@ -65,8 +65,9 @@ whose part is not built yet says so, and that part stands in ``signoff/pending``
      - write_read and sleep kept near 8 accesses with data preset by .ic; standby with its own TMAX
        while CLK is static; faults aimed at short tt rows.
      - ``.ci/run`` prints its own time and each bench's CPU time; the README records them. The
-       macro decks needed reltol 1e-3 and KLU to get near the budget (``doc/failures.md``); the
-       checkerboard still takes about 35 to 40 CPU-minutes a corner, over the plan's estimate.
+       macro decks needed reltol 1e-3 and KLU to get near the budget (``doc/failures.md``); with
+       the extracted column the checkerboards take 20 to 35 CPU-minutes a corner each, and the
+       budget stays open (R13).
    * - R7
      - WADIS sampled by the self-test but live at the core: changed after TSTART, every part fails.
      - medium
@@ -169,4 +170,5 @@ whose part is not built yet says so, and that part stands in ``signoff/pending``
      - ``benches/checkerboard.sp`` and ``benches/checkerboard_inverse.sp`` (typed out by
        ``benches/gen_macro.py``), at every corner in CI; their CPU times are printed by ``.ci/run``
        and the CI budget (250 CPU-minutes, 25 minutes a run, 45 minutes of wall time) stands in
-       ``signoff/pending`` (``ci_time``) until measured met.
+       ``signoff/pending`` (``ci_time``): three recorded attempts and the analysis that puts it out
+       of reach with the extracted column are in ``doc/failures.md`` ("CI over its budget").
