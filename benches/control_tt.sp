@@ -31,6 +31,9 @@ control_tt: plumram control block, cycle sequence, SLEEP clock gating and standb
 * KLU (without it the operating point failed at sf, -40 C, 1.08 V) and TMAX 0.1 ns in run 1:
 * at tt the timings moved by at most 4 ps, the SLEEP currents by 1.2 nA, the run took 32% less
 .option klu
+* The enable latch's loop (EN, SAME, LE) has a metastable operating point, EN at mid-rail, which
+* KLU found at tt (a nodeset did not move it): the op holds EN high, its state with SLEEP low
+.ic v(xdut.en)={vdd}
 
 * ---- supplies: the control alone on vddc (its current is measured); bench parts on vddb --
 vc   vddc 0 {vdd}
