@@ -61,6 +61,10 @@ active_current, weak_write).
   of 6 cells on 3 bitline loads with the 12 fF wire, the control of 43dd80d), exit 0: 14 of 14
   met; its rows replace the earlier ones for these two benches, including the mismatch run at
   sf_cold_lv (380.5 mV mean - 3 sigma of 30 samples).
+- `make crossings BENCHES=control_tt`, 2026-12-24 23:40 UTC on 78d4157 (benches/control_tt.sp with
+  KLU, TMAX 0.1 ns in run 1 and the enable latch's EN held high in the operating point): its rows
+  replace the earlier control_tt rows. sf_cold_lv now runs (it had no operating point without KLU)
+  and ff_cold_hv now ends in 750 s (it had timed out at 30 minutes in run 2).
 
 ## Misses
 
@@ -68,12 +72,12 @@ All in control_tt; every other block met its row at every crossing.
 
 | crossing | what control_tt printed | cause | block failure? |
 |---|---|---|---|
-| sf_cold_lv | no figure: "Transient op failed, timestep too small", initial timepoint, trouble with node xckg.net2 (the bench's CLK OR gate), after gmin and source stepping failed; 134 s, both runs | with the project's options the deck's operating point does not converge at sf, -40 C, 1.08 V; with KLU it does (Diagnosis) | the run fails and judges nothing; the KLU copy shows the SAE width and WLEN-end bounds missed there too |
+| sf_cold_lv | FAIL SAE width 1.026 ns (bench: 0.2 to 1 ns); FAIL WLEN not ended right after SAE: t_sae_wl_off_ns = 0.318 (bench: 0.3 ns); errors = 2 | SAE falls two sd3 delay cells after FIRED (doc/blocks.md, cycle step 5); the delay cells are slowest at 125 C and at sf -40 C | timing bounds of the bench missed by 3% and 6%; the read itself is not judged wrong. Before KLU this crossing had no operating point |
 | fs_cold_lv | FAIL WLEN not ended right after SAE: t_sae_wl_off_ns = 0.304 against the bench's 0.3 ns; errors = 1 | WLEN ends 3.6 ps late at slow pMOS, -40 C, 1.08 V | timing bound of the bench missed by 1%; the read itself is not judged wrong |
-| ff_hot_lv | FAIL SAE width 1.037 ns (bench: 0.2 to 1 ns); FAIL control leakage in SLEEP 3,749 nA (bench: 40 nA); errors = 2 | SAE falls two sd3 delay cells after FIRED (doc/blocks.md, cycle step 5); the delay cells are slowest at 125 C and at sf -40 C. The 40 nA is the tt 27 C budget share (benches/control_tt.sp, its comment above the check), applied at every corner | SAE width: a bench bound missed at every 125 C crossing and at sf_cold_lv; it is for the control's owner to say whether 1 ns is the contract (then the chain is mended) or a tt figure. Leakage: not a block failure against the specification, whose hot limit is the macro's 20 uA at ff_hot |
-| ss_hot_hv | FAIL SAE width 1.018 ns; FAIL control leakage 170 nA; errors = 2 | as ff_hot_lv | as ff_hot_lv |
-| tt_hot | FAIL SAE width 1.025 ns; FAIL control leakage 836 nA; errors = 2 | as ff_hot_lv | as ff_hot_lv |
-| ff_cold_hv | run 1 (0 to 127 ns) printed no FAIL; run 2 (the 200 us SLEEP transient) had not finished when signoff stopped ngspice at the bench's 30 minutes | the whole bench takes 12 to 15 minutes at the other crossings; at ff, -40 C, 1.32 V run 2 alone does not end in the time left; cause not found | unknown: standby current and SLEEP toggles not judged there |
+| ff_hot_lv | FAIL SAE width 1.037 ns; FAIL control leakage in SLEEP 3,748 nA (bench: 40 nA); errors = 2 | SAE as sf_cold_lv. The 40 nA is the tt 27 C budget share (benches/control_tt.sp, its comment above the check), applied at every corner | SAE width: a bench bound missed at every 125 C crossing and at sf_cold_lv; it is for the control's owner to say whether 1 ns is the contract (then the chain is mended) or a tt figure. Leakage: not a block failure against the specification, whose hot limit is the macro's 20 uA at ff_hot |
+| ss_hot_hv | FAIL SAE width 1.019 ns; FAIL control leakage 169 nA; errors = 2 | as ff_hot_lv | as ff_hot_lv |
+| tt_hot | FAIL SAE width 1.025 ns; FAIL control leakage 834 nA; errors = 2 | as ff_hot_lv | as ff_hot_lv |
+| ff_cold_hv | FAIL control leakage in SLEEP 62 nA (bench: 40 nA); errors = 1; SAE 0.612 ns wide | the 27 C share applied at ff, -40 C, 1.32 V | as ff_hot_lv's leakage. Before KLU run 2 had not ended in the bench's 30 minutes; with KLU the whole bench takes 750 s |
 
 Figures met but close or worth a look (from the sections below):
 
@@ -87,24 +91,22 @@ Figures met but close or worth a look (from the sections below):
 
 ## Diagnosis (work copy, not a row)
 
-control_tt at sf_cold_lv: the rerun's `run.sp` copied to `build/crossings/diag/sf_klu/`, its
-`.option` line given `klu`, run by `ngspice -b run.sp` (19:44 UTC, 196de41). The operating
-point converged; run 1 printed FAIL SAE width (t_sae_width_ns = 1.0269) and FAIL WLEN not ended
-right after SAE (t_sae_wl_off_ns = 0.31794); t_clk_sae_ns = 2.06784, t_clk_done_read_ns =
-5.22405. Run 2 (SLEEP, 200 us) finished: i_leak_na = 14.9353, n_toggle_standby = 0;
-errors = 2, 744 CPU-s.
-The project's `[spice]` options (no KLU) were not changed: the crossings run with the options
-CI uses.
+control_tt at sf_cold_lv before KLU: the rerun's `run.sp` copied to `build/crossings/diag/sf_klu/`,
+its `.option` line given `klu`, run by `ngspice -b run.sp` (19:44 UTC, 196de41): the operating
+point converged and the bench ran to its end. KLU then went into benches/control_tt.sp. At tt it
+found the enable latch's loop (EN, SAME, LE) at its metastable point (EN 0.61 V in the operating
+point; a nodeset did not move it), which at ff_cold_hv made EN glitch at the first CLK rise (two
+changes 46 ps apart, en_clk_max_mv = 1,320) in a run stopped before its end; the deck now holds
+EN high in the operating point by .ic, and the rows above are from that deck.
 
 ## Run times
 
 ngspice CPU seconds of one crossing (the runs' `rusage`), from the sections below: control_tt
-797 to 912 s (745 to 864 s in the first run; ff_cold_hv stopped at the 30-minute time-out,
-sf_cold_lv failed its operating point after 134 s); read_margin 19 to 49 s a nominal crossing and 1,567 s for the 30 samples at
-sf_cold_lv; replica_tt 11 to 16 s; decoder_tt 261 to 348 s; column_rw 76 to 91 s; write1 11 to
-41 s; hold_drv 38 to 43 s and read_snm 6 to 8 s for 30 samples. The whole first run took 69
-minutes of wall time on 3 cores; `make crossings BENCHES="control_tt replica_tt read_margin"`
-needs about 50 (the read_margin mismatch run and the ff_cold_hv time-out set it).
+610 to 750 s with KLU (797 to 912 s before it); read_margin 19 to 49 s a nominal crossing and
+1,567 s for the 30 samples at sf_cold_lv; replica_tt 11 to 16 s; decoder_tt 261 to 348 s;
+column_rw 76 to 91 s; write1 11 to 41 s; hold_drv 38 to 43 s and read_snm 6 to 8 s for 30
+samples. The whole first run took 69 minutes of wall time on 3 cores; `make crossings
+BENCHES=control_tt` takes about 25.
 
 <!-- crossings: results, written by scripts/crossings.py -->
 
@@ -119,7 +121,7 @@ Written by `make crossings`; each row's command, output and netlist state are in
 | fs_cold_lv | cell | write1 | met | cell_write1: met on the schematic: 245 mV (at least 100) at fs_cold_lv | 41 | 42 | 2026-12-24 18:33 UTC |
 | fs_cold_lv | column | column_rw | met | column: met on the schematic: 0 bits (at most 0) at fs_cold_lv | 80 | 81 | 2026-12-24 18:27 UTC |
 | fs_cold_lv | row decoder | decoder_tt | met | decoder: met on the schematic: 0 lines (at most 0) at fs_cold_lv | 314 | 315 | 2026-12-24 18:17 UTC |
-| fs_cold_lv | control | control_tt | MISSED (exit 1) | control: missed on the schematic: 1 checks (at most 0) at fs_cold_lv | 842 | 843 | 2026-12-24 19:14 UTC |
+| fs_cold_lv | control | control_tt | MISSED (exit 1) | control: missed on the schematic: 1 checks (at most 0) at fs_cold_lv | 693 | 694 | 2026-12-24 23:40 UTC |
 | fs_cold_lv | replica | replica_tt | met | replica_rdet0: met on the schematic: 711.762 ps (at least 0) at fs_cold_lv<br>replica_rdet1: met on the schematic: 706.986 ps (at least 0) at fs_cold_lv<br>replica_bl0: met on the schematic: 0.348734 (at most 0.5) at fs_cold_lv<br>replica_bl1: met on the schematic: 1.02254 (at least 0.5) at fs_cold_lv | 13 | 14 | 2026-12-24 20:01 UTC |
 | fs_cold_lv | sense amp with replica | read_margin | met | sense_margin: met on the schematic: 395.482 mV (at least 150) at fs_cold_lv | 18 | 19 | 2026-12-24 20:00 UTC |
 | sf_cold_lv | cell | read_snm | met | cell_read_snm: met on the schematic: 144.6783 mV (at least 60) at sf_cold_lv, 3sigma of 30 samples; 2 values from 144.68 to 193.2 | 7 | 14 | 2026-12-24 18:38 UTC |
@@ -127,7 +129,7 @@ Written by `make crossings`; each row's command, output and netlist state are in
 | sf_cold_lv | cell | write1 | met | cell_write1: met on the schematic: 415 mV (at least 100) at sf_cold_lv | 40 | 41 | 2026-12-24 18:33 UTC |
 | sf_cold_lv | column | column_rw | met | column: met on the schematic: 0 bits (at most 0) at sf_cold_lv | 82 | 83 | 2026-12-24 18:29 UTC |
 | sf_cold_lv | row decoder | decoder_tt | met | decoder: met on the schematic: 0 lines (at most 0) at sf_cold_lv | 313 | 314 | 2026-12-24 18:17 UTC |
-| sf_cold_lv | control | control_tt | FAILED: not measured (exit 1) | control: not measured: 1 of 1 runs gave no value: at sf_cold_lv, ngspice: Error: Transient op failed, timestep too small, Error: The operating point could not be simulated successfully. and 133 more; see build/crossings/control_tt/sf_cold_lv/spec/control_tt/sf_cold_lv/run.log | 133 | 135 | 2026-12-24 19:14 UTC |
+| sf_cold_lv | control | control_tt | MISSED (exit 1) | control: missed on the schematic: 2 checks (at most 0) at sf_cold_lv | 686 | 687 | 2026-12-24 23:40 UTC |
 | sf_cold_lv | replica | replica_tt | met | replica_rdet0: met on the schematic: 711.43 ps (at least 0) at sf_cold_lv<br>replica_rdet1: met on the schematic: 710.708 ps (at least 0) at sf_cold_lv<br>replica_bl0: met on the schematic: 0.393916 (at most 0.5) at sf_cold_lv<br>replica_bl1: met on the schematic: 1.03498 (at least 0.5) at sf_cold_lv | 14 | 15 | 2026-12-24 20:01 UTC |
 | sf_cold_lv | sense amp with replica | read_margin | met | sense_margin_mc: met on the schematic: 380.5418 mV (at least 150) at sf_cold_lv, 3sigma of 30 samples; 2 values from 380.54 to 427.67<br>sense_margin: met on the schematic: 404.496 mV (at least 150) at sf_cold_lv | 677 | 680 | 2026-12-24 20:00 UTC |
 | ff_hot_lv | cell | read_snm | met | cell_read_snm: met on the schematic: 95.20527 mV (at least 60) at ff_hot_lv, 3sigma of 30 samples; 2 values from 95.205 to 135.87 | 8 | 14 | 2026-12-24 18:38 UTC |
@@ -135,7 +137,7 @@ Written by `make crossings`; each row's command, output and netlist state are in
 | ff_hot_lv | cell | write1 | met | cell_write1: met on the schematic: 640 mV (at least 100) at ff_hot_lv | 11 | 12 | 2026-12-24 18:33 UTC |
 | ff_hot_lv | column | column_rw | met | column: met on the schematic: 0 bits (at most 0) at ff_hot_lv | 78 | 79 | 2026-12-24 18:30 UTC |
 | ff_hot_lv | row decoder | decoder_tt | met | decoder: met on the schematic: 0 lines (at most 0) at ff_hot_lv | 261 | 262 | 2026-12-24 18:20 UTC |
-| ff_hot_lv | control | control_tt | MISSED (exit 1) | control: missed on the schematic: 2 checks (at most 0) at ff_hot_lv | 797 | 798 | 2026-12-24 19:14 UTC |
+| ff_hot_lv | control | control_tt | MISSED (exit 1) | control: missed on the schematic: 2 checks (at most 0) at ff_hot_lv | 610 | 611 | 2026-12-24 23:40 UTC |
 | ff_hot_lv | replica | replica_tt | met | replica_rdet0: met on the schematic: 758.755 ps (at least 0) at ff_hot_lv<br>replica_rdet1: met on the schematic: 758.274 ps (at least 0) at ff_hot_lv<br>replica_bl0: met on the schematic: 0.452351 (at most 0.5) at ff_hot_lv<br>replica_bl1: met on the schematic: 1.02547 (at least 0.5) at ff_hot_lv | 13 | 14 | 2026-12-24 20:01 UTC |
 | ff_hot_lv | sense amp with replica | read_margin | met | sense_margin: met on the schematic: 229.317 mV (at least 150) at ff_hot_lv | 21 | 23 | 2026-12-24 20:00 UTC |
 | ff_cold_hv | cell | read_snm | met | cell_read_snm: met on the schematic: 142.2611 mV (at least 60) at ff_cold_hv, 3sigma of 30 samples; 2 values from 142.26 to 186.7 | 6 | 12 | 2026-12-24 18:38 UTC |
@@ -143,7 +145,7 @@ Written by `make crossings`; each row's command, output and netlist state are in
 | ff_cold_hv | cell | write1 | met | cell_write1: met on the schematic: 640 mV (at least 100) at ff_cold_hv | 11 | 12 | 2026-12-24 18:34 UTC |
 | ff_cold_hv | column | column_rw | met | column: met on the schematic: 0 bits (at most 0) at ff_cold_hv | 91 | 92 | 2026-12-24 18:30 UTC |
 | ff_cold_hv | row decoder | decoder_tt | met | decoder: met on the schematic: 0 lines (at most 0) at ff_cold_hv | 328 | 329 | 2026-12-24 18:22 UTC |
-| ff_cold_hv | control | control_tt | FAILED: not measured (exit 1) | control: not measured: 1 of 1 runs gave no value: at ff_cold_hv, ngspice had not finished after 30 minutes (patience = 3 triples every time-out); see build/crossings/control_tt/ff_cold_hv/spec/control_tt/ff_cold_hv/run.log | 0 | 1801 | 2026-12-24 19:16 UTC |
+| ff_cold_hv | control | control_tt | MISSED (exit 1) | control: missed on the schematic: 1 checks (at most 0) at ff_cold_hv | 750 | 751 | 2026-12-24 23:51 UTC |
 | ff_cold_hv | replica | replica_tt | met | replica_rdet0: met on the schematic: 425.303 ps (at least 0) at ff_cold_hv<br>replica_rdet1: met on the schematic: 425.473 ps (at least 0) at ff_cold_hv<br>replica_bl0: met on the schematic: 0.425278 (at most 0.5) at ff_cold_hv<br>replica_bl1: met on the schematic: 1.04082 (at least 0.5) at ff_cold_hv | 15 | 16 | 2026-12-24 20:01 UTC |
 | ff_cold_hv | sense amp with replica | read_margin | met | sense_margin: met on the schematic: 399.91 mV (at least 150) at ff_cold_hv | 28 | 29 | 2026-12-24 20:00 UTC |
 | ss_hot_hv | cell | read_snm | met | cell_read_snm: met on the schematic: 178.6925 mV (at least 60) at ss_hot_hv, 3sigma of 30 samples; 2 values from 178.69 to 220.92 | 6 | 12 | 2026-12-24 18:38 UTC |
@@ -151,7 +153,7 @@ Written by `make crossings`; each row's command, output and netlist state are in
 | ss_hot_hv | cell | write1 | met | cell_write1: met on the schematic: 640 mV (at least 100) at ss_hot_hv | 11 | 12 | 2026-12-24 18:34 UTC |
 | ss_hot_hv | column | column_rw | met | column: met on the schematic: 0 bits (at most 0) at ss_hot_hv | 86 | 87 | 2026-12-24 18:31 UTC |
 | ss_hot_hv | row decoder | decoder_tt | met | decoder: met on the schematic: 0 lines (at most 0) at ss_hot_hv | 299 | 300 | 2026-12-24 18:22 UTC |
-| ss_hot_hv | control | control_tt | MISSED (exit 1) | control: missed on the schematic: 2 checks (at most 0) at ss_hot_hv | 851 | 853 | 2026-12-24 19:27 UTC |
+| ss_hot_hv | control | control_tt | MISSED (exit 1) | control: missed on the schematic: 2 checks (at most 0) at ss_hot_hv | 676 | 677 | 2026-12-24 23:52 UTC |
 | ss_hot_hv | replica | replica_tt | met | replica_rdet0: met on the schematic: 731.258 ps (at least 0) at ss_hot_hv<br>replica_rdet1: met on the schematic: 728.43 ps (at least 0) at ss_hot_hv<br>replica_bl0: met on the schematic: 0.465318 (at most 0.5) at ss_hot_hv<br>replica_bl1: met on the schematic: 1.02209 (at least 0.5) at ss_hot_hv | 19 | 20 | 2026-12-24 20:02 UTC |
 | ss_hot_hv | sense amp with replica | read_margin | met | sense_margin: met on the schematic: 306.683 mV (at least 150) at ss_hot_hv | 22 | 24 | 2026-12-24 20:00 UTC |
 | tt_cold | cell | read_snm | met | cell_read_snm: met on the schematic: 151.2879 mV (at least 60) at tt_cold, 3sigma of 30 samples; 2 values from 151.29 to 197.26 | 6 | 12 | 2026-12-24 18:38 UTC |
@@ -159,7 +161,7 @@ Written by `make crossings`; each row's command, output and netlist state are in
 | tt_cold | cell | write1 | met | cell_write1: met on the schematic: 440 mV (at least 100) at tt_cold | 39 | 40 | 2026-12-24 18:34 UTC |
 | tt_cold | column | column_rw | met | column: met on the schematic: 0 bits (at most 0) at tt_cold | 85 | 86 | 2026-12-24 18:32 UTC |
 | tt_cold | row decoder | decoder_tt | met | decoder: met on the schematic: 0 lines (at most 0) at tt_cold | 348 | 349 | 2026-12-24 18:24 UTC |
-| tt_cold | control | control_tt | met | control: met on the schematic: 0 checks (at most 0) at tt_cold | 912 | 914 | 2026-12-24 19:28 UTC |
+| tt_cold | control | control_tt | met | control: met on the schematic: 0 checks (at most 0) at tt_cold | 710 | 711 | 2026-12-24 23:52 UTC |
 | tt_cold | replica | replica_tt | met | replica_rdet0: met on the schematic: 573.748 ps (at least 0) at tt_cold<br>replica_rdet1: met on the schematic: 572.822 ps (at least 0) at tt_cold<br>replica_bl0: met on the schematic: 0.390161 (at most 0.5) at tt_cold<br>replica_bl1: met on the schematic: 1.03653 (at least 0.5) at tt_cold | 21 | 22 | 2026-12-24 20:02 UTC |
 | tt_cold | sense amp with replica | read_margin | met | sense_margin: met on the schematic: 420.026 mV (at least 150) at tt_cold | 25 | 26 | 2026-12-24 20:01 UTC |
 | tt_hot | cell | read_snm | met | cell_read_snm: met on the schematic: 135.4869 mV (at least 60) at tt_hot, 3sigma of 30 samples; 2 values from 135.49 to 176.77 | 7 | 14 | 2026-12-24 18:38 UTC |
@@ -167,7 +169,7 @@ Written by `make crossings`; each row's command, output and netlist state are in
 | tt_hot | cell | write1 | met | cell_write1: met on the schematic: 640 mV (at least 100) at tt_hot | 11 | 12 | 2026-12-24 18:34 UTC |
 | tt_hot | column | column_rw | met | column: met on the schematic: 0 bits (at most 0) at tt_hot | 76 | 77 | 2026-12-24 18:32 UTC |
 | tt_hot | row decoder | decoder_tt | met | decoder: met on the schematic: 0 lines (at most 0) at tt_hot | 306 | 307 | 2026-12-24 18:27 UTC |
-| tt_hot | control | control_tt | MISSED (exit 1) | control: missed on the schematic: 2 checks (at most 0) at tt_hot | 838 | 839 | 2026-12-24 19:42 UTC |
+| tt_hot | control | control_tt | MISSED (exit 1) | control: missed on the schematic: 2 checks (at most 0) at tt_hot | 587 | 588 | 2026-12-25 00:03 UTC |
 | tt_hot | replica | replica_tt | met | replica_rdet0: met on the schematic: 744.765 ps (at least 0) at tt_hot<br>replica_rdet1: met on the schematic: 743.146 ps (at least 0) at tt_hot<br>replica_bl0: met on the schematic: 0.458626 (at most 0.5) at tt_hot<br>replica_bl1: met on the schematic: 1.02689 (at least 0.5) at tt_hot | 16 | 17 | 2026-12-24 20:02 UTC |
 | tt_hot | sense amp with replica | read_margin | met | sense_margin: met on the schematic: 265.616 mV (at least 150) at tt_hot | 21 | 22 | 2026-12-24 20:01 UTC |
 
@@ -901,13 +903,13 @@ i_idle_na = 285.609
 
 <!-- end run -->
 
-<!-- run {"bench": "control_tt", "corner": "fs_cold_lv", "result": "MISSED (exit 1)", "cpu_s": 842, "wall_s": 843, "runs": 1, "runs_without_time": 0, "date": "2026-12-24 19:14 UTC", "git": "196de4181462db7fee47ecebd71f5e0a0c785a4f, cells and benches: M benches/active_current.sp; M benches/checkerboard.sp; M benches/checkerboard_inverse.sp; M benches/gen_macro.py; M benches/read_access.sp; M benches/sleep.sp; M benches/standby.sp; M benches/weak_write.sp; M benches/write_read.sp; M cells/column.sp; M cells/gen_core.py; M cells/replica.sp (diff sha256 a3e632a628d1)", "rows": ["control: missed on the schematic: 1 checks (at most 0) at fs_cold_lv"]} -->
+<!-- run {"bench": "control_tt", "corner": "fs_cold_lv", "result": "MISSED (exit 1)", "cpu_s": 693, "wall_s": 694, "runs": 1, "runs_without_time": 0, "date": "2026-12-24 23:40 UTC", "git": "78d41578f879080a8835a26d2d1266e70393d39a, cells and benches: clean", "rows": ["control: missed on the schematic: 1 checks (at most 0) at fs_cold_lv"]} -->
 ### control_tt at fs_cold_lv: MISSED (exit 1)
 
-`signoff sim -j 1 signoff/crossings.toml control_tt --corner fs_cold_lv --out build/crossings/control_tt/fs_cold_lv`, 2026-12-24 19:14 UTC, exit 1, 843 s wall, 842 ngspice CPU-s over 1 runs; netlists at 196de4181462db7fee47ecebd71f5e0a0c785a4f, cells and benches: M benches/active_current.sp; M benches/checkerboard.sp; M benches/checkerboard_inverse.sp; M benches/gen_macro.py; M benches/read_access.sp; M benches/sleep.sp; M benches/standby.sp; M benches/weak_write.sp; M benches/write_read.sp; M cells/column.sp; M cells/gen_core.py; M cells/replica.sp (diff sha256 a3e632a628d1).
+`signoff sim -j 1 signoff/crossings.toml control_tt --corner fs_cold_lv --out build/crossings/control_tt/fs_cold_lv`, 2026-12-24 23:40 UTC, exit 1, 694 s wall, 693 ngspice CPU-s over 1 runs; netlists at 78d41578f879080a8835a26d2d1266e70393d39a, cells and benches: clean.
 
 ```
-control_tt fs_cold_lv: tck1=1.02e-08, gck1=1.0378e-08, fck1=1.0488e-08, we_r1=1.1444e-08, we_f1=1.5683e-08, wl_r1=1.1899e-08, wl_f1=1.5074e-08, wa_r1=1.2192e-08, wa_f1=1.4478e-08, go_f1=1.5357e-08, w1_sae=0.0031747, w1_rwl=2.8734e-06, pre_r1=1.1113e-08, pre_f1=1.613e-08, tck2=2.02e-08, pre_f2=2.5894e-08, pre_r2=2.1116e-08, wl_r2=2.1438e-08, wl_f2=2.2579e-08, rwl_r2=2.1395e-08, rwl_f2=2.3348e-08, rdet_r2=2.2082e-08, sae_r2=2.2275e-08, sae_f2=2.3268e-08, go_f2=2.535e-08, r2_we=0.0028021, r2_wa=0.00051772, a3_wa=0.00079559, a3_wl=1.1092, a3_we=1.1079 and 81 more
+control_tt fs_cold_lv: tck1=1.0199e-08, gck1=1.038e-08, fck1=1.0494e-08, we_r1=1.1449e-08, we_f1=1.5691e-08, wl_r1=1.1905e-08, wl_f1=1.5082e-08, wa_r1=1.2198e-08, wa_f1=1.4486e-08, go_f1=1.5366e-08, w1_sae=0.0031633, w1_rwl=2.8422e-06, pre_r1=1.1119e-08, pre_f1=1.6138e-08, tck2=2.0199e-08, pre_f2=2.5893e-08, pre_r2=2.1116e-08, wl_r2=2.1437e-08, wl_f2=2.2578e-08, rwl_r2=2.1395e-08, rwl_f2=2.3347e-08, rdet_r2=2.2081e-08, sae_r2=2.2275e-08, sae_f2=2.3268e-08, go_f2=2.5349e-08, r2_we=0.0028527, r2_wa=0.00051815, a3_wa=0.00079637, a3_wl=1.1084, a3_we=1.1076 and 81 more
 row control, missed on the schematic: 1 checks (at most 0) at fs_cold_lv
 Not a sign-off. Schematic of sg13g2_or2_1, sg13g2_buf_4, sg13g2_buf_2, sg13g2_buf_1, control and 7 more; runs in build/crossings/control_tt/fs_cold_lv/spec
 ```
@@ -916,97 +918,115 @@ Figures and FAIL lines of its run.log:
 
 ```
 FAIL WLEN not ended right after SAE, or RWLEN ended before SAE
-t_clk_gclk_ns = 0.17852
-t_clk_fck_ns = 0.28848
-t_clk_pre_ns = 0.91674
-t_sae_pre_end_ns = 2.62553
-t_pre_we_write_ns = 0.33045
-t_we_pre_end_ns = 0.4468
+t_clk_gclk_ns = 0.18069
+t_clk_fck_ns = 0.29454
+t_clk_pre_ns = 0.91667
+t_sae_pre_end_ns = 2.62499
+t_pre_we_write_ns = 0.33033
+t_we_pre_end_ns = 0.44687
 t_pre_wl_gap_ns = 0.32124
-t_clk_wlen_ns = 1.23798
-t_rwl_wl_skew_ns = -0.04219
-t_rwl_rdet_ns = 0.68625
-t_rdet_sae_ns = 0.19341
-t_clk_sae_ns = 2.07545
+t_clk_wlen_ns = 1.23791
+t_rwl_wl_skew_ns = -0.04218
+t_rwl_rdet_ns = 0.68624
+t_rdet_sae_ns = 0.1934
+t_clk_sae_ns = 2.07537
 t_sae_width_ns = 0.99338
-t_sae_wl_off_ns = 0.30357
-t_clk_done_read_ns = 5.15041
-t_clk_we_ns = 1.24398
-t_clk_wlen_write_ns = 1.69963
-t_wl_write_ns = 3.1746
-t_wa_width_ns = 2.28665
-t_wa_lead_ns = 0.29264
-t_wa_tail_ns = 0.59531
-t_we_lead_ns = 0.45565
-t_we_lag_ns = 0.60909
-t_clk_done_write_ns = 5.15751
-t_wl_write_sleep_ns = 3.17331
-t_wa_width_sleep_ns = 2.29246
-t_gclk_min_ns = 5.00997
-t_fck_min_ns = 4.93652
-en_clk_max_mv = 1.3001
-sleep_bump_mv = 52.0889
-q_seq_pc = 13.3369
+t_sae_wl_off_ns = 0.30358
+t_clk_done_read_ns = 5.15002
+t_clk_we_ns = 1.24963
+t_clk_wlen_write_ns = 1.70567
+t_wl_write_ns = 3.17695
+t_wa_width_ns = 2.28859
+t_wa_lead_ns = 0.29267
+t_wa_tail_ns = 0.59569
+t_we_lead_ns = 0.45604
+t_we_lag_ns = 0.60912
+t_clk_done_write_ns = 5.16609
+t_wl_write_sleep_ns = 3.17291
+t_wa_width_sleep_ns = 2.29269
+t_gclk_min_ns = 5.00885
+t_fck_min_ns = 4.93139
+en_clk_max_mv = 1.29926
+sleep_bump_mv = 51.7302
+q_seq_pc = 13.3347
 n_gclk = 9
 n_fck = 7
 n_runt = 0
 n_toggle_sleep = 0
-i_leak_stopped_na = 5.08181
-i_leak_na = 3.41342
+i_leak_stopped_na = 5.08182
+i_leak_na = 3.41338
 n_toggle_standby = 0
 errors = 1
 ```
 
 <!-- end run -->
 
-<!-- run {"bench": "control_tt", "corner": "sf_cold_lv", "result": "FAILED: not measured (exit 1)", "cpu_s": 133, "wall_s": 135, "runs": 1, "runs_without_time": 0, "date": "2026-12-24 19:14 UTC", "git": "196de4181462db7fee47ecebd71f5e0a0c785a4f, cells and benches: M benches/active_current.sp; M benches/checkerboard.sp; M benches/checkerboard_inverse.sp; M benches/gen_macro.py; M benches/read_access.sp; M benches/sleep.sp; M benches/standby.sp; M benches/weak_write.sp; M benches/write_read.sp; M cells/column.sp; M cells/gen_core.py; M cells/replica.sp (diff sha256 a3e632a628d1)", "rows": ["control: not measured: 1 of 1 runs gave no value: at sf_cold_lv, ngspice: Error: Transient op failed, timestep too small, Error: The operating point could not be simulated successfully. and 133 more; see build/crossings/control_tt/sf_cold_lv/spec/control_tt/sf_cold_lv/run.log"]} -->
-### control_tt at sf_cold_lv: FAILED: not measured (exit 1)
+<!-- run {"bench": "control_tt", "corner": "sf_cold_lv", "result": "MISSED (exit 1)", "cpu_s": 686, "wall_s": 687, "runs": 1, "runs_without_time": 0, "date": "2026-12-24 23:40 UTC", "git": "78d41578f879080a8835a26d2d1266e70393d39a, cells and benches: clean", "rows": ["control: missed on the schematic: 2 checks (at most 0) at sf_cold_lv"]} -->
+### control_tt at sf_cold_lv: MISSED (exit 1)
 
-`signoff sim -j 1 signoff/crossings.toml control_tt --corner sf_cold_lv --out build/crossings/control_tt/sf_cold_lv`, 2026-12-24 19:14 UTC, exit 1, 135 s wall, 133 ngspice CPU-s over 1 runs; netlists at 196de4181462db7fee47ecebd71f5e0a0c785a4f, cells and benches: M benches/active_current.sp; M benches/checkerboard.sp; M benches/checkerboard_inverse.sp; M benches/gen_macro.py; M benches/read_access.sp; M benches/sleep.sp; M benches/standby.sp; M benches/weak_write.sp; M benches/write_read.sp; M cells/column.sp; M cells/gen_core.py; M cells/replica.sp (diff sha256 a3e632a628d1).
+`signoff sim -j 1 signoff/crossings.toml control_tt --corner sf_cold_lv --out build/crossings/control_tt/sf_cold_lv`, 2026-12-24 23:40 UTC, exit 1, 687 s wall, 686 ngspice CPU-s over 1 runs; netlists at 78d41578f879080a8835a26d2d1266e70393d39a, cells and benches: clean.
 
 ```
-control_tt sf_cold_lv: ngspice: Error: Transient op failed, timestep too small, Error: The operating point could not be simulated successfully. and 133 more; see build/crossings/control_tt/sf_cold_lv/spec/control_tt/sf_cold_lv/run.log
-row control, not measured: 1 of 1 runs gave no value: at sf_cold_lv, ngspice: Error: Transient op failed, timestep too small, Error: The operating point could not be simulated successfully. and 133 more; see build/crossings/control_tt/sf_cold_lv/spec/control_tt/sf_cold_lv/run.log
+control_tt sf_cold_lv: tck1=1.0206e-08, gck1=1.0393e-08, fck1=1.0514e-08, we_r1=1.1461e-08, we_f1=1.5771e-08, wl_r1=1.1928e-08, wl_f1=1.5173e-08, wa_r1=1.2238e-08, wa_f1=1.456e-08, go_f1=1.545e-08, w1_sae=0.0039528, w1_rwl=2.6888e-06, pre_r1=1.1128e-08, pre_f1=1.6196e-08, tck2=2.0207e-08, pre_f2=2.5944e-08, pre_r2=2.1125e-08, wl_r2=2.1443e-08, wl_f2=2.2592e-08, rwl_r2=2.14e-08, rwl_f2=2.3374e-08, rdet_r2=2.209e-08, sae_r2=2.2275e-08, sae_f2=2.3301e-08, go_f2=2.5432e-08, r2_we=0.003684, r2_wa=0.00041641, a3_wa=0.0008986, a3_wl=1.1123, a3_we=1.1111 and 81 more
+row control, missed on the schematic: 2 checks (at most 0) at sf_cold_lv
 Not a sign-off. Schematic of sg13g2_or2_1, sg13g2_buf_4, sg13g2_buf_2, sg13g2_buf_1, control and 7 more; runs in build/crossings/control_tt/sf_cold_lv/spec
 ```
 
 Figures and FAIL lines of its run.log:
 
 ```
-FAIL write WL pulse shorter than 1.5 ns
-FAIL WA rises less than 0.1 ns after WLEN
-FAIL WA falls less than 0.3 ns before WLEN
-FAIL WE does not span WLEN
-FAIL PRE_N not high across WE and WLEN in a write
-FAIL PRE_N low before SAE, WLEN or RWLEN fell
-FAIL WLEN less than 0.1 ns after PRE_N rises
-FAIL SAE not after RDET
 FAIL SAE width
-FAIL first read after SLEEP
-FAIL write after SLEEP
-FAIL read at 110 ns
-FAIL GCLK rises 0 times (9 expected)
-FAIL the flops' clock rises 0 times (7 expected)
-FAIL 6 measures failed: no timing figure printed
-n_gclk = 0
-n_fck = 0
+FAIL WLEN not ended right after SAE, or RWLEN ended before SAE
+t_clk_gclk_ns = 0.18677
+t_clk_fck_ns = 0.30815
+t_clk_pre_ns = 0.9177
+t_sae_pre_end_ns = 2.64303
+t_pre_we_write_ns = 0.33347
+t_we_pre_end_ns = 0.42538
+t_pre_wl_gap_ns = 0.31836
+t_clk_wlen_ns = 1.23606
+t_rwl_wl_skew_ns = -0.04373
+t_rwl_rdet_ns = 0.69051
+t_rdet_sae_ns = 0.18434
+t_clk_sae_ns = 2.06718
+t_sae_width_ns = 1.02627
+t_sae_wl_off_ns = 0.31779
+t_clk_done_read_ns = 5.22487
+t_clk_we_ns = 1.2556
+t_clk_wlen_write_ns = 1.72212
+t_wl_write_ns = 3.2446
+t_wa_width_ns = 2.32195
+t_wa_lead_ns = 0.31008
+t_wa_tail_ns = 0.61257
+t_we_lead_ns = 0.46652
+t_we_lag_ns = 0.59844
+t_clk_done_write_ns = 5.24386
+t_wl_write_sleep_ns = 3.23911
+t_wa_width_sleep_ns = 2.31838
+t_gclk_min_ns = 4.97064
+t_fck_min_ns = 4.88306
+en_clk_max_mv = 1.40237
+sleep_bump_mv = 48.5149
+q_seq_pc = 13.5535
+n_gclk = 9
+n_fck = 7
 n_runt = 0
 n_toggle_sleep = 0
-FAIL a standby measure failed: no current printed
+i_leak_stopped_na = 4.98065
+i_leak_na = 14.9353
 n_toggle_standby = 0
-errors = 16
-139 distinct ngspice error lines, first: Error: &vh: no such variable.
+errors = 2
 ```
 
 <!-- end run -->
 
-<!-- run {"bench": "control_tt", "corner": "ff_hot_lv", "result": "MISSED (exit 1)", "cpu_s": 797, "wall_s": 798, "runs": 1, "runs_without_time": 0, "date": "2026-12-24 19:14 UTC", "git": "196de4181462db7fee47ecebd71f5e0a0c785a4f, cells and benches: M benches/active_current.sp; M benches/checkerboard.sp; M benches/checkerboard_inverse.sp; M benches/gen_macro.py; M benches/read_access.sp; M benches/sleep.sp; M benches/standby.sp; M benches/weak_write.sp; M benches/write_read.sp; M cells/column.sp; M cells/gen_core.py; M cells/replica.sp (diff sha256 a3e632a628d1)", "rows": ["control: missed on the schematic: 2 checks (at most 0) at ff_hot_lv"]} -->
+<!-- run {"bench": "control_tt", "corner": "ff_hot_lv", "result": "MISSED (exit 1)", "cpu_s": 610, "wall_s": 611, "runs": 1, "runs_without_time": 0, "date": "2026-12-24 23:40 UTC", "git": "78d41578f879080a8835a26d2d1266e70393d39a, cells and benches: clean", "rows": ["control: missed on the schematic: 2 checks (at most 0) at ff_hot_lv"]} -->
 ### control_tt at ff_hot_lv: MISSED (exit 1)
 
-`signoff sim -j 1 signoff/crossings.toml control_tt --corner ff_hot_lv --out build/crossings/control_tt/ff_hot_lv`, 2026-12-24 19:14 UTC, exit 1, 798 s wall, 797 ngspice CPU-s over 1 runs; netlists at 196de4181462db7fee47ecebd71f5e0a0c785a4f, cells and benches: M benches/active_current.sp; M benches/checkerboard.sp; M benches/checkerboard_inverse.sp; M benches/gen_macro.py; M benches/read_access.sp; M benches/sleep.sp; M benches/standby.sp; M benches/weak_write.sp; M benches/write_read.sp; M cells/column.sp; M cells/gen_core.py; M cells/replica.sp (diff sha256 a3e632a628d1).
+`signoff sim -j 1 signoff/crossings.toml control_tt --corner ff_hot_lv --out build/crossings/control_tt/ff_hot_lv`, 2026-12-24 23:40 UTC, exit 1, 611 s wall, 610 ngspice CPU-s over 1 runs; netlists at 78d41578f879080a8835a26d2d1266e70393d39a, cells and benches: clean.
 
 ```
-control_tt ff_hot_lv: tck1=1.0171e-08, gck1=1.0319e-08, fck1=1.042e-08, we_r1=1.1168e-08, we_f1=1.5376e-08, wl_r1=1.1651e-08, wl_f1=1.4901e-08, wa_r1=1.1897e-08, wa_f1=1.4302e-08, go_f1=1.5117e-08, w1_sae=0.0052589, w1_rwl=2.3168e-05, pre_r1=1.0903e-08, pre_f1=1.5706e-08, tck2=2.0171e-08, pre_f2=2.5529e-08, pre_r2=2.0904e-08, wl_r2=2.1158e-08, wl_f2=2.218e-08, rwl_r2=2.1122e-08, rwl_f2=2.3027e-08, rdet_r2=2.1782e-08, sae_r2=2.1932e-08, sae_f2=2.2969e-08, go_f2=2.5117e-08, r2_we=0.0047895, r2_wa=0.00049894, a3_wa=0.00097733, a3_wl=1.0985, a3_we=1.1011 and 81 more
+control_tt ff_hot_lv: tck1=1.0171e-08, gck1=1.0319e-08, fck1=1.042e-08, we_r1=1.1168e-08, we_f1=1.5378e-08, wl_r1=1.1651e-08, wl_f1=1.4903e-08, wa_r1=1.1897e-08, wa_f1=1.4303e-08, go_f1=1.5119e-08, w1_sae=0.0051309, w1_rwl=2.317e-05, pre_r1=1.0903e-08, pre_f1=1.5708e-08, tck2=2.0171e-08, pre_f2=2.5529e-08, pre_r2=2.0904e-08, wl_r2=2.1158e-08, wl_f2=2.2181e-08, rwl_r2=2.1122e-08, rwl_f2=2.3027e-08, rdet_r2=2.1782e-08, sae_r2=2.1932e-08, sae_f2=2.297e-08, go_f2=2.5117e-08, r2_we=0.0048444, r2_wa=0.00049249, a3_wa=0.0009769, a3_wl=1.0993, a3_we=1.101 and 81 more
 row control, missed on the schematic: 2 checks (at most 0) at ff_hot_lv
 Not a sign-off. Schematic of sg13g2_or2_1, sg13g2_buf_4, sg13g2_buf_2, sg13g2_buf_1, control and 7 more; runs in build/crossings/control_tt/ff_hot_lv/spec
 ```
@@ -1016,109 +1036,114 @@ Figures and FAIL lines of its run.log:
 ```
 FAIL SAE width
 t_clk_gclk_ns = 0.14848
-t_clk_fck_ns = 0.24917
+t_clk_fck_ns = 0.24908
 t_clk_pre_ns = 0.73314
-t_sae_pre_end_ns = 2.55994
-t_pre_we_write_ns = 0.26509
-t_we_pre_end_ns = 0.33005
-t_pre_wl_gap_ns = 0.25441
-t_clk_wlen_ns = 0.98755
-t_rwl_wl_skew_ns = -0.03638
+t_sae_pre_end_ns = 2.55982
+t_pre_we_write_ns = 0.2651
+t_we_pre_end_ns = 0.33004
+t_pre_wl_gap_ns = 0.25439
+t_clk_wlen_ns = 0.98753
+t_rwl_wl_skew_ns = -0.03637
 t_rwl_rdet_ns = 0.65991
-t_rdet_sae_ns = 0.15044
-t_clk_sae_ns = 1.76152
-t_sae_width_ns = 1.03703
-t_sae_wl_off_ns = 0.2481
-t_clk_done_read_ns = 4.94593
-t_clk_we_ns = 0.99724
-t_clk_wlen_write_ns = 1.48033
-t_wl_write_ns = 3.24968
-t_wa_width_ns = 2.405
+t_rdet_sae_ns = 0.15043
+t_clk_sae_ns = 1.7615
+t_sae_width_ns = 1.03717
+t_sae_wl_off_ns = 0.24811
+t_clk_done_read_ns = 4.94581
+t_clk_we_ns = 0.99715
+t_clk_wlen_write_ns = 1.48024
+t_wl_write_ns = 3.25175
+t_wa_width_ns = 2.40644
 t_wa_lead_ns = 0.24583
-t_wa_tail_ns = 0.59885
+t_wa_tail_ns = 0.59948
 t_we_lead_ns = 0.48309
-t_we_lag_ns = 0.47569
-t_clk_done_write_ns = 4.94594
-t_wl_write_sleep_ns = 3.249
-t_wa_width_sleep_ns = 2.40487
-t_gclk_min_ns = 4.97864
-t_fck_min_ns = 4.90993
-en_clk_max_mv = 2.04105
-sleep_bump_mv = 49.6951
-q_seq_pc = 14.6114
+t_we_lag_ns = 0.47556
+t_clk_done_write_ns = 4.94796
+t_wl_write_sleep_ns = 3.25104
+t_wa_width_sleep_ns = 2.40605
+t_gclk_min_ns = 4.97843
+t_fck_min_ns = 4.90985
+en_clk_max_mv = 2.04035
+sleep_bump_mv = 48.9016
+q_seq_pc = 14.6094
 n_gclk = 9
 n_fck = 7
 n_runt = 0
 n_toggle_sleep = 0
 FAIL control leakage in SLEEP above the 40 nA share of its group
-i_leak_stopped_na = 3706.01
-i_leak_na = 3749.09
+i_leak_stopped_na = 3704.97
+i_leak_na = 3748.05
 n_toggle_standby = 0
 errors = 2
 ```
 
 <!-- end run -->
 
-<!-- run {"bench": "control_tt", "corner": "ff_cold_hv", "result": "FAILED: not measured (exit 1)", "cpu_s": 0, "wall_s": 1801, "runs": 1, "runs_without_time": 1, "date": "2026-12-24 19:16 UTC", "git": "196de4181462db7fee47ecebd71f5e0a0c785a4f, cells and benches: M benches/active_current.sp; M benches/checkerboard.sp; M benches/checkerboard_inverse.sp; M benches/gen_macro.py; M benches/read_access.sp; M benches/sleep.sp; M benches/standby.sp; M benches/weak_write.sp; M benches/write_read.sp; M cells/column.sp; M cells/gen_core.py; M cells/replica.sp (diff sha256 a3e632a628d1)", "rows": ["control: not measured: 1 of 1 runs gave no value: at ff_cold_hv, ngspice had not finished after 30 minutes (patience = 3 triples every time-out); see build/crossings/control_tt/ff_cold_hv/spec/control_tt/ff_cold_hv/run.log"]} -->
-### control_tt at ff_cold_hv: FAILED: not measured (exit 1)
+<!-- run {"bench": "control_tt", "corner": "ff_cold_hv", "result": "MISSED (exit 1)", "cpu_s": 750, "wall_s": 751, "runs": 1, "runs_without_time": 0, "date": "2026-12-24 23:51 UTC", "git": "78d41578f879080a8835a26d2d1266e70393d39a, cells and benches: clean", "rows": ["control: missed on the schematic: 1 checks (at most 0) at ff_cold_hv"]} -->
+### control_tt at ff_cold_hv: MISSED (exit 1)
 
-`signoff sim -j 1 signoff/crossings.toml control_tt --corner ff_cold_hv --out build/crossings/control_tt/ff_cold_hv`, 2026-12-24 19:16 UTC, exit 1, 1801 s wall, 0 ngspice CPU-s over 1 runs (1 with no time line); netlists at 196de4181462db7fee47ecebd71f5e0a0c785a4f, cells and benches: M benches/active_current.sp; M benches/checkerboard.sp; M benches/checkerboard_inverse.sp; M benches/gen_macro.py; M benches/read_access.sp; M benches/sleep.sp; M benches/standby.sp; M benches/weak_write.sp; M benches/write_read.sp; M cells/column.sp; M cells/gen_core.py; M cells/replica.sp (diff sha256 a3e632a628d1).
+`signoff sim -j 1 signoff/crossings.toml control_tt --corner ff_cold_hv --out build/crossings/control_tt/ff_cold_hv`, 2026-12-24 23:51 UTC, exit 1, 751 s wall, 750 ngspice CPU-s over 1 runs; netlists at 78d41578f879080a8835a26d2d1266e70393d39a, cells and benches: clean.
 
 ```
-control_tt ff_cold_hv: ngspice had not finished after 30 minutes (patience = 3 triples every time-out); see build/crossings/control_tt/ff_cold_hv/spec/control_tt/ff_cold_hv/run.log
-row control, not measured: 1 of 1 runs gave no value: at ff_cold_hv, ngspice had not finished after 30 minutes (patience = 3 triples every time-out); see build/crossings/control_tt/ff_cold_hv/spec/control_tt/ff_cold_hv/run.log
+control_tt ff_cold_hv: tck1=1.0125e-08, gck1=1.022e-08, fck1=1.0285e-08, we_r1=1.0777e-08, we_f1=1.3298e-08, wl_r1=1.1057e-08, wl_f1=1.2984e-08, wa_r1=1.1214e-08, wa_f1=1.2627e-08, go_f1=1.3126e-08, w1_sae=0.0056835, w1_rwl=5.7885e-06, pre_r1=1.0604e-08, pre_f1=1.3517e-08, tck2=2.0125e-08, pre_f2=2.3394e-08, pre_r2=2.0603e-08, wl_r2=2.0769e-08, wl_f2=2.1403e-08, rwl_r2=2.0745e-08, rwl_f2=2.1892e-08, rdet_r2=2.1144e-08, sae_r2=2.1243e-08, sae_f2=2.1855e-08, go_f2=2.3121e-08, r2_we=0.0051569, r2_wa=0.00063064, a3_wa=0.0012271, a3_wl=1.3491, a3_we=1.3498 and 81 more
+row control, missed on the schematic: 1 checks (at most 0) at ff_cold_hv
 Not a sign-off. Schematic of sg13g2_or2_1, sg13g2_buf_4, sg13g2_buf_2, sg13g2_buf_1, control and 7 more; runs in build/crossings/control_tt/ff_cold_hv/spec
 ```
 
 Figures and FAIL lines of its run.log:
 
 ```
-t_clk_gclk_ns = 0.09479
-t_clk_fck_ns = 0.15766
-t_clk_pre_ns = 0.47838
-t_sae_pre_end_ns = 1.53901
-t_pre_we_write_ns = 0.17278
+t_clk_gclk_ns = 0.0956
+t_clk_fck_ns = 0.16024
+t_clk_pre_ns = 0.4784
+t_sae_pre_end_ns = 1.53916
+t_pre_we_write_ns = 0.17271
 t_we_pre_end_ns = 0.21935
-t_pre_wl_gap_ns = 0.16547
-t_clk_wlen_ns = 0.64385
-t_rwl_wl_skew_ns = -0.02367
+t_pre_wl_gap_ns = 0.16538
+t_clk_wlen_ns = 0.64378
+t_rwl_wl_skew_ns = -0.02366
 t_rwl_rdet_ns = 0.39875
-t_rdet_sae_ns = 0.09904
-t_clk_sae_ns = 1.11797
-t_sae_width_ns = 0.6116
-t_sae_wl_off_ns = 0.1599
-t_clk_done_read_ns = 2.9962
-t_clk_we_ns = 0.64995
-t_clk_wlen_write_ns = 0.92942
-t_wl_write_ns = 1.92738
+t_rdet_sae_ns = 0.09893
+t_clk_sae_ns = 1.1178
+t_sae_width_ns = 0.61198
+t_sae_wl_off_ns = 0.16004
+t_clk_done_read_ns = 2.99656
+t_clk_we_ns = 0.65219
+t_clk_wlen_write_ns = 0.93181
+t_wl_write_ns = 1.92696
 t_wa_width_ns = 1.4132
-t_wa_lead_ns = 0.15732
-t_wa_tail_ns = 0.35686
-t_we_lead_ns = 0.27947
-t_we_lag_ns = 0.31395
-t_clk_done_write_ns = 2.99905
-t_wl_write_sleep_ns = 1.92556
-t_wa_width_sleep_ns = 1.41518
-t_gclk_min_ns = 4.99073
-t_fck_min_ns = 4.94937
-en_clk_max_mv = 2.31193
-sleep_bump_mv = 67.011
-q_seq_pc = 17.1306
+t_wa_lead_ns = 0.15734
+t_wa_tail_ns = 0.35642
+t_we_lead_ns = 0.27962
+t_we_lag_ns = 0.31399
+t_clk_done_write_ns = 3.00109
+t_wl_write_sleep_ns = 1.9258
+t_wa_width_sleep_ns = 1.4155
+t_gclk_min_ns = 4.99065
+t_fck_min_ns = 4.94748
+en_clk_max_mv = 2.33988
+sleep_bump_mv = 66.9551
+q_seq_pc = 17.1293
 n_gclk = 9
 n_fck = 7
 n_runt = 0
 n_toggle_sleep = 0
+FAIL control leakage in SLEEP above the 40 nA share of its group
+i_leak_stopped_na = 42.4733
+i_leak_na = 62.2941
+n_toggle_standby = 0
+errors = 1
 ```
 
 <!-- end run -->
 
-<!-- run {"bench": "control_tt", "corner": "ss_hot_hv", "result": "MISSED (exit 1)", "cpu_s": 851, "wall_s": 853, "runs": 1, "runs_without_time": 0, "date": "2026-12-24 19:27 UTC", "git": "85a2ae0a8329ad8d523e95dd69a3075fbe3ad5ba, cells and benches: clean", "rows": ["control: missed on the schematic: 2 checks (at most 0) at ss_hot_hv"]} -->
+<!-- run {"bench": "control_tt", "corner": "ss_hot_hv", "result": "MISSED (exit 1)", "cpu_s": 676, "wall_s": 677, "runs": 1, "runs_without_time": 0, "date": "2026-12-24 23:52 UTC", "git": "78d41578f879080a8835a26d2d1266e70393d39a, cells and benches: clean", "rows": ["control: missed on the schematic: 2 checks (at most 0) at ss_hot_hv"]} -->
 ### control_tt at ss_hot_hv: MISSED (exit 1)
 
-`signoff sim -j 1 signoff/crossings.toml control_tt --corner ss_hot_hv --out build/crossings/control_tt/ss_hot_hv`, 2026-12-24 19:27 UTC, exit 1, 853 s wall, 851 ngspice CPU-s over 1 runs; netlists at 85a2ae0a8329ad8d523e95dd69a3075fbe3ad5ba, cells and benches: clean.
+`signoff sim -j 1 signoff/crossings.toml control_tt --corner ss_hot_hv --out build/crossings/control_tt/ss_hot_hv`, 2026-12-24 23:52 UTC, exit 1, 677 s wall, 676 ngspice CPU-s over 1 runs; netlists at 78d41578f879080a8835a26d2d1266e70393d39a, cells and benches: clean.
 
 ```
-control_tt ss_hot_hv: tck1=1.0178e-08, gck1=1.0329e-08, fck1=1.0417e-08, we_r1=1.12e-08, we_f1=1.5359e-08, wl_r1=1.1659e-08, wl_f1=1.4856e-08, wa_r1=1.1895e-08, wa_f1=1.427e-08, go_f1=1.5084e-08, w1_sae=0.0050841, w1_rwl=3.9966e-06, pre_r1=1.0927e-08, pre_f1=1.5714e-08, tck2=2.0178e-08, pre_f2=2.5515e-08, pre_r2=2.0926e-08, wl_r2=2.119e-08, wl_f2=2.2227e-08, rwl_r2=2.1153e-08, rwl_f2=2.3057e-08, rdet_r2=2.1817e-08, sae_r2=2.1975e-08, sae_f2=2.2993e-08, go_f2=2.5075e-08, r2_we=0.0044064, r2_wa=0.00055088, a3_wa=0.00096822, a3_wl=1.3451, a3_we=1.3447 and 81 more
+control_tt ss_hot_hv: tck1=1.0178e-08, gck1=1.033e-08, fck1=1.0417e-08, we_r1=1.12e-08, we_f1=1.5358e-08, wl_r1=1.1659e-08, wl_f1=1.4855e-08, wa_r1=1.1895e-08, wa_f1=1.4269e-08, go_f1=1.5083e-08, w1_sae=0.0050004, w1_rwl=3.9913e-06, pre_r1=1.0927e-08, pre_f1=1.5713e-08, tck2=2.0178e-08, pre_f2=2.5515e-08, pre_r2=2.0926e-08, wl_r2=2.119e-08, wl_f2=2.2227e-08, rwl_r2=2.1153e-08, rwl_f2=2.3056e-08, rdet_r2=2.1817e-08, sae_r2=2.1974e-08, sae_f2=2.2993e-08, go_f2=2.5075e-08, r2_we=0.0044076, r2_wa=0.00053999, a3_wa=0.00096549, a3_wl=1.3449, a3_we=1.3459 and 81 more
 row control, missed on the schematic: 2 checks (at most 0) at ss_hot_hv
 Not a sign-off. Schematic of sg13g2_or2_1, sg13g2_buf_4, sg13g2_buf_2, sg13g2_buf_1, control and 7 more; runs in build/crossings/control_tt/ss_hot_hv/spec
 ```
@@ -1127,57 +1152,57 @@ Figures and FAIL lines of its run.log:
 
 ```
 FAIL SAE width
-t_clk_gclk_ns = 0.15153
-t_clk_fck_ns = 0.23914
-t_clk_pre_ns = 0.74812
-t_sae_pre_end_ns = 2.52128
-t_pre_we_write_ns = 0.27338
-t_we_pre_end_ns = 0.35447
-t_pre_wl_gap_ns = 0.264
-t_clk_wlen_ns = 1.01212
-t_rwl_wl_skew_ns = -0.03698
-t_rwl_rdet_ns = 0.6638
-t_rdet_sae_ns = 0.15799
-t_clk_sae_ns = 1.79693
-t_sae_width_ns = 1.01829
-t_sae_wl_off_ns = 0.25202
-t_clk_done_read_ns = 4.89703
-t_clk_we_ns = 1.02236
-t_clk_wlen_write_ns = 1.48102
-t_wl_write_ns = 3.19731
-t_wa_width_ns = 2.37468
-t_wa_lead_ns = 0.23624
-t_wa_tail_ns = 0.58639
-t_we_lead_ns = 0.45866
-t_we_lag_ns = 0.50278
-t_clk_done_write_ns = 4.90584
-t_wl_write_sleep_ns = 3.19548
-t_wa_width_sleep_ns = 2.3771
-t_gclk_min_ns = 4.99117
-t_fck_min_ns = 4.93387
-en_clk_max_mv = 1.84334
-sleep_bump_mv = 64.2807
-q_seq_pc = 16.4917
+t_clk_gclk_ns = 0.1518
+t_clk_fck_ns = 0.23927
+t_clk_pre_ns = 0.74836
+t_sae_pre_end_ns = 2.52141
+t_pre_we_write_ns = 0.27313
+t_we_pre_end_ns = 0.35456
+t_pre_wl_gap_ns = 0.26399
+t_clk_wlen_ns = 1.01235
+t_rwl_wl_skew_ns = -0.03721
+t_rwl_rdet_ns = 0.66388
+t_rdet_sae_ns = 0.15732
+t_clk_sae_ns = 1.79634
+t_sae_width_ns = 1.01878
+t_sae_wl_off_ns = 0.25257
+t_clk_done_read_ns = 4.89702
+t_clk_we_ns = 1.0225
+t_clk_wlen_write_ns = 1.48089
+t_wl_write_ns = 3.19637
+t_wa_width_ns = 2.37408
+t_wa_lead_ns = 0.23644
+t_wa_tail_ns = 0.58585
+t_we_lead_ns = 0.45839
+t_we_lag_ns = 0.5028
+t_clk_done_write_ns = 4.90468
+t_wl_write_sleep_ns = 3.19499
+t_wa_width_sleep_ns = 2.37685
+t_gclk_min_ns = 4.99115
+t_fck_min_ns = 4.93402
+en_clk_max_mv = 1.84194
+sleep_bump_mv = 65.0405
+q_seq_pc = 16.4879
 n_gclk = 9
 n_fck = 7
 n_runt = 0
 n_toggle_sleep = 0
 FAIL control leakage in SLEEP above the 40 nA share of its group
-i_leak_stopped_na = 145.258
-i_leak_na = 170.017
+i_leak_stopped_na = 143.994
+i_leak_na = 168.754
 n_toggle_standby = 0
 errors = 2
 ```
 
 <!-- end run -->
 
-<!-- run {"bench": "control_tt", "corner": "tt_cold", "result": "met", "cpu_s": 912, "wall_s": 914, "runs": 1, "runs_without_time": 0, "date": "2026-12-24 19:28 UTC", "git": "85a2ae0a8329ad8d523e95dd69a3075fbe3ad5ba, cells and benches: clean", "rows": ["control: met on the schematic: 0 checks (at most 0) at tt_cold"]} -->
+<!-- run {"bench": "control_tt", "corner": "tt_cold", "result": "met", "cpu_s": 710, "wall_s": 711, "runs": 1, "runs_without_time": 0, "date": "2026-12-24 23:52 UTC", "git": "78d41578f879080a8835a26d2d1266e70393d39a, cells and benches: clean", "rows": ["control: met on the schematic: 0 checks (at most 0) at tt_cold"]} -->
 ### control_tt at tt_cold: met
 
-`signoff sim -j 1 signoff/crossings.toml control_tt --corner tt_cold --out build/crossings/control_tt/tt_cold`, 2026-12-24 19:28 UTC, exit 0, 914 s wall, 912 ngspice CPU-s over 1 runs; netlists at 85a2ae0a8329ad8d523e95dd69a3075fbe3ad5ba, cells and benches: clean.
+`signoff sim -j 1 signoff/crossings.toml control_tt --corner tt_cold --out build/crossings/control_tt/tt_cold`, 2026-12-24 23:52 UTC, exit 0, 711 s wall, 710 ngspice CPU-s over 1 runs; netlists at 78d41578f879080a8835a26d2d1266e70393d39a, cells and benches: clean.
 
 ```
-control_tt tt_cold: tck1=1.0166e-08, gck1=1.0305e-08, fck1=1.039e-08, we_r1=1.1124e-08, we_f1=1.4551e-08, wl_r1=1.1492e-08, wl_f1=1.4084e-08, wa_r1=1.1722e-08, wa_f1=1.36e-08, go_f1=1.4299e-08, w1_sae=0.004126, w1_rwl=3.4478e-06, pre_r1=1.0868e-08, pre_f1=1.4886e-08, tck2=2.0165e-08, pre_f2=2.4704e-08, pre_r2=2.0869e-08, wl_r2=2.1114e-08, wl_f2=2.2014e-08, rwl_r2=2.1081e-08, rwl_f2=2.2654e-08, rdet_r2=2.1631e-08, sae_r2=2.1778e-08, sae_f2=2.2596e-08, go_f2=2.4295e-08, r2_we=0.0037001, r2_wa=0.00054426, a3_wa=0.00097777, a3_wl=1.2313, a3_we=1.2299 and 81 more
+control_tt tt_cold: tck1=1.0166e-08, gck1=1.0306e-08, fck1=1.0395e-08, we_r1=1.1128e-08, we_f1=1.4555e-08, wl_r1=1.1496e-08, wl_f1=1.4087e-08, wa_r1=1.1727e-08, wa_f1=1.3604e-08, go_f1=1.4303e-08, w1_sae=0.004126, w1_rwl=3.3822e-06, pre_r1=1.0872e-08, pre_f1=1.4889e-08, tck2=2.0166e-08, pre_f2=2.4704e-08, pre_r2=2.0869e-08, wl_r2=2.1115e-08, wl_f2=2.2014e-08, rwl_r2=2.1081e-08, rwl_f2=2.2654e-08, rdet_r2=2.1632e-08, sae_r2=2.1778e-08, sae_f2=2.2596e-08, go_f2=2.4296e-08, r2_we=0.003662, r2_wa=0.00054431, a3_wa=0.00097792, a3_wl=1.2298, a3_we=1.2307 and 81 more
 row control, met on the schematic: 0 checks (at most 0) at tt_cold
 Not a sign-off. Schematic of sg13g2_or2_1, sg13g2_buf_4, sg13g2_buf_2, sg13g2_buf_1, control and 7 more; runs in build/crossings/control_tt/tt_cold/spec
 ```
@@ -1185,12 +1210,12 @@ Not a sign-off. Schematic of sg13g2_or2_1, sg13g2_buf_4, sg13g2_buf_2, sg13g2_bu
 Figures and FAIL lines of its run.log:
 
 ```
-t_clk_gclk_ns = 0.13859
-t_clk_fck_ns = 0.22419
+t_clk_gclk_ns = 0.14045
+t_clk_fck_ns = 0.22894
 t_clk_pre_ns = 0.70372
-t_sae_pre_end_ns = 2.10817
-t_pre_we_write_ns = 0.25622
-t_we_pre_end_ns = 0.33413
+t_sae_pre_end_ns = 2.10803
+t_pre_we_write_ns = 0.25641
+t_we_pre_end_ns = 0.33401
 t_pre_wl_gap_ns = 0.24531
 t_clk_wlen_ns = 0.94903
 t_rwl_wl_skew_ns = -0.03355
@@ -1198,24 +1223,24 @@ t_rwl_rdet_ns = 0.55072
 t_rdet_sae_ns = 0.14616
 t_clk_sae_ns = 1.61236
 t_sae_width_ns = 0.81798
-t_sae_wl_off_ns = 0.23632
-t_clk_done_read_ns = 4.12994
-t_clk_we_ns = 0.95777
-t_clk_wlen_write_ns = 1.32598
-t_wl_write_ns = 2.59176
-t_wa_width_ns = 1.87844
-t_wa_lead_ns = 0.22983
-t_wa_tail_ns = 0.48349
-t_we_lead_ns = 0.36821
-t_we_lag_ns = 0.46765
-t_clk_done_write_ns = 4.13301
-t_wl_write_sleep_ns = 2.5885
-t_wa_width_sleep_ns = 1.88153
-t_gclk_min_ns = 4.99584
-t_fck_min_ns = 4.93875
-en_clk_max_mv = 1.57285
-sleep_bump_mv = 59.5834
-q_seq_pc = 14.9737
+t_sae_wl_off_ns = 0.23633
+t_clk_done_read_ns = 4.12992
+t_clk_we_ns = 0.96277
+t_clk_wlen_write_ns = 1.3308
+t_wl_write_ns = 2.59104
+t_wa_width_ns = 1.8773
+t_wa_lead_ns = 0.23044
+t_wa_tail_ns = 0.4833
+t_we_lead_ns = 0.36803
+t_we_lag_ns = 0.46768
+t_clk_done_write_ns = 4.13701
+t_wl_write_sleep_ns = 2.58917
+t_wa_width_sleep_ns = 1.88198
+t_gclk_min_ns = 4.99422
+t_fck_min_ns = 4.93413
+en_clk_max_mv = 1.57556
+sleep_bump_mv = 59.4017
+q_seq_pc = 14.9734
 n_gclk = 9
 n_fck = 7
 n_runt = 0
@@ -1228,13 +1253,13 @@ errors = 0
 
 <!-- end run -->
 
-<!-- run {"bench": "control_tt", "corner": "tt_hot", "result": "MISSED (exit 1)", "cpu_s": 838, "wall_s": 839, "runs": 1, "runs_without_time": 0, "date": "2026-12-24 19:42 UTC", "git": "85a2ae0a8329ad8d523e95dd69a3075fbe3ad5ba, cells and benches: clean", "rows": ["control: missed on the schematic: 2 checks (at most 0) at tt_hot"]} -->
+<!-- run {"bench": "control_tt", "corner": "tt_hot", "result": "MISSED (exit 1)", "cpu_s": 587, "wall_s": 588, "runs": 1, "runs_without_time": 0, "date": "2026-12-25 00:03 UTC", "git": "78d41578f879080a8835a26d2d1266e70393d39a, cells and benches: clean", "rows": ["control: missed on the schematic: 2 checks (at most 0) at tt_hot"]} -->
 ### control_tt at tt_hot: MISSED (exit 1)
 
-`signoff sim -j 1 signoff/crossings.toml control_tt --corner tt_hot --out build/crossings/control_tt/tt_hot`, 2026-12-24 19:42 UTC, exit 1, 839 s wall, 838 ngspice CPU-s over 1 runs; netlists at 85a2ae0a8329ad8d523e95dd69a3075fbe3ad5ba, cells and benches: clean.
+`signoff sim -j 1 signoff/crossings.toml control_tt --corner tt_hot --out build/crossings/control_tt/tt_hot`, 2026-12-25 00:03 UTC, exit 1, 588 s wall, 587 ngspice CPU-s over 1 runs; netlists at 78d41578f879080a8835a26d2d1266e70393d39a, cells and benches: clean.
 
 ```
-control_tt tt_hot: tck1=1.0173e-08, gck1=1.0322e-08, fck1=1.0416e-08, we_r1=1.118e-08, we_f1=1.5359e-08, wl_r1=1.1651e-08, wl_f1=1.487e-08, wa_r1=1.1891e-08, wa_f1=1.4279e-08, go_f1=1.5092e-08, w1_sae=0.0050786, w1_rwl=7.8255e-06, pre_r1=1.0912e-08, pre_f1=1.5702e-08, tck2=2.0173e-08, pre_f2=2.5516e-08, pre_r2=2.0912e-08, wl_r2=2.1171e-08, wl_f2=2.2199e-08, rwl_r2=2.1135e-08, rwl_f2=2.3035e-08, rdet_r2=2.1795e-08, sae_r2=2.195e-08, sae_f2=2.2975e-08, go_f2=2.5088e-08, r2_we=0.0045491, r2_wa=0.00053525, a3_wa=0.00096292, a3_wl=1.2222, a3_we=1.2237 and 81 more
+control_tt tt_hot: tck1=1.0173e-08, gck1=1.0322e-08, fck1=1.0416e-08, we_r1=1.1181e-08, we_f1=1.536e-08, wl_r1=1.1651e-08, wl_f1=1.4871e-08, wa_r1=1.1891e-08, wa_f1=1.4281e-08, go_f1=1.5093e-08, w1_sae=0.0050332, w1_rwl=7.8219e-06, pre_r1=1.0912e-08, pre_f1=1.5704e-08, tck2=2.0173e-08, pre_f2=2.5517e-08, pre_r2=2.0912e-08, wl_r2=2.1171e-08, wl_f2=2.2199e-08, rwl_r2=2.1135e-08, rwl_f2=2.3035e-08, rdet_r2=2.1795e-08, sae_r2=2.195e-08, sae_f2=2.2975e-08, go_f2=2.5089e-08, r2_we=0.004546, r2_wa=0.000537, a3_wa=0.00099426, a3_wl=1.2221, a3_we=1.2237 and 81 more
 row control, missed on the schematic: 2 checks (at most 0) at tt_hot
 Not a sign-off. Schematic of sg13g2_or2_1, sg13g2_buf_4, sg13g2_buf_2, sg13g2_buf_1, control and 7 more; runs in build/crossings/control_tt/tt_hot/spec
 ```
@@ -1243,44 +1268,44 @@ Figures and FAIL lines of its run.log:
 
 ```
 FAIL SAE width
-t_clk_gclk_ns = 0.14913
-t_clk_fck_ns = 0.24317
-t_clk_pre_ns = 0.73935
-t_sae_pre_end_ns = 2.54121
-t_pre_we_write_ns = 0.26846
-t_we_pre_end_ns = 0.34349
+t_clk_gclk_ns = 0.14916
+t_clk_fck_ns = 0.24324
+t_clk_pre_ns = 0.73907
+t_sae_pre_end_ns = 2.54209
+t_pre_we_write_ns = 0.26886
+t_we_pre_end_ns = 0.34335
 t_pre_wl_gap_ns = 0.25884
-t_clk_wlen_ns = 0.99819
+t_clk_wlen_ns = 0.99791
 t_rwl_wl_skew_ns = -0.03626
 t_rwl_rdet_ns = 0.66064
 t_rdet_sae_ns = 0.15424
-t_clk_sae_ns = 1.77681
+t_clk_sae_ns = 1.77653
 t_sae_width_ns = 1.02549
 t_sae_wl_off_ns = 0.24921
-t_clk_done_read_ns = 4.91521
-t_clk_we_ns = 1.00752
-t_clk_wlen_write_ns = 1.47792
-t_wl_write_ns = 3.21897
-t_wa_width_ns = 2.38801
-t_wa_lead_ns = 0.24001
-t_wa_tail_ns = 0.59095
-t_we_lead_ns = 0.4704
-t_we_lag_ns = 0.48896
-t_clk_done_write_ns = 4.91864
-t_wl_write_sleep_ns = 3.21908
-t_wa_width_sleep_ns = 2.3904
-t_gclk_min_ns = 4.98898
-t_fck_min_ns = 4.92638
-en_clk_max_mv = 1.8895
-sleep_bump_mv = 57.7848
-q_seq_pc = 15.4235
+t_clk_done_read_ns = 4.91579
+t_clk_we_ns = 1.00787
+t_clk_wlen_write_ns = 1.47809
+t_wl_write_ns = 3.22046
+t_wa_width_ns = 2.38969
+t_wa_lead_ns = 0.23981
+t_wa_tail_ns = 0.59096
+t_we_lead_ns = 0.47022
+t_we_lag_ns = 0.48893
+t_clk_done_write_ns = 4.92025
+t_wl_write_sleep_ns = 3.22097
+t_wa_width_sleep_ns = 2.39229
+t_gclk_min_ns = 4.98895
+t_fck_min_ns = 4.92626
+en_clk_max_mv = 1.88289
+sleep_bump_mv = 57.7574
+q_seq_pc = 15.4227
 n_gclk = 9
 n_fck = 7
 n_runt = 0
 n_toggle_sleep = 0
 FAIL control leakage in SLEEP above the 40 nA share of its group
-i_leak_stopped_na = 796.586
-i_leak_na = 835.588
+i_leak_stopped_na = 795.437
+i_leak_na = 834.44
 n_toggle_standby = 0
 errors = 2
 ```
