@@ -310,6 +310,27 @@ stand in `signoff/pending` with their figures.
   remedy for "timestep too small", were not run.
 - Stays pending (`ci_time`) with the CI run's figures.
 
+### control_tt with KLU: the enable latch metastable in the operating point
+
+- Seen: with `.option klu` added to control_tt (for its operating point at sf, -40 C, 1.08 V), the
+  bench still met its row at tt, but its operating point there had EN at 0.61 V (the dlhq's two
+  internal nodes at 0.61 V, supply current 79 uA against 23 nA), and at ff, -40 C, 1.32 V EN
+  changed twice 46 ps apart at the first CLK rise (FAIL the enable latch changed 6 times).
+- Cause: EN, SAME = EN XOR SLEEP and LE = NOR(CLK, SAME) form a loop with a metastable point,
+  which KLU's Newton run reached; the circuit resolves it at the first CLK rise. A nodeset on EN
+  did not move it.
+- Fix: the deck holds EN high in the operating point by .ic (its state with SLEEP low). At tt the
+  operating point is the one without KLU (EN 1.2 V, 23 nA) and the figures are unchanged; the
+  seven crossings ran to their ends (doc/crossings.md).
+
+### The planted assist fault stopped applying
+
+- Seen: the CI run of ec83fb8 failed: the [[fault]] assist_enable_polarity's patch did not apply
+  ("1 out of 1 hunk FAILED"), so no fault was planted and the faults check failed.
+- Cause: comment lines added to cells/control.sp moved the patched line from 197 to 157; the
+  patch's hunk header and context were the old ones.
+- Fix: the patch made again from the current file (`patch --dry-run -p1` applies it).
+
 ## Read path and precharge of the second cut (design review R9 to R12)
 
 Runs (schematic, nominal unless said): `signoff sim signoff/plumram.toml read_margin --corner
