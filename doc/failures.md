@@ -327,7 +327,7 @@ stand in `signoff/pending` with their figures.
 
 - Seen: the CI run of ec83fb8 failed: the [[fault]] assist_enable_polarity's patch did not apply
   ("1 out of 1 hunk FAILED"), so no fault was planted and the faults check failed.
-- Cause: comment lines added to cells/control.sp moved the patched line from 197 to 157; the
+- Cause: comment edits in cells/control.sp moved the patched line from 197 to 157; the
   patch's hunk header and context were the old ones.
 - Fix: the patch made again from the current file (`patch --dry-run -p1` applies it).
 
