@@ -46,7 +46,7 @@ Blocks, one file each in `cells/`: `wacell`, `precharge`, `sense_amp`, `write_dr
 
 ## Results
 
-From `signoff run signoff/plumram.toml` on commit 85a2ae0, verdict OPEN; the whole-macro benches simulate the drawn column from its extraction in all 16 places, the other blocks (control, row decoder, replica) from their schematics with estimated wire loads; the block benches run on schematics (signoff prints "met on the schematic" while any block has no layout).
+From `signoff run signoff/plumram.toml` on commit 371092b, verdict OPEN; the whole-macro benches simulate the drawn column from its extraction in all 16 places, the other blocks (control, row decoder, replica) from their schematics with estimated wire loads; the block benches run on schematics (signoff prints "met on the schematic" while any block has no layout).
 
 | row | bench | status | figure (limit) and corners |
 |---|---|---|---|
@@ -87,15 +87,16 @@ PASS, DRC clean, LVS match, column_rw on the extraction 0 errors at all five cor
 via fault caught by LVS; column.area_um2 = 539.8, wiring 103.3 fF (12.3 fF of it on the bitline).
 `make layout-rules` on its GDS: LU.b worst 2.65 um (limit 20 um), no wide-line spacing violation.
 
-CI took 5,656 s of wall time on that run (Revision 2's budget: 45 minutes, aim 30: missed) and
-600.4 ngspice CPU-minutes (budget 250: missed), summed over corners and samples by
-`scripts/bench_times.py`: checkerboard 9,959 s and checkerboard_inverse 8,458 s (5 corners each),
-sleep 4,585 s, read_access 4,385 s, write1 2,708 s (60 samples), write_read 1,921 s, read_margin
-1,144 s (60 samples), control_tt 819 s, standby 747 s (2 corners), active_current 485 s, decoder_tt
-298 s, weak_write 221 s, hold_drv 148 s (90 samples), column_rw 78 s, read_snm 69 s (150 samples).
-The longest single runs were checkerboard at ss_cold and tt, 2,120 s each. The whole-macro decks
-now simulate the extracted column (write_read at tt: 414 s against 339 s on the schematic, one
-run each under the same load) and the sleep deck has the CLK-stopped-high and wake cases.
+CI took 4,216 s of wall time on that run (Revision 2's budget: 45 minutes, aim 30: missed) and
+437.3 ngspice CPU-minutes (budget 250: missed; `ci_time` in signoff/pending, doc/failures.md "CI
+over its budget"), summed over corners and samples by `scripts/bench_times.py`: checkerboard
+6,475 s and checkerboard_inverse 6,390 s (5 corners each), sleep 4,091 s, read_access 2,270 s,
+write1 1,854 s (60 samples), write_read 1,783 s, read_margin 999 s (60 samples), control_tt 623 s,
+standby 618 s (2 corners), active_current 433 s, decoder_tt 271 s, weak_write 188 s, hold_drv
+136 s (90 samples), column_rw 69 s, read_snm 40 s (150 samples). The longest single run was
+checkerboard at ff_hot, 1,419 s (under the 25-minute line); the checkerboards took 1,163 to 1,419 s
+a corner. The whole-macro decks simulate the extracted column (write_read at tt: 414 s against
+339 s on the schematic, one run each under the same load, on 85a2ae0).
 `benches/replica_tt.sp` and `benches/pin_timing.sp` are design benches with no row, so `signoff
 run` does not run them.
 

@@ -308,7 +308,9 @@ stand in `signoff/pending` with their figures.
   every cell level within 2.3 mV (trap) and 10.3 mV (reltol 2e-3). Neither closes the budget
   (at best about 40 of the 228 CPU-minutes over), and the other corners, where gear was the kit's
   remedy for "timestep too small", were not run.
-- Stays pending (`ci_time`) with the CI run's figures.
+- Result: the CI run of 371092b (attempt 2 in) took 4,216 s and 437.3 CPU-minutes (write1 1,854 s
+  against 2,683, control_tt 623 s against 771), the longest run 1,419 s (checkerboard at ff_hot).
+  Stays pending (`ci_time`).
 
 ### control_tt with KLU: the enable latch metastable in the operating point
 
