@@ -28,11 +28,9 @@ control_tt: plumram control block, cycle sequence, SLEEP clock gating and standb
 *   internal nets counted for transitions while CLK runs.
 
 .param run2=0 np1={1e6 - run2*(1e6 - 4)} t2={1 - run2*(1 - 200u)}
-* KLU (without it the operating point failed at sf, -40 C, 1.08 V) and TMAX 0.1 ns in run 1:
-* at tt the timings moved by at most 4 ps, the SLEEP currents by 1.2 nA, the run took 32% less
+* KLU: without it the op fails at sf, -40 C, 1.08 V (doc/failures.md)
 .option klu
-* The enable latch's loop (EN, SAME, LE) has a metastable operating point, EN at mid-rail, which
-* KLU found at tt (a nodeset did not move it): the op holds EN high, its state with SLEEP low
+* EN held high in the op: the enable latch's loop has a metastable op that KLU finds
 .ic v(xdut.en)={vdd}
 
 * ---- supplies: the control alone on vddc (its current is measured); bench parts on vddb --

@@ -35,7 +35,7 @@ BENCHES = {
     "replica_tt": ("replica", 25),
     "read_margin": ("sense amp with replica", 35),
 }
-MISMATCH = {("read_margin", "sf_cold_lv"): 950}  # Revision 2 of the architecture asks for mismatch here
+MISMATCH = {("read_margin", "sf_cold_lv"): 950}  # architecture Revision 2's mismatch run
 CALL_TIMEOUT_S = 3 * 3600
 ROW = re.compile(r"^row (\S+), (.*)$")
 FIGURE = re.compile(r"^[A-Za-z_]\w* = [-+0-9.eE]+\s*$")
