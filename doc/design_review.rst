@@ -66,7 +66,7 @@ whose part is not built yet says so, and that part stands in ``signoff/pending``
        while CLK is static; faults aimed at short tt rows.
      - ``.ci/run`` prints its own time and each bench's CPU time; the README records them. The
        macro decks needed reltol 1e-3 and KLU to get near the budget (``doc/failures.md``); with
-       the extracted column the checkerboards take 20 to 35 CPU-minutes a corner each, and the
+       the extracted column the checkerboards take 19 to 35 CPU-minutes a corner each, and the
        budget stays open (R13).
    * - R7
      - WADIS sampled by the self-test but live at the core: changed after TSTART, every part fails.

@@ -299,7 +299,8 @@ stand in `signoff/pending` with their figures.
   capacitors.
 - Attempt 2, the block and mismatch benches, kept: write1 runs the 0.64 V end of its search only
   when every halving wrote and keeps Q's ceiling from the last failing halving, 9 transients a
-  sample in place of 11 (tt, 3 samples: the same figures, 107.7 s against 127.3 s);
+  sample in place of 11 (tt, 3 samples: the same figures, 107.7 s against 127.3 s; where the write
+  still completes at VDD - 0.64 V, as at the 125 C crossings, it now runs 10 in place of 3);
   control_tt runs with KLU and TMAX 0.1 ns in its cycle run (tt: timings within 4 ps, SLEEP
   currents within 1.2 nA, 515 s against 756 s). control_tt at reltol 1e-3 was twice as fast but
   moved its timings by 3 to 5% (CLK to the read's end 4.43 to 4.57 ns): not used.
@@ -322,8 +323,9 @@ stand in `signoff/pending` with their figures.
   which KLU's Newton run reached; the circuit resolves it at the first CLK rise. A nodeset on EN
   did not move it.
 - Fix: the deck holds EN high in the operating point by .ic (its state with SLEEP low). At tt the
-  operating point is the one without KLU (EN 1.2 V, 23 nA) and the figures are unchanged; the
-  seven crossings ran to their ends (doc/crossings.md).
+  operating point is the one without KLU (EN 1.2 V, 23 nA), the figures are those of the KLU run
+  without the .ic (within 4 ps and 1.2 nA of the run without KLU), and the seven crossings ran to
+  their ends (doc/crossings.md).
 
 ### The planted assist fault stopped applying
 
