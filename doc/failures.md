@@ -300,7 +300,7 @@ stand in `signoff/pending` with their figures.
 - Attempt 2, the block and mismatch benches, kept: write1 runs the 0.64 V end of its search only
   when every halving wrote and keeps Q's ceiling from the last failing halving, 9 transients a
   sample in place of 11 (tt, 3 samples: the same figures, 107.7 s against 127.3 s; where the write
-  still completes at VDD - 0.64 V, as at the 125 C crossings, it now runs 10 in place of 3);
+  still completes at VDD - 0.64 V (the 125 C crossings, ff -40 C 1.32 V) it now runs 10, not 3);
   control_tt runs with KLU and TMAX 0.1 ns in its cycle run (tt: timings within 4 ps, SLEEP
   currents within 1.2 nA, 515 s against 756 s). control_tt at reltol 1e-3 was twice as fast but
   moved its timings by 3 to 5% (CLK to the read's end 4.43 to 4.57 ns): not used.
