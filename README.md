@@ -46,7 +46,7 @@ Blocks, one file each in `cells/`: `wacell`, `precharge`, `sense_amp`, `write_dr
 
 ## Results
 
-From `signoff run signoff/plumram.toml` on commit 371092b, verdict OPEN; the whole-macro benches simulate the drawn column from its extraction in all 16 places, the other blocks (control, row decoder, replica) from their schematics with estimated wire loads; the block benches run on schematics (signoff prints "met on the schematic" while any block has no layout).
+From `signoff run signoff/plumram.toml` on commit d5e9f22, verdict OPEN; the whole-macro benches simulate the drawn column from its extraction in all 16 places, the other blocks (control, row decoder, replica) from their schematics with estimated wire loads; the block benches run on schematics (signoff prints "met on the schematic" while any block has no layout).
 
 | row | bench | status | figure (limit) and corners |
 |---|---|---|---|
@@ -87,16 +87,17 @@ PASS, DRC clean, LVS match, column_rw on the extraction 0 errors at all five cor
 via fault caught by LVS; column.area_um2 = 539.8, wiring 103.3 fF (12.3 fF of it on the bitline).
 `make layout-rules` on its GDS: LU.b worst 2.65 um (limit 20 um), no wide-line spacing violation.
 
-CI took 4,216 s of wall time on that run (Revision 2's budget: 45 minutes, aim 30: missed) and
-437.3 ngspice CPU-minutes (budget 250: missed; `ci_time` in signoff/pending, doc/failures.md "CI
+CI took 4,376 s of wall time on that run (Revision 2's budget: 45 minutes, aim 30: missed) and
+450.5 ngspice CPU-minutes (budget 250: missed; `ci_time` in signoff/pending, doc/failures.md "CI
 over its budget"), summed over corners and samples by `scripts/bench_times.py`: checkerboard
-6,475 s and checkerboard_inverse 6,390 s (5 corners each), sleep 4,091 s, read_access 2,270 s,
-write1 1,854 s (60 samples), write_read 1,783 s, read_margin 999 s (60 samples), control_tt 623 s,
-standby 618 s (2 corners), active_current 433 s, decoder_tt 271 s, weak_write 188 s, hold_drv
-136 s (90 samples), column_rw 69 s, read_snm 40 s (150 samples). The longest single run was
-checkerboard at ff_hot, 1,419 s (under the 25-minute line); the checkerboards took 1,163 to 1,419 s
-a corner. The whole-macro decks simulate the extracted column (write_read at tt: 414 s against
-339 s on the schematic, one run each under the same load, on 85a2ae0).
+6,759 s and checkerboard_inverse 6,674 s (5 corners each), sleep 4,050 s, read_access 2,220 s,
+write_read 1,904 s, write1 1,763 s (60 samples), read_margin 1,087 s (60 samples), standby 673 s
+(2 corners), control_tt 660 s, active_current 468 s, decoder_tt 311 s, weak_write 210 s, hold_drv
+127 s (90 samples), column_rw 81 s, read_snm 42 s (150 samples). The longest single run was
+checkerboard at ff_hot, 1,530 s, over the 25-minute line (1,419 s in the CI run of 371092b, which
+took 4,216 s and 437.3 CPU-minutes on the same netlists and decks); the checkerboards took 1,215
+to 1,530 s a corner. The whole-macro decks simulate the extracted column (write_read at tt: 414 s
+against 339 s on the schematic, one run each under the same load, on 85a2ae0).
 `benches/replica_tt.sp` and `benches/pin_timing.sp` are design benches with no row, so `signoff
 run` does not run them.
 

@@ -310,8 +310,9 @@ stand in `signoff/pending` with their figures.
   (at best about 40 of the 228 CPU-minutes over), and the other corners, where gear was the kit's
   remedy for "timestep too small", were not run.
 - Result: the CI run of 371092b (attempt 2 in) took 4,216 s and 437.3 CPU-minutes (write1 1,854 s
-  against 2,683, control_tt 623 s against 771), the longest run 1,419 s (checkerboard at ff_hot).
-  Stays pending (`ci_time`).
+  against 2,683, control_tt 623 s against 771), the longest run 1,419 s (checkerboard at ff_hot);
+  the run of d5e9f22 on the same decks 4,376 s and 450.5, its longest run 1,530 s (the same
+  deck), over the 25-minute line. Stays pending (`ci_time`).
 
 ### control_tt with KLU: the enable latch metastable in the operating point
 
