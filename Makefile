@@ -4,7 +4,7 @@ SIGNOFF ?= signoff
 CONFIG  := signoff/plumram.toml
 PYTHON  ?= python3
 
-.PHONY: all generate check-generated pytest pin-timing test signoff signoff-column layout extract crossings clean
+.PHONY: all generate check-generated pytest pin-timing test signoff signoff-column layout extract crossings bist reset-test clean
 
 # The main job: the whole macro as transistors (the drawn column from its extraction, so the layout
 # is built first) writes words and reads them back at tt.
@@ -64,6 +64,12 @@ pin-timing: layout
 	  echo "$$c: $$(grep -hE '^(setup|hold)_' $$log | tr '\n' ' ')"; \
 	  if grep -qE '^(setup|hold)_[a-z]+_ns = 99' "$$log"; then status=1; fi; \
 	done; exit $$status
+
+# The self-test logic in Icarus: its self-checking bench around the core's model, and its reset test
+bist:
+	bash tb/run_bist.sh
+reset-test:
+	bash tb/run_reset.sh
 
 signoff: layout
 	$(SIGNOFF) run $(CONFIG)

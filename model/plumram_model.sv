@@ -1,0 +1,216 @@
+// plumram_model: timed real-number model of the 16 x 16 bit core
+`timescale 1ns/1ps
+
+module plumram_model (
+  input  wire        CLK, CEN, WEN, SLEEP, ADIS,
+  input  wire [3:0]  A,
+  input  wire [15:0] D,
+  output reg  [15:0] Q,
+  output reg         GCLK
+);
+  localparam integer WORDS = 16, BITS = 16;
+
+  // ---- parameters (model/params.py writes them from block runs at one corner) ----
+  real vdd          = 1.20;  // V, supply
+  real temp_c       = 27.0;  // C
+  real t_gclk_ns    = 0.15;  // CLK pin to GCLK
+  real t_clk2wl_ns  = 1.20;  // CLK pin 50% to the far WL 50%
+  real t_replica_ns = 0.80;  // far WL 50% to SAE 50% (the replica column's discharge)
+  real t_sae2q_ns   = 0.30;  // SAE 50% to Q 50%, the slower of rise and fall
+  real t_write_ns   = 3.00;  // CLK pin to the written cell settled
+  real slew_bl      = 1.50;  // V/ns, I_cell / C_BL of a read-0 bitline (nominal cell)
+  real v_sa         = 0.58;  // V, the sense amplifier's switching threshold
+  real t_bl0_ns     = 0.05;  // ns from WL 50% to the read-0 bitline's first fall
+  real drv_mean_v   = 0.30;  // V, hold DRV mean at temp_c
+  real drv_sigma_v  = 0.03;  // V, its sigma
+  real i_periph_na  = 20.0;  // nA, everything but the 16 columns, in SLEEP
+  real i_col_na [0:BITS];    // nA, one column's standby current against its number of zeros
+
+  // ---- state ----
+  reg        mem  [0:WORDS-1][0:BITS-1];
+  real       t_wr [0:WORDS-1][0:BITS-1];   // last write of each cell (retention fault)
+  real       drv  [0:WORDS-1][0:BITS-1];   // each cell's own retention voltage
+  reg        en;                          // enable latch: open while CLK is low
+  integer    i, j;
+
+  // ---- faults, injected by a bench ----
+  localparam integer F_NONE = 0, F_SA0 = 1, F_SA1 = 2, F_TF_UP = 3, F_TF_DOWN = 4, F_CF = 5,
+                     F_AD = 6, F_DRD = 7, F_RET = 8, F_WEAK = 9, F_RDF = 10;
+  integer f_kind = F_NONE, f_w = 0, f_b = 0, f_w2 = 0, f_b2 = 0;
+  real    t_ret_ns = 200.0;                // a retention-faulty 1 lasts this long
+
+  task inject(input integer kind, input integer w, input integer b, input integer w2, input integer b2);
+    begin f_kind = kind; f_w = w; f_b = b; f_w2 = w2; f_b2 = b2; end
+  endtask
+  task clear_faults;
+    begin f_kind = F_NONE; end
+  endtask
+
+  // ---- parameter file: lines "name value" ----
+  task load_params(input [8*256-1:0] file);
+    integer fd, n, k;
+    reg [8*32-1:0] name;
+    real value;
+    begin
+      fd = $fopen(file, "r");
+      if (fd == 0) begin $display("plumram_model: cannot open %0s", file); $fatal(1); end
+      while (!$feof(fd)) begin
+        n = $fscanf(fd, "%s %f\n", name, value);
+        if (n == 2) begin
+          case (name)
+            "vdd":          vdd = value;
+            "temp_c":       temp_c = value;
+            "t_gclk_ns":    t_gclk_ns = value;
+            "t_clk2wl_ns":  t_clk2wl_ns = value;
+            "t_replica_ns": t_replica_ns = value;
+            "t_sae2q_ns":   t_sae2q_ns = value;
+            "t_write_ns":   t_write_ns = value;
+            "slew_bl":      slew_bl = value;
+            "v_sa":         v_sa = value;
+            "t_bl0_ns":     t_bl0_ns = value;
+            "drv_mean_v":   drv_mean_v = value;
+            "drv_sigma_v":  drv_sigma_v = value;
+            "i_periph_na":  i_periph_na = value;
+            default: begin
+              k = -1;
+              for (i = 0; i <= BITS; i = i + 1)
+                if (name == $sformatf("i_col_z%0d_na", i)) k = i;
+              if (k < 0) begin $display("plumram_model: unknown parameter %0s", name); $fatal(1); end
+              i_col_na[k] = value;
+            end
+          endcase
+        end else if (n != -1) begin
+          $display("plumram_model: unreadable line in %0s", file); $fatal(1);
+        end
+      end
+      $fclose(fd);
+      draw_drv(1);
+    end
+  endtask
+
+  // each cell's DRV: mean + sigma * a fixed-seed normal draw
+  task draw_drv(input integer seed_in);
+    integer seed;
+    begin
+      seed = seed_in;
+      for (i = 0; i < WORDS; i = i + 1)
+        for (j = 0; j < BITS; j = j + 1)
+          drv[i][j] = drv_mean_v + drv_sigma_v * $dist_normal(seed, 0, 1000) / 1000.0;
+    end
+  endtask
+
+  initial begin
+    for (i = 0; i <= BITS; i = i + 1) i_col_na[i] = 1.0;
+    for (i = 0; i < WORDS; i = i + 1)
+      for (j = 0; j < BITS; j = j + 1) begin mem[i][j] = 1'bx; t_wr[i][j] = 0.0; end
+    en = 1'b0; GCLK = 1'b0; Q = 16'bx;
+    draw_drv(1);
+  end
+
+  // ---- equations ----
+  // t_access = t_clk2wl + t_replica + t_sae2q
+  function real t_access_ns;
+    t_access_ns = t_clk2wl_ns + t_replica_ns + t_sae2q_ns;
+  endfunction
+  // read-0 bitline at SAE: VDD - I_cell t / C_BL; right only below the sense threshold
+  function real v_bl0_at_sae;
+    real t;
+    begin
+      t = t_replica_ns - t_bl0_ns;
+      v_bl0_at_sae = vdd - slew_bl * (t > 0.0 ? t : 0.0);
+      if (v_bl0_at_sae < 0.0) v_bl0_at_sae = 0.0;
+    end
+  endfunction
+  function reg read0_right;
+    read0_right = v_bl0_at_sae() < v_sa;
+  endfunction
+  // I_standby = I_periph + sum over columns of I_col(zeros in the column)
+  function real i_standby_na;
+    integer zeros;
+    begin
+      i_standby_na = i_periph_na;
+      for (j = 0; j < BITS; j = j + 1) begin
+        zeros = 0;
+        for (i = 0; i < WORDS; i = i + 1) zeros = zeros + (mem[i][j] === 1'b0);
+        i_standby_na = i_standby_na + i_col_na[zeros];
+      end
+    end
+  endfunction
+
+  // supply and temperature steps: a cell whose DRV is above the supply loses its data
+  task set_supply(input real v, input real t);
+    begin
+      vdd = v; temp_c = t;
+      for (i = 0; i < WORDS; i = i + 1)
+        for (j = 0; j < BITS; j = j + 1)
+          if (vdd < drv[i][j]) mem[i][j] = 1'bx;
+    end
+  endtask
+
+  // ---- clock gate: enable latch open while CLK is low, GCLK = CLK and EN ----
+  always @(CLK or SLEEP) if (!CLK) en = !SLEEP;
+  always @(CLK or en) GCLK <= #(t_gclk_ns) (CLK & en);
+
+  // ---- one cell ----
+  function reg cell_read(input integer w, input integer b);
+    reg v;
+    begin
+      v = mem[w][b];
+      if (f_kind == F_SA0 && w == f_w && b == f_b) v = 1'b0;
+      if (f_kind == F_SA1 && w == f_w && b == f_b) v = 1'b1;
+      if (f_kind == F_RET && w == f_w && b == f_b && v === 1'b1 && $realtime - t_wr[w][b] > t_ret_ns)
+        v = 1'b0;
+      if (v === 1'b0 && !read0_right()) v = 1'b1;        // the bitline did not swing far enough
+      cell_read = v;
+    end
+  endfunction
+
+  task cell_write(input integer w, input integer b, input reg v, input reg assist);
+    reg old, nv;
+    begin
+      old = mem[w][b];
+      nv = v;
+      if (old === 1'b0 && v === 1'b1 && !assist && !(f_kind == F_WEAK && w == f_w && b == f_b))
+        nv = 1'b0;                                        // write-1 needs the assist
+      if (f_kind == F_TF_UP && w == f_w && b == f_b && old === 1'b0) nv = old;
+      if (f_kind == F_TF_DOWN && w == f_w && b == f_b && old === 1'b1) nv = old;
+      mem[w][b] = nv;
+      t_wr[w][b] = $realtime;
+      if (f_kind == F_CF && w == f_w && b == f_b && old !== nv && old !== 1'bx)
+        mem[f_w2][f_b2] = ~mem[f_w2][f_b2];
+    end
+  endtask
+
+  // ---- one cycle: inputs sampled at GCLK rise; a started cycle completes whatever SLEEP does ----
+  reg [15:0] rdata;
+  integer    row;
+  always @(posedge GCLK) begin
+    if (CEN === 1'b0) begin
+      row = (f_kind == F_AD && A == f_w) ? f_w2 : A;
+      if (WEN === 1'b0) begin : wr
+        reg [15:0] dw; reg adis_r;
+        dw = D; adis_r = ADIS;
+        #(t_write_ns - t_gclk_ns);
+        for (j = 0; j < BITS; j = j + 1) cell_write(row, j, dw[j], !adis_r);
+      end else if (WEN === 1'b1) begin
+        for (j = 0; j < BITS; j = j + 1) begin
+          rdata[j] = cell_read(row, j);
+          // read disturb: a read-0 flips the cell, deceptively (the read returns 0) or not (1)
+          if ((f_kind == F_DRD || f_kind == F_RDF) && row == f_w && j == f_b && mem[row][j] === 1'b0) begin
+            if (f_kind == F_RDF) rdata[j] = 1'b1;
+            mem[row][j] = 1'b1;
+          end
+        end
+        Q <= #(t_access_ns() - t_gclk_ns) rdata;
+      end else begin
+        for (i = 0; i < WORDS; i = i + 1)
+          for (j = 0; j < BITS; j = j + 1) mem[i][j] = 1'bx;   // unknown WEN: the array is unknown
+        Q <= #(t_access_ns() - t_gclk_ns) 16'bx;
+      end
+    end else if (CEN !== 1'b1) begin
+      for (i = 0; i < WORDS; i = i + 1)
+        for (j = 0; j < BITS; j = j + 1) mem[i][j] = 1'bx;     // unknown CEN
+      Q <= 16'bx;
+    end
+  end
+endmodule

@@ -468,3 +468,27 @@ extracted column with its real neighbours' kit cells, also extracted).
   corners, t_sae_q_ns 0.646 at ss_hot (schematic with 8 fF: 0.568).
 - Still thin: SAE is at a fixed time in column_rw and the latch settles after SAE falls at ss_hot;
   the replica and the control (Revision 2, replica_aim) set the real margin.
+
+## Self-test logic (rtl/plumram_bist.sv) and its bench (tb/bist_bench.sv)
+
+### The TM = 0 case all unknown
+
+- Run: `bash tb/run_bist.sh`, first cut of the bench: 64 checks of the TM = 0 case wrong.
+- Cause: the bench drove TM to 0 from time zero, so the flops' asynchronous reset (TM low) never
+  saw a falling edge in simulation and held X.
+- Fix: TM starts unknown and is then driven 0, as at a real power-up.
+
+### Deceptive read disturb escapes March C-
+
+- Run: `signoff sim signoff/plumram.toml bist --corner tt` with the model's read-disturb fault
+  returning 0 and leaving the cell at 1: failures = 2 (read_disturb_w0_b0, _w15_b15).
+- Cause: in March C- every read of 0 is followed by a write to that cell, or is the last read, so
+  a read that returns the right value and flips the cell is never read again before it is
+  rewritten. No word misreads; TFAIL rightly stays low. The escape is the algorithm's, not the
+  logic's.
+- Fix: the bench counts `failures` as the logic against its own reference (the row's "TFAIL
+  rises exactly when some word misreads") and lists a fault that the algorithm lets through as a
+  coverage miss (`coverage_misses`, printed, two cases). The model gained the read-destructive
+  fault (kind 10: the read-0 returns 1 and flips the cell), which March C- catches at the first
+  r0 of its second element (cases read_destructive_w0_b0, _w15_b15). Catching the deceptive
+  kind would need a read after a read (a longer March), not chosen.
