@@ -4,7 +4,7 @@ SIGNOFF ?= signoff
 CONFIG  := signoff/plumram.toml
 PYTHON  ?= python3
 
-.PHONY: all generate check-generated pytest pin-timing test signoff signoff-column layout extract crossings bist reset-test clean
+.PHONY: all generate check-generated pytest pin-timing test signoff signoff-column layout extract crossings bist reset-test standby-pattern clean
 
 # The main job: the whole macro as transistors (the drawn column from its extraction, so the layout
 # is built first) writes words and reads them back at tt.
@@ -17,12 +17,15 @@ generate:
 	$(PYTHON) cells/gen_core.py
 	$(PYTHON) benches/gen_macro.py
 	$(PYTHON) benches/gen_pin_timing.py
+	$(PYTHON) benches/gen_standby_pattern.py
+	$(PYTHON) scripts/bist_netlist.py
 
 # The committed generated files equal what their generators write now.
 check-generated:
 	@rm -rf build/gencheck && mkdir -p build/gencheck && cp -r cells benches build/gencheck/
 	@cd build/gencheck && $(PYTHON) cells/gen_core.py >/dev/null && $(PYTHON) benches/gen_macro.py >/dev/null \
-	  && $(PYTHON) benches/gen_pin_timing.py >/dev/null
+	  && $(PYTHON) benches/gen_pin_timing.py >/dev/null && $(PYTHON) benches/gen_standby_pattern.py >/dev/null \
+	  && $(PYTHON) ../../scripts/bist_netlist.py --out cells/plumram_bist_syn.sp >/dev/null
 	@diff -r -q cells build/gencheck/cells && diff -r -q benches build/gencheck/benches \
 	  || { echo "generated files differ from their generators: run make generate"; exit 1; }
 	@echo "generated files are current"
@@ -70,6 +73,16 @@ bist:
 	bash tb/run_bist.sh
 reset-test:
 	bash tb/run_reset.sh
+
+# One column's standby current against its count of cells holding 0 at tt and ff_hot (outside CI):
+# doc/standby_pattern.md (the run named) and model/standby_pattern.csv, which the model reads.
+SP_CORNERS := tt ff_hot
+standby-pattern: layout
+	@for c in $(SP_CORNERS); do \
+	  $(SIGNOFF) sim $(CONFIG) standby_pattern --corner $$c --out build/standby_pattern/$$c >/dev/null 2>&1 & \
+	done; wait
+	$(PYTHON) scripts/standby_pattern.py --command "make standby-pattern" \
+	  $(foreach c,$(SP_CORNERS),$(c)=build/standby_pattern/$(c)/spec/standby_pattern/$(c)/run.log)
 
 signoff: layout
 	$(SIGNOFF) run $(CONFIG)

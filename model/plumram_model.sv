@@ -10,7 +10,7 @@ module plumram_model (
 );
   localparam integer WORDS = 16, BITS = 16;
 
-  // ---- parameters (model/params.py writes them from block runs at one corner) ----
+  // ---- parameters (model_access.py and model_runs.py write them from block runs) ----
   real vdd          = 1.20;  // V, supply
   real temp_c       = 27.0;  // C
   real t_gclk_ns    = 0.15;  // CLK pin to GCLK

@@ -1,0 +1,177 @@
+#!/usr/bin/env python3
+"""Synthesizes the self-test logic (rtl/plumram_bist.sv) into kit standard cells and writes
+cells/plumram_bist_syn.sp, one subcircuit for the transistor decks.
+
+    python3 scripts/bist_netlist.py [--rtl rtl/plumram_bist.sv] [--out cells/plumram_bist_syn.sp]
+
+Yosys: read_liberty -lib (kit cells instanced by name, such as the clock gate sg13g2_lgcp_1, stay
+cells), read_slang, synth -top plumram_bist -flatten, dfflibmap and abc on the kit's typical
+Liberty, hilomap (tie cells), insbuf (a buffer where an output port would share a net with another
+port). The subcircuit plumram_bist_syn has the module's pins, buses bit by bit with bit 0 first
+(A0..A3, D_C0..D_C15), then VDD VSS; each kit cell is instanced with the port order of its
+.subckt line in the kit's sg13g2_stdcell.spice (outputs first). Internal nets are n1, n2, ... in
+the order Yosys lists the cells. Any cell left unmapped, any constant, undriven or unknown bit,
+a pin list that differs from PORTS or a pin the kit's subcircuit lacks stops the script (exit 1).
+"""
+import argparse
+import json
+import os
+import re
+import shutil
+import subprocess
+import sys
+import tempfile
+import textwrap
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parents[1]
+TOP = "plumram_bist"
+SUBCKT = "plumram_bist_syn"
+# The module's pins in order (name, width), as the self-test's port list gives them
+PORTS = [("GCLK", 1), ("TM", 1), ("TSTART", 1), ("WADIS", 1), ("CEN", 1), ("WEN", 1), ("A", 4),
+         ("D", 16), ("Q", 16), ("CEN_C", 1), ("WEN_C", 1), ("ADIS_C", 1), ("A_C", 4), ("D_C", 16),
+         ("TDONE", 1), ("TFAIL", 1), ("TADDR", 4)]
+STDCELL = "ihp-sg13g2/libs.ref/sg13g2_stdcell"
+LIBERTY = "sg13g2_stdcell_typ_1p20V_25C.lib"
+
+
+def fail(msg):
+    print(f"bist_netlist: {msg}", file=sys.stderr)
+    sys.exit(1)
+
+
+def kit_paths():
+    pdk = os.environ.get("PDK_ROOT")
+    if not pdk:
+        fail("PDK_ROOT is not set")
+    lib = Path(pdk) / STDCELL / "lib" / LIBERTY
+    spice = Path(pdk) / STDCELL / "spice" / "sg13g2_stdcell.spice"
+    for p in (lib, spice):
+        if not p.is_file():
+            fail(f"missing kit file {p}")
+    return lib, spice
+
+
+def kit_ports(spice):
+    """Cell name -> its .subckt port list, from the kit's SPICE (continuation lines joined)."""
+    text = spice.read_text().replace("\n+", " ")
+    ports = {}
+    for m in re.finditer(r"^\.subckt\s+(\S+)\s+([^\n]*)$", text, re.M | re.I):
+        ports[m.group(1)] = [p for p in m.group(2).split() if "=" not in p]
+    if not ports:
+        fail(f"no .subckt in {spice}")
+    return ports
+
+
+def synthesize(rtl, lib):
+    yosys = shutil.which("yosys")
+    if yosys is None:
+        fail("yosys is not on PATH")
+    version = subprocess.run([yosys, "-V"], capture_output=True, text=True).stdout.strip().split(" (")[0]
+    with tempfile.TemporaryDirectory(prefix="bist_netlist_") as tmp:
+        out = Path(tmp) / "netlist.json"
+        script = "; ".join([
+            f"read_liberty -lib {lib}",
+            f"read_slang {rtl}",
+            f"hierarchy -check -top {TOP}",
+            f"synth -top {TOP} -flatten",
+            f"dfflibmap -liberty {lib}",
+            f"abc -liberty {lib}",
+            "hilomap -singleton -hicell sg13g2_tiehi L_HI -locell sg13g2_tielo L_LO",
+            "opt_clean -purge",
+            "insbuf -buf sg13g2_buf_1 A X",
+            "check -assert",
+            f"write_json {out}",
+        ])
+        run = subprocess.run([yosys, "-q", "-p", script], capture_output=True, text=True)
+        if run.returncode != 0 or not out.is_file():
+            sys.stderr.write(run.stdout + run.stderr)
+            fail(f"yosys failed (exit {run.returncode})")
+        return json.loads(out.read_text()), version
+
+
+def netlist(data, kit, version, rtl_name):
+    mod = data["modules"].get(TOP)
+    if mod is None:
+        fail(f"no module {TOP} in Yosys' netlist")
+    got = [(n, len(p["bits"])) for n, p in mod["ports"].items()]
+    if sorted(got) != sorted(PORTS):
+        fail(f"pins differ from the port list: {got}")
+    names = {}                                   # bit -> net name
+    pins = []
+    for name, width in PORTS:
+        for i, bit in enumerate(mod["ports"][name]["bits"]):
+            pin = name if width == 1 else f"{name}{i}"
+            if not isinstance(bit, int):
+                fail(f"pin {pin} is tied to the constant {bit!r}")
+            if bit in names:
+                fail(f"pins {names[bit]} and {pin} share one net")
+            names[bit] = pin
+            pins.append(pin)
+    lower = {p.lower() for p in pins}
+    count = 0
+
+    def net(bit, where):
+        nonlocal count
+        if not isinstance(bit, int):
+            fail(f"{where} is tied to {bit!r}")
+        if bit not in names:
+            count += 1
+            name = f"n{count}"
+            if name in lower:
+                fail(f"internal net {name} would join a pin")
+            names[bit] = name
+        return names[bit]
+
+    body, tally = [], {}
+    for k, (cname, cell) in enumerate(mod["cells"].items(), start=1):
+        ctype = cell["type"]
+        if ctype not in kit:
+            fail(f"cell {cname} of type {ctype} is not a kit cell")
+        conn = {p.upper(): bits for p, bits in cell["connections"].items()}
+        words = []
+        for p in kit[ctype]:
+            if p.upper() in ("VDD", "VSS"):
+                words.append(p.upper())
+                continue
+            bits = conn.pop(p.upper(), None)
+            if bits is None or len(bits) != 1:
+                fail(f"cell {cname} ({ctype}): pin {p} unconnected or not one bit")
+            words.append(net(bits[0], f"{cname}.{p}"))
+        if conn:
+            fail(f"cell {cname} ({ctype}): pins {sorted(conn)} not in the kit's subcircuit")
+        body.append(f"x{k} {' '.join(words)} {ctype}")
+        tally[ctype] = tally.get(ctype, 0) + 1
+    undriven = [p for p in pins if not any(f" {p} " in f" {line} " for line in body)]
+    if undriven:
+        fail(f"pins reach no cell: {undriven}")
+    counts = ", ".join(f"{n} {t}" for t, n in sorted(tally.items()))
+    head = [f"* {SUBCKT}: the self-test logic and test mux in kit standard cells",
+            f"* Generated by scripts/bist_netlist.py from {rtl_name} with {version}",
+            f"* (synth, dfflibmap and abc on the kit's {LIBERTY}, hilomap, insbuf);",
+            "* edit the RTL or the script, not this file."]
+    head += ["* " + line for line in textwrap.wrap(f"{len(body)} cells: {counts}", 96)]
+    head.append(f".subckt {SUBCKT} {' '.join(pins)} VDD VSS")
+    return "\n".join(head + body + [f".ends {SUBCKT}"]) + "\n"
+
+
+def main():
+    ap = argparse.ArgumentParser(description=__doc__.splitlines()[0])
+    ap.add_argument("--rtl", default="rtl/plumram_bist.sv")
+    ap.add_argument("--out", default="cells/plumram_bist_syn.sp")
+    args = ap.parse_args()
+    rtl = (ROOT / args.rtl) if not Path(args.rtl).is_absolute() else Path(args.rtl)
+    if not rtl.is_file():
+        fail(f"missing {rtl}")
+    lib, spice = kit_paths()
+    data, version = synthesize(rtl, lib)
+    text = netlist(data, kit_ports(spice), version, args.rtl)
+    out = Path(args.out)
+    out = out if out.is_absolute() else Path.cwd() / out
+    out.write_text(text)
+    print(f"wrote {args.out}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

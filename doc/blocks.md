@@ -15,7 +15,8 @@ between the blocks; the plan behind it is the architecture (shared with the spec
 | row_decoder | AR0 AR1 AR2 AR3 WLEN WA WL0..WL15 WAZ0..WAZ15 VDD VSS | 2-to-4 predecoders; WLi = SELi & WLEN (NAND3 + inverter); WAZi = NAND2(SELi, WA) |
 | replica | RWLEN PRE_N RDET VDD VSS | copy of the WL driver (NAND3 + inverter, 16-cell load on RWL); 6 cells with QZ tied to VDD on 3 BL loads (RBL falls twice as fast as a read-0 BL); RBL precharged by PRE_N; detector = copy of the sense amp's input stage; RDET rises when RBL has fallen past it and falls when RWLEN falls |
 | control | CLK CEN WEN SLEEP ADIS A0..A3 D0..D15 RDET AR0..AR3 DR0..DR15 PRE_N WLEN RWLEN WE WA SAE GCLK VDD VSS | clock gate (SLEEP), input flops, self-completing one-shot |
-| plumram_core | CLK CEN WEN SLEEP ADIS A0..A3 D0..D15 Q0..Q15 FGND VDD VSS | top netlist (not a listed cell); decks .include it |
+| plumram_core | CLK CEN WEN SLEEP ADIS A0..A3 D0..D15 Q0..Q15 GCLK FGND VDD VSS | top netlist (not a listed cell); decks .include it; GCLK out to the self-test logic |
+| plumram_bist (rtl/plumram_bist.sv; cells/plumram_bist_syn.sp synthesized by scripts/bist_netlist.py) | GCLK TM TSTART WADIS CEN WEN A0..A3 D0..D15 Q0..Q15 CEN_C WEN_C ADIS_C A_C0..A_C3 D_C0..D_C15 TDONE TFAIL TADDR0..TADDR3 VDD VSS | March C- controller, weak-write screen and test mux; TM = 0 holds it in reset with its clock gated (sg13g2_lgcp_1) and passes the pins to the core with ADIS_C = 0 |
 
 ## Cycle (all events from the rising CLK edge; GCLK = CLK gated by SLEEP)
 

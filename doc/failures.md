@@ -492,3 +492,40 @@ extracted column with its real neighbours' kit cells, also extracted).
   fault (kind 10: the read-0 returns 1 and flips the cell), which March C- catches at the first
   r0 of its second element (cases read_destructive_w0_b0, _w15_b15). Catching the deceptive
   kind would need a read after a read (a longer March), not chosen.
+
+## Standby per stored pattern and the self-test in the standby deck (R5)
+
+### standby_pattern: cells lost at the first step
+
+- Run: `signoff sim signoff/plumram.toml standby_pattern --corner tt`, first cut with TSTEP 1 us
+  and `uic`: the column with 8 zeros and D = 1 read 2.48 nA instead of about 3.09 nA.
+- Cause: the first step (TSTEP/100, 10 ns) started from the .ic state and flipped all eight
+  cells holding 1 in that column.
+- Fix: TSTEP 1 ns (first step 10 ps) and a `lost_cells` figure; the 1 us deck gives
+  lost_cells = 8, so the check sees the fault.
+
+### standby_pattern: lost_cells printed 0 while cells were lost
+
+- Cause: the threshold read a supply vector that `.save` had left out, so every `let` failed and
+  the count kept its starting 0.
+- Fix: the vector is saved, and the count starts as `0*vh`, so a missing threshold leaves no
+  figure instead of a false 0.
+
+### The standby deck's patterns missed the worst count of zeros
+
+- Run: `make standby-pattern` (doc/standby_pattern.md): one column's SLEEP current peaks at 10
+  zeros at tt (3.133 nA, against 3.106 nA at the checkerboard's 8) and at 15 at ff_hot
+  (589.9 nA, against 583.2 nA at all 0's 16); the deck held 16, 0 and 8 and 8 zeros per column.
+- Cause: the current is not monotonic in the count (the floating bitline's level moves with it).
+- Fix: the deck's four patterns are now 16, 15, 10 and 8 zeros in every column; all 1 (the
+  least at both corners) and the inverse checkerboard (the same count as the checkerboard) left.
+
+### The self-test logic over its standby budget line
+
+- Run: `signoff sim signoff/plumram.toml standby --corner tt` and `--corner ff_hot` with the
+  synthesized netlist (cells/plumram_bist_syn.sp, 177 kit cells, 24 flops, TM = 0) beside the
+  four copies: the self-test logic alone draws 24.1 nA at tt against its 20 nA line and 3.88 uA
+  at ff_hot against 3 uA (architecture, Budgets); the macro's totals 111.5 nA and 18.63 uA hold
+  the rows (200 nA, 20 uA), over the plan's 16 uA total at ff_hot.
+- Cause: 24 kit flops at 73 nA each at ff_hot are 1.75 uA alone; the mux and counter logic is the rest.
+- Open: fewer flops or a lower-leakage mapping; the rows hold, so nothing is eased or hidden.
