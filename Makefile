@@ -4,7 +4,7 @@ SIGNOFF ?= signoff
 CONFIG  := signoff/plumram.toml
 PYTHON  ?= python3
 
-.PHONY: all generate check-generated pytest pin-timing test signoff signoff-column layout extract crossings bist reset-test standby-pattern clean
+.PHONY: all generate check-generated pytest pin-timing test signoff signoff-column layout extract crossings bist reset-test standby-pattern model-runs clean
 
 # The main job: the whole macro as transistors (the drawn column from its extraction, so the layout
 # is built first) writes words and reads them back at tt.
@@ -83,6 +83,11 @@ standby-pattern: layout
 	done; wait
 	$(PYTHON) scripts/standby_pattern.py --command "make standby-pattern" \
 	  $(foreach c,$(SP_CORNERS),$(c)=build/standby_pattern/$(c)/spec/standby_pattern/$(c)/run.log)
+
+# Records on the model (outside CI): all ones, all zeros, March C-, retention sweeps and DRV at the
+# skewed processes, with their transistor parameter runs; results in doc/model_runs.md
+model-runs: layout
+	SIGNOFF=$(SIGNOFF) $(PYTHON) model/model_runs.py
 
 signoff: layout
 	$(SIGNOFF) run $(CONFIG)

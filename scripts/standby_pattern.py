@@ -16,12 +16,28 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parents[1]
 WORDS = 16
 DRIFT_MAX = 0.1        # %: largest change of a column's current over the last two milliseconds
-DECK_COUNTS = {16: "all 0", 0: "all 1", 8: "checkerboard and its inverse"}
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "benches"))
+import gen_macro  # noqa: E402
+
+
+def deck_counts():
+    """{zeros in every column: pattern name} of benches/standby.sp's patterns (gen_macro)."""
+    out = {}
+    for name, words in gen_macro.standby_patterns().items():
+        counts = {sum(1 for w in words if not (w >> b) & 1) for b in range(gen_macro.BITS)}
+        if len(counts) != 1:
+            fail(f"the standby deck's pattern {name} has unequal columns")
+        out[counts.pop()] = name
+    return out
+
 
 
 def fail(msg):
     print(f"standby_pattern: {msg}", file=sys.stderr)
     sys.exit(1)
+
+
+DECK_COUNTS = deck_counts()
 
 
 def figures(path):
@@ -117,8 +133,9 @@ def page(results, command, rev):
             + ", ".join(f"{r['seconds']:.0f} s at {c}" if r["seconds"] else f"not printed at {c}"
                         for c, r in results.items()) + ".", "",
             "## Worst count against the standby deck's patterns", "",
-            "benches/standby.sp holds all 0 (16 zeros in every column), all 1 (none) and the "
-            "checkerboard and its inverse (8 in every column).", ""]
+            "benches/standby.sp holds " + ", ".join(f"{n} ({k} zeros in every column)"
+                                                    for k, n in sorted(DECK_COUNTS.items(), reverse=True))
+            + " (benches/gen_macro.py, standby_patterns).", ""]
     between = {}
     for c, r in results.items():
         w = r["worst"]
