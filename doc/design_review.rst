@@ -44,7 +44,9 @@ whose part is not built yet says so, and that part stands in ``signoff/pending``
      - CLK gated by SLEEP at the control's first gate; the self-test clock taken from it.
      - ``benches/standby.sp`` prints the current with CLK stopped and at 100 MHz and takes the
        worse: 84 nA at tt, 13.7 uA at ff_hot (core alone); ``benches/control_tt.sp`` counts no
-       internal toggle in SLEEP with CLK running. The self-test part is not built yet (pending).
+       internal toggle in SLEEP with CLK running. The self-test logic is clocked through its own
+       clock gate (TM) from GCLK and draws the same current with CLK stopped and running
+       (``standby``, ``i_bist_*_na``).
    * - R4
      - SLEEP 0.2 ns after a write edge cuts WL and WA; release in CLK high starts a runt access.
      - high
@@ -58,7 +60,10 @@ whose part is not built yet says so, and that part stands in ``signoff/pending``
      - The standby budget left out the input flops and the self-test logic (about 3.1 uA at ff_hot).
      - medium
      - Budget lines for both; the standby deck takes the synthesized self-test netlist once it exists.
-     - ``standby_tt``, ``standby_ff``; self-test netlist in the standby deck: not built yet (pending).
+     - ``standby_tt``, ``standby_ff`` with the synthesized self-test netlist (TM = 0) beside the
+       four copies (``benches/standby.sp``): ``signoff sim signoff/plumram.toml standby --corner
+       tt,ff_hot`` on the netlists of 7c33e15: 112.1 nA and 18.78 uA; the self-test logic alone
+       24.1 nA and 3.88 uA, over its 20 nA / 3 uA budget line (``doc/failures.md``).
    * - R6
      - CI CPU time was counted for three benches of nine; a standby run at a short TMAX is 10^7 steps.
      - medium
@@ -73,8 +78,8 @@ whose part is not built yet says so, and that part stands in ``signoff/pending``
      - medium
      - The core's ADIS comes through the test mux (screen bit latched at TSTART; 0 when TM = 0).
      - ``benches/weak_write.sp``, row ``weak_write`` (a nominal cell keeps its 0 with ADIS = 1: no
-       bit flipped at tt); the self-test case with WADIS changing after TSTART: not built yet
-       (pending).
+       bit flipped at tt); ``tb/bist_bench.sv`` (row ``bist_bench``) changes WADIS after TSTART
+       both ways, with a good array and with a weak cell, and checks ADIS_C in every write.
    * - R8
      - Growth to 64 words with a 4:1 column mux disturbs half-selected cells.
      - medium
@@ -92,22 +97,26 @@ whose part is not built yet says so, and that part stands in ``signoff/pending``
        internal toggles in SLEEP (none at tt). A sweep of SLEEP rising just before a CLK rise at tt
        (debug decks, not in CI) found a window of about 50 ps, 0.19 ns before the edge, in which the
        enable latch moves while CLK rises: no cycle starts and the flops' clock moves 9 mV, but GCLK
-       shows a 0.39 V runt. GCLK feeds only the self-test logic, which is not built yet; its entry in
-       ``signoff/pending`` carries the rule.
+       shows a 0.39 V runt. GCLK feeds only the self-test logic, whose clock gate is held shut by
+       TM = 0 in functional mode; in test mode the datasheet gives SLEEP a setup of 1 ns to the CLK
+       rise (``doc/datasheet.md``), since tolerance of a partial edge cannot be shown in RTL.
    * - S2
      - The standby deck holds only the core, while the limit is the macro's: the self-test logic and
        any clock buffer toggling in SLEEP can take a passing core over the limit.
      - high
-     - The standby deck will hold the routed self-test netlist and test mux (TM = 0, CLK running and
+     - The standby deck holds the synthesized self-test netlist and test mux (TM = 0, CLK running and
        stopped); the self-test clock comes from the core's SLEEP-gated clock (GCLK).
-     - Not built yet: the self-test logic stands in ``signoff/pending``; GCLK is a port of the control.
+     - ``benches/standby.sp`` (rows ``standby_tt``, ``standby_ff``): the self-test logic's
+       CEN_C, WEN_C, ADIS_C, A_C and D_C drive the four copies, its clock is a copy's GCLK, and its
+       own current is added to each copy's (R5's figures).
    * - S3
      - The self-test clock is gated only by TM: in SLEEP it steps on and compares a held Q.
      - high
      - The self-test controller is clocked from the core's SLEEP-gated CLK (GCLK), so both pause
        and resume together.
-     - Not built yet (pending): the self-test bench is to raise SLEEP during a read and during each
-       March element.
+     - ``tb/bist_bench.sv`` (row ``bist_bench``): SLEEP raised during a read and during each March
+       and screen element, with CLK running and stopped, and on a misread; the test pauses and
+       resumes with the right TFAIL, TADDR and TDONE.
    * - H1
      - CEN, WEN, A and D launched 0.3 ns after the CLK rise by the user's logic on the same clock (as
        a kit flip-flop launches them): at ss_cold reads return wrong words and writes overwrite
