@@ -2,6 +2,7 @@
 """model_runs: the records too long for CI, run on the model, written to doc/model_runs.md.
 
     python3 model/model_runs.py            (make model-runs)
+    python3 model/model_runs.py --reuse    the model part again on the transistor runs already made
 
 Transistor runs first, each by `signoff sim` into build/model_runs/ (fresh folders):
   access_tt    model_access at tt: the read path's parameters (and the model against the macro)
@@ -32,9 +33,13 @@ def fail(msg):
     sys.exit(1)
 
 
-def sim_start(config, bench, name, *args):
-    """Starts one signoff sim run; sim_wait() collects it."""
+def sim_start(config, bench, name, *args, reuse=False):
+    """Starts one signoff sim run (or, with reuse, takes the folder of an earlier one)."""
     out = OUT / name
+    if reuse:
+        if not out.is_dir():
+            fail(f"--reuse: {out} does not exist")
+        return None, out, " ".join(["signoff", "sim", config, bench, *args])
     cmd = [SIGNOFF, "sim", config, bench, "--out", str(out), *args]
     print("running:", " ".join(cmd), flush=True)
     log = open(OUT / f"{name}.log", "w")
@@ -44,7 +49,8 @@ def sim_start(config, bench, name, *args):
 
 def sim_wait(run):
     proc, out, cmd = run
-    proc.wait()
+    if proc is not None and proc.wait() != 0:
+        print(f"model_runs: {cmd} exited with {proc.returncode} (its rows may have missed; read on)")
     return out, cmd
 
 
@@ -59,7 +65,7 @@ def drv_stats(folder):
     """{(corner, temp): [drv_v per sample]} from each sample's post.log."""
     got = {}
     for log in sorted(Path(folder).glob("spec/hold_drv/*/post.log")):
-        m = re.match(r"(\w+?)_temp_(-?\d+)_sample_\d+$", log.parent.name)
+        m = re.match(r"(\w+?)_temp_(-?\d+)(?:\.0)?_sample_\d+$", log.parent.name)
         if not m:
             fail(f"unparsed run folder {log.parent.name}")
         got.setdefault((m.group(1), int(m.group(2))), []).append(printed(log, "drv_v"))
@@ -92,18 +98,23 @@ def model(params, mode):
 
 
 def main():
+    reuse = "--reuse" in sys.argv[1:]
     OUT.mkdir(parents=True, exist_ok=True)
-    commit = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=ROOT, capture_output=True,
-                            text=True).stdout.strip()
-    dirty = subprocess.run(["git", "status", "--porcelain", "--untracked-files=no"], cwd=ROOT,
-                           capture_output=True, text=True).stdout.strip()
-    at = commit + (" with uncommitted changes" if dirty else "")
+    if reuse:
+        at = (OUT / "commit.txt").read_text().strip()
+    else:
+        commit = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=ROOT, capture_output=True,
+                                text=True).stdout.strip()
+        dirty = subprocess.run(["git", "status", "--porcelain", "--untracked-files=no"], cwd=ROOT,
+                               capture_output=True, text=True).stdout.strip()
+        at = commit + (" with uncommitted changes" if dirty else "")
+        (OUT / "commit.txt").write_text(at + "\n")
 
-    runs = [sim_start("signoff/plumram.toml", "model_access", "access_tt", "--corner", "tt"),
-            sim_start("signoff/plumram.toml", "hold_drv", "drv_tt", "--corner", "tt"),
+    runs = [sim_start("signoff/plumram.toml", "model_access", "access_tt", "--corner", "tt", reuse=reuse),
+            sim_start("signoff/plumram.toml", "hold_drv", "drv_tt", "--corner", "tt", reuse=reuse),
             sim_start("signoff/crossings.toml", "hold_drv", "drv_skew", "--corner", "fs_cold_lv,sf_cold_lv",
-                      "--at", "temp=-40,125", "--samples", "30"),
-            sim_start("signoff/plumram.toml", "standby", "standby_tt", "--corner", "tt")]
+                      "--at", "temp=-40,125", "--samples", "30", reuse=reuse),
+            sim_start("signoff/plumram.toml", "standby", "standby_tt", "--corner", "tt", reuse=reuse)]
     (acc, acc_cmd), (drv, drv_cmd), (skew, skew_cmd), (stb, stb_cmd) = [sim_wait(r) for r in runs]
     alog = acc / "spec/model_access/tt/command.log"
     if not alog.exists():
@@ -138,7 +149,9 @@ def main():
              f"The model's access time {access['t_model_ns']:.3f} ns against {access['t_tran_ns']:.3f} ns "
              f"of the whole macro as transistors in the same run: error {access['error_pct']:.2f}%.", "",
              f"Standby: i_periph_na = the macro's all-0 SLEEP current ({all0:.2f} nA, worst clock case, "
-             f"`{stb_cmd}`) less 16 columns holding 16 zeros (model/standby_pattern.csv).", ""]
+             f"`{stb_cmd}`) less 16 columns holding 16 zeros (model/standby_pattern.csv), so the model's "
+             "all-zeros standby equals that run's by construction; its all-ones figure is the model's "
+             "own.", ""]
 
     lines += ["## All ones, all zeros, March C-", "", "| run | result |", "|---|---|"]
     for mode in ("ones", "zeros"):

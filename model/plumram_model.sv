@@ -72,10 +72,8 @@ module plumram_model (
             "drv_sigma_v":  drv_sigma_v = value;
             "i_periph_na":  i_periph_na = value;
             default: begin
-              k = -1;
-              for (i = 0; i <= BITS; i = i + 1)
-                if (name == $sformatf("i_col_z%0d_na", i)) k = i;
-              if (k < 0) begin $display("plumram_model: unknown parameter %0s", name); $fatal(1); end
+              if ($sscanf(name, "i_col_z%d_na", k) != 1) k = -1;
+              if (k < 0 || k > BITS) begin $display("plumram_model: unknown parameter %0s", name); $fatal(1); end
               i_col_na[k] = value;
             end
           endcase
