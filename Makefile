@@ -4,7 +4,7 @@ SIGNOFF ?= signoff
 CONFIG  := signoff/plumram.toml
 PYTHON  ?= python3
 
-.PHONY: all generate check-generated pytest pin-timing test signoff signoff-column layout extract crossings bist reset-test standby-pattern model-runs clean
+.PHONY: all generate check-generated pytest pin-timing test signoff signoff-column layout extract crossings bist reset-test standby-pattern model-runs flow bist-routed-standby clean
 
 # The main job: the whole macro as transistors (the drawn column from its extraction, so the layout
 # is built first) writes words and reads them back at tt.
@@ -88,6 +88,17 @@ standby-pattern: layout
 # skewed processes, with their transistor parameter runs; results in doc/model_runs.md
 model-runs: layout
 	SIGNOFF=$(SIGNOFF) $(PYTHON) model/model_runs.py
+
+# The self-test logic through OpenROAD-flow-scripts (flow/run.sh; outputs in build/flow)
+flow:
+	bash flow/run.sh
+
+# The routed self-test netlist's SLEEP current beside the synthesized one (outside CI, recorded
+# in doc/failures.md): the flow, its final netlist as SPICE, benches/bist_leak.sp at tt and ff_hot
+bist-routed-standby: flow
+	$(PYTHON) scripts/bist_netlist.py --gates build/flow/plumram_bist_final.v \
+	  --subckt plumram_bist_routed --out build/flow/plumram_bist_routed.sp
+	$(SIGNOFF) sim $(CONFIG) bist_leak --corner tt,ff_hot -j 2 --out build/bist_leak
 
 signoff: layout
 	$(SIGNOFF) run $(CONFIG)

@@ -87,6 +87,15 @@ stand in `signoff/pending` with their figures.
   spread is wide (a few samples at 255 to 275 mV raise sigma), and the row stays in
   signoff/pending with its figure. Next: a sixth WL-length stage, or the plan's fallback (WAZ
   under-driven during WA), with the read SNM at fs_hot (98 mV mean - 3 sigma) watched.
+- Fourth attempt, a sixth WL-length stage (work copy of cells/control.sp from c8c02d3, not
+  adopted): `control_tt` at fs_cold_lv (signoff/crossings.toml) and at ss_cold. The write's WA
+  width grew from 2.29 ns (five stages, fs_cold_lv, doc/crossings.md) to 2.77 ns, and 3.29 ns at
+  ss_cold, with the write ending 5.63 and 6.85 ns after CLK. The bench then failed new checks: WE
+  (and at ss_cold WLEN, WA and GO) moving inside its SLEEP windows with CLK running, one PRE_N
+  pulse short, and at ss_cold an extra WA and WE pulse and its ADIS write case. The bench's SLEEP
+  cases are timed against the five-stage write; whether the longer write or only the bench's
+  timing is at fault was not settled, so write1 was not rerun with the longer window and the row
+  stays at its best figure (97 mV).
 
 ### Standby cost of N1 0.5/0.35 (cause found, open)
 
@@ -529,3 +538,38 @@ extracted column with its real neighbours' kit cells, also extracted).
   the rows (200 nA, 20 uA), over the plan's 16 uA total at ff_hot.
 - Cause: 24 kit flops at 73 nA each at ff_hot are 1.75 uA alone; the mux and counter logic is the rest.
 - Open: fewer flops or a lower-leakage mapping; the rows hold, so nothing is eased or hidden.
+
+## The self-test logic through OpenROAD (flow/)
+
+### Hold cells on the functional pins
+
+- Run: `bash flow/run.sh`, first SDC (every port referred to GCLK, minimum input delay 0), on a
+  throw-away stand-in of the RTL: the flow added 29 sg13g2_dlygate4sd3_1, about 10 nA at typical
+  by the kit's Liberty, against the logic's 20 nA standby line.
+- Cause: the pins are launched and captured by flops on CLK, and GCLK lags CLK; referred to GCLK
+  with no clock-to-Q allowed, the hold checks of the pass-through paths were too strict.
+- Fix: a virtual CLK for the user's and the core's flops, GCLK with a source latency of
+  0.07/0.18 ns (the control's nand2_1 and inv_2), and a kit flop's clock-to-Q (0.1 ns) as the
+  minimum input delay. The committed RTL gets 9 hold cells.
+
+### OpenSTA rejects -early and -late in one set_clock_latency
+
+- Run: the flow's synthesis stopped with STA-0567. Fix: two commands.
+
+### The routed self-test logic takes the macro over 20 uA at ff_hot (open)
+
+- Run: `make bist-routed-standby` (benches/bist_leak.sp: the synthesized netlist beside the
+  flow's routed one, TM = 0, inputs static): synthesized 24.0 nA at tt and 3.88 uA at ff_hot;
+  routed 38.5 nA and 6.80 uA with the flow's port buffers, 38.1 nA and 6.20 uA without them
+  (flow/config.mk now sets DONT_BUFFER_PORTS). The standby deck holds the synthesized netlist,
+  as the plan has it (R5), and gives 18.78 uA at ff_hot; the worst core copy there (15 zeros in
+  every column) draws about 14.90 uA, so with the routed logic the macro is at about 21.1 uA,
+  over the 20 uA limit, and at about 126 nA at tt (limit 200).
+- Cause: the flow's netlist has 263 cells against synthesis's 177: 27 hold delay cells on the
+  pass-through paths (the pin contract's 0.15 ns hold at the core's pins), buffers that Liberty's
+  fanout limit of 8 needs on TM and the element decode, and the clock tree. At ff_hot a kit cell
+  leaks 15 to 75 nA, so every cell counts; the plan's 3 uA line for this logic held 40 cells.
+- Open, in signoff/pending (`standby_routed`): under about 5 uA needs fewer cells (the
+  controller's state in fewer flops, a hold contract at the core's pins from its measured
+  0.07 to 0.10 ns in place of the coarse 0.15 ns, fewer fanout buffers), or the controller on
+  a supply switched off while TM = 0 with only the test mux always on.
