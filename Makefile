@@ -98,7 +98,9 @@ flow:
 bist-routed-standby: flow
 	$(PYTHON) scripts/bist_netlist.py --gates build/flow/plumram_bist_final.v \
 	  --subckt plumram_bist_routed --out build/flow/plumram_bist_routed.sp
-	$(SIGNOFF) sim $(CONFIG) bist_leak --corner tt,ff_hot -j 2 --out build/bist_leak
+	@# a work copy of the configuration with the deck added: it needs the flow's output, so CI's has it not
+	@{ cat $(CONFIG); printf '\n[[bench]]\nname = "bist_leak"\ndeck = "benches/bist_leak.sp"\n'; } > build/flow/bist_leak.toml
+	$(SIGNOFF) sim build/flow/bist_leak.toml bist_leak --corner tt,ff_hot -j 2 --out build/bist_leak
 
 signoff: layout
 	$(SIGNOFF) run $(CONFIG)

@@ -2,7 +2,8 @@
 * Both netlists side by side, each on its own measured supply, TM = 0 and every input static from
 * kit buffers on the bench's supply (functional pins idle as in SLEEP, GCLK low, Q low). The routed
 * netlist is build/flow/plumram_bist_routed.sp, written by `make bist-routed-standby` from the
-* flow's final netlist (flow/run.sh). No row: a recorded run (doc/failures.md).
+* flow's final netlist (flow/run.sh). No row and not in signoff/plumram.toml: the make target adds
+* it to a work copy of the configuration; a recorded run (doc/failures.md).
 .include cells/plumram_bist_syn.sp
 .include build/flow/plumram_bist_routed.sp
 Vddb vddb 0 {vdd}

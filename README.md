@@ -14,35 +14,44 @@ bitline column is drawn (`layout/column.py`, klayout.db) and signed off alone
 (`signoff/column.toml`), and every whole-macro bench simulates the extracted column in all 16
 places with the other blocks as schematics. The read path follows the architecture's Revision 2
 (precharge held while awake and idle, SAE two gates after the replica, whose aim is a read-0
-bitline well under 0.3 VDD), and every synchronous input has its hold mended in the control. The
-behavioural model, the self-test logic and the datasheet are not built yet; `signoff/pending` lists
-them.
+bitline well under 0.3 VDD), and every synchronous input has its hold mended in the control.
+Beside the circuits: a timed real-number SystemVerilog model of the core (`model/`), whose access
+time is held against the transistors at every corner; a March C- self-test with a weak-write
+screen and test mux in synthesizable SystemVerilog (`rtl/plumram_bist.sv`), its bench around the
+model and its reset test in Icarus (`tb/`), and its route through the kit's OpenROAD flow
+(`flow/`). The user guide is `doc/datasheet.md`; what is still open stands in `signoff/pending`.
 
 ## Block diagram
 
 ```
- CLK SLEEP CEN  A[3:0]     WEN D[15:0]  ADIS (self-test mux: not built yet, pending)
-   |   |    |      |         |     |       |
- +-v---v----v------v---------v-----v-------v----+
- | control (cells/control.sp): SLEEP enable     |--> GCLK (SLEEP-gated clock for the self-test)
- |  latch that changes only while CLK is low;   |
- |  22 input flops; self-completing one-shot    |
- |  -> PRE_N, WLEN, RWLEN, WE, WA; SAE from RDET|
- +--+-------+--------+---------+---------+------+
+ CLK SLEEP CEN  A[3:0]     WEN D[15:0]               TM TSTART WADIS
+   |   |    |      |         |     |                   |    |     |
+   |   |  +-v------v---------v-----v-------------------v----v-----v--+
+   |   |  | plumram_bist (rtl/plumram_bist.sv): test mux, March C-,  |--> TDONE TFAIL TADDR
+   |   |  |  weak-write screen; clocked from GCLK, reset by TM = 0    |
+   |   |  +--+---------------------------------------------^---------+
+   |   |     | CEN_C WEN_C A_C D_C ADIS_C            GCLK, Q
+ +-v---v-----v------------------------------------------+-------+
+ | control (cells/control.sp): SLEEP enable latch that changes  |
+ |  only while CLK is low; 22 input flops; self-completing      |
+ |  one-shot -> PRE_N, WLEN, RWLEN, WE, WA; SAE from RDET       |
+ +--+-------+--------+---------+---------+----------------------+
     |AR     |WLEN,WA |SAE      |WE,DR    |PRE_N
  +--v----------+  +--v---------v---------v-------------------------------+
  | row_decoder |  | 16 x column (cells/column.sp): precharge, 16 wacell  |
  | 2+2 predec, |==|  on one BL, sense_amp (Q latch), write_driver       |--> Q[15:0]
  | NAND3+INV WL|  +------------------------------------------------------+
- | NAND2 WAZ   |==| replica (cells/replica.sp): k = 3 cells on 2k BL     |--> RDET
- +-------------+  |  loads, detector = the sense amp's input stage       |
+ | NAND2 WAZ   |==| replica (cells/replica.sp): 6 cells on 3 BL loads,   |--> RDET
+ +-------------+  |  detector = the sense amp's input stage              |
                   +------------------------------------------------------+
    WL[15:0], WAZ[15:0] (active low) run along rows; BL runs along each column; FGND = VSS
 ```
 
 Blocks, one file each in `cells/`: `wacell`, `precharge`, `sense_amp`, `write_driver`, `column`,
 `row_decoder`, `replica`, `control`, and the top netlist `plumram_core`; `column` and
-`plumram_core` are regular arrays typed out by `cells/gen_core.py`. Ports and the cycle's timing contract: `doc/blocks.md`.
+`plumram_core` are regular arrays typed out by `cells/gen_core.py`. The self-test logic is
+`rtl/plumram_bist.sv`; `cells/plumram_bist_syn.sp` is its synthesized netlist in kit cells, typed
+out by `scripts/bist_netlist.py` (Yosys) for the standby deck. Ports and the cycle's timing contract: `doc/blocks.md`.
 
 ## Results
 
@@ -124,7 +133,8 @@ netlists of this commit unless said; the table above is the CI run's.
 
 ## Tools and commands
 
-The project needs ngspice 45, the IHP SG13G2 kit under `PDK_ROOT` and the **`signoff`** command (the
+The project needs ngspice 45, the IHP SG13G2 kit under `PDK_ROOT`, Icarus Verilog (iverilog, vvp),
+Yosys, OpenROAD with OpenROAD-flow-scripts under `FLOW_HOME`, and the **`signoff`** command (the
 project's sign-off, installed on the machine; the project does not write or wrap its checks). Only a
 `signoff run` whose last line is **SIGNOFF PASS** is signed off; SIGNOFF OPEN means that everything
 that failed stands in `signoff/pending`.
@@ -137,20 +147,31 @@ that failed stands in `signoff/pending`.
   signs off the drawn column (`make signoff-column`: `signoff run signoff/column.toml`), measures
   LU.b and the wide-line spacing on its GDS (`make layout-rules`), and runs `signoff run
   signoff/plumram.toml`.
+- In CI through `signoff run`: `make bist` (the self-test's bench around the model, row
+  `bist_bench`), `make reset-test` (row `bist_reset`), `make flow` (the self-test logic through
+  OpenROAD, rows `flow_*`), and the command bench `model_access` (`model/model_access.py`).
 - Outside CI: `make pin-timing` (setup and hold of the synchronous pins at the five corners,
   `benches/pin_timing.sp`), `make crossings` (each block's bench at the corner crossings,
-  `doc/crossings.md`), `make doc/column_layout.png` (the layout picture).
+  `doc/crossings.md`), `make standby-pattern` (one column's standby current against its count of
+  zeros, `doc/standby_pattern.md`), `make model-runs` (all ones, all zeros, March C-, retention
+  sweeps and DRV at skewed processes on the model, `doc/model_runs.md`), `make
+  bist-routed-standby` (the routed self-test netlist's standby current), `make plots` (the
+  datasheet's curves from `doc/data/`), `make doc/column_layout.png` (the layout picture).
 - `bash .ci/run` is CI: it installs what the project uses, runs `make test`, and prints
   `signoff/pending`, each bench's ngspice CPU time and its own time.
-- `make generate` types out the generated netlist and decks (`cells/gen_core.py`,
-  `benches/gen_macro.py`).
+- `make generate` types out the generated netlists and decks (`cells/gen_core.py`,
+  `benches/gen_macro.py`, `benches/gen_pin_timing.py`, `benches/gen_standby_pattern.py`,
+  `scripts/bist_netlist.py`).
 
 Python packages: `requirements.txt` (numpy and scipy for the SNM and DRV extraction in `measure/`;
 klayout for the layout and its rule scripts).
 
 ## Documents
 
+- `doc/datasheet.md`: the user guide (pins, pin contract, timing, currents, margins, self-test,
+  area, model), with the run behind every figure.
 - `doc/blocks.md`: ports of every block and the cycle's timing contract.
+- `doc/model_runs.md`, `doc/standby_pattern.md`, `doc/crossings.md`: recorded runs outside CI.
 - `doc/design_review.rst`: the design review's cases, their fixes and the runs that cover them.
 - `doc/failures.md`: each design failure met so far, with cause and fix.
 - `signoff/pending`: every row not yet met (with its figure) and every part not built yet.
