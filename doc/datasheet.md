@@ -1,0 +1,222 @@
+# plumram datasheet
+
+plumram is a 256-bit single-port SRAM hard macro, 16 words of 16 bits, on IHP SG13G2 (sg13_lv
+devices), for the always-on domain of an automotive body-control microcontroller. It keeps
+wake-up state while the rest of the chip sleeps: its main figure is the standby current with data
+held. Its cell is the single-ended write-assist 6T cell with leakage-biased bitlines (write-assist
+SRAM thesis, chapters 3 and 5): one nMOS access device on one bitline, and a pMOS assist device,
+gated per row, that pulls the cell's far node toward a grounded rail while a 1 is written. In SLEEP
+the bitlines float at the level their own leakage sets and the clock stops at the macro's first
+gate. A March C- self-test with a weak-write screen is built in.
+
+Every figure below names the run that made it and what was simulated: **extracted** (the drawn
+bitline column from its layout extraction in all 16 places, the other blocks as schematics with
+estimated wire loads), **schematic** (hand-written netlists with estimated wire loads), **model**
+(`model/plumram_model.sv`) or **flow** (the self-test logic through OpenROAD). "CI run" is
+`signoff run signoff/plumram.toml` in `bash .ci/run` on a clean clone of the commit named.
+
+## Block diagram
+
+```
+ CLK SLEEP CEN A[3:0] WEN D[15:0]                 TM TSTART WADIS
+   |   |    |     |    |    |                      |    |     |
+   |   |  +-v-----v----v----v----------------------v----v-----v--+
+   |   |  | plumram_bist: test mux (TM = 0: pins pass, ADIS = 0),  |--> TDONE TFAIL TADDR[3:0]
+   |   |  |  March C- and weak-write screen, clocked from GCLK     |
+   |   |  +--+-------------------------------------------------^--+
+   |   |     | CEN_C WEN_C A_C D_C ADIS_C              GCLK, Q  |
+ +-v---v-----v----------------------------------------------------+--+
+ | control: SLEEP enable latch (changes only while CLK is low),       |
+ |  22 input flops, self-completing cycle -> PRE_N WLEN WE WA, SAE    |
+ +--+--------+---------+---------+-------------------------------------+
+ | row_decoder: WL[15:0], WAZ[15:0]  | 16 x column (drawn): 16 cells on one BL,  |--> Q[15:0]
+ |                                   |  precharge, sense amp + Q latch, write drv|
+ |                                   | replica column: times SAE                 |
+ +-----------------------------------+-------------------------------------------+
+```
+
+## Pins
+
+| pin | direction | function |
+|---|---|---|
+| CLK | in | clock, 100 MHz; every event starts at the rising edge |
+| CEN | in | chip enable, active low, sampled at CLK rise |
+| WEN | in | write enable, active low (0 write, 1 read), sampled at CLK rise |
+| A[3:0] | in | word address, sampled at CLK rise |
+| D[15:0] | in | write data, sampled at CLK rise |
+| Q[15:0] | out | read data: valid within t_access of the read's CLK rise, held until the next read (also in SLEEP) |
+| SLEEP | in | 1: standby with data held; blocks new cycles, a started cycle completes; CLK may run or stop |
+| TM | in | test mode: 0 for functional use (the self-test held in reset, its clock still) |
+| TSTART | in | with TM = 1, a rise (sampled) starts the self-test |
+| WADIS | in | with TM = 1, latched at TSTART: 1 adds the weak-write screen; ignored when TM = 0 |
+| TDONE, TFAIL, TADDR[3:0] | out | self-test done, sticky fail, first failing word |
+| VDD, VSS | supply | 1.08 to 1.32 V; FGND (the assist rail) is tied to VSS inside the macro's boundary by the user |
+
+## Pin contract
+
+- Synchronous inputs (CEN, WEN, A, D) are launched by the user's flip-flops on the same CLK edge;
+  setup and hold at the pins (control alone, schematic, `make pin-timing`, runs of commit 43dd80d,
+  worst of five corners, `doc/blocks.md`):
+
+  | pin | setup (ns) | hold (ns) |
+  |---|---|---|
+  | D | 0 | 0.15 |
+  | A | 0 | 0.15 |
+  | WEN | 0.2 | 0.15 |
+  | CEN | 0.3 | 0.15 |
+
+- In SLEEP the always-on domain holds CEN = 1 and WEN = 1 and the other inputs at static levels
+  (design review R4). SLEEP may rise at any phase of CLK; a cycle already started completes.
+- Wake: SLEEP falls at least **t_wake = 1 ns** before the CLK rise of the first access (every
+  bitline at 0 V after a long SLEEP; measured 0.25 to 0.5 ns, below).
+- Test mode (TM = 1): SLEEP changes at least **1 ns before a CLK rise**. A SLEEP rise in a window
+  of about 50 ps, 0.19 ns before a CLK rise, gives the self-test's clock a 0.39 V runt (design
+  review S1); a user's flop launching SLEEP off CLK meets the 1 ns with 8.7 ns to spare. TM and
+  WADIS are static during a test.
+
+## Operating conditions
+
+| parameter | min | typ | max |
+|---|---|---|---|
+| VDD | 1.08 V | 1.2 V | 1.32 V |
+| temperature | -40 C | 27 C | 125 C |
+| CLK frequency | | 100 MHz | 100 MHz |
+
+Corners run in CI: tt (1.2 V, 27 C), ss_hot (1.08 V, 125 C), ss_cold (1.08 V, -40 C), ff_hot
+(1.32 V, 125 C), fs_hot (1.08 V, 125 C). Corner crossings outside CI: `doc/crossings.md`.
+
+## Timing
+
+Read access, CLK at 50% on the pin to the slowest Q bit at 50%, far word 15, both Q transitions
+(row `access_time`, at most 5 ns; stretch 3.5 ns). Extracted; CI run of d5e9f22 (read_access).
+The model's access time at the same corner (row `model_access`, within 15%): `signoff sim
+signoff/plumram.toml model_access --corner C` on 169825a. t_wake: the sleep deck's release
+distances 2, 1, 0.5 and 0.25 ns (row `t_wake`, at most 1 ns), extracted, CI run of d5e9f22.
+
+| corner | VDD, temp | t_access (ns) | rise / fall (ns) | model (ns) | model error | t_wake measured (ns) |
+|---|---|---|---|---|---|---|
+| tt | 1.2 V, 27 C | 2.10 | 2.01 / 2.10 | 2.05 | 2.6% | 0.25 |
+| ss_hot | 1.08 V, 125 C | 3.38 | 3.23 / 3.38 | 3.29 | 2.7% | 0.5 |
+| ss_cold | 1.08 V, -40 C | 3.22 | 3.05 / 3.22 | 3.12 | 3.1% | 0.5 |
+| ff_hot | 1.32 V, 125 C | 1.64 | 1.57 / 1.64 | 1.61 | 2.0% | 0.25 |
+| fs_hot | 1.08 V, 125 C | 2.78 | 2.66 / 2.78 | 2.70 | 2.6% | 0.5 |
+
+Cycle: 10 ns at 100 MHz; Q holds the last read's word until the next read, through writes and
+SLEEP. The write ends inside the cycle at every corner (control bench, `doc/blocks.md`).
+
+![read access by corner](access_corners.png)
+
+## Current
+
+Standby, SLEEP = 1, the worst of four stored patterns (16, 15, 10 and 8 zeros in every column,
+which hold the worst count at both corners: `doc/standby_pattern.md`) and of three clock cases
+(CLK stopped high, running at 100 MHz, stopped low), with the synthesized self-test logic beside
+the core at TM = 0 (rows `standby_tt` at most 200 nA, `standby_ff` at most 20 uA). Extracted;
+`signoff sim signoff/plumram.toml standby --corner tt,ff_hot` on the netlists of 7c33e15. The
+columns' line is 16 times one column's current at the worst count (one-column deck, `make
+standby-pattern`); the periphery's is the core's figure less the columns'.
+
+| line | tt, 1.2 V, 27 C | ff, 1.32 V, 125 C |
+|---|---|---|
+| 16 columns (cells, precharge, sense amp, write driver) | 50.1 nA (10 zeros a column) | 9.44 uA (15 zeros) |
+| periphery: control with 22 input flops, row decoder, replica | 37.9 nA | 5.46 uA |
+| self-test logic and test mux, synthesized netlist, TM = 0 | 24.1 nA | 3.88 uA |
+| **macro** | **112.1 nA** (10 zeros, CLK running) | **18.78 uA** (15 zeros, CLK stopped low) |
+| self-test logic as routed by the flow (`make bist-routed-standby`) | 38.1 nA | 6.20 uA |
+
+With the routed self-test netlist in place of the synthesized one the macro is at about 126 nA at
+tt and about **21.1 uA at ff_hot, over the 20 uA limit**: an open item (`standby_routed` in
+`signoff/pending`, `doc/failures.md`). The standby current does not depend on whether CLK runs:
+the clock stops at the macro's first gate, and the self-test's clock gate is shut by TM = 0.
+
+Active current, alternating reads and writes at 100 MHz with every written bit flipping, tt
+(row `active_current`, at most 0.4 mA): 0.380 mA, extracted, CI run of d5e9f22.
+
+![standby against temperature](standby_temp.png)
+
+## Margins
+
+| figure | row and limit | result | run |
+|---|---|---|---|
+| read-0 SNM, mean - 3 sigma, 30 samples | `read_snm`, at least 60 mV, every corner | tt 151, ss_hot 136, ss_cold 149, ff_hot 124, fs_hot 97 mV | schematic cell, CI run of d5e9f22 |
+| hold DRV, mean + 3 sigma, 30 samples | `hold_drv`, at most 0.6 V (stretch 0.45) at -40, 27, 125 C | 0.17, 0.20, 0.25 V (tt); fs 0.22 / 0.29 V and sf 0.16 / 0.23 V at -40 / 125 C | schematic cell; `doc/model_runs.md` |
+| sense margin at SAE, mean - 3 sigma, 30 samples | `read_margin`, at least 150 mV | ss_hot 300 mV, ss_cold 429 mV | schematic, CI run of d5e9f22 |
+| write-1 overdrive, mean - 3 sigma, 30 samples | `write_margin`, at least 100 mV at ss and fs, -40 C | ss_cold 97 mV (**not met**, in `signoff/pending`), fs 184 mV | schematic cell with the control's write window |
+| weak write: unassisted write-1 over 0 | `weak_write`, no bit flipped | 0 bits at tt | extracted, CI run of d5e9f22 |
+
+Retention: data survive any SLEEP interval at the supply (row `sleep_retention`, 0 errors at all
+five corners, extracted). The hold DRV leaves 0.8 V of margin to the 1.08 V minimum supply.
+
+![read SNM](read_snm.png) ![hold DRV](hold_drv.png)
+
+## Self-test
+
+Set TM = 1, raise TSTART (sampled at a CLK rise) and wait for TDONE. The test runs March C-
+{up(w0); up(r0,w1); up(r1,w0); down(r0,w1); down(r1,w0); up(r0)} over the 16 words with solid
+backgrounds, 160 operations: TDONE rises at the 161st GCLK rise after the one that saw TSTART.
+With WADIS = 1 at TSTART it then runs the weak-write screen {up(w0); up(w1) with the assist off;
+up(r0)}: a cell that takes an unassisted 1 has a poor read-0 margin and reads 1 (TDONE at the 209th
+rise). Each read is compared at the next GCLK rise; TFAIL rises in that cycle and stays high until
+TM falls; TADDR holds the first failing word. The test pauses in SLEEP (its clock is the core's
+SLEEP-gated clock) and resumes with the core. A new test needs TM to fall first.
+
+Faults that the self-test's bench (`tb/bist_bench.sv`, row `bist_bench`) injects into the model and
+sees caught: stuck-at 0 and 1, transition up and down, coupling, address decoder, read-destructive,
+retention (a 1 decaying within 200 ns), and a weak cell (caught only by the screen). Not caught:
+a deceptive read disturb (the read returns the right value and flips the cell), listed in the
+bench as a coverage miss: March C- rewrites every cell after its read of 0.
+
+Figures: `make bist` (row `bist_bench`, failures 0 over 47 cases, 2 listed coverage misses: the
+deceptive read disturb at word 0 and word 15), `make reset-test` (row `bist_reset`, no unknown
+output after reset with TM = 0 and after TM rises), on 365ebd2. Through OpenROAD (`make flow`,
+the kit's stock flow, slow 1.08 V 125 C and fast 1.32 V -40 C Liberty with a 5% derate, GCLK at
+10 ns): worst setup slack 3.99 ns, worst hold slack 0.066 ns, 0 routing violations, 263 cells,
+run of `bash flow/run.sh` on 365ebd2's flow and RTL.
+
+## Area
+
+| part | area | how |
+|---|---|---|
+| bitline column (16 cells, precharge, sense amp, write driver) | 539.8 um2 (9.89 x 54.58 um) | drawn, `signoff run signoff/column.toml` (column.area_um2) |
+| 16 columns | 8,637 um2 | 16 x the drawn column |
+| control | 2,085 um2 | estimate: kit cells' LEF footprints |
+| row decoder | 1,604 um2 | estimate: kit cells and hand devices |
+| replica column | 741 um2 | estimate: hand devices |
+| core | about 13,070 um2 | `python3 scripts/area_estimate.py --column-um2 539.8` |
+| self-test logic and test mux | 3,386 um2 of cells (263) | the flow's placed cells (`make flow`) |
+| macro | about 16,450 um2 | core and self-test logic, before top-level wiring |
+
+A hand device counts (W + 0.62 um)(L + 0.96 um), doubled for wells, taps and local wiring; the
+same rule gives 26.6 um2 for the cell, whose drawn pitch is 21.8 um2, so the estimate errs large.
+
+![column layout](column_layout.png)
+
+## Model
+
+`model/plumram_model.sv` is a timed real-number SystemVerilog model of the core with the same
+pins and a GCLK output:
+
+- t_access = t_clk2wl + t_replica + t_sae2q, each stage measured on the blocks at the corner;
+- a read of 0 is right only while VDD - slew_BL (t_replica - t_BL0) is under the sense threshold
+  v_sa (slew_BL = I_cell / C_BL of a read-0 bitline);
+- a 1 written over a 0 needs the assist (ADIS = 0); a weak cell takes it without;
+- I_standby = I_periph + the sum over the 16 columns of I_col(number of zeros in the column),
+  from `doc/standby_pattern.md`;
+- a cell loses its data when VDD falls below its own retention voltage, drawn from the hold DRV
+  mean and sigma at the temperature.
+
+Parameters are read from a file (`load_params`), written by `model/model_access.py` from block
+simulations at one corner. Records run on the model: `doc/model_runs.md` (`make model-runs`).
+
+| corner | t_clk2wl | t_replica | t_sae2q | slew_BL (V/ns) | v_sa (V) | t_model / t_tran (ns) |
+|---|---|---|---|---|---|---|
+| tt | 1.159 | 0.559 | 0.330 | 3.08 | 0.581 | 2.049 / 2.103 |
+| ss_hot | 1.825 | 0.921 | 0.544 | 1.54 | 0.531 | 3.289 / 3.379 |
+| ss_cold | 1.816 | 0.751 | 0.549 | 2.42 | 0.532 | 3.116 / 3.217 |
+| ff_hot | 0.875 | 0.506 | 0.230 | 3.06 | 0.650 | 1.611 / 1.644 |
+| fs_hot | 1.496 | 0.791 | 0.418 | 1.84 | 0.498 | 2.704 / 2.775 |
+
+Stage times in ns, from `signoff sim signoff/plumram.toml model_access --corner C` on 169825a (the
+read path as blocks with the extracted far columns; t_tran is the whole macro, extracted, in the
+same run). The model reads right at every corner (the read-0 bitline at SAE 0.06 to 0.28 V
+against v_sa).
