@@ -573,3 +573,11 @@ extracted column with its real neighbours' kit cells, also extracted).
   controller's state in fewer flops, a hold contract at the core's pins from its measured
   0.07 to 0.10 ns in place of the coarse 0.15 ns, fewer fanout buffers), or the controller on
   a supply switched off while TM = 0 with only the test mux always on.
+- Where it goes (one instance of each cell type at ff_hot, inputs low, a work deck): 27 hold
+  delay cells (sg13g2_dlygate4sd3_1, about 46 nA each, 1.25 uA) on TSTART, WADIS, TM, A, D and
+  WEN; 24 flops (about 68 nA each, 1.64 uA); 5 buf_4 and the clock tree's inv_8 (0.4 uA); the
+  rest in gates of 1 to 30 nA.
+- Attempt, not adopted: the SDC's hold at the core's pins taken per pin from the measured
+  contract (D and WEN 0.10 ns, CEN 0, A and ADIS 0.15; `doc/blocks.md`) in place of 0.15 ns for
+  all: 26 hold cells stayed (the flow's 0.05 ns hold uncertainty and 0.05 ns repair margin on top
+  of a kit flop's 0.1 ns clock-to-Q), 6.16 uA at ff_hot. The margins were not cut to save cells.
