@@ -91,6 +91,7 @@ dc vbl 0 {vdd:g} 1m
 let vh = 0.5*v(vdd)[0]
 meas dc vsa when v(q)=vh rise=1
 echo "v_sa = $&vsa"
+rusage totalcputime
 .endc
 .end
 """)

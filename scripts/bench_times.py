@@ -13,15 +13,27 @@ LINE = re.compile(r"^Total elapsed time \(seconds\) = ([0-9.eE+-]+)", re.M)
 
 
 def times(folder):
+    """{bench: (runs, ngspice seconds, unfinished runs)}. A deck's run folder has run.log; a command
+    bench's has command.log and one log per ngspice run it made (an ngspice log names its circuit)."""
     found = {}
-    for log in sorted(Path(folder).glob("*/*/run.log")):
-        bench = log.parent.parent.name
-        match = LINE.search(log.read_text(errors="replace"))
+    for run in sorted(p for p in Path(folder).glob("*/*") if p.is_dir()):
+        bench = run.parent.name
         runs, seconds, unfinished = found.get(bench, (0, 0.0, []))
-        if match:
-            found[bench] = (runs + 1, seconds + float(match[1]), unfinished)
+        if (run / "run.log").is_file():
+            logs = [run / "run.log"]
+        elif (run / "command.log").is_file():
+            logs = [p for p in run.glob("*.log") if p.name != "command.log"
+                    and "Circuit:" in p.read_text(errors="replace")]
+            if not logs:                      # a command with no ngspice run (Icarus, the flow)
+                found[bench] = (runs + 1, seconds, unfinished)
+                continue
         else:
-            found[bench] = (runs + 1, seconds, unfinished + [log.parent.name])
+            continue
+        got = [LINE.search(p.read_text(errors="replace")) for p in logs]
+        if all(got):
+            found[bench] = (runs + 1, seconds + sum(float(m[1]) for m in got), unfinished)
+        else:
+            found[bench] = (runs + 1, seconds, unfinished + [run.name])
     return found
 
 
