@@ -40,6 +40,17 @@ check_setup -verbose
 report_checks -path_delay max -digits 4 -format full_clock_expanded
 report_checks -path_delay min -digits 4 -format full_clock_expanded
 report_check_types -max_slew -max_capacitance -max_fanout -violators
+# the test mux's pass-through (functional pins to the core's pins), less the pins' input delay:
+# it adds to the core's setup and comes off its hold at the macro's pins (doc/datasheet.md)
+set pmax 0.0; set pmin 1e9
+foreach e [find_timing_paths -from [get_ports {CEN WEN A[*] D[*]}] -to [get_ports {CEN_C WEN_C A_C[*] D_C[*]}] -path_delay max -group_path_count 100 -endpoint_path_count 1] {
+  set a [expr {[sta::time_sta_ui [\$e data_arrival_time]] - 2.0}]; if {\$a > \$pmax} { set pmax \$a }
+}
+foreach e [find_timing_paths -from [get_ports {CEN WEN A[*] D[*]}] -to [get_ports {CEN_C WEN_C A_C[*] D_C[*]}] -path_delay min -group_path_count 100 -endpoint_path_count 1] {
+  set a [expr {[sta::time_sta_ui [\$e data_arrival_time]] - 0.1}]; if {\$a < \$pmin} { set pmin \$a }
+}
+puts "passmax [format %.4f \$pmax]"
+puts "passmin [format %.4f \$pmin]"
 puts "setup [sta::format_time [sta::worst_slack_cmd max] 4]"
 puts "hold [sta::format_time [sta::worst_slack_cmd min] 4]"
 set n 0; set a 0.0
@@ -72,6 +83,10 @@ for corner in slow fast; do
   # a number, and a path's: OpenSTA gives 1e30 where nothing is timed
   [[ $s =~ $num && $h =~ $num ]] && awk -v a="$s" -v b="$h" 'BEGIN { exit !(a < 1000 && b < 1000) }' \
     || { echo "flow: no slack read at $corner (setup '$s', hold '$h')" >&2; exit 1; }
+  pm=$(pick passmax "$work/sta_$corner.log"); pn=$(pick passmin "$work/sta_$corner.log")
+  [[ $pm =~ $num && $pn =~ $num ]] || { echo "flow: no pass-through delay read at $corner" >&2; exit 1; }
+  echo "pass_max_${corner}_ns = $pm"
+  echo "pass_min_${corner}_ns = $pn"
   echo "setup_slack_${corner}_ns = $s"
   echo "hold_slack_${corner}_ns = $h"
   setup=$(awk -v a="$s" -v b="${setup:-$s}" 'BEGIN { print (a < b ? a : b) }')

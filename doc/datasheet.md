@@ -54,16 +54,24 @@ estimated wire loads), **schematic** (hand-written netlists with estimated wire 
 
 ## Pin contract
 
-- Synchronous inputs (CEN, WEN, A, D) are launched by the user's flip-flops on the same CLK edge;
-  setup and hold at the pins (control alone, schematic, `make pin-timing`, runs of commit 43dd80d,
-  worst of five corners, `doc/blocks.md`):
+- Synchronous inputs (CEN, WEN, A, D) are launched by the user's flip-flops on the same CLK edge.
+  They reach the core through the self-test's test mux, which adds its delay to the core's setup
+  and takes it off the core's hold. The core's own figures: the control alone, schematic, `make
+  pin-timing`, runs of commit 43dd80d, worst of five corners, rounded up to the contract
+  (`doc/blocks.md`). The mux's pass-through: OpenSTA on the routed self-test logic with the
+  flow's SPEF and a 5% derate, 0.31 to 0.95 ns (fast 1.32 V -40 C Liberty, minimum; slow 1.08 V
+  125 C, maximum; `make flow`, figures pass_min_fast_ns and pass_max_slow_ns, on the flow of
+  this commit).
 
-  | pin | setup (ns) | hold (ns) |
+  | pin | core setup / hold (ns) | at the macro's pins: setup / hold (ns) |
   |---|---|---|
-  | D | 0 | 0.15 |
-  | A | 0 | 0.15 |
-  | WEN | 0.2 | 0.15 |
-  | CEN | 0.3 | 0.15 |
+  | D | 0 / 0.15 | 1.0 / 0 |
+  | A | 0 / 0.15 | 1.0 / 0 |
+  | WEN | 0.2 / 0.15 | 1.2 / 0 |
+  | CEN | 0.3 / 0.15 | 1.3 / 0 |
+
+  Access time is counted from CLK at the pin: the mux is not in the read's path (Q leaves the
+  core directly).
 
 - In SLEEP the always-on domain holds CEN = 1 and WEN = 1 and the other inputs at static levels
   (design review R4). SLEEP may rise at any phase of CLK; a cycle already started completes.
