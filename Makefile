@@ -4,7 +4,7 @@ SIGNOFF ?= signoff
 CONFIG  := signoff/plumram.toml
 PYTHON  ?= python3
 
-.PHONY: all generate check-generated pytest pin-timing test signoff signoff-column layout extract crossings bist reset-test standby-pattern model-runs flow bist-routed-standby clean
+.PHONY: all generate check-generated pytest pin-timing test signoff signoff-column layout extract crossings bist reset-test standby-pattern model-runs flow bist-routed-standby plots standby-temp clean
 
 # The main job: the whole macro as transistors (the drawn column from its extraction, so the layout
 # is built first) writes words and reads them back at tt.
@@ -101,6 +101,21 @@ bist-routed-standby: flow
 	@# a work copy of the configuration with the deck added: it needs the flow's output, so CI's has it not
 	@{ cat $(CONFIG); printf '\n[[bench]]\nname = "bist_leak"\ndeck = "benches/bist_leak.sp"\n'; } > build/flow/bist_leak.toml
 	$(SIGNOFF) sim build/flow/bist_leak.toml bist_leak --corner tt,ff_hot -j 2 --out build/bist_leak
+
+# Datasheet data and figures from a sign-off run's folder (doc/data/*.csv, doc/*.png):
+# make plots RESULTS=/tmp/ci/main/build/signoff/plumram RESULTS_COMMIT=d5e9f22
+RESULTS        ?= build/signoff/plumram
+RESULTS_COMMIT ?= $(shell git describe --always --dirty)
+plots:
+	$(PYTHON) scripts/collect_results.py $(RESULTS) --commit $(RESULTS_COMMIT)
+	$(PYTHON) scripts/datasheet_plots.py
+
+# Standby current against temperature at tt (outside CI; about 6 minutes a temperature, 2 cores).
+# signoff sim exits non-zero when the 27 C row meets the other temperatures: the collector judges
+# the run (a missing log or figure fails it)
+standby-temp: layout
+	-$(SIGNOFF) sim $(CONFIG) standby --corner tt --at temp=-40,27,85,125 -j 2 --out build/standby_temp
+	$(PYTHON) scripts/collect_results.py --standby-temp build/standby_temp --commit $(RESULTS_COMMIT)
 
 signoff: layout
 	$(SIGNOFF) run $(CONFIG)
