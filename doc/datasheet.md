@@ -142,6 +142,11 @@ Active current, alternating reads and writes at 100 MHz with every written bit f
 
 ![standby against temperature](standby_temp.png)
 
+Standby against temperature at tt, 1.2 V (the same deck, `make standby-temp`: `signoff sim
+signoff/plumram.toml standby --corner tt --at temp=-40,27,85,125` on e11c368, extracted; data in
+`doc/standby_temp.csv`): the macro's worst 34.0 nA at -40 C, 112.1 nA at 27 C, 935 nA at 85 C and
+4.17 uA at 125 C, of which the self-test logic 8.3, 24.1, 172 and 738 nA.
+
 ## Margins
 
 | figure | row and limit | result | run |
