@@ -63,48 +63,40 @@ def kit_ports(spice):
     return ports
 
 
-def synthesize(rtl, lib):
+def run_yosys(commands, what):
+    """Runs Yosys on the commands and returns its JSON netlist and its version."""
     yosys = shutil.which("yosys")
     if yosys is None:
         fail("yosys is not on PATH")
     version = subprocess.run([yosys, "-V"], capture_output=True, text=True).stdout.strip().split(" (")[0]
     with tempfile.TemporaryDirectory(prefix="bist_netlist_") as tmp:
         out = Path(tmp) / "netlist.json"
-        script = "; ".join([
-            f"read_liberty -lib {lib}",
-            f"read_slang {rtl}",
-            f"hierarchy -check -top {TOP}",
-            f"synth -top {TOP} -flatten",
-            f"dfflibmap -liberty {lib}",
-            f"abc -liberty {lib}",
-            "hilomap -singleton -hicell sg13g2_tiehi L_HI -locell sg13g2_tielo L_LO",
-            "opt_clean -purge",
-            "insbuf -buf sg13g2_buf_1 A X",
-            "check -assert",
-            f"write_json {out}",
-        ])
+        script = "; ".join(commands + ["check -assert", f"write_json {out}"])
         run = subprocess.run([yosys, "-q", "-p", script], capture_output=True, text=True)
         if run.returncode != 0 or not out.is_file():
             sys.stderr.write(run.stdout + run.stderr)
-            fail(f"yosys failed (exit {run.returncode})")
+            fail(f"yosys failed on {what} (exit {run.returncode})")
         return json.loads(out.read_text()), version
+
+
+def synthesize(rtl, lib):
+    return run_yosys([
+        f"read_liberty -lib {lib}",
+        f"read_slang {rtl}",
+        f"hierarchy -check -top {TOP}",
+        f"synth -top {TOP} -flatten",
+        f"dfflibmap -liberty {lib}",
+        f"abc -liberty {lib}",
+        "hilomap -singleton -hicell sg13g2_tiehi L_HI -locell sg13g2_tielo L_LO",
+        "opt_clean -purge",
+        "insbuf -buf sg13g2_buf_1 A X",
+    ], rtl)
 
 
 def read_gates(gates, lib):
     """A gate-level netlist of kit cells (the flow's routed one) read as it stands, no synthesis."""
-    yosys = shutil.which("yosys")
-    if yosys is None:
-        fail("yosys is not on PATH")
-    version = subprocess.run([yosys, "-V"], capture_output=True, text=True).stdout.strip().split(" (")[0]
-    with tempfile.TemporaryDirectory(prefix="bist_netlist_") as tmp:
-        out = Path(tmp) / "netlist.json"
-        script = "; ".join([f"read_liberty -lib {lib}", f"read_verilog {gates}",
-                            f"hierarchy -check -top {TOP}", "check -assert", f"write_json {out}"])
-        run = subprocess.run([yosys, "-q", "-p", script], capture_output=True, text=True)
-        if run.returncode != 0 or not out.is_file():
-            sys.stderr.write(run.stdout + run.stderr)
-            fail(f"yosys failed on {gates} (exit {run.returncode})")
-        return json.loads(out.read_text()), version
+    return run_yosys([f"read_liberty -lib {lib}", f"read_verilog {gates}",
+                      f"hierarchy -check -top {TOP}"], gates)
 
 
 def netlist(data, kit, version, rtl_name, subckt=SUBCKT, how=None):
