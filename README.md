@@ -55,7 +55,7 @@ out by `scripts/bist_netlist.py` (Yosys) for the standby deck. Ports and the cyc
 
 ## Results
 
-From `signoff run signoff/plumram.toml` on commit d5e9f22, verdict OPEN; the whole-macro benches simulate the drawn column from its extraction in all 16 places, the other blocks (control, row decoder, replica) from their schematics with estimated wire loads; the block benches run on schematics (signoff prints "met on the schematic" while any block has no layout).
+From `signoff run signoff/plumram.toml` on commit ebbc609, verdict OPEN; the whole-macro benches simulate the drawn column from its extraction in all 16 places, the other blocks (control, row decoder, replica) from their schematics with estimated wire loads; the block benches run on schematics (signoff prints "met on the schematic" while any block has no layout).
 
 | row | bench | status | figure (limit) and corners |
 |---|---|---|---|
@@ -64,20 +64,20 @@ From `signoff run signoff/plumram.toml` on commit d5e9f22, verdict OPEN; the who
 | checkerboard_inverse | checkerboard_inverse | pass | 0 bits (at most 0) at tt; 5 values from 0 to 0 |
 | read_snm | read_snm | pass | 97.38921 mV (at least 60) at fs_hot, 3sigma of 30 samples; 10 values from 97.389 to 197.11 |
 | hold_drv | hold_drv | pass | 0.2484169 V (at most 0.6) at tt temp=125, 3sigma of 30 samples; 6 values from 0.11513 to 0.24842 |
-| standby_tt | standby | pass | 87.4536 nA (at most 200) at tt |
-| standby_ff | standby | pass | 14749.8 nA (at most 20000) at ff_hot |
+| standby_tt | standby | pass | 112.116 nA (at most 200) at tt |
+| standby_ff | standby | pass | 18779.4 nA (at most 20000) at ff_hot |
 | active_current | active_current | pass | 0.379879 mA (at most 0.4) at tt |
-| model_access | model_access | fail (in signoff/pending) | there is no [[bench]] named model_access yet |
+| model_access | model_access | pass | 3.141 % (at most 15) at ss_cold; 5 values from 2.011 to 3.141 |
 | function_tt | write_read | pass | 0 bits (at most 0) at tt |
 | function | write_read | pass | 0 bits (at most 0) at tt; 5 values from 0 to 0 |
 | sleep_retention | sleep | pass | 0 bits (at most 0) at tt; 5 values from 0 to 0 |
 | read_disturb | checkerboard | pass | 0 cells (at most 0) at tt; 5 values from 0 to 0 |
 | read_disturb_inverse | checkerboard_inverse | pass | 0 cells (at most 0) at tt; 5 values from 0 to 0 |
-| bist_bench | bist | fail (in signoff/pending) | there is no [[bench]] named bist yet |
-| bist_reset | reset_test | fail (in signoff/pending) | there is no [[bench]] named reset_test yet |
-| flow_setup_slack | flow | fail (in signoff/pending) | there is no [[bench]] named flow yet |
-| flow_hold_slack | flow | fail (in signoff/pending) | there is no [[bench]] named flow yet |
-| flow_violations | flow | fail (in signoff/pending) | there is no [[bench]] named flow yet |
+| bist_bench | bist | pass | 0 (at most 0) at tt |
+| bist_reset | reset_test | pass | 0 (at most 0) at tt |
+| flow_setup_slack | flow | pass | 3.9862 ns (at least 0) at tt |
+| flow_hold_slack | flow | pass | 0.0656 ns (at least 0) at tt |
+| flow_violations | flow | pass | 0 (at most 0) at tt |
 | write_margin | write1 | fail (in signoff/pending) | 96.75858 mV (at least 100) at ss_cold temp=-40, 3sigma of 30 samples; 4 values from 96.759 to 333.24, 1 outside |
 | read_margin | read_margin | pass | 299.68 mV (at least 150) at ss_hot, 3sigma of 30 samples; 4 values from 299.68 to 477.56 |
 | weak_write | weak_write | pass | 0 bits (at most 0) at tt |
@@ -96,19 +96,21 @@ PASS, DRC clean, LVS match, column_rw on the extraction 0 errors at all five cor
 via fault caught by LVS; column.area_um2 = 539.8, wiring 103.3 fF (12.3 fF of it on the bitline).
 `make layout-rules` on its GDS: LU.b worst 2.65 um (limit 20 um), no wide-line spacing violation.
 
-CI took 4,376 s of wall time on that run (Revision 2's budget: 45 minutes, aim 30: missed) and
-450.5 ngspice CPU-minutes (budget 250: missed; `ci_time` in signoff/pending, doc/failures.md "CI
+CI took 4,254 s of wall time on that run (Revision 2's budget: 45 minutes, aim 30: missed) and
+457.0 ngspice CPU-minutes (budget 250: missed; `ci_time` in signoff/pending, doc/failures.md "CI
 over its budget"), summed over corners and samples by `scripts/bench_times.py`: checkerboard
-6,759 s and checkerboard_inverse 6,674 s (5 corners each), sleep 4,050 s, read_access 2,220 s,
-write_read 1,904 s, write1 1,763 s (60 samples), read_margin 1,087 s (60 samples), standby 673 s
-(2 corners), control_tt 660 s, active_current 468 s, decoder_tt 311 s, weak_write 210 s, hold_drv
-127 s (90 samples), column_rw 81 s, read_snm 42 s (150 samples). The longest single run was
-checkerboard at ff_hot, 1,530 s, over the 25-minute line (1,419 s in the CI run of 371092b, which
-took 4,216 s and 437.3 CPU-minutes on the same netlists and decks); the checkerboards took 1,215
-to 1,530 s a corner. The whole-macro decks simulate the extracted column (write_read at tt: 414 s
-against 339 s on the schematic, one run each under the same load, on 85a2ae0).
-`benches/replica_tt.sp` and `benches/pin_timing.sp` are design benches with no row, so `signoff
-run` does not run them.
+6,225 s and checkerboard_inverse 6,391 s (5 corners each), sleep 3,934 s, model_access 2,189 s
+(5 corners; its block runs and the whole macro's read), read_access 2,011 s, write_read 1,770 s,
+write1 1,717 s (60 samples), read_margin 818 s (60 samples), standby 719 s (2 corners), control_tt
+544 s, active_current 441 s, decoder_tt 254 s, weak_write 180 s, hold_drv 130 s (90 samples),
+column_rw 64 s, read_snm 32 s (150 samples); bist, reset_test (Icarus) and flow (OpenROAD, about
+2 minutes) run no ngspice. The longest single run was checkerboard_inverse at ff_hot, 1,397 s,
+under the 25-minute line; the checkerboards took 1,162 to 1,397 s a corner. The planted faults
+(the assist polarity, the narrow WL driver, the self-test's TFAIL) were all caught (faults 3 of
+3, 293 s). The whole-macro decks simulate the extracted column (write_read at tt: 414 s against
+339 s on the schematic, one run each under the same load, on 85a2ae0).
+`benches/replica_tt.sp`, `benches/pin_timing.sp` and `benches/standby_pattern.sp` are design benches
+with no row, so `signoff run` does not run them.
 
 ## Design figures beside the rows
 

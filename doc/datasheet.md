@@ -60,8 +60,8 @@ estimated wire loads), **schematic** (hand-written netlists with estimated wire 
   pin-timing`, runs of commit 43dd80d, worst of five corners, rounded up to the contract
   (`doc/blocks.md`). The mux's pass-through: OpenSTA on the routed self-test logic with the
   flow's SPEF and a 5% derate, 0.31 to 0.95 ns (fast 1.32 V -40 C Liberty, minimum; slow 1.08 V
-  125 C, maximum; `make flow`, figures pass_min_fast_ns and pass_max_slow_ns, on the flow of
-  this commit).
+  125 C, maximum; row bench `flow`, figures pass_min_fast_ns and pass_max_slow_ns, CI run of
+  ebbc609).
 
   | pin | core setup / hold (ns) | at the macro's pins: setup / hold (ns) |
   |---|---|---|
@@ -96,10 +96,10 @@ Corners run in CI: tt (1.2 V, 27 C), ss_hot (1.08 V, 125 C), ss_cold (1.08 V, -4
 ## Timing
 
 Read access, CLK at 50% on the pin to the slowest Q bit at 50%, far word 15, both Q transitions
-(row `access_time`, at most 5 ns; stretch 3.5 ns). Extracted; CI run of d5e9f22 (read_access).
+(row `access_time`, at most 5 ns; stretch 3.5 ns). Extracted; CI run of ebbc609 (read_access).
 The model's access time at the same corner (row `model_access`, within 15%): `signoff sim
-signoff/plumram.toml model_access --corner C` on 169825a. t_wake: the sleep deck's release
-distances 2, 1, 0.5 and 0.25 ns (row `t_wake`, at most 1 ns), extracted, CI run of d5e9f22.
+signoff/plumram.toml`'s bench model_access in the same CI run. t_wake: the sleep deck's release
+distances 2, 1, 0.5 and 0.25 ns (row `t_wake`, at most 1 ns), extracted, CI run of ebbc609.
 
 | corner | VDD, temp | t_access (ns) | rise / fall (ns) | model (ns) | model error | t_wake measured (ns) |
 |---|---|---|---|---|---|---|
@@ -120,7 +120,7 @@ Standby, SLEEP = 1, the worst of four stored patterns (16, 15, 10 and 8 zeros in
 which hold the worst count at both corners: `doc/standby_pattern.md`) and of three clock cases
 (CLK stopped high, running at 100 MHz, stopped low), with the synthesized self-test logic beside
 the core at TM = 0 (rows `standby_tt` at most 200 nA, `standby_ff` at most 20 uA). Extracted;
-`signoff sim signoff/plumram.toml standby --corner tt,ff_hot` on the netlists of 7c33e15. The
+CI run of ebbc609 (bench standby; the self-test's own current is its figure i_bist_*_na). The
 columns' line is 16 times one column's current at the worst count (one-column deck, `make
 standby-pattern`); the periphery's is the core's figure less the columns'.
 
@@ -138,7 +138,7 @@ tt and about **21.1 uA at ff_hot, over the 20 uA limit**: an open item (`standby
 the clock stops at the macro's first gate, and the self-test's clock gate is shut by TM = 0.
 
 Active current, alternating reads and writes at 100 MHz with every written bit flipping, tt
-(row `active_current`, at most 0.4 mA): 0.380 mA, extracted, CI run of d5e9f22.
+(row `active_current`, at most 0.4 mA): 0.380 mA, extracted, CI run of ebbc609.
 
 ![standby against temperature](standby_temp.png)
 
@@ -151,11 +151,11 @@ signoff/plumram.toml standby --corner tt --at temp=-40,27,85,125` on e11c368, ex
 
 | figure | row and limit | result | run |
 |---|---|---|---|
-| read-0 SNM, mean - 3 sigma, 30 samples | `read_snm`, at least 60 mV, every corner | tt 151, ss_hot 136, ss_cold 149, ff_hot 124, fs_hot 97 mV | schematic cell, CI run of d5e9f22 |
-| hold DRV, mean + 3 sigma, 30 samples | `hold_drv`, at most 0.6 V (stretch 0.45) at -40, 27, 125 C | 0.17, 0.20, 0.25 V (tt); fs 0.22 / 0.29 V and sf 0.16 / 0.23 V at -40 / 125 C | schematic cell; `doc/model_runs.md` |
-| sense margin at SAE, mean - 3 sigma, 30 samples | `read_margin`, at least 150 mV | ss_hot 300 mV, ss_cold 429 mV | schematic, CI run of d5e9f22 |
+| read-0 SNM, mean - 3 sigma, 30 samples | `read_snm`, at least 60 mV, every corner | tt 151, ss_hot 136, ss_cold 149, ff_hot 124, fs_hot 97 mV | schematic cell, CI run of ebbc609 |
+| hold DRV, mean + 3 sigma, 30 samples | `hold_drv`, at most 0.6 V (stretch 0.45) at -40, 27, 125 C | 0.17, 0.20, 0.25 V (tt); fs 0.22 / 0.29 V and sf 0.16 / 0.23 V at -40 / 125 C | schematic cell; tt: CI run of ebbc609; fs, sf: `doc/model_runs.md` |
+| sense margin at SAE, mean - 3 sigma, 30 samples | `read_margin`, at least 150 mV | ss_hot 300 mV, ss_cold 429 mV | schematic, CI run of ebbc609 |
 | write-1 overdrive, mean - 3 sigma, 30 samples | `write_margin`, at least 100 mV at ss and fs, -40 C | ss_cold 97 mV (**not met**, in `signoff/pending`), fs 184 mV | schematic cell with the control's write window |
-| weak write: unassisted write-1 over 0 | `weak_write`, no bit flipped | 0 bits at tt | extracted, CI run of d5e9f22 |
+| weak write: unassisted write-1 over 0 | `weak_write`, no bit flipped | 0 bits at tt | extracted, CI run of ebbc609 |
 
 Retention: data survive any SLEEP interval at the supply (row `sleep_retention`, 0 errors at all
 five corners, extracted). The hold DRV leaves 0.8 V of margin to the 1.08 V minimum supply.
@@ -181,10 +181,10 @@ bench as a coverage miss: March C- rewrites every cell after its read of 0.
 
 Figures: `make bist` (row `bist_bench`, failures 0 over 47 cases, 2 listed coverage misses: the
 deceptive read disturb at word 0 and word 15), `make reset-test` (row `bist_reset`, no unknown
-output after reset with TM = 0 and after TM rises), on 365ebd2. Through OpenROAD (`make flow`,
+output after reset with TM = 0 and after TM rises), CI run of ebbc609. Through OpenROAD (`make flow`,
 the kit's stock flow, slow 1.08 V 125 C and fast 1.32 V -40 C Liberty with a 5% derate, GCLK at
 10 ns): worst setup slack 3.99 ns, worst hold slack 0.066 ns, 0 routing violations, 263 cells,
-run of `bash flow/run.sh` on 365ebd2's flow and RTL.
+CI run of ebbc609 (bench flow).
 
 ## Area
 
@@ -196,7 +196,7 @@ run of `bash flow/run.sh` on 365ebd2's flow and RTL.
 | row decoder | 1,604 um2 | estimate: kit cells and hand devices |
 | replica column | 741 um2 | estimate: hand devices |
 | core | about 13,070 um2 | `python3 scripts/area_estimate.py --column-um2 539.8` |
-| self-test logic and test mux | 3,386 um2 of cells (263) | the flow's placed cells (`make flow`) |
+| self-test logic and test mux | 3,386 um2 of cells (263) | the flow's placed cells, CI run of ebbc609 (bench flow; die 14,357 um2 with the platform's power ring) |
 | macro | about 16,450 um2 | core and self-test logic, before top-level wiring |
 
 A hand device counts (W + 0.62 um)(L + 0.96 um), doubled for wells, taps and local wiring; the
@@ -229,7 +229,7 @@ simulations at one corner. Records run on the model: `doc/model_runs.md` (`make 
 | ff_hot | 0.875 | 0.506 | 0.230 | 3.06 | 0.650 | 1.611 / 1.644 |
 | fs_hot | 1.496 | 0.791 | 0.418 | 1.84 | 0.498 | 2.704 / 2.775 |
 
-Stage times in ns, from `signoff sim signoff/plumram.toml model_access --corner C` on 169825a (the
+Stage times in ns, from the bench model_access in the CI run of ebbc609 (the
 read path as blocks with the extracted far columns; t_tran is the whole macro, extracted, in the
 same run). The model reads right at every corner (the read-0 bitline at SAE 0.06 to 0.28 V
 against v_sa).
