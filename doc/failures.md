@@ -322,6 +322,10 @@ stand in `signoff/pending` with their figures.
   against 2,683, control_tt 623 s against 771), the longest run 1,419 s (checkerboard at ff_hot);
   the run of d5e9f22 on the same decks 4,376 s and 450.5, its longest run 1,530 s (the same
   deck), over the 25-minute line. Stays pending (`ci_time`).
+- With the model's command bench (model_access: the read path as blocks and one far-word read of
+  the whole macro at each corner, 36 CPU-minutes), the self-test's bench and reset test and the
+  flow, the CI run of ebbc609 took 4,254 s and 457.0 CPU-minutes, its longest run 1,397 s
+  (checkerboard_inverse at ff_hot).
 
 ### control_tt with KLU: the enable latch metastable in the operating point
 
