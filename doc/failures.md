@@ -585,3 +585,27 @@ extracted column with its real neighbours' kit cells, also extracted).
   contract (D and WEN 0.10 ns, CEN 0, A and ADIS 0.15; `doc/blocks.md`) in place of 0.15 ns for
   all: 26 hold cells stayed (the flow's 0.05 ns hold uncertainty and 0.05 ns repair margin on top
   of a kit flop's 0.1 ns clock-to-Q), 6.16 uA at ff_hot. The margins were not cut to save cells.
+
+## The model (model/plumram_model.sv) and its benches
+
+### First cut: every read of 0 returned 1
+
+- Run: `bash tb/run_bist.sh` on the model's first cut: 41 failures.
+- Cause: the default read parameters (slew_BL 0.6 V/ns over 0.75 ns) left the read-0 bitline at
+  0.75 V at SAE, above the 0.58 V threshold, so the model's own read-right equation failed every 0.
+- Fix: defaults of the order the blocks give (1.5 V/ns); model_access and model_runs load the
+  measured parameters (3.08 V/ns at tt) for every run that reports a figure.
+
+### The column's standby curve not read
+
+- Run: `python3 model/model_runs.py`: "unknown parameter i_col_z0_na".
+- Cause: the parameter name, a padded vector, was compared with a formatted string, which never
+  matched in Icarus.
+- Fix: the count is read with $sscanf from the name.
+
+### Retention sweep started before the last write ended
+
+- Run: the model's retention mode at tt: word 15 read back its data after every bit was lost.
+- Cause: the supply stepped down while the last write (which completes t_write after its edge)
+  was still pending, and it rewrote word 15 afterwards.
+- Fix: two idle cycles before the sweep.
