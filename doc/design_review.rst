@@ -43,7 +43,7 @@ whose part is not built yet says so, and that part stands in ``signoff/pending``
      - high
      - CLK gated by SLEEP at the control's first gate; the self-test clock taken from it.
      - ``benches/standby.sp`` prints the current with CLK stopped and at 100 MHz and takes the
-       worse: 84 nA at tt, 13.7 uA at ff_hot (core alone); ``benches/control_tt.sp`` counts no
+       worse: 112.1 nA at tt, 18.78 uA at ff_hot with the self-test logic (CI run of ebbc609); ``benches/control_tt.sp`` counts no
        internal toggle in SLEEP with CLK running. The self-test logic is clocked through its own
        clock gate (TM) from GCLK and draws the same current with CLK stopped and running
        (``standby``, ``i_bist_*_na``).
