@@ -4,7 +4,7 @@ SIGNOFF ?= signoff
 CONFIG  := signoff/plumram.toml
 PYTHON  ?= python3
 
-.PHONY: all generate check-generated pytest pin-timing test signoff signoff-column layout extract crossings bist reset-test standby-pattern model-runs flow bist-routed-standby plots standby-temp clean
+.PHONY: all generate check-generated pytest pin-timing test signoff signoff-column layout extract crossings bist reset-test standby-pattern model-runs flow routed-netlist plots standby-temp clean
 
 # The main job: the whole macro as transistors (the drawn column from its extraction, so the layout
 # is built first) writes words and reads them back at tt.
@@ -18,14 +18,18 @@ generate:
 	$(PYTHON) benches/gen_macro.py
 	$(PYTHON) benches/gen_pin_timing.py
 	$(PYTHON) benches/gen_standby_pattern.py
-	$(PYTHON) scripts/bist_netlist.py
+	$(PYTHON) scripts/bist_netlist.py --top plumram_testmux --gates rtl/plumram_testmux.sv --out cells/plumram_testmux.sp
+	$(PYTHON) benches/gen_bist_power_up.py
 
-# The committed generated files equal what their generators write now.
+# The committed generated files equal what their generators write now (the routed controller,
+# cells/plumram_bist_ctrl_routed.sp, is held to the flow's own netlist by the flow bench).
 check-generated:
 	@rm -rf build/gencheck && mkdir -p build/gencheck && cp -r cells benches build/gencheck/
 	@cd build/gencheck && $(PYTHON) cells/gen_core.py >/dev/null && $(PYTHON) benches/gen_macro.py >/dev/null \
 	  && $(PYTHON) benches/gen_pin_timing.py >/dev/null && $(PYTHON) benches/gen_standby_pattern.py >/dev/null \
-	  && $(PYTHON) ../../scripts/bist_netlist.py --out cells/plumram_bist_syn.sp >/dev/null
+	  && $(PYTHON) ../../scripts/bist_netlist.py --top plumram_testmux --gates ../../rtl/plumram_testmux.sv \
+	       --source rtl/plumram_testmux.sv --out cells/plumram_testmux.sp >/dev/null \
+	  && $(PYTHON) benches/gen_bist_power_up.py >/dev/null
 	@diff -r -q cells build/gencheck/cells && diff -r -q benches build/gencheck/benches \
 	  || { echo "generated files differ from their generators: run make generate"; exit 1; }
 	@echo "generated files are current"
@@ -93,14 +97,10 @@ model-runs: layout
 flow:
 	bash flow/run.sh
 
-# The routed self-test netlist's SLEEP current beside the synthesized one (outside CI, recorded
-# in doc/failures.md): the flow, its final netlist as SPICE, benches/bist_leak.sp at tt and ff_hot
-bist-routed-standby: flow
-	$(PYTHON) scripts/bist_netlist.py --gates build/flow/plumram_bist_final.v \
-	  --subckt plumram_bist_routed --out build/flow/plumram_bist_routed.sp
-	@# a work copy of the configuration with the deck added: it needs the flow's output, so CI's has it not
-	@{ cat $(CONFIG); printf '\n[[bench]]\nname = "bist_leak"\ndeck = "benches/bist_leak.sp"\n'; } > build/flow/bist_leak.toml
-	$(SIGNOFF) sim build/flow/bist_leak.toml bist_leak --corner tt,ff_hot -j 2 --out build/bist_leak
+# The controller's routed netlist as SPICE for the transistor decks (cells/plumram_bist_ctrl_routed.sp),
+# written from the flow's final netlist; the flow bench fails while the committed one differs
+routed-netlist: flow
+	cp build/flow/plumram_bist_ctrl_routed.sp cells/plumram_bist_ctrl_routed.sp
 
 # Datasheet data and figures from a sign-off run's folder (doc/data/*.csv, doc/*.png):
 # make plots RESULTS=/tmp/ci/main/build/signoff/plumram RESULTS_COMMIT=d5e9f22

@@ -1,14 +1,18 @@
-# plumram_bist through OpenROAD-flow-scripts on ihp-sg13g2 (make -C $FLOW_HOME DESIGN_CONFIG=<this file>)
+# plumram_bist_ctrl through OpenROAD-flow-scripts on ihp-sg13g2 (make -C $FLOW_HOME DESIGN_CONFIG=<this file>)
+# Only the controller (VDDT) is routed here. The test mux and isolation (rtl/plumram_testmux.sv)
+# are 38 kit cells on the always-on rail, written cell by cell: they sit in the pins' path to the
+# core and on the other side of the VDDT boundary, where the flow's hold buffers and resizing
+# would add always-on leakage and move the pin contract; flow/run.sh times them alone
 FLOW_DIR := $(abspath $(dir $(lastword $(MAKEFILE_LIST))))
 
 # Design
-export DESIGN_NAME     = plumram_bist
-export DESIGN_NICKNAME = plumram_bist
+export DESIGN_NAME     = plumram_bist_ctrl
+export DESIGN_NICKNAME = plumram_bist_ctrl
 export PLATFORM        = ihp-sg13g2
-export VERILOG_FILES   = $(abspath $(FLOW_DIR)/../rtl/plumram_bist.sv)
+export VERILOG_FILES   = $(abspath $(FLOW_DIR)/../rtl/plumram_bist_ctrl.sv)
 export SDC_FILE        = $(FLOW_DIR)/constraint.sdc
 export SYNTH_HDL_FRONTEND = slang
-# area over speed: 10 ns is slack, and the logic's leakage counts in standby (R5)
+# area over speed: 10 ns is slack (the controller's leakage is off with VDDT in SLEEP and awake)
 export ABC_AREA        = 1
 
 # Floorplan and placement
@@ -35,6 +39,5 @@ export ROUTING_LAYER_ADJUSTMENT = 0.3
 # Fill: filler cells only; a decap_4 leaks 0.33 nA at typical (Liberty), as much as a flop
 export FILL_CELLS = sg13g2_fill_1 sg13g2_fill_2
 
-# No port buffers: the pins are the core's and the macro's own nets, and 70 buffers leaked about
-# 0.6 uA at ff_hot in standby (benches/bist_leak.sp)
+# No port buffers: each port meets one isolation gate or a short net to the core's Q
 export DONT_BUFFER_PORTS = 1

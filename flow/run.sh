@@ -1,27 +1,30 @@
 #!/usr/bin/env bash
-# plumram_bist through OpenROAD-flow-scripts: timing at the slow and fast corners, router violations
+# plumram_bist_ctrl through OpenROAD-flow-scripts: timing at the slow and fast corners, router
+# violations, the committed routed netlist against the flow's; the test mux's pass-through
 set -euo pipefail
 root=$(cd "$(dirname "$0")/.." && pwd)
 work=${SIGNOFF_DIR:-$root/build/flow}
 work=$(mkdir -p "$work" && cd "$work" && pwd)
 orfs=$work/orfs
 : "${FLOW_HOME:?FLOW_HOME is not set: the flow folder of OpenROAD-flow-scripts}"
-[ -f "$root/rtl/plumram_bist.sv" ] || { echo "flow: rtl/plumram_bist.sv is missing" >&2; exit 1; }
+for f in rtl/plumram_bist_ctrl.sv rtl/plumram_testmux.sv cells/plumram_bist_ctrl_routed.sp; do
+  [ -f "$root/$f" ] || { echo "flow: $f is missing" >&2; exit 1; }
+done
 for tool in make openroad yosys; do
   command -v "$tool" >/dev/null || { echo "flow: $tool is not on PATH" >&2; exit 1; }
 done
 
 # The flow, from a clean work folder, on two cores
-rm -rf "$orfs" "$work"/plumram_bist_*.v "$work"/sta_*
+rm -rf "$orfs" "$work"/plumram_bist_ctrl_*.v "$work"/sta_* "$work"/testmux*
 make -C "$FLOW_HOME" DESIGN_CONFIG="$root/flow/config.mk" WORK_HOME="$orfs" NUM_CORES=2 \
   > "$work/flow.log" 2>&1 || { tail -30 "$work/flow.log" >&2; echo "flow: ORFS failed ($work/flow.log)" >&2; exit 1; }
-res=$orfs/results/ihp-sg13g2/plumram_bist/base
-logs=$orfs/logs/ihp-sg13g2/plumram_bist/base
+res=$orfs/results/ihp-sg13g2/plumram_bist_ctrl/base
+logs=$orfs/logs/ihp-sg13g2/plumram_bist_ctrl/base
 for f in 6_final.odb 6_final.spef 6_final.v 1_2_yosys.v; do
   [ -s "$res/$f" ] || { echo "flow: $res/$f is missing" >&2; exit 1; }
 done
-cp "$res/1_2_yosys.v" "$work/plumram_bist_yosys.v"
-cp "$res/6_final.v" "$work/plumram_bist_final.v"
+cp "$res/1_2_yosys.v" "$work/plumram_bist_ctrl_yosys.v"
+cp "$res/6_final.v" "$work/plumram_bist_ctrl_final.v"
 
 # OpenSTA on the routed design and its SPEF, one corner loaded at a time, the committed SDC
 lib=$FLOW_HOME/platforms/ihp-sg13g2/lib
@@ -40,17 +43,6 @@ check_setup -verbose
 report_checks -path_delay max -digits 4 -format full_clock_expanded
 report_checks -path_delay min -digits 4 -format full_clock_expanded
 report_check_types -max_slew -max_capacitance -max_fanout -violators
-# the test mux's pass-through (functional pins to the core's pins), less the pins' input delay:
-# it adds to the core's setup and comes off its hold at the macro's pins (doc/datasheet.md)
-set pmax 0.0; set pmin 1e9
-foreach e [find_timing_paths -from [get_ports {CEN WEN A[*] D[*]}] -to [get_ports {CEN_C WEN_C A_C[*] D_C[*]}] -path_delay max -group_path_count 100 -endpoint_path_count 1] {
-  set a [expr {[sta::time_sta_ui [\$e data_arrival_time]] - 2.0}]; if {\$a > \$pmax} { set pmax \$a }
-}
-foreach e [find_timing_paths -from [get_ports {CEN WEN A[*] D[*]}] -to [get_ports {CEN_C WEN_C A_C[*] D_C[*]}] -path_delay min -group_path_count 100 -endpoint_path_count 1] {
-  set a [expr {[sta::time_sta_ui [\$e data_arrival_time]] - 0.1}]; if {\$a < \$pmin} { set pmin \$a }
-}
-puts "passmax [format %.4f \$pmax]"
-puts "passmin [format %.4f \$pmin]"
 puts "setup [sta::format_time [sta::worst_slack_cmd max] 4]"
 puts "hold [sta::format_time [sta::worst_slack_cmd min] 4]"
 set n 0; set a 0.0
@@ -74,6 +66,59 @@ EOF
   fi
 done
 
+# The test mux's pass-through (functional pins to the core's pins): OpenSTA on its kit cells at
+# each corner, each input from a kit buf_4, each output into a core pin and wire (15 fF); it adds
+# to the core's setup and comes off its hold at the macro's pins (doc/datasheet.md)
+yosys -q -p "read_liberty -lib $lib/sg13g2_stdcell_typ_1p20V_25C.lib; read_verilog -sv $root/rtl/plumram_testmux.sv; \
+  hierarchy -check -top plumram_testmux; flatten; opt_clean -purge; write_verilog -noattr $work/testmux.v" \
+  > "$work/testmux_yosys.log" 2>&1 || { cat "$work/testmux_yosys.log" >&2; echo "flow: yosys failed on the test mux" >&2; exit 1; }
+for corner in slow fast; do
+  case $corner in
+    slow) liberty=$lib/sg13g2_stdcell_slow_1p08V_125C.lib ;;
+    fast) liberty=$lib/sg13g2_stdcell_fast_1p32V_m40C.lib ;;
+  esac
+  cat > "$work/testmux_$corner.tcl" <<EOF
+read_lef $FLOW_HOME/platforms/ihp-sg13g2/lef/sg13g2_tech.lef
+read_lef $FLOW_HOME/platforms/ihp-sg13g2/lef/sg13g2_stdcell.lef
+read_liberty $liberty
+read_verilog $work/testmux.v
+link_design plumram_testmux
+create_clock -name V -period 10
+set ins [get_ports {CEN WEN A[*] D[*]}]
+set outs [get_ports {CEN_C WEN_C A_C[*] D_C[*]}]
+set_input_delay 0 -clock V \$ins
+set_output_delay 0 -clock V \$outs
+set_driving_cell -lib_cell sg13g2_buf_4 -pin X \$ins
+set_load 0.015 \$outs
+set_case_analysis 0 [get_ports TM]
+set pmax 0.0; set pmin 1e9; set n 0
+foreach e [find_timing_paths -from \$ins -to \$outs -path_delay max -group_path_count 100 -endpoint_path_count 1] {
+  set a [sta::time_sta_ui [\$e data_arrival_time]]; incr n; if {\$a > \$pmax} { set pmax \$a }
+}
+foreach e [find_timing_paths -from \$ins -to \$outs -path_delay min -group_path_count 100 -endpoint_path_count 1] {
+  set a [sta::time_sta_ui [\$e data_arrival_time]]; if {\$a < \$pmin} { set pmin \$a }
+}
+puts "paths \$n"
+puts "passmax [format %.4f \$pmax]"
+puts "passmin [format %.4f \$pmin]"
+EOF
+  openroad -exit -no_init -threads 1 "$work/testmux_$corner.tcl" > "$work/testmux_$corner.log" 2>&1 \
+    || { tail -20 "$work/testmux_$corner.log" >&2; echo "flow: OpenSTA failed on the test mux at $corner" >&2; exit 1; }
+done
+
+# The committed routed netlist, which the transistor decks simulate, against the one written from
+# this run's 6_final.v
+python3 "$root/scripts/bist_netlist.py" --top plumram_bist_ctrl --gates "$work/plumram_bist_ctrl_final.v" \
+  --source "the flow's routed netlist (flow/run.sh, 6_final.v)" --out "$work/plumram_bist_ctrl_routed.sp" \
+  > /dev/null || { echo "flow: no SPICE netlist written from the routed netlist" >&2; exit 1; }
+if cmp -s "$work/plumram_bist_ctrl_routed.sp" "$root/cells/plumram_bist_ctrl_routed.sp"; then
+  differs=0
+else
+  differs=1
+  diff "$root/cells/plumram_bist_ctrl_routed.sp" "$work/plumram_bist_ctrl_routed.sp" | head -20 >&2
+  echo "flow: cells/plumram_bist_ctrl_routed.sp differs from this run's; write it again from $work" >&2
+fi
+
 # Figures: worst over both corners; each must have been read
 num='^-?[0-9]+(\.[0-9]+)?$'
 pick() { awk -v k="$1" '$1 == k { print $2 }' "$2" | tail -1; }
@@ -83,14 +128,18 @@ for corner in slow fast; do
   # a number, and a path's: OpenSTA gives 1e30 where nothing is timed
   [[ $s =~ $num && $h =~ $num ]] && awk -v a="$s" -v b="$h" 'BEGIN { exit !(a < 1000 && b < 1000) }' \
     || { echo "flow: no slack read at $corner (setup '$s', hold '$h')" >&2; exit 1; }
-  pm=$(pick passmax "$work/sta_$corner.log"); pn=$(pick passmin "$work/sta_$corner.log")
-  [[ $pm =~ $num && $pn =~ $num ]] || { echo "flow: no pass-through delay read at $corner" >&2; exit 1; }
-  echo "pass_max_${corner}_ns = $pm"
-  echo "pass_min_${corner}_ns = $pn"
   echo "setup_slack_${corner}_ns = $s"
   echo "hold_slack_${corner}_ns = $h"
   setup=$(awk -v a="$s" -v b="${setup:-$s}" 'BEGIN { print (a < b ? a : b) }')
   hold=$(awk -v a="$h" -v b="${hold:-$h}" 'BEGIN { print (a < b ? a : b) }')
+done
+for corner in slow fast; do
+  n=$(pick paths "$work/testmux_$corner.log")
+  pm=$(pick passmax "$work/testmux_$corner.log"); pn=$(pick passmin "$work/testmux_$corner.log")
+  [[ $n == 22 && $pm =~ $num && $pn =~ $num ]] \
+    || { echo "flow: the test mux's 22 pass-through paths not read at $corner (paths '$n')" >&2; exit 1; }
+  echo "pass_max_${corner}_ns = $pm"
+  echo "pass_min_${corner}_ns = $pn"
 done
 drc=$(sed -nE 's/^\[INFO DRT-0199\] +Number of violations = ([0-9]+)\.?$/\1/p' "$logs/5_2_route.log" | tail -1)
 ant=$(sed -nE 's/^\[INFO ANT-0002\] Found ([0-9]+) net violations\.?$/\1/p' "$logs/5_2_route.log" | tail -1)
@@ -108,3 +157,4 @@ echo "die_area_um2 = $die"
 echo "setup_slack_ns = $setup"
 echo "hold_slack_ns = $hold"
 echo "route_violations = $((drc + ant))"
+echo "routed_netlist_differs = $differs"

@@ -9,7 +9,7 @@ Transistor runs first, each by `signoff sim` into build/model_runs/ (fresh folde
   drv_tt       hold_drv at tt, 30 samples at -40, 27 and 125 C: each temperature's DRV mean, sigma
   drv_skew     hold_drv at fs and sf (signoff/crossings.toml), 30 samples at -40 and 125 C
   standby_tt   standby at tt: the macro's SLEEP current per pattern, for the periphery's share
-Then the model in Icarus (model/tb_model_runs.sv with rtl/plumram_bist.sv): all ones, all zeros,
+Then the model in Icarus (model/tb_model_runs.sv with the self-test, rtl/plumram_bist.sv): all ones, all zeros,
 March C- with the screen, and retention sweeps (VDD stepped down by 10 mV in SLEEP until every
 bit is lost) at -40, 27 and 125 C and at the skewed processes. The standby curve per column is
 model/standby_pattern.csv (make standby-pattern). Every result, a failure too, goes in the page.
@@ -77,16 +77,16 @@ def drv_stats(folder):
 def model(params, mode):
     pfile = OUT / f"params_{mode}_{abs(hash(tuple(params.items())))}.txt"
     pfile.write_text("".join(f"{k} {v:.6g}\n" for k, v in params.items()))
-    lgcp = OUT / "sg13g2_lgcp_1.v"
-    text = (CELLS_V / "sg13g2_stdcell.v").read_text()
-    m = re.search(r"^module sg13g2_lgcp_1 .*?^endmodule", text, re.M | re.S)
-    if not m:
-        fail("no sg13g2_lgcp_1 in the kit's verilog view")
-    lgcp.write_text("`timescale 1ns/10ps\n" + m.group(0) + "\n")
+    kit = OUT / "kit_cells.v"
+    r = subprocess.run(["bash", str(ROOT / "tb/kit_cells.sh"), str(kit)], capture_output=True, text=True)
+    if r.returncode:
+        fail("tb/kit_cells.sh: " + r.stderr)
     vvp = OUT / "runs.vvp"
     r = subprocess.run(["iverilog", "-g2012", "-s", "tb_model_runs", "-o", str(vvp),
                         str(ROOT / "model/tb_model_runs.sv"), str(ROOT / "model/plumram_model.sv"),
-                        str(ROOT / "rtl/plumram_bist.sv"), str(lgcp), str(CELLS_V / "sg13g2_udp.v")],
+                        str(ROOT / "rtl/plumram_bist.sv"), str(ROOT / "rtl/plumram_bist_ctrl.sv"),
+                        str(ROOT / "rtl/plumram_testmux.sv"), str(ROOT / "tb/vddt_switch_model.sv"),
+                        str(kit), str(CELLS_V / "sg13g2_udp.v")],
                        capture_output=True, text=True)
     if r.returncode:
         fail("iverilog: " + r.stderr)

@@ -28,23 +28,9 @@ module plumram_model (
 
   // ---- state ----
   reg        mem  [0:WORDS-1][0:BITS-1];
-  real       t_wr [0:WORDS-1][0:BITS-1];   // last write of each cell (retention fault)
   real       drv  [0:WORDS-1][0:BITS-1];   // each cell's own retention voltage
   reg        en;                          // enable latch: open while CLK is low
   integer    i, j;
-
-  // ---- faults, injected by a bench ----
-  localparam integer F_NONE = 0, F_SA0 = 1, F_SA1 = 2, F_TF_UP = 3, F_TF_DOWN = 4, F_CF = 5,
-                     F_AD = 6, F_DRD = 7, F_RET = 8, F_WEAK = 9, F_RDF = 10;
-  integer f_kind = F_NONE, f_w = 0, f_b = 0, f_w2 = 0, f_b2 = 0;
-  real    t_ret_ns = 200.0;                // a retention-faulty 1 lasts this long
-
-  task inject(input integer kind, input integer w, input integer b, input integer w2, input integer b2);
-    begin f_kind = kind; f_w = w; f_b = b; f_w2 = w2; f_b2 = b2; end
-  endtask
-  task clear_faults;
-    begin f_kind = F_NONE; end
-  endtask
 
   // ---- parameter file: lines "name value" ----
   task load_params(input [8*256-1:0] file);
@@ -100,7 +86,7 @@ module plumram_model (
   initial begin
     for (i = 0; i <= BITS; i = i + 1) i_col_na[i] = 1.0;
     for (i = 0; i < WORDS; i = i + 1)
-      for (j = 0; j < BITS; j = j + 1) begin mem[i][j] = 1'bx; t_wr[i][j] = 0.0; end
+      for (j = 0; j < BITS; j = j + 1) mem[i][j] = 1'bx;
     en = 1'b0; GCLK = 1'b0; Q = 16'bx;
     draw_drv(1);
   end
@@ -150,55 +136,35 @@ module plumram_model (
   always @(CLK or en) GCLK <= #(t_gclk_ns) (CLK & en);
 
   // ---- one cell ----
-  function reg cell_read(input integer w, input integer b);
-    reg v;
+  // a stored value as the sense amplifier reads it
+  function reg sensed(input reg v);
     begin
-      v = mem[w][b];
-      if (f_kind == F_SA0 && w == f_w && b == f_b) v = 1'b0;
-      if (f_kind == F_SA1 && w == f_w && b == f_b) v = 1'b1;
-      if (f_kind == F_RET && w == f_w && b == f_b && v === 1'b1 && $realtime - t_wr[w][b] > t_ret_ns)
-        v = 1'b0;
-      if (v === 1'b0 && !read0_right()) v = 1'b1;        // the bitline did not swing far enough
-      cell_read = v;
+      sensed = v;
+      if (v === 1'b0 && !read0_right()) sensed = 1'b1;   // the bitline did not swing far enough
     end
   endfunction
 
-  task cell_write(input integer w, input integer b, input reg v, input reg assist);
-    reg old, nv;
+  // a cell's content after a write of v over old
+  function reg written(input reg old, input reg v, input reg assist);
     begin
-      old = mem[w][b];
-      nv = v;
-      if (old === 1'b0 && v === 1'b1 && !assist && !(f_kind == F_WEAK && w == f_w && b == f_b))
-        nv = 1'b0;                                        // write-1 needs the assist
-      if (f_kind == F_TF_UP && w == f_w && b == f_b && old === 1'b0) nv = old;
-      if (f_kind == F_TF_DOWN && w == f_w && b == f_b && old === 1'b1) nv = old;
-      mem[w][b] = nv;
-      t_wr[w][b] = $realtime;
-      if (f_kind == F_CF && w == f_w && b == f_b && old !== nv && old !== 1'bx)
-        mem[f_w2][f_b2] = ~mem[f_w2][f_b2];
+      written = v;
+      if (old === 1'b0 && v === 1'b1 && !assist) written = 1'b0;   // write-1 needs the assist
     end
-  endtask
+  endfunction
 
   // ---- one cycle: inputs sampled at GCLK rise; a started cycle completes whatever SLEEP does ----
   reg [15:0] rdata;
   integer    row;
   always @(posedge GCLK) begin
     if (CEN === 1'b0) begin
-      row = (f_kind == F_AD && A == f_w) ? f_w2 : A;
+      row = A;
       if (WEN === 1'b0) begin : wr
         reg [15:0] dw; reg adis_r;
         dw = D; adis_r = ADIS;
         #(t_write_ns - t_gclk_ns);
-        for (j = 0; j < BITS; j = j + 1) cell_write(row, j, dw[j], !adis_r);
+        for (j = 0; j < BITS; j = j + 1) mem[row][j] = written(mem[row][j], dw[j], !adis_r);
       end else if (WEN === 1'b1) begin
-        for (j = 0; j < BITS; j = j + 1) begin
-          rdata[j] = cell_read(row, j);
-          // read disturb: a read-0 flips the cell, deceptively (the read returns 0) or not (1)
-          if ((f_kind == F_DRD || f_kind == F_RDF) && row == f_w && j == f_b && mem[row][j] === 1'b0) begin
-            if (f_kind == F_RDF) rdata[j] = 1'b1;
-            mem[row][j] = 1'b1;
-          end
-        end
+        for (j = 0; j < BITS; j = j + 1) rdata[j] = sensed(mem[row][j]);
         Q <= #(t_access_ns() - t_gclk_ns) rdata;
       end else begin
         for (i = 0; i < WORDS; i = i + 1)

@@ -15,9 +15,16 @@ module tb_model_runs;
 
   plumram_model core (.CLK(CLK), .CEN(CEN_C), .WEN(WEN_C), .SLEEP(SLEEP), .ADIS(ADIS_C), .A(A_C),
                       .D(D_C), .Q(Q), .GCLK(GCLK));
-  plumram_bist  bist (.GCLK(GCLK), .TM(TM), .TSTART(TSTART), .WADIS(WADIS), .CEN(CEN), .WEN(WEN),
-                      .A(A), .D(D), .Q(Q), .CEN_C(CEN_C), .WEN_C(WEN_C), .ADIS_C(ADIS_C),
-                      .A_C(A_C), .D_C(D_C), .TDONE(TDONE), .TFAIL(TFAIL), .TADDR(TADDR));
+  wire        VDDT_OK;
+  vddt_switch_model sw (.TM(TM), .VDDT_OK(VDDT_OK));
+  plumram_bist  bist (.GCLK(GCLK), .TM(TM), .VDDT_OK(VDDT_OK), .TSTART(TSTART), .WADIS(WADIS),
+                      .CEN(CEN), .WEN(WEN), .A(A), .D(D), .Q(Q), .CEN_C(CEN_C), .WEN_C(WEN_C),
+                      .ADIS_C(ADIS_C), .A_C(A_C), .D_C(D_C), .TDONE(TDONE), .TFAIL(TFAIL), .TADDR(TADDR));
+  // VDDT powers up with TM while VDDT_OK holds the controller's reset low (tb/bist_bench.sv)
+  always @(posedge TM) begin
+    force bist.u_ctrl.RST_N = 1'bx;
+    #0.001 release bist.u_ctrl.RST_N;
+  end
 
   always #5 CLK = ~CLK;                       // 100 MHz
 
@@ -69,7 +76,7 @@ module tb_model_runs;
       end
       "march": begin
         @(posedge CLK); #0.3 TM = 1;
-        repeat (2) @(posedge CLK);
+        repeat (10) @(posedge CLK);          // VDDT_OK and the reset's release (datasheet: 10 cycles)
         #0.3 TSTART = 1; WADIS = 1;
         cycles = 0;
         while (TDONE !== 1'b1 && cycles < 400) begin @(posedge CLK); cycles = cycles + 1; end

@@ -1,8 +1,9 @@
-// plumram self-test: March C- controller, weak-write screen and test mux
+// plumram self-test: the controller on VDDT behind the test mux and isolation
 
 module plumram_bist (
   input  wire        GCLK,     // the core's SLEEP-gated clock (control's GCLK port): pauses in SLEEP
-  input  wire        TM,       // 0: held in reset, clock still, pins pass to the core, ADIS_C = 0
+  input  wire        TM,       // 0: controller unpowered, pins pass to the core, ADIS_C = 0
+  input  wire        VDDT_OK,  // from cells/vddt_switch.sp: TM and VDDT ramped
   input  wire        TSTART,   // rising (sampled on GCLK) starts the self-test
   input  wire        WADIS,    // latched at TSTART: 1 runs the weak-write screen (R7)
   input  wire        CEN, WEN, // functional pins
@@ -16,109 +17,19 @@ module plumram_bist (
   output wire [3:0]  TADDR
 );
 
-  // Elements: March C- {up(w0); up(r0,w1); up(r1,w0); down(r0,w1); down(r1,w0); up(r0)},
-  // then the weak-write screen {up(w0); up(w1) unassisted; up(r0)}
-  localparam [3:0] IDLE = 4'd0,
-                   M0   = 4'd1,   // up   w0
-                   M1   = 4'd2,   // up   r0 w1
-                   M2   = 4'd3,   // up   r1 w0
-                   M3   = 4'd4,   // down r0 w1
-                   M4   = 4'd5,   // down r1 w0
-                   M5   = 4'd6,   // up   r0
-                   S0   = 4'd7,   // up   w0
-                   S1   = 4'd8,   // up   w1, ADIS_C = 1
-                   S2   = 4'd9,   // up   r0
-                   DONE = 4'd10;
+  wire       gclk_t, cen_t, wen_t, adis_t, d_t, tdone_t, tfail_t;
+  wire [3:0] a_t, taddr_t;
 
-  // Clock gated by TM: still while TM = 0 (R3, R5); glitch-free latch-based kit gate
-  wire clk;
-  sg13g2_lgcp_1 u_cg (.GCLK(clk), .CLK(GCLK), .GATE(TM));
+  // Controller (VDDT): routed by the flow
+  plumram_bist_ctrl u_ctrl (.GCLK(gclk_t), .RST_N(VDDT_OK), .TSTART(TSTART), .WADIS(WADIS),
+                            .Q(Q), .CEN_T(cen_t), .WEN_T(wen_t), .ADIS_T(adis_t), .A_T(a_t),
+                            .D_T(d_t), .TDONE_T(tdone_t), .TFAIL_T(tfail_t), .TADDR_T(taddr_t));
 
-  // State (all cleared by TM = 0)
-  reg  [3:0] elem;      // current element
-  reg        second;    // second operation of a two-operation element
-  reg  [3:0] addr;      // word under test
-  reg        screen;    // WADIS latched at TSTART (R7)
-  reg        tlow;      // TSTART was low at the previous edge
-  reg        adis;      // assist disabled: the screen's elements
-  reg        pend;      // a read was issued at the previous edge
-  reg        pexp;      // its expected bit (solid background)
-  reg  [3:0] paddr;     // its word
-  reg        done, fail;
-  reg  [3:0] faddr;     // first failing word
-
-  // Operation presented to the core
-  wire run     = (elem != IDLE) && (elem < DONE);
-  wire dual    = (elem >= M1) && (elem <= M4);
-  wire rd      = (dual && !second) || (elem == M5) || (elem == S2);
-  wire rbit    = dual && elem[0];                      // r1 in M2 and M4, else r0
-  wire wbit    = dual ? !elem[0] : (elem == S1);       // w1 in M1, M3 and S1
-  wire down    = (elem == M3) || (elem == M4);
-  wire last    = down ? (addr == 4'd0) : (addr == 4'd15);
-
-  // Next element and its first word
-  wire [3:0] enext = (elem == M5 && !screen) ? DONE : elem + 4'd1;
-  wire       ndown = (enext == M3) || (enext == M4);
-
-  // Read check: the word read at the previous edge against its background
-  wire miss = pend && (|(Q ^ {16{pexp}}));
-
-  always @(posedge clk or negedge TM) begin
-    if (!TM) begin
-      elem   <= IDLE;
-      second <= 1'b0;
-      addr   <= 4'd0;
-      screen <= 1'b0;
-      tlow   <= 1'b0;
-      adis   <= 1'b0;
-      pend   <= 1'b0;
-      pexp   <= 1'b0;
-      paddr  <= 4'd0;
-      done   <= 1'b0;
-      fail   <= 1'b0;
-      faddr  <= 4'd0;
-    end else begin
-      tlow  <= !TSTART;
-      pend  <= run && rd;
-      pexp  <= rbit;
-      paddr <= addr;
-      done  <= done || (elem == DONE);
-      if (miss) begin
-        fail <= 1'b1;
-        if (!fail) faddr <= paddr;
-      end
-      if (elem == IDLE) begin
-        if (TSTART && tlow) begin
-          elem   <= M0;
-          addr   <= 4'd0;
-          screen <= WADIS;
-        end
-      end else if (run) begin
-        if (dual && !second) begin
-          second <= 1'b1;
-        end else begin
-          second <= 1'b0;
-          if (last) begin
-            elem <= enext;
-            addr <= ndown ? 4'd15 : 4'd0;
-            adis <= (enext >= S0) && (enext <= S2);   // changes only after a read
-          end else begin
-            addr <= down ? addr - 4'd1 : addr + 4'd1;
-          end
-        end
-      end
-    end
-  end
-
-  // Test mux: TM = 0 passes the functional pins and holds the assist enabled (R7)
-  assign CEN_C  = TM ? !run              : CEN;
-  assign WEN_C  = TM ? !(run && !rd)     : WEN;
-  assign A_C    = TM ? addr              : A;
-  assign D_C    = TM ? {16{wbit && run}} : D;
-  assign ADIS_C = TM && adis;
-
-  assign TDONE = done;
-  assign TFAIL = fail;
-  assign TADDR = faddr;
+  // Test mux and isolation (VDD): kit cells
+  plumram_testmux u_mux (.GCLK(GCLK), .TM(TM), .VDDT_OK(VDDT_OK), .CEN(CEN), .WEN(WEN), .A(A),
+                         .D(D), .CEN_T(cen_t), .WEN_T(wen_t), .ADIS_T(adis_t), .A_T(a_t),
+                         .D_T(d_t), .TDONE_T(tdone_t), .TFAIL_T(tfail_t), .TADDR_T(taddr_t),
+                         .GCLK_T(gclk_t), .CEN_C(CEN_C), .WEN_C(WEN_C), .ADIS_C(ADIS_C),
+                         .A_C(A_C), .D_C(D_C), .TDONE(TDONE), .TFAIL(TFAIL), .TADDR(TADDR));
 
 endmodule

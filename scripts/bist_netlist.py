@@ -1,17 +1,20 @@
 #!/usr/bin/env python3
-"""Synthesizes the self-test logic (rtl/plumram_bist.sv) into kit standard cells and writes
-cells/plumram_bist_syn.sp, one subcircuit for the transistor decks.
+"""Writes a gate-level netlist of kit standard cells as one SPICE subcircuit for the transistor
+decks: the self-test's test mux and isolation (rtl/plumram_testmux.sv, kit cells written cell by
+cell) or its controller as the flow routes it (the flow's 6_final.v).
 
-    python3 scripts/bist_netlist.py [--rtl rtl/plumram_bist.sv] [--out cells/plumram_bist_syn.sp]
+    python3 scripts/bist_netlist.py --top plumram_testmux --gates rtl/plumram_testmux.sv \
+        --out cells/plumram_testmux.sp
+    python3 scripts/bist_netlist.py --top plumram_bist_ctrl --gates build/flow/plumram_bist_ctrl_final.v \
+        --source "the flow's routed netlist (flow/run.sh, 6_final.v)" --out cells/plumram_bist_ctrl_routed.sp
 
-Yosys: read_liberty -lib (kit cells instanced by name, such as the clock gate sg13g2_lgcp_1, stay
-cells), read_slang, synth -top plumram_bist -flatten, dfflibmap and abc on the kit's typical
-Liberty, hilomap (tie cells), insbuf (a buffer where an output port would share a net with another
-port). The subcircuit plumram_bist_syn has the module's pins, buses bit by bit with bit 0 first
-(A0..A3, D_C0..D_C15), then VDD VSS; each kit cell is instanced with the port order of its
-.subckt line in the kit's sg13g2_stdcell.spice (outputs first). Internal nets are n1, n2, ... in
-the order Yosys lists the cells. Any cell left unmapped, any constant, undriven or unknown bit,
-a pin list that differs from PORTS or a pin the kit's subcircuit lacks stops the script (exit 1).
+Yosys reads the netlist as it stands (read_verilog -sv over the kit's Liberty cells, no
+synthesis) and flattens it. The subcircuit has the module's pins in the order of PORTS, buses bit
+by bit with bit 0 first (A0..A3, D_C0..D_C15), then VDD VSS; each kit cell is instanced with the
+port order of its .subckt line in the kit's sg13g2_stdcell.spice (outputs first). Internal nets
+are n1, n2, ... in the order Yosys lists the cells. Any cell that is not a kit cell, any constant,
+undriven or unknown bit, a pin list that differs from PORTS or a pin the kit's subcircuit lacks
+stops the script (exit 1).
 """
 import argparse
 import json
@@ -25,12 +28,19 @@ import textwrap
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[1]
-TOP = "plumram_bist"
-SUBCKT = "plumram_bist_syn"
-# The module's pins in order (name, width), as the self-test's port list gives them
-PORTS = [("GCLK", 1), ("TM", 1), ("TSTART", 1), ("WADIS", 1), ("CEN", 1), ("WEN", 1), ("A", 4),
-         ("D", 16), ("Q", 16), ("CEN_C", 1), ("WEN_C", 1), ("ADIS_C", 1), ("A_C", 4), ("D_C", 16),
-         ("TDONE", 1), ("TFAIL", 1), ("TADDR", 4)]
+# Each block's pins in order (name, width), as its port list gives them
+PORTS = {
+    "plumram_bist_ctrl": [("GCLK", 1), ("RST_N", 1), ("TSTART", 1), ("WADIS", 1), ("Q", 16),
+                          ("CEN_T", 1), ("WEN_T", 1), ("ADIS_T", 1), ("A_T", 4), ("D_T", 1),
+                          ("TDONE_T", 1), ("TFAIL_T", 1), ("TADDR_T", 4)],
+    "plumram_testmux": [("GCLK", 1), ("TM", 1), ("VDDT_OK", 1), ("CEN", 1), ("WEN", 1), ("A", 4),
+                        ("D", 16), ("CEN_T", 1), ("WEN_T", 1), ("ADIS_T", 1), ("A_T", 4),
+                        ("D_T", 1), ("TDONE_T", 1), ("TFAIL_T", 1), ("TADDR_T", 4), ("GCLK_T", 1),
+                        ("CEN_C", 1), ("WEN_C", 1), ("ADIS_C", 1), ("A_C", 4), ("D_C", 16),
+                        ("TDONE", 1), ("TFAIL", 1), ("TADDR", 4)],
+}
+TITLE = {"plumram_bist_ctrl": "the self-test controller (VDDT) as the flow routes it",
+         "plumram_testmux": "the self-test's test mux and isolation (always-on)"}
 STDCELL = "ihp-sg13g2/libs.ref/sg13g2_stdcell"
 LIBERTY = "sg13g2_stdcell_typ_1p20V_25C.lib"
 
@@ -79,36 +89,22 @@ def run_yosys(commands, what):
         return json.loads(out.read_text()), version
 
 
-def synthesize(rtl, lib):
-    return run_yosys([
-        f"read_liberty -lib {lib}",
-        f"read_slang {rtl}",
-        f"hierarchy -check -top {TOP}",
-        f"synth -top {TOP} -flatten",
-        f"dfflibmap -liberty {lib}",
-        f"abc -liberty {lib}",
-        "hilomap -singleton -hicell sg13g2_tiehi L_HI -locell sg13g2_tielo L_LO",
-        "opt_clean -purge",
-        "insbuf -buf sg13g2_buf_1 A X",
-    ], rtl)
+def read_gates(gates, lib, top):
+    """A gate-level netlist of kit cells read as it stands, no synthesis, flattened."""
+    return run_yosys([f"read_liberty -lib {lib}", f"read_verilog -sv {gates}",
+                      f"hierarchy -check -top {top}", "flatten", "opt_clean -purge"], gates)
 
 
-def read_gates(gates, lib):
-    """A gate-level netlist of kit cells (the flow's routed one) read as it stands, no synthesis."""
-    return run_yosys([f"read_liberty -lib {lib}", f"read_verilog {gates}",
-                      f"hierarchy -check -top {TOP}"], gates)
-
-
-def netlist(data, kit, version, rtl_name, subckt=SUBCKT, how=None):
-    mod = data["modules"].get(TOP)
+def netlist(data, kit, version, source, top, subckt):
+    mod = data["modules"].get(top)
     if mod is None:
-        fail(f"no module {TOP} in Yosys' netlist")
+        fail(f"no module {top} in Yosys' netlist")
     got = [(n, len(p["bits"])) for n, p in mod["ports"].items()]
-    if sorted(got) != sorted(PORTS):
+    if sorted(got) != sorted(PORTS[top]):
         fail(f"pins differ from the port list: {got}")
     names = {}                                   # bit -> net name
     pins = []
-    for name, width in PORTS:
+    for name, width in PORTS[top]:
         for i, bit in enumerate(mod["ports"][name]["bits"]):
             pin = name if width == 1 else f"{name}{i}"
             if not isinstance(bit, int):
@@ -155,11 +151,9 @@ def netlist(data, kit, version, rtl_name, subckt=SUBCKT, how=None):
     if undriven:
         fail(f"pins reach no cell: {undriven}")
     counts = ", ".join(f"{n} {t}" for t, n in sorted(tally.items()))
-    how = how or f"(synth, dfflibmap and abc on the kit's {LIBERTY}, hilomap, insbuf);"
-    head = [f"* {subckt}: the self-test logic and test mux in kit standard cells",
-            f"* Generated by scripts/bist_netlist.py from {rtl_name} with {version}",
-            f"* {how}",
-            "* edit the RTL or the script, not this file."]
+    head = [f"* {subckt}: {TITLE[top]}, kit standard cells",
+            f"* Generated by scripts/bist_netlist.py from {source} with {version},",
+            "* read as it stands (no synthesis); edit the source or the script, not this file."]
     head += ["* " + line for line in textwrap.wrap(f"{len(body)} cells: {counts}", 96)]
     head.append(f".subckt {subckt} {' '.join(pins)} VDD VSS")
     return "\n".join(head + body + [f".ends {subckt}"]) + "\n"
@@ -167,23 +161,20 @@ def netlist(data, kit, version, rtl_name, subckt=SUBCKT, how=None):
 
 def main():
     ap = argparse.ArgumentParser(description=__doc__.splitlines()[0])
-    ap.add_argument("--rtl", default="rtl/plumram_bist.sv")
-    ap.add_argument("--out", default="cells/plumram_bist_syn.sp")
-    ap.add_argument("--gates", help="a gate-level netlist (the flow's routed one) in place of synthesis")
-    ap.add_argument("--subckt", default=SUBCKT)
+    ap.add_argument("--top", required=True, choices=sorted(PORTS))
+    ap.add_argument("--gates", required=True, help="a gate-level netlist of kit cells")
+    ap.add_argument("--source", help="how the header names the netlist (default: its path)")
+    ap.add_argument("--subckt", help="the subcircuit's name (default: the module's)")
+    ap.add_argument("--out", required=True)
     args = ap.parse_args()
-    rtl = (ROOT / args.rtl) if not Path(args.rtl).is_absolute() else Path(args.rtl)
-    if not rtl.is_file():
-        fail(f"missing {rtl}")
+    gates = Path(args.gates)
+    if not gates.is_file():
+        fail(f"missing {gates}")
     lib, spice = kit_paths()
-    if args.gates:
-        data, version = read_gates(args.gates, lib)
-    else:
-        data, version = synthesize(rtl, lib)
-    how = "(read as it stands, no synthesis);" if args.gates else None
-    text = netlist(data, kit_ports(spice), version, args.gates or args.rtl, args.subckt, how)
+    data, version = read_gates(gates, lib, args.top)
+    text = netlist(data, kit_ports(spice), version, args.source or args.gates, args.top,
+                   args.subckt or args.top)
     out = Path(args.out)
-    out = out if out.is_absolute() else Path.cwd() / out
     out.write_text(text)
     print(f"wrote {args.out}")
     return 0

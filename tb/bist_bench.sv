@@ -19,17 +19,26 @@ module bist_bench;
     if (!(clk_stop && !CLK)) CLK = !CLK;
   end
 
-  // Core model and self-test logic
+  // Core model inside the bench's fault layer (tb/model_faults.sv: inject, clear_faults), and
+  // self-test logic
   wire        GCLK, CEN_C, WEN_C, ADIS_C, TDONE, TFAIL;
   wire [3:0]  A_C, TADDR;
   wire [15:0] D_C, Q;
 
-  plumram_model dut_core (.CLK(CLK), .CEN(CEN_C), .WEN(WEN_C), .SLEEP(SLEEP), .ADIS(ADIS_C),
-                          .A(A_C), .D(D_C), .Q(Q), .GCLK(GCLK));
+  model_faults dut_core (.CLK(CLK), .CEN(CEN_C), .WEN(WEN_C), .SLEEP(SLEEP), .ADIS(ADIS_C),
+                         .A(A_C), .D(D_C), .Q(Q), .GCLK(GCLK));
 
-  plumram_bist dut (.GCLK(GCLK), .TM(TM), .TSTART(TSTART), .WADIS(WADIS), .CEN(CEN), .WEN(WEN),
-                    .A(A), .D(D), .Q(Q), .CEN_C(CEN_C), .WEN_C(WEN_C), .ADIS_C(ADIS_C), .A_C(A_C),
-                    .D_C(D_C), .TDONE(TDONE), .TFAIL(TFAIL), .TADDR(TADDR));
+  wire        VDDT_OK;
+  vddt_switch_model sw (.TM(TM), .VDDT_OK(VDDT_OK));
+  // VDDT powers up with TM while VDDT_OK holds the controller's reset low: the RTL's asynchronous
+  // reset sees it as an edge (a 1 ps X on its input, which shares its net with VDDT_OK)
+  always @(posedge TM) begin
+    force dut.u_ctrl.RST_N = 1'bx;
+    #0.001 release dut.u_ctrl.RST_N;
+  end
+  plumram_bist dut (.GCLK(GCLK), .TM(TM), .VDDT_OK(VDDT_OK), .TSTART(TSTART), .WADIS(WADIS),
+                    .CEN(CEN), .WEN(WEN), .A(A), .D(D), .Q(Q), .CEN_C(CEN_C), .WEN_C(WEN_C),
+                    .ADIS_C(ADIS_C), .A_C(A_C), .D_C(D_C), .TDONE(TDONE), .TFAIL(TFAIL), .TADDR(TADDR));
 
   task launch;
     begin
@@ -207,7 +216,7 @@ module bist_bench;
       done_edge = -1; first_msg = "";
       if (early) TSTART = 1'b1;          // high before TM rises: no start until it rises again
       launch; TM = 1'b1; active = 1'b1;
-      repeat (2) launch;
+      repeat (10) launch;                // VDDT_OK and the reset's release: TSTART 10 cycles after TM
       if (early) begin
         TSTART = 1'b0;
         repeat (2) launch;

@@ -5,14 +5,15 @@ cd "$(dirname "$0")/.."
 out="${SIGNOFF_DIR:-build/bist}"
 mkdir -p "$out"
 cells="${PDK_ROOT:?PDK_ROOT is not set}/ihp-sg13g2/libs.ref/sg13g2_stdcell/verilog"
-for f in tb/bist_bench.sv rtl/plumram_bist.sv model/plumram_model.sv "$cells/sg13g2_stdcell.v" "$cells/sg13g2_udp.v"; do
+for f in tb/bist_bench.sv rtl/plumram_bist.sv rtl/plumram_bist_ctrl.sv rtl/plumram_testmux.sv tb/vddt_switch_model.sv model/plumram_model.sv "$cells/sg13g2_stdcell.v" "$cells/sg13g2_udp.v"; do
   [ -f "$f" ] || { echo "run_bist: missing $f" >&2; exit 1; }
 done
-# the kit's clock gate model, taken from the kit's verilog view at run time
-{ echo '`timescale 1ns/10ps'; awk '/^module sg13g2_lgcp_1 /,/^endmodule/' "$cells/sg13g2_stdcell.v"; } > "$out/sg13g2_lgcp_1.v"
-grep -q '^endmodule' "$out/sg13g2_lgcp_1.v" || { echo "run_bist: no sg13g2_lgcp_1 in the kit" >&2; exit 1; }
+# the test mux's kit cells, their models taken from the kit's verilog view at run time
+kit="$out/kit_cells.v"
+bash tb/kit_cells.sh "$kit"
 iverilog -g2012 -o "$out/bist.vvp" -s bist_bench tb/bist_bench.sv rtl/plumram_bist.sv \
-  model/plumram_model.sv "$out/sg13g2_lgcp_1.v" "$cells/sg13g2_udp.v"
+  rtl/plumram_bist_ctrl.sv rtl/plumram_testmux.sv tb/vddt_switch_model.sv \
+  tb/model_faults.sv model/plumram_model.sv "$kit" "$cells/sg13g2_udp.v"
 if ! timeout 600 vvp -n "$out/bist.vvp" | tee "$out/bist.log"; then
   echo "run_bist: the simulation failed or timed out" >&2; exit 1
 fi

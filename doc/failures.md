@@ -609,3 +609,59 @@ extracted column with its real neighbours' kit cells, also extracted).
 - Cause: the supply stepped down while the last write (which completes t_write after its edge)
   was still pending, and it rewrote word 15 afterwards.
 - Fix: two idle cycles before the sweep.
+
+## The self-test controller on its switched rail (architecture Revision 3, design review R16)
+
+### The flow's checks: RST_N untimed, the test mux's STA with no technology
+
+- Run: `bash flow/run.sh` on the split controller: "There is 1 input port missing
+  set_input_delay: RST_N", and the flow stopped (check_setup).
+- Cause: RST_N (VDDT_OK) is asynchronous and had only a false path; OpenSTA's check_setup still
+  counts a port with no delay.
+- Fix: `set_input_delay 0` on RST_N beside its false path (flow/constraint.sdc).
+- Run: the test mux's pass-through in OpenROAD: "[ERROR ORD-2010] no technology has been read".
+- Fix: the platform's tech and cell LEF read before the netlist (flow/run.sh).
+
+### VDDT_OK before VDDT had ramped
+
+- Run: benches/bist_power_up.sp cut to 100 ns at tt with the first VDDT_OK delay, four kit
+  sg13g2_dlygate4sd3_1 in a chain: VDDT_OK at 1.7 ns after TM, VDDT at 95% after 4.3 ns;
+  power_up_errors 4 (the copy preset towards 1 kept TFAIL and TDONE high).
+- Cause: a kit delay cell is about 0.4 ns at tt; covering the slowest ramp with margin would take
+  some 40 of them on the always-on rail.
+- Fix: a starved pull-up (lv pMOS 0.15/3 um) charging a MOS capacitor (nMOS gate 3 x 2 um),
+  squared by a buf_1: VDDT_OK 17 to 31 ns after TM over the five corners against a ramp of 3 to
+  7.4 ns (cells/vddt_switch.sp; the first try, 0.15/2 um on 2 x 2 um, gave 8.0 ns at tt, under
+  twice the ss_cold ramp).
+
+### Power-up decks stopped with "timestep too small"
+
+- Run: a ramp deck (TM rising, one controller, no clock, flops not preset) at ss_cold: stopped
+  at 2.6 ns, during VDDT's ramp (reltol 1e-3, KLU, with and without KLU, gear and trap); at
+  reltol 1e-4 it ran at ss_cold and stopped at tt at 17.7 ns, when VDDT_OK rose.
+- Cause: every latch of the controller starts from 0 V on both sides with uic and ramps
+  symmetrically, so Newton meets each at its metastable point; in silicon mismatch decides.
+- Fix: the power-up deck presets every flip-flop's latches through bench switches while VDDT
+  ramps (towards 1 in one copy, 0 in the other), as R16 asks anyway; it ran at all five corners.
+- Run: benches/bist_power_up.sp with trtol = 20 at tt: timestep too small at 8.1 ns (node gclk).
+- Fix: trtol left at its default on this deck.
+
+### VDDT drooped 180 to 250 mV at the March's clock edges
+
+- Run: `signoff sim signoff/plumram.toml bist_power_up --corner tt,ss_hot,ff_hot` with one
+  10 um header and no decoupling: vddt_drop_mv 204, 177 and 253 (VDDT's lowest level over the
+  March's first cycles against VDD).
+- Cause: the controller's clock tree and flops draw their edge charge from VDDT's own capacitance
+  through a header of about 0.6 kOhm.
+- Tried: four 10 um devices (92 nA off at ff_hot): the run stopped at 6.3 ns ("timestep too
+  small"), with ideal preset switches.
+- Fix: two 10 um devices and two nMOS gate capacitors of 100 um2 on VDDT (off, so free, in
+  SLEEP): 80, 73 and 96 mV. The deck's presets became kit devices and its reltol 1e-4 (below).
+
+### Power-up deck at ss_cold: "timestep too small" at 36.4 ns
+
+- Run: the 45 ns cut of benches/bist_power_up.sp at ss_cold (20 um header, decoupling, reltol
+  1e-3 with KLU; without KLU; with maxord 2): stopped at 36.438 ns, two GCLK rises after VDDT_OK,
+  where the controller's reset is released.
+- Fix: reltol 1e-4 (the kit's remedy, kit-and-tools): ran at ss_cold (109 s against 85 s for the
+  45 ns); the deck now runs at 1e-4 at every corner, about 500 s a corner for 266 ns.
