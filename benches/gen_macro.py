@@ -7,14 +7,31 @@
 
 Every deck instantiates plumram_core (cells/plumram_core.sp) and drives its pins as the user's
 logic does: CLK through a kit buffer (sg13g2_buf_8), and every synchronous input that changes
-(CEN, WEN, A, D) from a kit flip-flop (sg13g2_dfrbp_1) clocked by that same CLK net, so each input
-moves one clock-to-Q after the CLK rise before the one that samples it (the hold case of design
-review H1). SLEEP, which the decks move at chosen times, and pins that never change come from a
-source through a kit buffer (sg13g2_buf_2). The bench's drivers have their own supply, so the
+(CEN, WEN, A, D) from a PWL source through a kit buffer (sg13g2_buf_2) whose edges come LAUNCH
+after the CLK source's rise before the one that samples it: the hold case of design review H1,
+with a user's flop on the same CLK edge stood in for by its launch (below). SLEEP, which the
+decks move at chosen times, and pins that never change come from a source through a kit buffer
+(sg13g2_buf_2) too. The bench's drivers have their own supply, so the
 macro's supply current is only the macro's. Each Q carries a kit flip-flop's D input (1.42 fF,
 sg13g2_dfrbpq_1 in the kit's typical Liberty) and 10 fF of wire as one capacitor.
 Data that is not under test is preset in the cells by .ic; a cell's storage nets are q and qz,
 xcellN_q and xcellN_qz in the extracted column (the decks simulate the drawn column).
+
+LAUNCH, the offset of the synchronous inputs' source edges from the CLK source's rise, follows the
+corner through {vdd} (the only corner signal a deck gets). At each corner it keeps the input's edge
+at the pins (LAUNCH plus the buffers' skew, bench_rise_ps and bench_fall_ps below) inside
+  [the core's hold, a kit flip-flop's clock-to-Q]
+so the race is as hard as a user's flop on the same edge makes it and not harder:
+  - hold: benches/pin_timing.sp (make pin-timing, A's hold grid in 5 and 10 ps steps), the largest
+    of D, A, WEN and CEN, taken to the pins with benches/flop_clk2q.sp's pintim_rise_ps and
+    pintim_fall_ps;
+  - clock-to-Q: benches/flop_clk2q.sp (signoff sim signoff/plumram.toml flop_clk2q --corner C, in a
+    work copy of the configuration that lists it), the least of the four clk2q_* figures: the kit's
+    sg13g2_dfrbp_1 as these decks had it to commit f395b51 (22 flops on the sg13g2_buf_8 CLK net,
+    each output on a pin's load).
+Windows for LAUNCH, ps (runs of both decks in the change that brought in flop_clk2q.sp; the
+figures per corner in doc/blocks.md, pin contract): tt 86 to 162, ss_hot 75 to 261, ss_cold 79 to
+267, fs_hot 83 to 207, ff_hot 87 to 117.
 
 Figures are taken with 'meas ... find ... at=' (which always measures) or, for delays, 'when'
 (which voids the run if an edge never comes: then the figure is missing and the row fails).
@@ -25,10 +42,11 @@ from pathlib import Path
 WORDS, BITS = 16, 16
 PERIOD = 10.0          # ns, 100 MHz
 EDGE = 0.05            # ns, source edge before the kit buffer shapes it
-LAUNCH = 0.75 * PERIOD # ns: a launch flop's D moves this long before the cycle's start (2.5 ns
-                       # before the CLK rise that launches it)
+# ns: the synchronous inputs' source edges come this long after the CLK source's rise that launches
+# them, by supply: ff_hot (1.32 V), tt (1.2 V), and ss_hot, ss_cold, fs_hot (1.08 V); each inside
+# its corners' window [core's hold, kit flop's clock-to-Q] (docstring)
+LAUNCH = {1.32: 0.10, 1.2: 0.125, 1.08: 0.145}
 WAKE = (2.0, 1.0, 0.5, 0.25)  # ns: SLEEP released this long before a read's CLK rise (R12)
-RESET = 1.0            # ns: the launch flops are held reset until then
 Q_LOAD = "11.42f"      # a kit flop's D input (1.42 fF) and 10 fF of wire
 CELL = "xcore.xcol{bit}.xcell{word}_"  # a cell's net prefix in the extracted column (flat: xcellN_q,
                                        # xcellN_qz): bit = column, word = row
@@ -56,18 +74,16 @@ class Pin:
     def changes(self):
         return len(self.points) > 1
 
-    def source(self, node=None, shift=0.0, invert=False):
-        """The pin's PWL source on `node`, its times moved by `shift` ns, levels inverted on request."""
-        node = node or f"{self.name}_s"
-        lvl = (lambda v: 1 - v) if invert else (lambda v: v)
+    def source(self, shift=0.0, td=None):
+        """The pin's PWL source on NAME_s, its times moved by `shift` ns and delayed by td."""
+        node = f"{self.name}_s"
         if not self.changes():
-            return f"V{self.name}_s {node} 0 {'{vdd}' if lvl(self.points[0][1]) else '0'}"
+            return f"V{self.name}_s {node} 0 {'{vdd}' if self.points[0][1] else '0'}"
         pts = [(0.0, self.points[0][1])] + [(t + shift, v) for t, v in self.points[1:]]
-        if pts[1][0] < RESET:
-            raise ValueError(f"{self.name}: its first change at {self.points[1][0]} ns comes before "
-                             f"the launch flops leave reset")
-        pairs = " ".join(f"{t:g}n {{vdd}}" if lvl(v) else f"{t:g}n 0" for t, v in pts)
-        return f"V{self.name}_s {node} 0 pwl({pairs})"
+        if pts[1][0] <= 0.0:
+            raise ValueError(f"{self.name}: its first change at {self.points[1][0]} ns comes too early")
+        pairs = " ".join(f"{t:g}n {{vdd}}" if v else f"{t:g}n 0" for t, v in pts)
+        return f"V{self.name}_s {node} 0 pwl({pairs})" + (f" td={td}" if td else "")
 
 
 class Bench:
@@ -92,7 +108,7 @@ class Bench:
     # -- cycles ------------------------------------------------------------------------------
     def cycle(self, op=None, addr=0, data=0, clock=True, expect=None, tally="errors"):
         """One 10 ns cycle: CLK rises 5 ns in and falls at 10 ns (clock="rise": rises and stays
-        high). Its inputs are launched by the bench's flops at the previous CLK rise. `expect` is
+        high). Its inputs are launched LAUNCH after the previous CLK rise. `expect` is
         what a write leaves in the word where that is not the data (an unassisted write); a read's
         wrong bits add to `tally`."""
         t0 = self.t
@@ -128,7 +144,7 @@ class Bench:
         self.cell_checks.append((self.t - 0.5 if at is None else at, list(self.mem), label))
 
     # -- deck --------------------------------------------------------------------------------
-    def deck(self, extra_control="", tran=None, figures=("errors",), reltol="1e-3"):
+    def deck(self, extra_control="", tran=None, figures=("errors",), reltol="1e-3", trtol=None):
         t_end = self.t + 1.0
         lines = [f"* {self.name}: {self.title}",
                  "* Generated by benches/gen_macro.py from its access list; edit the generator, not this file.",
@@ -139,20 +155,18 @@ class Bench:
                  "Vddb vddb 0 {vdd}",
                  "XCORE clk cen wen sleep adis a0 a1 a2 a3 " + " ".join(f"d{b}" for b in range(BITS)) + " "
                  + " ".join(f"q{b}" for b in range(BITS)) + " gclk 0 vdd 0 plumram_core"]
-        lines.append("* pin drivers, each with a short wire to the pin: CLK and SLEEP through kit buffers; the")
-        lines.append("* synchronous inputs that change from kit flops on the same CLK net (held reset until")
-        lines.append(f"* {RESET:g} ns; a pin that starts at 1 takes the flop's Q_N), the static ones through buffers")
-        lines.append(f"Vrstb rstb 0 pwl(0 0 {RESET:g}n 0 {RESET + EDGE:g}n {{vdd}})")
+        lines.append("* pin drivers, each through a kit buffer with a short wire to the pin: CLK, SLEEP, the")
+        lines.append("* static pins, and the synchronous inputs that change, launched tlaunch after the CLK")
+        lines.append("* source's rise before the one that samples them (the window per corner: gen_macro.py)")
+        ff, tt, ss = (LAUNCH[v] for v in (1.32, 1.2, 1.08))
+        lines.append(f".param tlaunch = {{vdd > 1.25 ? {ff:g}n : vdd > 1.15 ? {tt:g}n : {ss:g}n}}")
         for name, pin in self.pins.items():
             if name in ("clk", "sleep") or not pin.changes():
                 lines.append(pin.source())
-                buf = "sg13g2_buf_8" if name == "clk" else "sg13g2_buf_2"
-                lines.append(f"Xdrv_{name} {name} {name}_s vddb 0 {buf}")
             else:
-                high = pin.points[0][1] == 1
-                lines.append(pin.source(f"{name}_dn", shift=-LAUNCH, invert=high))
-                q, qn = (f"{name}_nc", name) if high else (name, f"{name}_nc")
-                lines.append(f"Xdrv_{name} {q} {qn} clk {name}_dn rstb vddb 0 sg13g2_dfrbp_1")
+                lines.append(pin.source(shift=-PERIOD / 2, td="{tlaunch}"))
+            buf = "sg13g2_buf_8" if name == "clk" else "sg13g2_buf_2"
+            lines.append(f"Xdrv_{name} {name} {name}_s vddb 0 {buf}")
             lines.append(f"xw_{name} {name} 0 cparasitic c=5f")
         lines.append("* Q loads: a kit flip-flop's D input and 10 fF of wire each, as one capacitor")
         for b in range(BITS):
@@ -174,7 +188,11 @@ class Bench:
         lines.append(".save " + " ".join(sorted(set(f"v({s})" if "#" not in s else s for s in save))))
         # reltol 1e-3 and KLU for the 3,800-device macro: write_read at tt took 769 s of CPU at reltol
         # 1e-4 (SPARSE), 676 s with KLU and 264 s at 1e-3 with KLU, with the same reads and cell states.
-        lines.append(f".option method=gear reltol={reltol} klu")
+        # trtol 12 (ngspice's default 7) on the decks of logic values only that ran through at all
+        # five corners with it (write_read, checkerboard, weak_write): checkerboard at tt 712 s of
+        # CPU against 836 s, both 0 errors. trtol 20, and 12 on the sleep deck and the inverse
+        # checkerboard, stopped with "timestep too small" (doc/failures.md)
+        lines.append(f".option method=gear reltol={reltol} klu" + (f" trtol={trtol}" if trtol else ""))
         lines.append(".control")
         lines.append("set num_threads=1")
         # uic: the transient starts from the .ic states (the DC operating point of 3,000 devices with
@@ -231,7 +249,7 @@ def write_read():
     b.cycle("r", 15); b.cycle("r", 0)
     b.idle(1)
     b.check_cells("end")
-    return b.deck(figures=("errors", "cell_errors"))
+    return b.deck(figures=("errors", "cell_errors"), trtol=12)
 
 
 def read_access():
@@ -260,7 +278,7 @@ def read_access():
     return b.deck("\n".join(ctl), figures=("errors", "t_access_ns", "t_rise_ns", "t_fall_ns"), reltol="1e-4")
 
 
-def checkerboard_deck(name, pattern, title):
+def checkerboard_deck(name, pattern, title, trtol=None):
     # One pattern written over its inverse (preset by .ic, so every written bit flips) in all 16
     # words, then read back: 32 accesses (design review R13: the 64-access deck of the first cut was
     # over half an hour of one core at a corner; the two decks run as two jobs).
@@ -278,7 +296,7 @@ def checkerboard_deck(name, pattern, title):
     for w in range(WORDS):
         for bit in range(BITS):
             ctl.append(f"let flips = flips + ((before_{w}_{bit} gt vh) ne (after_{w}_{bit} gt vh))")
-    return b.deck("\n".join(ctl), figures=("errors", "flips", "cell_errors"))
+    return b.deck("\n".join(ctl), figures=("errors", "flips", "cell_errors"), trtol=trtol)
 
 
 def checkerboard_pattern():
@@ -290,10 +308,11 @@ def checkerboard():
     return checkerboard_deck("checkerboard", checkerboard_pattern(),
                              "checkerboard written over its inverse in all 16 words and read back "
                              "(32 accesses); errors = bits read wrong, flips = cells whose value "
-                             "changed during the reads")
+                             "changed during the reads", trtol=12)
 
 
 def checkerboard_inverse():
+    # the default trtol: at 12 this deck stopped with "timestep too small" at ff_hot (doc/failures.md)
     return checkerboard_deck("checkerboard_inverse", [complement(x) for x in checkerboard_pattern()],
                              "inverse checkerboard written over the checkerboard in all 16 words and "
                              "read back (32 accesses); errors = bits read wrong, flips = cells whose "
@@ -338,7 +357,7 @@ def weak_write():
         ctl.append(f"meas tran ww{bit} find v({CELL.format(bit=bit, word=6)}q) at={t:g}n")
         ctl.append(f"let weak_kept_bits = weak_kept_bits + (ww{bit} lt vh)")
     ctl.append("let weak_flipped_bits = 16 - weak_kept_bits")
-    return b.deck("\n".join(ctl), figures=("errors", "weak_flipped_bits"))
+    return b.deck("\n".join(ctl), figures=("errors", "weak_flipped_bits"), trtol=12)
 
 
 def sleep():
@@ -423,6 +442,7 @@ def sleep():
     b.extra_sources += [f"Sdump{bit} xcore.xcol{bit}.bl 0 bldump_s 0 bldump" for bit in range(BITS)]
     b.extra_sources += ["Sdumpr xcore.xrep.rbl 0 bldump_s 0 bldump",
                         ".model bldump sw vt={0.5*vdd} vh=0 ron=100 roff=1e13"]
+    # the default trtol: at 12 this deck stopped with "timestep too small" at tt (doc/failures.md)
     return b.deck("\n".join(ctl), figures=("errors", "cell_errors", "precharge_in_sleep", "t_wake_ns"))
 
 
@@ -446,11 +466,15 @@ def standby():
     # constant is milliseconds at tt, so the settling runs with a long TMAX), then runs at 100 MHz,
     # then stops low: the current is averaged over the last 0.5 ms of the settling, over 8 clock
     # periods and over the last 1 us stopped low, and the worst counts.
-    # The self-test logic (R5: cells/plumram_bist_syn.sp, synthesized from rtl/plumram_bist.sv)
-    # sits between the bench's drivers and the copies as in the product, TM = 0, on its own
-    # measured supply: its CEN_C, WEN_C, ADIS_C, A_C and D_C drive every copy's pins, its clock is
-    # the all-0 copy's GCLK and its Q inputs that copy's Q. Its current is added to each copy's, so
-    # a pattern's figure is the whole macro's. lost_cells counts cells not holding their pattern at
+    # The self-test as built (architecture Revision 3, R16) sits between the bench's drivers and
+    # the copies as in the product (cells/plumram_bist.sp), TM = 0, on its own measured supply:
+    # its VDDT switch off, the controller as the flow routes it on VDDT, left free from 0 V, and
+    # the test mux and isolation on the always-on supply; the mux's CEN_C, WEN_C,
+    # ADIS_C, A_C and D_C drive every copy's pins, its GCLK is the all-0 copy's and the
+    # controller's Q inputs that copy's Q. Its current is added to each copy's, so a pattern's
+    # figure is the whole macro's. VDDT's time constant is tens of ms at tt; the current drawn
+    # is the header's off-current at nearly all of VDD, and VDDT is printed at the start and the
+    # end of each window. lost_cells counts cells not holding their pattern at
     # the end (the figures are of the stated data only when it is 0).
     patterns = standby_patterns()
     settle, run, low = 6e6, 100.0, 2000.0  # ns: 6 ms stopped high, 100 ns of clock, 2 us stopped low
@@ -458,7 +482,10 @@ def standby():
              "* Generated by benches/gen_macro.py; edit the generator, not this file.",
              ".include cells/column.sp",
              ".include cells/plumram_core.sp",
-             ".include cells/plumram_bist_syn.sp",
+             ".include cells/vddt_switch.sp",
+             ".include cells/plumram_testmux.sp",
+             ".include cells/plumram_bist_ctrl_routed.sp",
+             ".include cells/plumram_bist.sp",
              "* the bench's drivers have their own supply; each macro copy and the self-test have their own, measured",
              "Vddb vddb 0 {vdd}",
              "* static pins: SLEEP = 1, CEN = 1, WEN = 1, TM = 0, TSTART = 0, WADIS = 0, address and data 0,",
@@ -479,13 +506,14 @@ def standby():
     lines.append("Xdrv_clk clk clk_s vddb 0 sg13g2_buf_4")
     a, d = " ".join(f"a{i}" for i in range(4)), " ".join(f"d{b}" for b in range(BITS))
     ac, dc = " ".join(f"a_c{i}" for i in range(4)), " ".join(f"d_c{b}" for b in range(BITS))
-    lines.append("* self-test logic, TM = 0: functional pins in from the bench's drivers, the core's pins out")
+    lines.append("* self-test, TM = 0: functional pins in from the bench's drivers, the core's pins out")
     lines.append("Vdd_bist vdd_bist 0 {vdd}")
     lines.append(f"Xbist gclk_all0 tm tstart wadis cen wen {a} {d} " + " ".join(f"q{b}_all0" for b in range(BITS))
                  + f" cen_c wen_c adis_c {ac} {dc} tdone tfail " + " ".join(f"taddr{i}" for i in range(4))
-                 + " vdd_bist 0 plumram_bist_syn")
+                 + " vdd_bist 0 plumram_bist")
     for name in ["tdone", "tfail"] + [f"taddr{i}" for i in range(4)]:
         lines.append(f"xw_{name} {name} 0 cparasitic c={Q_LOAD}")
+    lines.append(".ic v(xbist.vddt)=0")
     pins = f"clk cen_c wen_c sleep adis_c {ac} {dc}"
     for name, words in patterns.items():
         lines.append(f"Vdd_{name} vdd_{name} 0 {{vdd}}")
@@ -498,7 +526,7 @@ def standby():
                 lines.append(f".ic v({cell}q)={'{vdd}' if v else '0'} v({cell}qz)={'0' if v else '{vdd}'}")
     cells = [(name, w, b, v) for name, words in patterns.items() for w in range(WORDS)
              for b, v in enumerate(bits_of(words[w]))]
-    save = [f"vdd_{n}#branch" for n in list(patterns) + ["bist"]] + ["v(clk)", "v(vddb)"]
+    save = [f"vdd_{n}#branch" for n in list(patterns) + ["bist"]] + ["v(clk)", "v(vddb)", "v(xbist.vddt)"]
     save += [f"v({CELL.replace('xcore', f'x{name}').format(bit=b, word=w)}q)" for name, w, b, _ in cells]
     lines.append(".save " + " ".join(save))
     lines.append(".option method=gear reltol=1e-3 klu")
@@ -513,6 +541,10 @@ def standby():
         lines.append(f"meas tran bist_{kind} avg vdd_bist#branch from={sec(t0)} to={sec(t1)}")
         lines.append(f"let i_bist_{kind}_na = -bist_{kind}*1e9")
         lines.append(f'echo "i_bist_{kind}_na = $&i_bist_{kind}_na"')
+        for end, at in (("from", t0), ("to", t1)):
+            lines.append(f"meas tran vddt_{kind}_{end} find v(xbist.vddt) at={sec(at)}")
+            lines.append(f"let vddt_{kind}_{end}_mv = vddt_{kind}_{end}*1e3")
+            lines.append(f'echo "vddt_{kind}_{end}_mv = $&vddt_{kind}_{end}_mv"')
     for name in patterns:
         for kind, (t0, t1) in windows.items():
             lines.append(f"meas tran {kind}_{name} avg vdd_{name}#branch from={sec(t0)} to={sec(t1)}")

@@ -9,7 +9,7 @@ list of offsets h from a CLK rise (negative: before it) and the registered value
 after the edge:
   D      the 16 data flops are alike: in each of two cycles every D_i flips at its own offset, so
          one cycle tests 16 offsets (the D figures are over the 16 bits, one offset each)
-  A, WEN the same with 5 flops (A0..A3, WEN) a cycle, over four cycles
+  A, WEN the same with 5 flops (A0..A3, WEN) a cycle, over nine cycles
   CEN    one offset a cycle: falling (enable) before the edge, rising (disable) after it; the
          cycle must run (GO rises) exactly when CEN was 0 at the edge
   SLEEP  one offset a cycle: falling (wake) before the edge must give a cycle; rising just
@@ -25,7 +25,12 @@ PERIOD = 10.0
 HERE = Path(__file__).resolve().parent
 D_GRIDS = [[-0.80 + 0.05 * i for i in range(16)], [-0.20 + 0.03 * i for i in range(16)]]
 AW_GRIDS = [[-0.8, -0.7, -0.6, -0.5, -0.4], [-0.35, -0.3, -0.25, -0.2, -0.15],
-            [-0.1, -0.05, 0.0, 0.05, 0.1], [0.15, 0.2, 0.25, 0.3, 0.4]]
+            [-0.1, -0.05, 0.0, 0.05, 0.1], [0.15, 0.2, 0.25, 0.3, 0.4],
+            # the hold region in 5 and 10 ps steps for A (0.02 to 0.14 ns) and 30 to 50 ps for
+            # WEN (-0.1 to 0.06 ns): the whole-macro decks' launch is chosen beside it
+            [0.06, 0.07, 0.08, 0.09, -0.1], [0.10, 0.11, 0.12, 0.13, -0.05],
+            [0.14, 0.02, 0.03, 0.04, 0.0], [0.065, 0.075, 0.085, 0.095, 0.03],
+            [0.105, 0.115, 0.125, 0.135, 0.06]]
 CEN_SETUP = [-0.8, -0.5, -0.3, -0.2, -0.1, 0.0]
 CEN_HOLD = [0.0, 0.05, 0.1, 0.2, 0.3]
 SLEEP_SETUP = [-0.8, -0.5, -0.3, -0.2, -0.1]
@@ -42,7 +47,8 @@ class Wave:
             self.pts += [(t, self.pts[-1][1]), (t + 0.03, level)]
 
     def pwl(self):
-        return "pwl(" + " ".join(f"{t:.4g}n {'{vdd}' if v else '0'}" for t, v in self.pts) + ")"
+        # to the picosecond: times run past 300 ns and offsets are 5 ps apart
+        return "pwl(" + " ".join(f"{t:.3f}n {'{vdd}' if v else '0'}" for t, v in self.pts) + ")"
 
 
 def main():

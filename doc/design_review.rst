@@ -4,7 +4,10 @@ plumram design review
 The plan (``architecture.md`` in the project's shared folder) was reviewed twice before design work by
 reviewers who had no part in it. The first round's findings R1 to R8 were fixed in the plan; the
 second round's cases S1 to S3 arrived with the first transistor cut. The review of the first cut
-(architecture, Revision 2) added R9 to R13 and the input-hold case H1. Each row names the failing
+(architecture, Revision 2) added R9 to R13 and the input-hold case H1; the review of Revision 3
+(a power-gated, retention-biased SLEEP) added R14 to R18, of which R16 is built (the self-test
+controller on its own rail) and R14, R15, R17 and R18 wait for the periphery's switched rail
+(``sleep_gating`` in ``signoff/pending``). Each row names the failing
 case, its severity, the fix (or the reason for none) and the test or run that covers it. A row
 whose part is not built yet says so, and that part stands in ``signoff/pending``.
 
@@ -127,9 +130,14 @@ whose part is not built yet says so, and that part stands in ``signoff/pending``
      - Every synchronous pin reaches its flop or the CEN latch through a kit delay cell
        (dlygate4sd1) that outlasts the clock's insertion delay.
      - Every macro deck (write_read, read_access, both checkerboards, active_current, weak_write,
-       sleep) launches its changing inputs from kit flip-flops on the bench's CLK net, at every
-       corner in CI; ``benches/pin_timing.sp`` (``make pin-timing``, outside CI) measures setup and
-       hold of CEN, WEN, A, D and SLEEP at the five corners for the pin contract (doc/blocks.md).
+       sleep) launches its changing inputs through kit buffers at a delay after its CLK rise that
+       lies, at each corner, between the core's hold and a kit flip-flop's fastest clock-to-Q
+       there (``benches/gen_macro.py``: 0.10 ns at 1.32 V, 0.125 ns at 1.2 V, 0.145 ns at 1.08 V;
+       the clock-to-Q from ``benches/flop_clk2q.sp``, the hold from ``benches/pin_timing.sp``), at
+       every corner in CI (until commit f395b51 the decks launched them from 22 kit flip-flops on
+       the bench's CLK net); ``benches/pin_timing.sp`` (``make pin-timing``, outside CI) measures
+       setup and hold of CEN, WEN, A, D and SLEEP at the five corners for the pin contract
+       (doc/blocks.md).
    * - R9
      - CLK stopped high in SLEEP with precharge held while idle: the enable latch never sees SLEEP,
        every bitline stays clamped at VDD and the array leaks about 18 uA at ff_hot (all-0 data).
@@ -181,3 +189,20 @@ whose part is not built yet says so, and that part stands in ``signoff/pending``
        and the CI budget (250 CPU-minutes, 25 minutes a run, 45 minutes of wall time) stands in
        ``signoff/pending`` (``ci_time``): three recorded attempts and the analysis that puts it out
        of reach with the extracted column are in ``doc/failures.md`` ("CI over its budget").
+   * - R16
+     - Every rise of TM: the self-test's 24 flops had RESET_B = TM while their rail follows TM, so
+       reset was asserted only while unpowered and released as the rail ramped; flops that power
+       up in an active state start a March without TSTART and write the array.
+     - high
+     - The controller (``rtl/plumram_bist_ctrl.sv``) on VDDT behind a header switched by TM
+       (``cells/vddt_switch.sp``); its reset is VDDT_OK, TM and TM delayed past VDDT's slowest
+       ramp, released inside over two GCLK rises; its clock gated and its outputs isolated on
+       the always-on side while VDDT_OK = 0 (``rtl/plumram_testmux.sv``).
+     - ``benches/bist_power_up.sp`` (typed out by ``benches/gen_bist_power_up.py``): the
+       controller as the flow routes it on its switch, every flop pulled towards 1 in one copy
+       and 0 in the other while VDDT ramps; project rows ``bist_power_up`` (ss_hot, ff_hot) and
+       ``bist_power_up_tt``: @R16FIG@. ``vddt_ok_margin`` (VDDT_OK after VDDT at 95%): @R16MARGIN@.
+       ``bist_march_start`` (tt): the first March element's writes through the isolation. The
+       Icarus reset test (``tb/reset_test.sv``, row ``bist_reset``) starts the controller with
+       every flop unknown at each TM rise. Planted fault: the controller reset by TM
+       (``tests/faults/bist_reset_without_vddt_ok.patch``), caught by ``bist_power_up_tt``.

@@ -28,11 +28,14 @@ cp "$res/6_final.v" "$work/plumram_bist_ctrl_final.v"
 
 # OpenSTA on the routed design and its SPEF, one corner loaded at a time, the committed SDC
 lib=$FLOW_HOME/platforms/ihp-sg13g2/lib
-for corner in slow fast; do
-  case $corner in
-    slow) liberty=$lib/sg13g2_stdcell_slow_1p08V_125C.lib ;;
-    fast) liberty=$lib/sg13g2_stdcell_fast_1p32V_m40C.lib ;;
+liberty_of() {
+  case $1 in
+    slow) echo "$lib/sg13g2_stdcell_slow_1p08V_125C.lib" ;;
+    fast) echo "$lib/sg13g2_stdcell_fast_1p32V_m40C.lib" ;;
   esac
+}
+for corner in slow fast; do
+  liberty=$(liberty_of $corner)
   cat > "$work/sta_$corner.tcl" <<EOF
 read_db $res/6_final.odb
 read_liberty $liberty
@@ -73,10 +76,7 @@ yosys -q -p "read_liberty -lib $lib/sg13g2_stdcell_typ_1p20V_25C.lib; read_veril
   hierarchy -check -top plumram_testmux; flatten; opt_clean -purge; write_verilog -noattr $work/testmux.v" \
   > "$work/testmux_yosys.log" 2>&1 || { cat "$work/testmux_yosys.log" >&2; echo "flow: yosys failed on the test mux" >&2; exit 1; }
 for corner in slow fast; do
-  case $corner in
-    slow) liberty=$lib/sg13g2_stdcell_slow_1p08V_125C.lib ;;
-    fast) liberty=$lib/sg13g2_stdcell_fast_1p32V_m40C.lib ;;
-  esac
+  liberty=$(liberty_of $corner)
   cat > "$work/testmux_$corner.tcl" <<EOF
 read_lef $FLOW_HOME/platforms/ihp-sg13g2/lef/sg13g2_tech.lef
 read_lef $FLOW_HOME/platforms/ihp-sg13g2/lef/sg13g2_stdcell.lef

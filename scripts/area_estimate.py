@@ -19,7 +19,7 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parent.parent
 LEF = Path(os.environ.get("PDK_ROOT", "/nonexistent")) / "ihp-sg13g2/libs.ref/sg13g2_stdcell/lef/sg13g2_stdcell.lef"
 DEVICE_OVERHEAD = 2.0
-BLOCKS = ["control", "row_decoder", "replica"]
+BLOCKS = ["control", "row_decoder", "replica", "plumram_testmux", "vddt_switch"]
 
 
 def fail(msg):
@@ -87,7 +87,7 @@ def area(name, subs, sizes, seen=()):
 def main(argv=None):
     ap = argparse.ArgumentParser()
     ap.add_argument("--column-um2", type=float, required=True, help="the drawn column's area")
-    ap.add_argument("--bist-um2", type=float, help="the self-test logic's placed cell area (flow)")
+    ap.add_argument("--bist-um2", type=float, help="the self-test controller's placed cell area (flow)")
     a = ap.parse_args(argv)
     if not LEF.is_file():
         fail(f"missing {LEF}")
@@ -102,7 +102,7 @@ def main(argv=None):
     for b in BLOCKS:
         rows.append((f"{b} (estimate)", area(b, subs, sizes)))
     if a.bist_um2:
-        rows.append(("self-test logic (flow's cell area)", a.bist_um2))
+        rows.append(("self-test controller (flow's cell area)", a.bist_um2))
     for name, v in rows:
         print(f"{name}: {v:.0f} um2")
     print(f"macro: {sum(v for _, v in rows):.0f} um2")

@@ -17,9 +17,13 @@ places with the other blocks as schematics. The read path follows the architectu
 bitline well under 0.3 VDD), and every synchronous input has its hold mended in the control.
 Beside the circuits: a timed real-number SystemVerilog model of the core (`model/`), whose access
 time is held against the transistors at every corner; a March C- self-test with a weak-write
-screen and test mux in synthesizable SystemVerilog (`rtl/plumram_bist.sv`), its bench around the
-model and its reset test in Icarus (`tb/`), and its route through the kit's OpenROAD flow
-(`flow/`). The user guide is `doc/datasheet.md`; what is still open stands in `signoff/pending`.
+screen in synthesizable SystemVerilog (`rtl/plumram_bist_ctrl.sv`), its bench around the model and
+its reset test in Icarus (`tb/`), and its route through the kit's OpenROAD flow (`flow/`).
+Architecture Revision 3 has begun: the self-test controller sits on its own rail VDDT, switched on
+only while TM = 1 (`cells/vddt_switch.sp`), behind a test mux and isolation of kit cells on the
+always-on rail (`rtl/plumram_testmux.sv`); the standby deck holds the controller as the flow
+routes it. The periphery's switched rail and the cells' lifted ground are not built yet. The user
+guide is `doc/datasheet.md`; what is still open stands in `signoff/pending`.
 
 ## Block diagram
 
@@ -27,8 +31,8 @@ model and its reset test in Icarus (`tb/`), and its route through the kit's Open
  CLK SLEEP CEN  A[3:0]     WEN D[15:0]               TM TSTART WADIS
    |   |    |      |         |     |                   |    |     |
    |   |  +-v------v---------v-----v-------------------v----v-----v--+
-   |   |  | plumram_bist (rtl/plumram_bist.sv): test mux, March C-,  |--> TDONE TFAIL TADDR
-   |   |  |  weak-write screen; clocked from GCLK, reset by TM = 0    |
+   |   |  | plumram_bist (cells/plumram_bist.sp): test mux, isolation |--> TDONE TFAIL TADDR
+   |   |  |  (VDD); March C- controller on VDDT, switched by TM      |
    |   |  +--+---------------------------------------------^---------+
    |   |     | CEN_C WEN_C A_C D_C ADIS_C            GCLK, Q
  +-v---v-----v------------------------------------------+-------+
@@ -49,9 +53,13 @@ model and its reset test in Icarus (`tb/`), and its route through the kit's Open
 
 Blocks, one file each in `cells/`: `wacell`, `precharge`, `sense_amp`, `write_driver`, `column`,
 `row_decoder`, `replica`, `control`, and the top netlist `plumram_core`; `column` and
-`plumram_core` are regular arrays typed out by `cells/gen_core.py`. The self-test logic is
-`rtl/plumram_bist.sv`; `cells/plumram_bist_syn.sp` is its synthesized netlist in kit cells, typed
-out by `scripts/bist_netlist.py` (Yosys) for the standby deck. Ports and the cycle's timing contract: `doc/blocks.md`.
+`plumram_core` are regular arrays typed out by `cells/gen_core.py`. The self-test is
+`cells/plumram_bist.sp`: its VDDT switch (`cells/vddt_switch.sp`), its test mux and isolation
+(`rtl/plumram_testmux.sv`, kit cells; `cells/plumram_testmux.sp` typed out by
+`scripts/bist_netlist.py`) and its controller (`rtl/plumram_bist_ctrl.sv`) as the flow routes it
+(`cells/plumram_bist_ctrl_routed.sp`, typed out by `scripts/bist_netlist.py` from the flow's
+final netlist; the flow bench fails while it differs from the flow's own, row
+`bist_routed_netlist`). `rtl/plumram_bist.sv` joins the controller and the mux for Icarus. Ports and the cycle's timing contract: `doc/blocks.md`.
 
 ## Results
 
@@ -150,20 +158,21 @@ that failed stands in `signoff/pending`.
   LU.b and the wide-line spacing on its GDS (`make layout-rules`), and runs `signoff run
   signoff/plumram.toml`.
 - In CI through `signoff run`: `make bist` (the self-test's bench around the model, row
-  `bist_bench`), `make reset-test` (row `bist_reset`), `make flow` (the self-test logic through
-  OpenROAD, rows `flow_*`), and the command bench `model_access` (`model/model_access.py`).
+  `bist_bench`), `make reset-test` (row `bist_reset`), `make flow` (the self-test controller
+  through OpenROAD, rows `flow_*` and `bist_routed_netlist`; the test mux's pass-through by
+  OpenSTA), and the command bench `model_access` (`model/model_access.py`).
 - Outside CI: `make pin-timing` (setup and hold of the synchronous pins at the five corners,
   `benches/pin_timing.sp`), `make crossings` (each block's bench at the corner crossings,
   `doc/crossings.md`), `make standby-pattern` (one column's standby current against its count of
   zeros, `doc/standby_pattern.md`), `make model-runs` (all ones, all zeros, March C-, retention
-  sweeps and DRV at skewed processes on the model, `doc/model_runs.md`), `make
-  bist-routed-standby` (the routed self-test netlist's standby current), `make plots` (the
+  sweeps and DRV at skewed processes on the model, `doc/model_runs.md`), `make routed-netlist`
+  (the flow, then its routed controller written to `cells/plumram_bist_ctrl_routed.sp`), `make plots` (the
   datasheet's curves from `doc/data/`), `make doc/column_layout.png` (the layout picture).
 - `bash .ci/run` is CI: it installs what the project uses, runs `make test`, and prints
   `signoff/pending`, each bench's ngspice CPU time and its own time.
 - `make generate` types out the generated netlists and decks (`cells/gen_core.py`,
   `benches/gen_macro.py`, `benches/gen_pin_timing.py`, `benches/gen_standby_pattern.py`,
-  `scripts/bist_netlist.py`).
+  `benches/gen_bist_power_up.py`, and `scripts/bist_netlist.py` for the test mux).
 
 Python packages: `requirements.txt` (numpy and scipy for the SNM and DRV extraction in `measure/`;
 klayout for the layout and its rule scripts).

@@ -21,8 +21,8 @@ estimated wire loads), **schematic** (hand-written netlists with estimated wire 
  CLK SLEEP CEN A[3:0] WEN D[15:0]                 TM TSTART WADIS
    |   |    |     |    |    |                      |    |     |
    |   |  +-v-----v----v----v----------------------v----v-----v--+
-   |   |  | plumram_bist: test mux (TM = 0: pins pass, ADIS = 0),  |--> TDONE TFAIL TADDR[3:0]
-   |   |  |  March C- and weak-write screen, clocked from GCLK     |
+   |   |  | plumram_bist: test mux and isolation (always on); March |--> TDONE TFAIL TADDR[3:0]
+   |   |  |  C- controller on VDDT, switched on only while TM = 1   |
    |   |  +--+-------------------------------------------------^--+
    |   |     | CEN_C WEN_C A_C D_C ADIS_C              GCLK, Q  |
  +-v---v-----v----------------------------------------------------+--+
@@ -46,8 +46,8 @@ estimated wire loads), **schematic** (hand-written netlists with estimated wire 
 | D[15:0] | in | write data, sampled at CLK rise |
 | Q[15:0] | out | read data: valid within t_access of the read's CLK rise, held until the next read (also in SLEEP) |
 | SLEEP | in | 1: standby with data held; blocks new cycles, a started cycle completes; CLK may run or stop |
-| TM | in | test mode: 0 for functional use (the self-test held in reset, its clock still) |
-| TSTART | in | with TM = 1, a rise (sampled) starts the self-test |
+| TM | in | test mode: 1 powers the self-test controller (its rail VDDT) and selects it at the test mux; 0 for functional use (the controller unpowered, its outputs isolated, its clock still) |
+| TSTART | in | with TM = 1, a rise (sampled) starts the self-test; at least 10 CLK cycles after TM rises |
 | WADIS | in | with TM = 1, latched at TSTART: 1 adds the weak-write screen; ignored when TM = 0 |
 | TDONE, TFAIL, TADDR[3:0] | out | self-test done, sticky fail, first failing word |
 | VDD, VSS | supply | 1.08 to 1.32 V; FGND (the assist rail) is tied to VSS inside the macro's boundary by the user |
@@ -55,20 +55,22 @@ estimated wire loads), **schematic** (hand-written netlists with estimated wire 
 ## Pin contract
 
 - Synchronous inputs (CEN, WEN, A, D) are launched by the user's flip-flops on the same CLK edge.
-  They reach the core through the self-test's test mux, which adds its delay to the core's setup
-  and takes it off the core's hold. The core's own figures: the control alone, schematic, `make
-  pin-timing`, runs of commit 43dd80d, worst of five corners, rounded up to the contract
-  (`doc/blocks.md`). The mux's pass-through: OpenSTA on the routed self-test logic with the
-  flow's SPEF and a 5% derate, 0.31 to 0.95 ns (fast 1.32 V -40 C Liberty, minimum; slow 1.08 V
-  125 C, maximum; row bench `flow`, figures pass_min_fast_ns and pass_max_slow_ns, CI run of
-  ebbc609).
+  They reach the core through the self-test's test mux, one kit mux2 from pin to core
+  (`rtl/plumram_testmux.sv`), which adds its delay to the core's setup and takes it off the core's
+  hold. The core's own figures: the control alone, schematic, `make pin-timing`, runs of commit
+  43dd80d, worst of five corners, rounded up to the contract (`doc/blocks.md`). The mux's
+  pass-through: OpenSTA on its kit cells, each input from a buf_4, each output into 15 fF, 0.08 to
+  0.23 ns (fast 1.32 V -40 C Liberty, minimum 0.0815 ns; slow 1.08 V 125 C, maximum 0.2315 ns;
+  bench `flow`, figures pass_min_fast_ns and pass_max_slow_ns, CI run of @CI@). A kit flip-flop
+  on the same CLK edge (clock-to-Q at least 0.106 ns, dfrbpq_1 in the fast Liberty) meets the
+  pins' 0.1 ns hold.
 
   | pin | core setup / hold (ns) | at the macro's pins: setup / hold (ns) |
   |---|---|---|
-  | D | 0 / 0.15 | 1.0 / 0 |
-  | A | 0 / 0.15 | 1.0 / 0 |
-  | WEN | 0.2 / 0.15 | 1.2 / 0 |
-  | CEN | 0.3 / 0.15 | 1.3 / 0 |
+  | D | 0 / 0.15 | 0.25 / 0.1 |
+  | A | 0 / 0.15 | 0.25 / 0.1 |
+  | WEN | 0.2 / 0.15 | 0.45 / 0.1 |
+  | CEN | 0.3 / 0.15 | 0.55 / 0.1 |
 
   Access time is counted from CLK at the pin: the mux is not in the read's path (Q leaves the
   core directly).
@@ -80,7 +82,11 @@ estimated wire loads), **schematic** (hand-written netlists with estimated wire 
 - Test mode (TM = 1): SLEEP changes at least **1 ns before a CLK rise**. A SLEEP rise in a window
   of about 50 ps, 0.19 ns before a CLK rise, gives the self-test's clock a 0.39 V runt (design
   review S1); a user's flop launching SLEEP off CLK meets the 1 ns with 8.7 ns to spare. TM and
-  WADIS are static during a test.
+  WADIS are static during a test. TSTART rises at least **10 CLK cycles after TM**: TM switches
+  the controller's rail VDDT on, VDDT_OK follows once VDDT has ramped (@TOK@ after TM
+  over the five corners, @RAMP@ for the ramp to 95%: bench `bist_power_up`, @RUN@), and the
+  controller's reset is then released over two GCLK rises. TDONE, TFAIL and TADDR read 0 while TM
+  = 0 and until VDDT_OK.
 
 ## Operating conditions
 
@@ -118,24 +124,25 @@ SLEEP. The write ends inside the cycle at every corner (control bench, `doc/bloc
 
 Standby, SLEEP = 1, the worst of four stored patterns (16, 15, 10 and 8 zeros in every column,
 which hold the worst count at both corners: `doc/standby_pattern.md`) and of three clock cases
-(CLK stopped high, running at 100 MHz, stopped low), with the synthesized self-test logic beside
-the core at TM = 0 (rows `standby_tt` at most 200 nA, `standby_ff` at most 20 uA). Extracted;
-CI run of ebbc609 (bench standby; the self-test's own current is its figure i_bist_*_na). The
+(CLK stopped high, running at 100 MHz, stopped low), with the self-test beside the core at TM = 0
+as built: its controller as the flow routes it on VDDT, switched off, and its test mux, isolation
+and switch on the always-on supply (rows `standby_tt` at most 200 nA, `standby_ff` at most 20
+uA). Extracted; CI run of @CI@ (bench standby; the self-test's own current is its figure
+i_bist_*_na, and VDDT, left free from 0 V, is printed at both ends of each window: @VDDT@). The
 columns' line is 16 times one column's current at the worst count (one-column deck, `make
 standby-pattern`); the periphery's is the core's figure less the columns'.
 
 | line | tt, 1.2 V, 27 C | ff, 1.32 V, 125 C |
 |---|---|---|
 | 16 columns (cells, precharge, sense amp, write driver) | 50.1 nA (10 zeros a column) | 9.44 uA (15 zeros) |
-| periphery: control with 22 input flops, row decoder, replica | 37.9 nA | 5.46 uA |
-| self-test logic and test mux, synthesized netlist, TM = 0 | 24.1 nA | 3.88 uA |
-| **macro** | **112.1 nA** (10 zeros, CLK running) | **18.78 uA** (15 zeros, CLK stopped low) |
-| self-test logic as routed by the flow (`make bist-routed-standby`) | 38.1 nA | 6.20 uA |
+| periphery: control with 22 input flops, row decoder, replica | @PERTT@ | @PERFF@ |
+| self-test at TM = 0: test mux, isolation, VDDT switch (controller unpowered) | @BISTTT@ | @BISTFF@ |
+| **macro** | **@MACTT@** | **@MACFF@** |
 
-With the routed self-test netlist in place of the synthesized one the macro is at about 126 nA at
-tt and about **21.1 uA at ff_hot, over the 20 uA limit**: an open item (`standby_routed` in
-`signoff/pending`, `doc/failures.md`). The standby current does not depend on whether CLK runs:
-the clock stops at the macro's first gate, and the self-test's clock gate is shut by TM = 0.
+Before Revision 3 the self-test logic leaked at full supply: 24.1 nA and 3.88 uA synthesized,
+38.1 nA and 6.20 uA as the flow routed it (CI run of ebbc609, `doc/failures.md`), which took the
+macro over 20 uA at ff_hot. The standby current does not depend on whether CLK runs: the clock
+stops at the macro's first gate, and the controller's clock gate is shut while VDDT_OK = 0.
 
 Active current, alternating reads and writes at 100 MHz with every written bit flipping, tt
 (row `active_current`, at most 0.4 mA): 0.380 mA, extracted, CI run of ebbc609.
@@ -164,7 +171,9 @@ five corners, extracted). The hold DRV leaves 0.8 V of margin to the 1.08 V mini
 
 ## Self-test
 
-Set TM = 1, raise TSTART (sampled at a CLK rise) and wait for TDONE. The test runs March C-
+Set TM = 1, wait 10 CLK cycles, raise TSTART (sampled at a CLK rise) and wait for TDONE. TM
+switches on the controller's own rail VDDT (two lv pMOS headers, `cells/vddt_switch.sp`); it draws
+nothing while TM = 0, and its reset holds every flop until VDDT has ramped (design review R16). The test runs March C-
 {up(w0); up(r0,w1); up(r1,w0); down(r0,w1); down(r1,w0); up(r0)} over the 16 words with solid
 backgrounds, 160 operations: TDONE rises at the 161st GCLK rise after the one that saw TSTART.
 With WADIS = 1 at TSTART it then runs the weak-write screen {up(w0); up(w1) with the assist off;
@@ -173,18 +182,20 @@ rise). Each read is compared at the next GCLK rise; TFAIL rises in that cycle an
 TM falls; TADDR holds the first failing word. The test pauses in SLEEP (its clock is the core's
 SLEEP-gated clock) and resumes with the core. A new test needs TM to fall first.
 
-Faults that the self-test's bench (`tb/bist_bench.sv`, row `bist_bench`) injects into the model and
-sees caught: stuck-at 0 and 1, transition up and down, coupling, address decoder, read-destructive,
+Faults that the self-test's bench (`tb/bist_bench.sv`, row `bist_bench`) injects through a fault
+layer around the model (`tb/model_faults.sv`; the model itself carries none) and sees caught: stuck-at 0 and 1, transition up and down, coupling, address decoder, read-destructive,
 retention (a 1 decaying within 200 ns), and a weak cell (caught only by the screen). Not caught:
 a deceptive read disturb (the read returns the right value and flips the cell), listed in the
 bench as a coverage miss: March C- rewrites every cell after its read of 0.
 
 Figures: `make bist` (row `bist_bench`, failures 0 over 47 cases, 2 listed coverage misses: the
 deceptive read disturb at word 0 and word 15), `make reset-test` (row `bist_reset`, no unknown
-output after reset with TM = 0 and after TM rises), CI run of ebbc609. Through OpenROAD (`make flow`,
-the kit's stock flow, slow 1.08 V 125 C and fast 1.32 V -40 C Liberty with a 5% derate, GCLK at
-10 ns): worst setup slack 3.99 ns, worst hold slack 0.066 ns, 0 routing violations, 263 cells,
-CI run of ebbc609 (bench flow).
+output with TM = 0 and the controller unpowered, and after each TM rise with every flop unknown),
+CI run of @CI@. On transistors (bench `bist_power_up`, the controller as the flow routes it on
+its switch, every flop pulled towards 1 in one copy and 0 in the other while VDDT ramps): @BPU@.
+Through OpenROAD (`make flow`, the kit's stock flow, slow 1.08 V 125 C and fast 1.32 V -40 C
+Liberty with a 5% derate, GCLK at 10 ns): the controller alone, worst setup slack 4.06 ns, worst
+hold slack 0.076 ns, 0 routing violations, 206 cells, CI run of @CI@ (bench flow).
 
 ## Area
 
@@ -196,8 +207,10 @@ CI run of ebbc609 (bench flow).
 | row decoder | 1,604 um2 | estimate: kit cells and hand devices |
 | replica column | 741 um2 | estimate: hand devices |
 | core | about 13,070 um2 | `python3 scripts/area_estimate.py --column-um2 539.8` |
-| self-test logic and test mux | 3,386 um2 of cells (263) | the flow's placed cells, CI run of ebbc609 (bench flow; die 14,357 um2 with the platform's power ring) |
-| macro | about 16,450 um2 | core and self-test logic, before top-level wiring |
+| self-test controller | 2,782 um2 of cells (206) | the flow's placed cells, CI run of @CI@ (bench flow; die 13,350 um2 with the platform's power ring) |
+| test mux and isolation | 559 um2 (38 kit cells) | estimate: kit cells' LEF footprints |
+| VDDT switch | 571 um2 | estimate: two 10 um headers, 200 um2 of decoupling gates, the delay |
+| macro | about 16,980 um2 | `python3 scripts/area_estimate.py --column-um2 539.8 --bist-um2 2781.5`: core, self-test and switch, before top-level wiring |
 
 A hand device counts (W + 0.62 um)(L + 0.96 um), doubled for wells, taps and local wiring; the
 same rule gives 26.6 um2 for the cell, whose drawn pitch is 21.8 um2, so the estimate errs large.

@@ -665,3 +665,59 @@ extracted column with its real neighbours' kit cells, also extracted).
   where the controller's reset is released.
 - Fix: reltol 1e-4 (the kit's remedy, kit-and-tools): ran at ss_cold (109 s against 85 s for the
   45 ns); the deck now runs at 1e-4 at every corner, about 500 s a corner for 266 ns.
+
+## CI cost: the whole-macro decks' launch and trtol
+
+Runs of this section: `signoff sim CONFIG BENCH --corner C --out build/cost/...` on the tree of
+f395b51 with this change (extracted column), four of them at once beside other ngspice runs on
+the 8 cores; CPU seconds from each run's `rusage totalcputime`. "Committed" is the deck of
+f395b51 (kit flip-flops launching the inputs, trtol 7) run from a copy.
+
+### pin_timing's source times rounded past 100 ns
+
+- Seen: refining the A and WEN hold grid to 5 ps steps, benches/pin_timing.sp came out with
+  115.1n for 115.14 ns.
+- Cause: gen_pin_timing.py wrote PWL times to 4 significant digits: past 100 ns every CLK edge
+  lost its 30 ps ramp (two points at one time) and the CEN and SLEEP hold cases of 0.05 ns ran at
+  0.1 ns (165.1n, 255.1n) in the runs behind the pin contract of 43dd80d.
+- Fix: times to the picosecond. The refined runs give the same CEN and SLEEP figures.
+
+### trtol 20 stopped with "timestep too small"
+
+- Seen: with trtol 20 (ngspice's default 7), write_read at ff_hot stopped at 88.3 ns (trouble with
+  node sleep) and the checkerboard at tt at 179.0 ns (xcore.xctl.xfw.net5), both about 3.5 ns
+  after a CLK rise, where a cycle ends; the committed write_read with trtol 20 stopped at ff_hot
+  too (98.3 ns, node sleep), so the drivers are not the cause. With trtol 12, the inverse
+  checkerboard stopped at ff_hot (198.5 ns, xcore.xctl.sleep_n) and the sleep deck at tt
+  (149.5 ns, xcore.xctl.fck_n). Each deck still printed errors = 0 from measures that had failed;
+  signoff marked its rows not measured.
+- Cause: not found. The steps that the looser truncation bound accepts lead to a point from which
+  Newton fails down to a step of 2.5e-22 s.
+- Fix: trtol 12 only on the decks that ran through at all five corners with it: write_read (tt
+  201 s, ss_hot 194, ss_cold 211, ff_hot 216, fs_hot 194), checkerboard (tt 712, ss_hot 735,
+  ss_cold 753, ff_hot 790, fs_hot 644) and weak_write (tt 93, ss_hot 112, ss_cold 119, ff_hot 113,
+  fs_hot 101), every one 0 errors, 0 cell_errors, 0 flips and 0 weak_flipped_bits. The inverse
+  checkerboard and the sleep deck keep the default.
+
+### The launch from sources through buffers: its cost and figures
+
+- write_read at tt: committed 389 s against 312 s with the new drivers and trtol 20 (side by side),
+  committed 270 s against 201 s with the new drivers and trtol 12 (side by side, -26%); all 0
+  errors.
+- checkerboard at tt, new drivers: 836 s at trtol 7 against 712 s at trtol 12 (side by side, -15%).
+- sleep at tt: committed 688 s against 589 s with the new drivers (side by side, -14%); both 0
+  errors, 0 cell_errors, 0 precharge_in_sleep, t_wake_ns 0.25.
+- read_access at tt (reltol 1e-4, no trtol): committed 295 s, t_access_ns 2.1027; new drivers
+  299 s, 2.0998 (-0.14%).
+- active_current at tt: committed 316 s, i_avg_ma 0.37988; new drivers 257 s, 0.38007 (+0.05%).
+- The decks as they stand, at the corners not listed above: checkerboard_inverse (trtol 7) tt
+  826 s, ss_hot 785, ss_cold 848, ff_hot 866, fs_hot 742, each 0 errors, 0 flips, 0 cell_errors;
+  sleep (trtol 7) ss_hot 594 s, ss_cold 609, ff_hot 667, fs_hot 548, each 0 errors, 0
+  cell_errors, 0 precharge_in_sleep, t_wake_ns 0.5, 0.5, 0.25 and 0.5 as in the CI run of ebbc609.
+
+### A launch of 0.1 ns at ss_cold
+
+- Reported before this change (kit-and-tools): inputs launched 0.1 ns after the CLK rise misread
+  43 bits at ss_cold. Not met here: write_read at ss_cold with tlaunch 0.08 ns (the window's low
+  end, the pins' edges 92 to 101 ps after CLK at the pins against the core's 91 ps hold there)
+  read every bit right (249 s, errors 0, cell_errors 0). The decks launch 0.145 ns at 1.08 V.
