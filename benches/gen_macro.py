@@ -25,8 +25,8 @@ so the race is as hard as a user's flop on the same edge makes it and not harder
   - hold: benches/pin_timing.sp (make pin-timing, A's hold grid in 5 and 10 ps steps), the largest
     of D, A, WEN and CEN, taken to the pins with benches/flop_clk2q.sp's pintim_rise_ps and
     pintim_fall_ps;
-  - clock-to-Q: benches/flop_clk2q.sp (signoff sim signoff/plumram.toml flop_clk2q --corner C, in a
-    work copy of the configuration that lists it), the least of the four clk2q_* figures: the kit's
+  - clock-to-Q: benches/flop_clk2q.sp (signoff sim signoff/plumram.toml flop_clk2q --corner C),
+    the least of the four clk2q_* figures: the kit's
     sg13g2_dfrbp_1 as these decks had it to commit f395b51 (22 flops on the sg13g2_buf_8 CLK net,
     each output on a pin's load).
 Windows for LAUNCH, ps (runs of both decks in the change that brought in flop_clk2q.sp; the
@@ -189,9 +189,9 @@ class Bench:
         # reltol 1e-3 and KLU for the 3,800-device macro: write_read at tt took 769 s of CPU at reltol
         # 1e-4 (SPARSE), 676 s with KLU and 264 s at 1e-3 with KLU, with the same reads and cell states.
         # trtol 12 (ngspice's default 7) on the decks of logic values only that ran through at all
-        # five corners with it (write_read, checkerboard, weak_write): checkerboard at tt 712 s of
-        # CPU against 836 s, both 0 errors. trtol 20, and 12 on the sleep deck and the inverse
-        # checkerboard, stopped with "timestep too small" (doc/failures.md)
+        # five corners with it (checkerboard, weak_write): checkerboard at tt 712 s of CPU against
+        # 836 s, both 0 errors. trtol 20, and 12 on the sleep deck, the inverse checkerboard and
+        # write_read's planted fault, stopped with "timestep too small" (doc/failures.md)
         lines.append(f".option method=gear reltol={reltol} klu" + (f" trtol={trtol}" if trtol else ""))
         lines.append(".control")
         lines.append("set num_threads=1")
@@ -249,7 +249,9 @@ def write_read():
     b.cycle("r", 15); b.cycle("r", 0)
     b.idle(1)
     b.check_cells("end")
-    return b.deck(figures=("errors", "cell_errors"), trtol=12)
+    # the default trtol: at 12 the planted assist fault's copy stopped with "timestep too small"
+    # at tt, and the fault went uncaught (doc/failures.md)
+    return b.deck(figures=("errors", "cell_errors"))
 
 
 def read_access():
@@ -472,9 +474,9 @@ def standby():
     # the test mux and isolation on the always-on supply; the mux's CEN_C, WEN_C,
     # ADIS_C, A_C and D_C drive every copy's pins, its GCLK is the all-0 copy's and the
     # controller's Q inputs that copy's Q. Its current is added to each copy's, so a pattern's
-    # figure is the whole macro's. VDDT's time constant is tens of ms at tt; the current drawn
-    # is the header's off-current at nearly all of VDD, and VDDT is printed at the start and the
-    # end of each window. lost_cells counts cells not holding their pattern at
+    # figure is the whole macro's. VDDT, left free from 0 V, is printed at the start and the end
+    # of each window (the header's off-current flows across nearly all of VDD while VDDT stays a
+    # few mV up). lost_cells counts cells not holding their pattern at
     # the end (the figures are of the stated data only when it is 0).
     patterns = standby_patterns()
     settle, run, low = 6e6, 100.0, 2000.0  # ns: 6 ms stopped high, 100 ns of clock, 2 us stopped low

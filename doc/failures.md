@@ -721,3 +721,13 @@ f395b51 (kit flip-flops launching the inputs, trtol 7) run from a copy.
   43 bits at ss_cold. Not met here: write_read at ss_cold with tlaunch 0.08 ns (the window's low
   end, the pins' edges 92 to 101 ps after CLK at the pins against the core's 91 ps hold there)
   read every bit right (249 s, errors 0, cell_errors 0). The decks launch 0.145 ns at 1.08 V.
+
+### trtol 12 on write_read hid the planted assist fault
+
+- Run: `bash .ci/run` on a clean clone of d6251af: exit 2 in 3,584 s. The faults check failed:
+  in the copy with tests/faults/assist_enable_polarity.patch, write_read at tt stopped with
+  "timestep too small" at 99.1 ns (node sleep), so function_tt gave no value and the fault counted
+  as not caught. Every row passed or was pending (write_margin); 360.7 ngspice CPU-minutes.
+- Cause: the faulty circuit (unassisted writes of 1) meets the same Newton failure that trtol 12
+  and 20 gave elsewhere; the deck's own corners all ran.
+- Fix: write_read back to the default trtol; checkerboard and weak_write keep 12.
