@@ -201,7 +201,7 @@ whose part is not built yet says so, and that part stands in ``signoff/pending``
      - ``benches/bist_power_up.sp`` (typed out by ``benches/gen_bist_power_up.py``): the
        controller as the flow routes it on its switch, every flop pulled towards 1 in one copy
        and 0 in the other while VDDT ramps; project rows ``bist_power_up`` (ss_hot, ff_hot) and
-       ``bist_power_up_tt``: @R16FIG@. ``vddt_ok_margin`` (VDDT_OK after VDDT at 95%): @R16MARGIN@.
+       ``bist_power_up_tt``: 0 events at tt, ss_hot and ff_hot in the CI run of 1b6f64e (the planted fault gives 2 at tt). ``vddt_ok_margin`` (VDDT_OK after VDDT at 95%): 12.5 to 24.4 ns (VDDT_OK 17.6 to 31.3 ns after TM, VDDT at 95% after 4.8 to 6.9 ns), same run.
        ``bist_march_start`` (tt): the first March element's writes through the isolation. The
        Icarus reset test (``tb/reset_test.sv``, row ``bist_reset``) starts the controller with
        every flop unknown at each TM rise. Planted fault: the controller reset by TM

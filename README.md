@@ -63,19 +63,19 @@ final netlist; the flow bench fails while it differs from the flow's own, row
 
 ## Results
 
-From `signoff run signoff/plumram.toml` on commit ebbc609, verdict OPEN; the whole-macro benches simulate the drawn column from its extraction in all 16 places, the other blocks (control, row decoder, replica) from their schematics with estimated wire loads; the block benches run on schematics (signoff prints "met on the schematic" while any block has no layout).
+From `signoff run signoff/plumram.toml` on commit 1b6f64e, verdict OPEN; the whole-macro benches simulate the drawn column from its extraction in all 16 places, the other blocks (control, row decoder, replica) from their schematics with estimated wire loads; the block benches run on schematics (signoff prints "met on the schematic" while any block has no layout).
 
 | row | bench | status | figure (limit) and corners |
 |---|---|---|---|
-| access_time | read_access | pass | 3.37859 ns (at most 5) at ss_hot; 5 values from 1.6443 to 3.3786 |
+| access_time | read_access | pass | 3.37352 ns (at most 5) at ss_hot; 5 values from 1.6427 to 3.3735 |
 | checkerboard | checkerboard | pass | 0 bits (at most 0) at tt; 5 values from 0 to 0 |
 | checkerboard_inverse | checkerboard_inverse | pass | 0 bits (at most 0) at tt; 5 values from 0 to 0 |
 | read_snm | read_snm | pass | 97.38921 mV (at least 60) at fs_hot, 3sigma of 30 samples; 10 values from 97.389 to 197.11 |
 | hold_drv | hold_drv | pass | 0.2484169 V (at most 0.6) at tt temp=125, 3sigma of 30 samples; 6 values from 0.11513 to 0.24842 |
-| standby_tt | standby | pass | 112.116 nA (at most 200) at tt |
-| standby_ff | standby | pass | 18779.4 nA (at most 20000) at ff_hot |
-| active_current | active_current | pass | 0.379879 mA (at most 0.4) at tt |
-| model_access | model_access | pass | 3.141 % (at most 15) at ss_cold; 5 values from 2.011 to 3.141 |
+| standby_tt | standby | pass | 94.342 nA (at most 200) at tt |
+| standby_ff | standby | pass | 15917.8 nA (at most 20000) at ff_hot |
+| active_current | active_current | pass | 0.380069 mA (at most 0.4) at tt |
+| model_access | model_access | pass | 3.149 % (at most 15) at ss_cold; 5 values from 1.973 to 3.149 |
 | function_tt | write_read | pass | 0 bits (at most 0) at tt |
 | function | write_read | pass | 0 bits (at most 0) at tt; 5 values from 0 to 0 |
 | sleep_retention | sleep | pass | 0 bits (at most 0) at tt; 5 values from 0 to 0 |
@@ -83,8 +83,8 @@ From `signoff run signoff/plumram.toml` on commit ebbc609, verdict OPEN; the who
 | read_disturb_inverse | checkerboard_inverse | pass | 0 cells (at most 0) at tt; 5 values from 0 to 0 |
 | bist_bench | bist | pass | 0 (at most 0) at tt |
 | bist_reset | reset_test | pass | 0 (at most 0) at tt |
-| flow_setup_slack | flow | pass | 3.9862 ns (at least 0) at tt |
-| flow_hold_slack | flow | pass | 0.0656 ns (at least 0) at tt |
+| flow_setup_slack | flow | pass | 4.0583 ns (at least 0) at tt |
+| flow_hold_slack | flow | pass | 0.0764 ns (at least 0) at tt |
 | flow_violations | flow | pass | 0 (at most 0) at tt |
 | write_margin | write1 | fail (in signoff/pending) | 96.75858 mV (at least 100) at ss_cold temp=-40, 3sigma of 30 samples; 4 values from 96.759 to 333.24, 1 outside |
 | read_margin | read_margin | pass | 299.68 mV (at least 150) at ss_hot, 3sigma of 30 samples; 4 values from 299.68 to 477.56 |
@@ -94,9 +94,14 @@ From `signoff run signoff/plumram.toml` on commit ebbc609, verdict OPEN; the who
 | control_tt | control_tt | pass | 0 checks (at most 0) at tt |
 | sleep_precharge | sleep | pass | 0 windows (at most 0) at tt; 5 values from 0 to 0 |
 | t_wake | sleep | pass | 0.5 ns (at most 1) at ss_hot; 5 values from 0.25 to 0.5 |
+| bist_power_up | bist_power_up | pass | 0 events (at most 0) at ss_hot; 2 values from 0 to 0 |
+| bist_power_up_tt | bist_power_up | pass | 0 events (at most 0) at tt |
+| bist_march_start | bist_power_up | pass | 0 bits (at most 0) at tt |
+| vddt_ok_margin | bist_power_up | pass | 12.4623 ns (at least 0) at tt; 3 values from 12.462 to 24.434 |
+| bist_routed_netlist | flow | pass | 0 (at most 0) at tt |
 
-Stretch rows, printed and gating nothing: access time 3.38 ns at ss_hot against 3.5 ns (met;
-the extracted column, 1.64 to 3.38 ns over the five corners, against the 4.0 ns target), hold DRV
+Stretch rows, printed and gating nothing: access time 3.37 ns at ss_hot against 3.5 ns (met;
+the extracted column, 1.64 to 3.37 ns over the five corners, against the 4.0 ns target), hold DRV
 against 0.45 V (met). Active current 0.380 mA at tt is close to its 0.4 mA row.
 
 The drawn column's own sign-off in the same CI run (`signoff run signoff/column.toml`): SIGNOFF
@@ -104,19 +109,20 @@ PASS, DRC clean, LVS match, column_rw on the extraction 0 errors at all five cor
 via fault caught by LVS; column.area_um2 = 539.8, wiring 103.3 fF (12.3 fF of it on the bitline).
 `make layout-rules` on its GDS: LU.b worst 2.65 um (limit 20 um), no wide-line spacing violation.
 
-CI took 4,254 s of wall time on that run (Revision 2's budget: 45 minutes, aim 30: missed) and
-457.0 ngspice CPU-minutes (budget 250: missed; `ci_time` in signoff/pending, doc/failures.md "CI
-over its budget"), summed over corners and samples by `scripts/bench_times.py`: checkerboard
-6,225 s and checkerboard_inverse 6,391 s (5 corners each), sleep 3,934 s, model_access 2,189 s
-(5 corners; its block runs and the whole macro's read), read_access 2,011 s, write_read 1,770 s,
-write1 1,717 s (60 samples), read_margin 818 s (60 samples), standby 719 s (2 corners), control_tt
-544 s, active_current 441 s, decoder_tt 254 s, weak_write 180 s, hold_drv 130 s (90 samples),
-column_rw 64 s, read_snm 32 s (150 samples); bist, reset_test (Icarus) and flow (OpenROAD, about
-2 minutes) run no ngspice. The longest single run was checkerboard_inverse at ff_hot, 1,397 s,
-under the 25-minute line; the checkerboards took 1,162 to 1,397 s a corner. The planted faults
-(the assist polarity, the narrow WL driver, the self-test's TFAIL) were all caught (faults 3 of
-3, 293 s). The whole-macro decks simulate the extracted column (write_read at tt: 414 s against
-339 s on the schematic, one run each under the same load, on 85a2ae0).
+CI took 3,575 s of wall time on that run (`bash .ci/run` on a clean clone of 1b6f64e, exit 0;
+Revision 2's budget: 45 minutes, aim 30: missed) and 362.2 ngspice CPU-minutes (budget 250: missed;
+457.0 on ebbc609; `ci_time` in signoff/pending, doc/failures.md "CI over its budget" and "CI cost:
+the whole-macro decks' launch and trtol"), summed over corners and samples by
+`scripts/bench_times.py`: checkerboard_inverse 4,529 s and checkerboard 4,025 s (5 corners each),
+sleep 2,876 s, read_access 1,696 s, bist_power_up 1,579 s (3 corners), model_access 1,552 s,
+write1 1,548 s (60 samples), write_read 1,208 s, read_margin 783 s (60 samples), standby 588 s
+(2 corners), control_tt 479 s, active_current 281 s, decoder_tt 240 s, hold_drv 130 s (90
+samples), weak_write 121 s, column_rw 65 s, read_snm 36 s (150 samples); bist, reset_test
+(Icarus) and flow (OpenROAD, about 2 minutes) run no ngspice. The longest single run was
+checkerboard_inverse at ff_hot, 961 s. The planted faults (the assist polarity, the narrow WL
+driver, the self-test's TFAIL, the controller reset by TM) were all caught (faults 4 of 4, 516 s).
+The whole-macro decks launch their inputs from sources through kit buffers inside each corner's
+window between the core's hold and a kit flip-flop's clock-to-Q (design review H1, doc/blocks.md).
 `benches/replica_tt.sp`, `benches/pin_timing.sp` and `benches/standby_pattern.sp` are design benches
 with no row, so `signoff run` does not run them.
 

@@ -88,7 +88,7 @@ f395b51 they were launched by 22 kit flip-flops (sg13g2_dfrbp_1) on that CLK net
 deck's 4,718 devices. At each corner tlaunch keeps the input's edge at the pins at or after the
 core's hold and at or before a kit flip-flop's clock-to-Q on the same net, so the hold race is as
 hard as a user's flop makes it and no harder. `benches/flop_clk2q.sp` measured the flop and the
-buffers' skews (runs `signoff sim <work copy of signoff/plumram.toml listing it> flop_clk2q --corner C`,
+buffers' skews (runs `signoff sim signoff/plumram.toml flop_clk2q --corner C`,
 the deck of the change that brought it in), in ps:
 
 | | tt | ss_hot | ss_cold | ff_hot | fs_hot |

@@ -61,7 +61,7 @@ estimated wire loads), **schematic** (hand-written netlists with estimated wire 
   43dd80d, worst of five corners, rounded up to the contract (`doc/blocks.md`). The mux's
   pass-through: OpenSTA on its kit cells, each input from a buf_4, each output into 15 fF, 0.08 to
   0.23 ns (fast 1.32 V -40 C Liberty, minimum 0.0815 ns; slow 1.08 V 125 C, maximum 0.2315 ns;
-  bench `flow`, figures pass_min_fast_ns and pass_max_slow_ns, CI run of @CI@). A kit flip-flop
+  bench `flow`, figures pass_min_fast_ns and pass_max_slow_ns, CI run of 1b6f64e). A kit flip-flop
   on the same CLK edge (clock-to-Q at least 0.106 ns, dfrbpq_1 in the fast Liberty) meets the
   pins' 0.1 ns hold.
 
@@ -83,8 +83,8 @@ estimated wire loads), **schematic** (hand-written netlists with estimated wire 
   of about 50 ps, 0.19 ns before a CLK rise, gives the self-test's clock a 0.39 V runt (design
   review S1); a user's flop launching SLEEP off CLK meets the 1 ns with 8.7 ns to spare. TM and
   WADIS are static during a test. TSTART rises at least **10 CLK cycles after TM**: TM switches
-  the controller's rail VDDT on, VDDT_OK follows once VDDT has ramped (@TOK@ after TM
-  over the five corners, @RAMP@ for the ramp to 95%: bench `bist_power_up`, @RUN@), and the
+  the controller's rail VDDT on, VDDT_OK follows once VDDT has ramped (17.6 to 31.3 ns after TM
+  over the five corners, 4.8 to 6.9 ns for the ramp to 95%: bench `bist_power_up`, at tt, ss_hot and ff_hot, CI run of 1b6f64e; 17.2 and 29.9 ns against 5.8 and 6.8 ns at ss_cold and fs_hot in a 45 ns cut of the same deck), and the
   controller's reset is then released over two GCLK rises. TDONE, TFAIL and TADDR read 0 while TM
   = 0 and until VDDT_OK.
 
@@ -127,17 +127,17 @@ which hold the worst count at both corners: `doc/standby_pattern.md`) and of thr
 (CLK stopped high, running at 100 MHz, stopped low), with the self-test beside the core at TM = 0
 as built: its controller as the flow routes it on VDDT, switched off, and its test mux, isolation
 and switch on the always-on supply (rows `standby_tt` at most 200 nA, `standby_ff` at most 20
-uA). Extracted; CI run of @CI@ (bench standby; the self-test's own current is its figure
-i_bist_*_na, and VDDT, left free from 0 V, is printed at both ends of each window: @VDDT@). The
+uA). Extracted; CI run of 1b6f64e (bench standby; the self-test's own current is its figure
+i_bist_*_na, and VDDT, left free from 0 V, is printed at both ends of each window: 7.3 mV at tt, 4.5 mV at ff_hot, unchanged from start to end). The
 columns' line is 16 times one column's current at the worst count (one-column deck, `make
 standby-pattern`); the periphery's is the core's figure less the columns'.
 
 | line | tt, 1.2 V, 27 C | ff, 1.32 V, 125 C |
 |---|---|---|
 | 16 columns (cells, precharge, sense amp, write driver) | 50.1 nA (10 zeros a column) | 9.44 uA (15 zeros) |
-| periphery: control with 22 input flops, row decoder, replica | @PERTT@ | @PERFF@ |
-| self-test at TM = 0: test mux, isolation, VDDT switch (controller unpowered) | @BISTTT@ | @BISTFF@ |
-| **macro** | **@MACTT@** | **@MACFF@** |
+| periphery: control with 22 input flops, row decoder, replica | 37.9 nA | 5.46 uA |
+| self-test at TM = 0: test mux, isolation, VDDT switch (controller unpowered) | 6.3 nA | 1.02 uA |
+| **macro** | **94.3 nA** (10 zeros, CLK running) | **15.92 uA** (15 zeros, CLK stopped low) |
 
 Before Revision 3 the self-test logic leaked at full supply: 24.1 nA and 3.88 uA synthesized,
 38.1 nA and 6.20 uA as the flow routed it (CI run of ebbc609, `doc/failures.md`), which took the
@@ -145,7 +145,7 @@ macro over 20 uA at ff_hot. The standby current does not depend on whether CLK r
 stops at the macro's first gate, and the controller's clock gate is shut while VDDT_OK = 0.
 
 Active current, alternating reads and writes at 100 MHz with every written bit flipping, tt
-(row `active_current`, at most 0.4 mA): 0.380 mA, extracted, CI run of ebbc609.
+(row `active_current`, at most 0.4 mA): 0.380 mA, extracted, CI run of 1b6f64e.
 
 ![standby against temperature](standby_temp.png)
 
@@ -191,11 +191,11 @@ bench as a coverage miss: March C- rewrites every cell after its read of 0.
 Figures: `make bist` (row `bist_bench`, failures 0 over 47 cases, 2 listed coverage misses: the
 deceptive read disturb at word 0 and word 15), `make reset-test` (row `bist_reset`, no unknown
 output with TM = 0 and the controller unpowered, and after each TM rise with every flop unknown),
-CI run of @CI@. On transistors (bench `bist_power_up`, the controller as the flow routes it on
-its switch, every flop pulled towards 1 in one copy and 0 in the other while VDDT ramps): @BPU@.
+CI run of 1b6f64e. On transistors (bench `bist_power_up`, the controller as the flow routes it on
+its switch, every flop pulled towards 1 in one copy and 0 in the other while VDDT ramps): TFAIL, TDONE, CEN_C and WEN_C held over TM's rise and 20 GCLK rises at tt, ss_hot and ff_hot (rows `bist_power_up`, `bist_power_up_tt`: 0 events), the first March element's writes on consecutive GCLK rises after TSTART at tt (row `bist_march_start`: 0 bits wrong), VDDT_OK 12.5 to 24.4 ns after VDDT reached 95% (row `vddt_ok_margin`), VDDT 73 to 96 mV under VDD at the March's clock edges, CI run of 1b6f64e.
 Through OpenROAD (`make flow`, the kit's stock flow, slow 1.08 V 125 C and fast 1.32 V -40 C
 Liberty with a 5% derate, GCLK at 10 ns): the controller alone, worst setup slack 4.06 ns, worst
-hold slack 0.076 ns, 0 routing violations, 206 cells, CI run of @CI@ (bench flow).
+hold slack 0.076 ns, 0 routing violations, 206 cells, CI run of 1b6f64e (bench flow).
 
 ## Area
 
@@ -207,7 +207,7 @@ hold slack 0.076 ns, 0 routing violations, 206 cells, CI run of @CI@ (bench flow
 | row decoder | 1,604 um2 | estimate: kit cells and hand devices |
 | replica column | 741 um2 | estimate: hand devices |
 | core | about 13,070 um2 | `python3 scripts/area_estimate.py --column-um2 539.8` |
-| self-test controller | 2,782 um2 of cells (206) | the flow's placed cells, CI run of @CI@ (bench flow; die 13,350 um2 with the platform's power ring) |
+| self-test controller | 2,782 um2 of cells (206) | the flow's placed cells, CI run of 1b6f64e (bench flow; die 13,350 um2 with the platform's power ring) |
 | test mux and isolation | 559 um2 (38 kit cells) | estimate: kit cells' LEF footprints |
 | VDDT switch | 571 um2 | estimate: two 10 um headers, 200 um2 of decoupling gates, the delay |
 | macro | about 16,980 um2 | `python3 scripts/area_estimate.py --column-um2 539.8 --bist-um2 2781.5`: core, self-test and switch, before top-level wiring |
