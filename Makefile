@@ -20,6 +20,7 @@ generate:
 	$(PYTHON) benches/gen_standby_pattern.py
 	$(PYTHON) scripts/bist_netlist.py --top plumram_testmux --gates rtl/plumram_testmux.sv --out cells/plumram_testmux.sp
 	$(PYTHON) benches/gen_bist_power_up.py
+	$(PYTHON) benches/gen_mode_change.py
 
 # The committed generated files equal what their generators write now (the routed controller,
 # cells/plumram_bist_ctrl_routed.sp, is held to the flow's own netlist by the flow bench).
@@ -29,7 +30,7 @@ check-generated:
 	  && $(PYTHON) benches/gen_pin_timing.py >/dev/null && $(PYTHON) benches/gen_standby_pattern.py >/dev/null \
 	  && $(PYTHON) ../../scripts/bist_netlist.py --top plumram_testmux --gates ../../rtl/plumram_testmux.sv \
 	       --source rtl/plumram_testmux.sv --out cells/plumram_testmux.sp >/dev/null \
-	  && $(PYTHON) benches/gen_bist_power_up.py >/dev/null
+	  && $(PYTHON) benches/gen_bist_power_up.py >/dev/null && $(PYTHON) benches/gen_mode_change.py >/dev/null
 	@diff -r -q cells build/gencheck/cells && diff -r -q benches build/gencheck/benches \
 	  || { echo "generated files differ from their generators: run make generate"; exit 1; }
 	@echo "generated files are current"

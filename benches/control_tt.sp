@@ -88,7 +88,7 @@ xdut clk cen wen sleep adis a0 a1 a2 a3
 + d0 d1 d2 d3 d4 d5 d6 d7 d8 d9 d10 d11 d12 d13 d14 d15
 + rdet ar0 ar1 ar2 ar3
 + dr0 dr1 dr2 dr3 dr4 dr5 dr6 dr7 dr8 dr9 dr10 dr11 dr12 dr13 dr14 dr15
-+ pre_n wlen rwlen we wa sae gclk vddc 0 control
++ pre_n wlen rwlen we wa sae gclk idle vddc 0 vddc vddc 0 control
 
 * ---- RDET stand-in for the replica (this block bench only) ----------------------------------
 * rwlen -> sd3 + sd1 delay (replica discharge time); RDET = RWLEN AND the delayed copy
@@ -234,7 +234,7 @@ xld15 dr15 vddb 0 drload
 
 .save v(vddc) v(clk) v(sleep) v(gclk) v(pre_n) v(wlen) v(rwlen) v(we) v(wa) v(sae) v(rdet)
 + v(ar0) v(dr0) i(vc) v(xdut.en) v(xdut.le) v(xdut.gclk_n) v(xdut.fck_n) v(xdut.fck)
-+ v(xdut.cenl) v(xdut.go) v(xdut.same)
++ v(xdut.cel) v(xdut.go) v(xdut.same)
 
 .control
 set num_threads=1
@@ -462,7 +462,7 @@ end
 let wsl = ((time gt 56e-9) * (time lt 71.9e-9)) + ((time gt 87e-9) * (time lt 96.9e-9))
 let wsl1 = wsl[1,nt-1]
 let n_toggle_sleep = 0
-foreach nd gclk xdut.fck pre_n wlen rwlen we wa sae xdut.gclk_n xdut.fck_n xdut.le xdut.en xdut.same xdut.cenl xdut.go
+foreach nd gclk xdut.fck pre_n wlen rwlen we wa sae xdut.gclk_n xdut.fck_n xdut.le xdut.en xdut.same xdut.cel xdut.go
   let xk = v($nd) gt vh
   let nx = mean(abs(xk[1,nt-1] - xk[0,nt-2]) * wsl1)*(nt-1)
   if nx gt 0.5
@@ -755,7 +755,7 @@ let wr1 = wr[1,nt2-1]
 let ckk = v(clk) gt 0.5*vd
 let n_clk_sb = mean((ckk[1,nt2-1] - ckk[0,nt2-2]) gt 0.5)*(nt2-1)
 let n_toggle_standby = 0
-foreach nd gclk xdut.fck pre_n wlen rwlen we wa sae xdut.gclk_n xdut.fck_n xdut.le xdut.en xdut.same xdut.cenl xdut.go
+foreach nd gclk xdut.fck pre_n wlen rwlen we wa sae xdut.gclk_n xdut.fck_n xdut.le xdut.en xdut.same xdut.cel xdut.go
   let xk = v($nd) gt 0.5*vd
   let nx = mean(abs(xk[1,nt2-1] - xk[0,nt2-2]) * wr1)*(nt2-1)
   if nx gt 0.5

@@ -103,7 +103,7 @@ xwwa   wa   0 cparasitic c=30f
 xdut ar0 ar1 ar2 ar3 wlen wa
 + wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15
 + waz0 waz1 waz2 waz3 waz4 waz5 waz6 waz7 waz8 waz9 waz10 waz11 waz12 waz13 waz14 waz15
-+ vdec 0 row_decoder
++ 0 vdec vdec 0 row_decoder
 
 xl0  wl0  wlf0  0 wlload
 xl1  wl1  wlf1  0 wlload

@@ -273,11 +273,16 @@ def read_access():
             ctl.append(f"let d = (tq{k}b{bit} - tclk{k})*1e9")
             kind = "rise" if bit < 8 else "fall"
             ctl.append(f"if d gt t_{kind}_ns\n  let t_{kind}_ns = d\nend")
+    # R18: the periphery's rail at the far reads (its header's drop at a read's peak)
+    b.probes.append("xcore.vddp")
+    ctl.append(f"meas tran vddp_min min v(xcore.vddp) from={edges[1]:g}n to={edges[3] + PERIOD:g}n")
+    ctl.append("let vddp_drop_mv = (v(vdd)[0] - vddp_min)*1e3")
     ctl.append("let t_access_ns = t_rise_ns")
     ctl.append("if t_fall_ns gt t_access_ns\n  let t_access_ns = t_fall_ns\nend")
     # reltol 1e-4 here: at 1e-3 the ss_hot run stopped with "timestep too small" at the flops' clock
     # (doc/failures.md); this deck is short, so the tighter tolerance costs little.
-    return b.deck("\n".join(ctl), figures=("errors", "t_access_ns", "t_rise_ns", "t_fall_ns"), reltol="1e-4")
+    return b.deck("\n".join(ctl), figures=("errors", "t_access_ns", "t_rise_ns", "t_fall_ns", "vddp_drop_mv"),
+                  reltol="1e-4")
 
 
 def checkerboard_deck(name, pattern, title, trtol=None):
@@ -368,7 +373,8 @@ def sleep():
     # and once released with the first access's CEN, WEN, address and data launched at the same CLK
     # rise. Every written word is read back and every cell checked; PRE_N must stay high (precharge
     # off) through every SLEEP window. Then the wake cases (R12): asleep with every BL and RBL pulled
-    # to 0 V by bench switches (a long SLEEP over zeros), SLEEP released t ns before a read's CLK
+    # to 0 V by bench switches (a long SLEEP over zeros), and the periphery's switched rail VDDP
+    # with them (architecture Revision 3), SLEEP released t ns before a read's CLK
     # rise for t in WAKE; each read's wrong bits and the word's cells after it are tallied apart, and
     # t_wake_ns is the shortest t from which every longer one read right.
     preset = [(0x3C3C + 0x0101 * w) & 0xFFFF for w in range(WORDS)]
@@ -411,7 +417,7 @@ def sleep():
     b.check_cells("end")
     # Wake cases (R12), after the final cell check: a too-early wake may misread and disturb the word
     dump = Pin("bldump")
-    wake = []
+    wake, trips = [], []                            # trips: (SLEEP's rise, its fall, distance)
     for k, t in enumerate(WAKE):
         word = (2 + 5 * k) % WORDS
         b.cycle(None)
@@ -422,6 +428,7 @@ def sleep():
         sl.set(t_rel, 0)
         b.cycle("r", word, tally=f"wake_{k}")
         wake.append((k, t, word, b.t - 0.5))
+        trips.append((b.t - 2 * PERIOD + 0.5, t_rel, t))
     b.idle(1)
     b.probes += ["xcore.pre_n"]
     ctl = ["let precharge_in_sleep = 0"]
@@ -435,6 +442,18 @@ def sleep():
             ctl.append(f"meas tran wk{k}c{bit} find v({cell}q) at={at:g}n")
             ctl.append(f"let wake_{k} = wake_{k} + ((wk{k}c{bit} gt vh) ne {v})")
         ctl.append(f'echo "wake_{t:g}ns_errors = $&wake_{k}"')
+    # R18: VDD's peak current while VDDP ramps (SLEEP's fall to the read's CLK rise, the worst
+    # wake) and the charge of one round trip from the deepest state (SLEEP's rise to 1 ns after
+    # its fall, the 2 ns wake: entry, VDDP's and the bitlines' recharge, before the read's CLK rise)
+    ctl.append("let i_wake_peak_ma = 0")
+    for k, (t_up, t_down, t) in enumerate(trips):
+        ctl.append(f"meas tran wkpk{k} min vdd#branch from={t_down:g}n to={t_down + t:g}n")
+        ctl.append(f"if -wkpk{k}*1e3 gt i_wake_peak_ma\n  let i_wake_peak_ma = -wkpk{k}*1e3\nend")
+    t_up, t_down, t = trips[0]
+    ctl.append(f"meas tran wkq integ vdd#branch from={t_up:g}n to={t_down + 1:g}n")
+    ctl.append("let q_round_trip_pc = -wkq*1e12")
+    ctl.append('echo "i_wake_peak_ma = $&i_wake_peak_ma"')
+    ctl.append('echo "q_round_trip_pc = $&q_round_trip_pc"')
     # t_wake: the shortest release distance from which every longer one read right (99 if none)
     ctl.append("let t_wake_ns = 99")
     ctl.append("let wake_ok = 1")
@@ -442,7 +461,8 @@ def sleep():
         ctl.append(f"if wake_ok & (wake_{k} eq 0)\n  let t_wake_ns = {t:g}\nelse\n  let wake_ok = 0\nend")
     b.extra_sources.append(dump.source())
     b.extra_sources += [f"Sdump{bit} xcore.xcol{bit}.bl 0 bldump_s 0 bldump" for bit in range(BITS)]
-    b.extra_sources += ["Sdumpr xcore.xrep.rbl 0 bldump_s 0 bldump",
+    # the deepest state (R15): the periphery's rail VDDP at 0 V too, as a long SLEEP leaves it
+    b.extra_sources += ["Sdumpr xcore.xrep.rbl 0 bldump_s 0 bldump", "Sdumpp xcore.vddp 0 bldump_s 0 bldump",
                         ".model bldump sw vt={0.5*vdd} vh=0 ron=100 roff=1e13"]
     # the default trtol: at 12 this deck stopped with "timestep too small" at tt (doc/failures.md)
     return b.deck("\n".join(ctl), figures=("errors", "cell_errors", "precharge_in_sleep", "t_wake_ns"))
@@ -476,7 +496,8 @@ def standby():
     # controller's Q inputs that copy's Q. Its current is added to each copy's, so a pattern's
     # figure is the whole macro's. VDDT, left free from 0 V, is printed at the start and the end
     # of each window (the header's off-current flows across nearly all of VDD while VDDT stays a
-    # few mV up). lost_cells counts cells not holding their pattern at
+    # few mV up). Each copy's periphery rail VDDP (off in SLEEP) and PRE_N, and the all-0 copy's
+    # bitlines, are printed over each window (R14). lost_cells counts cells not holding their pattern at
     # the end (the figures are of the stated data only when it is 0).
     patterns = standby_patterns()
     settle, run, low = 6e6, 100.0, 2000.0  # ns: 6 ms stopped high, 100 ns of clock, 2 us stopped low
@@ -529,6 +550,9 @@ def standby():
     cells = [(name, w, b, v) for name, words in patterns.items() for w in range(WORDS)
              for b, v in enumerate(bits_of(words[w]))]
     save = [f"vdd_{n}#branch" for n in list(patterns) + ["bist"]] + ["v(clk)", "v(vddb)", "v(xbist.vddt)"]
+    # R14: each copy's switched rail VDDP and PRE_N, and the all-0 copy's bitlines, printed settled
+    save += [f"v(x{name}.{net})" for name in patterns for net in ("vddp", "pre_n")]
+    save += [f"v(xall0.xcol{b}.bl)" for b in range(BITS)]
     save += [f"v({CELL.replace('xcore', f'x{name}').format(bit=b, word=w)}q)" for name, w, b, _ in cells]
     lines.append(".save " + " ".join(save))
     lines.append(".option method=gear reltol=1e-3 klu")
@@ -547,6 +571,18 @@ def standby():
             lines.append(f"meas tran vddt_{kind}_{end} find v(xbist.vddt) at={sec(at)}")
             lines.append(f"let vddt_{kind}_{end}_mv = vddt_{kind}_{end}*1e3")
             lines.append(f'echo "vddt_{kind}_{end}_mv = $&vddt_{kind}_{end}_mv"')
+    for name in patterns:
+        for kind, (t0, t1) in windows.items():
+            for end, at in (("from", t0), ("to", t1)):
+                lines.append(f"meas tran vddp_{name}_{kind}_{end} find v(x{name}.vddp) at={sec(at)}")
+                lines.append(f"let vddp_{name}_{kind}_{end}_mv = vddp_{name}_{kind}_{end}*1e3")
+                lines.append(f'echo "vddp_{name}_{kind}_{end}_mv = $&vddp_{name}_{kind}_{end}_mv"')
+            lines.append(f"meas tran pren_{name}_{kind} min v(x{name}.pre_n) from={sec(t0)} to={sec(t1)}")
+            lines.append(f'echo "pre_n_min_{name}_{kind}_v = $&pren_{name}_{kind}"')
+    for kind, (t0, t1) in windows.items():
+        for b in range(BITS):
+            lines.append(f"meas tran bl_{kind}_{b} find v(xall0.xcol{b}.bl) at={sec(t1)}")
+            lines.append(f'echo "bl_all0_{kind}_{b}_v = $&bl_{kind}_{b}"')
     for name in patterns:
         for kind, (t0, t1) in windows.items():
             lines.append(f"meas tran {kind}_{name} avg vdd_{name}#branch from={sec(t0)} to={sec(t1)}")

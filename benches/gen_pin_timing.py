@@ -136,7 +136,7 @@ def main():
               "+ " + " ".join(f"d{i}" for i in range(16)),
               "+ rdet ar0 ar1 ar2 ar3",
               "+ " + " ".join(f"dr{i}" for i in range(16)),
-              "+ pre_n wlen rwlen we wa sae gclk vddc 0 control",
+              "+ pre_n wlen rwlen we wa sae gclk idle vddc 0 vddc vddc 0 control",
               "* RDET stand-in (as benches/control_tt.sp): RWLEN AND a kit delay of it",
               "xr1 rd1 rwlen vddb 0 sg13g2_dlygate4sd3_1",
               "xr2 rd2 rd1 vddb 0 sg13g2_dlygate4sd1_1",

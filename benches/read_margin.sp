@@ -59,7 +59,12 @@ xfdl1 fdl1 fired vdd 0 sg13g2_dlygate4sd3_1
 xfdl2 fdl2 fdl1 vdd 0 sg13g2_dlygate4sd3_1
 xfdl  fdl fired fdl2 vdd 0 sg13g2_and2_1
 xfdn  fdl_n fdl vdd 0 sg13g2_inv_1
-xsae  sae_n rdet fdl_n vdd 0 sg13g2_nand2_2
+xsan1 sae_n rdet  san1 0 sg13_lv_nmos w=2.2u l=0.13u ng=2
+xsan2 san1  fdl_n san2 0 sg13_lv_nmos w=2.2u l=0.13u ng=2
+xsan3 san2  vdd   0    0 sg13_lv_nmos w=2.2u l=0.13u ng=2
+xsap1 sae_n rdet  vdd  vdd sg13_lv_pmos w=1.12u l=0.13u ng=1
+xsap2 sae_n fdl_n vdd  vdd sg13_lv_pmos w=1.12u l=0.13u ng=1
+xsap3 sae_n vdd   vdd  vdd sg13_lv_pmos w=1.12u l=0.13u ng=1
 xsaeb sae sae_n vdd 0 sg13g2_inv_4
 * core wires (plumram_core): WLEN, RWLEN, RDET 4 fF; PRE_N, SAE 12 fF
 xw_wlen  wlen  0 cparasitic c=4f
@@ -69,13 +74,13 @@ xw_pre   pre_n 0 cparasitic c=12f
 xw_sae   sae   0 cparasitic c=12f
 
 * ---- replica column (far end of the rows) ----
-xrep rwlen pre_n rdet vdd 0 replica
+xrep rwlen pre_n rdet 0 vdd vdd 0 replica
 
 * ---- the row decoder (cells/row_decoder.sp), address 0 held (AR at VSS), WA = 0: row 0's
 * driver raises WL0; the 15 deselected rows hold WL low and WAZ high and load WLEN ----
 xdec 0 0 0 0 wlen 0 wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15
 + waz0 waz1 waz2 waz3 waz4 waz5 waz6 waz7 waz8 waz9 waz10 waz11 waz12 waz13 waz14 waz15
-+ vdd 0 row_decoder
++ 0 vdd vdd 0 row_decoder
 * WL0 and WAZ0: row wire (8 fF, plumram_core) and the 15 other columns' N3 / P3 gates
 * (copies of wacell's xn3 and xp3: keep equal; a cell holding 0 on a low BL for N3)
 xw_wl0  wl0  0 cparasitic c=8f

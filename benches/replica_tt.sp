@@ -24,11 +24,11 @@ xwrwlen rwlen 0 cparasitic c=4f
 xwpre pre_n 0 cparasitic c=12f
 * the other 15 NAND3 WLEN inputs of a decoder are in xdec itself
 * replica and its RDET load
-xrep rwlen pre_n rdet vdd 0 replica
+xrep rwlen pre_n rdet 0 vdd vdd 0 replica
 xrl rdet_n rdet vdd vdd 0 sg13g2_nand2_1
 xwrdet rdet 0 cparasitic c=4f
 * row decoder: address 0 then 1 (AR1..AR3 = 0), WA = 0
-xdec ar0 0 0 0 wlen 0 wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15 waz0 waz1 waz2 waz3 waz4 waz5 waz6 waz7 waz8 waz9 waz10 waz11 waz12 waz13 waz14 waz15 vdd 0 row_decoder
+xdec ar0 0 0 0 wlen 0 wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15 waz0 waz1 waz2 waz3 waz4 waz5 waz6 waz7 waz8 waz9 waz10 waz11 waz12 waz13 waz14 waz15 0 vdd vdd 0 row_decoder
 * the real column (cells/column.sp): 16 wacells on its net bl, precharge, sense amp (SAE = 0)
 * and write driver (WE = 0)
 xcol wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15

@@ -1,15 +1,19 @@
 * replica: replica bitline column that times SAE in plumram
 
-.subckt replica RWLEN PRE_N RDET VDD VSS
-* ---- RWL driver: copy of row_decoder's rowdrv WL path (keep the sizes equal) ----
+.subckt replica RWLEN PRE_N RDET HLD VDDP VDD VSS
+* Rails: the RWL NAND3 on the switched VDDP as the rows' are; the rest on VDD (R14)
+* ---- RWL driver: copy of row_decoder's rowdrv WL path and its header (keep the sizes equal) ----
 xn3a rwlb RWLEN s1  VSS sg13_lv_nmos w=2.5u l=0.13u ng=1
-xn3b s1   VDD   s2  VSS sg13_lv_nmos w=2.5u l=0.13u ng=1
-xn3c s2   VDD   VSS VSS sg13_lv_nmos w=2.5u l=0.13u ng=1
-xp3a rwlb RWLEN VDD VDD sg13_lv_pmos w=1.5u l=0.13u ng=1
-xp3b rwlb VDD   VDD VDD sg13_lv_pmos w=0.3u l=0.13u ng=1
-xp3c rwlb VDD   VDD VDD sg13_lv_pmos w=0.3u l=0.13u ng=1
-xpw  rwl  rwlb  VDD VDD sg13_lv_pmos w=10.0u l=0.25u ng=2
+xn3b s1   VDDP  s2  VSS sg13_lv_nmos w=2.5u l=0.13u ng=1
+xn3c s2   VDDP  VSS VSS sg13_lv_nmos w=2.5u l=0.13u ng=1
+xp3a rwlb RWLEN VDDP VDDP sg13_lv_pmos w=1.5u l=0.13u ng=1
+xp3b rwlb VDDP  VDDP VDDP sg13_lv_pmos w=0.3u l=0.13u ng=1
+xp3c rwlb VDDP  VDDP VDDP sg13_lv_pmos w=0.3u l=0.13u ng=1
+* the rows' WL header (one row's current, as here), off while HLD is high
+xhdr vddw HLD   VDD VDD sg13_lv_pmos w=120.0u l=0.25u ng=24
+xpw  rwl  rwlb  vddw VDD sg13_lv_pmos w=10.0u l=0.25u ng=2
 xnw  rwl  rwlb  VSS VSS sg13_lv_nmos w=1.5u l=0.13u ng=1
+xhw  rwl  HLD   VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1
 * the WAZ NAND2's WL-input gate pair that a real WL also carries
 xpzb wazr rwl   VDD VDD sg13_lv_pmos w=0.5u l=0.13u ng=1
 xnzb wazs rwl   VSS VSS sg13_lv_nmos w=1.0u l=0.13u ng=1

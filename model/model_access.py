@@ -103,7 +103,7 @@ def read_path_subckt(bl_wire_f):
     core = (ROOT / "cells" / "plumram_core.sp").read_text().splitlines()
     head = next(l for l in core if l.startswith(".subckt plumram_core"))
     ports = head.split()[2:]
-    body = [l for l in core if l.startswith(("xctl ", "xrow ", "xrep ", "xw"))]
+    body = [l for l in core if l.startswith(("xslp ", "xpsw ", "xctl ", "xrow ", "xrep ", "xw"))]
     cols = {int(m.group(1)): l for l in core if (m := re.match(r"xcol(\d+) ", l))}
     lines = [f".subckt plumram_readpath {' '.join(ports)}"] + body
     for b in range(gm.BITS):

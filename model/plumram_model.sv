@@ -18,6 +18,7 @@ module plumram_model (
   real t_replica_ns = 0.80;  // far WL 50% to SAE 50% (the replica column's discharge)
   real t_sae2q_ns   = 0.30;  // SAE 50% to Q 50%, the slower of rise and fall
   real t_write_ns   = 3.00;  // CLK pin to the written cell settled
+  real t_wake_ns    = 1.00;  // SLEEP's fall to the first access's CLK rise (datasheet, at most 1 ns)
   real slew_bl      = 1.50;  // V/ns, I_cell / C_BL of a read-0 bitline (nominal cell)
   real v_sa         = 0.58;  // V, the sense amplifier's switching threshold
   real t_bl0_ns     = 0.05;  // ns from WL 50% to the read-0 bitline's first fall
@@ -29,7 +30,11 @@ module plumram_model (
   // ---- state ----
   reg        mem  [0:WORDS-1][0:BITS-1];
   real       drv  [0:WORDS-1][0:BITS-1];   // each cell's own retention voltage
-  reg        en;                          // enable latch: open while CLK is low
+  reg        en;                          // enable latch: open while CLK is low, reset by pwr_ok
+  reg        pwr_ok;                      // power-good: low from SLEEP's fall until t_wake_ns later
+  real       t_fall;                      // SLEEP's last fall (power-up counts as one, at 0)
+  real       t_clk_rise;                  // CLK's last rise
+  integer    wake_n, wake_tick;           // numbers the falls, so a newer fall outlasts an older one
   integer    i, j;
 
   // ---- parameter file: lines "name value" ----
@@ -51,6 +56,7 @@ module plumram_model (
             "t_replica_ns": t_replica_ns = value;
             "t_sae2q_ns":   t_sae2q_ns = value;
             "t_write_ns":   t_write_ns = value;
+            "t_wake_ns":    t_wake_ns = value;
             "slew_bl":      slew_bl = value;
             "v_sa":         v_sa = value;
             "t_bl0_ns":     t_bl0_ns = value;
@@ -69,6 +75,7 @@ module plumram_model (
       end
       $fclose(fd);
       draw_drv(1);
+      arm_wake;                    // t_wake_ns may have changed under a pending wake
     end
   endtask
 
@@ -88,6 +95,8 @@ module plumram_model (
     for (i = 0; i < WORDS; i = i + 1)
       for (j = 0; j < BITS; j = j + 1) mem[i][j] = 1'bx;
     en = 1'b0; GCLK = 1'b0; Q = 16'bx;
+    pwr_ok = 1'b0; t_fall = 0.0; t_clk_rise = -1.0; wake_n = 0; wake_tick = 0;
+    arm_wake;                      // power-up ramps the rail as a wake does
     draw_drv(1);
   end
 
@@ -131,9 +140,59 @@ module plumram_model (
     end
   endtask
 
-  // ---- clock gate: enable latch open while CLK is low, GCLK = CLK and EN ----
-  always @(CLK or SLEEP) if (!CLK) en = !SLEEP;
+  // ---- power-good (Revision 3, R15): the periphery's rail ramps after SLEEP falls ----
+  // pwr_ok = SLEEP low for t_wake_ns since its last fall; an unknown SLEEP leaves it unknown.
+  // SLEEP's rise leaves it as it is: the entry (R17) lets a started cycle end, as before.
+  localparam real T_EPS = 1e-6;             // ns, below the 1 ps time step
+  function reg woke;
+    woke = (SLEEP === 1'b0) && ($realtime - t_fall >= t_wake_ns - T_EPS);
+  endfunction
+  // pwr_ok's rise is due t_wake_ns after t_fall; only the newest arming counts
+  task arm_wake;
+    real rest;
+    begin
+      rest = t_fall + t_wake_ns - $realtime;
+      wake_n = wake_n + 1;
+      wake_tick <= #(rest > 0.0 ? rest : 0.0) wake_n;
+    end
+  endtask
+  always @(SLEEP)
+    if (SLEEP !== 1'b1) begin
+      t_fall = $realtime;
+      pwr_ok = (SLEEP === 1'b0) ? 1'b0 : 1'bx;
+      arm_wake;
+    end
+  always @(posedge CLK) t_clk_rise = $realtime;
+  always @(wake_tick)
+    if (wake_tick == wake_n && woke()) begin
+      pwr_ok = 1'b1;
+      // a CLK rise at this very instant still found the latch open and its reset released
+      if (CLK === 1'b1 && t_clk_rise == $realtime) en = !SLEEP;
+    end
+
+  // ---- clock gate: enable latch with reset, open while CLK is low; GCLK = CLK and EN ----
+  // EN is set only in a CLK-low phase after pwr_ok: a CLK rise inside t_wake starts no cycle
+  always @(CLK or SLEEP or pwr_ok)
+    if (pwr_ok === 1'b0) en = 1'b0;
+    else if (pwr_ok !== 1'b1) en = 1'bx;
+    else if (!CLK) en = !SLEEP;
   always @(CLK or en) GCLK <= #(t_gclk_ns) (CLK & en);
+
+  // ---- an access inside t_wake: not defined (datasheet), so unknown, never a right read ----
+  // a write leaves its word unknown; an unknown CEN, WEN or address the whole array; a read, or
+  // anything but a known write, leaves Q unknown from the time a read's Q would come
+  always @(posedge CLK)
+    if (SLEEP === 1'b0 && !woke() && CEN !== 1'b1) begin : early
+      integer r, b;
+      if (CEN === 1'b0 && WEN === 1'b0 && ^A !== 1'bx) begin
+        for (b = 0; b < BITS; b = b + 1) mem[A][b] = 1'bx;
+      end else begin
+        if (!(CEN === 1'b0 && WEN === 1'b1 && ^A !== 1'bx))
+          for (r = 0; r < WORDS; r = r + 1)
+            for (b = 0; b < BITS; b = b + 1) mem[r][b] = 1'bx;
+        Q <= #(t_access_ns()) 16'bx;
+      end
+    end
 
   // ---- one cell ----
   // a stored value as the sense amplifier reads it

@@ -19,7 +19,7 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parent.parent
 LEF = Path(os.environ.get("PDK_ROOT", "/nonexistent")) / "ihp-sg13g2/libs.ref/sg13g2_stdcell/lef/sg13g2_stdcell.lef"
 DEVICE_OVERHEAD = 2.0
-BLOCKS = ["control", "row_decoder", "replica", "plumram_testmux", "vddt_switch"]
+BLOCKS = ["control", "row_decoder", "replica", "sleep_ctrl", "vddp_switch", "plumram_testmux", "vddt_switch"]
 
 
 def fail(msg):

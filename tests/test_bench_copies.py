@@ -60,16 +60,19 @@ CORE = instances(ROOT / "cells/plumram_core.sp", "plumram_core")
 
 
 def test_read_margin_copies_the_controls_fired_sae_path():
-    # Same model and nets, the control's VDD/VSS being the bench's vdd/0. The bench holds a read's
-    # static levels: the write window n2 is 1 (vdd) and the registered read rd is 1 (vdd).
+    # Same model, nets and sizes, the control's VDD, VDDP and VSS being the bench's vdd, vdd and 0.
+    # The bench holds a read's static levels: the write window n2 is 1 (vdd), the registered read
+    # rd is 1 (vdd) and the SLEEP clamp off (hld_n at vdd).
     ctl = instances(ROOT / "cells/control.sp", "control")
     bench = instances(ROOT / "benches/read_margin.sp")
-    rename = {"vdd": "vdd", "vss": "0", "n2": "vdd", "rd": "vdd"}
+    rename = {"vdd": "vdd", "vddp": "vdd", "hld_n": "vdd", "vss": "0", "n2": "vdd", "rd": "vdd"}
     path = ["xrgo", "xn1", "xn1r", "xwl", "xwlb", "xrw", "xrwb", "xsn", "xfi", "xfh",
-            "xfdl1", "xfdl2", "xfdl", "xfdn", "xsae", "xsaeb"]
+            "xfdl1", "xfdl2", "xfdl", "xfdn", "xsan1", "xsan2", "xsan3", "xsap1", "xsap2", "xsap3",
+            "xsaeb"]
     for name in path:
         want = [rename.get(w, w) for w in ctl[name][0]]
         assert bench[name][0] == want, name
+        assert bench[name][1] == ctl[name][1], name
 
 
 @pytest.mark.parametrize("deck,pattern,count", [

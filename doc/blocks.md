@@ -12,10 +12,12 @@ between the blocks; the plan behind it is the architecture (shared with the spec
 | sense_amp | BL SAE Q VDD VSS | samples BL at the rising edge of SAE against its own threshold (about VDD/2): Q = 1 for a high BL; holds Q until the next SAE; no DC path while SAE is low |
 | write_driver | BL D WE VDD VSS | drives BL to D while WE is high; both devices off otherwise |
 | column | WL0..WL15 WAZ0..WAZ15 PRE_N SAE WE D Q FGND VDD VSS | 16 wacells on one BL (net `bl`), precharge, sense_amp, write_driver; BL wire load |
-| row_decoder | AR0 AR1 AR2 AR3 WLEN WA WL0..WL15 WAZ0..WAZ15 VDD VSS | 2-to-4 predecoders; WLi = SELi & WLEN (NAND3 + inverter); WAZi = NAND2(SELi, WA) |
-| replica | RWLEN PRE_N RDET VDD VSS | copy of the WL driver (NAND3 + inverter, 16-cell load on RWL); 6 cells with QZ tied to VDD on 3 BL loads (RBL falls twice as fast as a read-0 BL); RBL precharged by PRE_N; detector = copy of the sense amp's input stage; RDET rises when RBL has fallen past it and falls when RWLEN falls |
-| control | CLK CEN WEN SLEEP ADIS A0..A3 D0..D15 RDET AR0..AR3 DR0..DR15 PRE_N WLEN RWLEN WE WA SAE GCLK VDD VSS | clock gate (SLEEP), input flops, self-completing one-shot |
-| plumram_core | CLK CEN WEN SLEEP ADIS A0..A3 D0..D15 Q0..Q15 GCLK FGND VDD VSS | top netlist (not a listed cell); decks .include it; GCLK out to the self-test logic |
+| row_decoder | AR0 AR1 AR2 AR3 WLEN WA WL0..WL15 WAZ0..WAZ15 HLD VDDP VDD VSS | 2-to-4 predecoders; WLi = SELi & WLEN (NAND3 + inverter); WAZi = NAND2(WLi, WA). Predecoders and NAND3s on VDDP; WL inverters on VDD through one header (VDDW, off while HLD = 1) with a hold nMOS a row; WAZ chains on VDD |
+| replica | RWLEN PRE_N RDET HLD VDDP VDD VSS | NAND3 on VDDP, RWL inverter on VDD through its own copy of the WL header; copy of the WL driver (NAND3 + inverter, 16-cell load on RWL); 6 cells with QZ tied to VDD on 3 BL loads (RBL falls twice as fast as a read-0 BL); RBL precharged by PRE_N; detector = copy of the sense amp's input stage; RDET rises when RBL has fallen past it and falls when RWLEN falls |
+| control | CLK CEN WEN SLEEP ADIS A0..A3 D0..D15 RDET AR0..AR3 DR0..DR15 PRE_N WLEN RWLEN WE WA SAE GCLK IDLE PWR_OK HLD VDDP VDD VSS | clock gate (SLEEP), input flops, self-completing one-shot, all on VDDP; the last stages of PRE_N, WE, SAE and GCLK on VDD, clamped by HLD (PRE_N high, the others low); GO, the enable latch and the CEN latch held reset while PWR_OK = 0; IDLE out (no cycle runs) |
+| sleep_ctrl | SLEEP IDLE VDDP PWR_OK HLD PSW VDD VSS | always-on SLEEP sequencer: entry after two slow-rise delay stages from SLEEP (at least 1 ns at ss_hot) once IDLE, latched (ENT); PWR_OK = NOT ENT AND VDDP above a level detector's trip; HLD = NOT PWR_OK; PSW (the header's gate) high only while SLEEP, ENT and HLD, low two gates after SLEEP falls |
+| vddp_switch | PSW VDDP VDD | the periphery's header: one lv pMOS 280/0.25 um, on while PSW = 0 |
+| plumram_core | CLK CEN WEN SLEEP ADIS A0..A3 D0..D15 Q0..Q15 GCLK FGND VDD VSS | top netlist (not a listed cell); decks .include it; GCLK out to the self-test logic; internal rails VDDP (switched) and the nets IDLE, PWR_OK, HLD, PSW |
 | plumram_bist (cells/plumram_bist.sp; rtl/plumram_bist.sv takes VDDT_OK as a port) | GCLK TM TSTART WADIS CEN WEN A0..A3 D0..D15 Q0..Q15 CEN_C WEN_C ADIS_C A_C0..A_C3 D_C0..D_C15 TDONE TFAIL TADDR0..TADDR3 VDD VSS | the self-test: vddt_switch, plumram_testmux and plumram_bist_ctrl (not a listed cell; decks .include the four files) |
 | vddt_switch | TM VDDT VDDT_OK VDD VSS | header (two lv pMOS 10/0.3 um) from VDD to VDDT, on while TM = 1; decoupling on VDDT; VDDT_OK = TM and TM delayed past VDDT's ramp (starved pMOS into a MOS capacitor), falls with TM at once |
 | plumram_testmux (rtl/plumram_testmux.sv, 38 kit cells; cells/plumram_testmux.sp typed out by scripts/bist_netlist.py) | GCLK TM VDDT_OK CEN WEN A0..A3 D0..D15 CEN_T WEN_T ADIS_T A_T0..A_T3 D_T TDONE_T TFAIL_T TADDR_T0..TADDR_T3 GCLK_T CEN_C WEN_C ADIS_C A_C0..A_C3 D_C0..D_C15 TDONE TFAIL TADDR0..TADDR3 VDD VSS | always-on: the controller's clock gate (lgcp_1 opened by VDDT_OK), isolation (CEN_T, WEN_T held 1, the rest 0 while VDDT_OK = 0), one mux2 a pin selected by TM |
@@ -46,6 +48,22 @@ SLEEP: gates the clock at the control's first gate; the enable changes only whil
 cut or extra clock edge reaches the flops; a cycle already started completes. The SLEEP pin itself
 holds PRE_N high whenever no cycle runs (R9), whatever CLK does (running, stopped low or high). In
 SLEEP: WLEN, RWLEN, WA, WE, SAE low; the bitlines float; nothing toggles inside with CLK running.
+
+SLEEP's rail sequence (architecture Revision 3, design review R14, R15, R17, R18; `sleep_ctrl`):
+1. Entry: SLEEP high for two slow-rise delay stages (at least 1 ns at ss_hot, past CLK to GO), then
+   once IDLE (GO, SAE, WE and WLEN low) ENT latches: PWR_OK falls, HLD rises (WL and RWL held
+   low, PRE_N high, WE, SAE and GCLK low; the WL headers off), then PSW turns VDDP's header off.
+   VDDP then decays to the level its leakage sets (tens of mV).
+2. Exit: SLEEP low pulls PSW low two gates later (the header on) and clears ENT; VDDP ramps; a
+   skewed gate on VDDP lets PWR_OK rise once VDDP is within about a pMOS threshold of VDD (PWR_OK
+   came after VDDP's 95% at every corner run, the sleep and wake_glitch decks); HLD falls with
+   it. While PWR_OK = 0, GO, the enable latch and the CEN latch are held reset, so the first GCLK
+   or flop-clock edge comes at the first CLK rise after a CLK-low phase with PWR_OK = 1 and CEN = 0
+   latched. PRE_N falls (precharge on) as HLD releases, IDLE being high.
+3. Q holds the last read word through SLEEP (the sense amplifiers' latches are on VDD, SAE low).
+4. Power-up runs as a wake: a power-on delay (a starved pMOS charging a thick-oxide gate) holds
+   ENT set and PWR_OK low. It is an RC: it holds only through a VDD ramp faster than itself from a
+   discharged node (`signoff/pending`, row power_up_glitch).
 
 Input hold: every synchronous input (CEN, WEN, A0..A3, D0..D15) reaches its flop or latch through a
 kit delay cell (sg13g2_dlygate4sd1_1) that outlasts the flops' clock insertion (CLK through NAND3

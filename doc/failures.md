@@ -731,3 +731,77 @@ f395b51 (kit flip-flops launching the inputs, trtol 7) run from a copy.
 - Cause: the faulty circuit (unassisted writes of 1) meets the same Newton failure that trtol 12
   and 20 gave elsewhere; the deck's own corners all ran.
 - Fix: write_read back to the default trtol; checkerboard and weak_write keep 12.
+
+## The periphery on its switched rail VDDP (architecture Revision 3, second part)
+
+Runs on the blocks as built in this change (cells/sleep_ctrl.sp, cells/vddp_switch.sp, and the
+control, row decoder and replica split between VDDP and VDD), each a bench of `signoff sim
+signoff/plumram.toml` or a work deck on plumram_core at the corner named.
+
+### Reads gave another word's data
+
+- Run: write_read at tt, 32 bits wrong, every cell right; a read after a write of another word
+  gave that word.
+- Cause: the CEN latch's change (store NOT CEN, reset by PWR_OK) reached the clock gate but not
+  the latch itself: the flops' clock NAND3 read an undriven net, and the flops took their inputs
+  late, after the next cycle's launch.
+- Fix: the latch (kit dlhrq_1, D = NOT CEN, RESET_B = PWR_OK) in place; the same deck read every
+  bit right.
+
+### A header of 80 um: VDDP's drop and its ramp
+
+- Run: a wake deck on plumram_core (SLEEP 0.3 ns after a write's CLK rise, VDDP and every BL
+  pulled to 0 V by bench switches while asleep, SLEEP released 1 ns before a read's CLK rise).
+  With an 80/0.25 um header VDDP fell to 1.009 V at ss_hot in the write's cycle (71 mV), and
+  from SLEEP's fall VDDP took 1.46 ns to 95% at ss_hot: the read after the wake was lost at
+  ss_hot and tt.
+- Cause: the gated domain (the control's 22 delay cells and 24 flops and latches, the decoder's
+  NAND3s whose outputs load the 16 WL inverters, the replica's) is about 1 pF, four times what the
+  plan assumed; and the header's gate (about 0.7 pF at 280 um) took a NAND3 and an inv_8 0.4 ns.
+- Fix: 280/0.25 um (drop 11 mV at ss_hot in the write); the header's gate pulled low by a 12 um
+  nMOS two gates after SLEEP falls (a NOR2 of own devices); VDDP at 95% 0.46 to 0.54 ns after
+  SLEEP falls at ss_hot, ss_cold and fs_hot. Then 360 um (next note).
+
+### Access over 3.5 ns at ss_hot
+
+- Run: read_access at ss_hot with the 280 um header: 3.58 ns (the stretch row's 3.5 ns; 3.37 ns
+  before Revision 3), VDDP 26 mV down at the far reads.
+- Cause: three small delays on the read's path: the WL inverters' shared header (60 um in series
+  with each 10 um WL pMOS, and its copy in the replica), the SAE clamp as a kit nand3_1 (0.74 um
+  nMOS) where a nand2_2 was, and VDDP's drop slowing the control.
+- Fix: WL headers 120 um, the SAE NAND3 of own devices (2.2 um nMOS, as strong as the nand2_2),
+  the VDDP header 360 um: read_access at ss_hot 3.40 ns, VDDP 20.9 mV down (the architecture's
+  line is 20 mV).
+
+### PWR_OK after the first CLK rise
+
+- Run: the same wake deck. PWR_OK rose 1.07 to 1.58 ns after SLEEP fell at ss_hot (the read 1 ns
+  after was lost), although VDDP was at 95% 0.4 ns sooner.
+- Cause: the level detector (a 0.15/1.0 um nMOS against a 1 um pMOS) fell slowly as VDDP crept
+  to its top, and a nor2_1 drove HLD's inv_8.
+- Fix: the detector at 3.0 um pMOS against a 0.8/0.5 um nMOS (trip about 0.85 VDD), a nor2_2:
+  PWR_OK 0.63 to 0.77 ns after SLEEP falls at ss_hot, ss_cold and fs_hot, 0.15 to 0.28 ns after
+  VDDP's 95%, and the read after the wake right.
+
+### Power-up with SLEEP = 0 wrote a word
+
+- Run: wake_glitch's power-up case (VDD ramped from 0 V in 1 ns, SLEEP = 0, the control's flops
+  and latches pushed towards GO = 1 and a write), tt and ss_hot: WL15 and WE rose.
+- Cause: with SLEEP = 0 the header is on and VDDP follows VDD, so the level detector saw VDDP
+  "up" as soon as there was any supply: PWR_OK never held the flops reset.
+- Fix, in part: a power-on delay in sleep_ctrl (a starved pMOS charging a thick-oxide nMOS gate;
+  PWR_OK 7.7 to 14.6 ns after a 1 ns ramp from 0 V over the five corners, a deck of sleep_ctrl
+  alone) holds ENT set and the VDDP detector off, so a cold power-up runs as a wake.
+- Not mended: it is an RC. The node discharges only to 0.004 to 0.32 V in a 1 us power-down (a
+  pMOS from it to VSS, gate VDD), and within a 1 ns ramp PWR_OK still pulsed to 0.63 V (tt) and
+  1.12 V (ss_cold) as the gates after it lag the supply; wake_glitch's power-ups (1.5 ns at 0 V)
+  gave 3, 2 and 3 WL or WE edges at tt, ss_hot and fs_hot, none at ss_cold and ff_hot. A power-on
+  reset that reads VDD's level is not built (`signoff/pending`, row power_up_glitch).
+
+### wake_glitch at ss_hot: "timestep too small"
+
+- Run: wake_glitch at ss_hot with TMAX 1 ns (reltol 1e-4): stopped at 12.2 ns, node
+  xcore.xslp.s1d (sleep_ctrl's first delay cell, its input static); at reltol 1e-3 the deck had
+  stopped at the same node (21.5 ns). sleep_ctrl alone on a 1 pF rail ran through at TMAX 1 ns.
+- Fix: TMAX 0.2 ns as the whole-macro decks: ran through, 443 s of CPU against 444 to 484 s at the
+  other corners with TMAX 1 ns.
