@@ -422,7 +422,9 @@ def sleep():
         word = (2 + 5 * k) % WORDS
         b.cycle(None)
         sl.set(b.t - PERIOD + 0.5, 1)               # asleep in the CLK-low phase
-        dump.set(b.t - PERIOD + 1.5, 1)             # bitlines pulled to 0 V while asleep
+        # bitlines and VDDP pulled to 0 V while asleep, once the entry is done (PSW high 5.9 ns after
+        # SLEEP at ss_hot, wake_glitch): sooner, the switches pull on VDDP through the header
+        dump.set(b.t - PERIOD + 7.0, 1)
         t_rel = b.t + PERIOD / 2 - t
         dump.set(t_rel - 0.1, 0)
         sl.set(t_rel, 0)

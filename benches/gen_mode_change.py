@@ -63,7 +63,8 @@ BL_WIRE_F = 12.3           # fF: the drawn column's BL wire (the load columns' b
 WORD0, WORD15 = 0xAAAA, 0x5555
 PERIOD = gm.PERIOD
 SLEEP_AFTER = 0.3          # ns after an idle CLK rise: SLEEP from the user's flop
-DUMP_AFTER = 3.0           # ns after SLEEP's rise: the bench switches close (entry done at every corner)
+DUMP_AFTER = 6.5           # ns after SLEEP's rise: the bench switches close (the entry's PSW high by
+                           # 5.9 ns at ss_hot, the slowest corner run)
 DUMP_BEFORE = 0.2          # ns before SLEEP's fall: the bench switches open
 WAKE_HIGH = 1.0            # ns after a CLK rise: SLEEP falls in the CLK-high phase
 T_WAKE = 1.0               # ns before the first access's CLK rise: SLEEP falls in the CLK-low phase
