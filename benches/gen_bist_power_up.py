@@ -160,9 +160,12 @@ def main():
     L += [f"meas tran itest avg i(vdd_p1) from={m0:g}n to={m1:g}n",
           "let i_test_ua = -itest*1e6",
           "let vddt_ok_margin_ns = t_vddt_ok_ns - t_vddt_ramp_ns"]
+    # figures only from a transient that reached its end (an aborted run leaves none)
+    L += ["let t_done = time[length(time)-1]", f"if t_done ge {t_end * 0.9999:g}e-9"]
     for f in ["power_up_errors", "march_errors", "t_vddt_ramp_ns", "t_vddt_ok_ns", "vddt_ok_margin_ns",
               "vddt_drop_mv", "i_test_ua"]:
-        L.append(f'echo "{f} = $&{f}"')
+        L.append(f'  echo "{f} = $&{f}"')
+    L += ["else", '  echo "run_incomplete: the transient stopped at $&t_done s"', "end"]
     L += ["rusage totalcputime", ".endc", ".end"]
     (HERE / "bist_power_up.sp").write_text("\n".join(L) + "\n")
     print("wrote benches/bist_power_up.sp")

@@ -220,8 +220,15 @@ class Bench:
                     lines.append(f"meas tran {label}_{w}_{b} find v({CELL.format(bit=b, word=w)}q) at={t:g}n")
                     lines.append(f"let cell_errors = cell_errors + (({label}_{w}_{b} gt vh) ne {v})")
         lines.append(extra_control.rstrip())
+        # figures only from a transient that reached its end: an aborted run leaves no figure
+        # (its row then fails) instead of the zeros its measures would give
+        lines.append("let t_done = time[length(time)-1]")
+        lines.append(f"if t_done ge {t_end * 0.9999:g}e-9")
         for f in figures:
-            lines.append(f'echo "{f} = $&{f}"')
+            lines.append(f'  echo "{f} = $&{f}"')
+        lines.append("else")
+        lines.append('  echo "run_incomplete: the transient stopped at $&t_done s"')
+        lines.append("end")
         lines.append("rusage totalcputime")
         lines.append(".endc")
         lines.append(".end")
@@ -557,7 +564,9 @@ def standby():
     save += [f"v(xall0.xcol{b}.bl)" for b in range(BITS)]
     save += [f"v({CELL.replace('xcore', f'x{name}').format(bit=b, word=w)}q)" for name, w, b, _ in cells]
     lines.append(".save " + " ".join(save))
-    lines.append(".option method=gear reltol=1e-3 klu")
+    # reltol 1e-4: at 1e-3 the tt run stopped with "timestep too small" at 6.5 ns, in the four
+    # copies' power-on delay, and printed zeros (CI run of 9f47d9e; doc/failures.md)
+    lines.append(".option method=gear reltol=1e-4 klu")
     lines += [".control", "set num_threads=1",
               f"* TMAX 20 us while everything is static; the clock's edges are breakpoints of its source",
               f"tran 1n {sec(t_end)} 0 20u uic",
@@ -600,8 +609,12 @@ def standby():
         cell = CELL.replace("xcore", f"x{name}").format(bit=b, word=w)
         lines.append(f"meas tran c{k} find v({cell}q) at={sec(t_end)}")
         lines.append(f"let lost_cells = lost_cells + ((c{k} gt vh) ne {v})")
-    lines += ['echo "lost_cells = $&lost_cells"', 'echo "i_core_standby_na = $&i_core_standby_na"',
-              'echo "i_standby_na = $&i_standby_na"', "rusage totalcputime", ".endc", ".end"]
+    # figures only from a transient that reached its end (an aborted run leaves none)
+    lines += ["let t_done = time[length(time)-1]", f"if t_done ge {sec(t_end * 0.9999)}",
+              '  echo "lost_cells = $&lost_cells"', '  echo "i_core_standby_na = $&i_core_standby_na"',
+              '  echo "i_standby_na = $&i_standby_na"', "else",
+              '  echo "run_incomplete: the transient stopped at $&t_done s"', "end",
+              "rusage totalcputime", ".endc", ".end"]
     return "\n".join(lines) + "\n"
 
 

@@ -6,8 +6,8 @@ holds wake-up state while the rest of the chip sleeps; its main figure is standb
 held. It uses the single-ended write-assist 6T cell with leakage-biased bitlines (write-assist SRAM
 thesis, chapters 3 and 5): one nMOS access device on a single bitline, and a pMOS assist device,
 gated per row by WAZ, that pulls QZ toward the FGND rail during a write so that a 1 can be written
-through the single nMOS. In SLEEP the bitlines float at the level their own leakage sets, and the
-clock is gated at the control's first gate so nothing inside toggles.
+through the single nMOS. In SLEEP the bitlines float at the level their own leakage sets, the clock
+is gated at the control's first gate, and the periphery's rail VDDP is switched off.
 
 This is the second cut of the whole macro: every block is a hand-written SPICE subcircuit, the
 bitline column is drawn (`layout/column.py`, klayout.db) and signed off alone
@@ -19,11 +19,14 @@ Beside the circuits: a timed real-number SystemVerilog model of the core (`model
 time is held against the transistors at every corner; a March C- self-test with a weak-write
 screen in synthesizable SystemVerilog (`rtl/plumram_bist_ctrl.sv`), its bench around the model and
 its reset test in Icarus (`tb/`), and its route through the kit's OpenROAD flow (`flow/`).
-Architecture Revision 3 has begun: the self-test controller sits on its own rail VDDT, switched on
-only while TM = 1 (`cells/vddt_switch.sp`), behind a test mux and isolation of kit cells on the
-always-on rail (`rtl/plumram_testmux.sv`); the standby deck holds the controller as the flow
-routes it. The periphery's switched rail and the cells' lifted ground are not built yet. The user
-guide is `doc/datasheet.md`; what is still open stands in `signoff/pending`.
+Architecture Revision 3 is two parts in: the self-test controller sits on its own rail VDDT,
+switched on only while TM = 1 (`cells/vddt_switch.sp`), behind a test mux and isolation of kit
+cells on the always-on rail (`rtl/plumram_testmux.sv`); and the periphery (control, predecoders and
+row NAND3s, the replica's row NAND3) sits on VDDP behind one header (`cells/vddp_switch.sp`) that
+the always-on SLEEP controller (`cells/sleep_ctrl.sp`) turns off after a fixed delay and an idle
+cycle, and on again at once when SLEEP falls, holding the flops and latches reset and the row
+lines, PRE_N, WE, SAE and GCLK clamped until VDDP has ramped. The cells' lifted ground (VSSA) is not
+built yet. The user guide is `doc/datasheet.md`; what is still open stands in `signoff/pending`.
 
 ## Block diagram
 
@@ -35,11 +38,12 @@ guide is `doc/datasheet.md`; what is still open stands in `signoff/pending`.
    |   |  |  (VDD); March C- controller on VDDT, switched by TM      |
    |   |  +--+---------------------------------------------^---------+
    |   |     | CEN_C WEN_C A_C D_C ADIS_C            GCLK, Q
- +-v---v-----v------------------------------------------+-------+
- | control (cells/control.sp): SLEEP enable latch that changes  |
- |  only while CLK is low; 22 input flops; self-completing      |
- |  one-shot -> PRE_N, WLEN, RWLEN, WE, WA; SAE from RDET       |
- +--+-------+--------+---------+---------+----------------------+
+ +-v---v-----v------------------------------------------+-------+   +------------------------+
+ | control (cells/control.sp), on VDDP: SLEEP enable    |       |<--| sleep_ctrl (always on): |
+ |  latch (changes only while CLK is low); 22 input     |       |   | entry delay, PWR_OK,    |
+ |  flops; self-completing one-shot -> PRE_N, WLEN,     |       |   | HLD clamps, PSW ->      |
+ |  RWLEN, WE, WA; SAE from RDET (last stages on VDD)   |       |   | vddp_switch (VDD->VDDP) |
+ +--+-------+--------+---------+---------+----------------------+   +------------------------+
     |AR     |WLEN,WA |SAE      |WE,DR    |PRE_N
  +--v----------+  +--v---------v---------v-------------------------------+
  | row_decoder |  | 16 x column (cells/column.sp): precharge, 16 wacell  |
@@ -52,7 +56,8 @@ guide is `doc/datasheet.md`; what is still open stands in `signoff/pending`.
 ```
 
 Blocks, one file each in `cells/`: `wacell`, `precharge`, `sense_amp`, `write_driver`, `column`,
-`row_decoder`, `replica`, `control`, and the top netlist `plumram_core`; `column` and
+`row_decoder`, `replica`, `control`, `sleep_ctrl`, `vddp_switch`, and the top netlist
+`plumram_core`; `column` and
 `plumram_core` are regular arrays typed out by `cells/gen_core.py`. The self-test is
 `cells/plumram_bist.sp`: its VDDT switch (`cells/vddt_switch.sp`), its test mux and isolation
 (`rtl/plumram_testmux.sv`, kit cells; `cells/plumram_testmux.sp` typed out by

@@ -805,3 +805,25 @@ signoff/plumram.toml` or a work deck on plumram_core at the corner named.
   stopped at the same node (21.5 ns). sleep_ctrl alone on a 1 pF rail ran through at TMAX 1 ns.
 - Fix: TMAX 0.2 ns as the whole-macro decks: ran through, 443 s of CPU against 444 to 484 s at the
   other corners with TMAX 1 ns.
+
+### The sleep deck's deepest state came before the entry
+
+- Run: sleep at ss_cold and fs_hot on 0f3efcd's cells: every row met (t_wake 1 ns), but the round
+  trip's charge came to 35 to 37 pC, about 2.6 mA through the SLEEP window.
+- Cause: the deck's bench switches pulled VDDP and the bitlines to 0 V 1 ns after SLEEP rose; the
+  entry's delay is 1.2 to 1.4 ns at the slow corners, so the switches pulled IDLE down with VDDP
+  before ENT set: the header stayed on into the switch, and the wake was not from the deepest
+  state. wake_glitch's switches (3 ns after SLEEP) came before PSW was high at ss_hot (5.9 ns).
+- Fix: the switches close 7 ns (sleep) and 6.5 ns (wake_glitch) after SLEEP rises.
+
+### The standby deck at tt stopped and printed zeros
+
+- Run: the clean-clone CI run of 9f47d9e: standby at tt stopped at 6.5 ns with "timestep too
+  small" (node xdrv_sleep.net1, in the four copies' power-on delay) and still printed
+  i_standby_na = 0, which the row would have taken as met. The whole-macro decks and
+  bist_power_up counted their errors with measures that fail silently on a cut run in the same
+  way.
+- Fix: every whole-macro deck (benches/gen_macro.py), the standby deck and bist_power_up print
+  their figures only when the transient reached its end, else "run_incomplete" and no figure (the
+  row fails); the standby deck at reltol 1e-4 ran through at tt: 77.5 nA, 488 s of CPU against
+  about 270 s at 1e-3.
