@@ -188,10 +188,10 @@ class Bench:
         lines.append(".save " + " ".join(sorted(set(f"v({s})" if "#" not in s else s for s in save))))
         # reltol 1e-3 and KLU for the 3,800-device macro: write_read at tt took 769 s of CPU at reltol
         # 1e-4 (SPARSE), 676 s with KLU and 264 s at 1e-3 with KLU, with the same reads and cell states.
-        # trtol 12 (ngspice's default 7) on the decks of logic values only that ran through at all
-        # five corners with it (checkerboard, weak_write): checkerboard at tt 712 s of CPU against
-        # 836 s, both 0 errors. trtol 20, and 12 on the sleep deck, the inverse checkerboard and
-        # write_read's planted fault, stopped with "timestep too small" (doc/failures.md)
+        # trtol 12 (ngspice's default 7) on weak_write, the one deck of logic values that ran through
+        # at all five corners with it; trtol 20, and 12 on the sleep deck, the inverse checkerboard,
+        # write_read's planted fault and (with the SLEEP controller) the checkerboard at four
+        # corners, stopped with "timestep too small" (doc/failures.md)
         lines.append(f".option method=gear reltol={reltol} klu" + (f" trtol={trtol}" if trtol else ""))
         lines.append(".control")
         lines.append("set num_threads=1")
@@ -322,7 +322,7 @@ def checkerboard():
     return checkerboard_deck("checkerboard", checkerboard_pattern(),
                              "checkerboard written over its inverse in all 16 words and read back "
                              "(32 accesses); errors = bits read wrong, flips = cells whose value "
-                             "changed during the reads", trtol=12)
+                             "changed during the reads")
 
 
 def checkerboard_inverse():

@@ -5,9 +5,9 @@ The plan (``architecture.md`` in the project's shared folder) was reviewed twice
 reviewers who had no part in it. The first round's findings R1 to R8 were fixed in the plan; the
 second round's cases S1 to S3 arrived with the first transistor cut. The review of the first cut
 (architecture, Revision 2) added R9 to R13 and the input-hold case H1; the review of Revision 3
-(a power-gated, retention-biased SLEEP) added R14 to R18, of which R16 is built (the self-test
-controller on its own rail) and R14, R15, R17 and R18 wait for the periphery's switched rail
-(``sleep_gating`` in ``signoff/pending``). Each row names the failing
+(a power-gated, retention-biased SLEEP) added R14 to R18: R16 is built (the self-test controller
+on its own rail), and R14, R15, R17 and R18 with the periphery's switched rail VDDP and the SLEEP
+controller; the cells' lifted ground waits (``sleep_gating`` in ``signoff/pending``). Each row names the failing
 case, its severity, the fix (or the reason for none) and the test or run that covers it. A row
 whose part is not built yet says so, and that part stands in ``signoff/pending``.
 
@@ -189,6 +189,36 @@ whose part is not built yet says so, and that part stands in ``signoff/pending``
        and the CI budget (250 CPU-minutes, 25 minutes a run, 45 minutes of wall time) stands in
        ``signoff/pending`` (``ci_time``): three recorded attempts and the analysis that puts it out
        of reach with the extracted column are in ``doc/failures.md`` ("CI over its budget").
+   * - R14
+     - Any SLEEP, tt and ff_hot: with PRE_N's driver, the write drivers and WAZ's last inverter on
+       a gated rail, PRE_N falls as the rail decays and clamps every BL to VDD; output stages held
+       high conduct backwards into the gated rail and keep it within a few hundred mV of VDD.
+     - high
+     - Boundary rule: the periphery on VDDP behind one header (``cells/vddp_switch.sp``); every
+       last stage that drives a net the always-on side holds, or that reaches a VDD device, on VDD
+       with its input clamped by HLD: PRE_N high, WE, SAE and GCLK low (``cells/control.sp``), WL
+       and RWL low through a header and a hold nMOS, WAZ high through its own WL
+       (``cells/row_decoder.sp``, ``cells/replica.sp``). The columns stay on VDD whole.
+     - ``benches/standby.sp`` with the switches as devices and VDDP and VDDT left free: VDDP
+       52.6 to 58.0 mV (tt) and 60.6 to 63.0 mV (ff_hot) settled in every window, PRE_N at VDD, every BL of the
+       all-0 copy printed, CI run of 7e07aee; rows ``standby_tt`` and ``standby_ff`` met. Each write
+       driver's pull-up current is not printed (``signoff/pending``, ``sleep_gating``).
+   * - R15
+     - Every wake, and power-up: GO, the WEN flop, the enable latch and the CEN latch come up as
+       mismatch decides; GO = 1 writes a random word, EN = 1 with SLEEP falling in CLK high gives
+       a GCLK edge with no core cycle.
+     - high
+     - PWR_OK (``cells/sleep_ctrl.sp``): low from the entry until VDDP has passed a level detector
+       on the wake; GO's reset is rst_n AND PWR_OK; the enable and CEN latches are kit latches
+       with reset (dlhrq_1) held by PWR_OK, so EN is set again only in a CLK-low phase; the holds
+       stay on while PWR_OK = 0. Power-up runs as a wake behind a power-on delay (an RC).
+     - ``benches/wake_glitch.sp`` (``benches/gen_mode_change.py``): four wakes from the deepest
+       state (VDDP, every BL and RBL at 0 V), GO, rd, EN and the CEN latch pushed to each bad state
+       while VDDP ramps, SLEEP falling in both CLK phases; rows ``wake_glitch`` and
+       ``wake_glitch_tt`` (0 edges at every corner) and ``wake_words`` (0 bits at every corner), CI run of 7e07aee. Planted fault:
+       GO's reset without PWR_OK (``tests/faults/go_reset_without_pwr_ok.patch``), caught by
+       ``wake_glitch_tt``. Power-up (row ``power_up_glitch``): 3, 2 and 3 WL or WE edges at tt, ss_hot and fs_hot, none at ss_cold and ff_hot; in ``signoff/pending``: the
+       power-on delay is an RC and holds only through a ramp faster than itself.
    * - R16
      - Every rise of TM: the self-test's 24 flops had RESET_B = TM while their rail follows TM, so
        reset was asserted only while unpowered and released as the rail ramped; flops that power
@@ -206,3 +236,27 @@ whose part is not built yet says so, and that part stands in ``signoff/pending``
        Icarus reset test (``tb/reset_test.sv``, row ``bist_reset``) starts the controller with
        every flop unknown at each TM rise. Planted fault: the controller reset by TM
        (``tests/faults/bist_reset_without_vddt_ok.patch``), caught by ``bist_power_up_tt``.
+   * - R17
+     - The user's flop raises SLEEP about 0.3 ns after a write's CLK rise: GO rises only 0.69 ns
+       after CLK at ss_hot, so a controller that reads the one-shot idle at once turns the switch
+       off inside the write.
+     - high
+     - Entry only after two slow-rise delay stages from SLEEP alone (SLEEP to the entry latch's
+       input 1.40 ns at ss_hot, a work deck on plumram_core in this change) and then only once
+       IDLE (GO, SAE, WE and WLEN low), latched (``cells/sleep_ctrl.sp``).
+     - ``benches/sleep_entry.sp``: SLEEP 0.1, 0.2, 0.3, 0.5 and 0.8 ns after a write's and a read's
+       CLK rise, CLK stopped high, stopped low and running, VDDP pulled to 0 V by a bench switch as
+       soon as the header turns off; row ``sleep_entry`` (0 bits at tt, ss_hot and ff_hot), CI run of 7e07aee. R4's cases
+       stay in the sleep deck (row ``sleep_retention``).
+   * - R18
+     - A header sized for a read's peak with the WL, RWL and WAZ stages on the gated rail is 200 to
+       300 um, leaks over its line and passes 60 to 75 mA into the rail at ff_hot.
+     - medium
+     - Those stages on VDD (R14); the gated domain (control, predecoders and row NAND3s) is about
+       1 pF, and the header 360/0.25 um, driven low two gates after SLEEP falls
+       (``doc/failures.md``).
+     - ``benches/read_access.sp`` with the header as a device: VDDP 20.9 mV below VDD at the far
+       reads at ss_hot (the plan's line 20 mV), access 3.40 ns at ss_hot (row ``access_time``, stretch 3.5 ns);
+       ``benches/sleep.sp``: VDD's peak current in the wakes 7.0 to 16.9 mA (16.9 mA at ff_hot) (aim 10 mA at ff_hot), one round
+       trip's charge 3.4 to 6.7 pC, t_wake 1 ns (0.5 ns at ff_hot) (row ``t_wake``); active current 0.384 mA at tt (row
+       ``active_current``, plan 0.39 mA); CI run of 7e07aee.

@@ -6,8 +6,9 @@ wake-up state while the rest of the chip sleeps: its main figure is the standby 
 held. Its cell is the single-ended write-assist 6T cell with leakage-biased bitlines (write-assist
 SRAM thesis, chapters 3 and 5): one nMOS access device on one bitline, and a pMOS assist device,
 gated per row, that pulls the cell's far node toward a grounded rail while a 1 is written. In SLEEP
-the bitlines float at the level their own leakage sets and the clock stops at the macro's first
-gate. A March C- self-test with a weak-write screen is built in.
+the bitlines float at the level their own leakage sets, the clock stops at the macro's first gate
+and the periphery's rail VDDP is switched off. A March C- self-test with a weak-write screen is
+built in.
 
 Every figure below names the run that made it and what was simulated: **extracted** (the drawn
 bitline column from its layout extraction in all 16 places, the other blocks as schematics with
@@ -45,7 +46,7 @@ estimated wire loads), **schematic** (hand-written netlists with estimated wire 
 | A[3:0] | in | word address, sampled at CLK rise |
 | D[15:0] | in | write data, sampled at CLK rise |
 | Q[15:0] | out | read data: valid within t_access of the read's CLK rise, held until the next read (also in SLEEP) |
-| SLEEP | in | 1: standby with data held; blocks new cycles, a started cycle completes; CLK may run or stop |
+| SLEEP | in | 1: standby with data held; blocks new cycles, a started cycle completes, then the periphery's rail is switched off; CLK may run or stop; Q holds the last read word |
 | TM | in | test mode: 1 powers the self-test controller (its rail VDDT) and selects it at the test mux; 0 for functional use (the controller unpowered, its outputs isolated, its clock still) |
 | TSTART | in | with TM = 1, a rise (sampled) starts the self-test; at least 10 CLK cycles after TM rises |
 | WADIS | in | with TM = 1, latched at TSTART: 1 adds the weak-write screen; ignored when TM = 0 |
@@ -77,8 +78,10 @@ estimated wire loads), **schematic** (hand-written netlists with estimated wire 
 
 - In SLEEP the always-on domain holds CEN = 1 and WEN = 1 and the other inputs at static levels
   (design review R4). SLEEP may rise at any phase of CLK; a cycle already started completes.
-- Wake: SLEEP falls at least **t_wake = 1 ns** before the CLK rise of the first access (every
-  bitline at 0 V after a long SLEEP; measured 0.25 to 0.5 ns, below).
+- Wake: SLEEP falls at least **t_wake = 1 ns** before the CLK rise of the first access, from the
+  deepest state (VDDP and every bitline at 0 V after a long SLEEP; section SLEEP and wake). An
+  access sooner is not defined (no cycle starts, or the word read is unknown; the model gives X).
+- Power-up: see SLEEP and wake; the power-on delay holds only through a fast supply ramp.
 - Test mode (TM = 1): SLEEP changes at least **1 ns before a CLK rise**. A SLEEP rise in a window
   of about 50 ps, 0.19 ns before a CLK rise, gives the self-test's clock a 0.39 V runt (design
   review S1); a user's flop launching SLEEP off CLK meets the 1 ns with 8.7 ns to spare. TM and
@@ -102,55 +105,105 @@ Corners run in CI: tt (1.2 V, 27 C), ss_hot (1.08 V, 125 C), ss_cold (1.08 V, -4
 ## Timing
 
 Read access, CLK at 50% on the pin to the slowest Q bit at 50%, far word 15, both Q transitions
-(row `access_time`, at most 5 ns; stretch 3.5 ns). Extracted; CI run of ebbc609 (read_access).
-The model's access time at the same corner (row `model_access`, within 15%): `signoff sim
-signoff/plumram.toml`'s bench model_access in the same CI run. t_wake: the sleep deck's release
-distances 2, 1, 0.5 and 0.25 ns (row `t_wake`, at most 1 ns), extracted, CI run of ebbc609.
+(row `access_time`, at most 5 ns; stretch 3.5 ns). Extracted, with VDDP's header as a device; CI
+run of 7e07aee (read_access). The model's access time at the same corner (row `model_access`,
+within 15%): bench model_access in the same CI run. t_wake: the sleep deck's release distances 2,
+1, 0.5 and 0.25 ns from the deepest state (row `t_wake`, at most 1 ns), extracted, same run.
 
 | corner | VDD, temp | t_access (ns) | rise / fall (ns) | model (ns) | model error | t_wake measured (ns) |
 |---|---|---|---|---|---|---|
-| tt | 1.2 V, 27 C | 2.10 | 2.01 / 2.10 | 2.05 | 2.6% | 0.25 |
-| ss_hot | 1.08 V, 125 C | 3.38 | 3.23 / 3.38 | 3.29 | 2.7% | 0.5 |
-| ss_cold | 1.08 V, -40 C | 3.22 | 3.05 / 3.22 | 3.12 | 3.1% | 0.5 |
-| ff_hot | 1.32 V, 125 C | 1.64 | 1.57 / 1.64 | 1.61 | 2.0% | 0.25 |
-| fs_hot | 1.08 V, 125 C | 2.78 | 2.66 / 2.78 | 2.70 | 2.6% | 0.5 |
+| tt | 1.2 V, 27 C | 2.12 | 2.03 / 2.12 | 2.07 | 2.5% | 1 |
+| ss_hot | 1.08 V, 125 C | 3.40 | 3.25 / 3.40 | 3.31 | 2.6% | 1 |
+| ss_cold | 1.08 V, -40 C | 3.24 | 3.07 / 3.24 | 3.14 | 3.1% | 1 |
+| ff_hot | 1.32 V, 125 C | 1.66 | 1.59 / 1.66 | 1.63 | 2.0% | 0.5 |
+| fs_hot | 1.08 V, 125 C | 2.80 | 2.69 / 2.80 | 2.73 | 2.5% | 1 |
 
 Cycle: 10 ns at 100 MHz; Q holds the last read's word until the next read, through writes and
 SLEEP. The write ends inside the cycle at every corner (control bench, `doc/blocks.md`).
 
 ![read access by corner](access_corners.png)
 
+## SLEEP and wake
+
+SLEEP switches the periphery off (architecture Revision 3; `doc/blocks.md`, SLEEP's rail
+sequence). Figures: the CI run of 7e07aee (benches sleep and read_access, whole macro, extracted;
+wake_glitch and sleep_entry, the read path as blocks with the two far columns extracted) unless
+named otherwise. Rails inside the macro: VDD always on (the cells, the columns' precharge, sense
+amplifiers with the Q latches and write drivers, the WL and WAZ drivers' last stages, the SLEEP
+controller, the self-test's test mux and isolation); VDDP, switched (the control with its flops
+and delay cells, the predecoders and row NAND3s, the replica's row NAND3); VDDT, on only while
+TM = 1 (the self-test controller).
+
+- **Entry.** SLEEP high starts a fixed delay of two slow-rise stages (at least 1 ns at ss_hot,
+  longer than CLK to the cycle's start), from SLEEP alone; then, once no cycle runs, the
+  controller latches the entry: PWR_OK falls, the holds come on (every WL and RWL low, PRE_N high,
+  WE, SAE and GCLK low), and VDDP's header turns off. SLEEP to the header off: 2.6 to 5.1 ns over the five corners (bench
+  wake_glitch, an idle cycle); with an access in flight the entry waits for its end (bench
+  sleep_entry: 5.8 to 11.8 ns at ff_hot, tt and ss_hot). A cycle whose CLK rise came before SLEEP completes: SLEEP raised 0.1
+  to 0.8 ns after a write's or a read's CLK rise, with CLK then stopped high, stopped low or
+  running, loses no bit (row `sleep_entry`: 0 bits at tt, ss_hot and ff_hot).
+- **In SLEEP.** VDDP settles at 52.6 to 58.0 mV at tt and 60.6 to 63.0 mV at ff_hot (standby deck, every window); nothing inside toggles
+  whatever CLK does; Q holds the last read word.
+- **Exit.** SLEEP low turns the header on two gates later; PWR_OK rises once VDDP has passed a
+  level detector (PWR_OK 0.39 to 0.82 ns after SLEEP falls, VDDP at 95% 0.30 to 0.50 ns after, bench wake_glitch);
+  until then the cycle flop, the enable latch and the CEN latch are held reset and the holds stay
+  on, so no WL, WE, SAE, GCLK or flop-clock edge comes before the first CLK rise with CEN = 0, from
+  any state those flops and latches come up in (row `wake_glitch`: 0 edges at all five corners, four wakes each). The first access's
+  CLK rise may come **t_wake = 1 ns** after SLEEP falls (row `t_wake`; the sleep deck's release
+  distances 2, 1, 0.5 and 0.25 ns: 1 ns at tt, ss_hot, ss_cold and fs_hot, 0.5 ns at ff_hot).
+- **Wake current.** VDD's peak current while VDDP ramps: 7.0 to 16.9 mA over the five corners (the sleep deck's wakes) (the plan's aim is 10 mA at
+  ff_hot: 16.9 mA, **over the aim**). One round trip from the deepest state (entry, VDDP and the
+  bitlines recharged) draws 3.4 to 6.7 pC (4.7 pC at tt). Against the leakage the switch saves (the macro with the periphery powered,
+  94.3 nA and 15.92 uA in the CI run of 1b6f64e, less 77.5 nA and 13.44 uA here: 16.8 nA and
+  2.48 uA), a SLEEP shorter than about 280 us at tt or 2.7 us at ff_hot saves no charge.
+- **Power-up.** Power-up runs as a wake: a power-on delay holds the entry latch set and PWR_OK
+  low for 7.7 to 14.6 ns over the five corners (a deck of sleep_ctrl alone in this change) after a fast ramp from 0 V. It is an RC (a starved pMOS charging a thick-oxide
+  gate): it holds only through a VDD ramp faster than itself from a discharged node. In the wake
+  deck's power-ups (1.5 ns at 0 V, a 1 ns ramp, the flops pushed towards a write) a WL or WE rose
+  at tt, ss_hot and fs_hot (3, 2 and 3 edges; none at ss_cold and ff_hot): **not met** (row `power_up_glitch`, in `signoff/pending`). The array holds no data
+  at power-up in any case; the fault is a cycle with no access (a word written with whatever the
+  data flops came up with, or Q changed). A power-on reset that reads VDD's level is not built.
+- **Switch.** One lv pMOS header of 360/0.25 um: VDDP 20.9 mV at ss_hot (16.7 to 36.6 mV over the five corners; the plan's line is 20 mV at ss_hot) below VDD at the far reads
+  (read_access); off, its leakage is part of the core's standby line below.
+
 ## Current
 
 Standby, SLEEP = 1, the worst of four stored patterns (16, 15, 10 and 8 zeros in every column,
 which hold the worst count at both corners: `doc/standby_pattern.md`) and of three clock cases
-(CLK stopped high, running at 100 MHz, stopped low), with the self-test beside the core at TM = 0
-as built: its controller as the flow routes it on VDDT, switched off, and its test mux, isolation
-and switch on the always-on supply (rows `standby_tt` at most 200 nA, `standby_ff` at most 20
-uA). Extracted; CI run of 1b6f64e (bench standby; the self-test's own current is its figure
-i_bist_*_na, and VDDT, left free from 0 V, is printed at both ends of each window: 7.3 mV at tt, 4.5 mV at ff_hot, unchanged from start to end). The
-columns' line is 16 times one column's current at the worst count (one-column deck, `make
-standby-pattern`); the periphery's is the core's figure less the columns'.
+(CLK stopped high, running at 100 MHz, stopped low), with the periphery's rail VDDP switched off
+and left free, and the self-test beside the core at TM = 0 as built: its controller as the flow
+routes it on VDDT, switched off, and its test mux, isolation and switch on the always-on supply
+(rows `standby_tt` at most 200 nA, `standby_ff` at most 20 uA). Extracted; CI run of 7e07aee
+(bench standby; the self-test's own current is its figure i_bist_*_na). Printed settled in every
+window (design review R14): VDDP 52.6 to 58.0 mV at tt and 60.6 to 63.0 mV at ff_hot, VDDT 7.3
+and 4.5 mV, PRE_N at VDD (its lowest 1.1997 V and 1.3196 V), the all-0 copy's bitlines at 1.5 and
+3.1 mV. The columns' line is 16 times one column's current at the worst count (one-column deck,
+`make standby-pattern`, run before this change; the columns did not change); the always-on
+periphery's is the core's figure less the columns'.
 
 | line | tt, 1.2 V, 27 C | ff, 1.32 V, 125 C |
 |---|---|---|
 | 16 columns (cells, precharge, sense amp, write driver) | 50.1 nA (10 zeros a column) | 9.44 uA (15 zeros) |
-| periphery: control with 22 input flops, row decoder, replica | 37.9 nA | 5.46 uA |
+| always-on periphery: WL and WAZ last stages and their headers, PRE_N, WE, SAE and GCLK last stages, SLEEP controller, the VDDP header off (VDDP's logic unpowered) | 21.0 nA | 2.98 uA |
 | self-test at TM = 0: test mux, isolation, VDDT switch (controller unpowered) | 6.3 nA | 1.02 uA |
-| **macro** | **94.3 nA** (10 zeros, CLK running) | **15.92 uA** (15 zeros, CLK stopped low) |
+| **macro** | **77.5 nA** (10 zeros, CLK running) | **13.44 uA** (15 zeros, CLK stopped high) |
 
-Before Revision 3 the self-test logic leaked at full supply: 24.1 nA and 3.88 uA synthesized,
-38.1 nA and 6.20 uA as the flow routed it (CI run of ebbc609, `doc/failures.md`), which took the
-macro over 20 uA at ff_hot. The standby current does not depend on whether CLK runs: the clock
-stops at the macro's first gate, and the controller's clock gate is shut while VDDT_OK = 0.
+Revision 3's aims for this step, 60 nA at tt and 11 uA at ff_hot, are **not met**
+(`signoff/pending`, standby_aim): the columns' line waits for the cells' lifted ground (VSSA),
+and the test mux is still on VDD. Before the periphery's rail (CI run of 1b6f64e) the periphery
+leaked 37.9 nA and 5.46 uA at full supply and the macro 94.3 nA and 15.92 uA. With CLK running in
+SLEEP the clock's edges reach the first gates of the unpowered control (their inputs), 4.6 nA more
+at tt.
 
 Active current, alternating reads and writes at 100 MHz with every written bit flipping, tt
-(row `active_current`, at most 0.4 mA): 0.380 mA, extracted, CI run of 1b6f64e.
+(row `active_current`, at most 0.4 mA; the plan's line 0.39 mA): 0.384 mA, extracted, CI run of
+7e07aee (0.380 mA before the periphery's rail, whose holds and clamps add their charge).
 
 ![standby against temperature](standby_temp.png)
 
-Standby against temperature at tt, 1.2 V (the same deck, `make standby-temp`: `signoff sim
-signoff/plumram.toml standby --corner tt --at temp=-40,27,85,125` on e11c368, extracted; data in
+Standby against temperature at tt, 1.2 V, before Revision 3 (the same deck, `make standby-temp`:
+`signoff sim signoff/plumram.toml standby --corner tt --at temp=-40,27,85,125` on e11c368, not rerun
+on this change; extracted; data in
 `doc/standby_temp.csv`): the macro's worst 34.0 nA at -40 C, 112.1 nA at 27 C, 935 nA at 85 C and
 4.17 uA at 125 C, of which the self-test logic 8.3, 24.1, 172 and 738 nA.
 
@@ -230,19 +283,23 @@ pins and a GCLK output:
   from `doc/standby_pattern.md`;
 - a cell loses its data when VDD falls below its own retention voltage, drawn from the hold DRV
   mean and sigma at the temperature.
+- after SLEEP falls the enable stays 0 for t_wake_ns and is then set only while CLK is low, as the
+  latch with reset does; an access sooner than t_wake_ns after SLEEP falls gives X on Q (a read)
+  or an unknown word (a write). Its own bench: `model/tb_model_wake.sv` (35 checks, run by
+  `tests/test_model_wake.py`).
 
 Parameters are read from a file (`load_params`), written by `model/model_access.py` from block
 simulations at one corner. Records run on the model: `doc/model_runs.md` (`make model-runs`).
 
 | corner | t_clk2wl | t_replica | t_sae2q | slew_BL (V/ns) | v_sa (V) | t_model / t_tran (ns) |
 |---|---|---|---|---|---|---|
-| tt | 1.159 | 0.559 | 0.330 | 3.08 | 0.581 | 2.049 / 2.103 |
-| ss_hot | 1.825 | 0.921 | 0.544 | 1.54 | 0.531 | 3.289 / 3.379 |
-| ss_cold | 1.816 | 0.751 | 0.549 | 2.42 | 0.532 | 3.116 / 3.217 |
-| ff_hot | 0.875 | 0.506 | 0.230 | 3.06 | 0.650 | 1.611 / 1.644 |
-| fs_hot | 1.496 | 0.791 | 0.418 | 1.84 | 0.498 | 2.704 / 2.775 |
+| tt | 1.175 | 0.560 | 0.331 | 3.04 | 0.581 | 2.066 / 2.120 |
+| ss_hot | 1.848 | 0.919 | 0.546 | 1.53 | 0.531 | 3.313 / 3.402 |
+| ss_cold | 1.837 | 0.747 | 0.551 | 2.39 | 0.532 | 3.135 / 3.235 |
+| ff_hot | 0.887 | 0.508 | 0.231 | 3.03 | 0.650 | 1.625 / 1.658 |
+| fs_hot | 1.519 | 0.794 | 0.418 | 1.82 | 0.498 | 2.731 / 2.801 |
 
-Stage times in ns, from the bench model_access in the CI run of ebbc609 (the
+Stage times in ns, from the bench model_access in the CI run of 7e07aee (the
 read path as blocks with the extracted far columns; t_tran is the whole macro, extracted, in the
-same run). The model reads right at every corner (the read-0 bitline at SAE 0.06 to 0.28 V
+same run). The model reads right at every corner (the read-0 bitline at SAE 0.06 to 0.29 V
 against v_sa).

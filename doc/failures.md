@@ -827,3 +827,12 @@ signoff/plumram.toml` or a work deck on plumram_core at the corner named.
   their figures only when the transient reached its end, else "run_incomplete" and no figure (the
   row fails); the standby deck at reltol 1e-4 ran through at tt: 77.5 nA, 488 s of CPU against
   about 270 s at 1e-3.
+
+### The checkerboard at trtol 12 stopped at four corners
+
+- Run: the clean-clone CI run of 7e07aee, the first with the decks' end-of-run guard: checkerboard
+  (trtol 12) stopped with "timestep too small" at tt, ss_hot, ss_cold and fs_hot (81 to 280 ns,
+  node xcore.xslp.s1d, sleep_ctrl's first delay cell, its input static); no figure, the row
+  failed. The CI run of 9f47d9e had printed 0 errors from the same cut runs (the guard's reason).
+  checkerboard_inverse, at the default trtol, ran through at all five.
+- Fix: the checkerboard at the default trtol (about 15% more CPU at tt, doc/failures.md "CI cost").
