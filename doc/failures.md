@@ -836,3 +836,17 @@ signoff/plumram.toml` or a work deck on plumram_core at the corner named.
   failed. The CI run of 9f47d9e had printed 0 errors from the same cut runs (the guard's reason).
   checkerboard_inverse, at the default trtol, ran through at all five.
 - Fix: the checkerboard at the default trtol (about 15% more CPU at tt, doc/failures.md "CI cost").
+
+### The checkerboard at tt stopped at 7.2 ns at the default trtol too
+
+- Run: the clean-clone CI run of 0adc48c: checkerboard at tt stopped at 7.18 ns with "timestep too
+  small" (node xcore.xslp.s1d), in the power-on delay's window at the deck's start (PWR_OK at about
+  8 ns at tt); the other four corners ran through, 0 errors. The standby deck at reltol 1e-3 had
+  stopped there too (6.5 ns), and wake_glitch at ss_hot with TMAX 1 ns at 12.2 ns (its delay ends
+  at 14.6 ns).
+- Cause, as far as these runs show: the power-on node's slow ramp through the skewed detectors in
+  the first 15 ns, in the first power-up of a 4,400-device deck started from 0 V.
+- Fix: the whole-macro decks and the standby deck start with that node charged (.ic: the macro
+  powered up long before the deck); power-up itself stays wake_glitch's case, which starts from
+  0 V. Runs on the fixed decks: checkerboard at tt @CBTT@; standby at tt 77.5274 nA, the same
+  figure as without the .ic (549 s).
