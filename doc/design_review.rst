@@ -201,7 +201,7 @@ whose part is not built yet says so, and that part stands in ``signoff/pending``
        (``cells/row_decoder.sp``, ``cells/replica.sp``). The columns stay on VDD whole.
      - ``benches/standby.sp`` with the switches as devices and VDDP and VDDT left free: VDDP
        52.6 to 58.0 mV (tt) and 60.6 to 63.0 mV (ff_hot) settled in every window, PRE_N at VDD, every BL of the
-       all-0 copy printed, CI run of 7e07aee; rows ``standby_tt`` and ``standby_ff`` met. Each write
+       all-0 copy printed, CI run of 0adc48c; rows ``standby_tt`` and ``standby_ff`` met. Each write
        driver's pull-up current is not printed (``signoff/pending``, ``sleep_gating``).
    * - R15
      - Every wake, and power-up: GO, the WEN flop, the enable latch and the CEN latch come up as
@@ -215,9 +215,10 @@ whose part is not built yet says so, and that part stands in ``signoff/pending``
      - ``benches/wake_glitch.sp`` (``benches/gen_mode_change.py``): four wakes from the deepest
        state (VDDP, every BL and RBL at 0 V), GO, rd, EN and the CEN latch pushed to each bad state
        while VDDP ramps, SLEEP falling in both CLK phases; rows ``wake_glitch`` and
-       ``wake_glitch_tt`` (0 edges at every corner) and ``wake_words`` (0 bits at every corner), CI run of 7e07aee. Planted fault:
-       GO's reset without PWR_OK (``tests/faults/go_reset_without_pwr_ok.patch``), caught by
-       ``wake_glitch_tt``. Power-up (row ``power_up_glitch``): 3, 2 and 3 WL or WE edges at tt, ss_hot and fs_hot, none at ss_cold and ff_hot; in ``signoff/pending``: the
+       ``wake_glitch_tt`` (0 edges at every corner) and ``wake_words`` (0 bits at every corner), CI run of 0adc48c. Planted fault:
+       GO's reset without PWR_OK (``tests/faults/go_reset_without_pwr_ok.patch``): caught by
+       ``wake_glitch_tt`` on 0f3efcd's deck, not in the CI run of 0adc48c; a listed miss in
+       ``signoff/pending`` (``fault_go_reset``), not in the [[fault]] list. Power-up (row ``power_up_glitch``): 3, 2 and 3 WL or WE edges at tt, ss_hot and fs_hot, none at ss_cold and ff_hot; in ``signoff/pending``: the
        power-on delay is an RC and holds only through a ramp faster than itself.
    * - R16
      - Every rise of TM: the self-test's 24 flops had RESET_B = TM while their rail follows TM, so
@@ -246,7 +247,7 @@ whose part is not built yet says so, and that part stands in ``signoff/pending``
        IDLE (GO, SAE, WE and WLEN low), latched (``cells/sleep_ctrl.sp``).
      - ``benches/sleep_entry.sp``: SLEEP 0.1, 0.2, 0.3, 0.5 and 0.8 ns after a write's and a read's
        CLK rise, CLK stopped high, stopped low and running, VDDP pulled to 0 V by a bench switch as
-       soon as the header turns off; row ``sleep_entry`` (0 bits at tt, ss_hot and ff_hot), CI run of 7e07aee. R4's cases
+       soon as the header turns off; row ``sleep_entry`` (0 bits at tt, ss_hot and ff_hot), CI run of 0adc48c. R4's cases
        stay in the sleep deck (row ``sleep_retention``).
    * - R18
      - A header sized for a read's peak with the WL, RWL and WAZ stages on the gated rail is 200 to
@@ -259,4 +260,4 @@ whose part is not built yet says so, and that part stands in ``signoff/pending``
        reads at ss_hot (the plan's line 20 mV), access 3.40 ns at ss_hot (row ``access_time``, stretch 3.5 ns);
        ``benches/sleep.sp``: VDD's peak current in the wakes 7.0 to 16.9 mA (16.9 mA at ff_hot) (aim 10 mA at ff_hot), one round
        trip's charge 3.4 to 6.7 pC, t_wake 1 ns (0.5 ns at ff_hot) (row ``t_wake``); active current 0.384 mA at tt (row
-       ``active_current``, plan 0.39 mA); CI run of 7e07aee.
+       ``active_current``, plan 0.39 mA); CI run of 0adc48c.

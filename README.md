@@ -68,23 +68,23 @@ final netlist; the flow bench fails while it differs from the flow's own, row
 
 ## Results
 
-From `signoff run signoff/plumram.toml` on commit 1b6f64e, verdict OPEN; the whole-macro benches simulate the drawn column from its extraction in all 16 places, the other blocks (control, row decoder, replica) from their schematics with estimated wire loads; the block benches run on schematics (signoff prints "met on the schematic" while any block has no layout).
+From `signoff run signoff/plumram.toml` on commit 0adc48c, verdict FAIL; the whole-macro benches simulate the drawn column from its extraction in all 16 places, the other blocks (control, row decoder, replica) from their schematics with estimated wire loads; the block benches run on schematics (signoff prints "met on the schematic" while any block has no layout).
 
 | row | bench | status | figure (limit) and corners |
 |---|---|---|---|
-| access_time | read_access | pass | 3.37352 ns (at most 5) at ss_hot; 5 values from 1.6427 to 3.3735 |
-| checkerboard | checkerboard | pass | 0 bits (at most 0) at tt; 5 values from 0 to 0 |
+| access_time | read_access | pass | 3.40258 ns (at most 5) at ss_hot; 5 values from 1.659 to 3.4026 |
+| checkerboard | checkerboard | error | 1 of 5 runs gave no value: at tt, ngspice: doAnalyses: TRAN:  Timestep too small; time = 7.17907e-09, timestep = 2.5e-22: trouble with node "xcore.xslp.s1d", tran simulation(s) aborted and 17 more; see build/signoff/plumram/spec/checkerboard/tt/run.log |
 | checkerboard_inverse | checkerboard_inverse | pass | 0 bits (at most 0) at tt; 5 values from 0 to 0 |
 | read_snm | read_snm | pass | 97.38921 mV (at least 60) at fs_hot, 3sigma of 30 samples; 10 values from 97.389 to 197.11 |
 | hold_drv | hold_drv | pass | 0.2484169 V (at most 0.6) at tt temp=125, 3sigma of 30 samples; 6 values from 0.11513 to 0.24842 |
-| standby_tt | standby | pass | 94.342 nA (at most 200) at tt |
-| standby_ff | standby | pass | 15917.8 nA (at most 20000) at ff_hot |
-| active_current | active_current | pass | 0.380069 mA (at most 0.4) at tt |
-| model_access | model_access | pass | 3.149 % (at most 15) at ss_cold; 5 values from 1.973 to 3.149 |
+| standby_tt | standby | pass | 77.5274 nA (at most 200) at tt |
+| standby_ff | standby | pass | 13440.2 nA (at most 20000) at ff_hot |
+| active_current | active_current | pass | 0.384262 mA (at most 0.4) at tt |
+| model_access | model_access | pass | 3.095 % (at most 15) at ss_cold; 5 values from 1.991 to 3.095 |
 | function_tt | write_read | pass | 0 bits (at most 0) at tt |
 | function | write_read | pass | 0 bits (at most 0) at tt; 5 values from 0 to 0 |
 | sleep_retention | sleep | pass | 0 bits (at most 0) at tt; 5 values from 0 to 0 |
-| read_disturb | checkerboard | pass | 0 cells (at most 0) at tt; 5 values from 0 to 0 |
+| read_disturb | checkerboard | error | 1 of 5 runs gave no value: at tt, ngspice: doAnalyses: TRAN:  Timestep too small; time = 7.17907e-09, timestep = 2.5e-22: trouble with node "xcore.xslp.s1d", tran simulation(s) aborted and 17 more; see build/signoff/plumram/spec/checkerboard/tt/run.log |
 | read_disturb_inverse | checkerboard_inverse | pass | 0 cells (at most 0) at tt; 5 values from 0 to 0 |
 | bist_bench | bist | pass | 0 (at most 0) at tt |
 | bist_reset | reset_test | pass | 0 (at most 0) at tt |
@@ -92,42 +92,54 @@ From `signoff run signoff/plumram.toml` on commit 1b6f64e, verdict OPEN; the who
 | flow_hold_slack | flow | pass | 0.0764 ns (at least 0) at tt |
 | flow_violations | flow | pass | 0 (at most 0) at tt |
 | write_margin | write1 | fail (in signoff/pending) | 96.75858 mV (at least 100) at ss_cold temp=-40, 3sigma of 30 samples; 4 values from 96.759 to 333.24, 1 outside |
-| read_margin | read_margin | pass | 299.68 mV (at least 150) at ss_hot, 3sigma of 30 samples; 4 values from 299.68 to 477.56 |
+| read_margin | read_margin | pass | 284.5944 mV (at least 150) at ss_hot, 3sigma of 30 samples; 4 values from 284.59 to 473.38 |
 | weak_write | weak_write | pass | 0 bits (at most 0) at tt |
 | column_tt | column_rw | pass | 0 bits (at most 0) at tt |
 | decoder_tt | decoder_tt | pass | 0 lines (at most 0) at tt |
 | control_tt | control_tt | pass | 0 checks (at most 0) at tt |
 | sleep_precharge | sleep | pass | 0 windows (at most 0) at tt; 5 values from 0 to 0 |
-| t_wake | sleep | pass | 0.5 ns (at most 1) at ss_hot; 5 values from 0.25 to 0.5 |
+| t_wake | sleep | pass | 1 ns (at most 1) at tt; 5 values from 0.5 to 1 |
 | bist_power_up | bist_power_up | pass | 0 events (at most 0) at ss_hot; 2 values from 0 to 0 |
 | bist_power_up_tt | bist_power_up | pass | 0 events (at most 0) at tt |
 | bist_march_start | bist_power_up | pass | 0 bits (at most 0) at tt |
 | vddt_ok_margin | bist_power_up | pass | 12.4623 ns (at least 0) at tt; 3 values from 12.462 to 24.434 |
 | bist_routed_netlist | flow | pass | 0 (at most 0) at tt |
+| wake_glitch | wake_glitch | pass | 0 edges (at most 0) at ss_hot; 4 values from 0 to 0 |
+| wake_glitch_tt | wake_glitch | pass | 0 edges (at most 0) at tt |
+| power_up_glitch | wake_glitch | fail (in signoff/pending) | 3 edges (at most 0) at tt; 5 values from 0 to 3, 3 outside |
+| wake_words | wake_glitch | pass | 0 bits (at most 0) at tt; 5 values from 0 to 0 |
+| sleep_entry | sleep_entry | pass | 0 bits (at most 0) at tt; 3 values from 0 to 0 |
 
-Stretch rows, printed and gating nothing: access time 3.37 ns at ss_hot against 3.5 ns (met;
-the extracted column, 1.64 to 3.37 ns over the five corners, against the 4.0 ns target), hold DRV
-against 0.45 V (met). Active current 0.380 mA at tt is close to its 0.4 mA row.
+Stretch rows, printed and gating nothing: access time 3.40 ns at ss_hot against 3.5 ns (met; the
+extracted column, 1.66 to 3.40 ns over the five corners), hold DRV against 0.45 V (met). Active
+current 0.384 mA at tt against its 0.4 mA row (the plan's line 0.39 mA). Rows not met and listed in
+`signoff/pending`: write_margin (96.76 mV against 100) and power_up_glitch (the power-on delay is an
+RC: 3, 2 and 3 WL or WE edges in the power-ups at tt, ss_hot and fs_hot).
 
 The drawn column's own sign-off in the same CI run (`signoff run signoff/column.toml`): SIGNOFF
 PASS, DRC clean, LVS match, column_rw on the extraction 0 errors at all five corners, the planted
 via fault caught by LVS; column.area_um2 = 539.8, wiring 103.3 fF (12.3 fF of it on the bitline).
 `make layout-rules` on its GDS: LU.b worst 2.65 um (limit 20 um), no wide-line spacing violation.
 
-CI took 3,575 s of wall time on that run (`bash .ci/run` on a clean clone of 1b6f64e, exit 0;
-Revision 2's budget: 45 minutes, aim 30: missed) and 362.2 ngspice CPU-minutes (budget 250: missed;
-457.0 on ebbc609; `ci_time` in signoff/pending, doc/failures.md "CI over its budget" and "CI cost:
-the whole-macro decks' launch and trtol"), summed over corners and samples by
-`scripts/bench_times.py`: checkerboard_inverse 4,529 s and checkerboard 4,025 s (5 corners each),
-sleep 2,876 s, read_access 1,696 s, bist_power_up 1,579 s (3 corners), model_access 1,552 s,
-write1 1,548 s (60 samples), write_read 1,208 s, read_margin 783 s (60 samples), standby 588 s
-(2 corners), control_tt 479 s, active_current 281 s, decoder_tt 240 s, hold_drv 130 s (90
-samples), weak_write 121 s, column_rw 65 s, read_snm 36 s (150 samples); bist, reset_test
-(Icarus) and flow (OpenROAD, about 2 minutes) run no ngspice. The longest single run was
-checkerboard_inverse at ff_hot, 961 s. The planted faults (the assist polarity, the narrow WL
-driver, the self-test's TFAIL, the controller reset by TM) were all caught (faults 4 of 4, 516 s).
-The whole-macro decks launch their inputs from sources through kit buffers inside each corner's
-window between the core's hold and a kit flip-flop's clock-to-Q (design review H1, doc/blocks.md).
+The last clean-clone CI run before this README, of 0adc48c (`bash .ci/run`, ../shared beside it,
+HOME empty), ended its spec check in ERROR: every row met or pending except the checkerboard at tt,
+which stopped at 7.2 ns with "timestep too small" in the power-on delay's window and gave no value
+(the other four corners: 0 errors). The next commit (97b6b0c) starts the whole-macro decks with
+that node charged; on it the checkerboard at tt read 0 errors, 0 flips (`signoff sim`, 1,124 s),
+and write_read, read_access, active_current, weak_write, sleep and standby at tt gave the CI run's
+figures to three digits (active current 0.3841 against 0.3843 mA, the rest equal). The table above is that run's wherever a row ran; the checkerboard rows'
+figures are the four corners that ran and the `signoff sim` run at tt. Its spec runs summed 443.3
+ngspice CPU-minutes (362.2 on 1b6f64e; `ci_time` in signoff/pending), by
+`scripts/bench_times.py`: checkerboard_inverse 4,092 s, sleep 3,430 s, checkerboard 3,290 s (four
+corners ran through), wake_glitch 3,247 s (new), bist_power_up 2,096 s, write1 1,780 s, model_access
+1,615 s, read_access 1,546 s, write_read 1,228 s, read_margin 896 s, standby 885 s (reltol 1e-4),
+sleep_entry 854 s (new), control_tt 687 s, decoder_tt 327 s, active_current 280 s, weak_write
+165 s, hold_drv 88 s, column_rw 63 s, read_snm 29 s; bist, reset_test (Icarus) and flow
+(OpenROAD) run no ngspice. Other decks ran on the same machine during that run, and ngspice's
+figure is its own elapsed time. The planted faults: the self-test's two caught; the assist polarity and the narrow WL driver
+did not apply to this change's netlists (their patches are rebased since, `signoff sim` of each at
+tt: write_read gave 24 and 32 bits wrong, so both are caught); GO's reset without PWR_OK not caught by wake_glitch_tt, a listed miss in
+`signoff/pending` (fault_go_reset). CI took 4,204 s of wall time (exit 2).
 `benches/replica_tt.sp`, `benches/pin_timing.sp` and `benches/standby_pattern.sp` are design benches
 with no row, so `signoff run` does not run them.
 

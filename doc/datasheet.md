@@ -106,7 +106,7 @@ Corners run in CI: tt (1.2 V, 27 C), ss_hot (1.08 V, 125 C), ss_cold (1.08 V, -4
 
 Read access, CLK at 50% on the pin to the slowest Q bit at 50%, far word 15, both Q transitions
 (row `access_time`, at most 5 ns; stretch 3.5 ns). Extracted, with VDDP's header as a device; CI
-run of 7e07aee (read_access). The model's access time at the same corner (row `model_access`,
+run of 0adc48c (read_access). The model's access time at the same corner (row `model_access`,
 within 15%): bench model_access in the same CI run. t_wake: the sleep deck's release distances 2,
 1, 0.5 and 0.25 ns from the deepest state (row `t_wake`, at most 1 ns), extracted, same run.
 
@@ -126,7 +126,7 @@ SLEEP. The write ends inside the cycle at every corner (control bench, `doc/bloc
 ## SLEEP and wake
 
 SLEEP switches the periphery off (architecture Revision 3; `doc/blocks.md`, SLEEP's rail
-sequence). Figures: the CI run of 7e07aee (benches sleep and read_access, whole macro, extracted;
+sequence). Figures: the CI run of 0adc48c (benches sleep and read_access, whole macro, extracted;
 wake_glitch and sleep_entry, the read path as blocks with the two far columns extracted) unless
 named otherwise. Rails inside the macro: VDD always on (the cells, the columns' precharge, sense
 amplifiers with the Q latches and write drivers, the WL and WAZ drivers' last stages, the SLEEP
@@ -173,7 +173,7 @@ which hold the worst count at both corners: `doc/standby_pattern.md`) and of thr
 (CLK stopped high, running at 100 MHz, stopped low), with the periphery's rail VDDP switched off
 and left free, and the self-test beside the core at TM = 0 as built: its controller as the flow
 routes it on VDDT, switched off, and its test mux, isolation and switch on the always-on supply
-(rows `standby_tt` at most 200 nA, `standby_ff` at most 20 uA). Extracted; CI run of 7e07aee
+(rows `standby_tt` at most 200 nA, `standby_ff` at most 20 uA). Extracted; CI run of 0adc48c
 (bench standby; the self-test's own current is its figure i_bist_*_na). Printed settled in every
 window (design review R14): VDDP 52.6 to 58.0 mV at tt and 60.6 to 63.0 mV at ff_hot, VDDT 7.3
 and 4.5 mV, PRE_N at VDD (its lowest 1.1997 V and 1.3196 V), the all-0 copy's bitlines at 1.5 and
@@ -197,7 +197,7 @@ at tt.
 
 Active current, alternating reads and writes at 100 MHz with every written bit flipping, tt
 (row `active_current`, at most 0.4 mA; the plan's line 0.39 mA): 0.384 mA, extracted, CI run of
-7e07aee (0.380 mA before the periphery's rail, whose holds and clamps add their charge).
+0adc48c (0.380 mA before the periphery's rail, whose holds and clamps add their charge).
 
 ![standby against temperature](standby_temp.png)
 
@@ -299,7 +299,7 @@ simulations at one corner. Records run on the model: `doc/model_runs.md` (`make 
 | ff_hot | 0.887 | 0.508 | 0.231 | 3.03 | 0.650 | 1.625 / 1.658 |
 | fs_hot | 1.519 | 0.794 | 0.418 | 1.82 | 0.498 | 2.731 / 2.801 |
 
-Stage times in ns, from the bench model_access in the CI run of 7e07aee (the
+Stage times in ns, from the bench model_access in the CI run of 0adc48c (the
 read path as blocks with the extracted far columns; t_tran is the whole macro, extracted, in the
 same run). The model reads right at every corner (the read-0 bitline at SAE 0.06 to 0.29 V
 against v_sa).

@@ -848,5 +848,5 @@ signoff/plumram.toml` or a work deck on plumram_core at the corner named.
   the first 15 ns, in the first power-up of a 4,400-device deck started from 0 V.
 - Fix: the whole-macro decks and the standby deck start with that node charged (.ic: the macro
   powered up long before the deck); power-up itself stays wake_glitch's case, which starts from
-  0 V. Runs on the fixed decks: checkerboard at tt @CBTT@; standby at tt 77.5274 nA, the same
+  0 V. Runs on the fixed decks: checkerboard at tt 0 errors, 0 flips, 0 cell_errors (1,124 s on a loaded machine; `signoff sim` on 97b6b0c); standby at tt 77.5274 nA, the same
   figure as without the .ic (549 s).
