@@ -227,13 +227,15 @@ class Bench:
         lines.append(extra_control.rstrip())
         # figures only from a transient that reached its end: an aborted run leaves no figure
         # (its row then fails) instead of the zeros its measures would give
-        lines.append("let t_done = time[length(time)-1]")
-        lines.append(f"if t_done ge {t_end * 0.9999:g}e-9")
-        for f in figures:
-            lines.append(f'  echo "{f} = $&{f}"')
-        lines.append("else")
-        lines.append('  echo "run_incomplete: the transient stopped at $&t_done s"')
-        lines.append("end")
+        # (decks with no figures here, gen_mode_change's, guard their own)
+        if figures:
+            lines.append("let t_done = time[length(time)-1]")
+            lines.append(f"if t_done ge {t_end * 0.9999:g}e-9")
+            for f in figures:
+                lines.append(f'  echo "{f} = $&{f}"')
+            lines.append("else")
+            lines.append('  echo "run_incomplete: the transient stopped at $&t_done s"')
+            lines.append("end")
         lines.append("rusage totalcputime")
         lines.append(".endc")
         lines.append(".end")
