@@ -247,7 +247,10 @@ whose part is not built yet says so, and that part stands in ``signoff/pending``
        IDLE (GO, SAE, WE and WLEN low), latched (``cells/sleep_ctrl.sp``).
      - ``benches/sleep_entry.sp``: SLEEP 0.1, 0.2, 0.3, 0.5 and 0.8 ns after a write's and a read's
        CLK rise, CLK stopped high, stopped low and running, VDDP pulled to 0 V by a bench switch as
-       soon as the header turns off; row ``sleep_entry`` (0 bits at tt, ss_hot and ff_hot), CI run of 0adc48c. R4's cases
+       soon as the header turns off; rows ``sleep_entry`` (ss_hot, ff_hot) and ``sleep_entry_tt`` (0 bits at tt, ss_hot and ff_hot, CI run of
+       0adc48c, before the row was split). Planted fault: the entry latch set by SLEEP itself, the entry
+       delay left out (``tests/faults/entry_delay_left_out.patch``), aimed at ``sleep_entry_tt``: 160
+       bits wrong at tt (``signoff sim`` on a patched copy of 1509d12). R4's cases
        stay in the sleep deck (row ``sleep_retention``).
    * - R18
      - A header sized for a read's peak with the WL, RWL and WAZ stages on the gated rail is 200 to
