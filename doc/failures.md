@@ -850,3 +850,16 @@ signoff/plumram.toml` or a work deck on plumram_core at the corner named.
   powered up long before the deck); power-up itself stays wake_glitch's case, which starts from
   0 V. Runs on the fixed decks: checkerboard at tt 0 errors, 0 flips, 0 cell_errors (1,124 s on a loaded machine; `signoff sim` on 97b6b0c); standby at tt 77.5274 nA, the same
   figure as without the .ic (549 s).
+
+### CI cost of Revision 3's second part: reltol 1e-3 on the standby and model_access decks
+
+- Runs (`signoff sim` at tt on fd6710d, a scratch edit of each deck's reltol, the machine shared
+  with three other runs): standby at reltol 1e-3 ran through (280 s against 473 s at 1e-4, now that
+  the deck starts with the power-on node charged), but the clocked windows came out 6.4 to 7.9%
+  low (i_standby_na 72.78 against 77.53: the worst window at 1e-4 is a clocked one); the static
+  windows agreed within 0.04%. model_access at reltol 1e-3: 158 s against 329 s, but t_clk2wl
+  1.211 ns against 1.176 and t_tran 2.159 ns against 2.120 (error_pct 2.28 against 2.49).
+- Cause: at 1e-3 the integrated charge of each clock edge and the WL path's timing are not
+  converged; kit-and-tools' rule (a row that judges only logic values can run at 1e-3, a timing
+  row at 1e-4) holds for current integrals as for timing.
+- Not adopted: both decks stay at 1e-4; neither lever pays for the mode-change decks.
