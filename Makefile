@@ -18,7 +18,7 @@ generate:
 	$(PYTHON) benches/gen_macro.py
 	$(PYTHON) benches/gen_pin_timing.py
 	$(PYTHON) benches/gen_standby_pattern.py
-	$(PYTHON) scripts/bist_netlist.py --top plumram_testmux --gates rtl/plumram_testmux.sv --out cells/plumram_testmux.sp
+	$(PYTHON) scripts/bist_netlist.py --top plumram_testmux --gates rtl/plumram_testmux.sv --split-supply --out cells/plumram_testmux.sp
 	$(PYTHON) benches/gen_bist_power_up.py
 	$(PYTHON) benches/gen_mode_change.py
 
@@ -29,7 +29,7 @@ check-generated:
 	@cd build/gencheck && $(PYTHON) cells/gen_core.py >/dev/null && $(PYTHON) benches/gen_macro.py >/dev/null \
 	  && $(PYTHON) benches/gen_pin_timing.py >/dev/null && $(PYTHON) benches/gen_standby_pattern.py >/dev/null \
 	  && $(PYTHON) ../../scripts/bist_netlist.py --top plumram_testmux --gates ../../rtl/plumram_testmux.sv \
-	       --source rtl/plumram_testmux.sv --out cells/plumram_testmux.sp >/dev/null \
+	       --source rtl/plumram_testmux.sv --split-supply --out cells/plumram_testmux.sp >/dev/null \
 	  && $(PYTHON) benches/gen_bist_power_up.py >/dev/null && $(PYTHON) benches/gen_mode_change.py >/dev/null
 	@diff -r -q cells build/gencheck/cells && diff -r -q benches build/gencheck/benches \
 	  || { echo "generated files differ from their generators: run make generate"; exit 1; }

@@ -5,7 +5,9 @@
 
 Two copies of the self-test as built (cells/plumram_bist.sp: its VDDT switch, test mux and
 isolation, and the controller as the flow routes it), each on its own measured always-on supply,
-share the bench's pins. VDDT starts at 0 V (the controller unpowered, TM = 0)
+share the bench's pins. The test mux sits on the core's periphery rail VDDP (architecture
+Revision 3): each copy has the core's own header (cells/vddp_switch.sp) on its supply, on
+throughout (SLEEP = 0; its gate PSW at 0 V), as the VDDP that its mux draws from. VDDT starts at 0 V (the controller unpowered, TM = 0)
 and TM rises 0.3 ns after a CLK rise, as the user's flop launches it. While VDDT ramps, bench
 devices (minimum kit nMOS to VSS, pMOS to VDDT) pull every flip-flop's master and slave latch
 towards Q = 1 in one copy and Q = 0 in the other (the states that mismatch may give at power-up,
@@ -21,7 +23,7 @@ Figures:
   t_vddt_ramp_ns   TM 50% to VDDT at 95% of VDD, the slower copy
   t_vddt_ok_ns     TM 50% to VDDT_OK 50%, the earlier copy; vddt_ok_margin_ns the difference
   vddt_drop_mv     VDD less VDDT's lowest level while the March runs
-  i_test_ua        one copy's supply current (switch, header, test mux), average over the March
+  i_test_ua        one copy's supply current (switch, headers, test mux), average over the March
 """
 import re
 from pathlib import Path
@@ -106,8 +108,10 @@ def main():
         outs = (f"cen_c_{copy} wen_c_{copy} adis_c_{copy} " + " ".join(f"a_c{i}_{copy}" for i in range(4)) + " "
                 + " ".join(f"d_c{b}_{copy}" for b in range(16)) + f" tdone_{copy} tfail_{copy} "
                 + " ".join(f"taddr{i}_{copy}" for i in range(4)))
+        L.append(f"* the core's VDDP header, on (PSW at 0 V): the test mux's rail")
+        L.append(f"Xpsw_{copy} lo vddp_{copy} vdd_{copy} vddp_switch")
         L.append(f"X{copy} gclk tm tstart lo hi hi lo lo lo lo {' '.join('lo' for _ in range(16))} "
-                 f"{' '.join('lo' for _ in range(16))} {outs} vdd_{copy} 0 plumram_bist")
+                 f"{' '.join('lo' for _ in range(16))} {outs} vddp_{copy} vdd_{copy} 0 plumram_bist")
         for n in outs.split():
             load = PIN_LOAD if n.startswith(("tdone", "tfail", "taddr")) else CORE_PIN
             L.append(f"xw_{n} {n} 0 cparasitic c={load}")

@@ -104,6 +104,7 @@ class Bench:
         self.log = []                                # what went in, for the deck to echo
         self.probes = []                             # more nodes that the deck's own figures read
         self.extra_sources = []                      # bench instruments (switches and their sources)
+        self.testmux = False                         # the pins through the self-test's test mux
 
     # -- cycles ------------------------------------------------------------------------------
     def cycle(self, op=None, addr=0, data=0, clock=True, expect=None, tally="errors"):
@@ -154,7 +155,12 @@ class Bench:
                  "* the bench's drivers have their own supply, so i(Vdd) is the macro's current alone",
                  "Vddb vddb 0 {vdd}",
                  "XCORE clk cen wen sleep adis a0 a1 a2 a3 " + " ".join(f"d{b}" for b in range(BITS)) + " "
-                 + " ".join(f"q{b}" for b in range(BITS)) + " gclk 0 vdd 0 plumram_core"]
+                 + " ".join(f"q{b}" for b in range(BITS)) + " gclk vddp 0 vdd 0 plumram_core"]
+        if self.testmux:
+            lines[-1] = lines[-1].replace("XCORE clk cen wen sleep adis a0 a1 a2 a3 " + " ".join(f"d{b}" for b in range(BITS)),
+                                          "XCORE clk " + TESTMUX_CORE_PINS)
+            lines[3:3] = [".include cells/vddt_switch.sp", ".include cells/plumram_testmux.sp"]
+            lines += testmux_lines()
         lines.append("* pin drivers, each through a kit buffer with a short wire to the pin: CLK, SLEEP, the")
         lines.append("* static pins, and the synchronous inputs that change, launched tlaunch after the CLK")
         lines.append("* source's rise before the one that samples them (the window per corner: gen_macro.py)")
@@ -288,8 +294,8 @@ def read_access():
             kind = "rise" if bit < 8 else "fall"
             ctl.append(f"if d gt t_{kind}_ns\n  let t_{kind}_ns = d\nend")
     # R18: the periphery's rail at the far reads (its header's drop at a read's peak)
-    b.probes.append("xcore.vddp")
-    ctl.append(f"meas tran vddp_min min v(xcore.vddp) from={edges[1]:g}n to={edges[3] + PERIOD:g}n")
+    b.probes.append("vddp")
+    ctl.append(f"meas tran vddp_min min v(vddp) from={edges[1]:g}n to={edges[3] + PERIOD:g}n")
     ctl.append("let vddp_drop_mv = (v(vdd)[0] - vddp_min)*1e3")
     ctl.append("let t_access_ns = t_rise_ns")
     ctl.append("if t_fall_ns gt t_access_ns\n  let t_access_ns = t_fall_ns\nend")
@@ -391,10 +397,13 @@ def sleep():
     # with them (architecture Revision 3), SLEEP released t ns before a read's CLK
     # rise for t in WAKE; each read's wrong bits and the word's cells after it are tallied apart, and
     # t_wake_ns is the shortest t from which every longer one read right.
+    # The pins reach the core through the self-test's test mux on VDDP (architecture Revision 3),
+    # so each wake ramps the mux with the periphery and the first access passes through it.
     preset = [(0x3C3C + 0x0101 * w) & 0xFFFF for w in range(WORDS)]
     b = Bench("sleep", "data written just before SLEEP survives and reads back; SLEEP at 0.2, 0.8, 2 and "
               "4 ns after a write edge, CLK running, stopped low and stopped high, released in both CLK "
-              "phases (R4, R9); wake from bitlines at 0 V (R12)", preset)
+              "phases (R4, R9); wake from bitlines at 0 V (R12); pins through the test mux on VDDP", preset)
+    b.testmux = True
     sl = b.pins["sleep"]
     clk = b.pins["clk"]
     windows = []                                    # (from, to) ns: asleep, no cycle running
@@ -478,10 +487,36 @@ def sleep():
     b.extra_sources.append(dump.source())
     b.extra_sources += [f"Sdump{bit} xcore.xcol{bit}.bl 0 bldump_s 0 bldump" for bit in range(BITS)]
     # the deepest state (R15): the periphery's rail VDDP at 0 V too, as a long SLEEP leaves it
-    b.extra_sources += ["Sdumpr xcore.xrep.rbl 0 bldump_s 0 bldump", "Sdumpp xcore.vddp 0 bldump_s 0 bldump",
+    b.extra_sources += ["Sdumpr xcore.xrep.rbl 0 bldump_s 0 bldump", "Sdumpp vddp 0 bldump_s 0 bldump",
                         ".model bldump sw vt={0.5*vdd} vh=0 ron=100 roff=1e13"]
     # the default trtol: at 12 this deck stopped with "timestep too small" at tt (doc/failures.md)
     return b.deck("\n".join(ctl), figures=("errors", "cell_errors", "precharge_in_sleep", "t_wake_ns"))
+
+
+# The core's pins behind the self-test's test mux (sleep deck): CEN_C WEN_C SLEEP ADIS_C A_C D_C
+TESTMUX_CORE_PINS = ("cen_c wen_c sleep adis_c " + " ".join(f"a_c{i}" for i in range(4)) + " "
+                     + " ".join(f"d_c{b}" for b in range(BITS)))
+
+
+def testmux_lines():
+    """The self-test's VDDT switch and test mux between the bench's pins and the core, TM = 0, as
+    in the product (cells/plumram_bist.sp) but for the controller: unpowered at TM = 0, its outputs
+    stand at 0 V (the bench's static low) and its clock input GCLK_T carries 5 fF of wire. The mux
+    is on the core's VDDP, so every wake ramps it; its VDD stages and the switch on the macro's VDD."""
+    ctl_t = " ".join(["mux_lo"] * 13)
+    return ["* the self-test at TM = 0 (its controller left out: unpowered, outputs at 0 V): VDDT switch and",
+            "* test mux, the mux on the core's VDDP, its always-on stages and the switch on the macro's VDD",
+            "Vtm_s tm_s 0 0",
+            "Xdrv_tm tm tm_s vddb 0 sg13g2_buf_2",
+            "Vmux_lo_s mux_lo_s 0 0",
+            "Xdrv_mux_lo mux_lo mux_lo_s vddb 0 sg13g2_buf_2",
+            "XVDDT tm vddt vddt_ok vdd 0 vddt_switch",
+            "XMUX gclk tm vddt_ok cen wen a0 a1 a2 a3 " + " ".join(f"d{b}" for b in range(BITS)) + f" {ctl_t} gclk_t "
+            + TESTMUX_CORE_PINS.replace("sleep ", "") + " tdone tfail " + " ".join(f"taddr{i}" for i in range(4))
+            + " vdd vddp 0 plumram_testmux",
+            "xw_gclk_t gclk_t 0 cparasitic c=5f"] + \
+        [f"xw_{n} {n} 0 cparasitic c={Q_LOAD}" for n in ["tdone", "tfail"] + [f"taddr{i}" for i in range(4)]] + \
+        [".ic v(vddt)=0"]
 
 
 def sec(ns):
@@ -496,6 +531,23 @@ def standby_patterns():
             "cb": checkerboard_pattern()}
 
 
+# R14: the write driver's pull-up xpu1 (cells/write_driver.sp, w 2.0 um, ng 2) as the column's
+# extraction (build/extracted/column.spice, Magic) names its two fingers: sg13_lv_pmos between VDD
+# and xwd_pu, gate xwd_dz (tests/test_bench_copies.py holds these names to the extraction)
+PULLUP_XPU1 = ("x41", "x42")
+
+
+def pullup_vector(bit, dev, copy="all0"):
+    """The PSP channel current of one drawn finger of a write driver's pull-up, as ngspice names it."""
+    return f"@n.x{copy}.xcol{bit}.{dev}.nsg13_lv_pmos[ids]"
+
+
+def core_pins(name):
+    """The test mux's outputs to a copy's core pins: CEN_C WEN_C ADIS_C A_C D_C."""
+    return (f"cen_c_{name} wen_c_{name} adis_c_{name} " + " ".join(f"a_c{i}_{name}" for i in range(4)) + " "
+            + " ".join(f"d_c{b}_{name}" for b in range(BITS)))
+
+
 def standby():
     # Four copies of the macro in one deck, each on its own supply and holding one pattern (below)
     # set by .ic: the patterns are simulated at once and the worst is
@@ -505,15 +557,22 @@ def standby():
     # then stops low: the current is averaged over the last 0.5 ms of the settling, over 8 clock
     # periods and over the last 1 us stopped low, and the worst counts.
     # The self-test as built (architecture Revision 3, R16) sits between the bench's drivers and
-    # the copies as in the product (cells/plumram_bist.sp), TM = 0, on its own measured supply:
-    # its VDDT switch off, the controller as the flow routes it on VDDT, left free from 0 V, and
-    # the test mux and isolation on the always-on supply; the mux's CEN_C, WEN_C,
-    # ADIS_C, A_C and D_C drive every copy's pins, its GCLK is the all-0 copy's and the
-    # controller's Q inputs that copy's Q. Its current is added to each copy's, so a pattern's
-    # figure is the whole macro's. VDDT, left free from 0 V, is printed at the start and the end
+    # the all-0 copy as in the product (cells/plumram_bist.sp), TM = 0, on its own measured
+    # supply: its VDDT switch off, the controller as the flow routes it on VDDT, left free from
+    # 0 V, the test mux and isolation on that copy's VDDP (their current flows through the copy's
+    # header and is part of the copy's) but for the clock gate and the TDONE, TFAIL and TADDR
+    # stages, on the self-test's supply. Its GCLK is the all-0 copy's and the controller's Q
+    # inputs that copy's Q. Each other copy has a test mux of its own on its own VDDP (the
+    # product's), fed by the bench's drivers and by the one controller's outputs and VDDT_OK
+    # (the same nets, taken inside xbist); its VDD stages have their own measured supply,
+    # printed (i_mux_NAME_..._na) but not added: the self-test's supply carries an equal set.
+    # The self-test's current is added to each copy's, so a pattern's figure is the whole macro's.
+    # VDDT, left free from 0 V, is printed at the start and the end
     # of each window (the header's off-current flows across nearly all of VDD while VDDT stays a
     # few mV up). Each copy's periphery rail VDDP (off in SLEEP) and PRE_N, and the all-0 copy's
-    # bitlines, are printed over each window (R14). lost_cells counts cells not holding their pattern at
+    # bitlines, are printed over each window (R14), and the largest pull-up current of the all-0
+    # copy's 16 write drivers (R14: the xpu1 stack's channel current, PULLUP_XPU1 below).
+    # lost_cells counts cells not holding their pattern at
     # the end (the figures are of the stated data only when it is 0).
     patterns = standby_patterns()
     settle, run, low = 6e6, 100.0, 2000.0  # ns: 6 ms stopped high, 100 ns of clock, 2 us stopped low
@@ -545,18 +604,34 @@ def standby():
     lines.append("Xdrv_clk clk clk_s vddb 0 sg13g2_buf_4")
     a, d = " ".join(f"a{i}" for i in range(4)), " ".join(f"d{b}" for b in range(BITS))
     ac, dc = " ".join(f"a_c{i}" for i in range(4)), " ".join(f"d_c{b}" for b in range(BITS))
-    lines.append("* self-test, TM = 0: functional pins in from the bench's drivers, the core's pins out")
+    lines.append("* self-test, TM = 0: functional pins in from the bench's drivers, the all-0 copy's pins out,")
+    lines.append("* its test mux on that copy's VDDP")
     lines.append("Vdd_bist vdd_bist 0 {vdd}")
     lines.append(f"Xbist gclk_all0 tm tstart wadis cen wen {a} {d} " + " ".join(f"q{b}_all0" for b in range(BITS))
-                 + f" cen_c wen_c adis_c {ac} {dc} tdone tfail " + " ".join(f"taddr{i}" for i in range(4))
-                 + " vdd_bist 0 plumram_bist")
+                 + " " + core_pins("all0") + " tdone tfail " + " ".join(f"taddr{i}" for i in range(4))
+                 + " vddp_all0 vdd_bist 0 plumram_bist")
     for name in ["tdone", "tfail"] + [f"taddr{i}" for i in range(4)]:
         lines.append(f"xw_{name} {name} 0 cparasitic c={Q_LOAD}")
     lines.append(".ic v(xbist.vddt)=0")
-    pins = f"clk cen_c wen_c sleep adis_c {ac} {dc}"
+    ctl_t = " ".join(f"xbist.{n}" for n in ["cen_t", "wen_t", "adis_t"] + [f"a_t{i}" for i in range(4)]
+                     + ["d_t", "tdone_t", "tfail_t"] + [f"taddr_t{i}" for i in range(4)])
+    for name in patterns:
+        if name == "all0":
+            continue
+        lines.append(f"* the {name} copy's test mux on its VDDP, the controller's side from xbist; its VDD")
+        lines.append("* stages (clock gate, TDONE, TFAIL, TADDR) on a measured supply of their own")
+        lines.append(f"Vdd_mux_{name} vdd_mux_{name} 0 {{vdd}}")
+        lines.append(f"Xmux_{name} gclk_{name} tm xbist.vddt_ok cen wen {a} {d} {ctl_t} gclk_t_{name} "
+                     + core_pins(name) + f" tdone_{name} tfail_{name} "
+                     + " ".join(f"taddr{i}_{name}" for i in range(4))
+                     + f" vdd_mux_{name} vddp_{name} 0 plumram_testmux")
+        for pin in ["tdone", "tfail"] + [f"taddr{i}" for i in range(4)]:
+            lines.append(f"xw_{pin}_{name} {pin}_{name} 0 cparasitic c={Q_LOAD}")
     for name, words in patterns.items():
         lines.append(f"Vdd_{name} vdd_{name} 0 {{vdd}}")
-        lines.append(f"X{name} {pins} " + " ".join(f"q{b}_{name}" for b in range(BITS)) + f" gclk_{name} 0 vdd_{name} 0 plumram_core")
+        pins = f"clk cen_c_{name} wen_c_{name} sleep adis_c_{name} " + " ".join(f"a_c{i}_{name}" for i in range(4)) + " " \
+            + " ".join(f"d_c{b}_{name}" for b in range(BITS))
+        lines.append(f"X{name} {pins} " + " ".join(f"q{b}_{name}" for b in range(BITS)) + f" gclk_{name} vddp_{name} 0 vdd_{name} 0 plumram_core")
         for b in range(BITS):
             lines.append(f"xwq{b}_{name} q{b}_{name} 0 cparasitic c={Q_LOAD}")
         for w in range(WORDS):
@@ -567,10 +642,14 @@ def standby():
         lines.append(f".ic v(x{name}.xslp.x)={{vdd}}")
     cells = [(name, w, b, v) for name, words in patterns.items() for w in range(WORDS)
              for b, v in enumerate(bits_of(words[w]))]
+    muxes = [n for n in patterns if n != "all0"]
     save = [f"vdd_{n}#branch" for n in list(patterns) + ["bist"]] + ["v(clk)", "v(vddb)", "v(xbist.vddt)"]
-    # R14: each copy's switched rail VDDP and PRE_N, and the all-0 copy's bitlines, printed settled
-    save += [f"v(x{name}.{net})" for name in patterns for net in ("vddp", "pre_n")]
+    save += [f"vdd_mux_{n}#branch" for n in muxes]
+    # R14: each copy's switched rail VDDP and PRE_N, and the all-0 copy's bitlines and write
+    # drivers' pull-up stacks, printed settled
+    save += [f"v(vddp_{name})" for name in patterns] + [f"v(x{name}.pre_n)" for name in patterns]
     save += [f"v(xall0.xcol{b}.bl)" for b in range(BITS)]
+    save += [pullup_vector(b, dev) for b in range(BITS) for dev in PULLUP_XPU1]
     save += [f"v({CELL.replace('xcore', f'x{name}').format(bit=b, word=w)}q)" for name, w, b, _ in cells]
     lines.append(".save " + " ".join(save))
     # reltol 1e-4: at 1e-3 the tt run stopped with "timestep too small" at 6.5 ns, in the four
@@ -594,7 +673,7 @@ def standby():
     for name in patterns:
         for kind, (t0, t1) in windows.items():
             for end, at in (("from", t0), ("to", t1)):
-                lines.append(f"meas tran vddp_{name}_{kind}_{end} find v(x{name}.vddp) at={sec(at)}")
+                lines.append(f"meas tran vddp_{name}_{kind}_{end} find v(vddp_{name}) at={sec(at)}")
                 lines.append(f"let vddp_{name}_{kind}_{end}_mv = vddp_{name}_{kind}_{end}*1e3")
                 lines.append(f'echo "vddp_{name}_{kind}_{end}_mv = $&vddp_{name}_{kind}_{end}_mv"')
             lines.append(f"meas tran pren_{name}_{kind} min v(x{name}.pre_n) from={sec(t0)} to={sec(t1)}")
@@ -603,6 +682,34 @@ def standby():
         for b in range(BITS):
             lines.append(f"meas tran bl_{kind}_{b} find v(xall0.xcol{b}.bl) at={sec(t1)}")
             lines.append(f'echo "bl_all0_{kind}_{b}_v = $&bl_{kind}_{b}"')
+    # R14: each write driver's pull-up current (the magnitude of the PSP channel current, ids, of
+    # xpu1's two drawn fingers, both gates held off in SLEEP), averaged over each window; the
+    # largest of the 16 and its bit, printed only when all 16 measured (a failed meas keeps the
+    # -1 that it starts from, and PSP's ids is never negative)
+    for b in range(BITS):
+        lines.append(f"let ipu{b} = " + " + ".join(pullup_vector(b, dev) for dev in PULLUP_XPU1))
+    for kind, (t0, t1) in windows.items():
+        lines.append(f"let i_pullup_max_{kind}_pa = 0")
+        lines.append(f"let pullup_bit_{kind} = -1")
+        lines.append(f"let pullup_missing_{kind} = 0")
+        for b in range(BITS):
+            m = f"pu_{kind}_{b}"
+            lines.append(f"let {m} = -1")
+            lines.append(f"meas tran {m} avg ipu{b} from={sec(t0)} to={sec(t1)}")
+            lines.append(f"let pullup_missing_{kind} = pullup_missing_{kind} + ({m} lt 0)")
+            lines.append(f"if {m}*1e12 gt i_pullup_max_{kind}_pa\n  let i_pullup_max_{kind}_pa = {m}*1e12\n"
+                         f"  let pullup_bit_{kind} = {b}\nend")
+        lines.append(f"if pullup_missing_{kind} eq 0")
+        lines.append(f'  echo "i_pullup_max_{kind}_pa = $&i_pullup_max_{kind}_pa"')
+        lines.append(f'  echo "pullup_bit_{kind} = $&pullup_bit_{kind}"')
+        lines.append("else")
+        lines.append(f'  echo "pullup_unmeasured_{kind}: $&pullup_missing_{kind} of 16 write drivers"')
+        lines.append("end")
+    for name in muxes:
+        for kind, (t0, t1) in windows.items():
+            lines.append(f"meas tran mux_{name}_{kind} avg vdd_mux_{name}#branch from={sec(t0)} to={sec(t1)}")
+            lines.append(f"let i_mux_{name}_{kind}_na = -mux_{name}_{kind}*1e9")
+            lines.append(f'echo "i_mux_{name}_{kind}_na = $&i_mux_{name}_{kind}_na"')
     for name in patterns:
         for kind, (t0, t1) in windows.items():
             lines.append(f"meas tran {kind}_{name} avg vdd_{name}#branch from={sec(t0)} to={sec(t1)}")

@@ -146,12 +146,12 @@ class ModeBench(gm.Bench):
             window.source(),
             f"* set {tag}: gate {tag}on high (nMOS) and {tag}on_n low (pMOS) while the window is open and",
             f"* VDDP is below {PRESET_OFF:g} VDD; a smooth step (a 2% VDD wide tanh) as a buffer's edge",
-            f"Bp{tag} {tag}on 0 v = v({window.name}_s)*0.5*(1 - tanh((v(xcore.vddp) - {PRESET_OFF:g}*{{vdd}})/(0.02*{{vdd}})))",
+            f"Bp{tag} {tag}on 0 v = v({window.name}_s)*0.5*(1 - tanh((v(vddp) - {PRESET_OFF:g}*{{vdd}})/(0.02*{{vdd}})))",
             f"Bp{tag}n {tag}on_n 0 v = {{vdd}} - v({tag}on)"]
         for inst, node, level in targets:
             n = f"xcore.xctl.{inst}.{node}"
             if level:
-                self.extra_sources.append(f"Xp{tag}_{inst}_{node} {n} {tag}on_n xcore.vddp xcore.vddp "
+                self.extra_sources.append(f"Xp{tag}_{inst}_{node} {n} {tag}on_n vddp vddp "
                                           "sg13_lv_pmos w=0.3u l=0.13u ng=1")
             else:
                 self.extra_sources.append(f"Xp{tag}_{inst}_{node} {n} {tag}on 0 0 sg13_lv_nmos w=0.3u l=0.13u ng=1")
@@ -278,7 +278,7 @@ def wake_glitch():
         b.check_q_hold(t_s - 0.2, read_edge, last, w)
         b.check_cells_at(read_edge + PERIOD - 0.5, w)
         ctl.append(meas_delay(f"{w}pok", "sleep", "fall", "xcore.pwr_ok", "rise", t_f - 0.5))
-        ctl.append(meas_delay(f"{w}v95", "sleep", "fall", "xcore.vddp", "rise", t_f - 0.5, val="v95"))
+        ctl.append(meas_delay(f"{w}v95", "sleep", "fall", "vddp", "rise", t_f - 0.5, val="v95"))
         ctl.append(meas_delay(f"{w}ent", "sleep", "rise", "xcore.psw", "rise", t_s - 0.5))
         ctl.append(f"meas tran {w}pre when v({tag}on)=vh fall=1 td={t_f:g}n")
         ctl.append(f"meas tran {w}pokt when v(xcore.pwr_ok)=vh rise=1 td={t_f:g}n")
@@ -315,7 +315,7 @@ def wake_glitch():
     b.vdd_pwl = "pwl(" + " ".join(f"{t:g}n {'{vdd}' if v else '0'}" for t, v in vdd_pts) + ")"
     b.extra_sources += [dump.source(),
                         "* bench switches: VDDP, every BL and RBL to 0 V while asleep (the deepest state)",
-                        "Sdumpp xcore.vddp 0 dump_s 0 dump"]
+                        "Sdumpp vddp 0 dump_s 0 dump"]
     b.extra_sources += [f"Sdump{bit} xcore.xcol{bit}.bl 0 dump_s 0 dump" for bit in ma.REAL]
     b.extra_sources += [f"Sdump{bit} xcore.xld{bit}.bl 0 dump_s 0 dump" for bit in range(gm.BITS)
                         if bit not in ma.REAL]
@@ -323,7 +323,7 @@ def wake_glitch():
                         ".model dump sw vt={0.5*vdd} vh=0 ron=100 roff=1e13"]
     b.preset_set("a", preset_targets(0, 15, ~b.preset[15] & 0xFFFF), win["a"])
     b.preset_set("b", preset_targets(1, 0, ~b.preset[0] & 0xFFFF), win["b"])
-    b.probes += GLITCH_NETS + ["xcore.pwr_ok", "xcore.vddp", "xcore.psw", "xcore.hld"]
+    b.probes += GLITCH_NETS + ["xcore.pwr_ok", "vddp", "xcore.psw", "xcore.hld"]
     ctl.insert(0, "let v95 = 0.95*v(vdd)[0]")
     worst(ctl, "t_pwr_ok_ns", pok)
     worst(ctl, "t_vddp95_ns", v95)
@@ -387,8 +387,8 @@ def sleep_entry():
                      f'SLEEP {d:g} ns after, CLK {clock}"')
     b.idle(1)
     b.extra_sources += ["* VDDP collapses as soon as the header is off: a bench nMOS gated by PSW",
-                        "Xdump xcore.vddp xcore.psw 0 0 sg13_lv_nmos w=20u l=0.13u ng=4"]
-    b.probes += ["xcore.psw", "xcore.pwr_ok", "xcore.vddp", "xcore.hld", "xcore.we", "xcore.wl0", "xcore.wl15"]
+                        "Xdump vddp xcore.psw 0 0 sg13_lv_nmos w=20u l=0.13u ng=4"]
+    b.probes += ["xcore.psw", "xcore.pwr_ok", "vddp", "xcore.hld", "xcore.we", "xcore.wl0", "xcore.wl15"]
     worst(ctl, "t_entry_ns", ent)
     worst(ctl, "t_pwr_ok_ns", pok)
     b.figs = ['echo "entries_missed = $&entries_missed"',

@@ -21,7 +21,9 @@ lines = f"""* plumram_core: the 16 x 16 bit macro, top netlist (not a listed cel
 * GCLK (out): the control's SLEEP-gated clock, the self-test logic's clock.
 * Rails (architecture Revision 3): VDD always on; VDDP, the periphery's, switched off in SLEEP by
 * sleep_ctrl through vddp_switch. The columns are on VDD, their inputs held by HLD.
-.subckt plumram_core CLK CEN WEN SLEEP ADIS {a} {d} {q} GCLK FGND VDD VSS
+* VDDP (out): the periphery's rail, also the self-test's test mux's (cells/plumram_bist.sp); it
+* draws from no other supply.
+.subckt plumram_core CLK CEN WEN SLEEP ADIS {a} {d} {q} GCLK VDDP FGND VDD VSS
 * SLEEP sequencer and the periphery's switch (always-on)
 xslp SLEEP IDLE VDDP PWR_OK HLD PSW VDD VSS sleep_ctrl
 xpsw PSW VDDP VDD vddp_switch

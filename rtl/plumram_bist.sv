@@ -25,7 +25,7 @@ module plumram_bist (
                             .Q(Q), .CEN_T(cen_t), .WEN_T(wen_t), .ADIS_T(adis_t), .A_T(a_t),
                             .D_T(d_t), .TDONE_T(tdone_t), .TFAIL_T(tfail_t), .TADDR_T(taddr_t));
 
-  // Test mux and isolation (VDD): kit cells
+  // Test mux and isolation (VDDP; the clock gate and the TDONE, TFAIL, TADDR stages on VDD): kit cells
   plumram_testmux u_mux (.GCLK(GCLK), .TM(TM), .VDDT_OK(VDDT_OK), .CEN(CEN), .WEN(WEN), .A(A),
                          .D(D), .CEN_T(cen_t), .WEN_T(wen_t), .ADIS_T(adis_t), .A_T(a_t),
                          .D_T(d_t), .TDONE_T(tdone_t), .TFAIL_T(tfail_t), .TADDR_T(taddr_t),

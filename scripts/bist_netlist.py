@@ -4,7 +4,7 @@ decks: the self-test's test mux and isolation (rtl/plumram_testmux.sv, kit cells
 cell) or its controller as the flow routes it (the flow's 6_final.v).
 
     python3 scripts/bist_netlist.py --top plumram_testmux --gates rtl/plumram_testmux.sv \
-        --out cells/plumram_testmux.sp
+        --split-supply --out cells/plumram_testmux.sp
     python3 scripts/bist_netlist.py --top plumram_bist_ctrl --gates build/flow/plumram_bist_ctrl_final.v \
         --source "the flow's routed netlist (flow/run.sh, 6_final.v)" --out cells/plumram_bist_ctrl_routed.sp
 
@@ -15,6 +15,12 @@ port order of its .subckt line in the kit's sg13g2_stdcell.spice (outputs first)
 are n1, n2, ... in the order Yosys lists the cells. Any cell that is not a kit cell, any constant,
 undriven or unknown bit, a pin list that differs from PORTS or a pin the kit's subcircuit lacks
 stops the script (exit 1).
+
+--split-supply (the test mux, architecture Revision 3): every cell goes on VDDP, the periphery's
+switched rail, but the cells that drive a pin of ALWAYS_ON (a net that the always-on side holds),
+which stay on VDD; the subcircuit's supplies are then VDD VDDP VSS. Boundary rule (design review
+R14, R18): a VDD cell with an input driven by a VDDP cell stops the script, since such an input
+floats or falls when VDDP is off in SLEEP.
 """
 import argparse
 import json
@@ -40,7 +46,11 @@ PORTS = {
                         ("TDONE", 1), ("TFAIL", 1), ("TADDR", 4)],
 }
 TITLE = {"plumram_bist_ctrl": "the self-test controller (VDDT) as the flow routes it",
-         "plumram_testmux": "the self-test's test mux and isolation (always-on)"}
+         "plumram_testmux": "the self-test's test mux and isolation"}
+# --split-supply: pins whose driving cells stay on VDD. TDONE, TFAIL and TADDR are the user's
+# outputs (held by the always-on side); GCLK_T clocks the controller on VDDT, which stays powered
+# through SLEEP in test mode
+ALWAYS_ON = {"plumram_testmux": ["TDONE", "TFAIL", "TADDR", "GCLK_T"]}
 STDCELL = "ihp-sg13g2/libs.ref/sg13g2_stdcell"
 LIBERTY = "sg13g2_stdcell_typ_1p20V_25C.lib"
 
@@ -95,7 +105,7 @@ def read_gates(gates, lib, top):
                       f"hierarchy -check -top {top}", "flatten", "opt_clean -purge"], gates)
 
 
-def netlist(data, kit, version, source, top, subckt):
+def netlist(data, kit, version, source, top, subckt, split=False):
     mod = data["modules"].get(top)
     if mod is None:
         fail(f"no module {top} in Yosys' netlist")
@@ -114,6 +124,11 @@ def netlist(data, kit, version, source, top, subckt):
             names[bit] = pin
             pins.append(pin)
     lower = {p.lower() for p in pins}
+    if split and top not in ALWAYS_ON:
+        fail(f"no always-on pins listed for {top}: --split-supply knows {sorted(ALWAYS_ON)}")
+    aon_bits = set()
+    for name in ALWAYS_ON.get(top, []) if split else []:
+        aon_bits.update(mod["ports"][name]["bits"])
     count = 0
 
     def net(bit, where):
@@ -128,6 +143,23 @@ def netlist(data, kit, version, source, top, subckt):
             names[bit] = name
         return names[bit]
 
+    # supply of each cell: VDD unless split, then VDD only for a cell that drives an always-on pin
+    rail, drives, feeds = {}, {}, {}
+    for cname, cell in mod["cells"].items():
+        dirs = cell.get("port_directions", {})
+        outs = [b for p, bits in cell["connections"].items() if dirs.get(p) == "output" for b in bits]
+        ins = [b for p, bits in cell["connections"].items() if dirs.get(p) == "input" for b in bits]
+        if split and not outs:
+            fail(f"cell {cname}: no output pin known")
+        rail[cname] = "VDD" if not split or aon_bits.intersection(outs) else "VDDP"
+        for b in outs:
+            drives[b] = cname
+        feeds[cname] = ins
+    for cname, ins in feeds.items():
+        if rail[cname] == "VDD":
+            bad = [drives[b] for b in ins if b in drives and rail[drives[b]] == "VDDP"]
+            if bad:
+                fail(f"cell {cname} on VDD has an input driven by {bad} on VDDP (boundary rule)")
     body, tally = [], {}
     for k, (cname, cell) in enumerate(mod["cells"].items(), start=1):
         ctype = cell["type"]
@@ -136,8 +168,11 @@ def netlist(data, kit, version, source, top, subckt):
         conn = {p.upper(): bits for p, bits in cell["connections"].items()}
         words = []
         for p in kit[ctype]:
-            if p.upper() in ("VDD", "VSS"):
-                words.append(p.upper())
+            if p.upper() == "VDD":
+                words.append(rail[cname])
+                continue
+            if p.upper() == "VSS":
+                words.append("VSS")
                 continue
             bits = conn.pop(p.upper(), None)
             if bits is None or len(bits) != 1:
@@ -151,11 +186,21 @@ def netlist(data, kit, version, source, top, subckt):
     if undriven:
         fail(f"pins reach no cell: {undriven}")
     counts = ", ".join(f"{n} {t}" for t, n in sorted(tally.items()))
+    option = " --split-supply" if split else ""
     head = [f"* {subckt}: {TITLE[top]}, kit standard cells",
-            f"* Generated by scripts/bist_netlist.py from {source} with {version},",
+            f"* Generated by scripts/bist_netlist.py{option} from {source} with {version},",
             "* read as it stands (no synthesis); edit the source or the script, not this file."]
     head += ["* " + line for line in textwrap.wrap(f"{len(body)} cells: {counts}", 96)]
-    head.append(f".subckt {subckt} {' '.join(pins)} VDD VSS")
+    supplies = "VDD VSS"
+    if split:
+        n_aon = sum(1 for r in rail.values() if r == "VDD")
+        aon = ", ".join(ALWAYS_ON[top])
+        head += ["* " + line for line in textwrap.wrap(
+            f"Supplies (architecture Revision 3, design review R14, R18): {len(body) - n_aon} cells on "
+            f"VDDP, the periphery's switched rail; the {n_aon} that drive {aon} (nets the always-on "
+            f"side holds) on VDD, none of them fed by a VDDP cell.", 96)]
+        supplies = "VDD VDDP VSS"
+    head.append(f".subckt {subckt} {' '.join(pins)} {supplies}")
     return "\n".join(head + body + [f".ends {subckt}"]) + "\n"
 
 
@@ -165,6 +210,8 @@ def main():
     ap.add_argument("--gates", required=True, help="a gate-level netlist of kit cells")
     ap.add_argument("--source", help="how the header names the netlist (default: its path)")
     ap.add_argument("--subckt", help="the subcircuit's name (default: the module's)")
+    ap.add_argument("--split-supply", action="store_true",
+                    help="VDDP for every cell but those that drive the always-on pins (VDD)")
     ap.add_argument("--out", required=True)
     args = ap.parse_args()
     gates = Path(args.gates)
@@ -173,7 +220,7 @@ def main():
     lib, spice = kit_paths()
     data, version = read_gates(gates, lib, args.top)
     text = netlist(data, kit_ports(spice), version, args.source or args.gates, args.top,
-                   args.subckt or args.top)
+                   args.subckt or args.top, split=args.split_supply)
     out = Path(args.out)
     out.write_text(text)
     print(f"wrote {args.out}")

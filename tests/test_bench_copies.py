@@ -185,3 +185,41 @@ def test_a_deck_with_no_instances_fails(tmp_path):
         instances(tmp_path / "x.sp")
     with pytest.raises(ValueError):
         farads("eight")
+
+
+def pullup_fingers(text):
+    """Names of the extracted devices of the write driver's pull-up xpu1: sg13_lv_pmos, gate
+    xwd_dz, between VDD and xwd_pu (lower case)."""
+    names = []
+    for line in text.splitlines():
+        w = line.split()
+        if len(w) >= 6 and w[0][0] in "Xx" and w[5] == "sg13_lv_pmos" and w[2] == "xwd_dz" \
+                and {w[1], w[3]} == {"VDD", "xwd_pu"}:
+            names.append(w[0].lower())
+    return sorted(names)
+
+
+def test_standby_pullup_names_follow_the_extraction():
+    # R14's pull-up current in the standby deck reads xpu1's drawn fingers by their extracted
+    # names (benches/gen_macro.py PULLUP_XPU1); `make extract` writes the netlist, a missing one fails
+    import importlib.util
+    spec = importlib.util.spec_from_file_location("gen_macro", ROOT / "benches/gen_macro.py")
+    gm = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(gm)
+    path = ROOT / "build/extracted/column.spice"
+    assert path.exists(), "no extraction: run make extract"
+    assert pullup_fingers(path.read_text()) == sorted(gm.PULLUP_XPU1)
+    deck = (ROOT / "benches/standby.sp").read_text()
+    for b in range(16):
+        for dev in gm.PULLUP_XPU1:
+            assert f"@n.xall0.xcol{b}.{dev}.nsg13_lv_pmos[ids]" in deck
+
+
+def test_pullup_fingers_reads_a_netlist():
+    text = ("X7 VDD xwd_dz xwd_pu VDD sg13_lv_pmos w=1u l=0.13u\n"
+            "X3 xwd_pu xwd_dz VDD VDD sg13_lv_pmos w=1u l=0.13u\n"
+            "X5 bl xwd_wez xwd_pu VDD sg13_lv_pmos w=1u l=0.13u\n"      # xpu2: not xpu1
+            "X9 xwd_dz D VDD VDD sg13_lv_pmos w=1u l=0.13u\n"           # the D inverter
+            "X2 VSS xwd_dz xwd_pu VSS sg13_lv_nmos w=1u l=0.13u\n")
+    assert pullup_fingers(text) == ["x3", "x7"]
+    assert pullup_fingers("") == []

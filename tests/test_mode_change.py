@@ -82,7 +82,7 @@ def test_presets_off_before_the_first_access():
     # CEN's source is launched tlaunch (<= 0.15 ns) late, 5 ns before the rise that samples it
     access = [t for t in rises(clk) if not level_at(cen, t - 5.0 + 0.2)]
     for tag in ("a", "b"):
-        assert re.search(rf"^Bp{tag} {tag}on 0 v = v\(pw{tag}_s\)\*.*v\(xcore\.vddp\)", text, re.M)
+        assert re.search(rf"^Bp{tag} {tag}on 0 v = v\(pw{tag}_s\)\*.*v\(vddp\)", text, re.M)
         win = pwl(text, f"pw{tag}")
         opens = rises(win)
         closes = [t for (t, v), (_, v0) in zip(win[1:], win) if v0 and not v]
@@ -103,7 +103,7 @@ def test_entry_cases_present():
         assert {c for _, o, _, _, c in cases if o == op} == set(gen.CLOCKS)
     for k in range(10):
         assert f"meas tran c{k}psw max v(xcore.psw)" in text
-    assert re.search(r"^Xdump xcore\.vddp xcore\.psw 0 0 sg13_lv_nmos ", text, re.M)
+    assert re.search(r"^Xdump vddp xcore\.psw 0 0 sg13_lv_nmos ", text, re.M)
     assert 'if entries_missed eq 0\n    echo "errors = $&errors"\n  end' in text
 
 

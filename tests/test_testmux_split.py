@@ -1,0 +1,92 @@
+"""The test mux's supply split (scripts/bist_netlist.py --split-supply, architecture Revision 3):
+the committed netlist puts on VDD exactly the cells that drive the always-on pins, feeds none of
+them from a VDDP cell, and the script stops on a netlist that would."""
+import importlib.util
+import re
+from pathlib import Path
+
+import pytest
+
+ROOT = Path(__file__).resolve().parents[1]
+spec = importlib.util.spec_from_file_location("bist_netlist", ROOT / "scripts/bist_netlist.py")
+bn = importlib.util.module_from_spec(spec)
+spec.loader.exec_module(bn)
+
+
+def cells_of(path):
+    text = Path(path).read_text().replace("\n+", " ")
+    head = re.search(r"^\.subckt plumram_testmux (.*)$", text, re.M).group(1).split()
+    cells = [l.split() for l in text.splitlines() if l.startswith("x")]
+    return head, cells
+
+
+def test_committed_mux_split():
+    head, cells = cells_of(ROOT / "cells/plumram_testmux.sp")
+    assert head[-3:] == ["VDD", "VDDP", "VSS"]
+    aon = {"TDONE", "TFAIL", "TADDR0", "TADDR1", "TADDR2", "TADDR3", "GCLK_T"}
+    # kit cells list the output first, then inputs, then VDD VSS
+    on_vdd = [c for c in cells if c[-3] == "VDD"]
+    on_vddp = [c for c in cells if c[-3] == "VDDP"]
+    assert len(on_vdd) + len(on_vddp) == len(cells) == 38
+    assert {c[1] for c in on_vdd} == aon
+    vddp_outs = {c[1] for c in on_vddp}
+    for c in on_vdd:
+        assert not vddp_outs.intersection(c[2:-3]), c
+    # the core's inputs all come from VDDP cells
+    assert {"CEN_C", "WEN_C", "ADIS_C", "A_C0", "D_C15"} <= vddp_outs
+
+
+def tiny(top_cells):
+    """A Yosys-like netlist of plumram_testmux's ports with the given cells (bits 2.. are pins)."""
+    ports, bit = {}, 2
+    for name, width in bn.PORTS["plumram_testmux"]:
+        ports[name] = {"bits": list(range(bit, bit + width))}
+        bit += width
+    return {"modules": {"plumram_testmux": {"ports": ports, "cells": top_cells(ports)}}}
+
+
+def buf(a, y):
+    return {"type": "sg13g2_buf_1", "port_directions": {"A": "input", "X": "output"},
+            "connections": {"A": [a], "X": [y]}}
+
+
+def all_pins_used(ports, extra):
+    """Buffers from each input pin to each output pin so that every pin reaches a cell."""
+    ins = [b for n in ("GCLK", "TM", "VDDT_OK", "CEN", "WEN", "A", "D", "CEN_T", "WEN_T", "ADIS_T",
+                       "A_T", "D_T", "TDONE_T", "TFAIL_T", "TADDR_T") for b in ports[n]["bits"]]
+    outs = [b for n in ("GCLK_T", "CEN_C", "WEN_C", "ADIS_C", "A_C", "D_C", "TDONE", "TFAIL", "TADDR")
+            for b in ports[n]["bits"] if b not in extra]
+    cells = {f"b{k}": buf(ins[k % len(ins)], o) for k, o in enumerate(outs)}
+    for k, b in enumerate(ins):
+        cells[f"s{k}"] = buf(b, 1000 + k)     # sinks: internal nets
+    cells.update(extra.values())
+    return cells
+
+
+def kit():
+    return {"sg13g2_buf_1": ["X", "A", "VDD", "VSS"]}
+
+
+def test_split_puts_the_always_on_stage_on_vdd():
+    def cells(ports):
+        tdone = ports["TDONE"]["bits"][0]
+        return all_pins_used(ports, {tdone: ("aon", buf(ports["TDONE_T"]["bits"][0], tdone))})
+    text = bn.netlist(tiny(cells), kit(), "Yosys test", "test", "plumram_testmux", "plumram_testmux", split=True)
+    assert re.search(r"^x\d+ TDONE TDONE_T VDD VSS sg13g2_buf_1$", text, re.M)
+    assert re.search(r"^x\d+ CEN_C \S+ VDDP VSS sg13g2_buf_1$", text, re.M)
+    assert " VDD VDDP VSS\n" in text
+    unsplit = bn.netlist(tiny(cells), kit(), "Yosys test", "test", "plumram_testmux", "plumram_testmux")
+    assert "VDDP" not in unsplit
+
+
+def test_split_stops_on_a_vddp_cell_feeding_an_always_on_stage(capsys):
+    def cells(ports):
+        tdone = ports["TDONE"]["bits"][0]
+        # TDONE's stage fed from an internal net that a VDDP cell drives
+        extra = {tdone: ("aon", buf(500, tdone))}
+        c = all_pins_used(ports, extra)
+        c["mid"] = buf(ports["TDONE_T"]["bits"][0], 500)
+        return c
+    with pytest.raises(SystemExit):
+        bn.netlist(tiny(cells), kit(), "Yosys test", "test", "plumram_testmux", "plumram_testmux", split=True)
+    assert "boundary rule" in capsys.readouterr().err

@@ -21,8 +21,9 @@ screen in synthesizable SystemVerilog (`rtl/plumram_bist_ctrl.sv`), its bench ar
 its reset test in Icarus (`tb/`), and its route through the kit's OpenROAD flow (`flow/`).
 Architecture Revision 3 is two parts in: the self-test controller sits on its own rail VDDT,
 switched on only while TM = 1 (`cells/vddt_switch.sp`), behind a test mux and isolation of kit
-cells on the always-on rail (`rtl/plumram_testmux.sv`); and the periphery (control, predecoders and
-row NAND3s, the replica's row NAND3) sits on VDDP behind one header (`cells/vddp_switch.sp`) that
+cells (`rtl/plumram_testmux.sv`); and the periphery (control, predecoders and
+row NAND3s, the replica's row NAND3, and the test mux but for its clock gate and its TDONE, TFAIL
+and TADDR stages, which stay on VDD) sits on VDDP behind one header (`cells/vddp_switch.sp`) that
 the always-on SLEEP controller (`cells/sleep_ctrl.sp`) turns off after a fixed delay and an idle
 cycle, and on again at once when SLEEP falls, holding the flops and latches reset and the row
 lines, PRE_N, WE, SAE and GCLK clamped until VDDP has ramped. The cells' lifted ground (VSSA) is not
@@ -35,7 +36,7 @@ built yet. The user guide is `doc/datasheet.md`; what is still open stands in `s
    |   |    |      |         |     |                   |    |     |
    |   |  +-v------v---------v-----v-------------------v----v-----v--+
    |   |  | plumram_bist (cells/plumram_bist.sp): test mux, isolation |--> TDONE TFAIL TADDR
-   |   |  |  (VDD); March C- controller on VDDT, switched by TM      |
+   |   |  |  (VDDP); March C- controller on VDDT, switched by TM     |
    |   |  +--+---------------------------------------------^---------+
    |   |     | CEN_C WEN_C A_C D_C ADIS_C            GCLK, Q
  +-v---v-----v------------------------------------------+-------+   +------------------------+
@@ -61,7 +62,8 @@ Blocks, one file each in `cells/`: `wacell`, `precharge`, `sense_amp`, `write_dr
 `plumram_core` are regular arrays typed out by `cells/gen_core.py`. The self-test is
 `cells/plumram_bist.sp`: its VDDT switch (`cells/vddt_switch.sp`), its test mux and isolation
 (`rtl/plumram_testmux.sv`, kit cells; `cells/plumram_testmux.sp` typed out by
-`scripts/bist_netlist.py`) and its controller (`rtl/plumram_bist_ctrl.sv`) as the flow routes it
+`scripts/bist_netlist.py --split-supply`, on the core's VDDP but for the stages that drive the
+always-on side) and its controller (`rtl/plumram_bist_ctrl.sv`) as the flow routes it
 (`cells/plumram_bist_ctrl_routed.sp`, typed out by `scripts/bist_netlist.py` from the flow's
 final netlist; the flow bench fails while it differs from the flow's own, row
 `bist_routed_netlist`). `rtl/plumram_bist.sv` joins the controller and the mux for Icarus. Ports and the cycle's timing contract: `doc/blocks.md`.

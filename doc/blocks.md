@@ -17,10 +17,10 @@ between the blocks; the plan behind it is the architecture (shared with the spec
 | control | CLK CEN WEN SLEEP ADIS A0..A3 D0..D15 RDET AR0..AR3 DR0..DR15 PRE_N WLEN RWLEN WE WA SAE GCLK IDLE PWR_OK HLD VDDP VDD VSS | clock gate (SLEEP), input flops, self-completing one-shot, all on VDDP; the last stages of PRE_N, WE, SAE and GCLK on VDD, clamped by HLD (PRE_N high, the others low); GO, the enable latch and the CEN latch held reset while PWR_OK = 0; IDLE out (no cycle runs) |
 | sleep_ctrl | SLEEP IDLE VDDP PWR_OK HLD PSW VDD VSS | always-on SLEEP sequencer: entry after two slow-rise delay stages from SLEEP (at least 1 ns at ss_hot) once IDLE, latched (ENT); PWR_OK = NOT ENT AND VDDP above a level detector's trip; HLD = NOT PWR_OK; PSW (the header's gate) high only while SLEEP, ENT and HLD, low two gates after SLEEP falls |
 | vddp_switch | PSW VDDP VDD | the periphery's header: one lv pMOS 280/0.25 um, on while PSW = 0 |
-| plumram_core | CLK CEN WEN SLEEP ADIS A0..A3 D0..D15 Q0..Q15 GCLK FGND VDD VSS | top netlist (not a listed cell); decks .include it; GCLK out to the self-test logic; internal rails VDDP (switched) and the nets IDLE, PWR_OK, HLD, PSW |
-| plumram_bist (cells/plumram_bist.sp; rtl/plumram_bist.sv takes VDDT_OK as a port) | GCLK TM TSTART WADIS CEN WEN A0..A3 D0..D15 Q0..Q15 CEN_C WEN_C ADIS_C A_C0..A_C3 D_C0..D_C15 TDONE TFAIL TADDR0..TADDR3 VDD VSS | the self-test: vddt_switch, plumram_testmux and plumram_bist_ctrl (not a listed cell; decks .include the four files) |
+| plumram_core | CLK CEN WEN SLEEP ADIS A0..A3 D0..D15 Q0..Q15 GCLK VDDP FGND VDD VSS | top netlist (not a listed cell); decks .include it; GCLK out to the self-test logic; VDDP (switched) out to the self-test's test mux; internal nets IDLE, PWR_OK, HLD, PSW |
+| plumram_bist (cells/plumram_bist.sp; rtl/plumram_bist.sv takes VDDT_OK as a port) | GCLK TM TSTART WADIS CEN WEN A0..A3 D0..D15 Q0..Q15 CEN_C WEN_C ADIS_C A_C0..A_C3 D_C0..D_C15 TDONE TFAIL TADDR0..TADDR3 VDDP VDD VSS | the self-test: vddt_switch, plumram_testmux (on the core's VDDP) and plumram_bist_ctrl (not a listed cell; decks .include the four files) |
 | vddt_switch | TM VDDT VDDT_OK VDD VSS | header (two lv pMOS 10/0.3 um) from VDD to VDDT, on while TM = 1; decoupling on VDDT; VDDT_OK = TM and TM delayed past VDDT's ramp (starved pMOS into a MOS capacitor), falls with TM at once |
-| plumram_testmux (rtl/plumram_testmux.sv, 38 kit cells; cells/plumram_testmux.sp typed out by scripts/bist_netlist.py) | GCLK TM VDDT_OK CEN WEN A0..A3 D0..D15 CEN_T WEN_T ADIS_T A_T0..A_T3 D_T TDONE_T TFAIL_T TADDR_T0..TADDR_T3 GCLK_T CEN_C WEN_C ADIS_C A_C0..A_C3 D_C0..D_C15 TDONE TFAIL TADDR0..TADDR3 VDD VSS | always-on: the controller's clock gate (lgcp_1 opened by VDDT_OK), isolation (CEN_T, WEN_T held 1, the rest 0 while VDDT_OK = 0), one mux2 a pin selected by TM |
+| plumram_testmux (rtl/plumram_testmux.sv, 38 kit cells; cells/plumram_testmux.sp typed out by scripts/bist_netlist.py --split-supply) | GCLK TM VDDT_OK CEN WEN A0..A3 D0..D15 CEN_T WEN_T ADIS_T A_T0..A_T3 D_T TDONE_T TFAIL_T TADDR_T0..TADDR_T3 GCLK_T CEN_C WEN_C ADIS_C A_C0..A_C3 D_C0..D_C15 TDONE TFAIL TADDR0..TADDR3 VDD VDDP VSS | on VDDP (31 cells): isolation (CEN_T, WEN_T held 1, the rest 0 while VDDT_OK = 0) and one mux2 a pin selected by TM, feeding only the control's VDDP gates; on VDD (7 cells, inputs from VDD and VDDT only, design review R14, R18): the controller's clock gate (lgcp_1 opened by VDDT_OK) and the TDONE, TFAIL and TADDR and2 isolation stages |
 | plumram_bist_ctrl (rtl/plumram_bist_ctrl.sv; cells/plumram_bist_ctrl_routed.sp, the flow's routed netlist, typed out by scripts/bist_netlist.py) | GCLK RST_N TSTART WADIS Q0..Q15 CEN_T WEN_T ADIS_T A_T0..A_T3 D_T TDONE_T TFAIL_T TADDR_T0..TADDR_T3 VDD VSS | on VDDT: March C- and the weak-write screen; RST_N (VDDT_OK) resets every flop and is released inside over two GCLK rises |
 
 ## Cycle (all events from the rising CLK edge; GCLK = CLK gated by SLEEP)
