@@ -503,7 +503,7 @@ def testmux_lines():
     in the product (cells/plumram_bist.sp) but for the controller: unpowered at TM = 0, its outputs
     stand at 0 V (the bench's static low) and its clock input GCLK_T carries 5 fF of wire. The mux
     is on the core's VDDP, so every wake ramps it; its VDD stages and the switch on the macro's VDD."""
-    ctl_t = " ".join(["mux_lo"] * 13)
+    ctl_t = " ".join(["mux_lo"] * 14)         # CEN_T WEN_T ADIS_T A_T0..3 D_T TDONE_T TFAIL_T TADDR_T0..3
     return ["* the self-test at TM = 0 (its controller left out: unpowered, outputs at 0 V): VDDT switch and",
             "* test mux, the mux on the core's VDDP, its always-on stages and the switch on the macro's VDD",
             "Vtm_s tm_s 0 0",

@@ -90,3 +90,21 @@ def test_split_stops_on_a_vddp_cell_feeding_an_always_on_stage(capsys):
     with pytest.raises(SystemExit):
         bn.netlist(tiny(cells), kit(), "Yosys test", "test", "plumram_testmux", "plumram_testmux", split=True)
     assert "boundary rule" in capsys.readouterr().err
+
+
+def ports_of(text, subckt):
+    text = text.replace("\n+", " ")
+    return re.search(rf"^\.subckt {subckt} (.*)$", text, re.M | re.I).group(1).split()
+
+
+@pytest.mark.parametrize("deck, inst", [("sleep", "XMUX"), ("standby", "Xmux_z15"), ("standby", "Xbist")])
+def test_deck_mux_instances_match_their_ports(deck, inst):
+    # an instance with a pin too few or too many stops ngspice; the sleep deck's first cut had one
+    text = (ROOT / f"benches/{deck}.sp").read_text().replace("\n+", " ")
+    words = next(l.split() for l in text.splitlines() if l.startswith(inst + " "))
+    sub = words[-1]
+    path = ROOT / ("cells/plumram_testmux.sp" if sub == "plumram_testmux" else "cells/plumram_bist.sp")
+    assert len(words) - 2 == len(ports_of(path.read_text(), sub))
+    # the mux's VDDP is the core's (plumram_testmux: ... VDD VDDP VSS; plumram_bist: ... VDDP VDD VSS)
+    vddp = words[-3] if sub == "plumram_testmux" else words[-4]
+    assert vddp in ("vddp", "vddp_z15", "vddp_all0")
