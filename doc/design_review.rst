@@ -198,11 +198,17 @@ whose part is not built yet says so, and that part stands in ``signoff/pending``
        last stage that drives a net the always-on side holds, or that reaches a VDD device, on VDD
        with its input clamped by HLD: PRE_N high, WE, SAE and GCLK low (``cells/control.sp``), WL
        and RWL low through a header and a hold nMOS, WAZ high through its own WL
-       (``cells/row_decoder.sp``, ``cells/replica.sp``). The columns stay on VDD whole.
-     - ``benches/standby.sp`` with the switches as devices and VDDP and VDDT left free: VDDP
-       52.6 to 58.0 mV (tt) and 60.6 to 63.0 mV (ff_hot) settled in every window, PRE_N at VDD, every BL of the
-       all-0 copy printed, CI run of 0adc48c; rows ``standby_tt`` and ``standby_ff`` met. Each write
-       driver's pull-up current is not printed (``signoff/pending``, ``sleep_gating``).
+       (``cells/row_decoder.sp``, ``cells/replica.sp``). The columns stay on VDD whole. The
+       self-test's test mux on VDDP but for its clock gate and its TDONE, TFAIL and TADDR stages,
+       which stay on VDD with inputs from VDD and VDDT only (``scripts/bist_netlist.py
+       --split-supply`` stops on a VDD stage fed from VDDP); its outputs to the core reach only
+       the control's VDDP gates.
+     - ``benches/standby.sp`` with the switches as devices and VDDP and VDDT left free (each copy
+       with its own test mux on its VDDP): VDDP 46.6 to 51.2 mV (tt) and 53.1 to 55.1 mV (ff_hot)
+       settled in every window, PRE_N at VDD, every BL of the all-0 copy printed, and the largest
+       of its 16 write drivers' pull-up currents, 23.4 pA (tt) and 8.81 nA (ff_hot) in every
+       window; ``signoff sim`` runs of a9d4566; rows ``standby_tt`` and ``standby_ff`` met (72.3 nA,
+       12.66 uA).
    * - R15
      - Every wake, and power-up: GO, the WEN flop, the enable latch and the CEN latch come up as
        mismatch decides; GO = 1 writes a random word, EN = 1 with SLEEP falling in CLK high gives
@@ -227,12 +233,13 @@ whose part is not built yet says so, and that part stands in ``signoff/pending``
      - high
      - The controller (``rtl/plumram_bist_ctrl.sv``) on VDDT behind a header switched by TM
        (``cells/vddt_switch.sp``); its reset is VDDT_OK, TM and TM delayed past VDDT's slowest
-       ramp, released inside over two GCLK rises; its clock gated and its outputs isolated on
-       the always-on side while VDDT_OK = 0 (``rtl/plumram_testmux.sv``).
+       ramp, released inside over two GCLK rises; its clock gated and its outputs isolated
+       while VDDT_OK = 0 (``rtl/plumram_testmux.sv``: the clock gate and the outputs to the pins
+       on VDD, the isolation towards the core on VDDP).
      - ``benches/bist_power_up.sp`` (typed out by ``benches/gen_bist_power_up.py``): the
        controller as the flow routes it on its switch, every flop pulled towards 1 in one copy
        and 0 in the other while VDDT ramps; project rows ``bist_power_up`` (ss_hot, ff_hot) and
-       ``bist_power_up_tt``: 0 events at tt, ss_hot and ff_hot in the CI run of 1b6f64e (the planted fault gives 2 at tt). ``vddt_ok_margin`` (VDDT_OK after VDDT at 95%): 12.5 to 24.4 ns (VDDT_OK 17.6 to 31.3 ns after TM, VDDT at 95% after 4.8 to 6.9 ns), same run.
+       ``bist_power_up_tt``: 0 events at tt, ss_hot and ff_hot in the CI run of 1b6f64e (the planted fault gives 2 at tt). With the test mux on VDDP (each copy on the core's VDDP header, on): 0 events, ``bist_march_start`` 0 bits and ``vddt_ok_margin`` 12.46 ns at tt (``signoff sim`` on a9d4566; ss_hot and ff_hot not rerun). ``vddt_ok_margin`` (VDDT_OK after VDDT at 95%): 12.5 to 24.4 ns (VDDT_OK 17.6 to 31.3 ns after TM, VDDT at 95% after 4.8 to 6.9 ns), same run.
        ``bist_march_start`` (tt): the first March element's writes through the isolation. The
        Icarus reset test (``tb/reset_test.sv``, row ``bist_reset``) starts the controller with
        every flop unknown at each TM rise. Planted fault: the controller reset by TM

@@ -142,6 +142,13 @@ figure is its own elapsed time. The planted faults: the self-test's two caught; 
 did not apply to this change's netlists (their patches are rebased since, `signoff sim` of each at
 tt: write_read gave 24 and 32 bits wrong, so both are caught); GO's reset without PWR_OK not caught by wake_glitch_tt, a listed miss in
 `signoff/pending` (fault_go_reset). CI took 4,204 s of wall time (exit 2).
+
+The test mux's move to VDDP was run bench by bench with `signoff sim` (not a CI run; the table
+above stays the CI run's): on a9d4566, standby 72.3 nA at tt (492 s) and 12.66 uA at ff_hot
+(489 s), the self-test's line 1.57 nA and 0.259 uA against 6.3 nA and 1.02 uA, the largest write
+driver pull-up current 23.4 pA and 8.81 nA; write_read at tt 0 bits (240 s); bist_power_up at tt
+0 events, 0 March bits (539 s); on 327176b, sleep at tt t_wake 1 ns, 0 bits, 0 cells (723 s).
+The other corners and the other benches were not rerun on it.
 `benches/replica_tt.sp`, `benches/pin_timing.sp` and `benches/standby_pattern.sp` are design benches
 with no row, so `signoff run` does not run them.
 

@@ -22,7 +22,7 @@ estimated wire loads), **schematic** (hand-written netlists with estimated wire 
  CLK SLEEP CEN A[3:0] WEN D[15:0]                 TM TSTART WADIS
    |   |    |     |    |    |                      |    |     |
    |   |  +-v-----v----v----v----------------------v----v-----v--+
-   |   |  | plumram_bist: test mux and isolation (always on); March |--> TDONE TFAIL TADDR[3:0]
+   |   |  | plumram_bist: test mux and isolation (VDDP); March     |--> TDONE TFAIL TADDR[3:0]
    |   |  |  C- controller on VDDT, switched on only while TM = 1   |
    |   |  +--+-------------------------------------------------^--+
    |   |     | CEN_C WEN_C A_C D_C ADIS_C              GCLK, Q  |
@@ -130,9 +130,10 @@ sequence). Figures: the CI run of 0adc48c (benches sleep and read_access, whole 
 wake_glitch and sleep_entry, the read path as blocks with the two far columns extracted) unless
 named otherwise. Rails inside the macro: VDD always on (the cells, the columns' precharge, sense
 amplifiers with the Q latches and write drivers, the WL and WAZ drivers' last stages, the SLEEP
-controller, the self-test's test mux and isolation); VDDP, switched (the control with its flops
-and delay cells, the predecoders and row NAND3s, the replica's row NAND3); VDDT, on only while
-TM = 1 (the self-test controller).
+controller, the self-test's clock gate and its TDONE, TFAIL and TADDR stages); VDDP, switched (the
+control with its flops and delay cells, the predecoders and row NAND3s, the replica's row NAND3,
+the self-test's test mux and isolation towards the core); VDDT, on only while TM = 1 (the
+self-test controller).
 
 - **Entry.** SLEEP high starts a fixed delay of two slow-rise stages (at least 1 ns at ss_hot,
   longer than CLK to the cycle's start), from SLEEP alone; then, once no cycle runs, the
@@ -142,7 +143,7 @@ TM = 1 (the self-test controller).
   sleep_entry: 5.8 to 11.8 ns at ff_hot, tt and ss_hot). A cycle whose CLK rise came before SLEEP completes: SLEEP raised 0.1
   to 0.8 ns after a write's or a read's CLK rise, with CLK then stopped high, stopped low or
   running, loses no bit (row `sleep_entry`: 0 bits at tt, ss_hot and ff_hot).
-- **In SLEEP.** VDDP settles at 52.6 to 58.0 mV at tt and 60.6 to 63.0 mV at ff_hot (standby deck, every window); nothing inside toggles
+- **In SLEEP.** VDDP settles at 46.6 to 51.2 mV at tt and 53.1 to 55.1 mV at ff_hot (standby deck, every window, with the test mux on it; `signoff sim` runs of a9d4566); nothing inside toggles
   whatever CLK does; Q holds the last read word.
 - **Exit.** SLEEP low turns the header on two gates later; PWR_OK rises once VDDP has passed a
   level detector (PWR_OK 0.39 to 0.82 ns after SLEEP falls, VDDP at 95% 0.30 to 0.50 ns after, bench wake_glitch);
@@ -151,9 +152,13 @@ TM = 1 (the self-test controller).
   any state those flops and latches come up in (row `wake_glitch`: 0 edges at all five corners, four wakes each). The first access's
   CLK rise may come **t_wake = 1 ns** after SLEEP falls (row `t_wake`; the sleep deck's release
   distances 2, 1, 0.5 and 0.25 ns: 1 ns at tt, ss_hot, ss_cold and fs_hot, 0.5 ns at ff_hot).
+  With the pins through the self-test's test mux on VDDP, so each wake ramps the mux as well: 1 ns
+  at tt, every word and cell right (`signoff sim signoff/plumram.toml sleep --corner tt` on
+  327176b; the other four corners not rerun).
 - **Wake current.** VDD's peak current while VDDP ramps: 7.0 to 16.9 mA over the five corners (the sleep deck's wakes) (the plan's aim is 10 mA at
   ff_hot: 16.9 mA, **over the aim**). One round trip from the deepest state (entry, VDDP and the
-  bitlines recharged) draws 3.4 to 6.7 pC (4.7 pC at tt). Against the leakage the switch saves (the macro with the periphery powered,
+  bitlines recharged) draws 3.4 to 6.7 pC (4.7 pC at tt). With the test mux on VDDP (the run of
+  327176b at tt): peak 12.9 mA and 4.98 pC a round trip at tt. Against the leakage the switch saves (the macro with the periphery powered,
   94.3 nA and 15.92 uA in the CI run of 1b6f64e, less 77.5 nA and 13.44 uA here: 16.8 nA and
   2.48 uA), a SLEEP shorter than about 280 us at tt or 2.7 us at ff_hot saves no charge.
 - **Power-up.** Power-up runs as a wake: a power-on delay holds the entry latch set and PWR_OK
@@ -172,25 +177,31 @@ Standby, SLEEP = 1, the worst of four stored patterns (16, 15, 10 and 8 zeros in
 which hold the worst count at both corners: `doc/standby_pattern.md`) and of three clock cases
 (CLK stopped high, running at 100 MHz, stopped low), with the periphery's rail VDDP switched off
 and left free, and the self-test beside the core at TM = 0 as built: its controller as the flow
-routes it on VDDT, switched off, and its test mux, isolation and switch on the always-on supply
-(rows `standby_tt` at most 200 nA, `standby_ff` at most 20 uA). Extracted; CI run of 0adc48c
-(bench standby; the self-test's own current is its figure i_bist_*_na). Printed settled in every
-window (design review R14): VDDP 52.6 to 58.0 mV at tt and 60.6 to 63.0 mV at ff_hot, VDDT 7.3
-and 4.5 mV, PRE_N at VDD (its lowest 1.1997 V and 1.3196 V), the all-0 copy's bitlines at 1.5 and
-3.1 mV. The columns' line is 16 times one column's current at the worst count (one-column deck,
-`make standby-pattern`, run before this change; the columns did not change); the always-on
-periphery's is the core's figure less the columns'.
+routes it on VDDT, switched off, its test mux and isolation on the core's VDDP, and its clock
+gate, its TDONE, TFAIL and TADDR stages and its switch on the always-on supply (rows `standby_tt`
+at most 200 nA, `standby_ff` at most 20 uA). Extracted; `signoff sim signoff/plumram.toml standby`
+at tt and at ff_hot on a9d4566 (the self-test's own current is its figure i_bist_*_na; each copy
+of the macro in the deck has its own test mux on its own VDDP). Printed settled in every window
+(design review R14): VDDP 46.6 to 51.2 mV at tt and 53.1 to 55.1 mV at ff_hot, VDDT 9.7 and 4.6
+mV, PRE_N at VDD (its lowest 1.1997 V and 1.3197 V), the all-0 copy's bitlines at 1.5 and 3.1 mV,
+and the largest of its 16 write drivers' pull-up currents (the xpu1 pair's channel current, both
+stacks held off) 23.4 pA at tt and 8.81 nA at ff_hot, the same in the three clock cases. The
+columns' line is 16 times one column's current at the worst count (one-column deck,
+`make standby-pattern`, run before the periphery's rail; the columns did not change since); the
+always-on periphery's is the core's figure less the columns'.
 
 | line | tt, 1.2 V, 27 C | ff, 1.32 V, 125 C |
 |---|---|---|
 | 16 columns (cells, precharge, sense amp, write driver) | 50.1 nA (10 zeros a column) | 9.44 uA (15 zeros) |
-| always-on periphery: WL and WAZ last stages and their headers, PRE_N, WE, SAE and GCLK last stages, SLEEP controller, the VDDP header off (VDDP's logic unpowered) | 21.0 nA | 2.98 uA |
-| self-test at TM = 0: test mux, isolation, VDDT switch (controller unpowered) | 6.3 nA | 1.02 uA |
-| **macro** | **77.5 nA** (10 zeros, CLK running) | **13.44 uA** (15 zeros, CLK stopped high) |
+| always-on periphery: WL and WAZ last stages and their headers, PRE_N, WE, SAE and GCLK last stages, SLEEP controller, the VDDP header off (VDDP's logic and the test mux unpowered) | 20.6 nA | 2.96 uA |
+| self-test at TM = 0: the clock gate and TDONE, TFAIL, TADDR stages, VDDT switch (controller unpowered); the test mux's other 31 cells are on VDDP, in the line above | 1.57 nA (1.32 with CLK stopped) | 0.259 uA |
+| **macro** | **72.3 nA** (10 zeros, CLK running) | **12.66 uA** (15 zeros, CLK stopped high) |
 
-Revision 3's aims for this step, 60 nA at tt and 11 uA at ff_hot, are **not met**
-(`signoff/pending`, standby_aim): the columns' line waits for the cells' lifted ground (VSSA),
-and the test mux is still on VDD. Before the periphery's rail (CI run of 1b6f64e) the periphery
+The self-test's line was 6.3 nA and 1.02 uA with the whole test mux on VDD (CI run of 0adc48c);
+of its 1.32 nA and 0.259 uA now, the mux's seven VDD stages draw 0.91 nA and 0.166 uA (the deck's
+other copies' muxes, on supplies of their own). Revision 3's aims for this step, 60 nA at tt and
+11 uA at ff_hot, are **not met** (`signoff/pending`, standby_aim): the columns' line waits for the
+cells' lifted ground (VSSA). Before the periphery's rail (CI run of 1b6f64e) the periphery
 leaked 37.9 nA and 5.46 uA at full supply and the macro 94.3 nA and 15.92 uA. With CLK running in
 SLEEP the clock's edges reach the first gates of the unpowered control (their inputs), 4.6 nA more
 at tt.

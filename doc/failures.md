@@ -850,3 +850,18 @@ signoff/plumram.toml` or a work deck on plumram_core at the corner named.
   powered up long before the deck); power-up itself stays wake_glitch's case, which starts from
   0 V. Runs on the fixed decks: checkerboard at tt 0 errors, 0 flips, 0 cell_errors (1,124 s on a loaded machine; `signoff sim` on 97b6b0c); standby at tt 77.5274 nA, the same
   figure as without the .ic (549 s).
+
+## The test mux on the periphery's rail VDDP (architecture Revision 3)
+
+Runs of `signoff sim signoff/plumram.toml BENCH --corner C` on a9d4566 and 327176b.
+
+### The sleep deck's test mux had a pin too few
+
+- Run: sleep at tt on a9d4566: ngspice stopped at once, "Too few parameters for subcircuit type
+  plumram_testmux (instance: xxmux)"; no figure, the rows failed.
+- Cause: the deck's generator gave the mux 13 pins for the controller's side; it has 14 (CEN_T,
+  WEN_T, ADIS_T, A_T0..3, D_T, TDONE_T, TFAIL_T, TADDR_T0..3).
+- Fix: 14 (327176b), and a test that holds every deck's mux and self-test instance to its
+  subcircuit's port count (tests/test_testmux_split.py). The rerun at tt: t_wake 1 ns, 0 bits
+  wrong, 0 cells lost, precharge off in every SLEEP window.
+
