@@ -147,8 +147,11 @@ The test mux's move to VDDP was run bench by bench with `signoff sim` (not a CI 
 above stays the CI run's): on a9d4566, standby 72.3 nA at tt (492 s) and 12.66 uA at ff_hot
 (489 s), the self-test's line 1.57 nA and 0.259 uA against 6.3 nA and 1.02 uA, the largest write
 driver pull-up current 23.4 pA and 8.81 nA; write_read at tt 0 bits (240 s); bist_power_up at tt
-0 events, 0 March bits (539 s); on 327176b, sleep at tt t_wake 1 ns, 0 bits, 0 cells (723 s).
-The other corners and the other benches were not rerun on it.
+0 events, 0 March bits (539 s); on 327176b, sleep at tt t_wake 1 ns, 0 bits, 0 cells (723 s);
+on 3fe1c0c, two decks whose only change is VDDP's node, now the core's port: read_access at tt
+2.1207 ns, VDDP 30.1 mV below VDD at the far reads (360 s), and wake_glitch at tt 0 glitch edges,
+0 bits, 3 power-up edges (power_up_glitch, pending, as before; 575 s). The other corners and the
+other benches were not rerun on it.
 `benches/replica_tt.sp`, `benches/pin_timing.sp` and `benches/standby_pattern.sp` are design benches
 with no row, so `signoff run` does not run them.
 
