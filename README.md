@@ -150,7 +150,9 @@ driver pull-up current 23.4 pA and 8.81 nA; write_read at tt 0 bits (240 s); bis
 0 events, 0 March bits (539 s); on 327176b, sleep at tt t_wake 1 ns, 0 bits, 0 cells (723 s);
 on 3fe1c0c, two decks whose only change is VDDP's node, now the core's port: read_access at tt
 2.1207 ns, VDDP 30.1 mV below VDD at the far reads (360 s), and wake_glitch at tt 0 glitch edges,
-0 bits, 3 power-up edges (power_up_glitch, pending, as before; 575 s). The other corners and the
+0 bits, 3 power-up edges (power_up_glitch, pending, as before; 575 s); on db29e69, sleep_entry at
+tt 0 bits (325 s) and active_current at tt 0.3841 mA (330 s; its deck drives the core without the
+test mux, as before). The other corners and the
 other benches were not rerun on it.
 `benches/replica_tt.sp`, `benches/pin_timing.sp` and `benches/standby_pattern.sp` are design benches
 with no row, so `signoff run` does not run them.
