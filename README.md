@@ -21,8 +21,9 @@ screen in synthesizable SystemVerilog (`rtl/plumram_bist_ctrl.sv`), its bench ar
 its reset test in Icarus (`tb/`), and its route through the kit's OpenROAD flow (`flow/`).
 Architecture Revision 3 is two parts in: the self-test controller sits on its own rail VDDT,
 switched on only while TM = 1 (`cells/vddt_switch.sp`), behind a test mux and isolation of kit
-cells on the always-on rail (`rtl/plumram_testmux.sv`); and the periphery (control, predecoders and
-row NAND3s, the replica's row NAND3) sits on VDDP behind one header (`cells/vddp_switch.sp`) that
+cells (`rtl/plumram_testmux.sv`); and the periphery (control, predecoders and
+row NAND3s, the replica's row NAND3, and the test mux but for its clock gate and its TDONE, TFAIL
+and TADDR stages, which stay on VDD) sits on VDDP behind one header (`cells/vddp_switch.sp`) that
 the always-on SLEEP controller (`cells/sleep_ctrl.sp`) turns off after a fixed delay and an idle
 cycle, and on again at once when SLEEP falls, holding the flops and latches reset and the row
 lines, PRE_N, WE, SAE and GCLK clamped until VDDP has ramped. The cells' lifted ground (VSSA) is not
@@ -35,7 +36,7 @@ built yet. The user guide is `doc/datasheet.md`; what is still open stands in `s
    |   |    |      |         |     |                   |    |     |
    |   |  +-v------v---------v-----v-------------------v----v-----v--+
    |   |  | plumram_bist (cells/plumram_bist.sp): test mux, isolation |--> TDONE TFAIL TADDR
-   |   |  |  (VDD); March C- controller on VDDT, switched by TM      |
+   |   |  |  (VDDP); March C- controller on VDDT, switched by TM     |
    |   |  +--+---------------------------------------------^---------+
    |   |     | CEN_C WEN_C A_C D_C ADIS_C            GCLK, Q
  +-v---v-----v------------------------------------------+-------+   +------------------------+
@@ -61,7 +62,8 @@ Blocks, one file each in `cells/`: `wacell`, `precharge`, `sense_amp`, `write_dr
 `plumram_core` are regular arrays typed out by `cells/gen_core.py`. The self-test is
 `cells/plumram_bist.sp`: its VDDT switch (`cells/vddt_switch.sp`), its test mux and isolation
 (`rtl/plumram_testmux.sv`, kit cells; `cells/plumram_testmux.sp` typed out by
-`scripts/bist_netlist.py`) and its controller (`rtl/plumram_bist_ctrl.sv`) as the flow routes it
+`scripts/bist_netlist.py --split-supply`, on the core's VDDP but for the stages that drive the
+always-on side) and its controller (`rtl/plumram_bist_ctrl.sv`) as the flow routes it
 (`cells/plumram_bist_ctrl_routed.sp`, typed out by `scripts/bist_netlist.py` from the flow's
 final netlist; the flow bench fails while it differs from the flow's own, row
 `bist_routed_netlist`). `rtl/plumram_bist.sv` joins the controller and the mux for Icarus. Ports and the cycle's timing contract: `doc/blocks.md`.
@@ -140,6 +142,18 @@ figure is its own elapsed time. The planted faults: the self-test's two caught; 
 did not apply to this change's netlists (their patches are rebased since, `signoff sim` of each at
 tt: write_read gave 24 and 32 bits wrong, so both are caught); GO's reset without PWR_OK not caught by wake_glitch_tt, a listed miss in
 `signoff/pending` (fault_go_reset). CI took 4,204 s of wall time (exit 2).
+
+The test mux's move to VDDP was run bench by bench with `signoff sim` (not a CI run; the table
+above stays the CI run's): on a9d4566, standby 72.3 nA at tt (492 s) and 12.66 uA at ff_hot
+(489 s), the self-test's line 1.57 nA and 0.259 uA against 6.3 nA and 1.02 uA, the largest write
+driver pull-up current 23.4 pA and 8.81 nA; write_read at tt 0 bits (240 s); bist_power_up at tt
+0 events, 0 March bits (539 s); on 327176b, sleep at tt t_wake 1 ns, 0 bits, 0 cells (723 s);
+on 3fe1c0c, two decks whose only change is VDDP's node, now the core's port: read_access at tt
+2.1207 ns, VDDP 30.1 mV below VDD at the far reads (360 s), and wake_glitch at tt 0 glitch edges,
+0 bits, 3 power-up edges (power_up_glitch, pending, as before; 575 s); on db29e69, sleep_entry at
+tt 0 bits (325 s) and active_current at tt 0.3841 mA (330 s; its deck drives the core without the
+test mux, as before). The other corners and the
+other benches were not rerun on it.
 `benches/replica_tt.sp`, `benches/pin_timing.sp` and `benches/standby_pattern.sp` are design benches
 with no row, so `signoff run` does not run them.
 
