@@ -166,7 +166,8 @@ whose part is not built yet says so, and that part stands in ``signoff/pending``
        80 mV at ss_cold, under the 0.3 VDD aim.
      - ``read_margin`` row: 299.7 mV mean - 3 sigma of 30 samples at ss_hot, the lower of its two
        corners, in the CI run of 85a2ae0 (433 mV at ss_cold in ``signoff sim signoff/plumram.toml
-       read_margin --corner ss_cold``); 380.5 mV at sf, -40 C, 1.08 V in the crossings. The
+       read_margin --corner ss_cold``); 362.0 mV at sf, -40 C, 1.08 V in the crossings (1509d12,
+       2026-12-26; 380.5 mV on 1c9f5a2, before Revision 3's second part). The
        replica's bitline wire equals the extracted bitline's within 5%
        (``tests/test_bench_copies.py``, on ``make extract``). Read access with the extracted column:
        1.64 to 3.38 ns over the five corners (target 4.0).

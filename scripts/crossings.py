@@ -34,6 +34,7 @@ BENCHES = {
     "control_tt": ("control", 800),
     "replica_tt": ("replica", 25),
     "read_margin": ("sense amp with replica", 35),
+    "bist_power_up": ("self-test controller on VDDT", 500),
 }
 MISMATCH = {("read_margin", "sf_cold_lv"): 950}  # architecture Revision 2's mismatch run
 CALL_TIMEOUT_S = 3 * 3600

@@ -8,9 +8,9 @@ leave out (`signoff/pending`: crossings). Schematic netlists with estimated wire
 `make crossings` runs every bench at every crossing; `make crossings BENCHES="control_tt replica_tt"
 CORNERS="sf_cold_lv"` runs a subset and replaces only those rows below. It calls
 `scripts/crossings.py`, which runs `signoff sim -j 1 signoff/crossings.toml BENCH --corner CROSSING`
-for each pair, at most three at once (one ngspice thread each, one folder each under
-`build/crossings/`, signoff's fixed seeds), longest first. `signoff/crossings.toml` includes
-nothing locked: its corners are the crossings and its rows repeat the limits of the macro's rows.
+for each pair, at most three at once (`-j`, 1 to 3; the Makefile passes 3; one ngspice thread
+each, one folder each under `build/crossings/`, signoff's fixed seeds), longest first.
+`signoff/crossings.toml` includes nothing locked: its corners are the crossings and its rows repeat the limits of the macro's rows.
 A run is met only when signoff exits 0 and every row it printed is met; a miss, an ngspice error or
 a run that printed no row verdict is recorded as such, and the target exits 1 after writing all
 results.
@@ -41,9 +41,16 @@ Passives as in the locked file: ss at wcs, ff at bcs, the others typical.
 | control | control_tt | errors = 0 (control_tt) | the control's only bench; the longest here |
 | replica | replica_tt | no macro row: t_rdet_ps and t_rdet2_ps printed (RDET rises in the read-0 and the read-1 cycle), bl_read0_frac <= 0.5, bl_read1_frac >= 0.5 (BL on the right side of the VDD/2 sense threshold at RDET) | the replica's only bench |
 | sense amp with replica | read_margin | margin_mv >= 150 mV: mean - 3 sigma of 30 samples at sf_cold_lv, the nominal sample elsewhere (read_margin) | architecture Revision 2 asks for mismatch at sf, -40 C, 1.08 V |
+| self-test controller on VDDT | bist_power_up | power_up_errors = 0 (rows bist_power_up, bist_power_up_tt), march_errors = 0 (bist_march_start, locked at tt only), vddt_ok_margin_ns >= 0 (vddt_ok_margin) | the controller's only transistor bench (architecture Revision 3, first part); about 500 CPU-s a corner |
 
 Not run here: the whole-macro decks (write_read, checkerboard, read_access, sleep, standby,
-active_current, weak_write).
+active_current, weak_write, wake_glitch, sleep_entry).
+
+What the block benches hold at Revision 3's new ports: control_tt ties PWR_OK and VDDP to the
+control's supply and HLD to VSS; decoder_tt, replica_tt and read_margin tie VDDP to VDD and HLD to
+VSS. They judge the blocks awake on a powered VDDP. The HLD clamps, the PWR_OK resets and VDDP
+switched off are not exercised by any run here; wake_glitch and sleep_entry (whole macro, locked
+corners only) are the decks that do.
 
 ## Runs recorded here
 
@@ -65,29 +72,80 @@ active_current, weak_write).
   KLU, TMAX 0.1 ns in run 1 and the enable latch's EN held high in the operating point): its rows
   replace the earlier control_tt rows. sf_cold_lv now runs (it had no operating point without KLU)
   and ff_cold_hv now ends in 750 s (it had timed out at 30 minutes in run 2).
+- Revision 3 (second part) rerun, on 1509d12 (cells and benches clean; cells/control.sp,
+  row_decoder.sp, replica.sp and the three benches as committed in 0f3efcd), at most two ngspice
+  runs at once (`SIGNOFF=signoff python3 scripts/crossings.py -j 2 --benches "control_tt
+  decoder_tt replica_tt"`, 2026-12-25 23:45 to 2026-12-26 00:26 UTC, exit 1: 15 of 21 met, the six
+  misses all control_tt); then `--benches bist_power_up` at the seven crossings, its first run
+  there (00:26 to 01:01 UTC, exit 0: 7 of 7 met); then `-j 1 --benches read_margin` at the six
+  nominal crossings (01:01 to 01:02 UTC, exit 0: 6 of 6 met) and at sf_cold_lv with mismatch
+  (01:04 to 01:11 UTC, exit 0: met, 362.0 mV mean - 3 sigma of 30 samples, against
+  380.5 mV on 1c9f5a2). Their rows replace the earlier ones for these benches.
+- Still from before Revision 3's second part (not rerun): read_snm, hold_drv, write1 and
+  column_rw (the cell and column, unchanged by it; 43dd80d and before, as their sections say).
 
 ## Misses
 
-All in control_tt; every other block met its row at every crossing.
+All in control_tt, on 1509d12 (the control of 0f3efcd, Revision 3's second part), 2026-12-25
+23:45 to 2026-12-26 00:15 UTC; every other bench run here met its rows at every crossing. The
+figures in brackets are the run on 78d4157 (Revision 2's control, 2026-12-24 23:40 UTC).
 
-| crossing | what control_tt printed | cause | block failure? |
-|---|---|---|---|
-| sf_cold_lv | FAIL SAE width 1.026 ns (bench: 0.2 to 1 ns); FAIL WLEN not ended right after SAE: t_sae_wl_off_ns = 0.318 (bench: 0.3 ns); errors = 2 | SAE falls two sd3 delay cells after FIRED (doc/blocks.md, cycle step 5); the delay cells are slowest at 125 C and at sf -40 C | timing bounds of the bench missed by 3% and 6%; the read itself is not judged wrong. Before KLU this crossing had no operating point |
-| fs_cold_lv | FAIL WLEN not ended right after SAE: t_sae_wl_off_ns = 0.304 against the bench's 0.3 ns; errors = 1 | WLEN ends 3.6 ps late at slow pMOS, -40 C, 1.08 V | timing bound of the bench missed by 1%; the read itself is not judged wrong |
-| ff_hot_lv | FAIL SAE width 1.037 ns; FAIL control leakage in SLEEP 3,748 nA (bench: 40 nA); errors = 2 | SAE as sf_cold_lv. The 40 nA is the tt 27 C budget share (benches/control_tt.sp, its comment above the check), applied at every corner | SAE width: a bench bound missed at every 125 C crossing and at sf_cold_lv; it is for the control's owner to say whether 1 ns is the contract (then the chain is mended) or a tt figure. Leakage: not a block failure against the specification, whose hot limit is the macro's 20 uA at ff_hot |
-| ss_hot_hv | FAIL SAE width 1.019 ns; FAIL control leakage 169 nA; errors = 2 | as ff_hot_lv | as ff_hot_lv |
-| tt_hot | FAIL SAE width 1.025 ns; FAIL control leakage 834 nA; errors = 2 | as ff_hot_lv | as ff_hot_lv |
-| ff_cold_hv | FAIL control leakage in SLEEP 62 nA (bench: 40 nA); errors = 1; SAE 0.612 ns wide | the 27 C share applied at ff, -40 C, 1.32 V | as ff_hot_lv's leakage. Before KLU run 2 had not ended in the bench's 30 minutes; with KLU the whole bench takes 750 s |
+| crossing | what control_tt printed | errors |
+|---|---|---|
+| fs_cold_lv | FAIL SAE width 1.072 ns (0.993, met) against the bench's 0.2 to 1 ns; FAIL WLEN not ended right after SAE: t_sae_wl_off_ns = 0.311 (0.304) against 0.3 ns | 2 (1) |
+| sf_cold_lv | FAIL SAE width 1.096 ns (1.026); FAIL WLEN end 0.328 ns (0.318) | 2 (2) |
+| ff_hot_lv | FAIL SAE width 1.096 ns (1.037); FAIL control leakage in SLEEP 3,809 nA (3,748) against the bench's 40 nA | 2 (2) |
+| ss_hot_hv | FAIL SAE width 1.085 ns (1.019); FAIL leakage 172 nA (169) | 2 (2) |
+| tt_hot | FAIL SAE width 1.089 ns (1.025); FAIL leakage 849 nA (834) | 2 (2) |
+| ff_cold_hv | FAIL leakage 63.7 nA (62.3); SAE 0.651 ns wide (0.612), WLEN end 0.164 ns | 1 (1) |
+| tt_cold | met: SAE 0.877 ns wide (0.818), WLEN end 0.244 ns, leakage 7.4 nA | 0 (0) |
+
+Causes, and what would mend each (none mended here: each is in cells/control.sp, which this work
+does not change, or is a bound of the bench, which it does not ease):
+
+- SAE width. SAE falls two sd3 delay cells after FIRED (doc/blocks.md, cycle step 5); the delay
+  cells are slowest at 125 C and at sf and fs -40 C 1.08 V. Revision 3 made it 39 to 79 ps wider
+  at every crossing, so fs_cold_lv now misses too. Its SAE stage is now a NAND3 of own devices
+  whose pMOS are 1.12 um each, where the kit nand2_2 it replaced had 2.24 um (ng = 2) per input,
+  and whose nMOS are 2.2 um (ng = 2) where the nand2_2 had 1.44 um: SAE follows RDET 4 to 9 ps
+  sooner (t_rdet_sae_ns) and falls later. (SAE also rises 15 to 34 ps earlier after the CLK, most
+  of it from a cycle start 9 to 22 ps faster, t_clk_wlen_ns.) The work copy below gives fdl_n's pMOS (xsap2) the
+  nand2_2's 2.24 um: 1.048 ns at sf_cold_lv and 1.055 ns at ff_hot_lv, still over 1 ns. A
+  circuit mend for the control's owner: xsap2 at 2.24 um (ng = 2) and a shorter SAE delay (one
+  sd3 and one sd1 in place of two sd3, not simulated here), checked against read_margin and the
+  sense amp's resolve time at ss_cold;
+  or the specification's owner states that 1 ns is a tt bound and the bench bounds it per
+  corner with the reason. No bit is read in this bench, and no reason stands beside its 1 ns
+  bound; the read cycle still ends in time (t_clk_done_read_ns 3.0 to 5.3 ns, 9 ns allowed).
+- WLEN end. WLEN falls 0.311 and 0.328 ns after SAE rises at fs and sf -40 C 1.08 V (bound 0.3):
+  7 to 10 ps more than on Revision 2, as SAE follows RDET sooner (the NAND3's wider nMOS) while
+  WLEN ends through the same FIRED path.
+  A circuit mend would be one gate less from FIRED to WLEN, or the bound set from the BL
+  discharge it protects; for the control's owner.
+- Leakage. The bench's run 2 holds SLEEP high with VDDP tied to the control's supply and HLD at
+  VSS, so i_leak_na is the whole control on a powered VDDP. In Revision 3 sleep_ctrl switches
+  VDDP off and raises HLD after SLEEP, and the macro's standby (the locked standby deck, whole
+  macro) judges that state: the always-on periphery drew 21.0 nA at tt and 2.98 uA at ff_hot in
+  the CI run of 0adc48c (`signoff/pending`: standby_aim). The 40 nA is Revision 2's tt 27 C
+  budget share (the comment above the check), applied at every corner. Not a block failure
+  against the specification's limits; the bench's run 2 no longer describes the macro's standby
+  state. Mending it (run 2 with VDDP off and HLD high) changes the bench of the locked row
+  control_tt and is left to its owner.
 
 Figures met but close or worth a look (from the sections below):
 
-- replica_tt: the read-0 bitline at RDET is 0.35 to 0.39 VDD at -40 C and 0.45 to 0.47 VDD at
-  125 C (row here: at most 0.5). SAE comes two gates later, so at SAE it is lower: 175 mV
-  (0.16 VDD) at ss_hot in read_margin's nominal sample (doc/failures.md).
-- read_margin (nominal): 229.3 mV at ff_hot_lv and 265.6 mV at tt_hot, the least (limit 150).
-- read_snm: 95.2 mV at ff_hot_lv (mean - 3 sigma; limit 60).
+- replica_tt: RDET rises 9 to 14 ps later than on 1c9f5a2 (its copy of the rows' WL header now in
+  series); the read-0 bitline at RDET is 0.35 to 0.40 VDD at -40 C and 0.46 to 0.47 VDD at 125 C
+  (row here: at most 0.5).
+- read_margin (1509d12): 219.6 mV at ff_hot_lv (229.3 on 1c9f5a2) and 254.5 mV at tt_hot
+  (265.6), the least of the nominal crossings (limit 150); every crossing's nominal sample lost
+  7.7 to 13.5 mV against 1c9f5a2, and the mismatch run at sf_cold_lv 18.5 mV (362.0 mV mean - 3 sigma).
+- bist_power_up: VDDT_OK rises 7.8 ns after VDDT reaches 95% at ff_cold_hv and 8.7 ns at tt_cold,
+  the least (the CI run of 1b6f64e at tt, ss_hot and ff_hot: 12.5 to 24.4 ns); VDDT 69 to 90 mV under VDD at the
+  March's edges.
+- read_snm: 95.2 mV at ff_hot_lv (mean - 3 sigma; limit 60; 43dd80d).
 - write1: the nominal overdrive is 245 mV at fs_cold_lv; at the 125 C crossings and ff_cold_hv
-  it is 640 mV, the end of the bench's search (the write completes at VDD - 0.64 V).
+  it is 640 mV, the end of the bench's search (the write completes at VDD - 0.64 V; 43dd80d).
 
 ## Diagnosis (work copy, not a row)
 
@@ -99,14 +157,28 @@ point; a nodeset did not move it), which at ff_cold_hv made EN glitch at the fir
 changes 46 ps apart, en_clk_max_mv = 1,320) in a run stopped before its end; the deck now holds
 EN high in the operating point by .ic, and the rows above are from that deck.
 
+SAE's pull-up in Revision 3 (2026-12-26, 1509d12): the control_tt runs' `run.sp` and `cells.spice`
+at sf_cold_lv and ff_hot_lv copied to `build/crossings/diag/sae_p2u24_CROSSING/`, fdl_n's pMOS in
+the SAE NAND3 (xsap2) changed from 1.12 um (ng = 1) to 2.24 um (ng = 2), the nand2_2's, and the
+deck cut after run 1 (the cycle run; no standby run), run by `ngspice -b run.sp` with the
+`.spiceinit` that signoff wrote for the crossings runs (one run at a time). SAE width 1.048 ns at
+sf_cold_lv (1.096 with 1.12 um, 1.026 on Revision 2's nand2_2) and 1.055 ns at ff_hot_lv (1.096
+and 1.037); SAE rose 2 ps later after the CLK, and WLEN still ended 0.326 ns after it at
+sf_cold_lv. So the narrower pull-up
+is about 48 ps of the 70 ps growth at sf_cold_lv and 41 of 59 at ff_hot_lv; the rest is
+elsewhere (no run here isolates it).
+
 ## Run times
 
-ngspice CPU seconds of one crossing (the runs' `rusage`), from the sections below: control_tt
-610 to 750 s with KLU (797 to 912 s before it); read_margin 19 to 49 s a nominal crossing and
-1,567 s for the 30 samples at sf_cold_lv; replica_tt 11 to 16 s; decoder_tt 261 to 348 s;
-column_rw 76 to 91 s; write1 11 to 41 s; hold_drv 38 to 43 s and read_snm 6 to 8 s for 30
-samples. The whole first run took 69 minutes of wall time on 3 cores; `make crossings
-BENCHES=control_tt` takes about 25.
+ngspice CPU seconds of one crossing (the runs' `rusage`), from the sections below. Revision 3's
+netlists (1509d12, two runs at once beside other work on the 8 cores): control_tt 433 to 523 s;
+decoder_tt 208 to 238 s; replica_tt 9 to 13 s; bist_power_up 465 to 595 s; read_margin 12 to
+15 s a nominal crossing and 399 s for the 30 samples and the nominal one at sf_cold_lv. Earlier netlists: control_tt 610 to 750 s with KLU on 78d4157
+(797 to 912 s before it); decoder_tt 261 to 348 s; 1,567 s for read_margin's 30 samples at
+sf_cold_lv (1c9f5a2); column_rw 76 to 91 s; write1 11 to 41 s; hold_drv 38 to 43 s and read_snm
+6 to 8 s for 30 samples. The whole first run took 69 minutes of wall time on 3 cores; the
+Revision 3 rerun of control_tt, decoder_tt and replica_tt took 41 minutes on 2, and
+bist_power_up 34 minutes on 2.
 
 <!-- crossings: results, written by scripts/crossings.py -->
 
@@ -120,58 +192,65 @@ Written by `make crossings`; each row's command, output and netlist state are in
 | fs_cold_lv | cell | hold_drv | met | cell_hold_drv: met on the schematic: 0.2187116 V (at most 0.6) at fs_cold_lv, 3sigma of 30 samples; 2 values from 0.16033 to 0.21871 | 38 | 47 | 2026-12-24 18:34 UTC |
 | fs_cold_lv | cell | write1 | met | cell_write1: met on the schematic: 245 mV (at least 100) at fs_cold_lv | 41 | 42 | 2026-12-24 18:33 UTC |
 | fs_cold_lv | column | column_rw | met | column: met on the schematic: 0 bits (at most 0) at fs_cold_lv | 80 | 81 | 2026-12-24 18:27 UTC |
-| fs_cold_lv | row decoder | decoder_tt | met | decoder: met on the schematic: 0 lines (at most 0) at fs_cold_lv | 314 | 315 | 2026-12-24 18:17 UTC |
-| fs_cold_lv | control | control_tt | MISSED (exit 1) | control: missed on the schematic: 1 checks (at most 0) at fs_cold_lv | 693 | 694 | 2026-12-24 23:40 UTC |
-| fs_cold_lv | replica | replica_tt | met | replica_rdet0: met on the schematic: 711.762 ps (at least 0) at fs_cold_lv<br>replica_rdet1: met on the schematic: 706.986 ps (at least 0) at fs_cold_lv<br>replica_bl0: met on the schematic: 0.348734 (at most 0.5) at fs_cold_lv<br>replica_bl1: met on the schematic: 1.02254 (at least 0.5) at fs_cold_lv | 13 | 14 | 2026-12-24 20:01 UTC |
-| fs_cold_lv | sense amp with replica | read_margin | met | sense_margin: met on the schematic: 395.482 mV (at least 150) at fs_cold_lv | 18 | 19 | 2026-12-24 20:00 UTC |
+| fs_cold_lv | row decoder | decoder_tt | met | decoder: met on the schematic: 0 lines (at most 0) at fs_cold_lv | 212 | 213 | 2026-12-26 00:10 UTC |
+| fs_cold_lv | control | control_tt | MISSED (exit 1) | control: missed on the schematic: 2 checks (at most 0) at fs_cold_lv | 464 | 464 | 2026-12-25 23:45 UTC |
+| fs_cold_lv | replica | replica_tt | met | replica_rdet0: met on the schematic: 724.735 ps (at least 0) at fs_cold_lv<br>replica_rdet1: met on the schematic: 719.655 ps (at least 0) at fs_cold_lv<br>replica_bl0: met on the schematic: 0.353411 (at most 0.5) at fs_cold_lv<br>replica_bl1: met on the schematic: 1.02244 (at least 0.5) at fs_cold_lv | 10 | 10 | 2026-12-26 00:25 UTC |
+| fs_cold_lv | sense amp with replica | read_margin | met | sense_margin: met on the schematic: 387.801 mV (at least 150) at fs_cold_lv | 14 | 15 | 2026-12-26 01:01 UTC |
+| fs_cold_lv | self-test controller on VDDT | bist_power_up | met | bist_power_up: met on the schematic: 0 events (at most 0) at fs_cold_lv<br>bist_march_start: met on the schematic: 0 bits (at most 0) at fs_cold_lv<br>vddt_ok_margin: met on the schematic: 10.8902 ns (at least 0) at fs_cold_lv | 566 | 567 | 2026-12-26 00:26 UTC |
 | sf_cold_lv | cell | read_snm | met | cell_read_snm: met on the schematic: 144.6783 mV (at least 60) at sf_cold_lv, 3sigma of 30 samples; 2 values from 144.68 to 193.2 | 7 | 14 | 2026-12-24 18:38 UTC |
 | sf_cold_lv | cell | hold_drv | met | cell_hold_drv: met on the schematic: 0.1588657 V (at most 0.6) at sf_cold_lv, 3sigma of 30 samples; 2 values from 0.0983 to 0.15887 | 40 | 48 | 2026-12-24 18:34 UTC |
 | sf_cold_lv | cell | write1 | met | cell_write1: met on the schematic: 415 mV (at least 100) at sf_cold_lv | 40 | 41 | 2026-12-24 18:33 UTC |
 | sf_cold_lv | column | column_rw | met | column: met on the schematic: 0 bits (at most 0) at sf_cold_lv | 82 | 83 | 2026-12-24 18:29 UTC |
-| sf_cold_lv | row decoder | decoder_tt | met | decoder: met on the schematic: 0 lines (at most 0) at sf_cold_lv | 313 | 314 | 2026-12-24 18:17 UTC |
-| sf_cold_lv | control | control_tt | MISSED (exit 1) | control: missed on the schematic: 2 checks (at most 0) at sf_cold_lv | 686 | 687 | 2026-12-24 23:40 UTC |
-| sf_cold_lv | replica | replica_tt | met | replica_rdet0: met on the schematic: 711.43 ps (at least 0) at sf_cold_lv<br>replica_rdet1: met on the schematic: 710.708 ps (at least 0) at sf_cold_lv<br>replica_bl0: met on the schematic: 0.393916 (at most 0.5) at sf_cold_lv<br>replica_bl1: met on the schematic: 1.03498 (at least 0.5) at sf_cold_lv | 14 | 15 | 2026-12-24 20:01 UTC |
-| sf_cold_lv | sense amp with replica | read_margin | met | sense_margin_mc: met on the schematic: 380.5418 mV (at least 150) at sf_cold_lv, 3sigma of 30 samples; 2 values from 380.54 to 427.67<br>sense_margin: met on the schematic: 404.496 mV (at least 150) at sf_cold_lv | 677 | 680 | 2026-12-24 20:00 UTC |
+| sf_cold_lv | row decoder | decoder_tt | met | decoder: met on the schematic: 0 lines (at most 0) at sf_cold_lv | 238 | 238 | 2026-12-26 00:13 UTC |
+| sf_cold_lv | control | control_tt | MISSED (exit 1) | control: missed on the schematic: 2 checks (at most 0) at sf_cold_lv | 451 | 452 | 2026-12-25 23:45 UTC |
+| sf_cold_lv | replica | replica_tt | met | replica_rdet0: met on the schematic: 722.721 ps (at least 0) at sf_cold_lv<br>replica_rdet1: met on the schematic: 721.757 ps (at least 0) at sf_cold_lv<br>replica_bl0: met on the schematic: 0.397554 (at most 0.5) at sf_cold_lv<br>replica_bl1: met on the schematic: 1.03494 (at least 0.5) at sf_cold_lv | 10 | 11 | 2026-12-26 00:25 UTC |
+| sf_cold_lv | sense amp with replica | read_margin | met | sense_margin_mc: met on the schematic: 362.0025 mV (at least 150) at sf_cold_lv, 3sigma of 30 samples; 2 values from 362 to 428.37<br>sense_margin: met on the schematic: 393.315 mV (at least 150) at sf_cold_lv | 399 | 400 | 2026-12-26 01:04 UTC |
+| sf_cold_lv | self-test controller on VDDT | bist_power_up | met | bist_power_up: met on the schematic: 0 events (at most 0) at sf_cold_lv<br>bist_march_start: met on the schematic: 0 bits (at most 0) at sf_cold_lv<br>vddt_ok_margin: met on the schematic: 9.38763 ns (at least 0) at sf_cold_lv | 595 | 596 | 2026-12-26 00:26 UTC |
 | ff_hot_lv | cell | read_snm | met | cell_read_snm: met on the schematic: 95.20527 mV (at least 60) at ff_hot_lv, 3sigma of 30 samples; 2 values from 95.205 to 135.87 | 8 | 14 | 2026-12-24 18:38 UTC |
 | ff_hot_lv | cell | hold_drv | met | cell_hold_drv: met on the schematic: 0.2384723 V (at most 0.6) at ff_hot_lv, 3sigma of 30 samples; 2 values from 0.17916 to 0.23847 | 41 | 49 | 2026-12-24 18:34 UTC |
 | ff_hot_lv | cell | write1 | met | cell_write1: met on the schematic: 640 mV (at least 100) at ff_hot_lv | 11 | 12 | 2026-12-24 18:33 UTC |
 | ff_hot_lv | column | column_rw | met | column: met on the schematic: 0 bits (at most 0) at ff_hot_lv | 78 | 79 | 2026-12-24 18:30 UTC |
-| ff_hot_lv | row decoder | decoder_tt | met | decoder: met on the schematic: 0 lines (at most 0) at ff_hot_lv | 261 | 262 | 2026-12-24 18:20 UTC |
-| ff_hot_lv | control | control_tt | MISSED (exit 1) | control: missed on the schematic: 2 checks (at most 0) at ff_hot_lv | 610 | 611 | 2026-12-24 23:40 UTC |
-| ff_hot_lv | replica | replica_tt | met | replica_rdet0: met on the schematic: 758.755 ps (at least 0) at ff_hot_lv<br>replica_rdet1: met on the schematic: 758.274 ps (at least 0) at ff_hot_lv<br>replica_bl0: met on the schematic: 0.452351 (at most 0.5) at ff_hot_lv<br>replica_bl1: met on the schematic: 1.02547 (at least 0.5) at ff_hot_lv | 13 | 14 | 2026-12-24 20:01 UTC |
-| ff_hot_lv | sense amp with replica | read_margin | met | sense_margin: met on the schematic: 229.317 mV (at least 150) at ff_hot_lv | 21 | 23 | 2026-12-24 20:00 UTC |
+| ff_hot_lv | row decoder | decoder_tt | met | decoder: met on the schematic: 0 lines (at most 0) at ff_hot_lv | 208 | 209 | 2026-12-26 00:15 UTC |
+| ff_hot_lv | control | control_tt | MISSED (exit 1) | control: missed on the schematic: 2 checks (at most 0) at ff_hot_lv | 433 | 434 | 2026-12-25 23:53 UTC |
+| ff_hot_lv | replica | replica_tt | met | replica_rdet0: met on the schematic: 771.972 ps (at least 0) at ff_hot_lv<br>replica_rdet1: met on the schematic: 771.38 ps (at least 0) at ff_hot_lv<br>replica_bl0: met on the schematic: 0.455461 (at most 0.5) at ff_hot_lv<br>replica_bl1: met on the schematic: 1.02526 (at least 0.5) at ff_hot_lv | 11 | 11 | 2026-12-26 00:25 UTC |
+| ff_hot_lv | sense amp with replica | read_margin | met | sense_margin: met on the schematic: 219.607 mV (at least 150) at ff_hot_lv | 12 | 13 | 2026-12-26 01:01 UTC |
+| ff_hot_lv | self-test controller on VDDT | bist_power_up | met | bist_power_up: met on the schematic: 0 events (at most 0) at ff_hot_lv<br>bist_march_start: met on the schematic: 0 bits (at most 0) at ff_hot_lv<br>vddt_ok_margin: met on the schematic: 20.309 ns (at least 0) at ff_hot_lv | 465 | 466 | 2026-12-26 00:36 UTC |
 | ff_cold_hv | cell | read_snm | met | cell_read_snm: met on the schematic: 142.2611 mV (at least 60) at ff_cold_hv, 3sigma of 30 samples; 2 values from 142.26 to 186.7 | 6 | 12 | 2026-12-24 18:38 UTC |
 | ff_cold_hv | cell | hold_drv | met | cell_hold_drv: met on the schematic: 0.1497584 V (at most 0.6) at ff_cold_hv, 3sigma of 30 samples; 2 values from 0.09274 to 0.14976 | 40 | 48 | 2026-12-24 18:35 UTC |
 | ff_cold_hv | cell | write1 | met | cell_write1: met on the schematic: 640 mV (at least 100) at ff_cold_hv | 11 | 12 | 2026-12-24 18:34 UTC |
 | ff_cold_hv | column | column_rw | met | column: met on the schematic: 0 bits (at most 0) at ff_cold_hv | 91 | 92 | 2026-12-24 18:30 UTC |
-| ff_cold_hv | row decoder | decoder_tt | met | decoder: met on the schematic: 0 lines (at most 0) at ff_cold_hv | 328 | 329 | 2026-12-24 18:22 UTC |
-| ff_cold_hv | control | control_tt | MISSED (exit 1) | control: missed on the schematic: 1 checks (at most 0) at ff_cold_hv | 750 | 751 | 2026-12-24 23:51 UTC |
-| ff_cold_hv | replica | replica_tt | met | replica_rdet0: met on the schematic: 425.303 ps (at least 0) at ff_cold_hv<br>replica_rdet1: met on the schematic: 425.473 ps (at least 0) at ff_cold_hv<br>replica_bl0: met on the schematic: 0.425278 (at most 0.5) at ff_cold_hv<br>replica_bl1: met on the schematic: 1.04082 (at least 0.5) at ff_cold_hv | 15 | 16 | 2026-12-24 20:01 UTC |
-| ff_cold_hv | sense amp with replica | read_margin | met | sense_margin: met on the schematic: 399.91 mV (at least 150) at ff_cold_hv | 28 | 29 | 2026-12-24 20:00 UTC |
+| ff_cold_hv | row decoder | decoder_tt | met | decoder: met on the schematic: 0 lines (at most 0) at ff_cold_hv | 235 | 236 | 2026-12-26 00:17 UTC |
+| ff_cold_hv | control | control_tt | MISSED (exit 1) | control: missed on the schematic: 1 checks (at most 0) at ff_cold_hv | 523 | 524 | 2026-12-25 23:53 UTC |
+| ff_cold_hv | replica | replica_tt | met | replica_rdet0: met on the schematic: 432.722 ps (at least 0) at ff_cold_hv<br>replica_rdet1: met on the schematic: 432.888 ps (at least 0) at ff_cold_hv<br>replica_bl0: met on the schematic: 0.430079 (at most 0.5) at ff_cold_hv<br>replica_bl1: met on the schematic: 1.04067 (at least 0.5) at ff_cold_hv | 10 | 11 | 2026-12-26 00:26 UTC |
+| ff_cold_hv | sense amp with replica | read_margin | met | sense_margin: met on the schematic: 387.234 mV (at least 150) at ff_cold_hv | 15 | 15 | 2026-12-26 01:01 UTC |
+| ff_cold_hv | self-test controller on VDDT | bist_power_up | met | bist_power_up: met on the schematic: 0 events (at most 0) at ff_cold_hv<br>bist_march_start: met on the schematic: 0 bits (at most 0) at ff_cold_hv<br>vddt_ok_margin: met on the schematic: 7.82682 ns (at least 0) at ff_cold_hv | 538 | 539 | 2026-12-26 00:36 UTC |
 | ss_hot_hv | cell | read_snm | met | cell_read_snm: met on the schematic: 178.6925 mV (at least 60) at ss_hot_hv, 3sigma of 30 samples; 2 values from 178.69 to 220.92 | 6 | 12 | 2026-12-24 18:38 UTC |
 | ss_hot_hv | cell | hold_drv | met | cell_hold_drv: met on the schematic: 0.2569458 V (at most 0.6) at ss_hot_hv, 3sigma of 30 samples; 2 values from 0.20681 to 0.25695 | 39 | 47 | 2026-12-24 18:35 UTC |
 | ss_hot_hv | cell | write1 | met | cell_write1: met on the schematic: 640 mV (at least 100) at ss_hot_hv | 11 | 12 | 2026-12-24 18:34 UTC |
 | ss_hot_hv | column | column_rw | met | column: met on the schematic: 0 bits (at most 0) at ss_hot_hv | 86 | 87 | 2026-12-24 18:31 UTC |
-| ss_hot_hv | row decoder | decoder_tt | met | decoder: met on the schematic: 0 lines (at most 0) at ss_hot_hv | 299 | 300 | 2026-12-24 18:22 UTC |
-| ss_hot_hv | control | control_tt | MISSED (exit 1) | control: missed on the schematic: 2 checks (at most 0) at ss_hot_hv | 676 | 677 | 2026-12-24 23:52 UTC |
-| ss_hot_hv | replica | replica_tt | met | replica_rdet0: met on the schematic: 731.258 ps (at least 0) at ss_hot_hv<br>replica_rdet1: met on the schematic: 728.43 ps (at least 0) at ss_hot_hv<br>replica_bl0: met on the schematic: 0.465318 (at most 0.5) at ss_hot_hv<br>replica_bl1: met on the schematic: 1.02209 (at least 0.5) at ss_hot_hv | 19 | 20 | 2026-12-24 20:02 UTC |
-| ss_hot_hv | sense amp with replica | read_margin | met | sense_margin: met on the schematic: 306.683 mV (at least 150) at ss_hot_hv | 22 | 24 | 2026-12-24 20:00 UTC |
+| ss_hot_hv | row decoder | decoder_tt | met | decoder: met on the schematic: 0 lines (at most 0) at ss_hot_hv | 212 | 213 | 2026-12-26 00:19 UTC |
+| ss_hot_hv | control | control_tt | MISSED (exit 1) | control: missed on the schematic: 2 checks (at most 0) at ss_hot_hv | 468 | 469 | 2026-12-26 00:00 UTC |
+| ss_hot_hv | replica | replica_tt | met | replica_rdet0: met on the schematic: 744.123 ps (at least 0) at ss_hot_hv<br>replica_rdet1: met on the schematic: 741.3 ps (at least 0) at ss_hot_hv<br>replica_bl0: met on the schematic: 0.468473 (at most 0.5) at ss_hot_hv<br>replica_bl1: met on the schematic: 1.02198 (at least 0.5) at ss_hot_hv | 9 | 10 | 2026-12-26 00:26 UTC |
+| ss_hot_hv | sense amp with replica | read_margin | met | sense_margin: met on the schematic: 293.217 mV (at least 150) at ss_hot_hv | 14 | 15 | 2026-12-26 01:01 UTC |
+| ss_hot_hv | self-test controller on VDDT | bist_power_up | met | bist_power_up: met on the schematic: 0 events (at most 0) at ss_hot_hv<br>bist_march_start: met on the schematic: 0 bits (at most 0) at ss_hot_hv<br>vddt_ok_margin: met on the schematic: 17.8207 ns (at least 0) at ss_hot_hv | 535 | 536 | 2026-12-26 00:44 UTC |
 | tt_cold | cell | read_snm | met | cell_read_snm: met on the schematic: 151.2879 mV (at least 60) at tt_cold, 3sigma of 30 samples; 2 values from 151.29 to 197.26 | 6 | 12 | 2026-12-24 18:38 UTC |
 | tt_cold | cell | hold_drv | met | cell_hold_drv: met on the schematic: 0.168243 V (at most 0.6) at tt_cold, 3sigma of 30 samples; 2 values from 0.11513 to 0.16824 | 43 | 52 | 2026-12-24 18:35 UTC |
 | tt_cold | cell | write1 | met | cell_write1: met on the schematic: 440 mV (at least 100) at tt_cold | 39 | 40 | 2026-12-24 18:34 UTC |
 | tt_cold | column | column_rw | met | column: met on the schematic: 0 bits (at most 0) at tt_cold | 85 | 86 | 2026-12-24 18:32 UTC |
-| tt_cold | row decoder | decoder_tt | met | decoder: met on the schematic: 0 lines (at most 0) at tt_cold | 348 | 349 | 2026-12-24 18:24 UTC |
-| tt_cold | control | control_tt | met | control: met on the schematic: 0 checks (at most 0) at tt_cold | 710 | 711 | 2026-12-24 23:52 UTC |
-| tt_cold | replica | replica_tt | met | replica_rdet0: met on the schematic: 573.748 ps (at least 0) at tt_cold<br>replica_rdet1: met on the schematic: 572.822 ps (at least 0) at tt_cold<br>replica_bl0: met on the schematic: 0.390161 (at most 0.5) at tt_cold<br>replica_bl1: met on the schematic: 1.03653 (at least 0.5) at tt_cold | 21 | 22 | 2026-12-24 20:02 UTC |
-| tt_cold | sense amp with replica | read_margin | met | sense_margin: met on the schematic: 420.026 mV (at least 150) at tt_cold | 25 | 26 | 2026-12-24 20:01 UTC |
+| tt_cold | row decoder | decoder_tt | met | decoder: met on the schematic: 0 lines (at most 0) at tt_cold | 226 | 226 | 2026-12-26 00:21 UTC |
+| tt_cold | control | control_tt | met | control: met on the schematic: 0 checks (at most 0) at tt_cold | 500 | 500 | 2026-12-26 00:02 UTC |
+| tt_cold | replica | replica_tt | met | replica_rdet0: met on the schematic: 583.677 ps (at least 0) at tt_cold<br>replica_rdet1: met on the schematic: 582.754 ps (at least 0) at tt_cold<br>replica_bl0: met on the schematic: 0.394865 (at most 0.5) at tt_cold<br>replica_bl1: met on the schematic: 1.03644 (at least 0.5) at tt_cold | 10 | 11 | 2026-12-26 00:26 UTC |
+| tt_cold | sense amp with replica | read_margin | met | sense_margin: met on the schematic: 408.783 mV (at least 150) at tt_cold | 15 | 16 | 2026-12-26 01:02 UTC |
+| tt_cold | self-test controller on VDDT | bist_power_up | met | bist_power_up: met on the schematic: 0 events (at most 0) at tt_cold<br>bist_march_start: met on the schematic: 0 bits (at most 0) at tt_cold<br>vddt_ok_margin: met on the schematic: 8.66705 ns (at least 0) at tt_cold | 559 | 560 | 2026-12-26 00:45 UTC |
 | tt_hot | cell | read_snm | met | cell_read_snm: met on the schematic: 135.4869 mV (at least 60) at tt_hot, 3sigma of 30 samples; 2 values from 135.49 to 176.77 | 7 | 14 | 2026-12-24 18:38 UTC |
 | tt_hot | cell | hold_drv | met | cell_hold_drv: met on the schematic: 0.2484169 V (at most 0.6) at tt_hot, 3sigma of 30 samples; 2 values from 0.19554 to 0.24842 | 43 | 52 | 2026-12-24 18:35 UTC |
 | tt_hot | cell | write1 | met | cell_write1: met on the schematic: 640 mV (at least 100) at tt_hot | 11 | 12 | 2026-12-24 18:34 UTC |
 | tt_hot | column | column_rw | met | column: met on the schematic: 0 bits (at most 0) at tt_hot | 76 | 77 | 2026-12-24 18:32 UTC |
-| tt_hot | row decoder | decoder_tt | met | decoder: met on the schematic: 0 lines (at most 0) at tt_hot | 306 | 307 | 2026-12-24 18:27 UTC |
-| tt_hot | control | control_tt | MISSED (exit 1) | control: missed on the schematic: 2 checks (at most 0) at tt_hot | 587 | 588 | 2026-12-25 00:03 UTC |
-| tt_hot | replica | replica_tt | met | replica_rdet0: met on the schematic: 744.765 ps (at least 0) at tt_hot<br>replica_rdet1: met on the schematic: 743.146 ps (at least 0) at tt_hot<br>replica_bl0: met on the schematic: 0.458626 (at most 0.5) at tt_hot<br>replica_bl1: met on the schematic: 1.02689 (at least 0.5) at tt_hot | 16 | 17 | 2026-12-24 20:02 UTC |
-| tt_hot | sense amp with replica | read_margin | met | sense_margin: met on the schematic: 265.616 mV (at least 150) at tt_hot | 21 | 22 | 2026-12-24 20:01 UTC |
+| tt_hot | row decoder | decoder_tt | met | decoder: met on the schematic: 0 lines (at most 0) at tt_hot | 212 | 213 | 2026-12-26 00:22 UTC |
+| tt_hot | control | control_tt | MISSED (exit 1) | control: missed on the schematic: 2 checks (at most 0) at tt_hot | 457 | 458 | 2026-12-26 00:08 UTC |
+| tt_hot | replica | replica_tt | met | replica_rdet0: met on the schematic: 758.127 ps (at least 0) at tt_hot<br>replica_rdet1: met on the schematic: 756.397 ps (at least 0) at tt_hot<br>replica_bl0: met on the schematic: 0.461642 (at most 0.5) at tt_hot<br>replica_bl1: met on the schematic: 1.02684 (at least 0.5) at tt_hot | 13 | 13 | 2026-12-26 00:26 UTC |
+| tt_hot | sense amp with replica | read_margin | met | sense_margin: met on the schematic: 254.528 mV (at least 150) at tt_hot | 12 | 13 | 2026-12-26 01:02 UTC |
+| tt_hot | self-test controller on VDDT | bist_power_up | met | bist_power_up: met on the schematic: 0 events (at most 0) at tt_hot<br>bist_march_start: met on the schematic: 0 bits (at most 0) at tt_hot<br>vddt_ok_margin: met on the schematic: 19.1083 ns (at least 0) at tt_hot | 489 | 490 | 2026-12-26 00:52 UTC |
 
 ## What each run printed
 
@@ -721,13 +800,13 @@ t_wa_before_wlend_ns = 0.382765
 
 <!-- end run -->
 
-<!-- run {"bench": "decoder_tt", "corner": "fs_cold_lv", "result": "met", "cpu_s": 314, "wall_s": 315, "runs": 1, "runs_without_time": 0, "date": "2026-12-24 18:17 UTC", "git": "199327b3ddf8e90cfc506dbeef59fab57d1def07, cells and benches: M benches/active_current.sp; M benches/checkerboard.sp; M benches/checkerboard_inverse.sp; M benches/control_tt.sp; M benches/gen_macro.py; M benches/read_access.sp; M benches/read_margin.sp; M benches/sleep.sp; M benches/standby.sp; M benches/weak_write.sp; M benches/write_read.sp; M cells/control.sp; M cells/replica.sp", "rows": ["decoder: met on the schematic: 0 lines (at most 0) at fs_cold_lv"]} -->
+<!-- run {"bench": "decoder_tt", "corner": "fs_cold_lv", "result": "met", "cpu_s": 212, "wall_s": 213, "runs": 1, "runs_without_time": 0, "date": "2026-12-26 00:10 UTC", "git": "1509d121258b0c636ec1e3aa7fd2084c544c49fc, cells and benches: clean", "rows": ["decoder: met on the schematic: 0 lines (at most 0) at fs_cold_lv"]} -->
 ### decoder_tt at fs_cold_lv: met
 
-`signoff sim -j 1 signoff/crossings.toml decoder_tt --corner fs_cold_lv --out build/crossings/decoder_tt/fs_cold_lv`, 2026-12-24 18:17 UTC, exit 0, 315 s wall, 314 ngspice CPU-s over 1 runs; netlists at 199327b3ddf8e90cfc506dbeef59fab57d1def07, cells and benches: M benches/active_current.sp; M benches/checkerboard.sp; M benches/checkerboard_inverse.sp; M benches/control_tt.sp; M benches/gen_macro.py; M benches/read_access.sp; M benches/read_margin.sp; M benches/sleep.sp; M benches/standby.sp; M benches/weak_write.sp; M benches/write_read.sp; M cells/control.sp; M cells/replica.sp.
+`signoff sim -j 1 signoff/crossings.toml decoder_tt --corner fs_cold_lv --out build/crossings/decoder_tt/fs_cold_lv`, 2026-12-26 00:10 UTC, exit 0, 213 s wall, 212 ngspice CPU-s over 1 runs; netlists at 1509d121258b0c636ec1e3aa7fd2084c544c49fc, cells and benches: clean.
 
 ```
-decoder_tt fs_cold_lv: wmax=0.00076318..1.1081, zmin=-0.0079745..1.08, te=1.2103e-09..1.2521e-07, tw9=1.7115e-09..1.2571e-07, tw1=1.3752e-09..1.2537e-07, ta=1.3629e-09..1.2136e-07, tz=1.9123e-09..1.2192e-07, twlf=7.0207e-10, twazr=5.6136e-10, errors=0, lines_checked=1024, t_wl_ps=502.1, t_wl_rise_ps=337.1, t_waz_ps=555.5, t_wl_fall_ps=702.07, t_waz_rise_ps=561.36, iidle=-2.1687e-09, i_idle_na=2.1687
+decoder_tt fs_cold_lv: wmax=0.00075967..1.1096, zmin=-0.0080053..1.08, te=1.2103e-09..1.2521e-07, tw9=1.7369e-09..1.2574e-07, tw1=1.3764e-09..1.2537e-07, ta=1.3629e-09..1.2136e-07, tz=1.924e-09..1.2193e-07, twlf=7.0331e-10, twazr=5.6135e-10, errors=0, lines_checked=1024, t_wl_ps=527.7, t_wl_rise_ps=361.23, t_waz_ps=567.4, t_wl_fall_ps=703.32, t_waz_rise_ps=561.35, iidle=-2.9799e-09, i_idle_na=2.9799
 row decoder, met on the schematic: 0 lines (at most 0) at fs_cold_lv
 Not a sign-off. Schematic of sg13g2_buf_2, sg13g2_buf_4, row_decoder; runs in build/crossings/decoder_tt/fs_cold_lv/spec
 ```
@@ -737,23 +816,23 @@ Figures and FAIL lines of its run.log:
 ```
 errors = 0
 lines_checked = 1024
-t_wl_ps = 502.1
-t_wl_rise_ps = 337.1
-t_waz_ps = 555.5
-t_wl_fall_ps = 702.07
-t_waz_rise_ps = 561.358
-i_idle_na = 2.16873
+t_wl_ps = 527.7
+t_wl_rise_ps = 361.23
+t_waz_ps = 567.4
+t_wl_fall_ps = 703.315
+t_waz_rise_ps = 561.35
+i_idle_na = 2.97988
 ```
 
 <!-- end run -->
 
-<!-- run {"bench": "decoder_tt", "corner": "sf_cold_lv", "result": "met", "cpu_s": 313, "wall_s": 314, "runs": 1, "runs_without_time": 0, "date": "2026-12-24 18:17 UTC", "git": "199327b3ddf8e90cfc506dbeef59fab57d1def07, cells and benches: M benches/active_current.sp; M benches/checkerboard.sp; M benches/checkerboard_inverse.sp; M benches/control_tt.sp; M benches/gen_macro.py; M benches/read_access.sp; M benches/read_margin.sp; M benches/sleep.sp; M benches/standby.sp; M benches/weak_write.sp; M benches/write_read.sp; M cells/control.sp; M cells/replica.sp", "rows": ["decoder: met on the schematic: 0 lines (at most 0) at sf_cold_lv"]} -->
+<!-- run {"bench": "decoder_tt", "corner": "sf_cold_lv", "result": "met", "cpu_s": 238, "wall_s": 238, "runs": 1, "runs_without_time": 0, "date": "2026-12-26 00:13 UTC", "git": "1509d121258b0c636ec1e3aa7fd2084c544c49fc, cells and benches: clean", "rows": ["decoder: met on the schematic: 0 lines (at most 0) at sf_cold_lv"]} -->
 ### decoder_tt at sf_cold_lv: met
 
-`signoff sim -j 1 signoff/crossings.toml decoder_tt --corner sf_cold_lv --out build/crossings/decoder_tt/sf_cold_lv`, 2026-12-24 18:17 UTC, exit 0, 314 s wall, 313 ngspice CPU-s over 1 runs; netlists at 199327b3ddf8e90cfc506dbeef59fab57d1def07, cells and benches: M benches/active_current.sp; M benches/checkerboard.sp; M benches/checkerboard_inverse.sp; M benches/control_tt.sp; M benches/gen_macro.py; M benches/read_access.sp; M benches/read_margin.sp; M benches/sleep.sp; M benches/standby.sp; M benches/weak_write.sp; M benches/write_read.sp; M cells/control.sp; M cells/replica.sp.
+`signoff sim -j 1 signoff/crossings.toml decoder_tt --corner sf_cold_lv --out build/crossings/decoder_tt/sf_cold_lv`, 2026-12-26 00:13 UTC, exit 0, 238 s wall, 238 ngspice CPU-s over 1 runs; netlists at 1509d121258b0c636ec1e3aa7fd2084c544c49fc, cells and benches: clean.
 
 ```
-decoder_tt sf_cold_lv: wmax=0.0005318..1.1125, zmin=-0.0069403..1.08, te=1.198e-09..1.252e-07, tw9=1.654e-09..1.2565e-07, tw1=1.366e-09..1.2537e-07, ta=1.3606e-09..1.2136e-07, tz=1.9297e-09..1.2194e-07, twlf=7.4399e-10, twazr=5.0996e-10, errors=0, lines_checked=1024, t_wl_ps=456.9, t_wl_rise_ps=288.71, t_waz_ps=575.5, t_wl_fall_ps=743.99, t_waz_rise_ps=509.96, iidle=-2.5115e-09, i_idle_na=2.5115
+decoder_tt sf_cold_lv: wmax=0.00052303..1.1141, zmin=-0.0071337..1.08, te=1.198e-09..1.252e-07, tw9=1.6747e-09..1.2567e-07, tw1=1.3672e-09..1.2537e-07, ta=1.3606e-09..1.2136e-07, tz=1.9402e-09..1.2195e-07, twlf=7.4574e-10, twazr=5.1007e-10, errors=0, lines_checked=1024, t_wl_ps=477.6, t_wl_rise_ps=308.1, t_waz_ps=586.1, t_wl_fall_ps=745.74, t_waz_rise_ps=510.07, iidle=-5.0006e-09, i_idle_na=5.0005
 row decoder, met on the schematic: 0 lines (at most 0) at sf_cold_lv
 Not a sign-off. Schematic of sg13g2_buf_2, sg13g2_buf_4, row_decoder; runs in build/crossings/decoder_tt/sf_cold_lv/spec
 ```
@@ -763,23 +842,23 @@ Figures and FAIL lines of its run.log:
 ```
 errors = 0
 lines_checked = 1024
-t_wl_ps = 456.9
-t_wl_rise_ps = 288.71
-t_waz_ps = 575.5
-t_wl_fall_ps = 743.992
-t_waz_rise_ps = 509.964
-i_idle_na = 2.51147
+t_wl_ps = 477.6
+t_wl_rise_ps = 308.1
+t_waz_ps = 586.1
+t_wl_fall_ps = 745.739
+t_waz_rise_ps = 510.073
+i_idle_na = 5.00055
 ```
 
 <!-- end run -->
 
-<!-- run {"bench": "decoder_tt", "corner": "ff_hot_lv", "result": "met", "cpu_s": 261, "wall_s": 262, "runs": 1, "runs_without_time": 0, "date": "2026-12-24 18:20 UTC", "git": "199327b3ddf8e90cfc506dbeef59fab57d1def07, cells and benches: M benches/active_current.sp; M benches/checkerboard.sp; M benches/checkerboard_inverse.sp; M benches/control_tt.sp; M benches/gen_macro.py; M benches/read_access.sp; M benches/read_margin.sp; M benches/sleep.sp; M benches/standby.sp; M benches/weak_write.sp; M benches/write_read.sp; M cells/control.sp; M cells/replica.sp", "rows": ["decoder: met on the schematic: 0 lines (at most 0) at ff_hot_lv"]} -->
+<!-- run {"bench": "decoder_tt", "corner": "ff_hot_lv", "result": "met", "cpu_s": 208, "wall_s": 209, "runs": 1, "runs_without_time": 0, "date": "2026-12-26 00:15 UTC", "git": "1509d121258b0c636ec1e3aa7fd2084c544c49fc, cells and benches: clean", "rows": ["decoder: met on the schematic: 0 lines (at most 0) at ff_hot_lv"]} -->
 ### decoder_tt at ff_hot_lv: met
 
-`signoff sim -j 1 signoff/crossings.toml decoder_tt --corner ff_hot_lv --out build/crossings/decoder_tt/ff_hot_lv`, 2026-12-24 18:20 UTC, exit 0, 262 s wall, 261 ngspice CPU-s over 1 runs; netlists at 199327b3ddf8e90cfc506dbeef59fab57d1def07, cells and benches: M benches/active_current.sp; M benches/checkerboard.sp; M benches/checkerboard_inverse.sp; M benches/control_tt.sp; M benches/gen_macro.py; M benches/read_access.sp; M benches/read_margin.sp; M benches/sleep.sp; M benches/standby.sp; M benches/weak_write.sp; M benches/write_read.sp; M cells/control.sp; M cells/replica.sp.
+`signoff sim -j 1 signoff/crossings.toml decoder_tt --corner ff_hot_lv --out build/crossings/decoder_tt/ff_hot_lv`, 2026-12-26 00:15 UTC, exit 0, 209 s wall, 208 ngspice CPU-s over 1 runs; netlists at 1509d121258b0c636ec1e3aa7fd2084c544c49fc, cells and benches: clean.
 
 ```
-decoder_tt ff_hot_lv: wmax=0.00063094..1.1033, zmin=-0.0049654..1.08, te=1.1716e-09..1.2517e-07, tw9=1.6682e-09..1.2567e-07, tw1=1.3089e-09..1.2531e-07, ta=1.3367e-09..1.2134e-07, tz=1.8209e-09..1.2183e-07, twlf=7.0795e-10, twazr=4.6814e-10, errors=0, lines_checked=1024, t_wl_ps=501.88, t_wl_rise_ps=362.21, t_waz_ps=492.5, t_wl_fall_ps=707.95, t_waz_rise_ps=468.14, iidle=-1.0816e-06, i_idle_na=1081.6
+decoder_tt ff_hot_lv: wmax=0.00062338..1.1048, zmin=-0.0049622..1.08, te=1.1716e-09..1.2517e-07, tw9=1.6951e-09..1.257e-07, tw1=1.3103e-09..1.2531e-07, ta=1.3368e-09..1.2134e-07, tz=1.8314e-09..1.2184e-07, twlf=7.0933e-10, twazr=4.6811e-10, errors=0, lines_checked=1024, t_wl_ps=528.69, t_wl_rise_ps=387.76, t_waz_ps=502.59, t_wl_fall_ps=709.33, t_waz_rise_ps=468.11, iidle=-1.0919e-06, i_idle_na=1091.9
 row decoder, met on the schematic: 0 lines (at most 0) at ff_hot_lv
 Not a sign-off. Schematic of sg13g2_buf_2, sg13g2_buf_4, row_decoder; runs in build/crossings/decoder_tt/ff_hot_lv/spec
 ```
@@ -789,23 +868,23 @@ Figures and FAIL lines of its run.log:
 ```
 errors = 0
 lines_checked = 1024
-t_wl_ps = 501.88
-t_wl_rise_ps = 362.21
-t_waz_ps = 492.5
-t_wl_fall_ps = 707.949
-t_waz_rise_ps = 468.137
-i_idle_na = 1081.62
+t_wl_ps = 528.69
+t_wl_rise_ps = 387.76
+t_waz_ps = 502.59
+t_wl_fall_ps = 709.327
+t_waz_rise_ps = 468.106
+i_idle_na = 1091.88
 ```
 
 <!-- end run -->
 
-<!-- run {"bench": "decoder_tt", "corner": "ff_cold_hv", "result": "met", "cpu_s": 328, "wall_s": 329, "runs": 1, "runs_without_time": 0, "date": "2026-12-24 18:22 UTC", "git": "199327b3ddf8e90cfc506dbeef59fab57d1def07, cells and benches: M benches/active_current.sp; M benches/checkerboard.sp; M benches/checkerboard_inverse.sp; M benches/control_tt.sp; M benches/gen_macro.py; M benches/read_access.sp; M benches/read_margin.sp; M benches/sleep.sp; M benches/standby.sp; M benches/weak_write.sp; M benches/write_read.sp; M cells/control.sp; M cells/replica.sp", "rows": ["decoder: met on the schematic: 0 lines (at most 0) at ff_cold_hv"]} -->
+<!-- run {"bench": "decoder_tt", "corner": "ff_cold_hv", "result": "met", "cpu_s": 235, "wall_s": 236, "runs": 1, "runs_without_time": 0, "date": "2026-12-26 00:17 UTC", "git": "1509d121258b0c636ec1e3aa7fd2084c544c49fc, cells and benches: clean", "rows": ["decoder: met on the schematic: 0 lines (at most 0) at ff_cold_hv"]} -->
 ### decoder_tt at ff_cold_hv: met
 
-`signoff sim -j 1 signoff/crossings.toml decoder_tt --corner ff_cold_hv --out build/crossings/decoder_tt/ff_cold_hv`, 2026-12-24 18:22 UTC, exit 0, 329 s wall, 328 ngspice CPU-s over 1 runs; netlists at 199327b3ddf8e90cfc506dbeef59fab57d1def07, cells and benches: M benches/active_current.sp; M benches/checkerboard.sp; M benches/checkerboard_inverse.sp; M benches/control_tt.sp; M benches/gen_macro.py; M benches/read_access.sp; M benches/read_margin.sp; M benches/sleep.sp; M benches/standby.sp; M benches/weak_write.sp; M benches/write_read.sp; M cells/control.sp; M cells/replica.sp.
+`signoff sim -j 1 signoff/crossings.toml decoder_tt --corner ff_cold_hv --out build/crossings/decoder_tt/ff_cold_hv`, 2026-12-26 00:17 UTC, exit 0, 236 s wall, 235 ngspice CPU-s over 1 runs; netlists at 1509d121258b0c636ec1e3aa7fd2084c544c49fc, cells and benches: clean.
 
 ```
-decoder_tt ff_cold_hv: wmax=0.00084605..1.3511, zmin=-0.0072272..1.32, te=1.1264e-09..1.2513e-07, tw9=1.4406e-09..1.2544e-07, tw1=1.2122e-09..1.2521e-07, ta=1.3028e-09..1.213e-07, tz=1.5499e-09..1.2155e-07, twlf=4.4385e-10, twazr=3.1159e-10, errors=0, lines_checked=1024, t_wl_ps=315.61, t_wl_rise_ps=229.63, t_waz_ps=249.82, t_wl_fall_ps=443.85, t_waz_rise_ps=311.59, iidle=-1.4678e-08, i_idle_na=14.678
+decoder_tt ff_cold_hv: wmax=0.0008403..1.353, zmin=-0.007323..1.32, te=1.1264e-09..1.2513e-07, tw9=1.4576e-09..1.2546e-07, tw1=1.2129e-09..1.2521e-07, ta=1.3029e-09..1.213e-07, tz=1.5542e-09..1.2156e-07, twlf=4.4428e-10, twazr=3.1176e-10, errors=0, lines_checked=1024, t_wl_ps=332.4, t_wl_rise_ps=245.7, t_waz_ps=254.8, t_wl_fall_ps=444.28, t_waz_rise_ps=311.76, iidle=-2.3587e-08, i_idle_na=23.587
 row decoder, met on the schematic: 0 lines (at most 0) at ff_cold_hv
 Not a sign-off. Schematic of sg13g2_buf_2, sg13g2_buf_4, row_decoder; runs in build/crossings/decoder_tt/ff_cold_hv/spec
 ```
@@ -815,23 +894,23 @@ Figures and FAIL lines of its run.log:
 ```
 errors = 0
 lines_checked = 1024
-t_wl_ps = 315.61
-t_wl_rise_ps = 229.634
-t_waz_ps = 249.82
-t_wl_fall_ps = 443.847
-t_waz_rise_ps = 311.591
-i_idle_na = 14.6782
+t_wl_ps = 332.4
+t_wl_rise_ps = 245.7
+t_waz_ps = 254.8
+t_wl_fall_ps = 444.277
+t_waz_rise_ps = 311.764
+i_idle_na = 23.5865
 ```
 
 <!-- end run -->
 
-<!-- run {"bench": "decoder_tt", "corner": "ss_hot_hv", "result": "met", "cpu_s": 299, "wall_s": 300, "runs": 1, "runs_without_time": 0, "date": "2026-12-24 18:22 UTC", "git": "199327b3ddf8e90cfc506dbeef59fab57d1def07, cells and benches: M benches/active_current.sp; M benches/checkerboard.sp; M benches/checkerboard_inverse.sp; M benches/control_tt.sp; M benches/gen_macro.py; M benches/read_access.sp; M benches/read_margin.sp; M benches/sleep.sp; M benches/standby.sp; M benches/weak_write.sp; M benches/write_read.sp; M cells/control.sp; M cells/replica.sp", "rows": ["decoder: met on the schematic: 0 lines (at most 0) at ss_hot_hv"]} -->
+<!-- run {"bench": "decoder_tt", "corner": "ss_hot_hv", "result": "met", "cpu_s": 212, "wall_s": 213, "runs": 1, "runs_without_time": 0, "date": "2026-12-26 00:19 UTC", "git": "1509d121258b0c636ec1e3aa7fd2084c544c49fc, cells and benches: clean", "rows": ["decoder: met on the schematic: 0 lines (at most 0) at ss_hot_hv"]} -->
 ### decoder_tt at ss_hot_hv: met
 
-`signoff sim -j 1 signoff/crossings.toml decoder_tt --corner ss_hot_hv --out build/crossings/decoder_tt/ss_hot_hv`, 2026-12-24 18:22 UTC, exit 0, 300 s wall, 299 ngspice CPU-s over 1 runs; netlists at 199327b3ddf8e90cfc506dbeef59fab57d1def07, cells and benches: M benches/active_current.sp; M benches/checkerboard.sp; M benches/checkerboard_inverse.sp; M benches/control_tt.sp; M benches/gen_macro.py; M benches/read_access.sp; M benches/read_margin.sp; M benches/sleep.sp; M benches/standby.sp; M benches/weak_write.sp; M benches/write_read.sp; M cells/control.sp; M cells/replica.sp.
+`signoff sim -j 1 signoff/crossings.toml decoder_tt --corner ss_hot_hv --out build/crossings/decoder_tt/ss_hot_hv`, 2026-12-26 00:19 UTC, exit 0, 213 s wall, 212 ngspice CPU-s over 1 runs; netlists at 1509d121258b0c636ec1e3aa7fd2084c544c49fc, cells and benches: clean.
 
 ```
-decoder_tt ss_hot_hv: wmax=0.0006701..1.3482, zmin=-0.0065386..1.32, te=1.1858e-09..1.2518e-07, tw9=1.6453e-09..1.2565e-07, tw1=1.3151e-09..1.2532e-07, ta=1.3475e-09..1.2135e-07, tz=1.808e-09..1.2182e-07, twlf=7.0286e-10, twazr=5.086e-10, errors=0, lines_checked=1024, t_wl_ps=463.89, t_wl_rise_ps=333.2, t_waz_ps=470.1, t_wl_fall_ps=702.86, t_waz_rise_ps=508.6, iidle=-7.6212e-08, i_idle_na=76.212
+decoder_tt ss_hot_hv: wmax=0.00066401..1.3501, zmin=-0.0062785..1.32, te=1.1858e-09..1.2518e-07, tw9=1.6705e-09..1.2567e-07, tw1=1.3163e-09..1.2532e-07, ta=1.3475e-09..1.2135e-07, tz=1.8177e-09..1.2183e-07, twlf=7.0434e-10, twazr=5.086e-10, errors=0, lines_checked=1024, t_wl_ps=489, t_wl_rise_ps=356.93, t_waz_ps=478.7, t_wl_fall_ps=704.34, t_waz_rise_ps=508.6, iidle=-7.8306e-08, i_idle_na=78.306
 row decoder, met on the schematic: 0 lines (at most 0) at ss_hot_hv
 Not a sign-off. Schematic of sg13g2_buf_2, sg13g2_buf_4, row_decoder; runs in build/crossings/decoder_tt/ss_hot_hv/spec
 ```
@@ -841,23 +920,23 @@ Figures and FAIL lines of its run.log:
 ```
 errors = 0
 lines_checked = 1024
-t_wl_ps = 463.89
-t_wl_rise_ps = 333.2
-t_waz_ps = 470.1
-t_wl_fall_ps = 702.863
-t_waz_rise_ps = 508.599
-i_idle_na = 76.2115
+t_wl_ps = 489
+t_wl_rise_ps = 356.933
+t_waz_ps = 478.7
+t_wl_fall_ps = 704.344
+t_waz_rise_ps = 508.598
+i_idle_na = 78.3062
 ```
 
 <!-- end run -->
 
-<!-- run {"bench": "decoder_tt", "corner": "tt_cold", "result": "met", "cpu_s": 348, "wall_s": 349, "runs": 1, "runs_without_time": 0, "date": "2026-12-24 18:24 UTC", "git": "43dd80d1e15fb747ee9817b6a3c1dfb5b788c353, cells and benches: clean", "rows": ["decoder: met on the schematic: 0 lines (at most 0) at tt_cold"]} -->
+<!-- run {"bench": "decoder_tt", "corner": "tt_cold", "result": "met", "cpu_s": 226, "wall_s": 226, "runs": 1, "runs_without_time": 0, "date": "2026-12-26 00:21 UTC", "git": "1509d121258b0c636ec1e3aa7fd2084c544c49fc, cells and benches: clean", "rows": ["decoder: met on the schematic: 0 lines (at most 0) at tt_cold"]} -->
 ### decoder_tt at tt_cold: met
 
-`signoff sim -j 1 signoff/crossings.toml decoder_tt --corner tt_cold --out build/crossings/decoder_tt/tt_cold`, 2026-12-24 18:24 UTC, exit 0, 349 s wall, 348 ngspice CPU-s over 1 runs; netlists at 43dd80d1e15fb747ee9817b6a3c1dfb5b788c353, cells and benches: clean.
+`signoff sim -j 1 signoff/crossings.toml decoder_tt --corner tt_cold --out build/crossings/decoder_tt/tt_cold`, 2026-12-26 00:21 UTC, exit 0, 226 s wall, 226 ngspice CPU-s over 1 runs; netlists at 1509d121258b0c636ec1e3aa7fd2084c544c49fc, cells and benches: clean.
 
 ```
-decoder_tt tt_cold: wmax=0.00073004..1.2316, zmin=-0.007956..1.2, te=1.1686e-09..1.2517e-07, tw9=1.5646e-09..1.2556e-07, tw1=1.2956e-09..1.253e-07, ta=1.3345e-09..1.2133e-07, tz=1.7354e-09..1.2174e-07, twlf=5.8515e-10, twazr=4.3432e-10, errors=0, lines_checked=1024, t_wl_ps=397, t_wl_rise_ps=270.01, t_waz_ps=406.5, t_wl_fall_ps=585.15, t_waz_rise_ps=434.32, iidle=-2.9268e-09, i_idle_na=2.9268
+decoder_tt tt_cold: wmax=0.0007256..1.2333, zmin=-0.0079394..1.2, te=1.1686e-09..1.2517e-07, tw9=1.5844e-09..1.2558e-07, tw1=1.2966e-09..1.253e-07, ta=1.3345e-09..1.2133e-07, tz=1.744e-09..1.2175e-07, twlf=5.8624e-10, twazr=4.3432e-10, errors=0, lines_checked=1024, t_wl_ps=417.13, t_wl_rise_ps=288.87, t_waz_ps=415.5, t_wl_fall_ps=586.24, t_waz_rise_ps=434.32, iidle=-5.0307e-09, i_idle_na=5.0307
 row decoder, met on the schematic: 0 lines (at most 0) at tt_cold
 Not a sign-off. Schematic of sg13g2_buf_2, sg13g2_buf_4, row_decoder; runs in build/crossings/decoder_tt/tt_cold/spec
 ```
@@ -867,23 +946,23 @@ Figures and FAIL lines of its run.log:
 ```
 errors = 0
 lines_checked = 1024
-t_wl_ps = 397
-t_wl_rise_ps = 270.01
-t_waz_ps = 406.5
-t_wl_fall_ps = 585.149
-t_waz_rise_ps = 434.322
-i_idle_na = 2.92678
+t_wl_ps = 417.13
+t_wl_rise_ps = 288.87
+t_waz_ps = 415.5
+t_wl_fall_ps = 586.24
+t_waz_rise_ps = 434.324
+i_idle_na = 5.03073
 ```
 
 <!-- end run -->
 
-<!-- run {"bench": "decoder_tt", "corner": "tt_hot", "result": "met", "cpu_s": 306, "wall_s": 307, "runs": 1, "runs_without_time": 0, "date": "2026-12-24 18:27 UTC", "git": "43dd80d1e15fb747ee9817b6a3c1dfb5b788c353, cells and benches: M benches/read_margin.sp", "rows": ["decoder: met on the schematic: 0 lines (at most 0) at tt_hot"]} -->
+<!-- run {"bench": "decoder_tt", "corner": "tt_hot", "result": "met", "cpu_s": 212, "wall_s": 213, "runs": 1, "runs_without_time": 0, "date": "2026-12-26 00:22 UTC", "git": "1509d121258b0c636ec1e3aa7fd2084c544c49fc, cells and benches: clean", "rows": ["decoder: met on the schematic: 0 lines (at most 0) at tt_hot"]} -->
 ### decoder_tt at tt_hot: met
 
-`signoff sim -j 1 signoff/crossings.toml decoder_tt --corner tt_hot --out build/crossings/decoder_tt/tt_hot`, 2026-12-24 18:27 UTC, exit 0, 307 s wall, 306 ngspice CPU-s over 1 runs; netlists at 43dd80d1e15fb747ee9817b6a3c1dfb5b788c353, cells and benches: M benches/read_margin.sp.
+`signoff sim -j 1 signoff/crossings.toml decoder_tt --corner tt_hot --out build/crossings/decoder_tt/tt_hot`, 2026-12-26 00:22 UTC, exit 0, 213 s wall, 212 ngspice CPU-s over 1 runs; netlists at 1509d121258b0c636ec1e3aa7fd2084c544c49fc, cells and benches: clean.
 
 ```
-decoder_tt tt_hot: wmax=0.00068128..1.2257, zmin=-0.0058507..1.2, te=1.1785e-09..1.2518e-07, tw9=1.6586e-09..1.2566e-07, tw1=1.3108e-09..1.2531e-07, ta=1.3409e-09..1.2134e-07, tz=1.8102e-09..1.2182e-07, twlf=6.9205e-10, twazr=4.9121e-10, errors=0, lines_checked=1024, t_wl_ps=485, t_wl_rise_ps=351, t_waz_ps=478.1, t_wl_fall_ps=692.05, t_waz_rise_ps=491.21, iidle=-2.8561e-07, i_idle_na=285.61
+decoder_tt tt_hot: wmax=0.00067696..1.2274, zmin=-0.0058418..1.2, te=1.1785e-09..1.2518e-07, tw9=1.6849e-09..1.2569e-07, tw1=1.3121e-09..1.2531e-07, ta=1.3409e-09..1.2134e-07, tz=1.8198e-09..1.2183e-07, twlf=6.9349e-10, twazr=4.9128e-10, errors=0, lines_checked=1024, t_wl_ps=511.37, t_wl_rise_ps=375.9, t_waz_ps=487.62, t_wl_fall_ps=693.49, t_waz_rise_ps=491.28, iidle=-2.9031e-07, i_idle_na=290.31
 row decoder, met on the schematic: 0 lines (at most 0) at tt_hot
 Not a sign-off. Schematic of sg13g2_buf_2, sg13g2_buf_4, row_decoder; runs in build/crossings/decoder_tt/tt_hot/spec
 ```
@@ -893,81 +972,82 @@ Figures and FAIL lines of its run.log:
 ```
 errors = 0
 lines_checked = 1024
-t_wl_ps = 485
-t_wl_rise_ps = 351
-t_waz_ps = 478.1
-t_wl_fall_ps = 692.048
-t_waz_rise_ps = 491.211
-i_idle_na = 285.609
+t_wl_ps = 511.37
+t_wl_rise_ps = 375.9
+t_waz_ps = 487.62
+t_wl_fall_ps = 693.494
+t_waz_rise_ps = 491.284
+i_idle_na = 290.313
 ```
 
 <!-- end run -->
 
-<!-- run {"bench": "control_tt", "corner": "fs_cold_lv", "result": "MISSED (exit 1)", "cpu_s": 693, "wall_s": 694, "runs": 1, "runs_without_time": 0, "date": "2026-12-24 23:40 UTC", "git": "78d41578f879080a8835a26d2d1266e70393d39a, cells and benches: clean", "rows": ["control: missed on the schematic: 1 checks (at most 0) at fs_cold_lv"]} -->
+<!-- run {"bench": "control_tt", "corner": "fs_cold_lv", "result": "MISSED (exit 1)", "cpu_s": 464, "wall_s": 464, "runs": 1, "runs_without_time": 0, "date": "2026-12-25 23:45 UTC", "git": "1509d121258b0c636ec1e3aa7fd2084c544c49fc, cells and benches: clean", "rows": ["control: missed on the schematic: 2 checks (at most 0) at fs_cold_lv"]} -->
 ### control_tt at fs_cold_lv: MISSED (exit 1)
 
-`signoff sim -j 1 signoff/crossings.toml control_tt --corner fs_cold_lv --out build/crossings/control_tt/fs_cold_lv`, 2026-12-24 23:40 UTC, exit 1, 694 s wall, 693 ngspice CPU-s over 1 runs; netlists at 78d41578f879080a8835a26d2d1266e70393d39a, cells and benches: clean.
+`signoff sim -j 1 signoff/crossings.toml control_tt --corner fs_cold_lv --out build/crossings/control_tt/fs_cold_lv`, 2026-12-25 23:45 UTC, exit 1, 464 s wall, 464 ngspice CPU-s over 1 runs; netlists at 1509d121258b0c636ec1e3aa7fd2084c544c49fc, cells and benches: clean.
 
 ```
-control_tt fs_cold_lv: tck1=1.0199e-08, gck1=1.038e-08, fck1=1.0494e-08, we_r1=1.1449e-08, we_f1=1.5691e-08, wl_r1=1.1905e-08, wl_f1=1.5082e-08, wa_r1=1.2198e-08, wa_f1=1.4486e-08, go_f1=1.5366e-08, w1_sae=0.0031633, w1_rwl=2.8422e-06, pre_r1=1.1119e-08, pre_f1=1.6138e-08, tck2=2.0199e-08, pre_f2=2.5893e-08, pre_r2=2.1116e-08, wl_r2=2.1437e-08, wl_f2=2.2578e-08, rwl_r2=2.1395e-08, rwl_f2=2.3347e-08, rdet_r2=2.2081e-08, sae_r2=2.2275e-08, sae_f2=2.3268e-08, go_f2=2.5349e-08, r2_we=0.0028527, r2_wa=0.00051815, a3_wa=0.00079637, a3_wl=1.1084, a3_we=1.1076 and 81 more
-row control, missed on the schematic: 1 checks (at most 0) at fs_cold_lv
+control_tt fs_cold_lv: tck1=1.02e-08, gck1=1.0446e-08, fck1=1.0495e-08, we_r1=1.1456e-08, we_f1=1.5791e-08, wl_r1=1.1916e-08, wl_f1=1.5092e-08, wa_r1=1.2208e-08, wa_f1=1.4496e-08, go_f1=1.5456e-08, w1_sae=0.0061726, w1_rwl=2.6727e-06, pre_r1=1.1105e-08, pre_f1=1.6237e-08, tck2=2.0199e-08, pre_f2=2.5987e-08, pre_r2=2.1102e-08, wl_r2=2.1424e-08, wl_f2=2.2561e-08, rwl_r2=2.138e-08, rwl_f2=2.3328e-08, rdet_r2=2.2063e-08, sae_r2=2.2249e-08, sae_f2=2.3322e-08, go_f2=2.5442e-08, r2_we=0.0057163, r2_wa=0.00048959, a3_wa=0.00075977, a3_wl=1.1096, a3_we=1.1083 and 81 more
+row control, missed on the schematic: 2 checks (at most 0) at fs_cold_lv
 Not a sign-off. Schematic of sg13g2_or2_1, sg13g2_buf_4, sg13g2_buf_2, sg13g2_buf_1, control and 7 more; runs in build/crossings/control_tt/fs_cold_lv/spec
 ```
 
 Figures and FAIL lines of its run.log:
 
 ```
+FAIL SAE width
 FAIL WLEN not ended right after SAE, or RWLEN ended before SAE
-t_clk_gclk_ns = 0.18069
-t_clk_fck_ns = 0.29454
-t_clk_pre_ns = 0.91667
-t_sae_pre_end_ns = 2.62499
-t_pre_we_write_ns = 0.33033
-t_we_pre_end_ns = 0.44687
-t_pre_wl_gap_ns = 0.32124
-t_clk_wlen_ns = 1.23791
-t_rwl_wl_skew_ns = -0.04218
-t_rwl_rdet_ns = 0.68624
-t_rdet_sae_ns = 0.1934
-t_clk_sae_ns = 2.07537
-t_sae_width_ns = 0.99338
-t_sae_wl_off_ns = 0.30358
-t_clk_done_read_ns = 5.15002
-t_clk_we_ns = 1.24963
-t_clk_wlen_write_ns = 1.70567
-t_wl_write_ns = 3.17695
-t_wa_width_ns = 2.28859
-t_wa_lead_ns = 0.29267
-t_wa_tail_ns = 0.59569
-t_we_lead_ns = 0.45604
-t_we_lag_ns = 0.60912
-t_clk_done_write_ns = 5.16609
-t_wl_write_sleep_ns = 3.17291
-t_wa_width_sleep_ns = 2.29269
-t_gclk_min_ns = 5.00885
-t_fck_min_ns = 4.93139
-en_clk_max_mv = 1.29926
-sleep_bump_mv = 51.7302
-q_seq_pc = 13.3347
+t_clk_gclk_ns = 0.24655
+t_clk_fck_ns = 0.29551
+t_clk_pre_ns = 0.90284
+t_sae_pre_end_ns = 2.66582
+t_pre_we_write_ns = 0.3514
+t_we_pre_end_ns = 0.44603
+t_pre_wl_gap_ns = 0.32186
+t_clk_wlen_ns = 1.2247
+t_rwl_wl_skew_ns = -0.04371
+t_rwl_rdet_ns = 0.68273
+t_rdet_sae_ns = 0.18616
+t_clk_sae_ns = 2.04988
+t_sae_width_ns = 1.07225
+t_sae_wl_off_ns = 0.31134
+t_clk_done_read_ns = 5.2424
+t_clk_we_ns = 1.25617
+t_clk_wlen_write_ns = 1.71592
+t_wl_write_ns = 3.17619
+t_wa_width_ns = 2.28765
+t_wa_lead_ns = 0.29252
+t_wa_tail_ns = 0.59602
+t_we_lead_ns = 0.45975
+t_we_lag_ns = 0.69928
+t_clk_done_write_ns = 5.25638
+t_wl_write_sleep_ns = 3.17288
+t_wa_width_sleep_ns = 2.29281
+t_gclk_min_ns = 4.94808
+t_fck_min_ns = 4.92967
+en_clk_max_mv = 1.19793
+sleep_bump_mv = 51.8825
+q_seq_pc = 13.633
 n_gclk = 9
 n_fck = 7
 n_runt = 0
 n_toggle_sleep = 0
-i_leak_stopped_na = 5.08182
-i_leak_na = 3.41338
+i_leak_stopped_na = 5.27753
+i_leak_na = 3.57564
 n_toggle_standby = 0
-errors = 1
+errors = 2
 ```
 
 <!-- end run -->
 
-<!-- run {"bench": "control_tt", "corner": "sf_cold_lv", "result": "MISSED (exit 1)", "cpu_s": 686, "wall_s": 687, "runs": 1, "runs_without_time": 0, "date": "2026-12-24 23:40 UTC", "git": "78d41578f879080a8835a26d2d1266e70393d39a, cells and benches: clean", "rows": ["control: missed on the schematic: 2 checks (at most 0) at sf_cold_lv"]} -->
+<!-- run {"bench": "control_tt", "corner": "sf_cold_lv", "result": "MISSED (exit 1)", "cpu_s": 451, "wall_s": 452, "runs": 1, "runs_without_time": 0, "date": "2026-12-25 23:45 UTC", "git": "1509d121258b0c636ec1e3aa7fd2084c544c49fc, cells and benches: clean", "rows": ["control: missed on the schematic: 2 checks (at most 0) at sf_cold_lv"]} -->
 ### control_tt at sf_cold_lv: MISSED (exit 1)
 
-`signoff sim -j 1 signoff/crossings.toml control_tt --corner sf_cold_lv --out build/crossings/control_tt/sf_cold_lv`, 2026-12-24 23:40 UTC, exit 1, 687 s wall, 686 ngspice CPU-s over 1 runs; netlists at 78d41578f879080a8835a26d2d1266e70393d39a, cells and benches: clean.
+`signoff sim -j 1 signoff/crossings.toml control_tt --corner sf_cold_lv --out build/crossings/control_tt/sf_cold_lv`, 2026-12-25 23:45 UTC, exit 1, 452 s wall, 451 ngspice CPU-s over 1 runs; netlists at 1509d121258b0c636ec1e3aa7fd2084c544c49fc, cells and benches: clean.
 
 ```
-control_tt sf_cold_lv: tck1=1.0206e-08, gck1=1.0393e-08, fck1=1.0514e-08, we_r1=1.1461e-08, we_f1=1.5771e-08, wl_r1=1.1928e-08, wl_f1=1.5173e-08, wa_r1=1.2238e-08, wa_f1=1.456e-08, go_f1=1.545e-08, w1_sae=0.0039528, w1_rwl=2.6888e-06, pre_r1=1.1128e-08, pre_f1=1.6196e-08, tck2=2.0207e-08, pre_f2=2.5944e-08, pre_r2=2.1125e-08, wl_r2=2.1443e-08, wl_f2=2.2592e-08, rwl_r2=2.14e-08, rwl_f2=2.3374e-08, rdet_r2=2.209e-08, sae_r2=2.2275e-08, sae_f2=2.3301e-08, go_f2=2.5432e-08, r2_we=0.003684, r2_wa=0.00041641, a3_wa=0.0008986, a3_wl=1.1123, a3_we=1.1111 and 81 more
+control_tt sf_cold_lv: tck1=1.0207e-08, gck1=1.0444e-08, fck1=1.0516e-08, we_r1=1.146e-08, we_f1=1.5878e-08, wl_r1=1.1938e-08, wl_f1=1.5186e-08, wa_r1=1.2247e-08, wa_f1=1.4572e-08, go_f1=1.5545e-08, w1_sae=0.0076045, w1_rwl=1.8428e-06, pre_r1=1.1108e-08, pre_f1=1.6306e-08, tck2=2.0207e-08, pre_f2=2.604e-08, pre_r2=2.1102e-08, wl_r2=2.1421e-08, wl_f2=2.2568e-08, rwl_r2=2.1376e-08, rwl_f2=2.3348e-08, rdet_r2=2.2065e-08, sae_r2=2.224e-08, sae_f2=2.3336e-08, go_f2=2.5523e-08, r2_we=0.0071987, r2_wa=0.00042834, a3_wa=0.00090375, a3_wl=1.1089, a3_we=1.1104 and 81 more
 row control, missed on the schematic: 2 checks (at most 0) at sf_cold_lv
 Not a sign-off. Schematic of sg13g2_or2_1, sg13g2_buf_4, sg13g2_buf_2, sg13g2_buf_1, control and 7 more; runs in build/crossings/control_tt/sf_cold_lv/spec
 ```
@@ -977,56 +1057,56 @@ Figures and FAIL lines of its run.log:
 ```
 FAIL SAE width
 FAIL WLEN not ended right after SAE, or RWLEN ended before SAE
-t_clk_gclk_ns = 0.18677
-t_clk_fck_ns = 0.30815
-t_clk_pre_ns = 0.9177
-t_sae_pre_end_ns = 2.64303
-t_pre_we_write_ns = 0.33347
-t_we_pre_end_ns = 0.42538
-t_pre_wl_gap_ns = 0.31836
-t_clk_wlen_ns = 1.23606
-t_rwl_wl_skew_ns = -0.04373
-t_rwl_rdet_ns = 0.69051
-t_rdet_sae_ns = 0.18434
-t_clk_sae_ns = 2.06718
-t_sae_width_ns = 1.02627
-t_sae_wl_off_ns = 0.31779
-t_clk_done_read_ns = 5.22487
-t_clk_we_ns = 1.2556
-t_clk_wlen_write_ns = 1.72212
-t_wl_write_ns = 3.2446
-t_wa_width_ns = 2.32195
-t_wa_lead_ns = 0.31008
-t_wa_tail_ns = 0.61257
-t_we_lead_ns = 0.46652
-t_we_lag_ns = 0.59844
-t_clk_done_write_ns = 5.24386
-t_wl_write_sleep_ns = 3.23911
-t_wa_width_sleep_ns = 2.31838
-t_gclk_min_ns = 4.97064
-t_fck_min_ns = 4.88306
-en_clk_max_mv = 1.40237
-sleep_bump_mv = 48.5149
-q_seq_pc = 13.5535
+t_clk_gclk_ns = 0.23682
+t_clk_fck_ns = 0.30873
+t_clk_pre_ns = 0.89545
+t_sae_pre_end_ns = 2.70398
+t_pre_we_write_ns = 0.35239
+t_we_pre_end_ns = 0.42774
+t_pre_wl_gap_ns = 0.31865
+t_clk_wlen_ns = 1.2141
+t_rwl_wl_skew_ns = -0.04503
+t_rwl_rdet_ns = 0.6887
+t_rdet_sae_ns = 0.17541
+t_clk_sae_ns = 2.03318
+t_sae_width_ns = 1.09585
+t_sae_wl_off_ns = 0.3283
+t_clk_done_read_ns = 5.31571
+t_clk_we_ns = 1.25311
+t_clk_wlen_write_ns = 1.73097
+t_wl_write_ns = 3.24811
+t_wa_width_ns = 2.3247
+t_wa_lead_ns = 0.30882
+t_wa_tail_ns = 0.61459
+t_we_lead_ns = 0.47786
+t_we_lag_ns = 0.6918
+t_clk_done_write_ns = 5.33725
+t_wl_write_sleep_ns = 3.23824
+t_wa_width_sleep_ns = 2.31772
+t_gclk_min_ns = 4.92616
+t_fck_min_ns = 4.88056
+en_clk_max_mv = 1.26666
+sleep_bump_mv = 48.7578
+q_seq_pc = 13.8581
 n_gclk = 9
 n_fck = 7
 n_runt = 0
 n_toggle_sleep = 0
-i_leak_stopped_na = 4.98065
-i_leak_na = 14.9353
+i_leak_stopped_na = 5.08631
+i_leak_na = 15.0651
 n_toggle_standby = 0
 errors = 2
 ```
 
 <!-- end run -->
 
-<!-- run {"bench": "control_tt", "corner": "ff_hot_lv", "result": "MISSED (exit 1)", "cpu_s": 610, "wall_s": 611, "runs": 1, "runs_without_time": 0, "date": "2026-12-24 23:40 UTC", "git": "78d41578f879080a8835a26d2d1266e70393d39a, cells and benches: clean", "rows": ["control: missed on the schematic: 2 checks (at most 0) at ff_hot_lv"]} -->
+<!-- run {"bench": "control_tt", "corner": "ff_hot_lv", "result": "MISSED (exit 1)", "cpu_s": 433, "wall_s": 434, "runs": 1, "runs_without_time": 0, "date": "2026-12-25 23:53 UTC", "git": "1509d121258b0c636ec1e3aa7fd2084c544c49fc, cells and benches: clean", "rows": ["control: missed on the schematic: 2 checks (at most 0) at ff_hot_lv"]} -->
 ### control_tt at ff_hot_lv: MISSED (exit 1)
 
-`signoff sim -j 1 signoff/crossings.toml control_tt --corner ff_hot_lv --out build/crossings/control_tt/ff_hot_lv`, 2026-12-24 23:40 UTC, exit 1, 611 s wall, 610 ngspice CPU-s over 1 runs; netlists at 78d41578f879080a8835a26d2d1266e70393d39a, cells and benches: clean.
+`signoff sim -j 1 signoff/crossings.toml control_tt --corner ff_hot_lv --out build/crossings/control_tt/ff_hot_lv`, 2026-12-25 23:53 UTC, exit 1, 434 s wall, 433 ngspice CPU-s over 1 runs; netlists at 1509d121258b0c636ec1e3aa7fd2084c544c49fc, cells and benches: clean.
 
 ```
-control_tt ff_hot_lv: tck1=1.0171e-08, gck1=1.0319e-08, fck1=1.042e-08, we_r1=1.1168e-08, we_f1=1.5378e-08, wl_r1=1.1651e-08, wl_f1=1.4903e-08, wa_r1=1.1897e-08, wa_f1=1.4303e-08, go_f1=1.5119e-08, w1_sae=0.0051309, w1_rwl=2.317e-05, pre_r1=1.0903e-08, pre_f1=1.5708e-08, tck2=2.0171e-08, pre_f2=2.5529e-08, pre_r2=2.0904e-08, wl_r2=2.1158e-08, wl_f2=2.2181e-08, rwl_r2=2.1122e-08, rwl_f2=2.3027e-08, rdet_r2=2.1782e-08, sae_r2=2.1932e-08, sae_f2=2.297e-08, go_f2=2.5117e-08, r2_we=0.0048444, r2_wa=0.00049249, a3_wa=0.0009769, a3_wl=1.0993, a3_we=1.101 and 81 more
+control_tt ff_hot_lv: tck1=1.0171e-08, gck1=1.036e-08, fck1=1.042e-08, we_r1=1.1169e-08, we_f1=1.5456e-08, wl_r1=1.1658e-08, wl_f1=1.491e-08, wa_r1=1.1903e-08, wa_f1=1.4309e-08, go_f1=1.5186e-08, w1_sae=0.0096614, w1_rwl=2.1113e-05, pre_r1=1.0888e-08, pre_f1=1.579e-08, tck2=2.0171e-08, pre_f2=2.5603e-08, pre_r2=2.0888e-08, wl_r2=2.1143e-08, wl_f2=2.2162e-08, rwl_r2=2.1106e-08, rwl_f2=2.3007e-08, rdet_r2=2.1763e-08, sae_r2=2.1907e-08, sae_f2=2.3003e-08, go_f2=2.5184e-08, r2_we=0.0092611, r2_wa=0.0005041, a3_wa=0.00097708, a3_wl=1.098, a3_we=1.1009 and 81 more
 row control, missed on the schematic: 2 checks (at most 0) at ff_hot_lv
 Not a sign-off. Schematic of sg13g2_or2_1, sg13g2_buf_4, sg13g2_buf_2, sg13g2_buf_1, control and 7 more; runs in build/crossings/control_tt/ff_hot_lv/spec
 ```
@@ -1035,57 +1115,57 @@ Figures and FAIL lines of its run.log:
 
 ```
 FAIL SAE width
-t_clk_gclk_ns = 0.14848
-t_clk_fck_ns = 0.24908
-t_clk_pre_ns = 0.73314
-t_sae_pre_end_ns = 2.55982
-t_pre_we_write_ns = 0.2651
-t_we_pre_end_ns = 0.33004
-t_pre_wl_gap_ns = 0.25439
-t_clk_wlen_ns = 0.98753
-t_rwl_wl_skew_ns = -0.03637
-t_rwl_rdet_ns = 0.65991
-t_rdet_sae_ns = 0.15043
-t_clk_sae_ns = 1.7615
-t_sae_width_ns = 1.03717
-t_sae_wl_off_ns = 0.24811
-t_clk_done_read_ns = 4.94581
-t_clk_we_ns = 0.99715
-t_clk_wlen_write_ns = 1.48024
-t_wl_write_ns = 3.25175
-t_wa_width_ns = 2.40644
-t_wa_lead_ns = 0.24583
-t_wa_tail_ns = 0.59948
-t_we_lead_ns = 0.48309
-t_we_lag_ns = 0.47556
-t_clk_done_write_ns = 4.94796
-t_wl_write_sleep_ns = 3.25104
-t_wa_width_sleep_ns = 2.40605
-t_gclk_min_ns = 4.97843
-t_fck_min_ns = 4.90985
-en_clk_max_mv = 2.04035
-sleep_bump_mv = 48.9016
-q_seq_pc = 14.6094
+t_clk_gclk_ns = 0.18935
+t_clk_fck_ns = 0.24955
+t_clk_pre_ns = 0.71782
+t_sae_pre_end_ns = 2.59916
+t_pre_we_write_ns = 0.28155
+t_we_pre_end_ns = 0.33463
+t_pre_wl_gap_ns = 0.25475
+t_clk_wlen_ns = 0.97257
+t_rwl_wl_skew_ns = -0.0376
+t_rwl_rdet_ns = 0.65732
+t_rdet_sae_ns = 0.14449
+t_clk_sae_ns = 1.73678
+t_sae_width_ns = 1.09602
+t_sae_wl_off_ns = 0.25489
+t_clk_done_read_ns = 5.01291
+t_clk_we_ns = 0.99848
+t_clk_wlen_write_ns = 1.48745
+t_wl_write_ns = 3.25165
+t_wa_width_ns = 2.40617
+t_wa_lead_ns = 0.24488
+t_wa_tail_ns = 0.6006
+t_we_lead_ns = 0.48897
+t_we_lag_ns = 0.54612
+t_clk_done_write_ns = 5.01508
+t_wl_write_sleep_ns = 3.25139
+t_wa_width_sleep_ns = 2.40697
+t_gclk_min_ns = 4.94408
+t_fck_min_ns = 4.90997
+en_clk_max_mv = 1.83097
+sleep_bump_mv = 49.1702
+q_seq_pc = 14.9398
 n_gclk = 9
 n_fck = 7
 n_runt = 0
 n_toggle_sleep = 0
 FAIL control leakage in SLEEP above the 40 nA share of its group
-i_leak_stopped_na = 3704.97
-i_leak_na = 3748.05
+i_leak_stopped_na = 3765.58
+i_leak_na = 3808.68
 n_toggle_standby = 0
 errors = 2
 ```
 
 <!-- end run -->
 
-<!-- run {"bench": "control_tt", "corner": "ff_cold_hv", "result": "MISSED (exit 1)", "cpu_s": 750, "wall_s": 751, "runs": 1, "runs_without_time": 0, "date": "2026-12-24 23:51 UTC", "git": "78d41578f879080a8835a26d2d1266e70393d39a, cells and benches: clean", "rows": ["control: missed on the schematic: 1 checks (at most 0) at ff_cold_hv"]} -->
+<!-- run {"bench": "control_tt", "corner": "ff_cold_hv", "result": "MISSED (exit 1)", "cpu_s": 523, "wall_s": 524, "runs": 1, "runs_without_time": 0, "date": "2026-12-25 23:53 UTC", "git": "1509d121258b0c636ec1e3aa7fd2084c544c49fc, cells and benches: clean", "rows": ["control: missed on the schematic: 1 checks (at most 0) at ff_cold_hv"]} -->
 ### control_tt at ff_cold_hv: MISSED (exit 1)
 
-`signoff sim -j 1 signoff/crossings.toml control_tt --corner ff_cold_hv --out build/crossings/control_tt/ff_cold_hv`, 2026-12-24 23:51 UTC, exit 1, 751 s wall, 750 ngspice CPU-s over 1 runs; netlists at 78d41578f879080a8835a26d2d1266e70393d39a, cells and benches: clean.
+`signoff sim -j 1 signoff/crossings.toml control_tt --corner ff_cold_hv --out build/crossings/control_tt/ff_cold_hv`, 2026-12-25 23:53 UTC, exit 1, 524 s wall, 523 ngspice CPU-s over 1 runs; netlists at 1509d121258b0c636ec1e3aa7fd2084c544c49fc, cells and benches: clean.
 
 ```
-control_tt ff_cold_hv: tck1=1.0125e-08, gck1=1.022e-08, fck1=1.0285e-08, we_r1=1.0777e-08, we_f1=1.3298e-08, wl_r1=1.1057e-08, wl_f1=1.2984e-08, wa_r1=1.1214e-08, wa_f1=1.2627e-08, go_f1=1.3126e-08, w1_sae=0.0056835, w1_rwl=5.7885e-06, pre_r1=1.0604e-08, pre_f1=1.3517e-08, tck2=2.0125e-08, pre_f2=2.3394e-08, pre_r2=2.0603e-08, wl_r2=2.0769e-08, wl_f2=2.1403e-08, rwl_r2=2.0745e-08, rwl_f2=2.1892e-08, rdet_r2=2.1144e-08, sae_r2=2.1243e-08, sae_f2=2.1855e-08, go_f2=2.3121e-08, r2_we=0.0051569, r2_wa=0.00063064, a3_wa=0.0012271, a3_wl=1.3491, a3_we=1.3498 and 81 more
+control_tt ff_cold_hv: tck1=1.0125e-08, gck1=1.0249e-08, fck1=1.0285e-08, we_r1=1.0778e-08, we_f1=1.335e-08, wl_r1=1.1062e-08, wl_f1=1.2989e-08, wa_r1=1.1219e-08, wa_f1=1.2632e-08, go_f1=1.3172e-08, w1_sae=0.011303, w1_rwl=3.5831e-06, pre_r1=1.0595e-08, pre_f1=1.3572e-08, tck2=2.0125e-08, pre_f2=2.3443e-08, pre_r2=2.0594e-08, wl_r2=2.076e-08, wl_f2=2.1392e-08, rwl_r2=2.0735e-08, rwl_f2=2.188e-08, rdet_r2=2.1132e-08, sae_r2=2.1228e-08, sae_f2=2.1879e-08, go_f2=2.3166e-08, r2_we=0.010409, r2_wa=0.00062915, a3_wa=0.0012361, a3_wl=1.348, a3_we=1.3502 and 81 more
 row control, missed on the schematic: 1 checks (at most 0) at ff_cold_hv
 Not a sign-off. Schematic of sg13g2_or2_1, sg13g2_buf_4, sg13g2_buf_2, sg13g2_buf_1, control and 7 more; runs in build/crossings/control_tt/ff_cold_hv/spec
 ```
@@ -1093,57 +1173,57 @@ Not a sign-off. Schematic of sg13g2_or2_1, sg13g2_buf_4, sg13g2_buf_2, sg13g2_bu
 Figures and FAIL lines of its run.log:
 
 ```
-t_clk_gclk_ns = 0.0956
-t_clk_fck_ns = 0.16024
-t_clk_pre_ns = 0.4784
-t_sae_pre_end_ns = 1.53916
-t_pre_we_write_ns = 0.17271
-t_we_pre_end_ns = 0.21935
-t_pre_wl_gap_ns = 0.16538
-t_clk_wlen_ns = 0.64378
-t_rwl_wl_skew_ns = -0.02366
-t_rwl_rdet_ns = 0.39875
-t_rdet_sae_ns = 0.09893
-t_clk_sae_ns = 1.1178
-t_sae_width_ns = 0.61198
-t_sae_wl_off_ns = 0.16004
-t_clk_done_read_ns = 2.99656
-t_clk_we_ns = 0.65219
-t_clk_wlen_write_ns = 0.93181
-t_wl_write_ns = 1.92696
-t_wa_width_ns = 1.4132
-t_wa_lead_ns = 0.15734
-t_wa_tail_ns = 0.35642
-t_we_lead_ns = 0.27962
-t_we_lag_ns = 0.31399
-t_clk_done_write_ns = 3.00109
-t_wl_write_sleep_ns = 1.9258
-t_wa_width_sleep_ns = 1.4155
-t_gclk_min_ns = 4.99065
-t_fck_min_ns = 4.94748
-en_clk_max_mv = 2.33988
-sleep_bump_mv = 66.9551
-q_seq_pc = 17.1293
+t_clk_gclk_ns = 0.12443
+t_clk_fck_ns = 0.16016
+t_clk_pre_ns = 0.46924
+t_sae_pre_end_ns = 1.5639
+t_pre_we_write_ns = 0.18303
+t_we_pre_end_ns = 0.22201
+t_pre_wl_gap_ns = 0.16569
+t_clk_wlen_ns = 0.63493
+t_rwl_wl_skew_ns = -0.0245
+t_rwl_rdet_ns = 0.39686
+t_rdet_sae_ns = 0.09544
+t_clk_sae_ns = 1.10273
+t_sae_width_ns = 0.65114
+t_sae_wl_off_ns = 0.16414
+t_clk_done_read_ns = 3.04123
+t_clk_we_ns = 0.65359
+t_clk_wlen_write_ns = 0.93701
+t_wl_write_ns = 1.92729
+t_wa_width_ns = 1.41304
+t_wa_lead_ns = 0.15686
+t_wa_tail_ns = 0.35739
+t_we_lead_ns = 0.28342
+t_we_lag_ns = 0.36039
+t_clk_done_write_ns = 3.04685
+t_wl_write_sleep_ns = 1.92577
+t_wa_width_sleep_ns = 1.41511
+t_gclk_min_ns = 4.96583
+t_fck_min_ns = 4.94766
+en_clk_max_mv = 2.06855
+sleep_bump_mv = 67.3854
+q_seq_pc = 17.5144
 n_gclk = 9
 n_fck = 7
 n_runt = 0
 n_toggle_sleep = 0
 FAIL control leakage in SLEEP above the 40 nA share of its group
-i_leak_stopped_na = 42.4733
-i_leak_na = 62.2941
+i_leak_stopped_na = 43.9096
+i_leak_na = 63.7116
 n_toggle_standby = 0
 errors = 1
 ```
 
 <!-- end run -->
 
-<!-- run {"bench": "control_tt", "corner": "ss_hot_hv", "result": "MISSED (exit 1)", "cpu_s": 676, "wall_s": 677, "runs": 1, "runs_without_time": 0, "date": "2026-12-24 23:52 UTC", "git": "78d41578f879080a8835a26d2d1266e70393d39a, cells and benches: clean", "rows": ["control: missed on the schematic: 2 checks (at most 0) at ss_hot_hv"]} -->
+<!-- run {"bench": "control_tt", "corner": "ss_hot_hv", "result": "MISSED (exit 1)", "cpu_s": 468, "wall_s": 469, "runs": 1, "runs_without_time": 0, "date": "2026-12-26 00:00 UTC", "git": "1509d121258b0c636ec1e3aa7fd2084c544c49fc, cells and benches: clean", "rows": ["control: missed on the schematic: 2 checks (at most 0) at ss_hot_hv"]} -->
 ### control_tt at ss_hot_hv: MISSED (exit 1)
 
-`signoff sim -j 1 signoff/crossings.toml control_tt --corner ss_hot_hv --out build/crossings/control_tt/ss_hot_hv`, 2026-12-24 23:52 UTC, exit 1, 677 s wall, 676 ngspice CPU-s over 1 runs; netlists at 78d41578f879080a8835a26d2d1266e70393d39a, cells and benches: clean.
+`signoff sim -j 1 signoff/crossings.toml control_tt --corner ss_hot_hv --out build/crossings/control_tt/ss_hot_hv`, 2026-12-26 00:00 UTC, exit 1, 469 s wall, 468 ngspice CPU-s over 1 runs; netlists at 1509d121258b0c636ec1e3aa7fd2084c544c49fc, cells and benches: clean.
 
 ```
-control_tt ss_hot_hv: tck1=1.0178e-08, gck1=1.033e-08, fck1=1.0417e-08, we_r1=1.12e-08, we_f1=1.5358e-08, wl_r1=1.1659e-08, wl_f1=1.4855e-08, wa_r1=1.1895e-08, wa_f1=1.4269e-08, go_f1=1.5083e-08, w1_sae=0.0050004, w1_rwl=3.9913e-06, pre_r1=1.0927e-08, pre_f1=1.5713e-08, tck2=2.0178e-08, pre_f2=2.5515e-08, pre_r2=2.0926e-08, wl_r2=2.119e-08, wl_f2=2.2227e-08, rwl_r2=2.1153e-08, rwl_f2=2.3056e-08, rdet_r2=2.1817e-08, sae_r2=2.1974e-08, sae_f2=2.2993e-08, go_f2=2.5075e-08, r2_we=0.0044076, r2_wa=0.00053999, a3_wa=0.00096549, a3_wl=1.3449, a3_we=1.3459 and 81 more
+control_tt ss_hot_hv: tck1=1.0178e-08, gck1=1.038e-08, fck1=1.0418e-08, we_r1=1.1198e-08, we_f1=1.5441e-08, wl_r1=1.1667e-08, wl_f1=1.4863e-08, wa_r1=1.1896e-08, wa_f1=1.4276e-08, go_f1=1.5155e-08, w1_sae=0.0094677, w1_rwl=3.2043e-06, pre_r1=1.0912e-08, pre_f1=1.5797e-08, tck2=2.0178e-08, pre_f2=2.5591e-08, pre_r2=2.0911e-08, wl_r2=2.1175e-08, wl_f2=2.221e-08, rwl_r2=2.1137e-08, rwl_f2=2.3038e-08, rdet_r2=2.1798e-08, sae_r2=2.1948e-08, sae_f2=2.3033e-08, go_f2=2.5148e-08, r2_we=0.0086112, r2_wa=0.00054617, a3_wa=0.000988, a3_wl=1.345, a3_we=1.3466 and 81 more
 row control, missed on the schematic: 2 checks (at most 0) at ss_hot_hv
 Not a sign-off. Schematic of sg13g2_or2_1, sg13g2_buf_4, sg13g2_buf_2, sg13g2_buf_1, control and 7 more; runs in build/crossings/control_tt/ss_hot_hv/spec
 ```
@@ -1152,57 +1232,57 @@ Figures and FAIL lines of its run.log:
 
 ```
 FAIL SAE width
-t_clk_gclk_ns = 0.1518
-t_clk_fck_ns = 0.23927
-t_clk_pre_ns = 0.74836
-t_sae_pre_end_ns = 2.52141
-t_pre_we_write_ns = 0.27313
-t_we_pre_end_ns = 0.35456
-t_pre_wl_gap_ns = 0.26399
-t_clk_wlen_ns = 1.01235
-t_rwl_wl_skew_ns = -0.03721
-t_rwl_rdet_ns = 0.66388
-t_rdet_sae_ns = 0.15732
-t_clk_sae_ns = 1.79634
-t_sae_width_ns = 1.01878
-t_sae_wl_off_ns = 0.25257
-t_clk_done_read_ns = 4.89702
-t_clk_we_ns = 1.0225
-t_clk_wlen_write_ns = 1.48089
-t_wl_write_ns = 3.19637
-t_wa_width_ns = 2.37408
-t_wa_lead_ns = 0.23644
-t_wa_tail_ns = 0.58585
-t_we_lead_ns = 0.45839
-t_we_lag_ns = 0.5028
-t_clk_done_write_ns = 4.90468
-t_wl_write_sleep_ns = 3.19499
-t_wa_width_sleep_ns = 2.37685
-t_gclk_min_ns = 4.99115
-t_fck_min_ns = 4.93402
-en_clk_max_mv = 1.84194
-sleep_bump_mv = 65.0405
-q_seq_pc = 16.4879
+t_clk_gclk_ns = 0.20165
+t_clk_fck_ns = 0.24012
+t_clk_pre_ns = 0.73273
+t_sae_pre_end_ns = 2.55751
+t_pre_we_write_ns = 0.28608
+t_we_pre_end_ns = 0.35532
+t_pre_wl_gap_ns = 0.26466
+t_clk_wlen_ns = 0.99739
+t_rwl_wl_skew_ns = -0.03843
+t_rwl_rdet_ns = 0.66119
+t_rdet_sae_ns = 0.15002
+t_clk_sae_ns = 1.77017
+t_sae_width_ns = 1.08484
+t_sae_wl_off_ns = 0.2614
+t_clk_done_read_ns = 4.9701
+t_clk_we_ns = 1.01974
+t_clk_wlen_write_ns = 1.48902
+t_wl_write_ns = 3.19603
+t_wa_width_ns = 2.38043
+t_wa_lead_ns = 0.22848
+t_wa_tail_ns = 0.58712
+t_we_lead_ns = 0.46928
+t_we_lag_ns = 0.57824
+t_clk_done_write_ns = 4.97704
+t_wl_write_sleep_ns = 3.19656
+t_wa_width_sleep_ns = 2.37748
+t_gclk_min_ns = 4.94784
+t_fck_min_ns = 4.93268
+en_clk_max_mv = 1.67421
+sleep_bump_mv = 65.3601
+q_seq_pc = 17.0475
 n_gclk = 9
 n_fck = 7
 n_runt = 0
 n_toggle_sleep = 0
 FAIL control leakage in SLEEP above the 40 nA share of its group
-i_leak_stopped_na = 143.994
-i_leak_na = 168.754
+i_leak_stopped_na = 147.337
+i_leak_na = 172.076
 n_toggle_standby = 0
 errors = 2
 ```
 
 <!-- end run -->
 
-<!-- run {"bench": "control_tt", "corner": "tt_cold", "result": "met", "cpu_s": 710, "wall_s": 711, "runs": 1, "runs_without_time": 0, "date": "2026-12-24 23:52 UTC", "git": "78d41578f879080a8835a26d2d1266e70393d39a, cells and benches: clean", "rows": ["control: met on the schematic: 0 checks (at most 0) at tt_cold"]} -->
+<!-- run {"bench": "control_tt", "corner": "tt_cold", "result": "met", "cpu_s": 500, "wall_s": 500, "runs": 1, "runs_without_time": 0, "date": "2026-12-26 00:02 UTC", "git": "1509d121258b0c636ec1e3aa7fd2084c544c49fc, cells and benches: clean", "rows": ["control: met on the schematic: 0 checks (at most 0) at tt_cold"]} -->
 ### control_tt at tt_cold: met
 
-`signoff sim -j 1 signoff/crossings.toml control_tt --corner tt_cold --out build/crossings/control_tt/tt_cold`, 2026-12-24 23:52 UTC, exit 0, 711 s wall, 710 ngspice CPU-s over 1 runs; netlists at 78d41578f879080a8835a26d2d1266e70393d39a, cells and benches: clean.
+`signoff sim -j 1 signoff/crossings.toml control_tt --corner tt_cold --out build/crossings/control_tt/tt_cold`, 2026-12-26 00:02 UTC, exit 0, 500 s wall, 500 ngspice CPU-s over 1 runs; netlists at 1509d121258b0c636ec1e3aa7fd2084c544c49fc, cells and benches: clean.
 
 ```
-control_tt tt_cold: tck1=1.0166e-08, gck1=1.0306e-08, fck1=1.0395e-08, we_r1=1.1128e-08, we_f1=1.4555e-08, wl_r1=1.1496e-08, wl_f1=1.4087e-08, wa_r1=1.1727e-08, wa_f1=1.3604e-08, go_f1=1.4303e-08, w1_sae=0.004126, w1_rwl=3.3822e-06, pre_r1=1.0872e-08, pre_f1=1.4889e-08, tck2=2.0166e-08, pre_f2=2.4704e-08, pre_r2=2.0869e-08, wl_r2=2.1115e-08, wl_f2=2.2014e-08, rwl_r2=2.1081e-08, rwl_f2=2.2654e-08, rdet_r2=2.1632e-08, sae_r2=2.1778e-08, sae_f2=2.2596e-08, go_f2=2.4296e-08, r2_we=0.003662, r2_wa=0.00054431, a3_wa=0.00097792, a3_wl=1.2298, a3_we=1.2307 and 81 more
+control_tt tt_cold: tck1=1.0166e-08, gck1=1.0351e-08, fck1=1.0395e-08, we_r1=1.113e-08, we_f1=1.4634e-08, wl_r1=1.1505e-08, wl_f1=1.4097e-08, wa_r1=1.1734e-08, wa_f1=1.3613e-08, go_f1=1.4373e-08, w1_sae=0.0080882, w1_rwl=2.8332e-06, pre_r1=1.0859e-08, pre_f1=1.4969e-08, tck2=2.0166e-08, pre_f2=2.4776e-08, pre_r2=2.0856e-08, wl_r2=2.1102e-08, wl_f2=2.1999e-08, rwl_r2=2.1068e-08, rwl_f2=2.2637e-08, rdet_r2=2.1616e-08, sae_r2=2.1756e-08, sae_f2=2.2633e-08, go_f2=2.4364e-08, r2_we=0.0075079, r2_wa=0.0005427, a3_wa=0.0009103, a3_wl=1.2294, a3_we=1.23 and 81 more
 row control, met on the schematic: 0 checks (at most 0) at tt_cold
 Not a sign-off. Schematic of sg13g2_or2_1, sg13g2_buf_4, sg13g2_buf_2, sg13g2_buf_1, control and 7 more; runs in build/crossings/control_tt/tt_cold/spec
 ```
@@ -1210,56 +1290,56 @@ Not a sign-off. Schematic of sg13g2_or2_1, sg13g2_buf_4, sg13g2_buf_2, sg13g2_bu
 Figures and FAIL lines of its run.log:
 
 ```
-t_clk_gclk_ns = 0.14045
-t_clk_fck_ns = 0.22894
-t_clk_pre_ns = 0.70372
-t_sae_pre_end_ns = 2.10803
-t_pre_we_write_ns = 0.25641
-t_we_pre_end_ns = 0.33401
-t_pre_wl_gap_ns = 0.24531
-t_clk_wlen_ns = 0.94903
-t_rwl_wl_skew_ns = -0.03355
-t_rwl_rdet_ns = 0.55072
-t_rdet_sae_ns = 0.14616
-t_clk_sae_ns = 1.61236
-t_sae_width_ns = 0.81798
-t_sae_wl_off_ns = 0.23633
-t_clk_done_read_ns = 4.12992
-t_clk_we_ns = 0.96277
-t_clk_wlen_write_ns = 1.3308
-t_wl_write_ns = 2.59104
-t_wa_width_ns = 1.8773
-t_wa_lead_ns = 0.23044
-t_wa_tail_ns = 0.4833
-t_we_lead_ns = 0.36803
-t_we_lag_ns = 0.46768
-t_clk_done_write_ns = 4.13701
-t_wl_write_sleep_ns = 2.58917
-t_wa_width_sleep_ns = 1.88198
-t_gclk_min_ns = 4.99422
-t_fck_min_ns = 4.93413
-en_clk_max_mv = 1.57556
-sleep_bump_mv = 59.4017
-q_seq_pc = 14.9734
+t_clk_gclk_ns = 0.18529
+t_clk_fck_ns = 0.2293
+t_clk_pre_ns = 0.69089
+t_sae_pre_end_ns = 2.14332
+t_pre_we_write_ns = 0.27124
+t_we_pre_end_ns = 0.3355
+t_pre_wl_gap_ns = 0.24575
+t_clk_wlen_ns = 0.93664
+t_rwl_wl_skew_ns = -0.03459
+t_rwl_rdet_ns = 0.54808
+t_rdet_sae_ns = 0.13993
+t_clk_sae_ns = 1.59006
+t_sae_width_ns = 0.87716
+t_sae_wl_off_ns = 0.24372
+t_clk_done_read_ns = 4.19857
+t_clk_we_ns = 0.9646
+t_clk_wlen_write_ns = 1.33909
+t_wl_write_ns = 2.59247
+t_wa_width_ns = 1.87892
+t_wa_lead_ns = 0.22926
+t_wa_tail_ns = 0.48429
+t_we_lead_ns = 0.37449
+t_we_lag_ns = 0.53664
+t_clk_done_write_ns = 4.20742
+t_wl_write_sleep_ns = 2.58922
+t_wa_width_sleep_ns = 1.88199
+t_gclk_min_ns = 4.95552
+t_fck_min_ns = 4.93457
+en_clk_max_mv = 1.43664
+sleep_bump_mv = 59.6734
+q_seq_pc = 15.316
 n_gclk = 9
 n_fck = 7
 n_runt = 0
 n_toggle_sleep = 0
-i_leak_stopped_na = 6.64536
-i_leak_na = 7.19746
+i_leak_stopped_na = 6.8616
+i_leak_na = 7.38457
 n_toggle_standby = 0
 errors = 0
 ```
 
 <!-- end run -->
 
-<!-- run {"bench": "control_tt", "corner": "tt_hot", "result": "MISSED (exit 1)", "cpu_s": 587, "wall_s": 588, "runs": 1, "runs_without_time": 0, "date": "2026-12-25 00:03 UTC", "git": "78d41578f879080a8835a26d2d1266e70393d39a, cells and benches: clean", "rows": ["control: missed on the schematic: 2 checks (at most 0) at tt_hot"]} -->
+<!-- run {"bench": "control_tt", "corner": "tt_hot", "result": "MISSED (exit 1)", "cpu_s": 457, "wall_s": 458, "runs": 1, "runs_without_time": 0, "date": "2026-12-26 00:08 UTC", "git": "1509d121258b0c636ec1e3aa7fd2084c544c49fc, cells and benches: clean", "rows": ["control: missed on the schematic: 2 checks (at most 0) at tt_hot"]} -->
 ### control_tt at tt_hot: MISSED (exit 1)
 
-`signoff sim -j 1 signoff/crossings.toml control_tt --corner tt_hot --out build/crossings/control_tt/tt_hot`, 2026-12-25 00:03 UTC, exit 1, 588 s wall, 587 ngspice CPU-s over 1 runs; netlists at 78d41578f879080a8835a26d2d1266e70393d39a, cells and benches: clean.
+`signoff sim -j 1 signoff/crossings.toml control_tt --corner tt_hot --out build/crossings/control_tt/tt_hot`, 2026-12-26 00:08 UTC, exit 1, 458 s wall, 457 ngspice CPU-s over 1 runs; netlists at 1509d121258b0c636ec1e3aa7fd2084c544c49fc, cells and benches: clean.
 
 ```
-control_tt tt_hot: tck1=1.0173e-08, gck1=1.0322e-08, fck1=1.0416e-08, we_r1=1.1181e-08, we_f1=1.536e-08, wl_r1=1.1651e-08, wl_f1=1.4871e-08, wa_r1=1.1891e-08, wa_f1=1.4281e-08, go_f1=1.5093e-08, w1_sae=0.0050332, w1_rwl=7.8219e-06, pre_r1=1.0912e-08, pre_f1=1.5704e-08, tck2=2.0173e-08, pre_f2=2.5517e-08, pre_r2=2.0912e-08, wl_r2=2.1171e-08, wl_f2=2.2199e-08, rwl_r2=2.1135e-08, rwl_f2=2.3035e-08, rdet_r2=2.1795e-08, sae_r2=2.195e-08, sae_f2=2.2975e-08, go_f2=2.5089e-08, r2_we=0.004546, r2_wa=0.000537, a3_wa=0.00099426, a3_wl=1.2221, a3_we=1.2237 and 81 more
+control_tt tt_hot: tck1=1.0173e-08, gck1=1.0368e-08, fck1=1.0416e-08, we_r1=1.1181e-08, we_f1=1.5441e-08, wl_r1=1.1659e-08, wl_f1=1.4879e-08, wa_r1=1.1898e-08, wa_f1=1.4287e-08, go_f1=1.5164e-08, w1_sae=0.0094611, w1_rwl=6.0345e-06, pre_r1=1.0898e-08, pre_f1=1.5787e-08, tck2=2.0172e-08, pre_f2=2.559e-08, pre_r2=2.0897e-08, wl_r2=2.1156e-08, wl_f2=2.2182e-08, rwl_r2=2.1118e-08, rwl_f2=2.3017e-08, rdet_r2=2.1777e-08, sae_r2=2.1925e-08, sae_f2=2.3014e-08, go_f2=2.5157e-08, r2_we=0.0088452, r2_wa=0.00052531, a3_wa=0.00095663, a3_wl=1.2221, a3_we=1.2235 and 81 more
 row control, missed on the schematic: 2 checks (at most 0) at tt_hot
 Not a sign-off. Schematic of sg13g2_or2_1, sg13g2_buf_4, sg13g2_buf_2, sg13g2_buf_1, control and 7 more; runs in build/crossings/control_tt/tt_hot/spec
 ```
@@ -1268,415 +1348,604 @@ Figures and FAIL lines of its run.log:
 
 ```
 FAIL SAE width
-t_clk_gclk_ns = 0.14916
-t_clk_fck_ns = 0.24324
-t_clk_pre_ns = 0.73907
-t_sae_pre_end_ns = 2.54209
-t_pre_we_write_ns = 0.26886
-t_we_pre_end_ns = 0.34335
-t_pre_wl_gap_ns = 0.25884
-t_clk_wlen_ns = 0.99791
-t_rwl_wl_skew_ns = -0.03626
-t_rwl_rdet_ns = 0.66064
-t_rdet_sae_ns = 0.15424
-t_clk_sae_ns = 1.77653
-t_sae_width_ns = 1.02549
-t_sae_wl_off_ns = 0.24921
-t_clk_done_read_ns = 4.91579
-t_clk_we_ns = 1.00787
-t_clk_wlen_write_ns = 1.47809
-t_wl_write_ns = 3.22046
-t_wa_width_ns = 2.38969
-t_wa_lead_ns = 0.23981
-t_wa_tail_ns = 0.59096
-t_we_lead_ns = 0.47022
-t_we_lag_ns = 0.48893
-t_clk_done_write_ns = 4.92025
-t_wl_write_sleep_ns = 3.22097
-t_wa_width_sleep_ns = 2.39229
-t_gclk_min_ns = 4.98895
-t_fck_min_ns = 4.92626
-en_clk_max_mv = 1.88289
-sleep_bump_mv = 57.7574
-q_seq_pc = 15.4227
+t_clk_gclk_ns = 0.19551
+t_clk_fck_ns = 0.24336
+t_clk_pre_ns = 0.72437
+t_sae_pre_end_ns = 2.57628
+t_pre_we_write_ns = 0.28361
+t_we_pre_end_ns = 0.3458
+t_pre_wl_gap_ns = 0.25922
+t_clk_wlen_ns = 0.98359
+t_rwl_wl_skew_ns = -0.03753
+t_rwl_rdet_ns = 0.65895
+t_rdet_sae_ns = 0.14758
+t_clk_sae_ns = 1.75259
+t_sae_width_ns = 1.08871
+t_sae_wl_off_ns = 0.25652
+t_clk_done_read_ns = 4.98489
+t_clk_we_ns = 1.00826
+t_clk_wlen_write_ns = 1.48581
+t_wl_write_ns = 3.22052
+t_wa_width_ns = 2.38957
+t_wa_lead_ns = 0.23883
+t_wa_tail_ns = 0.59212
+t_we_lead_ns = 0.47755
+t_we_lag_ns = 0.56224
+t_clk_done_write_ns = 4.99093
+t_wl_write_sleep_ns = 3.22114
+t_wa_width_sleep_ns = 2.39119
+t_gclk_min_ns = 4.9495
+t_fck_min_ns = 4.92635
+en_clk_max_mv = 1.74438
+sleep_bump_mv = 58.1415
+q_seq_pc = 15.7733
 n_gclk = 9
 n_fck = 7
 n_runt = 0
 n_toggle_sleep = 0
 FAIL control leakage in SLEEP above the 40 nA share of its group
-i_leak_stopped_na = 795.437
-i_leak_na = 834.44
+i_leak_stopped_na = 810.487
+i_leak_na = 849.48
 n_toggle_standby = 0
 errors = 2
 ```
 
 <!-- end run -->
 
-<!-- run {"bench": "replica_tt", "corner": "fs_cold_lv", "result": "met", "cpu_s": 13, "wall_s": 14, "runs": 1, "runs_without_time": 0, "date": "2026-12-24 20:01 UTC", "git": "1c9f5a29a58cbdd8b97d8e9b9f5d82bfbcf4da75, cells and benches: clean", "rows": ["replica_rdet0: met on the schematic: 711.762 ps (at least 0) at fs_cold_lv", "replica_rdet1: met on the schematic: 706.986 ps (at least 0) at fs_cold_lv", "replica_bl0: met on the schematic: 0.348734 (at most 0.5) at fs_cold_lv", "replica_bl1: met on the schematic: 1.02254 (at least 0.5) at fs_cold_lv"]} -->
+<!-- run {"bench": "replica_tt", "corner": "fs_cold_lv", "result": "met", "cpu_s": 10, "wall_s": 10, "runs": 1, "runs_without_time": 0, "date": "2026-12-26 00:25 UTC", "git": "1509d121258b0c636ec1e3aa7fd2084c544c49fc, cells and benches: clean", "rows": ["replica_rdet0: met on the schematic: 724.735 ps (at least 0) at fs_cold_lv", "replica_rdet1: met on the schematic: 719.655 ps (at least 0) at fs_cold_lv", "replica_bl0: met on the schematic: 0.353411 (at most 0.5) at fs_cold_lv", "replica_bl1: met on the schematic: 1.02244 (at least 0.5) at fs_cold_lv"]} -->
 ### replica_tt at fs_cold_lv: met
 
-`signoff sim -j 1 signoff/crossings.toml replica_tt --corner fs_cold_lv --out build/crossings/replica_tt/fs_cold_lv`, 2026-12-24 20:01 UTC, exit 0, 14 s wall, 13 ngspice CPU-s over 1 runs; netlists at 1c9f5a29a58cbdd8b97d8e9b9f5d82bfbcf4da75, cells and benches: clean.
+`signoff sim -j 1 signoff/crossings.toml replica_tt --corner fs_cold_lv --out build/crossings/replica_tt/fs_cold_lv`, 2026-12-26 00:25 UTC, exit 0, 10 s wall, 10 ngspice CPU-s over 1 runs; netlists at 1509d121258b0c636ec1e3aa7fd2084c544c49fc, cells and benches: clean.
 
 ```
-replica_tt fs_cold_lv: trdet=7.1176e-10, trdet2=7.0699e-10, tr0=1.9797e-09, tr1=6.975e-09, bl0=0.37663, rbl0=0.07051, bl1=1.1043, q0max=0.10169, q1min=1.0699, t_rdet_ps=711.76, t_rdet2_ps=706.99, bl_read0_mv=376.63, bl_read0_frac=0.34873, rbl_at_rdet_mv=70.51, bl_read1_mv=1104.3, bl_read1_frac=1.0225, q0_max_mv=101.69, q1_min_mv=1069.9
-row replica_rdet0, met on the schematic: 711.762 ps (at least 0) at fs_cold_lv
-row replica_rdet1, met on the schematic: 706.986 ps (at least 0) at fs_cold_lv
-row replica_bl0, met on the schematic: 0.348734 (at most 0.5) at fs_cold_lv
-row replica_bl1, met on the schematic: 1.02254 (at least 0.5) at fs_cold_lv
+replica_tt fs_cold_lv: trdet=7.2473e-10, trdet2=7.1966e-10, tr0=1.9927e-09, tr1=6.9876e-09, bl0=0.38168, rbl0=0.071534, bl1=1.1042, q0max=0.10014, q1min=1.0701, t_rdet_ps=724.74, t_rdet2_ps=719.65, bl_read0_mv=381.68, bl_read0_frac=0.35341, rbl_at_rdet_mv=71.534, bl_read1_mv=1104.2, bl_read1_frac=1.0224, q0_max_mv=100.14, q1_min_mv=1070.1
+row replica_rdet0, met on the schematic: 724.735 ps (at least 0) at fs_cold_lv
+row replica_rdet1, met on the schematic: 719.655 ps (at least 0) at fs_cold_lv
+row replica_bl0, met on the schematic: 0.353411 (at most 0.5) at fs_cold_lv
+row replica_bl1, met on the schematic: 1.02244 (at least 0.5) at fs_cold_lv
 Not a sign-off. Schematic of sg13g2_buf_4, sg13g2_buf_1, sg13g2_buf_2, replica, sg13g2_nand2_1 and 5 more; runs in build/crossings/replica_tt/fs_cold_lv/spec
 ```
 
 Figures and FAIL lines of its run.log:
 
 ```
-t_rdet_ps = 711.762
-t_rdet2_ps = 706.986
-bl_read0_mv = 376.632
-bl_read0_frac = 0.348734
-rbl_at_rdet_mv = 70.5095
-bl_read1_mv = 1104.34
-bl_read1_frac = 1.02254
-q0_max_mv = 101.692
-q1_min_mv = 1069.93
+t_rdet_ps = 724.735
+t_rdet2_ps = 719.655
+bl_read0_mv = 381.684
+bl_read0_frac = 0.353411
+rbl_at_rdet_mv = 71.5339
+bl_read1_mv = 1104.23
+bl_read1_frac = 1.02244
+q0_max_mv = 100.142
+q1_min_mv = 1070.1
 ```
 
 <!-- end run -->
 
-<!-- run {"bench": "replica_tt", "corner": "sf_cold_lv", "result": "met", "cpu_s": 14, "wall_s": 15, "runs": 1, "runs_without_time": 0, "date": "2026-12-24 20:01 UTC", "git": "1c9f5a29a58cbdd8b97d8e9b9f5d82bfbcf4da75, cells and benches: clean", "rows": ["replica_rdet0: met on the schematic: 711.43 ps (at least 0) at sf_cold_lv", "replica_rdet1: met on the schematic: 710.708 ps (at least 0) at sf_cold_lv", "replica_bl0: met on the schematic: 0.393916 (at most 0.5) at sf_cold_lv", "replica_bl1: met on the schematic: 1.03498 (at least 0.5) at sf_cold_lv"]} -->
+<!-- run {"bench": "replica_tt", "corner": "sf_cold_lv", "result": "met", "cpu_s": 10, "wall_s": 11, "runs": 1, "runs_without_time": 0, "date": "2026-12-26 00:25 UTC", "git": "1509d121258b0c636ec1e3aa7fd2084c544c49fc, cells and benches: clean", "rows": ["replica_rdet0: met on the schematic: 722.721 ps (at least 0) at sf_cold_lv", "replica_rdet1: met on the schematic: 721.757 ps (at least 0) at sf_cold_lv", "replica_bl0: met on the schematic: 0.397554 (at most 0.5) at sf_cold_lv", "replica_bl1: met on the schematic: 1.03494 (at least 0.5) at sf_cold_lv"]} -->
 ### replica_tt at sf_cold_lv: met
 
-`signoff sim -j 1 signoff/crossings.toml replica_tt --corner sf_cold_lv --out build/crossings/replica_tt/sf_cold_lv`, 2026-12-24 20:01 UTC, exit 0, 15 s wall, 14 ngspice CPU-s over 1 runs; netlists at 1c9f5a29a58cbdd8b97d8e9b9f5d82bfbcf4da75, cells and benches: clean.
+`signoff sim -j 1 signoff/crossings.toml replica_tt --corner sf_cold_lv --out build/crossings/replica_tt/sf_cold_lv`, 2026-12-26 00:25 UTC, exit 0, 11 s wall, 10 ngspice CPU-s over 1 runs; netlists at 1509d121258b0c636ec1e3aa7fd2084c544c49fc, cells and benches: clean.
 
 ```
-replica_tt sf_cold_lv: trdet=7.1143e-10, trdet2=7.1071e-10, tr0=1.9758e-09, tr1=6.9755e-09, bl0=0.42543, rbl0=0.090245, bl1=1.1178, q0max=0.10186, q1min=1.0739, t_rdet_ps=711.43, t_rdet2_ps=710.71, bl_read0_mv=425.43, bl_read0_frac=0.39392, rbl_at_rdet_mv=90.245, bl_read1_mv=1117.8, bl_read1_frac=1.035, q0_max_mv=101.86, q1_min_mv=1073.9
-row replica_rdet0, met on the schematic: 711.43 ps (at least 0) at sf_cold_lv
-row replica_rdet1, met on the schematic: 710.708 ps (at least 0) at sf_cold_lv
-row replica_bl0, met on the schematic: 0.393916 (at most 0.5) at sf_cold_lv
-row replica_bl1, met on the schematic: 1.03498 (at least 0.5) at sf_cold_lv
+replica_tt sf_cold_lv: trdet=7.2272e-10, trdet2=7.2176e-10, tr0=1.9871e-09, tr1=6.9863e-09, bl0=0.42936, rbl0=0.091031, bl1=1.1177, q0max=0.10072, q1min=1.074, t_rdet_ps=722.72, t_rdet2_ps=721.76, bl_read0_mv=429.36, bl_read0_frac=0.39755, rbl_at_rdet_mv=91.031, bl_read1_mv=1117.7, bl_read1_frac=1.0349, q0_max_mv=100.72, q1_min_mv=1074
+row replica_rdet0, met on the schematic: 722.721 ps (at least 0) at sf_cold_lv
+row replica_rdet1, met on the schematic: 721.757 ps (at least 0) at sf_cold_lv
+row replica_bl0, met on the schematic: 0.397554 (at most 0.5) at sf_cold_lv
+row replica_bl1, met on the schematic: 1.03494 (at least 0.5) at sf_cold_lv
 Not a sign-off. Schematic of sg13g2_buf_4, sg13g2_buf_1, sg13g2_buf_2, replica, sg13g2_nand2_1 and 5 more; runs in build/crossings/replica_tt/sf_cold_lv/spec
 ```
 
 Figures and FAIL lines of its run.log:
 
 ```
-t_rdet_ps = 711.43
-t_rdet2_ps = 710.708
-bl_read0_mv = 425.43
-bl_read0_frac = 0.393916
-rbl_at_rdet_mv = 90.2448
-bl_read1_mv = 1117.78
-bl_read1_frac = 1.03498
-q0_max_mv = 101.86
-q1_min_mv = 1073.93
+t_rdet_ps = 722.721
+t_rdet2_ps = 721.757
+bl_read0_mv = 429.358
+bl_read0_frac = 0.397554
+rbl_at_rdet_mv = 91.031
+bl_read1_mv = 1117.74
+bl_read1_frac = 1.03494
+q0_max_mv = 100.724
+q1_min_mv = 1074.01
 ```
 
 <!-- end run -->
 
-<!-- run {"bench": "replica_tt", "corner": "ff_hot_lv", "result": "met", "cpu_s": 13, "wall_s": 14, "runs": 1, "runs_without_time": 0, "date": "2026-12-24 20:01 UTC", "git": "1c9f5a29a58cbdd8b97d8e9b9f5d82bfbcf4da75, cells and benches: clean", "rows": ["replica_rdet0: met on the schematic: 758.755 ps (at least 0) at ff_hot_lv", "replica_rdet1: met on the schematic: 758.274 ps (at least 0) at ff_hot_lv", "replica_bl0: met on the schematic: 0.452351 (at most 0.5) at ff_hot_lv", "replica_bl1: met on the schematic: 1.02547 (at least 0.5) at ff_hot_lv"]} -->
+<!-- run {"bench": "replica_tt", "corner": "ff_hot_lv", "result": "met", "cpu_s": 11, "wall_s": 11, "runs": 1, "runs_without_time": 0, "date": "2026-12-26 00:25 UTC", "git": "1509d121258b0c636ec1e3aa7fd2084c544c49fc, cells and benches: clean", "rows": ["replica_rdet0: met on the schematic: 771.972 ps (at least 0) at ff_hot_lv", "replica_rdet1: met on the schematic: 771.38 ps (at least 0) at ff_hot_lv", "replica_bl0: met on the schematic: 0.455461 (at most 0.5) at ff_hot_lv", "replica_bl1: met on the schematic: 1.02526 (at least 0.5) at ff_hot_lv"]} -->
 ### replica_tt at ff_hot_lv: met
 
-`signoff sim -j 1 signoff/crossings.toml replica_tt --corner ff_hot_lv --out build/crossings/replica_tt/ff_hot_lv`, 2026-12-24 20:01 UTC, exit 0, 14 s wall, 13 ngspice CPU-s over 1 runs; netlists at 1c9f5a29a58cbdd8b97d8e9b9f5d82bfbcf4da75, cells and benches: clean.
+`signoff sim -j 1 signoff/crossings.toml replica_tt --corner ff_hot_lv --out build/crossings/replica_tt/ff_hot_lv`, 2026-12-26 00:25 UTC, exit 0, 11 s wall, 11 ngspice CPU-s over 1 runs; netlists at 1509d121258b0c636ec1e3aa7fd2084c544c49fc, cells and benches: clean.
 
 ```
-replica_tt ff_hot_lv: trdet=7.5875e-10, trdet2=7.5827e-10, tr0=2.0086e-09, tr1=7.0081e-09, bl0=0.48854, rbl0=0.19657, bl1=1.1075, q0max=0.081573, q1min=1.072, t_rdet_ps=758.75, t_rdet2_ps=758.27, bl_read0_mv=488.54, bl_read0_frac=0.45235, rbl_at_rdet_mv=196.57, bl_read1_mv=1107.5, bl_read1_frac=1.0255, q0_max_mv=81.573, q1_min_mv=1072
-row replica_rdet0, met on the schematic: 758.755 ps (at least 0) at ff_hot_lv
-row replica_rdet1, met on the schematic: 758.274 ps (at least 0) at ff_hot_lv
-row replica_bl0, met on the schematic: 0.452351 (at most 0.5) at ff_hot_lv
-row replica_bl1, met on the schematic: 1.02547 (at least 0.5) at ff_hot_lv
+replica_tt ff_hot_lv: trdet=7.7197e-10, trdet2=7.7138e-10, tr0=2.0218e-09, tr1=7.0212e-09, bl0=0.4919, rbl0=0.19791, bl1=1.1073, q0max=0.080503, q1min=1.072, t_rdet_ps=771.97, t_rdet2_ps=771.38, bl_read0_mv=491.9, bl_read0_frac=0.45546, rbl_at_rdet_mv=197.91, bl_read1_mv=1107.3, bl_read1_frac=1.0253, q0_max_mv=80.503, q1_min_mv=1072
+row replica_rdet0, met on the schematic: 771.972 ps (at least 0) at ff_hot_lv
+row replica_rdet1, met on the schematic: 771.38 ps (at least 0) at ff_hot_lv
+row replica_bl0, met on the schematic: 0.455461 (at most 0.5) at ff_hot_lv
+row replica_bl1, met on the schematic: 1.02526 (at least 0.5) at ff_hot_lv
 Not a sign-off. Schematic of sg13g2_buf_4, sg13g2_buf_1, sg13g2_buf_2, replica, sg13g2_nand2_1 and 5 more; runs in build/crossings/replica_tt/ff_hot_lv/spec
 ```
 
 Figures and FAIL lines of its run.log:
 
 ```
-t_rdet_ps = 758.755
-t_rdet2_ps = 758.274
-bl_read0_mv = 488.539
-bl_read0_frac = 0.452351
-rbl_at_rdet_mv = 196.572
-bl_read1_mv = 1107.5
-bl_read1_frac = 1.02547
-q0_max_mv = 81.5727
+t_rdet_ps = 771.972
+t_rdet2_ps = 771.38
+bl_read0_mv = 491.898
+bl_read0_frac = 0.455461
+rbl_at_rdet_mv = 197.911
+bl_read1_mv = 1107.28
+bl_read1_frac = 1.02526
+q0_max_mv = 80.5031
 q1_min_mv = 1071.99
 ```
 
 <!-- end run -->
 
-<!-- run {"bench": "replica_tt", "corner": "ff_cold_hv", "result": "met", "cpu_s": 15, "wall_s": 16, "runs": 1, "runs_without_time": 0, "date": "2026-12-24 20:01 UTC", "git": "1c9f5a29a58cbdd8b97d8e9b9f5d82bfbcf4da75, cells and benches: clean", "rows": ["replica_rdet0: met on the schematic: 425.303 ps (at least 0) at ff_cold_hv", "replica_rdet1: met on the schematic: 425.473 ps (at least 0) at ff_cold_hv", "replica_bl0: met on the schematic: 0.425278 (at most 0.5) at ff_cold_hv", "replica_bl1: met on the schematic: 1.04082 (at least 0.5) at ff_cold_hv"]} -->
+<!-- run {"bench": "replica_tt", "corner": "ff_cold_hv", "result": "met", "cpu_s": 10, "wall_s": 11, "runs": 1, "runs_without_time": 0, "date": "2026-12-26 00:26 UTC", "git": "1509d121258b0c636ec1e3aa7fd2084c544c49fc, cells and benches: clean", "rows": ["replica_rdet0: met on the schematic: 432.722 ps (at least 0) at ff_cold_hv", "replica_rdet1: met on the schematic: 432.888 ps (at least 0) at ff_cold_hv", "replica_bl0: met on the schematic: 0.430079 (at most 0.5) at ff_cold_hv", "replica_bl1: met on the schematic: 1.04067 (at least 0.5) at ff_cold_hv"]} -->
 ### replica_tt at ff_cold_hv: met
 
-`signoff sim -j 1 signoff/crossings.toml replica_tt --corner ff_cold_hv --out build/crossings/replica_tt/ff_cold_hv`, 2026-12-24 20:01 UTC, exit 0, 16 s wall, 15 ngspice CPU-s over 1 runs; netlists at 1c9f5a29a58cbdd8b97d8e9b9f5d82bfbcf4da75, cells and benches: clean.
+`signoff sim -j 1 signoff/crossings.toml replica_tt --corner ff_cold_hv --out build/crossings/replica_tt/ff_cold_hv`, 2026-12-26 00:26 UTC, exit 0, 11 s wall, 10 ngspice CPU-s over 1 runs; netlists at 1509d121258b0c636ec1e3aa7fd2084c544c49fc, cells and benches: clean.
 
 ```
-replica_tt ff_cold_hv: trdet=4.253e-10, trdet2=4.2547e-10, tr0=1.6535e-09, tr1=6.6536e-09, bl0=0.56137, rbl0=0.17114, bl1=1.3739, q0max=0.12385, q1min=1.3101, t_rdet_ps=425.3, t_rdet2_ps=425.47, bl_read0_mv=561.37, bl_read0_frac=0.42528, rbl_at_rdet_mv=171.13, bl_read1_mv=1373.9, bl_read1_frac=1.0408, q0_max_mv=123.85, q1_min_mv=1310.1
-row replica_rdet0, met on the schematic: 425.303 ps (at least 0) at ff_cold_hv
-row replica_rdet1, met on the schematic: 425.473 ps (at least 0) at ff_cold_hv
-row replica_bl0, met on the schematic: 0.425278 (at most 0.5) at ff_cold_hv
-row replica_bl1, met on the schematic: 1.04082 (at least 0.5) at ff_cold_hv
+replica_tt ff_cold_hv: trdet=4.3272e-10, trdet2=4.3289e-10, tr0=1.6609e-09, tr1=6.6611e-09, bl0=0.5677, rbl0=0.17324, bl1=1.3737, q0max=0.12189, q1min=1.3101, t_rdet_ps=432.72, t_rdet2_ps=432.89, bl_read0_mv=567.71, bl_read0_frac=0.43008, rbl_at_rdet_mv=173.24, bl_read1_mv=1373.7, bl_read1_frac=1.0407, q0_max_mv=121.89, q1_min_mv=1310.1
+row replica_rdet0, met on the schematic: 432.722 ps (at least 0) at ff_cold_hv
+row replica_rdet1, met on the schematic: 432.888 ps (at least 0) at ff_cold_hv
+row replica_bl0, met on the schematic: 0.430079 (at most 0.5) at ff_cold_hv
+row replica_bl1, met on the schematic: 1.04067 (at least 0.5) at ff_cold_hv
 Not a sign-off. Schematic of sg13g2_buf_4, sg13g2_buf_1, sg13g2_buf_2, replica, sg13g2_nand2_1 and 5 more; runs in build/crossings/replica_tt/ff_cold_hv/spec
 ```
 
 Figures and FAIL lines of its run.log:
 
 ```
-t_rdet_ps = 425.303
-t_rdet2_ps = 425.473
-bl_read0_mv = 561.367
-bl_read0_frac = 0.425278
-rbl_at_rdet_mv = 171.135
-bl_read1_mv = 1373.88
-bl_read1_frac = 1.04082
-q0_max_mv = 123.846
-q1_min_mv = 1310.14
+t_rdet_ps = 432.722
+t_rdet2_ps = 432.888
+bl_read0_mv = 567.705
+bl_read0_frac = 0.430079
+rbl_at_rdet_mv = 173.243
+bl_read1_mv = 1373.68
+bl_read1_frac = 1.04067
+q0_max_mv = 121.892
+q1_min_mv = 1310.1
 ```
 
 <!-- end run -->
 
-<!-- run {"bench": "replica_tt", "corner": "ss_hot_hv", "result": "met", "cpu_s": 19, "wall_s": 20, "runs": 1, "runs_without_time": 0, "date": "2026-12-24 20:02 UTC", "git": "1c9f5a29a58cbdd8b97d8e9b9f5d82bfbcf4da75, cells and benches: clean", "rows": ["replica_rdet0: met on the schematic: 731.258 ps (at least 0) at ss_hot_hv", "replica_rdet1: met on the schematic: 728.43 ps (at least 0) at ss_hot_hv", "replica_bl0: met on the schematic: 0.465318 (at most 0.5) at ss_hot_hv", "replica_bl1: met on the schematic: 1.02209 (at least 0.5) at ss_hot_hv"]} -->
+<!-- run {"bench": "replica_tt", "corner": "ss_hot_hv", "result": "met", "cpu_s": 9, "wall_s": 10, "runs": 1, "runs_without_time": 0, "date": "2026-12-26 00:26 UTC", "git": "1509d121258b0c636ec1e3aa7fd2084c544c49fc, cells and benches: clean", "rows": ["replica_rdet0: met on the schematic: 744.123 ps (at least 0) at ss_hot_hv", "replica_rdet1: met on the schematic: 741.3 ps (at least 0) at ss_hot_hv", "replica_bl0: met on the schematic: 0.468473 (at most 0.5) at ss_hot_hv", "replica_bl1: met on the schematic: 1.02198 (at least 0.5) at ss_hot_hv"]} -->
 ### replica_tt at ss_hot_hv: met
 
-`signoff sim -j 1 signoff/crossings.toml replica_tt --corner ss_hot_hv --out build/crossings/replica_tt/ss_hot_hv`, 2026-12-24 20:02 UTC, exit 0, 20 s wall, 19 ngspice CPU-s over 1 runs; netlists at 1c9f5a29a58cbdd8b97d8e9b9f5d82bfbcf4da75, cells and benches: clean.
+`signoff sim -j 1 signoff/crossings.toml replica_tt --corner ss_hot_hv --out build/crossings/replica_tt/ss_hot_hv`, 2026-12-26 00:26 UTC, exit 0, 10 s wall, 9 ngspice CPU-s over 1 runs; netlists at 1509d121258b0c636ec1e3aa7fd2084c544c49fc, cells and benches: clean.
 
 ```
-replica_tt ss_hot_hv: trdet=7.3126e-10, trdet2=7.2843e-10, tr0=1.9883e-09, tr1=6.9854e-09, bl0=0.61422, rbl0=0.22202, bl1=1.3492, q0max=0.087077, q1min=1.3105, t_rdet_ps=731.26, t_rdet2_ps=728.43, bl_read0_mv=614.22, bl_read0_frac=0.46532, rbl_at_rdet_mv=222.02, bl_read1_mv=1349.2, bl_read1_frac=1.0221, q0_max_mv=87.076, q1_min_mv=1310.5
-row replica_rdet0, met on the schematic: 731.258 ps (at least 0) at ss_hot_hv
-row replica_rdet1, met on the schematic: 728.43 ps (at least 0) at ss_hot_hv
-row replica_bl0, met on the schematic: 0.465318 (at most 0.5) at ss_hot_hv
-row replica_bl1, met on the schematic: 1.02209 (at least 0.5) at ss_hot_hv
+replica_tt ss_hot_hv: trdet=7.4412e-10, trdet2=7.413e-10, tr0=2.0011e-09, tr1=6.9983e-09, bl0=0.61838, rbl0=0.22358, bl1=1.349, q0max=0.086118, q1min=1.3106, t_rdet_ps=744.12, t_rdet2_ps=741.3, bl_read0_mv=618.38, bl_read0_frac=0.46847, rbl_at_rdet_mv=223.57, bl_read1_mv=1349, bl_read1_frac=1.022, q0_max_mv=86.118, q1_min_mv=1310.5
+row replica_rdet0, met on the schematic: 744.123 ps (at least 0) at ss_hot_hv
+row replica_rdet1, met on the schematic: 741.3 ps (at least 0) at ss_hot_hv
+row replica_bl0, met on the schematic: 0.468473 (at most 0.5) at ss_hot_hv
+row replica_bl1, met on the schematic: 1.02198 (at least 0.5) at ss_hot_hv
 Not a sign-off. Schematic of sg13g2_buf_4, sg13g2_buf_1, sg13g2_buf_2, replica, sg13g2_nand2_1 and 5 more; runs in build/crossings/replica_tt/ss_hot_hv/spec
 ```
 
 Figures and FAIL lines of its run.log:
 
 ```
-t_rdet_ps = 731.258
-t_rdet2_ps = 728.43
-bl_read0_mv = 614.219
-bl_read0_frac = 0.465318
-rbl_at_rdet_mv = 222.02
-bl_read1_mv = 1349.16
-bl_read1_frac = 1.02209
-q0_max_mv = 87.0765
-q1_min_mv = 1310.49
+t_rdet_ps = 744.123
+t_rdet2_ps = 741.3
+bl_read0_mv = 618.385
+bl_read0_frac = 0.468473
+rbl_at_rdet_mv = 223.575
+bl_read1_mv = 1349.02
+bl_read1_frac = 1.02198
+q0_max_mv = 86.118
+q1_min_mv = 1310.55
 ```
 
 <!-- end run -->
 
-<!-- run {"bench": "replica_tt", "corner": "tt_cold", "result": "met", "cpu_s": 21, "wall_s": 22, "runs": 1, "runs_without_time": 0, "date": "2026-12-24 20:02 UTC", "git": "1c9f5a29a58cbdd8b97d8e9b9f5d82bfbcf4da75, cells and benches: clean", "rows": ["replica_rdet0: met on the schematic: 573.748 ps (at least 0) at tt_cold", "replica_rdet1: met on the schematic: 572.822 ps (at least 0) at tt_cold", "replica_bl0: met on the schematic: 0.390161 (at most 0.5) at tt_cold", "replica_bl1: met on the schematic: 1.03653 (at least 0.5) at tt_cold"]} -->
+<!-- run {"bench": "replica_tt", "corner": "tt_cold", "result": "met", "cpu_s": 10, "wall_s": 11, "runs": 1, "runs_without_time": 0, "date": "2026-12-26 00:26 UTC", "git": "1509d121258b0c636ec1e3aa7fd2084c544c49fc, cells and benches: clean", "rows": ["replica_rdet0: met on the schematic: 583.677 ps (at least 0) at tt_cold", "replica_rdet1: met on the schematic: 582.754 ps (at least 0) at tt_cold", "replica_bl0: met on the schematic: 0.394865 (at most 0.5) at tt_cold", "replica_bl1: met on the schematic: 1.03644 (at least 0.5) at tt_cold"]} -->
 ### replica_tt at tt_cold: met
 
-`signoff sim -j 1 signoff/crossings.toml replica_tt --corner tt_cold --out build/crossings/replica_tt/tt_cold`, 2026-12-24 20:02 UTC, exit 0, 22 s wall, 21 ngspice CPU-s over 1 runs; netlists at 1c9f5a29a58cbdd8b97d8e9b9f5d82bfbcf4da75, cells and benches: clean.
+`signoff sim -j 1 signoff/crossings.toml replica_tt --corner tt_cold --out build/crossings/replica_tt/tt_cold`, 2026-12-26 00:26 UTC, exit 0, 11 s wall, 10 ngspice CPU-s over 1 runs; netlists at 1509d121258b0c636ec1e3aa7fd2084c544c49fc, cells and benches: clean.
 
 ```
-replica_tt tt_cold: trdet=5.7375e-10, trdet2=5.7282e-10, tr0=1.8233e-09, tr1=6.8219e-09, bl0=0.46819, rbl0=0.10803, bl1=1.2438, q0max=0.10828, q1min=1.1887, t_rdet_ps=573.75, t_rdet2_ps=572.82, bl_read0_mv=468.19, bl_read0_frac=0.39016, rbl_at_rdet_mv=108.03, bl_read1_mv=1243.8, bl_read1_frac=1.0365, q0_max_mv=108.28, q1_min_mv=1188.7
-row replica_rdet0, met on the schematic: 573.748 ps (at least 0) at tt_cold
-row replica_rdet1, met on the schematic: 572.822 ps (at least 0) at tt_cold
-row replica_bl0, met on the schematic: 0.390161 (at most 0.5) at tt_cold
-row replica_bl1, met on the schematic: 1.03653 (at least 0.5) at tt_cold
+replica_tt tt_cold: trdet=5.8368e-10, trdet2=5.8275e-10, tr0=1.8332e-09, tr1=6.8323e-09, bl0=0.47384, rbl0=0.1094, bl1=1.2437, q0max=0.10665, q1min=1.1887, t_rdet_ps=583.68, t_rdet2_ps=582.75, bl_read0_mv=473.84, bl_read0_frac=0.39487, rbl_at_rdet_mv=109.4, bl_read1_mv=1243.7, bl_read1_frac=1.0364, q0_max_mv=106.66, q1_min_mv=1188.7
+row replica_rdet0, met on the schematic: 583.677 ps (at least 0) at tt_cold
+row replica_rdet1, met on the schematic: 582.754 ps (at least 0) at tt_cold
+row replica_bl0, met on the schematic: 0.394865 (at most 0.5) at tt_cold
+row replica_bl1, met on the schematic: 1.03644 (at least 0.5) at tt_cold
 Not a sign-off. Schematic of sg13g2_buf_4, sg13g2_buf_1, sg13g2_buf_2, replica, sg13g2_nand2_1 and 5 more; runs in build/crossings/replica_tt/tt_cold/spec
 ```
 
 Figures and FAIL lines of its run.log:
 
 ```
-t_rdet_ps = 573.748
-t_rdet2_ps = 572.822
-bl_read0_mv = 468.194
-bl_read0_frac = 0.390161
-rbl_at_rdet_mv = 108.033
-bl_read1_mv = 1243.84
-bl_read1_frac = 1.03653
-q0_max_mv = 108.284
-q1_min_mv = 1188.68
+t_rdet_ps = 583.677
+t_rdet2_ps = 582.754
+bl_read0_mv = 473.837
+bl_read0_frac = 0.394865
+rbl_at_rdet_mv = 109.398
+bl_read1_mv = 1243.73
+bl_read1_frac = 1.03644
+q0_max_mv = 106.655
+q1_min_mv = 1188.71
 ```
 
 <!-- end run -->
 
-<!-- run {"bench": "replica_tt", "corner": "tt_hot", "result": "met", "cpu_s": 16, "wall_s": 17, "runs": 1, "runs_without_time": 0, "date": "2026-12-24 20:02 UTC", "git": "1c9f5a29a58cbdd8b97d8e9b9f5d82bfbcf4da75, cells and benches: clean", "rows": ["replica_rdet0: met on the schematic: 744.765 ps (at least 0) at tt_hot", "replica_rdet1: met on the schematic: 743.146 ps (at least 0) at tt_hot", "replica_bl0: met on the schematic: 0.458626 (at most 0.5) at tt_hot", "replica_bl1: met on the schematic: 1.02689 (at least 0.5) at tt_hot"]} -->
+<!-- run {"bench": "replica_tt", "corner": "tt_hot", "result": "met", "cpu_s": 13, "wall_s": 13, "runs": 1, "runs_without_time": 0, "date": "2026-12-26 00:26 UTC", "git": "1509d121258b0c636ec1e3aa7fd2084c544c49fc, cells and benches: clean", "rows": ["replica_rdet0: met on the schematic: 758.127 ps (at least 0) at tt_hot", "replica_rdet1: met on the schematic: 756.397 ps (at least 0) at tt_hot", "replica_bl0: met on the schematic: 0.461642 (at most 0.5) at tt_hot", "replica_bl1: met on the schematic: 1.02684 (at least 0.5) at tt_hot"]} -->
 ### replica_tt at tt_hot: met
 
-`signoff sim -j 1 signoff/crossings.toml replica_tt --corner tt_hot --out build/crossings/replica_tt/tt_hot`, 2026-12-24 20:02 UTC, exit 0, 17 s wall, 16 ngspice CPU-s over 1 runs; netlists at 1c9f5a29a58cbdd8b97d8e9b9f5d82bfbcf4da75, cells and benches: clean.
+`signoff sim -j 1 signoff/crossings.toml replica_tt --corner tt_hot --out build/crossings/replica_tt/tt_hot`, 2026-12-26 00:26 UTC, exit 0, 13 s wall, 13 ngspice CPU-s over 1 runs; netlists at 1509d121258b0c636ec1e3aa7fd2084c544c49fc, cells and benches: clean.
 
 ```
-replica_tt tt_hot: trdet=7.4476e-10, trdet2=7.4315e-10, tr0=1.9979e-09, tr1=6.9963e-09, bl0=0.55035, rbl0=0.20802, bl1=1.2323, q0max=0.083833, q1min=1.1912, t_rdet_ps=744.76, t_rdet2_ps=743.15, bl_read0_mv=550.35, bl_read0_frac=0.45863, rbl_at_rdet_mv=208.01, bl_read1_mv=1232.3, bl_read1_frac=1.0269, q0_max_mv=83.833, q1_min_mv=1191.2
-row replica_rdet0, met on the schematic: 744.765 ps (at least 0) at tt_hot
-row replica_rdet1, met on the schematic: 743.146 ps (at least 0) at tt_hot
-row replica_bl0, met on the schematic: 0.458626 (at most 0.5) at tt_hot
-row replica_bl1, met on the schematic: 1.02689 (at least 0.5) at tt_hot
+replica_tt tt_hot: trdet=7.5813e-10, trdet2=7.564e-10, tr0=2.0113e-09, tr1=7.0096e-09, bl0=0.55397, rbl0=0.20937, bl1=1.2322, q0max=0.082809, q1min=1.1912, t_rdet_ps=758.13, t_rdet2_ps=756.4, bl_read0_mv=553.97, bl_read0_frac=0.46164, rbl_at_rdet_mv=209.37, bl_read1_mv=1232.2, bl_read1_frac=1.0268, q0_max_mv=82.809, q1_min_mv=1191.2
+row replica_rdet0, met on the schematic: 758.127 ps (at least 0) at tt_hot
+row replica_rdet1, met on the schematic: 756.397 ps (at least 0) at tt_hot
+row replica_bl0, met on the schematic: 0.461642 (at most 0.5) at tt_hot
+row replica_bl1, met on the schematic: 1.02684 (at least 0.5) at tt_hot
 Not a sign-off. Schematic of sg13g2_buf_4, sg13g2_buf_1, sg13g2_buf_2, replica, sg13g2_nand2_1 and 5 more; runs in build/crossings/replica_tt/tt_hot/spec
 ```
 
 Figures and FAIL lines of its run.log:
 
 ```
-t_rdet_ps = 744.765
-t_rdet2_ps = 743.146
-bl_read0_mv = 550.351
-bl_read0_frac = 0.458626
-rbl_at_rdet_mv = 208.015
-bl_read1_mv = 1232.27
-bl_read1_frac = 1.02689
-q0_max_mv = 83.8331
-q1_min_mv = 1191.2
+t_rdet_ps = 758.127
+t_rdet2_ps = 756.397
+bl_read0_mv = 553.971
+bl_read0_frac = 0.461642
+rbl_at_rdet_mv = 209.37
+bl_read1_mv = 1232.2
+bl_read1_frac = 1.02684
+q0_max_mv = 82.8089
+q1_min_mv = 1191.21
 ```
 
 <!-- end run -->
 
-<!-- run {"bench": "read_margin", "corner": "fs_cold_lv", "result": "met", "cpu_s": 18, "wall_s": 19, "runs": 1, "runs_without_time": 0, "date": "2026-12-24 20:00 UTC", "git": "1c9f5a29a58cbdd8b97d8e9b9f5d82bfbcf4da75, cells and benches: clean", "rows": ["sense_margin: met on the schematic: 395.482 mV (at least 150) at fs_cold_lv"]} -->
+<!-- run {"bench": "read_margin", "corner": "fs_cold_lv", "result": "met", "cpu_s": 14, "wall_s": 15, "runs": 1, "runs_without_time": 0, "date": "2026-12-26 01:01 UTC", "git": "1509d121258b0c636ec1e3aa7fd2084c544c49fc, cells and benches: clean", "rows": ["sense_margin: met on the schematic: 387.801 mV (at least 150) at fs_cold_lv"]} -->
 ### read_margin at fs_cold_lv: met
 
-`signoff sim -j 1 signoff/crossings.toml read_margin --corner fs_cold_lv --out build/crossings/read_margin/fs_cold_lv --samples 0`, 2026-12-24 20:00 UTC, exit 0, 19 s wall, 18 ngspice CPU-s over 1 runs; netlists at 1c9f5a29a58cbdd8b97d8e9b9f5d82bfbcf4da75, cells and benches: clean.
+`signoff sim -j 1 signoff/crossings.toml read_margin --corner fs_cold_lv --out build/crossings/read_margin/fs_cold_lv --samples 0`, 2026-12-26 01:01 UTC, exit 0, 15 s wall, 14 ngspice CPU-s over 1 runs; netlists at 1509d121258b0c636ec1e3aa7fd2084c544c49fc, cells and benches: clean.
 
 ```
-read_margin fs_cold_lv: twlen=9.2607e-10, tsae=1.7813e-09, blsae=0.10348, qread=0.0017608, qend=0.0010698, bl_sae_mv=103.48, t_sae_ps=855.27, q_read_mv=1.7608, q_end_mv=1.0698, vth=0.49896, vth_sa_mv=498.96, margin_mv=395.48
-row sense_margin, met on the schematic: 395.482 mV (at least 150) at fs_cold_lv
-Not a sign-off. Schematic of sg13g2_buf_2, sg13g2_buf_4, sg13g2_and2_1, sg13g2_nand3_1, sg13g2_nand2_1 and 12 more; runs in build/crossings/read_margin/fs_cold_lv/spec
+read_margin fs_cold_lv: twlen=9.2607e-10, tsae=1.7869e-09, blsae=0.11116, qread=0.0019295, qend=0.0010758, bl_sae_mv=111.16, t_sae_ps=860.87, q_read_mv=1.9295, q_end_mv=1.0758, vth=0.49896, vth_sa_mv=498.96, margin_mv=387.8
+row sense_margin, met on the schematic: 387.801 mV (at least 150) at fs_cold_lv
+Not a sign-off. Schematic of sg13g2_buf_2, sg13g2_buf_4, sg13g2_and2_1, sg13g2_nand3_1, sg13g2_nand2_1 and 11 more; runs in build/crossings/read_margin/fs_cold_lv/spec
 ```
 
 Figures and FAIL lines of its run.log:
 
 ```
-bl_sae_mv = 103.481
-t_sae_ps = 855.273
-q_read_mv = 1.76083
-q_end_mv = 1.06985
+bl_sae_mv = 111.162
+t_sae_ps = 860.868
+q_read_mv = 1.92947
+q_end_mv = 1.0758
 vth_sa_mv = 498.963
-margin_mv = 395.482
+margin_mv = 387.801
 ```
 
 <!-- end run -->
 
-<!-- run {"bench": "read_margin", "corner": "sf_cold_lv", "result": "met", "cpu_s": 677, "wall_s": 680, "runs": 31, "runs_without_time": 0, "date": "2026-12-24 20:00 UTC", "git": "1c9f5a29a58cbdd8b97d8e9b9f5d82bfbcf4da75, cells and benches: clean", "rows": ["sense_margin_mc: met on the schematic: 380.5418 mV (at least 150) at sf_cold_lv, 3sigma of 30 samples; 2 values from 380.54 to 427.67", "sense_margin: met on the schematic: 404.496 mV (at least 150) at sf_cold_lv"]} -->
+<!-- run {"bench": "read_margin", "corner": "sf_cold_lv", "result": "met", "cpu_s": 399, "wall_s": 400, "runs": 31, "runs_without_time": 0, "date": "2026-12-26 01:04 UTC", "git": "1509d121258b0c636ec1e3aa7fd2084c544c49fc, cells and benches: clean", "rows": ["sense_margin_mc: met on the schematic: 362.0025 mV (at least 150) at sf_cold_lv, 3sigma of 30 samples; 2 values from 362 to 428.37", "sense_margin: met on the schematic: 393.315 mV (at least 150) at sf_cold_lv"]} -->
 ### read_margin at sf_cold_lv: met
 
-`signoff sim -j 1 signoff/crossings.toml read_margin --corner sf_cold_lv --out build/crossings/read_margin/sf_cold_lv`, 2026-12-24 20:00 UTC, exit 0, 680 s wall, 677 ngspice CPU-s over 31 runs; netlists at 1c9f5a29a58cbdd8b97d8e9b9f5d82bfbcf4da75, cells and benches: clean.
+`signoff sim -j 1 signoff/crossings.toml read_margin --corner sf_cold_lv --out build/crossings/read_margin/sf_cold_lv`, 2026-12-26 01:04 UTC, exit 0, 400 s wall, 399 ngspice CPU-s over 31 runs; netlists at 1509d121258b0c636ec1e3aa7fd2084c544c49fc, cells and benches: clean.
 
 ```
-read_margin sf_cold_lv mismatch: twlen=8.9926e-10..9.32e-10(sigma 6.96e-12), tsae=1.746e-09..1.7753e-09(sigma 8.16e-12), blsae=0.13041..0.16114(sigma 0.00827), qread=-0.00053724..0.0045671(sigma 0.0014), qend=0.0007813..0.0010298(sigma 6e-05), bl_sae_mv=130.41..161.14(sigma 8.27), t_sae_ps=825.14..854.48(sigma 8.25), q_read_mv=-0.53724..4.5671(sigma 1.4), q_end_mv=0.7813..1.0298(sigma 0.06), vth=0.54082..0.56399(sigma 0.00605), vth_sa_mv=540.82..563.99(sigma 6.05), margin_mv=391.01..424.32(sigma 7.85)
-read_margin sf_cold_lv: twlen=9.2004e-10, tsae=1.7602e-09, blsae=0.14868, qread=0.00037457, qend=0.00089676, bl_sae_mv=148.68, t_sae_ps=840.17, q_read_mv=0.37457, q_end_mv=0.89676, vth=0.55318, vth_sa_mv=553.18, margin_mv=404.5
-row sense_margin_mc, met on the schematic: 380.5418 mV (at least 150) at sf_cold_lv, 3sigma of 30 samples; 2 values from 380.54 to 427.67
-row sense_margin, met on the schematic: 404.496 mV (at least 150) at sf_cold_lv
-Not a sign-off. Schematic of sg13g2_buf_2, sg13g2_buf_4, sg13g2_and2_1, sg13g2_nand3_1, sg13g2_nand2_1 and 12 more; runs in build/crossings/read_margin/sf_cold_lv/spec
+read_margin sf_cold_lv mismatch: twlen=8.9946e-10..9.3185e-10(sigma 6.94e-12), tsae=1.7418e-09..1.7808e-09(sigma 9.42e-12), blsae=0.13511..0.1821(sigma 0.0105), qread=-0.00058867..0.010135(sigma 0.00231), qend=0.00078145..0.001177(sigma 7.65e-05), bl_sae_mv=135.11..182.1(sigma 10.5), t_sae_ps=824.14..860.2(sigma 10.3), q_read_mv=-0.58867..10.135(sigma 2.31), q_end_mv=0.78145..1.177(sigma 0.0765), vth=0.54335..0.5632(sigma 0.00511), vth_sa_mv=543.35..563.21(sigma 5.11), margin_mv=371.28..413.35(sigma 11.1)
+read_margin sf_cold_lv: twlen=9.2004e-10, tsae=1.7618e-09, blsae=0.15986, qread=0.00052603, qend=0.00089703, bl_sae_mv=159.86, t_sae_ps=841.75, q_read_mv=0.52603, q_end_mv=0.89703, vth=0.55318, vth_sa_mv=553.18, margin_mv=393.31
+row sense_margin_mc, met on the schematic: 362.0025 mV (at least 150) at sf_cold_lv, 3sigma of 30 samples; 2 values from 362 to 428.37
+row sense_margin, met on the schematic: 393.315 mV (at least 150) at sf_cold_lv
+Not a sign-off. Schematic of sg13g2_buf_2, sg13g2_buf_4, sg13g2_and2_1, sg13g2_nand3_1, sg13g2_nand2_1 and 11 more; runs in build/crossings/read_margin/sf_cold_lv/spec
 ```
 
 <!-- end run -->
 
-<!-- run {"bench": "read_margin", "corner": "ff_hot_lv", "result": "met", "cpu_s": 21, "wall_s": 23, "runs": 1, "runs_without_time": 0, "date": "2026-12-24 20:00 UTC", "git": "1c9f5a29a58cbdd8b97d8e9b9f5d82bfbcf4da75, cells and benches: clean", "rows": ["sense_margin: met on the schematic: 229.317 mV (at least 150) at ff_hot_lv"]} -->
+<!-- run {"bench": "read_margin", "corner": "ff_hot_lv", "result": "met", "cpu_s": 12, "wall_s": 13, "runs": 1, "runs_without_time": 0, "date": "2026-12-26 01:01 UTC", "git": "1509d121258b0c636ec1e3aa7fd2084c544c49fc, cells and benches: clean", "rows": ["sense_margin: met on the schematic: 219.607 mV (at least 150) at ff_hot_lv"]} -->
 ### read_margin at ff_hot_lv: met
 
-`signoff sim -j 1 signoff/crossings.toml read_margin --corner ff_hot_lv --out build/crossings/read_margin/ff_hot_lv --samples 0`, 2026-12-24 20:00 UTC, exit 0, 23 s wall, 21 ngspice CPU-s over 1 runs; netlists at 1c9f5a29a58cbdd8b97d8e9b9f5d82bfbcf4da75, cells and benches: clean.
+`signoff sim -j 1 signoff/crossings.toml read_margin --corner ff_hot_lv --out build/crossings/read_margin/ff_hot_lv --samples 0`, 2026-12-26 01:01 UTC, exit 0, 13 s wall, 12 ngspice CPU-s over 1 runs; netlists at 1509d121258b0c636ec1e3aa7fd2084c544c49fc, cells and benches: clean.
 
 ```
-read_margin ff_hot_lv: twlen=8.3587e-10, tsae=1.7024e-09, blsae=0.29723, qread=0.00018132, qend=0.0013946, bl_sae_mv=297.23, t_sae_ps=866.55, q_read_mv=0.18132, q_end_mv=1.3946, vth=0.52655, vth_sa_mv=526.55, margin_mv=229.32
-row sense_margin, met on the schematic: 229.317 mV (at least 150) at ff_hot_lv
-Not a sign-off. Schematic of sg13g2_buf_2, sg13g2_buf_4, sg13g2_and2_1, sg13g2_nand3_1, sg13g2_nand2_1 and 12 more; runs in build/crossings/read_margin/ff_hot_lv/spec
+read_margin ff_hot_lv: twlen=8.3587e-10, tsae=1.7094e-09, blsae=0.30694, qread=0.00021076, qend=0.0013939, bl_sae_mv=306.94, t_sae_ps=873.54, q_read_mv=0.21077, q_end_mv=1.3939, vth=0.52655, vth_sa_mv=526.55, margin_mv=219.61
+row sense_margin, met on the schematic: 219.607 mV (at least 150) at ff_hot_lv
+Not a sign-off. Schematic of sg13g2_buf_2, sg13g2_buf_4, sg13g2_and2_1, sg13g2_nand3_1, sg13g2_nand2_1 and 11 more; runs in build/crossings/read_margin/ff_hot_lv/spec
 ```
 
 Figures and FAIL lines of its run.log:
 
 ```
-bl_sae_mv = 297.229
-t_sae_ps = 866.553
-q_read_mv = 0.18132
-q_end_mv = 1.39456
+bl_sae_mv = 306.939
+t_sae_ps = 873.543
+q_read_mv = 0.210765
+q_end_mv = 1.3939
 vth_sa_mv = 526.546
-margin_mv = 229.317
+margin_mv = 219.607
 ```
 
 <!-- end run -->
 
-<!-- run {"bench": "read_margin", "corner": "ff_cold_hv", "result": "met", "cpu_s": 28, "wall_s": 29, "runs": 1, "runs_without_time": 0, "date": "2026-12-24 20:00 UTC", "git": "1c9f5a29a58cbdd8b97d8e9b9f5d82bfbcf4da75, cells and benches: clean", "rows": ["sense_margin: met on the schematic: 399.91 mV (at least 150) at ff_cold_hv"]} -->
+<!-- run {"bench": "read_margin", "corner": "ff_cold_hv", "result": "met", "cpu_s": 15, "wall_s": 15, "runs": 1, "runs_without_time": 0, "date": "2026-12-26 01:01 UTC", "git": "1509d121258b0c636ec1e3aa7fd2084c544c49fc, cells and benches: clean", "rows": ["sense_margin: met on the schematic: 387.234 mV (at least 150) at ff_cold_hv"]} -->
 ### read_margin at ff_cold_hv: met
 
-`signoff sim -j 1 signoff/crossings.toml read_margin --corner ff_cold_hv --out build/crossings/read_margin/ff_cold_hv --samples 0`, 2026-12-24 20:00 UTC, exit 0, 29 s wall, 28 ngspice CPU-s over 1 runs; netlists at 1c9f5a29a58cbdd8b97d8e9b9f5d82bfbcf4da75, cells and benches: clean.
+`signoff sim -j 1 signoff/crossings.toml read_margin --corner ff_cold_hv --out build/crossings/read_margin/ff_cold_hv --samples 0`, 2026-12-26 01:01 UTC, exit 0, 15 s wall, 15 ngspice CPU-s over 1 runs; netlists at 1509d121258b0c636ec1e3aa7fd2084c544c49fc, cells and benches: clean.
 
 ```
-read_margin ff_cold_hv: twlen=7.0986e-10, tsae=1.2063e-09, blsae=0.2377, qread=1.2838e-05, qend=-8.6532e-05, bl_sae_mv=237.7, t_sae_ps=496.45, q_read_mv=0.012838, q_end_mv=-0.086532, vth=0.63761, vth_sa_mv=637.61, margin_mv=399.91
-row sense_margin, met on the schematic: 399.91 mV (at least 150) at ff_cold_hv
-Not a sign-off. Schematic of sg13g2_buf_2, sg13g2_buf_4, sg13g2_and2_1, sg13g2_nand3_1, sg13g2_nand2_1 and 12 more; runs in build/crossings/read_margin/ff_cold_hv/spec
+read_margin ff_cold_hv: twlen=7.0987e-10, tsae=1.2099e-09, blsae=0.25038, qread=1.456e-05, qend=-8.456e-05, bl_sae_mv=250.38, t_sae_ps=500.05, q_read_mv=0.01456, q_end_mv=-0.08456, vth=0.63761, vth_sa_mv=637.61, margin_mv=387.23
+row sense_margin, met on the schematic: 387.234 mV (at least 150) at ff_cold_hv
+Not a sign-off. Schematic of sg13g2_buf_2, sg13g2_buf_4, sg13g2_and2_1, sg13g2_nand3_1, sg13g2_nand2_1 and 11 more; runs in build/crossings/read_margin/ff_cold_hv/spec
 ```
 
 Figures and FAIL lines of its run.log:
 
 ```
-bl_sae_mv = 237.703
-t_sae_ps = 496.449
-q_read_mv = 0.0128383
-q_end_mv = -0.0865317
+bl_sae_mv = 250.379
+t_sae_ps = 500.045
+q_read_mv = 0.0145603
+q_end_mv = -0.0845601
 vth_sa_mv = 637.613
-margin_mv = 399.91
+margin_mv = 387.234
 ```
 
 <!-- end run -->
 
-<!-- run {"bench": "read_margin", "corner": "ss_hot_hv", "result": "met", "cpu_s": 22, "wall_s": 24, "runs": 1, "runs_without_time": 0, "date": "2026-12-24 20:00 UTC", "git": "1c9f5a29a58cbdd8b97d8e9b9f5d82bfbcf4da75, cells and benches: clean", "rows": ["sense_margin: met on the schematic: 306.683 mV (at least 150) at ss_hot_hv"]} -->
+<!-- run {"bench": "read_margin", "corner": "ss_hot_hv", "result": "met", "cpu_s": 14, "wall_s": 15, "runs": 1, "runs_without_time": 0, "date": "2026-12-26 01:01 UTC", "git": "1509d121258b0c636ec1e3aa7fd2084c544c49fc, cells and benches: clean", "rows": ["sense_margin: met on the schematic: 293.217 mV (at least 150) at ss_hot_hv"]} -->
 ### read_margin at ss_hot_hv: met
 
-`signoff sim -j 1 signoff/crossings.toml read_margin --corner ss_hot_hv --out build/crossings/read_margin/ss_hot_hv --samples 0`, 2026-12-24 20:00 UTC, exit 0, 24 s wall, 22 ngspice CPU-s over 1 runs; netlists at 1c9f5a29a58cbdd8b97d8e9b9f5d82bfbcf4da75, cells and benches: clean.
+`signoff sim -j 1 signoff/crossings.toml read_margin --corner ss_hot_hv --out build/crossings/read_margin/ss_hot_hv --samples 0`, 2026-12-26 01:01 UTC, exit 0, 15 s wall, 14 ngspice CPU-s over 1 runs; netlists at 1509d121258b0c636ec1e3aa7fd2084c544c49fc, cells and benches: clean.
 
 ```
-read_margin ss_hot_hv: twlen=8.4999e-10, tsae=1.6949e-09, blsae=0.34513, qread=7.3347e-05, qend=0.0011734, bl_sae_mv=345.13, t_sae_ps=844.87, q_read_mv=0.073347, q_end_mv=1.1734, vth=0.65181, vth_sa_mv=651.81, margin_mv=306.68
-row sense_margin, met on the schematic: 306.683 mV (at least 150) at ss_hot_hv
-Not a sign-off. Schematic of sg13g2_buf_2, sg13g2_buf_4, sg13g2_and2_1, sg13g2_nand3_1, sg13g2_nand2_1 and 12 more; runs in build/crossings/read_margin/ss_hot_hv/spec
+read_margin ss_hot_hv: twlen=8.5e-10, tsae=1.7002e-09, blsae=0.3586, qread=9.3465e-05, qend=0.0011708, bl_sae_mv=358.6, t_sae_ps=850.19, q_read_mv=0.093465, q_end_mv=1.1708, vth=0.65181, vth_sa_mv=651.81, margin_mv=293.22
+row sense_margin, met on the schematic: 293.217 mV (at least 150) at ss_hot_hv
+Not a sign-off. Schematic of sg13g2_buf_2, sg13g2_buf_4, sg13g2_and2_1, sg13g2_nand3_1, sg13g2_nand2_1 and 11 more; runs in build/crossings/read_margin/ss_hot_hv/spec
 ```
 
 Figures and FAIL lines of its run.log:
 
 ```
-bl_sae_mv = 345.13
-t_sae_ps = 844.87
-q_read_mv = 0.0733468
-q_end_mv = 1.17343
+bl_sae_mv = 358.596
+t_sae_ps = 850.191
+q_read_mv = 0.0934652
+q_end_mv = 1.17079
 vth_sa_mv = 651.813
-margin_mv = 306.683
+margin_mv = 293.217
 ```
 
 <!-- end run -->
 
-<!-- run {"bench": "read_margin", "corner": "tt_cold", "result": "met", "cpu_s": 25, "wall_s": 26, "runs": 1, "runs_without_time": 0, "date": "2026-12-24 20:01 UTC", "git": "1c9f5a29a58cbdd8b97d8e9b9f5d82bfbcf4da75, cells and benches: clean", "rows": ["sense_margin: met on the schematic: 420.026 mV (at least 150) at tt_cold"]} -->
+<!-- run {"bench": "read_margin", "corner": "tt_cold", "result": "met", "cpu_s": 15, "wall_s": 16, "runs": 1, "runs_without_time": 0, "date": "2026-12-26 01:02 UTC", "git": "1509d121258b0c636ec1e3aa7fd2084c544c49fc, cells and benches: clean", "rows": ["sense_margin: met on the schematic: 408.783 mV (at least 150) at tt_cold"]} -->
 ### read_margin at tt_cold: met
 
-`signoff sim -j 1 signoff/crossings.toml read_margin --corner tt_cold --out build/crossings/read_margin/tt_cold --samples 0`, 2026-12-24 20:01 UTC, exit 0, 26 s wall, 25 ngspice CPU-s over 1 runs; netlists at 1c9f5a29a58cbdd8b97d8e9b9f5d82bfbcf4da75, cells and benches: clean.
+`signoff sim -j 1 signoff/crossings.toml read_margin --corner tt_cold --out build/crossings/read_margin/tt_cold --samples 0`, 2026-12-26 01:02 UTC, exit 0, 16 s wall, 15 ngspice CPU-s over 1 runs; netlists at 1509d121258b0c636ec1e3aa7fd2084c544c49fc, cells and benches: clean.
 
 ```
-read_margin tt_cold: twlen=8.1998e-10, tsae=1.4978e-09, blsae=0.16487, qread=3.7098e-05, qend=0.00093792, bl_sae_mv=164.87, t_sae_ps=677.87, q_read_mv=0.037097, q_end_mv=0.93792, vth=0.5849, vth_sa_mv=584.9, margin_mv=420.03
-row sense_margin, met on the schematic: 420.026 mV (at least 150) at tt_cold
-Not a sign-off. Schematic of sg13g2_buf_2, sg13g2_buf_4, sg13g2_and2_1, sg13g2_nand3_1, sg13g2_nand2_1 and 12 more; runs in build/crossings/read_margin/tt_cold/spec
+read_margin tt_cold: twlen=8.1998e-10, tsae=1.5014e-09, blsae=0.17612, qread=3.2673e-05, qend=0.00093769, bl_sae_mv=176.12, t_sae_ps=681.47, q_read_mv=0.032674, q_end_mv=0.93769, vth=0.5849, vth_sa_mv=584.9, margin_mv=408.78
+row sense_margin, met on the schematic: 408.783 mV (at least 150) at tt_cold
+Not a sign-off. Schematic of sg13g2_buf_2, sg13g2_buf_4, sg13g2_and2_1, sg13g2_nand3_1, sg13g2_nand2_1 and 11 more; runs in build/crossings/read_margin/tt_cold/spec
 ```
 
 Figures and FAIL lines of its run.log:
 
 ```
-bl_sae_mv = 164.872
-t_sae_ps = 677.873
-q_read_mv = 0.0370975
-q_end_mv = 0.937922
+bl_sae_mv = 176.115
+t_sae_ps = 681.466
+q_read_mv = 0.0326735
+q_end_mv = 0.937694
 vth_sa_mv = 584.898
-margin_mv = 420.026
+margin_mv = 408.783
 ```
 
 <!-- end run -->
 
-<!-- run {"bench": "read_margin", "corner": "tt_hot", "result": "met", "cpu_s": 21, "wall_s": 22, "runs": 1, "runs_without_time": 0, "date": "2026-12-24 20:01 UTC", "git": "1c9f5a29a58cbdd8b97d8e9b9f5d82bfbcf4da75, cells and benches: clean", "rows": ["sense_margin: met on the schematic: 265.616 mV (at least 150) at tt_hot"]} -->
+<!-- run {"bench": "read_margin", "corner": "tt_hot", "result": "met", "cpu_s": 12, "wall_s": 13, "runs": 1, "runs_without_time": 0, "date": "2026-12-26 01:02 UTC", "git": "1509d121258b0c636ec1e3aa7fd2084c544c49fc, cells and benches: clean", "rows": ["sense_margin: met on the schematic: 254.528 mV (at least 150) at tt_hot"]} -->
 ### read_margin at tt_hot: met
 
-`signoff sim -j 1 signoff/crossings.toml read_margin --corner tt_hot --out build/crossings/read_margin/tt_hot --samples 0`, 2026-12-24 20:01 UTC, exit 0, 22 s wall, 21 ngspice CPU-s over 1 runs; netlists at 1c9f5a29a58cbdd8b97d8e9b9f5d82bfbcf4da75, cells and benches: clean.
+`signoff sim -j 1 signoff/crossings.toml read_margin --corner tt_hot --out build/crossings/read_margin/tt_hot --samples 0`, 2026-12-26 01:02 UTC, exit 0, 13 s wall, 12 ngspice CPU-s over 1 runs; netlists at 1509d121258b0c636ec1e3aa7fd2084c544c49fc, cells and benches: clean.
 
 ```
-read_margin tt_hot: twlen=8.4213e-10, tsae=1.6972e-09, blsae=0.32161, qread=0.00014425, qend=0.0013225, bl_sae_mv=321.62, t_sae_ps=855.1, q_read_mv=0.14425, q_end_mv=1.3224, vth=0.58723, vth_sa_mv=587.23, margin_mv=265.62
-row sense_margin, met on the schematic: 265.616 mV (at least 150) at tt_hot
-Not a sign-off. Schematic of sg13g2_buf_2, sg13g2_buf_4, sg13g2_and2_1, sg13g2_nand3_1, sg13g2_nand2_1 and 12 more; runs in build/crossings/read_margin/tt_hot/spec
+read_margin tt_hot: twlen=8.4214e-10, tsae=1.7041e-09, blsae=0.3327, qread=0.00013937, qend=0.0013367, bl_sae_mv=332.7, t_sae_ps=861.95, q_read_mv=0.13937, q_end_mv=1.3367, vth=0.58723, vth_sa_mv=587.23, margin_mv=254.53
+row sense_margin, met on the schematic: 254.528 mV (at least 150) at tt_hot
+Not a sign-off. Schematic of sg13g2_buf_2, sg13g2_buf_4, sg13g2_and2_1, sg13g2_nand3_1, sg13g2_nand2_1 and 11 more; runs in build/crossings/read_margin/tt_hot/spec
 ```
 
 Figures and FAIL lines of its run.log:
 
 ```
-bl_sae_mv = 321.615
-t_sae_ps = 855.103
-q_read_mv = 0.144254
-q_end_mv = 1.32245
+bl_sae_mv = 332.702
+t_sae_ps = 861.954
+q_read_mv = 0.139367
+q_end_mv = 1.33674
 vth_sa_mv = 587.231
-margin_mv = 265.616
+margin_mv = 254.528
+```
+
+<!-- end run -->
+
+<!-- run {"bench": "bist_power_up", "corner": "fs_cold_lv", "result": "met", "cpu_s": 566, "wall_s": 567, "runs": 1, "runs_without_time": 0, "date": "2026-12-26 00:26 UTC", "git": "1509d121258b0c636ec1e3aa7fd2084c544c49fc, cells and benches: clean", "rows": ["bist_power_up: met on the schematic: 0 events (at most 0) at fs_cold_lv", "bist_march_start: met on the schematic: 0 bits (at most 0) at fs_cold_lv", "vddt_ok_margin: met on the schematic: 10.8902 ns (at least 0) at fs_cold_lv"]} -->
+### bist_power_up at fs_cold_lv: met
+
+`signoff sim -j 1 signoff/crossings.toml bist_power_up --corner fs_cold_lv --out build/crossings/bist_power_up/fs_cold_lv`, 2026-12-26 00:26 UTC, exit 0, 567 s wall, 566 ngspice CPU-s over 1 runs; netlists at 1509d121258b0c636ec1e3aa7fd2084c544c49fc, cells and benches: clean.
+
+```
+bist_power_up fs_cold_lv: ttm=5.7967e-09, tfail_p1_ext=0.00026164, tdone_p1_ext=0.00037313, cen_c_p1_ext=1.0798, wen_c_p1_ext=1.0798, ramp_p1=1.1159e-08, ok_p1=2.205e-08, vmin_p1=1.011, cp10=9.9092e-09, wp10=1.0026e-08, ap100=7.5584e-09, ap101=7.5584e-09, ap102=7.5584e-09, ap103=7.5584e-09, cp11=7.8213e-09, wp11=7.8323e-09, ap110=1.08, ap111=7.5709e-09, ap112=7.5709e-09, ap113=7.5709e-09, cp12=7.5021e-09, wp12=7.5051e-09, ap120=7.5717e-09, ap121=1.08, ap122=7.5716e-09, ap123=7.5716e-09, cp13=7.3975e-09, wp13=7.3987e-09, ap130=1.08, ap131=1.08 and 41 more
+row bist_power_up, met on the schematic: 0 events (at most 0) at fs_cold_lv
+row bist_march_start, met on the schematic: 0 bits (at most 0) at fs_cold_lv
+row vddt_ok_margin, met on the schematic: 10.8902 ns (at least 0) at fs_cold_lv
+Not a sign-off. Schematic of sg13g2_inv_2, sg13g2_buf_2, sg13g2_buf_4, sg13g2_inv_1, sg13g2_buf_1 and 22 more; runs in build/crossings/bist_power_up/fs_cold_lv/spec
+```
+
+Figures and FAIL lines of its run.log:
+
+```
+power_up_errors = 0
+march_errors = 0
+t_vddt_ramp_ns = 5.36218
+t_vddt_ok_ns = 16.2523
+vddt_ok_margin_ns = 10.8902
+vddt_drop_mv = 69.055
+i_test_ua = 78.6585
+```
+
+<!-- end run -->
+
+<!-- run {"bench": "bist_power_up", "corner": "sf_cold_lv", "result": "met", "cpu_s": 595, "wall_s": 596, "runs": 1, "runs_without_time": 0, "date": "2026-12-26 00:26 UTC", "git": "1509d121258b0c636ec1e3aa7fd2084c544c49fc, cells and benches: clean", "rows": ["bist_power_up: met on the schematic: 0 events (at most 0) at sf_cold_lv", "bist_march_start: met on the schematic: 0 bits (at most 0) at sf_cold_lv", "vddt_ok_margin: met on the schematic: 9.38763 ns (at least 0) at sf_cold_lv"]} -->
+### bist_power_up at sf_cold_lv: met
+
+`signoff sim -j 1 signoff/crossings.toml bist_power_up --corner sf_cold_lv --out build/crossings/bist_power_up/sf_cold_lv`, 2026-12-26 00:26 UTC, exit 0, 596 s wall, 595 ngspice CPU-s over 1 runs; netlists at 1509d121258b0c636ec1e3aa7fd2084c544c49fc, cells and benches: clean.
+
+```
+bist_power_up sf_cold_lv: ttm=5.711e-09, tfail_p1_ext=0.00029234, tdone_p1_ext=0.00045424, cen_c_p1_ext=1.0799, wen_c_p1_ext=1.0799, ramp_p1=1.116e-08, ok_p1=2.0548e-08, vmin_p1=1.0097, cp10=9.6507e-09, wp10=9.732e-09, ap100=7.6696e-09, ap101=7.6696e-09, ap102=7.6696e-09, ap103=7.6696e-09, cp11=7.9173e-09, wp11=7.9251e-09, ap110=1.08, ap111=7.6795e-09, ap112=7.6795e-09, ap113=7.6795e-09, cp12=7.6473e-09, wp12=7.6494e-09, ap120=7.6803e-09, ap121=1.08, ap122=7.6803e-09, ap123=7.6803e-09, cp13=7.5584e-09, wp13=7.5593e-09, ap130=1.08, ap131=1.08 and 41 more
+row bist_power_up, met on the schematic: 0 events (at most 0) at sf_cold_lv
+row bist_march_start, met on the schematic: 0 bits (at most 0) at sf_cold_lv
+row vddt_ok_margin, met on the schematic: 9.38763 ns (at least 0) at sf_cold_lv
+Not a sign-off. Schematic of sg13g2_inv_2, sg13g2_buf_2, sg13g2_buf_4, sg13g2_inv_1, sg13g2_buf_1 and 22 more; runs in build/crossings/bist_power_up/sf_cold_lv/spec
+```
+
+Figures and FAIL lines of its run.log:
+
+```
+power_up_errors = 0
+march_errors = 0
+t_vddt_ramp_ns = 5.44922
+t_vddt_ok_ns = 14.8369
+vddt_ok_margin_ns = 9.38763
+vddt_drop_mv = 70.405
+i_test_ua = 78.754
+```
+
+<!-- end run -->
+
+<!-- run {"bench": "bist_power_up", "corner": "ff_hot_lv", "result": "met", "cpu_s": 465, "wall_s": 466, "runs": 1, "runs_without_time": 0, "date": "2026-12-26 00:36 UTC", "git": "1509d121258b0c636ec1e3aa7fd2084c544c49fc, cells and benches: clean", "rows": ["bist_power_up: met on the schematic: 0 events (at most 0) at ff_hot_lv", "bist_march_start: met on the schematic: 0 bits (at most 0) at ff_hot_lv", "vddt_ok_margin: met on the schematic: 20.309 ns (at least 0) at ff_hot_lv"]} -->
+### bist_power_up at ff_hot_lv: met
+
+`signoff sim -j 1 signoff/crossings.toml bist_power_up --corner ff_hot_lv --out build/crossings/bist_power_up/ff_hot_lv`, 2026-12-26 00:36 UTC, exit 0, 466 s wall, 465 ngspice CPU-s over 1 runs; netlists at 1509d121258b0c636ec1e3aa7fd2084c544c49fc, cells and benches: clean.
+
+```
+bist_power_up ff_hot_lv: ttm=5.6932e-09, tfail_p1_ext=0.00024647, tdone_p1_ext=0.00022899, cen_c_p1_ext=1.0798, wen_c_p1_ext=1.0798, ramp_p1=1.146e-08, ok_p1=3.1771e-08, vmin_p1=1.0036, cp10=1.8341e-05, wp10=1.8341e-05, ap100=1.8325e-05, ap101=1.8325e-05, ap102=1.8325e-05, ap103=1.8325e-05, cp11=1.8331e-05, wp11=1.8331e-05, ap110=1.08, ap111=1.8325e-05, ap112=1.8325e-05, ap113=1.8325e-05, cp12=1.8329e-05, wp12=1.8329e-05, ap120=1.8326e-05, ap121=1.08, ap122=1.8325e-05, ap123=1.8325e-05, cp13=1.8329e-05, wp13=1.8329e-05, ap130=1.08, ap131=1.08 and 41 more
+row bist_power_up, met on the schematic: 0 events (at most 0) at ff_hot_lv
+row bist_march_start, met on the schematic: 0 bits (at most 0) at ff_hot_lv
+row vddt_ok_margin, met on the schematic: 20.309 ns (at least 0) at ff_hot_lv
+Not a sign-off. Schematic of sg13g2_inv_2, sg13g2_buf_2, sg13g2_buf_4, sg13g2_inv_1, sg13g2_buf_1 and 22 more; runs in build/crossings/bist_power_up/ff_hot_lv/spec
+```
+
+Figures and FAIL lines of its run.log:
+
+```
+power_up_errors = 0
+march_errors = 0
+t_vddt_ramp_ns = 5.76636
+t_vddt_ok_ns = 26.0753
+vddt_ok_margin_ns = 20.309
+vddt_drop_mv = 76.541
+i_test_ua = 87.6385
+```
+
+<!-- end run -->
+
+<!-- run {"bench": "bist_power_up", "corner": "ff_cold_hv", "result": "met", "cpu_s": 538, "wall_s": 539, "runs": 1, "runs_without_time": 0, "date": "2026-12-26 00:36 UTC", "git": "1509d121258b0c636ec1e3aa7fd2084c544c49fc, cells and benches: clean", "rows": ["bist_power_up: met on the schematic: 0 events (at most 0) at ff_cold_hv", "bist_march_start: met on the schematic: 0 bits (at most 0) at ff_cold_hv", "vddt_ok_margin: met on the schematic: 7.82682 ns (at least 0) at ff_cold_hv"]} -->
+### bist_power_up at ff_cold_hv: met
+
+`signoff sim -j 1 signoff/crossings.toml bist_power_up --corner ff_cold_hv --out build/crossings/bist_power_up/ff_cold_hv`, 2026-12-26 00:36 UTC, exit 0, 539 s wall, 538 ngspice CPU-s over 1 runs; netlists at 1509d121258b0c636ec1e3aa7fd2084c544c49fc, cells and benches: clean.
+
+```
+bist_power_up ff_cold_hv: ttm=5.5776e-09, tfail_p1_ext=0.0005795, tdone_p1_ext=0.0008005, cen_c_p1_ext=1.3198, wen_c_p1_ext=1.3198, ramp_p1=9.5092e-09, ok_p1=1.7338e-08, vmin_p1=1.2311, cp10=5.4366e-08, wp10=5.4364e-08, ap100=5.3466e-08, ap101=5.3466e-08, ap102=5.3466e-08, ap103=5.3466e-08, cp11=5.3648e-08, wp11=5.3648e-08, ap110=1.32, ap111=5.3467e-08, ap112=5.3467e-08, ap113=5.3467e-08, cp12=5.3529e-08, wp12=5.3529e-08, ap120=5.3467e-08, ap121=1.32, ap122=5.3467e-08, ap123=5.3467e-08, cp13=5.3488e-08, wp13=5.3488e-08, ap130=1.32, ap131=1.32 and 41 more
+row bist_power_up, met on the schematic: 0 events (at most 0) at ff_cold_hv
+row bist_march_start, met on the schematic: 0 bits (at most 0) at ff_cold_hv
+row vddt_ok_margin, met on the schematic: 7.82682 ns (at least 0) at ff_cold_hv
+Not a sign-off. Schematic of sg13g2_inv_2, sg13g2_buf_2, sg13g2_buf_4, sg13g2_inv_1, sg13g2_buf_1 and 22 more; runs in build/crossings/bist_power_up/ff_cold_hv/spec
+```
+
+Figures and FAIL lines of its run.log:
+
+```
+power_up_errors = 0
+march_errors = 0
+t_vddt_ramp_ns = 3.93168
+t_vddt_ok_ns = 11.7585
+vddt_ok_margin_ns = 7.82682
+vddt_drop_mv = 89.017
+i_test_ua = 99.9262
+```
+
+<!-- end run -->
+
+<!-- run {"bench": "bist_power_up", "corner": "ss_hot_hv", "result": "met", "cpu_s": 535, "wall_s": 536, "runs": 1, "runs_without_time": 0, "date": "2026-12-26 00:44 UTC", "git": "1509d121258b0c636ec1e3aa7fd2084c544c49fc, cells and benches: clean", "rows": ["bist_power_up: met on the schematic: 0 events (at most 0) at ss_hot_hv", "bist_march_start: met on the schematic: 0 bits (at most 0) at ss_hot_hv", "vddt_ok_margin: met on the schematic: 17.8207 ns (at least 0) at ss_hot_hv"]} -->
+### bist_power_up at ss_hot_hv: met
+
+`signoff sim -j 1 signoff/crossings.toml bist_power_up --corner ss_hot_hv --out build/crossings/bist_power_up/ss_hot_hv`, 2026-12-26 00:44 UTC, exit 0, 536 s wall, 535 ngspice CPU-s over 1 runs; netlists at 1509d121258b0c636ec1e3aa7fd2084c544c49fc, cells and benches: clean.
+
+```
+bist_power_up ss_hot_hv: ttm=5.7244e-09, tfail_p1_ext=0.00037573, tdone_p1_ext=0.00052667, cen_c_p1_ext=1.3198, wen_c_p1_ext=1.3198, ramp_p1=1.1246e-08, ok_p1=2.9069e-08, vmin_p1=1.2299, cp10=5.8769e-07, wp10=5.8778e-07, ap100=5.8449e-07, ap101=5.8449e-07, ap102=5.8449e-07, ap103=5.8449e-07, cp11=5.8495e-07, wp11=5.8496e-07, ap110=1.32, ap111=5.8451e-07, ap112=5.8451e-07, ap113=5.8451e-07, cp12=5.8449e-07, wp12=5.8449e-07, ap120=5.8451e-07, ap121=1.32, ap122=5.8451e-07, ap123=5.8451e-07, cp13=5.8434e-07, wp13=5.8434e-07, ap130=1.32, ap131=1.32 and 41 more
+row bist_power_up, met on the schematic: 0 events (at most 0) at ss_hot_hv
+row bist_march_start, met on the schematic: 0 bits (at most 0) at ss_hot_hv
+row vddt_ok_margin, met on the schematic: 17.8207 ns (at least 0) at ss_hot_hv
+Not a sign-off. Schematic of sg13g2_inv_2, sg13g2_buf_2, sg13g2_buf_4, sg13g2_inv_1, sg13g2_buf_1 and 22 more; runs in build/crossings/bist_power_up/ss_hot_hv/spec
+```
+
+Figures and FAIL lines of its run.log:
+
+```
+power_up_errors = 0
+march_errors = 0
+t_vddt_ramp_ns = 5.52124
+t_vddt_ok_ns = 23.3419
+vddt_ok_margin_ns = 17.8207
+vddt_drop_mv = 90.259
+i_test_ua = 95.1368
+```
+
+<!-- end run -->
+
+<!-- run {"bench": "bist_power_up", "corner": "tt_cold", "result": "met", "cpu_s": 559, "wall_s": 560, "runs": 1, "runs_without_time": 0, "date": "2026-12-26 00:45 UTC", "git": "1509d121258b0c636ec1e3aa7fd2084c544c49fc, cells and benches: clean", "rows": ["bist_power_up: met on the schematic: 0 events (at most 0) at tt_cold", "bist_march_start: met on the schematic: 0 bits (at most 0) at tt_cold", "vddt_ok_margin: met on the schematic: 8.66705 ns (at least 0) at tt_cold"]} -->
+### bist_power_up at tt_cold: met
+
+`signoff sim -j 1 signoff/crossings.toml bist_power_up --corner tt_cold --out build/crossings/bist_power_up/tt_cold`, 2026-12-26 00:45 UTC, exit 0, 560 s wall, 559 ngspice CPU-s over 1 runs; netlists at 1509d121258b0c636ec1e3aa7fd2084c544c49fc, cells and benches: clean.
+
+```
+bist_power_up tt_cold: ttm=5.6738e-09, tfail_p1_ext=0.00043927, tdone_p1_ext=0.00058694, cen_c_p1_ext=1.1998, wen_c_p1_ext=1.1998, ramp_p1=1.0436e-08, ok_p1=1.9103e-08, vmin_p1=1.1215, cp10=8.8443e-09, wp10=8.8784e-09, ap100=7.3411e-09, ap101=7.3411e-09, ap102=7.3411e-09, ap103=7.3411e-09, cp11=7.5919e-09, wp11=7.5954e-09, ap110=1.2, ap111=7.3456e-09, ap112=7.3455e-09, ap113=7.3455e-09, cp12=7.3903e-09, wp12=7.3913e-09, ap120=7.3459e-09, ap121=1.2, ap122=7.3458e-09, ap123=7.3458e-09, cp13=7.3232e-09, wp13=7.3236e-09, ap130=1.2, ap131=1.2 and 41 more
+row bist_power_up, met on the schematic: 0 events (at most 0) at tt_cold
+row bist_march_start, met on the schematic: 0 bits (at most 0) at tt_cold
+row vddt_ok_margin, met on the schematic: 8.66705 ns (at least 0) at tt_cold
+Not a sign-off. Schematic of sg13g2_inv_2, sg13g2_buf_2, sg13g2_buf_4, sg13g2_inv_1, sg13g2_buf_1 and 22 more; runs in build/crossings/bist_power_up/tt_cold/spec
+```
+
+Figures and FAIL lines of its run.log:
+
+```
+power_up_errors = 0
+march_errors = 0
+t_vddt_ramp_ns = 4.76221
+t_vddt_ok_ns = 13.4293
+vddt_ok_margin_ns = 8.66705
+vddt_drop_mv = 78.628
+i_test_ua = 87.7678
+```
+
+<!-- end run -->
+
+<!-- run {"bench": "bist_power_up", "corner": "tt_hot", "result": "met", "cpu_s": 489, "wall_s": 490, "runs": 1, "runs_without_time": 0, "date": "2026-12-26 00:52 UTC", "git": "1509d121258b0c636ec1e3aa7fd2084c544c49fc, cells and benches: clean", "rows": ["bist_power_up: met on the schematic: 0 events (at most 0) at tt_hot", "bist_march_start: met on the schematic: 0 bits (at most 0) at tt_hot", "vddt_ok_margin: met on the schematic: 19.1083 ns (at least 0) at tt_hot"]} -->
+### bist_power_up at tt_hot: met
+
+`signoff sim -j 1 signoff/crossings.toml bist_power_up --corner tt_hot --out build/crossings/bist_power_up/tt_hot`, 2026-12-26 00:52 UTC, exit 0, 490 s wall, 489 ngspice CPU-s over 1 runs; netlists at 1509d121258b0c636ec1e3aa7fd2084c544c49fc, cells and benches: clean.
+
+```
+bist_power_up tt_hot: ttm=5.7159e-09, tfail_p1_ext=0.00026319, tdone_p1_ext=0.00028892, cen_c_p1_ext=1.1998, wen_c_p1_ext=1.1998, ramp_p1=1.1342e-08, ok_p1=3.0454e-08, vmin_p1=1.117, cp10=3.4302e-06, wp10=3.4303e-06, ap100=3.4252e-06, ap101=3.4252e-06, ap102=3.4252e-06, ap103=3.4252e-06, cp11=3.4265e-06, wp11=3.4265e-06, ap110=1.2, ap111=3.4252e-06, ap112=3.4252e-06, ap113=3.4252e-06, cp12=3.4258e-06, wp12=3.4258e-06, ap120=3.4252e-06, ap121=1.2, ap122=3.4252e-06, ap123=3.4252e-06, cp13=3.4255e-06, wp13=3.4255e-06, ap130=1.2, ap131=1.2 and 41 more
+row bist_power_up, met on the schematic: 0 events (at most 0) at tt_hot
+row bist_march_start, met on the schematic: 0 bits (at most 0) at tt_hot
+row vddt_ok_margin, met on the schematic: 19.1083 ns (at least 0) at tt_hot
+Not a sign-off. Schematic of sg13g2_inv_2, sg13g2_buf_2, sg13g2_buf_4, sg13g2_inv_1, sg13g2_buf_1 and 22 more; runs in build/crossings/bist_power_up/tt_hot/spec
+```
+
+Figures and FAIL lines of its run.log:
+
+```
+power_up_errors = 0
+march_errors = 0
+t_vddt_ramp_ns = 5.62618
+t_vddt_ok_ns = 24.7345
+vddt_ok_margin_ns = 19.1083
+vddt_drop_mv = 83.186
+i_test_ua = 89.8328
 ```
 
 <!-- end run -->

@@ -850,3 +850,18 @@ signoff/plumram.toml` or a work deck on plumram_core at the corner named.
   powered up long before the deck); power-up itself stays wake_glitch's case, which starts from
   0 V. Runs on the fixed decks: checkerboard at tt 0 errors, 0 flips, 0 cell_errors (1,124 s on a loaded machine; `signoff sim` on 97b6b0c); standby at tt 77.5274 nA, the same
   figure as without the .ic (549 s).
+
+### SAE wider at the crossings with the SAE NAND3 of Revision 3
+
+- Run: `SIGNOFF=signoff python3 scripts/crossings.py -j 2 --benches "control_tt decoder_tt
+  replica_tt"` on 1509d12 (the control of 0f3efcd), 2026-12-25 23:45 UTC: control_tt's SAE 1.072
+  to 1.096 ns wide at fs and sf -40 C 1.08 V and the three 125 C crossings (bench bound 1 ns), 39
+  to 79 ps wider than on 78d4157 at every crossing; fs -40 C, met before (0.993 ns), now misses.
+- Cause, as far as these runs show: the NAND3 of own devices that replaced the kit nand2_2 in
+  SAE's stage has 1.12 um pMOS per input against the nand2_2's 2.24 um, so SAE falls later after
+  fdl_n. A work copy of the crossings' decks with fdl_n's pMOS (xsap2) at 2.24 um, ng = 2 (run 1
+  only, `ngspice -b` on the copied run.sp, doc/crossings.md "Diagnosis"): 1.048 ns at sf -40 C
+  1.08 V and 1.055 ns at ff 125 C 1.08 V, against 1.096 and 1.096; the rest of the growth is not
+  isolated.
+- Not fixed here (cells/control.sp is the control owner's): xsap2 at 2.24 um and a shorter SAE
+  delay would be the circuit's mend; listed in `signoff/pending` (crossings).
