@@ -179,11 +179,11 @@ class Bench:
             for b, v in enumerate(bits_of(self.preset[w])):
                 cell = CELL.format(bit=b, word=w)
                 lines.append(f".ic v({cell}q)={'{vdd}' if v else '0'} v({cell}qz)={'0' if v else '{vdd}'}")
-        # the macro powered up long before the deck starts: sleep_ctrl's power-on delay is over (its
-        # node's slow ramp in the first 15 ns stopped checkerboard at tt with "timestep too small";
-        # power-up itself is wake_glitch's case)
+        # the macro powered up long before the deck starts: sleep_ctrl's power-on reset is over (its
+        # latch set, its delay node empty, its supply-fall store charged; power-up itself is
+        # wake_glitch's case)
         if powered:
-            lines.append(".ic v(xcore.xslp.x)={vdd}")
+            lines.append(".ic v(xcore.xslp.r)=0 v(xcore.xslp.rb)={vdd} v(xcore.xslp.q)=0 v(xcore.xslp.s)={vdd}")
         save = ["clk", "sleep", "vdd"] + [f"q{b}" for b in range(BITS)] + ["vdd#branch"]
         save += self.probes
         for t, m, label in self.cell_checks:
@@ -564,7 +564,7 @@ def standby():
                 cell = CELL.replace("xcore", f"x{name}").format(bit=b, word=w)
                 lines.append(f".ic v({cell}q)={'{vdd}' if v else '0'} v({cell}qz)={'0' if v else '{vdd}'}")
         # powered up long before (as the whole-macro decks): the power-on delay is over
-        lines.append(f".ic v(x{name}.xslp.x)={{vdd}}")
+        lines.append(f".ic v(x{name}.xslp.r)=0 v(x{name}.xslp.rb)={{vdd}} v(x{name}.xslp.q)=0 v(x{name}.xslp.s)={{vdd}}")
     cells = [(name, w, b, v) for name, words in patterns.items() for w in range(WORDS)
              for b, v in enumerate(bits_of(words[w]))]
     save = [f"vdd_{n}#branch" for n in list(patterns) + ["bist"]] + ["v(clk)", "v(vddb)", "v(xbist.vddt)"]

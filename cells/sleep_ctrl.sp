@@ -5,7 +5,7 @@
 * latches: PWR_OK falls, HLD rises (row lines, PRE_N, WE, SAE and GCLK held), then PSW turns VDDP's
 * header off. Exit (R15): SLEEP low turns the header on at once and clears ENT; PWR_OK rises once
 * VDDP has passed a level detector, and only then does HLD release the holds. Power-up runs as a wake:
-* ENT is held set until a power-on delay has passed.
+* ENT is held set until a power-on reset that reads VDD's level, and a delay after it, have passed.
 .subckt sleep_ctrl SLEEP IDLE VDDP PWR_OK HLD PSW VDD VSS
 * entry delay
 * two stages AND2(x, DLY(x)): slow rise, fast fall; >= 1 ns at ss_hot, past CLK to GO (0.69 ns)
@@ -19,33 +19,80 @@ xa2  sdl  s1    s2d VDD VSS sg13g2_and2_1
 * also set while POR_OK is low, so power-up runs as a wake (R15: the flops come up at random)
 xent ent_n IDLE ent sdl VDD VSS sg13g2_o21ai_1
 xeni ent  ent_n por_ok VDD VSS sg13g2_nand2_1
-* power-on delay
-* starved pMOS (gate at VSS) charging a thick-oxide nMOS gate of 18 um2 (no gate leakage at VDD):
-* x follows VDD's power-up some ns late
-xpp  x    VSS   VDD VDD sg13_lv_pmos w=0.15u l=1.5u ng=1
-xpc  VSS  x     VSS VSS sg13_hv_nmos w=6u l=3u ng=1
-* discharge: a pMOS on its own well from x to VSS, gate VDD: off while VDD is up, it empties x
-* to about its threshold when VDD goes, so a short power-down restarts the delay
-xpd  VSS  VDD   x   x   sg13_lv_pmos w=0.5u l=0.13u ng=1
-* POR_OK once x is within about a pMOS threshold of VDD (a skewed inverter); its pMOS small, so
-* VDD's ramp couples little into x
-xqp  xo   x     VDD VDD sg13_lv_pmos w=0.5u l=0.13u ng=1
-xqn  xo   x     VSS VSS sg13_lv_nmos w=0.15u l=1.0u ng=1
-xpor por_ok xo  VDD VSS sg13g2_inv_1
+* power-on reset
+* detector: a thick-oxide nMOS, gate at VDD, pulls r down against the latch's pull-up once VDD
+* has passed its threshold (r at half VDD from VDD 0.5 to 0.83 V over the five corners, a DC
+* sweep with the pull-up on; below that the pull-up holds r near VDD at every corner, hot ones
+* too). r low raises rb, which turns the pull-up off: no current once set
+xrd  r    VDD  VSS  VSS sg13_hv_nmos w=1.0u l=0.45u ng=1
+* pull-up: weak enough to lose to xrd above its threshold, strong enough to win below it
+xru  r    rb   VDD  VDD sg13_lv_pmos w=0.15u l=0.5u ng=1
+* holds r at 0 once set
+xrn  r    rb   VSS  VSS sg13_lv_nmos w=0.15u l=0.13u ng=1
+* rb = NOT r, skewed low: a short-lived r on a restart at ss_cold (0.7 V) must take rb to 0;
+* the pull-down a stack of two, a fifth of one device's leakage with rb high
+xrbp rb   r    VDD  VDD sg13_lv_pmos w=0.15u l=0.5u ng=1
+xrbn rb   r    rbm  VSS sg13_lv_nmos w=1.0u l=0.13u ng=1
+xrbm rbm  r    VSS  VSS sg13_lv_nmos w=1.0u l=0.13u ng=1
+* r follows VDD's ramp on a MIM from VDD (30 fF, about 0.8 of r's capacitance): reset from the
+* ramp's start, and the trip held off until the ramp has ended
+xrc  VDD  r    cap_cmim w=4.5u l=4.5u
+* supply fall
+* s keeps VDD's level on a MIM (54 fF) through a pMOS diode, both on s's own well (long L: the
+* lower threshold; s about 0.7 V at ss_cold 30 ns after a power-up). An inverter powered from s,
+* its input at VDD, raises bo once VDD has fallen about a threshold below s; bo empties rb,
+* pok, POR_OK and PWR_OK and lifts r through the fall, the time at 0 V and the next ramp's first
+* half, so that no node keeps a high level into the next ramp
+xsd  s    s    VDD  s   sg13_lv_pmos w=2.0u l=1.0u ng=1
+xsc  s    VSS  cap_cmim w=6u l=6u
+xbp  bo   VDD  s    s   sg13_lv_pmos w=0.3u l=0.13u ng=1
+xbn  bo   VDD  VSS  VSS sg13_lv_nmos w=0.15u l=0.13u ng=1
+* bo's loads small, so bo rises within a 1.5 ns power-down at ss_cold; pok's and PWR_OK's wider
+* (they drive an inv_8 and the resets, and leak only while awake)
+xbr  rb   bo   VSS  VSS sg13_lv_nmos w=0.15u l=0.13u ng=1
+xbk  pok  bo   VSS  VSS sg13_lv_nmos w=1.0u l=0.13u ng=1
+xbo  por_ok bo VSS  VSS sg13_lv_nmos w=0.15u l=0.13u ng=1
+xbw  PWR_OK bo VSS  VSS sg13_lv_nmos w=0.5u l=0.13u ng=1
+xbf  s    bo   r    VSS sg13_lv_nmos w=0.15u l=0.13u ng=1
+* delay
+* q charged while rb is low (during the reset), emptied by a starved nMOS once rb has risen:
+* POR_OK 4 to 10 ns after the trip over the five corners (a deck of sleep_ctrl alone); q sits
+* at 0 once done, so a power-down leaves it empty
+xqp  q    rb   VDD  VDD sg13_lv_pmos w=0.3u l=0.25u ng=1
+xqn  q    rb   VSS  VSS sg13_lv_nmos w=0.15u l=4.0u ng=1
+xqc  q    VSS  cap_cmim w=3u l=3u
+* output
+* POR_OK = NOR (q, r): while r is high it can neither rise nor keep a level from before a
+* power-down; minimum nMOS (POR_OK is high through SLEEP: their leakage is standby current)
+xpp  pq   q    VDD  VDD sg13_lv_pmos w=0.5u l=0.13u ng=1
+xpp2 por_ok r  pq   VDD sg13_lv_pmos w=0.5u l=0.13u ng=1
+xpn  por_ok q  VSS  VSS sg13_lv_nmos w=0.15u l=0.13u ng=1
+xpr2 por_ok r  VSS  VSS sg13_lv_nmos w=0.15u l=0.13u ng=1
 * VDDP level
-* skewed NAND2 of VDDP and x: two 0.25 um nMOS in series against wide pMOS; VLO falls once VDDP
-* is within about a pMOS threshold of VDD and the power-on delay is over (PWR_OK glitched to
-* 0.84 V in a 1 ns VDD ramp without the x term); no current while VDDP and x sit at 0 V or at VDD
+* skewed NAND2 of VDDP and POR_OK: two 0.25 um nMOS in series against wide pMOS; VLO falls once
+* VDDP is within about a pMOS threshold of VDD and the power-on reset is over (PWR_OK glitched to
+* 0.84 V in a 1 ns VDD ramp without the second term); no current while VDDP and POR_OK sit at
+* 0 V or at VDD
 xvp  vlo  VDDP  VDD VDD sg13_lv_pmos w=3.0u l=0.13u ng=1
-xvp2 vlo  x     VDD VDD sg13_lv_pmos w=0.5u l=0.13u ng=1
+xvp2 vlo  por_ok VDD VDD sg13_lv_pmos w=0.5u l=0.13u ng=1
 xvn  vlo  VDDP  vn  VSS sg13_lv_nmos w=0.8u l=0.25u ng=1
-xvn2 vn   x     VSS VSS sg13_lv_nmos w=0.8u l=0.25u ng=1
+xvn2 vn   por_ok VSS VSS sg13_lv_nmos w=0.8u l=0.25u ng=1
 * power-good
 * PWR_OK = NOT ENT AND VDDP high: falls at once on entry, rises once VDDP has ramped on exit;
 * nor2_2: it drives HLD's inv_8 and PWR_OK's buffer
 xpo  pok  vlo ent VDD VSS sg13g2_nor2_2
+* r holds pok low while VDD ramps (ent and vlo follow VDD a little late); pok is low through
+* SLEEP, so it leaks only while awake
+xpr  pok  r   VSS VSS sg13_lv_nmos w=1.0u l=0.13u ng=1
 * PWR_OK: GO's, the enable latch's and the CEN latch's resets and 6 fF of wire
-xpob PWR_OK pok VDD VSS sg13g2_buf_2
+* PWR_OK = NOR (NOT pok, r): buf_2's output stage with a pMOS gated by r in series, so PWR_OK
+* cannot follow a level that pok kept from before a power-down while r is high (buf_2 gave a
+* 0.55 V pulse at ss_cold); the series pMOS 1 um, to keep r's load small
+xpoi pokn pok VDD VSS sg13g2_inv_1
+xpwp pw   r    VDD  VDD sg13_lv_pmos w=1.0u l=0.13u ng=1
+xpwq PWR_OK pokn pw VDD sg13_lv_pmos w=2.24u l=0.13u ng=2
+xpwn PWR_OK pokn VSS VSS sg13_lv_nmos w=1.48u l=0.13u ng=2
+xpw  PWR_OK r   VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1
 * holds
 * HLD: two 120 um WL headers (about 0.5 pF), 17 hold nMOS and the control's clamps (its fall
 * on a wake comes long before the first WL)
