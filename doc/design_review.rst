@@ -211,15 +211,16 @@ whose part is not built yet says so, and that part stands in ``signoff/pending``
      - PWR_OK (``cells/sleep_ctrl.sp``): low from the entry until VDDP has passed a level detector
        on the wake; GO's reset is rst_n AND PWR_OK; the enable and CEN latches are kit latches
        with reset (dlhrq_1) held by PWR_OK, so EN is set again only in a CLK-low phase; the holds
-       stay on while PWR_OK = 0. Power-up runs as a wake behind a power-on delay (an RC).
+       stay on while PWR_OK = 0. Power-up runs as a wake behind a power-on reset that reads VDD's
+       level (a thick-oxide nMOS detector and latch, a delay, a supply-fall store).
      - ``benches/wake_glitch.sp`` (``benches/gen_mode_change.py``): four wakes from the deepest
        state (VDDP, every BL and RBL at 0 V), GO, rd, EN and the CEN latch pushed to each bad state
        while VDDP ramps, SLEEP falling in both CLK phases; rows ``wake_glitch`` and
        ``wake_glitch_tt`` (0 edges at every corner) and ``wake_words`` (0 bits at every corner), CI run of 0adc48c. Planted fault:
        GO's reset without PWR_OK (``tests/faults/go_reset_without_pwr_ok.patch``): caught by
        ``wake_glitch_tt`` on 0f3efcd's deck, not in the CI run of 0adc48c; a listed miss in
-       ``signoff/pending`` (``fault_go_reset``), not in the [[fault]] list. Power-up (row ``power_up_glitch``): 3, 2 and 3 WL or WE edges at tt, ss_hot and fs_hot, none at ss_cold and ff_hot; in ``signoff/pending``: the
-       power-on delay is an RC and holds only through a ramp faster than itself.
+       ``signoff/pending`` (``fault_go_reset``), not in the [[fault]] list. Power-up (row ``power_up_glitch``): 0 WL or WE edges at all five corners (``signoff sim`` runs of
+       wake_glitch on 601274f); the RC power-on delay before it gave 3, 2 and 3 at tt, ss_hot and fs_hot.
    * - R16
      - Every rise of TM: the self-test's 24 flops had RESET_B = TM while their rail follows TM, so
        reset was asserted only while unpowered and released as the rail ramped; flops that power

@@ -7,7 +7,7 @@ The column is drawn; its area is the sign-off figure (column.area_um2), passed i
 drawn are estimated from their netlists: a kit standard cell counts its LEF footprint
 (sg13g2_stdcell.lef, SIZE), and each hand-drawn transistor counts a footprint of
 (W + 0.62 um) x (L + 0.96 um) (contacted diffusion on both sides of the gate, the gate's poly
-extensions), doubled for wells, taps and local wiring. Subcircuits are expanded through their
+extensions), doubled for wells, taps and local wiring; a kit MIM (cap_cmim) counts its plate. Subcircuits are expanded through their
 instances. Prints each block's estimate and the macro's sum. An estimate, not a drawn area.
 """
 import argparse
@@ -73,6 +73,11 @@ def area(name, subs, sizes, seen=()):
             if "w" not in params or "l" not in params:
                 fail(f"{name}: {w[0]} has no w or l")
             total += DEVICE_OVERHEAD * (value_um(params["w"]) + 0.62) * (value_um(params["l"]) + 0.96)
+        elif model == "cap_cmim":
+            # a kit MIM: its plate, counted as if it overlapped nothing
+            if "w" not in params or "l" not in params:
+                fail(f"{name}: {w[0]} has no w or l")
+            total += value_um(params["w"]) * value_um(params["l"])
         elif model in sizes:
             total += sizes[model]
         elif model in subs:

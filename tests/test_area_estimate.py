@@ -35,6 +35,18 @@ xm a b VSS VSS sg13_lv_nmos w=1.38u
     assert got == pytest.approx(16.0)
 
 
+def test_mim_counts_its_plate():
+    subs = ae.subckts(".subckt top a\nxc a VSS cap_cmim w=3u l=2u\nxd VSS a cap_cmim w=2u l=3u\n.ends top\n")
+    # 3 x 2 + 2 x 3 = 12, whichever plate is named first
+    assert ae.area("top", subs, ae.lef_sizes(LEF)) == pytest.approx(12.0)
+
+
+def test_mim_without_size_fails():
+    subs = ae.subckts(".subckt top a\nxc a VSS cap_cmim w=3u\n.ends top\n")
+    with pytest.raises(SystemExit):
+        ae.area("top", subs, ae.lef_sizes(LEF))
+
+
 def test_unknown_model_fails():
     subs = ae.subckts(".subckt top a\nx1 a VDD VSS nocell\n.ends top\n")
     with pytest.raises(SystemExit):

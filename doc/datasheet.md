@@ -81,7 +81,8 @@ estimated wire loads), **schematic** (hand-written netlists with estimated wire 
 - Wake: SLEEP falls at least **t_wake = 1 ns** before the CLK rise of the first access, from the
   deepest state (VDDP and every bitline at 0 V after a long SLEEP; section SLEEP and wake). An
   access sooner is not defined (no cycle starts, or the word read is unknown; the model gives X).
-- Power-up: see SLEEP and wake; the power-on delay holds only through a fast supply ramp.
+- Power-up: see SLEEP and wake; the power-on reset reads VDD's level, and restarts after 1.5 ns
+  and 1 us at 0 V (not after 0.5 ns at ss_cold).
 - Test mode (TM = 1): SLEEP changes at least **1 ns before a CLK rise**. A SLEEP rise in a window
   of about 50 ps, 0.19 ns before a CLK rise, gives the self-test's clock a 0.39 V runt (design
   review S1); a user's flop launching SLEEP off CLK meets the 1 ns with 8.7 ns to spare. TM and
@@ -156,13 +157,17 @@ TM = 1 (the self-test controller).
   bitlines recharged) draws 3.4 to 6.7 pC (4.7 pC at tt). Against the leakage the switch saves (the macro with the periphery powered,
   94.3 nA and 15.92 uA in the CI run of 1b6f64e, less 77.5 nA and 13.44 uA here: 16.8 nA and
   2.48 uA), a SLEEP shorter than about 280 us at tt or 2.7 us at ff_hot saves no charge.
-- **Power-up.** Power-up runs as a wake: a power-on delay holds the entry latch set and PWR_OK
-  low for 7.7 to 14.6 ns over the five corners (a deck of sleep_ctrl alone in this change) after a fast ramp from 0 V. It is an RC (a starved pMOS charging a thick-oxide
-  gate): it holds only through a VDD ramp faster than itself from a discharged node. In the wake
-  deck's power-ups (1.5 ns at 0 V, a 1 ns ramp, the flops pushed towards a write) a WL or WE rose
-  at tt, ss_hot and fs_hot (3, 2 and 3 edges; none at ss_cold and ff_hot): **not met** (row `power_up_glitch`, in `signoff/pending`). The array holds no data
-  at power-up in any case; the fault is a cycle with no access (a word written with whatever the
-  data flops came up with, or Q changed). A power-on reset that reads VDD's level is not built.
+- **Power-up.** Power-up runs as a wake: a power-on reset holds the entry latch set and PWR_OK
+  low until VDD has passed a thick-oxide nMOS's threshold (0.50 to 0.83 V over the five corners,
+  a DC sweep of the detector) and a delay after it. In the wake deck's power-ups (1.5 ns at 0 V,
+  a 1 ns ramp, the flops pushed towards a write) PWR_OK rose 5.6 (tt), 10.2 (ss_hot), 7.4
+  (ss_cold), 5.2 (ff_hot) and 8.0 ns (fs_hot) after the ramp's start, and no WL or WE rose at any
+  corner (row `power_up_glitch`, `signoff sim` runs of wake_glitch on 601274f). Not shown: slow
+  supply ramps in the macro (the detector's DC trip is the design's answer), and a restart after
+  less than 1.5 ns at 0 V (0.5 ns at ss_cold gave no reset in a deck of sleep_ctrl alone). The
+  reset's own static current: 0.78 nA at tt (still falling 20 us in) and 24.5 nA at ff_hot, a
+  deck of sleep_ctrl alone with the reset on its own supply (the RC before it: 0.35 nA and
+  25.2 nA).
 - **Switch.** One lv pMOS header of 360/0.25 um: VDDP 20.9 mV at ss_hot (16.7 to 36.6 mV over the five corners; the plan's line is 20 mV at ss_hot) below VDD at the far reads
   (read_access); off, its leakage is part of the core's standby line below.
 
