@@ -162,9 +162,10 @@ TM = 1 (the self-test controller).
   a DC sweep of the detector) and a delay after it. In the wake deck's power-ups (1.5 ns at 0 V,
   a 1 ns ramp, the flops pushed towards a write) PWR_OK rose 5.6 (tt), 10.2 (ss_hot), 7.4
   (ss_cold), 5.2 (ff_hot) and 8.0 ns (fs_hot) after the ramp's start, and no WL or WE rose at any
-  corner (row `power_up_glitch`, `signoff sim` runs of wake_glitch on 601274f). Not shown: slow
-  supply ramps in the macro (the detector's DC trip is the design's answer), and a restart after
-  less than 1.5 ns at 0 V (0.5 ns at ss_cold gave no reset in a deck of sleep_ctrl alone). The
+  corner (row `power_up_glitch`, `signoff sim` runs of wake_glitch on 601274f). With a 10 us ramp
+  from 0 V (a deck of sleep_ctrl alone) PWR_OK rose at VDD = 0.70 (tt), 0.69 (ss_hot), 0.82
+  (ss_cold), 0.66 (ff_hot) and 0.54 V (fs_hot); slow ramps were not run on the whole macro. Not
+  shown: a restart after less than 1.5 ns at 0 V (0.5 ns at ss_cold gave no reset in that deck). The
   reset's own static current: 0.78 nA at tt (still falling 20 us in) and 24.5 nA at ff_hot, a
   deck of sleep_ctrl alone with the reset on its own supply (the RC before it: 0.35 nA and
   25.2 nA).

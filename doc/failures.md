@@ -928,6 +928,8 @@ wake_glitch` at the corner named.
   by q, r and bo, about 2.2 nA each at ff_hot for a 0.15 um minimum-length nMOS; the delay's
   pMOS; bo's pMOS), and s's diode at tt. Stacking them or narrowing them lost the restart at
   ss_cold (above).
+- The macro's standby deck at tt on 601274f: i_standby_na = 77.92, lost_cells 0 (`signoff sim`,
+  467 s of CPU), against 77.53 nA with the RC (97b6b0c).
 - Not mended. Next: a larger s (or a diode of lower drop) so that bo and r reach well past the
   nMOS threshold at ss_cold, then stacks of two on every off path.
 
