@@ -924,10 +924,14 @@ wake_glitch` at the corner named.
   reset set by .ic, 20 us: 0.78 nA at tt (1.26 nA at 3 us, still falling as s settles) and
   24.5 nA at ff_hot; the RC power-on delay before it, on the same deck: 0.35 nA and 25.2 nA.
   The aim was a few nA at ff_hot and well under 1 nA at tt: not met.
-- Cause: nine off devices with VDD across them while set (the nMOS on POR_OK, rb and r gated
-  by q, r and bo, about 2.2 nA each at ff_hot for a 0.15 um minimum-length nMOS; the delay's
-  pMOS; bo's pMOS), and s's diode at tt. Stacking them or narrowing them lost the restart at
-  ss_cold (above).
+- Cause, from the devices' currents at ff_hot (ngspice `show`, 2 us into the same deck): rb's
+  pull-up carries 10.1 nA (rb's stack of two 1.6 nA, bo's nMOS 2.2 nA, the rest gate current,
+  most of it the delay's 0.15/4 um starved nMOS, whose thin-oxide gate sits at VDD), POR_OK's
+  pull-up 8.1 nA (three minimum nMOS at 2.2 nA each, gated by q, r and bo), s's diode 4.3 nA
+  (bo's pMOS and the lift of r, 2.2 nA each), the delay's pMOS 1.3 nA. Stacking or narrowing
+  the nMOS lost the restart at ss_cold (above); a thick-oxide starved nMOS (sg13_hv_nmos
+  0.3/0.45 and 0.3/1.0 um) in place of the thin-oxide one lost it too (PWR_OK 1.6 ns after the
+  ramp at ss_cold, the work deck).
 - The macro's standby deck at tt on 601274f: i_standby_na = 77.92, lost_cells 0 (`signoff sim`,
   467 s of CPU), against 77.53 nA with the RC (97b6b0c).
 - Not mended. Next: a larger s (or a diode of lower drop) so that bo and r reach well past the
