@@ -56,11 +56,15 @@ xbw  PWR_OK bo VSS  VSS sg13_lv_nmos w=0.5u l=0.13u ng=1
 xbf  s    bo   r    VSS sg13_lv_nmos w=0.15u l=0.13u ng=1
 * delay
 * q charged while rb is low (during the reset), emptied by a starved nMOS once rb has risen:
-* POR_OK 4 to 10 ns after the trip over the five corners (a deck of sleep_ctrl alone); q sits
-* at 0 once done, so a power-down leaves it empty
+* POR_OK 3.4 to 8.3 ns after the trip over the five corners (a deck of sleep_ctrl alone); q sits
+* at 0 once done, so a power-down leaves it empty. The starved nMOS thick-oxide: a thin-oxide
+* 0.15/4 um one drew about 6 nA of gate current at ff_hot with rb at VDD
 xqp  q    rb   VDD  VDD sg13_lv_pmos w=0.3u l=0.25u ng=1
-xqn  q    rb   VSS  VSS sg13_lv_nmos w=0.15u l=4.0u ng=1
+xqn  q    rb   VSS  VSS sg13_hv_nmos w=0.3u l=0.45u ng=1
 xqc  q    VSS  cap_cmim w=3u l=3u
+* rb on 6 fF to VSS, as much as the thin-oxide gate gave it: rb rises slower on a restart's
+* ramp, so a short r at ss_cold still takes it to 0 (without it the restart at ss_cold failed)
+xbc  rb   VSS  cap_cmim w=2u l=2u
 * output
 * POR_OK = NOR (q, r): while r is high it can neither rise nor keep a level from before a
 * power-down; minimum nMOS (POR_OK is high through SLEEP: their leakage is standby current)
