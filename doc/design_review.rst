@@ -220,7 +220,7 @@ whose part is not built yet says so, and that part stands in ``signoff/pending``
        GO's reset without PWR_OK (``tests/faults/go_reset_without_pwr_ok.patch``): caught by
        ``wake_glitch_tt`` on 0f3efcd's deck, not in the CI run of 0adc48c; a listed miss in
        ``signoff/pending`` (``fault_go_reset``), not in the [[fault]] list. Power-up (row ``power_up_glitch``): 0 WL or WE edges at all five corners (``signoff sim`` runs of
-       wake_glitch on 601274f); the RC power-on delay before it gave 3, 2 and 3 at tt, ss_hot and fs_hot.
+       wake_glitch on 601274f and da9fa00); the RC power-on delay before it gave 3, 2 and 3 at tt, ss_hot and fs_hot.
    * - R16
      - Every rise of TM: the self-test's 24 flops had RESET_B = TM while their rail follows TM, so
        reset was asserted only while unpowered and released as the rail ramped; flops that power

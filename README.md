@@ -114,8 +114,8 @@ Stretch rows, printed and gating nothing: access time 3.40 ns at ss_hot against 
 extracted column, 1.66 to 3.40 ns over the five corners), hold DRV against 0.45 V (met). Active
 current 0.384 mA at tt against its 0.4 mA row (the plan's line 0.39 mA). Rows not met and listed in
 `signoff/pending`: write_margin (96.76 mV against 100) and power_up_glitch (the power-on delay is an
-RC: 3, 2 and 3 WL or WE edges in the power-ups at tt, ss_hot and fs_hot). Since then (601274f, a
-power-on reset that reads VDD's level; `signoff sim` runs of wake_glitch, not a CI run):
+RC: 3, 2 and 3 WL or WE edges in the power-ups at tt, ss_hot and fs_hot). Since then (601274f and da9fa00,
+a power-on reset that reads VDD's level; `signoff sim` runs of wake_glitch, not a CI run):
 power_up_glitch 0 edges at all five corners, and removed from `signoff/pending`.
 
 The drawn column's own sign-off in the same CI run (`signoff run signoff/column.toml`): SIGNOFF

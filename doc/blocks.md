@@ -63,10 +63,11 @@ SLEEP's rail sequence (architecture Revision 3, design review R14, R15, R17, R18
 3. Q holds the last read word through SLEEP (the sense amplifiers' latches are on VDD, SAE low).
 4. Power-up runs as a wake: a power-on reset holds ENT set and PWR_OK low until VDD has passed a
    thick-oxide nMOS's threshold (0.50 to 0.83 V over the five corners, a DC sweep of the detector)
-   and a delay after it (4 to 10 ns, a deck of sleep_ctrl alone). A supply-fall store (a MIM
+   and a delay after it (3.4 to 8.3 ns, a deck of sleep_ctrl alone). A supply-fall store (a MIM
    charged through a pMOS diode, powering an inverter whose input is VDD) empties the latch's and
    the logic's high levels through a power-down, so a restart after 1.5 ns at 0 V runs the same
-   reset (doc/failures.md, "The power-on reset that reads VDD's level").
+   reset (not after 1.0 ns at ss_cold; doc/failures.md, "The power-on reset that reads VDD's
+   level").
 
 Input hold: every synchronous input (CEN, WEN, A0..A3, D0..D15) reaches its flop or latch through a
 kit delay cell (sg13g2_dlygate4sd1_1) that outlasts the flops' clock insertion (CLK through NAND3

@@ -82,7 +82,7 @@ estimated wire loads), **schematic** (hand-written netlists with estimated wire 
   deepest state (VDDP and every bitline at 0 V after a long SLEEP; section SLEEP and wake). An
   access sooner is not defined (no cycle starts, or the word read is unknown; the model gives X).
 - Power-up: see SLEEP and wake; the power-on reset reads VDD's level, and restarts after 1.5 ns
-  and 1 us at 0 V (not after 0.5 ns at ss_cold).
+  and 1 us at 0 V (not after 1.0 ns at ss_cold).
 - Test mode (TM = 1): SLEEP changes at least **1 ns before a CLK rise**. A SLEEP rise in a window
   of about 50 ps, 0.19 ns before a CLK rise, gives the self-test's clock a 0.39 V runt (design
   review S1); a user's flop launching SLEEP off CLK meets the 1 ns with 8.7 ns to spare. TM and
@@ -160,15 +160,16 @@ TM = 1 (the self-test controller).
 - **Power-up.** Power-up runs as a wake: a power-on reset holds the entry latch set and PWR_OK
   low until VDD has passed a thick-oxide nMOS's threshold (0.50 to 0.83 V over the five corners,
   a DC sweep of the detector) and a delay after it. In the wake deck's power-ups (1.5 ns at 0 V,
-  a 1 ns ramp, the flops pushed towards a write) PWR_OK rose 5.6 (tt), 10.2 (ss_hot), 7.4
-  (ss_cold), 5.2 (ff_hot) and 8.0 ns (fs_hot) after the ramp's start, and no WL or WE rose at any
-  corner (row `power_up_glitch`, `signoff sim` runs of wake_glitch on 601274f). With a 10 us ramp
-  from 0 V (a deck of sleep_ctrl alone) PWR_OK rose at VDD = 0.70 (tt), 0.69 (ss_hot), 0.82
-  (ss_cold), 0.66 (ff_hot) and 0.54 V (fs_hot); slow ramps were not run on the whole macro. Not
-  shown: a restart after less than 1.5 ns at 0 V (0.5 ns at ss_cold gave no reset in that deck). The
-  reset's own static current: 0.78 nA at tt (still falling 20 us in) and 24.5 nA at ff_hot, a
-  deck of sleep_ctrl alone with the reset on its own supply (the RC before it: 0.35 nA and
-  25.2 nA).
+  a 1 ns ramp, the flops pushed towards a write) PWR_OK rose 4.4 (tt), 8.3 (ss_hot), 6.7
+  (ss_cold), 3.5 (ff_hot) and 6.0 ns (fs_hot) after the ramp's start, and no WL or WE rose at any
+  corner (row `power_up_glitch`, `signoff sim` runs of wake_glitch on da9fa00). With a 10 us ramp
+  from 0 V (a deck of sleep_ctrl alone, da9fa00) PWR_OK rose at VDD = 0.70 (tt), 0.69 (ss_hot),
+  0.82 (ss_cold), 0.66 (ff_hot) and 0.54 V (fs_hot); slow ramps were not run on the whole macro.
+  A restart needs at least 1.5 ns at 0 V at ss_cold: after 0.5 or 1.0 ns PWR_OK rose 1.5 to
+  1.8 ns after the ramp there (no reset), while tt and ss_hot reset after 0.5 ns (that deck). The
+  reset's own static current: 0.23 nA at tt and 18.1 nA at ff_hot, a deck of sleep_ctrl alone
+  with the reset on its own supply, 20 us after a set state (the RC before it: 0.35 nA and
+  25.2 nA); the standby deck at tt on da9fa00: 77.37 nA (77.53 nA with the RC).
 - **Switch.** One lv pMOS header of 360/0.25 um: VDDP 20.9 mV at ss_hot (16.7 to 36.6 mV over the five corners; the plan's line is 20 mV at ss_hot) below VDD at the far reads
   (read_access); off, its leakage is part of the core's standby line below.
 

@@ -916,7 +916,9 @@ wake_glitch` at the corner named.
 - Fix, in part: rb's pull-down as a stack of two 1 um nMOS (stronger than the 0.3 um one, a
   fifth of its leakage) and the MIM on r at 4.5 x 4.5 um: PWR_OK rose 7.2 ns after that ramp.
   Not mended: with 0.5 ns at 0 V in place of 1.5 ns, PWR_OK rose 1.5 ns after the ramp at
-  ss_cold (no reset); 4 ns at 0 V gave 10.1 ns. The leakage cuts above were not adopted.
+  ss_cold (no reset); 4 ns at 0 V gave 10.1 ns. The leakage cuts above were not adopted. On
+  da9fa00 (below): 0.5 and 1.0 ns at 0 V gave PWR_OK 1.5 and 1.8 ns after the ramp at ss_cold
+  (no reset), 1.5 ns 6.3 ns, 4 ns 6.8 ns; at tt and ss_hot 0.5 ns at 0 V reset (4.3, 8.1 ns).
 
 ### The reset's standby current over its target
 
@@ -934,8 +936,14 @@ wake_glitch` at the corner named.
   ramp at ss_cold, the work deck).
 - The macro's standby deck at tt on 601274f: i_standby_na = 77.92, lost_cells 0 (`signoff sim`,
   467 s of CPU), against 77.53 nA with the RC (97b6b0c).
-- Not mended. Next: a larger s (or a diode of lower drop) so that bo and r reach well past the
-  nMOS threshold at ss_cold, then stacks of two on every off path.
+- Fix, in part (da9fa00, wake_glitch's power-ups 0 edges at all five corners, PWR_OK 3.5 to
+  8.3 ns after the ramp; the standby deck at tt 77.37 nA, 435 s): the starved nMOS thick-oxide (sg13_hv_nmos 0.3/0.45 um, no gate
+  current) with a 6 fF MIM from rb to VSS in place of the capacitance its thin-oxide gate gave
+  rb (without it the restart at ss_cold failed): 0.23 nA at tt and 18.1 nA at ff_hot, 20 us into
+  the same deck; the restart at ss_cold in the work deck 6.3 ns.
+- Not mended: 18.1 nA at ff_hot against a few nA. Next: a larger s (or a diode of lower drop)
+  so that bo and r reach well past the nMOS threshold at ss_cold, then stacks of two on POR_OK's
+  three nMOS and on bo's.
 
 ### wake_glitch at reltol 1e-3 with the new reset
 
