@@ -902,7 +902,8 @@ wake_glitch` at the corner named.
 - Fix: PWR_OK = NOR (NOT pok, r), a pMOS gated by r in series with buf_2's output pMOS: PWR_OK
   stayed at 0.30 V (its level from before the power-down) and rose 6.0 ns after the ramp in the
   work deck. It costs the wake about 0.09 ns (t_pwr_ok_ns at ss_cold 0.829 to 0.917, at ss_hot
-  0.829 to 0.912).
+  0.829 to 0.912); the sleep deck at ss_hot on da9fa00 still gives t_wake_ns = 1 (the row's
+  limit 1.0; 0.5 ns misread 6 bits, as before), errors 0, cell_errors 0 (555 s).
 
 ### The restart at ss_cold on a narrow margin
 
