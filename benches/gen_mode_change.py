@@ -68,7 +68,9 @@ DUMP_AFTER = 6.5           # ns after SLEEP's rise: the bench switches close (th
 DUMP_BEFORE = 0.2          # ns before SLEEP's fall: the bench switches open
 WAKE_HIGH = 1.0            # ns after a CLK rise: SLEEP falls in the CLK-high phase
 T_WAKE = 1.0               # ns before the first access's CLK rise: SLEEP falls in the CLK-low phase
-PRESET_OFF = 0.7           # share of VDD on VDDP above which the preset devices are off
+PRESET_OFF = 0.8           # share of VDD on VDDP above which the preset devices are off: the
+                           # release 0.25 to 0.60 ns before PWR_OK's rise on a wake (at 0.7 the
+                           # planted GO-reset fault went uncaught; doc/failures.md)
 PRESET_WINDOW = 0.6        # ns after SLEEP's fall (power-up: after the ramp) the bench window closes
 PRESET_CLEAR = 0.2         # ns: the window is closed at least this long before the first access's CLK rise
 ENTRY_DELAYS = (0.1, 0.2, 0.3, 0.5, 0.8)
@@ -309,9 +311,10 @@ def wake_glitch():
         for i, net in enumerate(GLITCH_NETS[:17]):
             ctl.append(f"meas tran p{k}g{i} max v({net}) from={t_up:g}n to={t_end:g}n")
             ctl.append(f"let power_up_edges = power_up_edges + (p{k}g{i} gt vh)")
-    # reltol 1e-4: at 1e-3 the ss_hot run stopped with "timestep too small" at xcore.xslp.s1d
-    # (21.5 ns, the first read); at 1e-4 it ran through (404 s)
-    b.reltol = "1e-4"
+    # reltol 2e-4 (its rows judge logic values only): at 1e-3 the ss_hot run stopped with
+    # "timestep too small" at xcore.xslp.s1d (52 ns); at 2e-4 all five corners ran through, ss_cold
+    # in 395 s against 510 s at 1e-4 (doc/failures.md)
+    b.reltol = "2e-4"
     b.vdd_pwl = "pwl(" + " ".join(f"{t:g}n {'{vdd}' if v else '0'}" for t, v in vdd_pts) + ")"
     b.extra_sources += [dump.source(),
                         "* bench switches: VDDP, every BL and RBL to 0 V while asleep (the deepest state)",

@@ -996,3 +996,46 @@ wake_glitch` at the corner named.
   errors 0, t_pwr_ok_ns 0.587, 231 s of CPU (ngspice's rusage figure) against 535 s at 1e-4
   (t_pwr_ok_ns 0.579). The committed deck stays at 1e-4 (one run at one corner is not a case
   for the others).
+
+## Revision 3's second part: the wake deck's presets and reltol
+
+Runs of `signoff sim signoff/plumram.toml wake_glitch` on copies of b7fa25b (the merged periphery,
+test mux and level-reading power-on reset), up to eleven runs sharing the 8 cores.
+
+### The planted GO-reset fault went uncaught
+
+- Run: the clean-clone CI run of 0adc48c: tests/faults/go_reset_without_pwr_ok.patch gave
+  glitch_edges 0 at tt (the fault stood as a listed miss, `fault_go_reset`).
+- Cause, as far as the runs show: the preset devices let go once VDDP passed 0.7 VDD, 0.31 to 0.61
+  ns before PWR_OK's rise; with the fault in, a GO pushed to 1 that early left no edge past the
+  holds in that run.
+- Fix: the presets let go at 0.8 VDD (0.25 to 0.60 ns before PWR_OK's rise over the five corners,
+  never after it). With the fault at tt: glitch_edges 4, errors 128 (once with the RC power-on
+  delay, once with the level-reading reset); without it, 0 and 0 at all five corners. The fault
+  is back in signoff's [[fault]] list, aimed at wake_glitch_tt.
+
+### The power-up with SLEEP = 1 at ss_cold under the later release
+
+- Run: wake_glitch at ss_cold with the presets released at 0.8 VDD: power_up_edges 1 (WE to 1.07 V
+  at 155.4 ns, 1.4 ns after the second power-up's ramp, SLEEP = 1) at reltol 2e-4 and at 1e-4;
+  with the release at 0.7 VDD and reltol 2e-4, 0. The other four corners: 0.
+- Cause, not isolated: the power-up follows 1.5 ns at 0 V, the shortest time at 0 V after which the
+  reset's supply-fall store restarts it at ss_cold (0.5 and 1.0 ns gave no reset, "Power-on reset"
+  notes above); the presets pushing up to 0.8 VDD leave a state that the holds do not cover there.
+- Not mended: the row power_up_glitch stays in `signoff/pending` with this figure.
+
+### wake_glitch's reltol
+
+- Runs: at reltol 1e-3 (its rows judge logic values only) wake_glitch ran through at tt, ss_cold,
+  ff_hot and fs_hot (238 to 268 s) but stopped at ss_hot with "timestep too small" at
+  xcore.xslp.s1d (52.1 ns), as it had with the RC delay. At 2e-4 it ran through at all five, every
+  wake figure 0 (350 to 395 s); ss_cold 395 s at 2e-4 against 510 s at 1e-4 side by side.
+- Fix: the deck at reltol 2e-4 (about 22% less CPU than at 1e-4).
+
+### The checkerboard at trtol 12, again
+
+- Run: checkerboard at trtol 12 on b7fa25b (level-reading reset) at five corners: stopped at ss_hot
+  (202 ns) and ss_cold (51 ns) with "timestep too small" at xcore.xslp.s1d, as on the RC delay.
+  The node is the first delay cell of the SLEEP entry, its input static in these decks; the cause
+  is not found.
+- Not adopted: the checkerboard stays at the default trtol.
