@@ -223,11 +223,15 @@ whose part is not built yet says so, and that part stands in ``signoff/pending``
      - ``benches/wake_glitch.sp`` (``benches/gen_mode_change.py``): four wakes from the deepest
        state (VDDP, every BL and RBL at 0 V), GO, rd, EN and the CEN latch pushed to each bad state
        while VDDP ramps, SLEEP falling in both CLK phases; rows ``wake_glitch`` and
-       ``wake_glitch_tt`` (0 edges at every corner) and ``wake_words`` (0 bits at every corner), CI run of 0adc48c. Planted fault:
-       GO's reset without PWR_OK (``tests/faults/go_reset_without_pwr_ok.patch``): caught by
-       ``wake_glitch_tt`` on 0f3efcd's deck, not in the CI run of 0adc48c; a listed miss in
-       ``signoff/pending`` (``fault_go_reset``), not in the [[fault]] list. Power-up (row ``power_up_glitch``): 0 WL or WE edges at all five corners (``signoff sim`` runs of
-       wake_glitch on 601274f and da9fa00); the RC power-on delay before it gave 3, 2 and 3 at tt, ss_hot and fs_hot.
+       ``wake_glitch_tt`` (0 edges at every corner) and ``wake_words`` (0 bits at every corner), the
+       presets let go at 0.8 VDD on VDDP, 0.25 to 0.60 ns before PWR_OK's rise (``signoff sim``
+       runs of b7fa25b's cells; the clean-clone CI run of this change below). Planted fault: GO's
+       reset without PWR_OK (``tests/faults/go_reset_without_pwr_ok.patch``), aimed at
+       ``wake_glitch_tt``: 4 edges and 128 bits at tt (missed at the earlier release, 0.7 VDD, in
+       the CI run of 0adc48c). Power-up (row ``power_up_glitch``): 0 WL or WE edges at all five
+       corners with the release at 0.7 VDD (runs of da9fa00); at 0.8 VDD one WE edge at ss_cold
+       in the power-up with SLEEP = 1, 0 at the other four: in ``signoff/pending``. The RC
+       power-on delay before the level-reading reset gave 3, 2 and 3 at tt, ss_hot and fs_hot.
    * - R16
      - Every rise of TM: the self-test's 24 flops had RESET_B = TM while their rail follows TM, so
        reset was asserted only while unpowered and released as the rail ramped; flops that power
