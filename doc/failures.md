@@ -1039,3 +1039,15 @@ test mux and level-reading power-on reset), up to eleven runs sharing the 8 core
   The node is the first delay cell of the SLEEP entry, its input static in these decks; the cause
   is not found.
 - Not adopted: the checkerboard stays at the default trtol.
+
+### checkerboard_inverse at ss_cold stopped at 300.7 ns
+
+- Run: the clean-clone CI run of be06563 (`bash .ci/run`, exit 2, 3,783 s): checkerboard_inverse at
+  ss_cold stopped with "timestep too small" at 300.7 ns (node xcore.xslp.s1d), no figure, the
+  spec check in ERROR; every other row met or pending, the six planted faults caught. The node is
+  the core's first internal node (xslp is plumram_core's first instance, s1d its first net), and
+  its input is static there, so the name says little about where the Newton step failed.
+- Fix: rshunt 1e12 (1 pA a node at 1.2 V) on this deck, whose rows judge logic values only:
+  `signoff sim` at all five corners on a copy of be06563, 0 errors and 0 flips at each (1,009 to
+  1,114 s with ten runs on the 8 cores). Run beside it and cut short when rshunt ran through:
+  reltol 5e-4.
