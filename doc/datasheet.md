@@ -143,23 +143,22 @@ self-test controller).
   wake_glitch, an idle cycle); with an access in flight the entry waits for its end (bench
   sleep_entry: 5.8 to 11.8 ns at ff_hot, tt and ss_hot). A cycle whose CLK rise came before SLEEP completes: SLEEP raised 0.1
   to 0.8 ns after a write's or a read's CLK rise, with CLK then stopped high, stopped low or
-  running, loses no bit (row `sleep_entry`: 0 bits at tt, ss_hot and ff_hot).
+  running, loses no bit (rows `sleep_entry` and `sleep_entry_tt`: 0 bits at tt, ss_hot and ff_hot, CI run of be06563).
 - **In SLEEP.** VDDP settles at 46.6 to 51.2 mV at tt and 53.1 to 55.1 mV at ff_hot (standby deck, every window, with the test mux on it; `signoff sim` runs of a9d4566); nothing inside toggles
   whatever CLK does; Q holds the last read word.
 - **Exit.** SLEEP low turns the header on two gates later; PWR_OK rises once VDDP has passed a
-  level detector (PWR_OK 0.39 to 0.82 ns after SLEEP falls, VDDP at 95% 0.30 to 0.50 ns after, bench wake_glitch);
+  level detector (PWR_OK 0.44 to 0.92 ns after SLEEP falls, bench wake_glitch in the clean-clone CI run of be06563);
   until then the cycle flop, the enable latch and the CEN latch are held reset and the holds stay
   on, so no WL, WE, SAE, GCLK or flop-clock edge comes before the first CLK rise with CEN = 0, from
   any state those flops and latches come up in (row `wake_glitch`: 0 edges at all five corners, four wakes each). The first access's
   CLK rise may come **t_wake = 1 ns** after SLEEP falls (row `t_wake`; the sleep deck's release
   distances 2, 1, 0.5 and 0.25 ns: 1 ns at tt, ss_hot, ss_cold and fs_hot, 0.5 ns at ff_hot).
-  With the pins through the self-test's test mux on VDDP, so each wake ramps the mux as well: 1 ns
-  at tt, every word and cell right (`signoff sim signoff/plumram.toml sleep --corner tt` on
-  327176b; the other four corners not rerun).
-- **Wake current.** VDD's peak current while VDDP ramps: 7.0 to 16.9 mA over the five corners (the sleep deck's wakes) (the plan's aim is 10 mA at
-  ff_hot: 16.9 mA, **over the aim**). One round trip from the deepest state (entry, VDDP and the
-  bitlines recharged) draws 3.4 to 6.7 pC (4.7 pC at tt). With the test mux on VDDP (the run of
-  327176b at tt): peak 12.9 mA and 4.98 pC a round trip at tt. Against the leakage the switch saves (the macro with the periphery powered,
+  The pins pass through the self-test's test mux on VDDP, so each wake ramps the mux as well
+  (the same figures in the clean-clone CI run of be06563, every word and cell right).
+- **Wake current.** VDD's peak current while VDDP ramps: 7.5 (ss_hot) to 18.3 mA (ff_hot) over
+  the five corners, 12.9 mA at tt (the sleep deck's wakes, with the test mux on VDDP; CI run of
+  be06563); the plan's aim is 10 mA at ff_hot: 18.3 mA, **over the aim**. One round trip from the
+  deepest state (entry, VDDP and the bitlines recharged) draws 3.6 to 7.1 pC (4.9 pC at tt). Against the leakage the switch saves (the macro with the periphery powered,
   94.3 nA and 15.92 uA in the CI run of 1b6f64e, less 77.5 nA and 13.44 uA here: 16.8 nA and
   2.48 uA), a SLEEP shorter than about 280 us at tt or 2.7 us at ff_hot saves no charge.
 - **Power-up.** Power-up runs as a wake: a power-on reset holds the entry latch set and PWR_OK
@@ -167,7 +166,10 @@ self-test controller).
   a DC sweep of the detector) and a delay after it. In the wake deck's power-ups (1.5 ns at 0 V,
   a 1 ns ramp, the flops pushed towards a write) PWR_OK rose 4.4 (tt), 8.3 (ss_hot), 6.7
   (ss_cold), 3.5 (ff_hot) and 6.0 ns (fs_hot) after the ramp's start, and no WL or WE rose at any
-  corner (row `power_up_glitch`, `signoff sim` runs of wake_glitch on da9fa00). With a 10 us ramp
+  corner (`signoff sim` runs of wake_glitch on da9fa00, the bench's presets let go at 0.7 VDD on
+  VDDP). With the presets let go at 0.8 VDD, as the deck now has them, one WE edge rose to 1.07 V
+  at ss_cold in the power-up with SLEEP = 1, none at the other four corners (CI run of be06563):
+  row `power_up_glitch`, **not met**, in `signoff/pending`. With a 10 us ramp
   from 0 V (a deck of sleep_ctrl alone, da9fa00) PWR_OK rose at VDD = 0.70 (tt), 0.69 (ss_hot),
   0.82 (ss_cold), 0.66 (ff_hot) and 0.54 V (fs_hot); slow ramps were not run on the whole macro.
   A restart needs at least 1.5 ns at 0 V at ss_cold: after 0.5 or 1.0 ns PWR_OK rose 1.5 to
@@ -203,6 +205,7 @@ always-on periphery's is the core's figure less the columns'.
 | always-on periphery: WL and WAZ last stages and their headers, PRE_N, WE, SAE and GCLK last stages, SLEEP controller, the VDDP header off (VDDP's logic and the test mux unpowered) | 20.6 nA | 2.96 uA |
 | self-test at TM = 0: the clock gate and TDONE, TFAIL, TADDR stages, VDDT switch (controller unpowered); the test mux's other 31 cells are on VDDP, in the line above | 1.57 nA (1.32 with CLK stopped) | 0.259 uA |
 | **macro** | **72.3 nA** (10 zeros, CLK running) | **12.66 uA** (15 zeros, CLK stopped high) |
+| macro, clean-clone CI run of be06563 | 72.1 nA | 12.65 uA |
 
 The self-test's line was 6.3 nA and 1.02 uA with the whole test mux on VDD (CI run of 0adc48c);
 of its 1.32 nA and 0.259 uA now, the mux's seven VDD stages draw 0.91 nA and 0.166 uA (the deck's
