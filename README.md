@@ -70,23 +70,25 @@ final netlist; the flow bench fails while it differs from the flow's own, row
 
 ## Results
 
-From `signoff run signoff/plumram.toml` on commit 0adc48c, verdict FAIL; the whole-macro benches simulate the drawn column from its extraction in all 16 places, the other blocks (control, row decoder, replica) from their schematics with estimated wire loads; the block benches run on schematics (signoff prints "met on the schematic" while any block has no layout).
+The clean-clone CI run (`bash .ci/run`, ../shared beside it, HOME empty).
+
+From `signoff run signoff/plumram.toml` on commit 6bf0d29, verdict OPEN; the whole-macro benches simulate the drawn column from its extraction in all 16 places, the other blocks (control, row decoder, replica) from their schematics with estimated wire loads; the block benches run on schematics (signoff prints "met on the schematic" while any block has no layout).
 
 | row | bench | status | figure (limit) and corners |
 |---|---|---|---|
 | access_time | read_access | pass | 3.40258 ns (at most 5) at ss_hot; 5 values from 1.659 to 3.4026 |
-| checkerboard | checkerboard | error | 1 of 5 runs gave no value: at tt, ngspice: doAnalyses: TRAN:  Timestep too small; time = 7.17907e-09, timestep = 2.5e-22: trouble with node "xcore.xslp.s1d", tran simulation(s) aborted and 17 more; see build/signoff/plumram/spec/checkerboard/tt/run.log |
+| checkerboard | checkerboard | pass | 0 bits (at most 0) at tt; 5 values from 0 to 0 |
 | checkerboard_inverse | checkerboard_inverse | pass | 0 bits (at most 0) at tt; 5 values from 0 to 0 |
 | read_snm | read_snm | pass | 97.38921 mV (at least 60) at fs_hot, 3sigma of 30 samples; 10 values from 97.389 to 197.11 |
 | hold_drv | hold_drv | pass | 0.2484169 V (at most 0.6) at tt temp=125, 3sigma of 30 samples; 6 values from 0.11513 to 0.24842 |
-| standby_tt | standby | pass | 77.5274 nA (at most 200) at tt |
-| standby_ff | standby | pass | 13440.2 nA (at most 20000) at ff_hot |
-| active_current | active_current | pass | 0.384262 mA (at most 0.4) at tt |
-| model_access | model_access | pass | 3.095 % (at most 15) at ss_cold; 5 values from 1.991 to 3.095 |
+| standby_tt | standby | pass | 72.1246 nA (at most 200) at tt |
+| standby_ff | standby | pass | 12651.5 nA (at most 20000) at ff_hot |
+| active_current | active_current | pass | 0.384233 mA (at most 0.4) at tt |
+| model_access | model_access | pass | 3.094 % (at most 15) at ss_cold; 5 values from 1.991 to 3.094 |
 | function_tt | write_read | pass | 0 bits (at most 0) at tt |
 | function | write_read | pass | 0 bits (at most 0) at tt; 5 values from 0 to 0 |
 | sleep_retention | sleep | pass | 0 bits (at most 0) at tt; 5 values from 0 to 0 |
-| read_disturb | checkerboard | error | 1 of 5 runs gave no value: at tt, ngspice: doAnalyses: TRAN:  Timestep too small; time = 7.17907e-09, timestep = 2.5e-22: trouble with node "xcore.xslp.s1d", tran simulation(s) aborted and 17 more; see build/signoff/plumram/spec/checkerboard/tt/run.log |
+| read_disturb | checkerboard | pass | 0 cells (at most 0) at tt; 5 values from 0 to 0 |
 | read_disturb_inverse | checkerboard_inverse | pass | 0 cells (at most 0) at tt; 5 values from 0 to 0 |
 | bist_bench | bist | pass | 0 (at most 0) at tt |
 | bist_reset | reset_test | pass | 0 (at most 0) at tt |
@@ -104,58 +106,34 @@ From `signoff run signoff/plumram.toml` on commit 0adc48c, verdict FAIL; the who
 | bist_power_up | bist_power_up | pass | 0 events (at most 0) at ss_hot; 2 values from 0 to 0 |
 | bist_power_up_tt | bist_power_up | pass | 0 events (at most 0) at tt |
 | bist_march_start | bist_power_up | pass | 0 bits (at most 0) at tt |
-| vddt_ok_margin | bist_power_up | pass | 12.4623 ns (at least 0) at tt; 3 values from 12.462 to 24.434 |
+| vddt_ok_margin | bist_power_up | pass | 12.4623 ns (at least 0) at tt; 3 values from 12.462 to 24.426 |
 | bist_routed_netlist | flow | pass | 0 (at most 0) at tt |
 | wake_glitch | wake_glitch | pass | 0 edges (at most 0) at ss_hot; 4 values from 0 to 0 |
 | wake_glitch_tt | wake_glitch | pass | 0 edges (at most 0) at tt |
-| power_up_glitch | wake_glitch | fail (in signoff/pending) | 3 edges (at most 0) at tt; 5 values from 0 to 3, 3 outside |
+| power_up_glitch | wake_glitch | fail (in signoff/pending) | 1 edges (at most 0) at ss_cold; 5 values from 0 to 1, 1 outside |
 | wake_words | wake_glitch | pass | 0 bits (at most 0) at tt; 5 values from 0 to 0 |
-| sleep_entry | sleep_entry | pass | 0 bits (at most 0) at tt; 3 values from 0 to 0 |
+| sleep_entry | sleep_entry | pass | 0 bits (at most 0) at ss_hot; 2 values from 0 to 0 |
+| sleep_entry_tt | sleep_entry | pass | 0 bits (at most 0) at tt |
 
-Stretch rows, printed and gating nothing: access time 3.40 ns at ss_hot against 3.5 ns (met; the
-extracted column, 1.66 to 3.40 ns over the five corners), hold DRV against 0.45 V (met). Active
-current 0.384 mA at tt against its 0.4 mA row (the plan's line 0.39 mA). Rows not met and listed in
-`signoff/pending`: write_margin (96.76 mV against 100) and power_up_glitch (the power-on delay is an
-RC: 3, 2 and 3 WL or WE edges in the power-ups at tt, ss_hot and fs_hot). Since then (601274f and da9fa00,
-a power-on reset that reads VDD's level; `signoff sim` runs of wake_glitch, not a CI run):
-power_up_glitch 0 edges at all five corners, and removed from `signoff/pending`.
+Stretch rows, printed and gating nothing: access time against 3.5 ns and hold DRV against 0.45 V
+(both met, in the table). Rows not met and listed in `signoff/pending`: write_margin (96.76 mV
+against 100, design review R1) and power_up_glitch (one WE edge at ss_cold in the power-up with
+SLEEP = 1, since the wake deck's presets let go at 0.8 VDD on VDDP; 0 at the other four corners).
 
-The drawn column's own sign-off in the same CI run (`signoff run signoff/column.toml`): SIGNOFF
-PASS, DRC clean, LVS match, column_rw on the extraction 0 errors at all five corners, the planted
-via fault caught by LVS; column.area_um2 = 539.8, wiring 103.3 fF (12.3 fF of it on the bitline).
+Revision 3's second part in this run (design review R14, R15, R17, R18; `doc/design_review.rst`):
+the periphery, and the test mux but for its clock gate and output stages, on VDDP behind one
+header, the SLEEP controller with a power-on reset that reads VDD's level; wake_glitch, wake_words,
+sleep_entry and t_wake met at every corner they run at; standby and the wake's current and charge
+in `doc/datasheet.md` ("SLEEP and wake", "Current"). The planted faults, each applied to a copy:
+the assist polarity and the narrow WL driver (function_tt), TFAIL not sticky (bist_bench), the self-test reset by TM (bist_power_up_tt), the SLEEP entry delay left out (sleep_entry_tt) and GO's reset without PWR_OK (wake_glitch_tt): 6 of 6 caught.
+
+The drawn column's own sign-off in the same CI run (`signoff run signoff/column.toml`): SIGNOFF PASS, DRC clean, LVS match, column_rw on the extraction 0 errors at all five corners, the planted via fault caught by LVS.
 `make layout-rules` on its GDS: LU.b worst 2.65 um (limit 20 um), no wide-line spacing violation.
 
-The last clean-clone CI run before this README, of 0adc48c (`bash .ci/run`, ../shared beside it,
-HOME empty), ended its spec check in ERROR: every row met or pending except the checkerboard at tt,
-which stopped at 7.2 ns with "timestep too small" in the power-on delay's window and gave no value
-(the other four corners: 0 errors). The next commit (97b6b0c) starts the whole-macro decks with
-that node charged; on it the checkerboard at tt read 0 errors, 0 flips (`signoff sim`, 1,124 s),
-and write_read, read_access, active_current, weak_write, sleep and standby at tt gave the CI run's
-figures to three digits (active current 0.3841 against 0.3843 mA, the rest equal). The table above is that run's wherever a row ran; the checkerboard rows'
-figures are the four corners that ran and the `signoff sim` run at tt. Its spec runs summed 443.3
-ngspice CPU-minutes (362.2 on 1b6f64e; `ci_time` in signoff/pending), by
-`scripts/bench_times.py`: checkerboard_inverse 4,092 s, sleep 3,430 s, checkerboard 3,290 s (four
-corners ran through), wake_glitch 3,247 s (new), bist_power_up 2,096 s, write1 1,780 s, model_access
-1,615 s, read_access 1,546 s, write_read 1,228 s, read_margin 896 s, standby 885 s (reltol 1e-4),
-sleep_entry 854 s (new), control_tt 687 s, decoder_tt 327 s, active_current 280 s, weak_write
-165 s, hold_drv 88 s, column_rw 63 s, read_snm 29 s; bist, reset_test (Icarus) and flow
-(OpenROAD) run no ngspice. Other decks ran on the same machine during that run, and ngspice's
-figure is its own elapsed time. The planted faults: the self-test's two caught; the assist polarity and the narrow WL driver
-did not apply to this change's netlists (their patches are rebased since, `signoff sim` of each at
-tt: write_read gave 24 and 32 bits wrong, so both are caught); GO's reset without PWR_OK not caught by wake_glitch_tt, a listed miss in
-`signoff/pending` (fault_go_reset). CI took 4,204 s of wall time (exit 2).
+CI took 3822 s of wall time; its spec runs summed 411.8 ngspice CPU-minutes by
+`scripts/bench_times.py` (checkerboard 4,247 s, checkerboard_inverse 4,225 s, sleep 3,300 s, wake_glitch 1,905 s); against the previous issue's 362.2 (`ci_time` in
+`signoff/pending`, not met).
 
-The test mux's move to VDDP was run bench by bench with `signoff sim` (not a CI run; the table
-above stays the CI run's): on a9d4566, standby 72.3 nA at tt (492 s) and 12.66 uA at ff_hot
-(489 s), the self-test's line 1.57 nA and 0.259 uA against 6.3 nA and 1.02 uA, the largest write
-driver pull-up current 23.4 pA and 8.81 nA; write_read at tt 0 bits (240 s); bist_power_up at tt
-0 events, 0 March bits (539 s); on 327176b, sleep at tt t_wake 1 ns, 0 bits, 0 cells (723 s);
-on 3fe1c0c, two decks whose only change is VDDP's node, now the core's port: read_access at tt
-2.1207 ns, VDDP 30.1 mV below VDD at the far reads (360 s), and wake_glitch at tt 0 glitch edges,
-0 bits, 3 power-up edges (power_up_glitch, pending, as before; 575 s); on db29e69, sleep_entry at
-tt 0 bits (325 s) and active_current at tt 0.3841 mA (330 s; its deck drives the core without the
-test mux, as before). The other corners and the
-other benches were not rerun on it.
 `benches/replica_tt.sp`, `benches/pin_timing.sp` and `benches/standby_pattern.sp` are design benches
 with no row, so `signoff run` does not run them.
 
