@@ -107,11 +107,13 @@ class Bench:
         self.testmux = False                         # the pins through the self-test's test mux
 
     # -- cycles ------------------------------------------------------------------------------
-    def cycle(self, op=None, addr=0, data=0, clock=True, expect=None, tally="errors"):
+    def cycle(self, op=None, addr=0, data=0, clock=True, expect=None, tally="errors", read_d=None,
+              sample=PERIOD - 0.5):
         """One 10 ns cycle: CLK rises 5 ns in and falls at 10 ns (clock="rise": rises and stays
         high). Its inputs are launched LAUNCH after the previous CLK rise. `expect` is
         what a write leaves in the word where that is not the data (an unassisted write); a read's
-        wrong bits add to `tally`."""
+        wrong bits add to `tally`. `read_d`, on a read, is the word that D carries (else D holds);
+        `sample`, ns after the CLK rise, is when a read's Q is read."""
         t0 = self.t
         t_in = t0
         self.pins["cen"].set(t_in, 0 if op else 1)
@@ -119,9 +121,10 @@ class Bench:
         if op:
             for i in range(4):
                 self.pins[f"a{i}"].set(t_in, (addr >> i) & 1)
-        if op == "w":
-            for b, v in enumerate(bits_of(data)):
+        if op == "w" or (op == "r" and read_d is not None):
+            for b, v in enumerate(bits_of(data if op == "w" else read_d)):
                 self.pins[f"d{b}"].set(t_in, v)
+        if op == "w":
             self.mem[addr] = data if expect is None else expect
             self.log.append(f'echo "write word {addr} <- {data} (0x{data:04X}) at the CLK rise at {t0 + PERIOD / 2:g} ns"')
         edge = t0 + PERIOD / 2
@@ -132,7 +135,7 @@ class Bench:
         if op == "r":
             # Q is valid within the access time and held to the next read: sample before the next edge
             label = f"r{len(self.reads)}w{addr}"
-            self.reads.append((edge + PERIOD - 0.5, self.mem[addr], label, tally))
+            self.reads.append((edge + sample, self.mem[addr], label, tally))
             self.log.append((label, addr, self.mem[addr]))
         self.t = t0 + PERIOD
         return edge
@@ -351,22 +354,38 @@ def checkerboard_inverse():
 
 
 def active_current():
-    # Alternating writes and reads at 100 MHz; each write flips every bit of its word.
+    # Alternating writes and reads at 100 MHz through the whole macro as the datasheet wires it
+    # (the self-test's test mux and isolation in the pins' path, TM = 0): word 3 written 0xFFFF and
+    # 0x0000 in turn, so every written bit flips, between reads of words 12 (0x0000) and 13
+    # (0xFFFF), so every Q bit flips on every read; A changes every cycle (3, 12, 3, 13) and D is 0
+    # during the reads. The words are preset by .ic; one idle cycle, one warm-up write and read,
+    # then 8 measured cycles, the last read's Q read 4.5 ns after its CLK rise (the deck runs at tt,
+    # where the access is about 2.1 ns) and the cells at the end (an idle cycle at either end cost
+    # 8% of the run each and moved the figure by under 0.01%; doc/failures.md).
     preset = [0x0000] * WORDS
+    preset[13] = 0xFFFF
     b = Bench("active_current", "average supply current, alternating reads and writes at 100 MHz, "
-              "every written bit flipping (8 measured cycles)", preset)
-    b.idle(2)
-    b.cycle("w", 5, 0xFFFF); b.cycle("r", 10)
-    start = b.t
-    data = 0x0000
-    for k in range(4):
-        b.cycle("w", 5, data); b.cycle("r", 5)
-        data = complement(data)
-    stop = b.t
+              "every written bit flipping, every Q bit flipping, the address changing every cycle "
+              "(words 3, 12, 3, 13), pins through the test mux (8 measured cycles)", preset)
+    b.testmux = True
     b.idle(1)
+    cycles = [("w", 3, 0xFFFF), ("r", 12, None), ("w", 3, 0x0000), ("r", 13, None)]
+    for k in range(10):
+        if k == 2:
+            start = b.t
+        op, addr, data = cycles[k % 4]
+        if op == "w":
+            b.cycle("w", addr, data)
+        else:
+            b.cycle("r", addr, read_d=0, sample=4.5)
+    stop = b.t
+    b.check_cells("end")
     ctl = [f"meas tran iavg avg vdd#branch from={start:g}n to={stop:g}n",
            "let i_avg_ma = -iavg*1e3"]
-    return b.deck("\n".join(ctl), figures=("errors", "i_avg_ma"))
+    # TMAX 0.1 ns: at 0.2 and 0.15 ns the tt run stopped at a read's end with "timestep too small"
+    # (a step of 0.18 ns over the chain's last stage's edge; doc/failures.md)
+    return b.deck("\n".join(ctl), figures=("errors", "cell_errors", "i_avg_ma"),
+                  tran=f"tran 20p {b.t + 1.0:g}n 0 0.1n uic")
 
 
 def weak_write():
