@@ -18,8 +18,8 @@ control_tt: plumram control block, cycle sequence, SLEEP clock gating and standb
 *   (CLK low) | 90 blocked | SLEEP falls at 97 ns (CLK low) | 100 write A=9 D=0xAAAA | 110 read
 *   A=9 | CEN=1 from 115 ns: 120 no cycle (GCLK runs, the flops' clock does not).
 *   Checks (each failing one adds 1 to errors): order and spacing of doc/blocks.md, pulse counts,
-*   runts (GCLK and the flops' clock: every pulse crosses 20, 50 and 80% VDD the same number of
-*   times and is at least 40% of the CLK high time wide), the enable latch changing only while
+*   runts (GCLK and the flops' clocks: every pulse crosses 20, 50 and 80% VDD the same number of
+*   times and is at least 40% of the CLK high time wide), the data flops' clock in the writes only, the enable latch changing only while
 *   CLK is low, zero transitions of internal nets in SLEEP with CLK running, every pulse over
 *   1 ns before the next CLK rise.
 * Run 2 (alterparam run2=1): the same start, SLEEP from 45.5 ns, CLK stopped after its rise at
@@ -234,7 +234,7 @@ xld15 dr15 vddb 0 drload
 
 .save v(vddc) v(clk) v(sleep) v(gclk) v(pre_n) v(wlen) v(rwlen) v(we) v(wa) v(sae) v(rdet)
 + v(ar0) v(dr0) i(vc) v(xdut.en) v(xdut.le) v(xdut.gclk_n) v(xdut.fck_n) v(xdut.fck)
-+ v(xdut.cel) v(xdut.go) v(xdut.same)
++ v(xdut.cel) v(xdut.go) v(xdut.same) v(xdut.fckd) v(xdut.fckd_n) v(xdut.wrl)
 
 .control
 set num_threads=1
@@ -260,9 +260,11 @@ let wa_f1 = -1
 let go_f1 = -1
 let gck1 = -1
 let fck1 = -1
+let fckd1 = -1
 meas tran tck1 when v(clk)=$&vh rise=1 td=9n
 meas tran gck1 when v(gclk)=$&vh rise=1 td=9n
 meas tran fck1 when v(xdut.fck)=$&vh rise=1 td=9n
+meas tran fckd1 when v(xdut.fckd)=$&vh rise=1 td=9n
 meas tran we_r1 when v(we)=$&vh rise=1 td=9n
 meas tran we_f1 when v(we)=$&vh fall=1 td=9n
 meas tran wl_r1 when v(wlen)=$&vh rise=1 td=9n
@@ -270,7 +272,7 @@ meas tran wl_f1 when v(wlen)=$&vh fall=1 td=9n
 meas tran wa_r1 when v(wa)=$&vh rise=1 td=9n
 meas tran wa_f1 when v(wa)=$&vh fall=1 td=9n
 meas tran go_f1 when v(xdut.go)=$&vh fall=1 td=9n
-if (tck1 lt 0) | (gck1 lt 0) | (fck1 lt 0) | (we_r1 lt 0) | (we_f1 lt 0) | (wl_r1 lt 0)
+if (tck1 lt 0) | (gck1 lt 0) | (fck1 lt 0) | (fckd1 lt 0) | (we_r1 lt 0) | (we_f1 lt 0) | (wl_r1 lt 0)
   let nmiss = nmiss + 1
 end
 if (wl_f1 lt 0) | (wa_r1 lt 0) | (wa_f1 lt 0) | (go_f1 lt 0)
@@ -278,6 +280,7 @@ if (wl_f1 lt 0) | (wa_r1 lt 0) | (wa_f1 lt 0) | (go_f1 lt 0)
 end
 let t_clk_gclk_ns = (gck1 - tck1)*1e9
 let t_clk_fck_ns = (fck1 - tck1)*1e9
+let t_clk_fckd_ns = (fckd1 - tck1)*1e9
 let t_clk_we_ns = (we_r1 - tck1)*1e9
 let t_clk_wlen_write_ns = (wl_r1 - tck1)*1e9
 let t_wl_write_ns = (wl_f1 - wl_r1)*1e9
@@ -426,13 +429,14 @@ meas tran c4_pre max v(pre_n) from=40n to=49.9n
 meas tran c4_ar0 max v(ar0) from=36n to=49.9n
 meas tran c4_dr0 max v(dr0) from=36n to=49.9n
 meas tran c4_fck max v(xdut.fck) from=36n to=49.9n
+meas tran c4_fckd max v(xdut.fckd) from=36n to=49.9n
 if (c4_wl gt vlo) | (c4_we gt vlo) | (c4_wa gt vlo) | (c4_sae gt vlo) | (c4_rwl gt vlo)
   let errors = errors + 1
   echo "FAIL a pulse in a CEN = 1 cycle"
 end
-if (c4_pre gt vlo) | (c4_ar0 gt vlo) | (c4_dr0 gt vlo) | (c4_fck gt vlo)
+if (c4_pre gt vlo) | (c4_ar0 gt vlo) | (c4_dr0 gt vlo) | (c4_fck gt vlo) | (c4_fckd gt vlo)
   let errors = errors + 1
-  echo "FAIL PRE_N left the precharge, or AR, DR or the flops' clock moved, in a CEN = 1 cycle"
+  echo "FAIL PRE_N left the precharge, or AR, DR or a flops' clock moved, in a CEN = 1 cycle"
 end
 
 * --- R4: write at 50 ns, SLEEP rises at 50.2 ns: full WL and WA ---
@@ -462,7 +466,7 @@ end
 let wsl = ((time gt 56e-9) * (time lt 71.9e-9)) + ((time gt 87e-9) * (time lt 96.9e-9))
 let wsl1 = wsl[1,nt-1]
 let n_toggle_sleep = 0
-foreach nd gclk xdut.fck pre_n wlen rwlen we wa sae xdut.gclk_n xdut.fck_n xdut.le xdut.en xdut.same xdut.cel xdut.go
+foreach nd gclk xdut.fck xdut.fckd pre_n wlen rwlen we wa sae xdut.gclk_n xdut.fck_n xdut.fckd_n xdut.le xdut.en xdut.same xdut.cel xdut.go
   let xk = v($nd) gt vh
   let nx = mean(abs(xk[1,nt-1] - xk[0,nt-2]) * wsl1)*(nt-1)
   if nx gt 0.5
@@ -482,7 +486,7 @@ if (sl_pre1 lt vhi) | (sl_pre2 lt vhi)
 end
 * largest bump (coupling from CLK, not a transition) on a gated net, for the record
 let sleep_bump_mv = 0
-foreach nd gclk xdut.fck xdut.gclk_n xdut.fck_n xdut.le xdut.en
+foreach nd gclk xdut.fck xdut.fckd xdut.gclk_n xdut.fck_n xdut.fckd_n xdut.le xdut.en
   meas tran bp1 pp v($nd) from=56n to=71.9n
   meas tran bp2 pp v($nd) from=87n to=96.9n
   if bp1*1e3 gt sleep_bump_mv
@@ -563,10 +567,12 @@ let lv3 = 0.8*vd
 let n_runt = 0
 let t_gclk_min_ns = 100
 let t_fck_min_ns = 100
+let t_fckd_min_ns = 100
 let n_gclk = 0
 let n_fck = 0
+let n_fckd = 0
 let idx = 0
-foreach nd gclk xdut.fck
+foreach nd gclk xdut.fck xdut.fckd
   let idx = idx + 1
   let nl = 0
   let nm = 0
@@ -605,9 +611,14 @@ foreach nd gclk xdut.fck
   if idx eq 1
     let n_gclk = nm
     let t_gclk_min_ns = wmin
-  else
+  end
+  if idx eq 2
     let n_fck = nm
     let t_fck_min_ns = wmin
+  end
+  if idx eq 3
+    let n_fckd = nm
+    let t_fckd_min_ns = wmin
   end
 end
 if n_runt gt 0.5
@@ -620,6 +631,11 @@ end
 if abs(n_fck - 7) gt 0.5
   let errors = errors + 1
   echo "FAIL the flops' clock rises $&n_fck times (7 expected)"
+end
+* the data flops' clock: the four writes only (10, 30, 50, 100 ns)
+if abs(n_fckd - 4) gt 0.5
+  let errors = errors + 1
+  echo "FAIL the data flops' clock rises $&n_fckd times (4 expected)"
 end
 
 * --- pulse counts over the run: no extra or missing pulse ---
@@ -686,6 +702,7 @@ if nmiss gt 0.5
 else
   echo "t_clk_gclk_ns = $&t_clk_gclk_ns"
   echo "t_clk_fck_ns = $&t_clk_fck_ns"
+  echo "t_clk_fckd_ns = $&t_clk_fckd_ns"
   echo "t_clk_pre_ns = $&t_clk_pre_ns"
   echo "t_sae_pre_end_ns = $&t_sae_pre_end_ns"
   echo "t_pre_we_write_ns = $&t_pre_we_write_ns"
@@ -712,12 +729,14 @@ else
   echo "t_wa_width_sleep_ns = $&t_wa_width_sleep_ns"
   echo "t_gclk_min_ns = $&t_gclk_min_ns"
   echo "t_fck_min_ns = $&t_fck_min_ns"
+  echo "t_fckd_min_ns = $&t_fckd_min_ns"
   echo "en_clk_max_mv = $&en_clk_max_mv"
   echo "sleep_bump_mv = $&sleep_bump_mv"
   echo "q_seq_pc = $&q_seq_pc"
 end
 echo "n_gclk = $&n_gclk"
 echo "n_fck = $&n_fck"
+echo "n_fckd = $&n_fckd"
 echo "n_runt = $&n_runt"
 echo "n_toggle_sleep = $&n_toggle_sleep"
 * carry the counts into run 2 (a new plot)
@@ -755,7 +774,7 @@ let wr1 = wr[1,nt2-1]
 let ckk = v(clk) gt 0.5*vd
 let n_clk_sb = mean((ckk[1,nt2-1] - ckk[0,nt2-2]) gt 0.5)*(nt2-1)
 let n_toggle_standby = 0
-foreach nd gclk xdut.fck pre_n wlen rwlen we wa sae xdut.gclk_n xdut.fck_n xdut.le xdut.en xdut.same xdut.cel xdut.go
+foreach nd gclk xdut.fck xdut.fckd pre_n wlen rwlen we wa sae xdut.gclk_n xdut.fck_n xdut.fckd_n xdut.le xdut.en xdut.same xdut.cel xdut.go
   let xk = v($nd) gt 0.5*vd
   let nx = mean(abs(xk[1,nt2-1] - xk[0,nt2-2]) * wr1)*(nt2-1)
   if nx gt 0.5

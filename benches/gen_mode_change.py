@@ -14,7 +14,8 @@ wake_glitch (design review R15): four wakes from the deepest state. During each 
 entry is done (PSW high), bench switches pull VDDP and every BL and RBL to 0 V and let go before
 SLEEP falls. While VDDP ramps again, bench devices (minimum kit nMOS to VSS, pMOS to VDDP, as in
 benches/gen_bist_power_up.py) push the control's storage towards its bad states: GO = 1, the
-enable latch EN = 1, the CEN latch enabled (cel = 1), and, in set A, the WEN flop rd = 0 (a
+enable latch EN = 1, the CEN latch enabled (cel = 1), the write latch enabled (wrl = 1: the data
+flops' clock), and, in set A, the WEN flop rd = 0 (a
 write) with the address flops at word 15 and the data flops at the complement of word 15; in set
 B, rd = 1 (a read) with the address flops at word 0, which the last read did not give. Set A
 wakes, then set B, with SLEEP falling in the CLK-high phase; then both again in the CLK-low
@@ -23,7 +24,7 @@ off above PRESET_OFF of VDD, below PWR_OK's trip) and a bench window that closes
 access. Then two power-ups: VDD itself ramps from 0 V with SLEEP = 0 and then with SLEEP = 1, set
 A pushing as VDDP ramps with it.
 
-  glitch_edges  WL0..WL15, WE, SAE, GCLK and the flops' clock (xctl.fck) rising past VDD/2 from
+  glitch_edges  WL0..WL15, WE, SAE, GCLK and the flops' clocks (xctl.fck, xctl.fckd) rising past VDD/2 from
                 SLEEP's fall to the first CLK rise with CEN = 0, counted per net and wake
   power_up_edges  in the two power-ups, WL0..WL15 and WE above VDD/2 from the ramp's start to the
                 segment's end, counted per net and power-up
@@ -108,7 +109,7 @@ def control_kinds(netlist="cells/control.sp"):
     unconnected node and the preset would push nothing)."""
     text = (ROOT / netlist).read_text()
     found = dict(re.findall(r"^(x\S+) .* (sg13g2_d\w+)$", text, re.M))
-    want = ["xgo", "xfw", "xen", "xcl"] + [f"xfa{i}" for i in range(4)] + [f"xfd{b}" for b in range(gm.BITS)]
+    want = ["xgo", "xfw", "xen", "xcl", "xwrl"] + [f"xfa{i}" for i in range(4)] + [f"xfd{b}" for b in range(gm.BITS)]
     for inst in want:
         if inst not in found:
             raise SystemExit(f"gen_mode_change: {netlist} has no {inst} to preset")
@@ -119,13 +120,14 @@ def control_kinds(netlist="cells/control.sp"):
 
 
 def preset_targets(rd, word, data):
-    """(instance in xctl, node, level) for one preset set: GO, EN and the CEN latch at 1, rd,
-    the address flops at `word`, the data flops at `data`."""
+    """(instance in xctl, node, level) for one preset set: GO, EN, the CEN latch and the write
+    latch (the data flops' clock enable) at 1, rd, the address flops at `word`, the data flops at
+    `data`."""
     kinds = control_kinds()
     t = []
     flops = [("xgo", 1), ("xfw", rd)] + [(f"xfa{i}", (word >> i) & 1) for i in range(4)] \
         + [(f"xfd{b}", (data >> b) & 1) for b in range(gm.BITS)]
-    for inst, q in flops + [("xen", 1), ("xcl", 1)]:
+    for inst, q in flops + [("xen", 1), ("xcl", 1), ("xwrl", 1)]:
         t += [(inst, n, v if q else 1 - v) for n, v in KINDS[kinds[inst]].items()]
     return t
 
@@ -234,7 +236,8 @@ def worst(ctl, fig, names, kind="max"):
         ctl.append(f"if {n}*1e9 {op} {fig}\n  let {fig} = {n}*1e9\nend")
 
 
-GLITCH_NETS = [f"xcore.wl{i}" for i in range(16)] + ["xcore.we", "xcore.sae", "gclk", "xcore.xctl.fck"]
+GLITCH_NETS = [f"xcore.wl{i}" for i in range(16)] + ["xcore.we", "xcore.sae", "gclk", "xcore.xctl.fck",
+                                                    "xcore.xctl.fckd"]
 WAKES = [("a", "high"), ("b", "high"), ("a", "low"), ("b", "low")]
 
 

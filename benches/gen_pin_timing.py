@@ -7,9 +7,12 @@ The control (cells/control.sp) alone, every pin through the same kit buffer as C
 so a pin's offset from the CLK edge at the source is its offset at the pin. A pin is moved at a
 list of offsets h from a CLK rise (negative: before it) and the registered value is read 3 ns
 after the edge:
-  D      the 16 data flops are alike: in each of two cycles every D_i flips at its own offset, so
-         one cycle tests 16 offsets (the D figures are over the 16 bits, one offset each)
+  D      the 16 data flops are alike: in each of two write cycles every D_i flips at its own
+         offset, so one cycle tests 16 offsets (the D figures are over the 16 bits, one offset each)
   A, WEN the same with 5 flops (A0..A3, WEN) a cycle, over nine cycles
+  WENW   WEN as the write gate of the data flops' clock (latched while CLK is low, as CEN): one
+         offset a cycle; falling (write) before the edge, the data flops' clock must rise; rising
+         (read) after it, it must still rise (read 2 ns after the edge)
   CEN    one offset a cycle: falling (enable) before the edge, rising (disable) after it; the
          cycle must run (GO rises) exactly when CEN was 0 at the edge
   SLEEP  one offset a cycle: falling (wake) before the edge must give a cycle; rising just
@@ -35,6 +38,8 @@ CEN_SETUP = [-0.8, -0.5, -0.3, -0.2, -0.1, 0.0]
 CEN_HOLD = [0.0, 0.05, 0.1, 0.2, 0.3]
 SLEEP_SETUP = [-0.8, -0.5, -0.3, -0.2, -0.1]
 SLEEP_HOLD = [0.05, 0.1, 0.2, 0.3]
+WENW_SETUP = [-0.8, -0.5, -0.3, -0.2, -0.1, 0.0]
+WENW_HOLD = [0.0, 0.05, 0.1, 0.2, 0.3]
 
 
 class Wave:
@@ -61,8 +66,10 @@ def main():
     for _ in range(2):   # warm-up cycles, every flop at 0 (WEN 1: reads)
         edges.append(t + 5)
         t += PERIOD
-    # D: flip 0 -> 1 in the first cycle, 1 -> 0 in the second
+    # D: flip 0 -> 1 in the first cycle, 1 -> 0 in the second; both writes (the data flops are
+    # clocked only in a write)
     val = 0
+    w["wen"].set(t + 1, 0)
     for grid in D_GRIDS:
         e = t + 5
         edges.append(e)
@@ -71,6 +78,7 @@ def main():
             w[f"d{i}"].set(e + h, val)
             checks.append(("D", h, f"dr{i}", e + 3, val))
         t += PERIOD
+    w["wen"].set(t - 2, 1)
     # A and WEN: A0..A3 0 -> 1 -> 0 ..., WEN 1 -> 0 -> 1 ...
     aval, wval = 0, 1
     for grid in AW_GRIDS:
@@ -84,6 +92,25 @@ def main():
         checks.append(("WEN", grid[4], "xdut.rd", e + 3, wval))
         t += PERIOD
     w["wen"].set(t - 2, 1)
+    # WENW setup: WEN = 1 before, falls at e + h, rises again at e + 3: the data flops' clock
+    # rises at e only in a write
+    wen = w["wen"]
+    for h in WENW_SETUP:
+        e = t + 5
+        edges.append(e)
+        wen.set(e + h, 0)
+        wen.set(e + 3, 1)
+        checks.append(("WENW_setup", h, "xdut.fckd", e + 2, 1))
+        t += PERIOD
+    # WENW hold: WEN = 0 from e - 6 (after the last edge), rises at e + h; the data flops' clock
+    # must rise at e (a read at e: the pin's new value captured)
+    for h in WENW_HOLD:
+        e = t + 5
+        edges.append(e)
+        wen.set(e - 6, 0)
+        wen.set(e + h, 1)
+        checks.append(("WENW_hold", h, "xdut.fckd", e + 2, 0))
+        t += PERIOD
     # CEN setup: CEN = 1 before, falls at e + h, rises again at e + 3 (the next edge sees 1)
     cen = w["cen"]
     cen.set(t - 4, 1)

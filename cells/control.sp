@@ -25,8 +25,20 @@ xgn   gclk_n en CLK VDDP VSS sg13g2_nand2_1
 xfn   fck_n en cel CLK VDDP VSS sg13g2_nand3_1
 * GCLK port: the self-test logic's clock tree input; last stage on VDD, held low by HLD
 xgck  GCLK gclk_n HLD VDD VSS sg13g2_nor2_2
-* flops' clock: 22 flop clock inputs (about 2.5 fF each) and wire
-xfck  fck fck_n VDDP VSS sg13g2_inv_4
+* flops' clock: 6 flop clock inputs (A, WEN, GO; about 2.5 fF each) and wire; an inv_1 and a
+* buf_1 keep the lag that the inv_4 driving all 22 flops had, and so A's and WEN's setup and hold
+xfci  fck_i fck_n VDDP VSS sg13g2_inv_1
+xfck  fck fck_i VDDP VSS sg13g2_buf_1
+* NOT WEN latched while GCLK is low, as CEN: the 16 data flops are clocked only in a write, which
+* saves their clock's charge in every read; held at 0 while PWR_OK is low (R15)
+xwri  wri wen_d VDDP VSS sg13g2_inv_1
+xwrl  wrl wri gclk_n PWR_OK VDDP VSS sg13g2_dlhrq_1
+* both latches settle while CLK is low, so their AND is ready before CLK rises and the data
+* flops' clock has the same NAND3 and inv_4 as the others had (their D setup and hold)
+xcw   cw cel wrl VDDP VSS sg13g2_and2_1
+xfdg  fckd_n en cw CLK VDDP VSS sg13g2_nand3_1
+* data flops' clock: 16 flop clock inputs and wire
+xfdk  fckd fckd_n VDDP VSS sg13g2_inv_4
 * NOT CEN latched while GCLK is low (GATE = GCLK_N high); held at 0 (no access) while PWR_OK is
 * low (R15: the latch powers up at random)
 xcei  ce cen_d VDDP VSS sg13g2_inv_1
@@ -59,31 +71,28 @@ xhd15 d15_d D15 VDDP VSS sg13g2_dlygate4sd1_1
 
 * ---- input flops (Q CLK D RESET_B) -----------------------------------------------------
 * dfrbpq_1: the kit's lowest-leakage flop (0.36 to 0.41 nA at tt, 73 to 91 nA at ff_hot)
-xfa0  ar0_i fck a0_d VDDP VDDP VSS sg13g2_dfrbpq_1
-xfa1  ar1_i fck a1_d VDDP VDDP VSS sg13g2_dfrbpq_1
-xfa2  ar2_i fck a2_d VDDP VDDP VSS sg13g2_dfrbpq_1
-xfa3  ar3_i fck a3_d VDDP VDDP VSS sg13g2_dfrbpq_1
-* AR: 4 to 8 predecoder gate inputs each
-xba0  AR0 ar0_i VDDP VSS sg13g2_buf_2
-xba1  AR1 ar1_i VDDP VSS sg13g2_buf_2
-xba2  AR2 ar2_i VDDP VSS sg13g2_buf_2
-xba3  AR3 ar3_i VDDP VSS sg13g2_buf_2
-xfd0  DR0  fck d0_d  VDDP VDDP VSS sg13g2_dfrbpq_1
-xfd1  DR1  fck d1_d  VDDP VDDP VSS sg13g2_dfrbpq_1
-xfd2  DR2  fck d2_d  VDDP VDDP VSS sg13g2_dfrbpq_1
-xfd3  DR3  fck d3_d  VDDP VDDP VSS sg13g2_dfrbpq_1
-xfd4  DR4  fck d4_d  VDDP VDDP VSS sg13g2_dfrbpq_1
-xfd5  DR5  fck d5_d  VDDP VDDP VSS sg13g2_dfrbpq_1
-xfd6  DR6  fck d6_d  VDDP VDDP VSS sg13g2_dfrbpq_1
-xfd7  DR7  fck d7_d  VDDP VDDP VSS sg13g2_dfrbpq_1
-xfd8  DR8  fck d8_d  VDDP VDDP VSS sg13g2_dfrbpq_1
-xfd9  DR9  fck d9_d  VDDP VDDP VSS sg13g2_dfrbpq_1
-xfd10 DR10 fck d10_d VDDP VDDP VSS sg13g2_dfrbpq_1
-xfd11 DR11 fck d11_d VDDP VDDP VSS sg13g2_dfrbpq_1
-xfd12 DR12 fck d12_d VDDP VDDP VSS sg13g2_dfrbpq_1
-xfd13 DR13 fck d13_d VDDP VDDP VSS sg13g2_dfrbpq_1
-xfd14 DR14 fck d14_d VDDP VDDP VSS sg13g2_dfrbpq_1
-xfd15 DR15 fck d15_d VDDP VDDP VSS sg13g2_dfrbpq_1
+* A: each flop drives AR, 3 predecoder gate inputs and wire, from its own output stage (a buffer
+* after it drew charge at every address change)
+xfa0  AR0 fck a0_d VDDP VDDP VSS sg13g2_dfrbpq_1
+xfa1  AR1 fck a1_d VDDP VDDP VSS sg13g2_dfrbpq_1
+xfa2  AR2 fck a2_d VDDP VDDP VSS sg13g2_dfrbpq_1
+xfa3  AR3 fck a3_d VDDP VDDP VSS sg13g2_dfrbpq_1
+xfd0  DR0  fckd d0_d VDDP VDDP VSS sg13g2_dfrbpq_1
+xfd1  DR1  fckd d1_d VDDP VDDP VSS sg13g2_dfrbpq_1
+xfd2  DR2  fckd d2_d VDDP VDDP VSS sg13g2_dfrbpq_1
+xfd3  DR3  fckd d3_d VDDP VDDP VSS sg13g2_dfrbpq_1
+xfd4  DR4  fckd d4_d VDDP VDDP VSS sg13g2_dfrbpq_1
+xfd5  DR5  fckd d5_d VDDP VDDP VSS sg13g2_dfrbpq_1
+xfd6  DR6  fckd d6_d VDDP VDDP VSS sg13g2_dfrbpq_1
+xfd7  DR7  fckd d7_d VDDP VDDP VSS sg13g2_dfrbpq_1
+xfd8  DR8  fckd d8_d VDDP VDDP VSS sg13g2_dfrbpq_1
+xfd9  DR9  fckd d9_d VDDP VDDP VSS sg13g2_dfrbpq_1
+xfd10 DR10 fckd d10_d VDDP VDDP VSS sg13g2_dfrbpq_1
+xfd11 DR11 fckd d11_d VDDP VDDP VSS sg13g2_dfrbpq_1
+xfd12 DR12 fckd d12_d VDDP VDDP VSS sg13g2_dfrbpq_1
+xfd13 DR13 fckd d13_d VDDP VDDP VSS sg13g2_dfrbpq_1
+xfd14 DR14 fckd d14_d VDDP VDDP VSS sg13g2_dfrbpq_1
+xfd15 DR15 fckd d15_d VDDP VDDP VSS sg13g2_dfrbpq_1
 * registered WEN: rd = 1 read, wrt = 1 write
 xfw   rd fck wen_d VDDP VDDP VSS sg13g2_dfrbpq_1
 xwrt  wrt rd VDDP VSS sg13g2_inv_1
@@ -94,27 +103,22 @@ xgo   go fck VDDP go_rb VDDP VSS sg13g2_dfrbpq_1
 xgob  gob go VDDP VSS sg13g2_buf_2
 
 * ---- delay chain: stage = AND2(prev, DLY(prev)), slow rise, fast ordered fall ----------
-xd1   dl1 gob VDDP VSS sg13g2_dlygate4sd3_1
-xt1   t1 gob dl1 VDDP VSS sg13g2_and2_1
+* the long stages are dstage (below): the function and rise delay of an sd3 delay cell and an
+* and2, under half their charge
+xs1   t1 gob VDDP VSS dstage
 * T1 -> T2 (write WLEN): a buf_1
 xd2   dl2 t1 VDDP VSS sg13g2_buf_1
 xt2   t2 t1 dl2 VDDP VSS sg13g2_and2_1
 xd3   dl3 t2 VDDP VSS sg13g2_dlygate4sd1_1
 xt3   ta1 t2 dl3 VDDP VSS sg13g2_and2_1
-* WA length: 5 sd3 stages (TA1 -> TA2) for the write-1 of a -3 sigma cell at ss_cold
-xdw1  dw1 ta1 VDDP VSS sg13g2_dlygate4sd3_1
-xtw1  wl1 ta1 dw1 VDDP VSS sg13g2_and2_1
-xdw2  dw2 wl1 VDDP VSS sg13g2_dlygate4sd3_1
-xtw2  wl2 wl1 dw2 VDDP VSS sg13g2_and2_1
-xdw3  dw3 wl2 VDDP VSS sg13g2_dlygate4sd3_1
-xtw3  wl3 wl2 dw3 VDDP VSS sg13g2_and2_1
-xdw4  dw4 wl3 VDDP VSS sg13g2_dlygate4sd3_1
-xtw4  wl4 wl3 dw4 VDDP VSS sg13g2_and2_1
-xdw5  dw5 wl4 VDDP VSS sg13g2_dlygate4sd3_1
-xtw5  ta2 wl4 dw5 VDDP VSS sg13g2_and2_1
-* WA end -> WLEN end: one sd3 stage (>= 0.3 ns at every corner)
-xd5   dl5 ta2 VDDP VSS sg13g2_dlygate4sd3_1
-xt5   tw ta2 dl5 VDDP VSS sg13g2_and2_1
+* WA length: 5 long stages (TA1 -> TA2) for the write-1 of a -3 sigma cell at ss_cold
+xsw1  wl1 ta1 VDDP VSS dstage
+xsw2  wl2 wl1 VDDP VSS dstage
+xsw3  wl3 wl2 VDDP VSS dstage
+xsw4  wl4 wl3 VDDP VSS dstage
+xsw5  ta2 wl4 VDDP VSS dstage
+* WA end -> WLEN end: one long stage (>= 0.3 ns at every corner)
+xs5   tw ta2 VDDP VSS dstage
 * WLEN end -> cycle end (GO reset)
 xd6   dl6 tw VDDP VSS sg13g2_dlygate4sd1_1
 xt6   tend tw dl6 VDDP VSS sg13g2_and2_1
@@ -181,3 +185,28 @@ xwa   wa_n wrt adis_n ta1 ta2_n VDDP VSS sg13g2_nand4_1
 * 16 NAND2 inputs of the WAZ drivers and wire, about 45 fF
 xwab  WA wa_n VDDP VSS sg13g2_inv_4
 .ends control
+
+* One long stage of the delay chain: OUT = IN AND IN delayed, OUT rising about 0.45 ns (tt) after
+* IN and falling one gate after it. The delay is one slow rise (n2, long pMOS) and one slow fall
+* (n3, long nMOS), each loaded by little more than the next long device's gate; the fast edges
+* are minimum devices, and OUT = NOR(n1, n3) takes the place of the delay cell's output inverter
+* and the and2.
+.subckt dstage OUT IN VDD VSS
+* IN's complement: drives the long pMOS and OUT's fast fall
+xn0 n1 IN  VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1
+xp0 n1 IN  VDD VDD sg13_lv_pmos w=0.42u l=0.13u ng=1
+* slow rise of n2: L 0.96 um sets the delay (five stages: the WA width of five kit sd3-and2
+* stages at tt and ss_cold, 5% more at ff_hot); minimum nMOS, n2's fast reset when IN falls
+xp1 n2 n1  VDD VDD sg13_lv_pmos w=0.3u l=0.96u ng=1
+xn1 n2 n1  VSS VSS sg13_lv_nmos w=0.15u l=0.13u ng=1
+* slow fall of n3: L 0.86 um, an nMOS share of the delay as in the kit cell, so the two track
+* over process; minimum pMOS, n3's fast reset
+xn2 n3 n2  VSS VSS sg13_lv_nmos w=0.3u l=0.86u ng=1
+xp2 n3 n2  VDD VDD sg13_lv_pmos w=0.15u l=0.13u ng=1
+* OUT = NOR(n1, n3): the 2-stack pMOS drives the next stage and a gate or two; n1's nMOS is the
+* fast ordered fall, n3's a minimum device that only holds OUT low until n3 falls
+xp3 o3  n3 VDD VDD sg13_lv_pmos w=0.5u l=0.13u ng=1
+xp4 OUT n1 o3  VDD sg13_lv_pmos w=0.5u l=0.13u ng=1
+xn3 OUT n1 VSS VSS sg13_lv_nmos w=0.42u l=0.13u ng=1
+xn4 OUT n3 VSS VSS sg13_lv_nmos w=0.15u l=0.13u ng=1
+.ends dstage

@@ -9,7 +9,8 @@ second round's cases S1 to S3 arrived with the first transistor cut. The review 
 on its own rail), and R14, R15, R17 and R18 with the periphery's switched rail VDDP and the SLEEP
 controller; the cells' lifted ground waits (``sleep_gating`` in ``signoff/pending``). Each row names the failing
 case, its severity, the fix (or the reason for none) and the test or run that covers it. A row
-whose part is not built yet says so, and that part stands in ``signoff/pending``.
+whose part is not built yet says so, and that part stands in ``signoff/pending``. Row A1 came from
+the design's own runs.
 
 .. list-table::
    :header-rows: 1
@@ -275,5 +276,10 @@ whose part is not built yet says so, and that part stands in ``signoff/pending``
      - ``benches/read_access.sp`` with the header as a device: VDDP 20.9 mV below VDD at the far
        reads at ss_hot (the plan's line 20 mV), access 3.40 ns at ss_hot (row ``access_time``, stretch 3.5 ns);
        ``benches/sleep.sp``: VDD's peak current in the wakes 7.0 to 16.9 mA (16.9 mA at ff_hot) (aim 10 mA at ff_hot), one round
-       trip's charge 3.4 to 6.7 pC, t_wake 1 ns (0.5 ns at ff_hot) (row ``t_wake``); active current 0.384 mA at tt (row
-       ``active_current``, plan 0.39 mA); CI run of 0adc48c.
+       trip's charge 3.4 to 6.7 pC, t_wake 1 ns (0.5 ns at ff_hot) (row ``t_wake``); CI run of 0adc48c.
+   * - A1
+     - Alternating writes and reads, the address and every Q changing, pins through the test mux:
+       0.413 mA at tt.
+     - medium
+     - Data flops clocked only in writes; own long chain stages; AR unbuffered.
+     - Row ``active_current``: 0.374 mA (``signoff sim``).

@@ -54,7 +54,7 @@ def test_wake_cases_present():
     for k in range(2):                               # power-up with SLEEP = 0 and = 1
         for i in range(17):
             assert f"meas tran p{k}g{i} max" in text
-    assert len(gen.GLITCH_NETS) == 20 and len(gen.CHECKED) == 60
+    assert len(gen.GLITCH_NETS) == 21 and len(gen.CHECKED) == 60
     for fig in ("glitch_edges", "errors", "t_pwr_ok_ns", "t_vddp95_ns", "preset_margin_ns"):
         assert f'echo "{fig} = $&{fig}"' in text
     assert "rusage totalcputime" in text and "set num_threads=1" in text
@@ -66,14 +66,15 @@ def test_every_bad_state_preset():
         data = ~(gen.WORD15 if word == 15 else gen.WORD0) & 0xFFFF
         targets = gen.preset_targets(rd, word, data)
         insts = {i for i, _, _ in targets}
-        assert {"xgo", "xfw", "xen", "xcl"} <= insts and len(insts) == 24
+        assert {"xgo", "xfw", "xen", "xcl", "xwrl"} <= insts and len(insts) == 25
         for inst, node, level in targets:
             dev = "sg13_lv_pmos" if level else "sg13_lv_nmos"
             assert re.search(rf"^Xp{tag}_{inst}_{node} xcore\.xctl\.{inst}\.{node} \S+ \S+ \S+ {dev} ",
                              text, re.M), (tag, inst, node)
-        # GO, EN and the CEN latch towards 1, the WEN flop towards rd
+        # GO, EN, the CEN latch and the write latch towards 1, the WEN flop towards rd
         assert (("xgo", "net5", 1) in targets and ("xen", "qint", 1) in targets
-                and ("xcl", "qint", 1) in targets and ("xfw", "net5", rd) in targets)
+                and ("xcl", "qint", 1) in targets and ("xwrl", "qint", 1) in targets
+                and ("xfw", "net5", rd) in targets)
 
 
 def test_presets_off_before_the_first_access():

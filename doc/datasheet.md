@@ -58,8 +58,10 @@ estimated wire loads), **schematic** (hand-written netlists with estimated wire 
 - Synchronous inputs (CEN, WEN, A, D) are launched by the user's flip-flops on the same CLK edge.
   They reach the core through the self-test's test mux, one kit mux2 from pin to core
   (`rtl/plumram_testmux.sv`), which adds its delay to the core's setup and takes it off the core's
-  hold. The core's own figures: the control alone, schematic, `make pin-timing`, runs of commit
-  43dd80d, worst of five corners, rounded up to the contract (`doc/blocks.md`). The mux's
+  hold. The core's own figures: the control alone, schematic, `make pin-timing` on the control
+  whose data flops are clocked only in writes, worst of five corners, rounded up to the contract
+  (`doc/blocks.md`). WEN is latched while CLK is low, as CEN is (it gates the data flops' clock),
+  so its setup is CEN's. The mux's
   pass-through: OpenSTA on its kit cells, each input from a buf_4, each output into 15 fF, 0.08 to
   0.23 ns (fast 1.32 V -40 C Liberty, minimum 0.0815 ns; slow 1.08 V 125 C, maximum 0.2315 ns;
   bench `flow`, figures pass_min_fast_ns and pass_max_slow_ns, CI run of 1b6f64e). A kit flip-flop
@@ -70,7 +72,7 @@ estimated wire loads), **schematic** (hand-written netlists with estimated wire 
   |---|---|---|
   | D | 0 / 0.15 | 0.25 / 0.1 |
   | A | 0 / 0.15 | 0.25 / 0.1 |
-  | WEN | 0.2 / 0.15 | 0.45 / 0.1 |
+  | WEN | 0.3 / 0.15 | 0.55 / 0.1 |
   | CEN | 0.3 / 0.15 | 0.55 / 0.1 |
 
   Access time is counted from CLK at the pin: the mux is not in the read's path (Q leaves the
@@ -216,9 +218,15 @@ leaked 37.9 nA and 5.46 uA at full supply and the macro 94.3 nA and 15.92 uA. Wi
 SLEEP the clock's edges reach the first gates of the unpowered control (their inputs), 4.6 nA more
 at tt.
 
-Active current, alternating reads and writes at 100 MHz with every written bit flipping, tt
-(row `active_current`, at most 0.4 mA; the plan's line 0.39 mA): 0.384 mA, extracted, CI run of
-0adc48c (0.380 mA before the periphery's rail, whose holds and clamps add their charge).
+Active current, alternating writes and reads at 100 MHz, tt (row `active_current`, at most
+0.4 mA; the plan's line 0.39 mA): **0.374 mA**, extracted (`signoff sim signoff/plumram.toml
+active_current --corner tt` on the netlists of this change). The pattern: word 3 written 0xFFFF
+and 0x0000 in turn, so every written bit flips, between reads of word 12 (0x0000) and word 13
+(0xFFFF), so every Q bit flips on every read; the address changes every cycle (3, 12, 3, 13) and D
+is 0 in the reads; the average over 8 cycles after one warm-up write and read. The whole macro is
+counted, the self-test's test mux and isolation in the pins' path (TM = 0) included. With the pins
+driven as a user's logic launching on CLK's fall (CLK through a buf_4, each pin from a buf_1, each
+Q into an inv_1 and 10 fF), the same pattern draws 0.378 mA (a copy of the deck, same run kind).
 
 ![standby against temperature](standby_temp.png)
 
@@ -277,14 +285,16 @@ hold slack 0.076 ns, 0 routing violations, 206 cells, CI run of 1b6f64e (bench f
 |---|---|---|
 | bitline column (16 cells, precharge, sense amp, write driver) | 539.8 um2 (9.89 x 54.58 um) | drawn, `signoff run signoff/column.toml` (column.area_um2) |
 | 16 columns | 8,637 um2 | 16 x the drawn column |
-| control | 2,085 um2 | estimate: kit cells' LEF footprints |
-| row decoder | 1,604 um2 | estimate: kit cells and hand devices |
-| replica column | 741 um2 | estimate: hand devices |
-| core | about 13,070 um2 | `python3 scripts/area_estimate.py --column-um2 539.8` |
-| self-test controller | 2,782 um2 of cells (206) | the flow's placed cells, CI run of 1b6f64e (bench flow; die 13,350 um2 with the platform's power ring) |
+| control | 2,153 um2 | estimate: kit cells' LEF footprints and hand devices |
+| row decoder | 1,928 um2 | estimate: kit cells and hand devices |
+| replica column | 1,035 um2 | estimate: hand devices |
+| SLEEP controller | 344 um2 | estimate: kit cells, hand devices and MIM plates |
+| VDDP switch | 873 um2 | estimate: one 360/0.25 um header |
 | test mux and isolation | 559 um2 (38 kit cells) | estimate: kit cells' LEF footprints |
 | VDDT switch | 571 um2 | estimate: two 10 um headers, 200 um2 of decoupling gates, the delay |
-| macro | about 16,980 um2 | `python3 scripts/area_estimate.py --column-um2 539.8 --bist-um2 2781.5`: core, self-test and switch, before top-level wiring |
+| all but the self-test controller | about 16,100 um2 | `python3 scripts/area_estimate.py --column-um2 539.8` |
+| self-test controller | 2,782 um2 of cells (206) | the flow's placed cells, CI run of 1b6f64e (bench flow; die 13,350 um2 with the platform's power ring) |
+| macro | about 18,880 um2 | `python3 scripts/area_estimate.py --column-um2 539.8 --bist-um2 2781.5`: before top-level wiring, on the netlists of this change |
 
 A hand device counts (W + 0.62 um)(L + 0.96 um), doubled for wells, taps and local wiring; the
 same rule gives 26.6 um2 for the cell, whose drawn pitch is 21.8 um2, so the estimate errs large.

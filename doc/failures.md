@@ -1051,3 +1051,75 @@ test mux and level-reading power-on reset), up to eleven runs sharing the 8 core
   `signoff sim` at all five corners on a copy of be06563, 0 errors and 0 flips at each (1,009 to
   1,114 s with ten runs on the 8 cores). Run beside it and cut short when rshunt ran through:
   reltol 5e-4.
+
+## Active current with the address changing every cycle
+
+Runs of `signoff sim signoff/plumram.toml active_current --corner tt` on copies of 178030b with the
+active_current deck as it now stands (the whole macro with the self-test's test mux in the pins'
+path; word 3 written 0xFFFF and 0x0000 in turn between reads of words 12 and 13), up to nine runs
+sharing the 8 cores.
+
+### Over 0.4 mA when the address and every Q change
+
+- Run: the deck on 178030b's circuits: i_avg_ma 0.4125 (row `active_current`, at most 0.4), errors
+  0, cell_errors 0 (0.4096 in its first form, with two warm-up pairs). The deck it replaced (word 5
+  written and read back, the address held, plumram_core without the test mux) gave 0.3842 on the
+  same circuits.
+- Cause: the charge per cycle of the periphery on VDDP. A work copy of the deck (its first form)
+  with each line on a supply of its own (ground-referenced sources: 0 V sources in series with the
+  16 columns' VDD made KLU crawl, 0.14 ns in 220 s), averaged over the 8 measured cycles, uA:
+  control on VDDP 194.1 (data flops 44.5, delay chain 50.8, A flops and their buffers 19.1, WLEN and
+  RWLEN 19.4, WEN and GO flops 16.5, clock gate and latches 16.1, input hold delays 10.8, WE, WA,
+  IDLE and PRE_N's first gates 9.9, SAE path 7.0), predecoders 7.0, row NAND3s 5.6, replica NAND3
+  2.5, test mux 8.1; on VDD: control 35.7, row drivers 24.4, replica 21.6, test mux 1.2, the 16
+  columns 110.9 (the rest of VDD's current). The data flops were clocked in every read, and each
+  long chain stage (a kit sd3 delay cell and an and2) drew 53 fC a cycle (a deck of one stage at tt:
+  36.9 fC in the delay cell).
+- Attempts, each on a copy of the deck with the 16 columns as their pin loads (VDDP lines, uA):
+  1. The data flops' clock gated to writes: WEN latched while CLK is low, as CEN is, and a second
+     clock (fckd) for the 16 data flops: data flops 44.2 to 29.7, clock gate 16.1 to 16.4
+     (-13.6 in all).
+  2. AR straight from the address flops, their buf_2 left out: A flops 19.2 to 15.9 (-3.3).
+  3. The chain's seven sd3 stages as own cells (`dstage` in cells/control.sp: one slow pMOS
+     rise and one slow nMOS fall of narrow long devices, OUT = NOR of IN's complement and the
+     slow node): 22 fC a stage a cycle against 57 (a deck of one stage, tt); chain 50.9 to 26.4
+     (-24.5; -41.7 with 1 and 2). Its L was set by the WA width in control_tt: at L 0.9/0.8 um
+     the five WA stages gave 1.944 ns against the kit stages' 2.085 at tt; at 0.96/0.86 um,
+     2.085 at tt, 2.709 against 2.716 at ss_cold and 1.961 against 1.865 at ff_hot.
+- The first gated clock, a NAND4 of (EN, CEN latch, WEN latch, CLK) into an inv_4, came 0.286 ns
+  after CLK against 0.232 for the shared clock (control_tt at tt): D's hold 0.13 ns at tt
+  (pin_timing), against 0.07. The A, WEN and GO flops' clock on an inv_2 came 0.061 ns early:
+  A's setup 0.05 ns (contract 0). Fix: the two latches ANDed while CLK is low into the same NAND3
+  and inv_4 as before (fckd at 0.221 ns), and an inv_1 and a buf_1 for the six flops' clock
+  (0.221 ns).
+- control_tt at tt then failed one check: the write latch (wrl) moved in a SLEEP window with CLK
+  running, because the bench moves WEN there (the pin contract holds it at 1 in SLEEP). The latch
+  is open while the clock is gated, as the data flops' masters follow D; it is not among the nets
+  whose toggles the bench counts. WEN's setup is now the write gate's, as CEN's: 0.3 ns at ss_hot
+  and ss_cold (`make pin-timing`), the contract's WEN setup 0.3 ns in place of 0.2.
+- Result (the deck, TMAX 0.1 ns): 0.3742 mA at tt, errors 0, cell_errors 0; with the pins driven
+  as a user's logic on CLK's fall (CLK through a buf_4, each pin from a buf_1, each Q into an
+  inv_1 and 10 fF): 0.3776 mA.
+
+### The deck's length
+
+- Runs side by side on the mended circuits, 8 runs on the 8 cores: two idle cycles at the start,
+  0.374376 mA in 598 s; one, 0.374401 mA in 551 s. With the closing idle cycle left out as well
+  (the last read's Q read 4.5 ns after its CLK rise, the cells checked at the end): 0.374179 mA in
+  476 s, beside the deck it replaced on 178030b's circuits, 454 s. The warm-up write and read stay:
+  the 8 cycles from the first write (10 to 90 ns, no warm-up) averaged 0.3633 mA, from 20 ns
+  0.3739 mA, against 0.3742 mA after it.
+
+### The whole macro with the own chain stages stopped at a read's end
+
+- Runs: the deck at tt with the three mends, TMAX 0.2 ns: "timestep too small" at 39.1 to 39.8 ns,
+  the end of the read at 35 ns, in every variant of the stage tried (as drawn; drain and source
+  areas given; the NOR's pMOS swapped; a kit nor2_1 as its output; every minimum device at
+  0.3 um), with rshunt 1e12, gmin 1e-11, itl4 100; method=trap stopped at 79.4 ns. The stages
+  alone on the periphery deck ran through.
+- Cause, as far as the runs show: the last accepted step (0.18 ns) carried the last stage's output
+  (tw, the WLEN end) from 0.01 to 0.61 V; the stage's slow nodes hold about 1 fC, below ngspice's
+  charge tolerance (1e-14 C), so its truncation error barely limits the step. The node named
+  (xcore.xslp.s1d) is plumram_core's first: with sleep_ctrl's instance moved last it named vddp.
+- Fix: TMAX 0.1 ns in this deck (ran through; 0.15 ns stopped at 39.3 ns). Run beside it and not
+  taken: reltol 5e-4 (ran, 592 s against 435 s), chgtol 1e-16 (ran, about twice as slow).
