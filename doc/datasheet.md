@@ -160,9 +160,10 @@ self-test controller).
 - **Wake current.** VDD's peak current while VDDP ramps: 7.5 (ss_hot) to 18.3 mA (ff_hot) over
   the five corners, 12.9 mA at tt (the sleep deck's wakes, with the test mux on VDDP; CI run of
   be06563); the plan's aim is 10 mA at ff_hot: 18.3 mA, **over the aim**. One round trip from the
-  deepest state (entry, VDDP and the bitlines recharged) draws 3.6 to 7.1 pC (4.9 pC at tt). Against the leakage the switch saves (the macro with the periphery powered,
-  94.3 nA and 15.92 uA in the CI run of 1b6f64e, less 77.5 nA and 13.44 uA here: 16.8 nA and
-  2.48 uA), a SLEEP shorter than about 280 us at tt or 2.7 us at ff_hot saves no charge.
+  deepest state (entry, VDDP and the bitlines recharged) draws 3.6 to 7.1 pC (4.9 pC at tt). The
+  round trip leaves out the current that VDD draws while VDDP decays after an entry, which is far
+  larger (the sleep decks pull VDDP to 0 V by a bench switch once the entry is done), so no
+  break-even interval is given.
 - **Power-up.** Power-up runs as a wake: a power-on reset holds the entry latch set and PWR_OK
   low until VDD has passed a thick-oxide nMOS's threshold (0.50 to 0.83 V over the five corners,
   a DC sweep of the detector) and a delay after it. In the wake deck's power-ups (1.5 ns at 0 V,
