@@ -92,43 +92,33 @@ def main():
         checks.append(("WEN", grid[4], "xdut.rd", e + 3, wval))
         t += PERIOD
     w["wen"].set(t - 2, 1)
-    # WENW setup: WEN = 1 before, falls at e + h, rises again at e + 3: the data flops' clock
-    # rises at e only in a write
-    wen = w["wen"]
-    for h in WENW_SETUP:
-        e = t + 5
-        edges.append(e)
-        wen.set(e + h, 0)
-        wen.set(e + 3, 1)
-        checks.append(("WENW_setup", h, "xdut.fckd", e + 2, 1))
-        t += PERIOD
-    # WENW hold: WEN = 0 from e - 6 (after the last edge), rises at e + h; the data flops' clock
-    # must rise at e (a read at e: the pin's new value captured)
-    for h in WENW_HOLD:
-        e = t + 5
-        edges.append(e)
-        wen.set(e - 6, 0)
-        wen.set(e + h, 1)
-        checks.append(("WENW_hold", h, "xdut.fckd", e + 2, 0))
-        t += PERIOD
-    # CEN setup: CEN = 1 before, falls at e + h, rises again at e + 3 (the next edge sees 1)
+    def active_low_cases(wave, name, setups, holds, node, at):
+        """An active-low pin that a latch samples while CLK is low (CEN, and WEN as the write
+        gate): setup, high before and falling at e + h, high again at e + 3, so `node` is high at
+        e + at only if the fall was caught; hold, low from e - 6 (after the last edge) and rising
+        at e + h, so `node` is high only if the rise came too early (the new value caught)."""
+        nonlocal t
+        for h in setups:
+            e = t + 5
+            edges.append(e)
+            wave.set(e + h, 0)
+            wave.set(e + 3, 1)
+            checks.append((f"{name}_setup", h, node, e + at, 1))
+            t += PERIOD
+        for h in holds:
+            e = t + 5
+            edges.append(e)
+            wave.set(e - 6, 0)
+            wave.set(e + h, 1)
+            checks.append((f"{name}_hold", h, node, e + at, 0))
+            t += PERIOD
+
+    # WEN as the write gate: the data flops' clock rises at e (read 2 ns after it) only in a write
+    active_low_cases(w["wen"], "WENW", WENW_SETUP, WENW_HOLD, "xdut.fckd", 2)
+    # CEN: the cycle runs (GO high 1.5 ns after e) only when CEN was caught low
     cen = w["cen"]
     cen.set(t - 4, 1)
-    for h in CEN_SETUP:
-        e = t + 5
-        edges.append(e)
-        cen.set(e + h, 0)
-        cen.set(e + 3, 1)
-        checks.append(("CEN_setup", h, "xdut.go", e + 1.5, 1))
-        t += PERIOD
-    # CEN hold: CEN = 0 from the previous cycle's e + 4, rises at e + h; the cycle must run
-    for h in CEN_HOLD:
-        e = t + 5
-        edges.append(e)
-        cen.set(e - 6, 0)
-        cen.set(e + h, 1)
-        checks.append(("CEN_hold", h, "xdut.go", e + 1.5, 0))
-        t += PERIOD
+    active_low_cases(cen, "CEN", CEN_SETUP, CEN_HOLD, "xdut.go", 1.5)
     cen.set(t - 4, 0)
     # SLEEP setup: asleep from the previous cycle's low phase, wakes at e + h; a cycle must run
     sl = w["sleep"]
