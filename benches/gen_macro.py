@@ -382,10 +382,7 @@ def active_current():
     b.check_cells("end")
     ctl = [f"meas tran iavg avg vdd#branch from={start:g}n to={stop:g}n",
            "let i_avg_ma = -iavg*1e3"]
-    # TMAX 0.1 ns: at 0.2 and 0.15 ns the tt run stopped at a read's end with "timestep too small"
-    # (a step of 0.18 ns over the chain's last stage's edge; doc/failures.md)
-    return b.deck("\n".join(ctl), figures=("errors", "cell_errors", "i_avg_ma"),
-                  tran=f"tran 20p {b.t + 1.0:g}n 0 0.1n uic")
+    return b.deck("\n".join(ctl), figures=("errors", "cell_errors", "i_avg_ma"))
 
 
 def weak_write():

@@ -100,7 +100,7 @@ def preset(words):
     return mem
 
 
-KINDS = {"sg13g2_dfrbpq_1": FLOP_Q1, "sg13g2_dlhrq_1": LATCH_Q1}
+KINDS = {"sg13g2_dfrbpq_1": FLOP_Q1, "sg13g2_dlhrq_1": LATCH_Q1, "sg13g2_dlhq_1": LATCH_Q1}
 
 
 def control_kinds(netlist="cells/control.sp"):

@@ -30,9 +30,11 @@ xgck  GCLK gclk_n HLD VDD VSS sg13g2_nor2_2
 xfci  fck_i fck_n VDDP VSS sg13g2_inv_1
 xfck  fck fck_i VDDP VSS sg13g2_buf_1
 * NOT WEN latched while GCLK is low, as CEN: the 16 data flops are clocked only in a write, which
-* saves their clock's charge in every read; held at 0 while PWR_OK is low (R15)
+* saves their clock's charge in every read. No reset, so no load on PWR_OK, whose rise sets the
+* first access after a wake: while EN is 0 (held so by PWR_OK) the latch is open and the data
+* flops' clock held low, so its random power-up state never reaches a flop (R15)
 xwri  wri wen_d VDDP VSS sg13g2_inv_1
-xwrl  wrl wri gclk_n PWR_OK VDDP VSS sg13g2_dlhrq_1
+xwrl  wrl wri gclk_n VDDP VSS sg13g2_dlhq_1
 * both latches settle while CLK is low, so their AND is ready before CLK rises and the data
 * flops' clock has the same NAND3 and inv_4 as the others had (their D setup and hold)
 xcw   cw cel wrl VDDP VSS sg13g2_and2_1
@@ -96,33 +98,41 @@ xfd15 DR15 fckd d15_d VDDP VDDP VSS sg13g2_dfrbpq_1
 * registered WEN: rd = 1 read, wrt = 1 write
 xfw   rd fck wen_d VDDP VDDP VSS sg13g2_dfrbpq_1
 xwrt  wrt rd VDDP VSS sg13g2_inv_1
-* GO: set at the flops' clock (CEN = 0 latched), reset by the chain's end
-* GO's reset: the chain's end, and PWR_OK while VDDP ramps (R15: GO powers up at random)
+* GO: set at the flops' clock (CEN = 0 latched), reset at the cycle's end (rst_n, below)
+* GO's reset: the cycle's end, and PWR_OK while VDDP ramps (R15: GO powers up at random)
 xgor  go_rb rst_n PWR_OK VDDP VSS sg13g2_and2_1
 xgo   go fck VDDP go_rb VDDP VSS sg13g2_dfrbpq_1
 xgob  gob go VDDP VSS sg13g2_buf_2
 
 * ---- delay chain: stage = AND2(prev, DLY(prev)), slow rise, fast ordered fall ----------
-* the long stages are dstage (below): the function and rise delay of an sd3 delay cell and an
-* and2, under half their charge
-xs1   t1 gob VDDP VSS dstage
+xd1   dl1 gob VDDP VSS sg13g2_dlygate4sd3_1
+xt1   t1 gob dl1 VDDP VSS sg13g2_and2_1
 * T1 -> T2 (write WLEN): a buf_1
 xd2   dl2 t1 VDDP VSS sg13g2_buf_1
 xt2   t2 t1 dl2 VDDP VSS sg13g2_and2_1
 xd3   dl3 t2 VDDP VSS sg13g2_dlygate4sd1_1
 xt3   ta1 t2 dl3 VDDP VSS sg13g2_and2_1
-* WA length: 5 long stages (TA1 -> TA2) for the write-1 of a -3 sigma cell at ss_cold
-xsw1  wl1 ta1 VDDP VSS dstage
-xsw2  wl2 wl1 VDDP VSS dstage
-xsw3  wl3 wl2 VDDP VSS dstage
-xsw4  wl4 wl3 VDDP VSS dstage
-xsw5  ta2 wl4 VDDP VSS dstage
-* WA end -> WLEN end: one long stage (>= 0.3 ns at every corner)
-xs5   tw ta2 VDDP VSS dstage
+* WA length: 5 sd3 stages (TA1 -> TA2) for the write-1 of a -3 sigma cell at ss_cold
+xdw1  dw1 ta1 VDDP VSS sg13g2_dlygate4sd3_1
+xtw1  wl1 ta1 dw1 VDDP VSS sg13g2_and2_1
+xdw2  dw2 wl1 VDDP VSS sg13g2_dlygate4sd3_1
+xtw2  wl2 wl1 dw2 VDDP VSS sg13g2_and2_1
+xdw3  dw3 wl2 VDDP VSS sg13g2_dlygate4sd3_1
+xtw3  wl3 wl2 dw3 VDDP VSS sg13g2_and2_1
+xdw4  dw4 wl3 VDDP VSS sg13g2_dlygate4sd3_1
+xtw4  wl4 wl3 dw4 VDDP VSS sg13g2_and2_1
+xdw5  dw5 wl4 VDDP VSS sg13g2_dlygate4sd3_1
+xtw5  ta2 wl4 dw5 VDDP VSS sg13g2_and2_1
+* WA end -> WLEN end: one sd3 stage (>= 0.3 ns at every corner)
+xd5   dl5 ta2 VDDP VSS sg13g2_dlygate4sd3_1
+xt5   tw ta2 dl5 VDDP VSS sg13g2_and2_1
 * WLEN end -> cycle end (GO reset)
 xd6   dl6 tw VDDP VSS sg13g2_dlygate4sd1_1
 xt6   tend tw dl6 VDDP VSS sg13g2_and2_1
-xrst  rst_n tend VDDP VSS sg13g2_inv_1
+* a read ends once SAE has fallen (FIRED's delayed copy fdl), a write at the chain's end: the
+* chain's later stages do not run in a read
+xrf   rfin rd fdl VDDP VSS sg13g2_and2_1
+xrst  rst_n tend rfin VDDP VSS sg13g2_nor2_1
 
 * ---- precharge: on while awake and idle (R9) ------------------------------------------
 * off at GO; on again only once SAE, WE and WLEN have fallen and GO is reset. IDLE also gates
@@ -186,27 +196,3 @@ xwa   wa_n wrt adis_n ta1 ta2_n VDDP VSS sg13g2_nand4_1
 xwab  WA wa_n VDDP VSS sg13g2_inv_4
 .ends control
 
-* One long stage of the delay chain: OUT = IN AND IN delayed, OUT rising about 0.45 ns (tt) after
-* IN and falling one gate after it. The delay is one slow rise (n2, long pMOS) and one slow fall
-* (n3, long nMOS), each loaded by little more than the next long device's gate; the fast edges
-* are minimum devices, and OUT = NOR(n1, n3) takes the place of the delay cell's output inverter
-* and the and2.
-.subckt dstage OUT IN VDD VSS
-* IN's complement: drives the long pMOS and OUT's fast fall
-xn0 n1 IN  VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1
-xp0 n1 IN  VDD VDD sg13_lv_pmos w=0.42u l=0.13u ng=1
-* slow rise of n2: L 0.96 um sets the delay (five stages: the WA width of five kit sd3-and2
-* stages at tt and ss_cold, 5% more at ff_hot); minimum nMOS, n2's fast reset when IN falls
-xp1 n2 n1  VDD VDD sg13_lv_pmos w=0.3u l=0.96u ng=1
-xn1 n2 n1  VSS VSS sg13_lv_nmos w=0.15u l=0.13u ng=1
-* slow fall of n3: L 0.86 um, an nMOS share of the delay as in the kit cell, so the two track
-* over process; minimum pMOS, n3's fast reset
-xn2 n3 n2  VSS VSS sg13_lv_nmos w=0.3u l=0.86u ng=1
-xp2 n3 n2  VDD VDD sg13_lv_pmos w=0.15u l=0.13u ng=1
-* OUT = NOR(n1, n3): the 2-stack pMOS drives the next stage and a gate or two; n1's nMOS is the
-* fast ordered fall, n3's a minimum device that only holds OUT low until n3 falls
-xp3 o3  n3 VDD VDD sg13_lv_pmos w=0.5u l=0.13u ng=1
-xp4 OUT n1 o3  VDD sg13_lv_pmos w=0.5u l=0.13u ng=1
-xn3 OUT n1 VSS VSS sg13_lv_nmos w=0.42u l=0.13u ng=1
-xn4 OUT n3 VSS VSS sg13_lv_nmos w=0.15u l=0.13u ng=1
-.ends dstage

@@ -278,8 +278,8 @@ the design's own runs.
        ``benches/sleep.sp``: VDD's peak current in the wakes 7.0 to 16.9 mA (16.9 mA at ff_hot) (aim 10 mA at ff_hot), one round
        trip's charge 3.4 to 6.7 pC, t_wake 1 ns (0.5 ns at ff_hot) (row ``t_wake``); CI run of 0adc48c.
    * - A1
-     - Alternating writes and reads, the address and every Q changing, pins through the test mux:
+     - Alternating writes and reads, address and every Q changing, pins through the test mux:
        0.413 mA at tt.
      - medium
-     - Data flops clocked only in writes; own long chain stages; AR unbuffered.
-     - Row ``active_current``: 0.374 mA (``signoff sim``).
+     - Data flops clocked only in writes; AR unbuffered; reads end as SAE falls.
+     - Row ``active_current``: 0.393 mA (``signoff sim``).

@@ -124,8 +124,9 @@ def test_unknown_storage_refused(tmp_path, monkeypatch):
     monkeypatch.setattr(gen, "ROOT", tmp_path)
     (tmp_path / "cells/control.sp").write_text(ctl)
     assert gen.control_kinds()["xen"] == "sg13g2_dlhrq_1"
-    (tmp_path / "cells/control.sp").write_text(ctl.replace("sg13g2_dlhrq_1", "sg13g2_dlhq_1"))
-    with pytest.raises(SystemExit, match="xen is a sg13g2_dlhq_1"):
+    assert gen.control_kinds()["xwrl"] == "sg13g2_dlhq_1"
+    (tmp_path / "cells/control.sp").write_text(ctl.replace("sg13g2_dlhrq_1", "sg13g2_dllrq_1"))
+    with pytest.raises(SystemExit, match="xen is a sg13g2_dllrq_1"):
         gen.control_kinds()
     (tmp_path / "cells/control.sp").write_text(re.sub(r"^xgo .*$", "", ctl, flags=re.M))
     with pytest.raises(SystemExit, match="no xgo"):

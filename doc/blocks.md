@@ -29,13 +29,14 @@ Idle and awake (SLEEP = 0, no cycle running): PRE_N low, every BL and RBL held a
 
 Read (WEN = 1, CEN = 0 registered):
 1. The flops' clock rises; the flops register A and WEN (AR) and GO rises. The data flops have a
-   clock of their own that rises only in a write (WEN latched at 0 while CLK was low, as CEN):
-   they register D (DR) then, and DR holds the last write's data through reads.
+   clock of their own that rises only in a write (NOT WEN latched while CLK was low, as CEN, and
+   ANDed with it): they register D (DR) then, and DR holds the last write's data through reads.
 2. PRE_N rises (precharge off); only then WLEN and RWLEN rise (WL of the addressed row, RWL):
    both windows are gated by PRE_N itself.
 3. The replica discharges RBL; RDET rises; SAE = RDET AND NOT DLY(FIRED), two gates after RDET.
 4. The FIRED latch (set by RDET) ends WLEN; the sense amplifier resolves at SAE and holds Q.
-5. SAE falls two sd3 cells after FIRED; RWLEN falls after it; at the chain's end GO resets.
+5. SAE falls two sd3 cells after FIRED; RWLEN falls after it; GO resets as SAE falls (a read
+   does not wait for the chain's end, whose later stages then do not run).
 6. PRE_N falls again only when GO, SAE, WE and WLEN are all low (NOR4), unless SLEEP is high.
 
 Write (WEN = 0):

@@ -220,14 +220,14 @@ SLEEP the clock's edges reach the first gates of the unpowered control (their in
 at tt.
 
 Active current, alternating writes and reads at 100 MHz, tt (row `active_current`, at most
-0.4 mA; the plan's line 0.39 mA): **0.374 mA**, extracted (`signoff sim signoff/plumram.toml
+0.4 mA; the plan's line 0.39 mA): **0.393 mA**, extracted (`signoff sim signoff/plumram.toml
 active_current --corner tt` on the netlists of this change). The pattern: word 3 written 0xFFFF
 and 0x0000 in turn, so every written bit flips, between reads of word 12 (0x0000) and word 13
 (0xFFFF), so every Q bit flips on every read; the address changes every cycle (3, 12, 3, 13) and D
 is 0 in the reads; the average over 8 cycles after one warm-up write and read. The whole macro is
 counted, the self-test's test mux and isolation in the pins' path (TM = 0) included. With the pins
 driven as a user's logic launching on CLK's fall (CLK through a buf_4, each pin from a buf_1, each
-Q into an inv_1 and 10 fF), the same pattern draws 0.378 mA (a copy of the deck, same run kind).
+Q into an inv_1 and 10 fF), the same pattern draws 0.397 mA (a copy of the deck, same run kind).
 
 ![standby against temperature](standby_temp.png)
 
@@ -286,7 +286,7 @@ hold slack 0.076 ns, 0 routing violations, 206 cells, CI run of 1b6f64e (bench f
 |---|---|---|
 | bitline column (16 cells, precharge, sense amp, write driver) | 539.8 um2 (9.89 x 54.58 um) | drawn, `signoff run signoff/column.toml` (column.area_um2) |
 | 16 columns | 8,637 um2 | 16 x the drawn column |
-| control | 2,153 um2 | estimate: kit cells' LEF footprints and hand devices |
+| control | 2,167 um2 | estimate: kit cells' LEF footprints and hand devices |
 | row decoder | 1,928 um2 | estimate: kit cells and hand devices |
 | replica column | 1,035 um2 | estimate: hand devices |
 | SLEEP controller | 344 um2 | estimate: kit cells, hand devices and MIM plates |
@@ -295,7 +295,7 @@ hold slack 0.076 ns, 0 routing violations, 206 cells, CI run of 1b6f64e (bench f
 | VDDT switch | 571 um2 | estimate: two 10 um headers, 200 um2 of decoupling gates, the delay |
 | all but the self-test controller | about 16,100 um2 | `python3 scripts/area_estimate.py --column-um2 539.8` |
 | self-test controller | 2,782 um2 of cells (206) | the flow's placed cells, CI run of 1b6f64e (bench flow; die 13,350 um2 with the platform's power ring) |
-| macro | about 18,880 um2 | `python3 scripts/area_estimate.py --column-um2 539.8 --bist-um2 2781.5`: before top-level wiring, on the netlists of this change |
+| macro | about 18,895 um2 | `python3 scripts/area_estimate.py --column-um2 539.8 --bist-um2 2781.5`: before top-level wiring, on the netlists of this change |
 
 A hand device counts (W + 0.62 um)(L + 0.96 um), doubled for wells, taps and local wiring; the
 same rule gives 26.6 um2 for the cell, whose drawn pitch is 21.8 um2, so the estimate errs large.

@@ -1080,12 +1080,17 @@ sharing the 8 cores.
      clock (fckd) for the 16 data flops: data flops 44.2 to 29.7, clock gate 16.1 to 16.4
      (-13.6 in all).
   2. AR straight from the address flops, their buf_2 left out: A flops 19.2 to 15.9 (-3.3).
-  3. The chain's seven sd3 stages as own cells (`dstage` in cells/control.sp: one slow pMOS
-     rise and one slow nMOS fall of narrow long devices, OUT = NOR of IN's complement and the
-     slow node): 22 fC a stage a cycle against 57 (a deck of one stage, tt); chain 50.9 to 26.4
-     (-24.5; -41.7 with 1 and 2). Its L was set by the WA width in control_tt: at L 0.9/0.8 um
-     the five WA stages gave 1.944 ns against the kit stages' 2.085 at tt; at 0.96/0.86 um,
-     2.085 at tt, 2.709 against 2.716 at ss_cold and 1.961 against 1.865 at ff_hot.
+  3. The chain's seven sd3 stages as own cells (one slow pMOS rise and one slow nMOS fall of
+     narrow long devices, OUT = NOR of IN's complement and the slow node): 22 fC a stage a cycle
+     against 57 (a deck of one stage, tt); chain 50.9 to 26.4 (-24.5; -41.7 with 1 and 2). Its L
+     was set by the WA width in control_tt: at L 0.9/0.8 um the five WA stages gave 1.944 ns
+     against the kit stages' 2.085 at tt; at 0.96/0.86 um, 2.085 at tt, 2.709 against 2.716 at
+     ss_cold and 1.961 against 1.865 at ff_hot. Not adopted: the whole-macro decks stopped on it
+     (below).
+  4. A read ends as SAE falls: GO's reset also from AND(rd, fdl), fdl being FIRED's delayed copy
+     that ends SAE, so the chain's later stages do not run in a read; the chain's end stays the
+     write's end and the read's backstop. On 1 and 2: chain 51.0 to 45.0 (-5.7 in all); GO falls
+     2.80 ns after CLK in a read against 4.49 (control_tt at tt).
 - The first gated clock, a NAND4 of (EN, CEN latch, WEN latch, CLK) into an inv_4, came 0.286 ns
   after CLK against 0.232 for the shared clock (control_tt at tt): D's hold 0.13 ns at tt
   (pin_timing), against 0.07. The A, WEN and GO flops' clock on an inv_2 came 0.061 ns early:
@@ -1097,29 +1102,68 @@ sharing the 8 cores.
   is open while the clock is gated, as the data flops' masters follow D; it is not among the nets
   whose toggles the bench counts. WEN's setup is now the write gate's, as CEN's: 0.3 ns at ss_hot
   and ss_cold (`make pin-timing`), the contract's WEN setup 0.3 ns in place of 0.2.
-- Result (the deck, TMAX 0.1 ns): 0.3742 mA at tt, errors 0, cell_errors 0; with the pins driven
-  as a user's logic on CLK's fall (CLK through a buf_4, each pin from a buf_1, each Q into an
-  inv_1 and 10 fF): 0.3776 mA.
+- Result, mends 1, 2 and 4 with the kit's chain stages (and the write latch of the next
+  section): 0.3928 mA at tt (`signoff sim` on this change), errors 0, cell_errors 0; with the
+  pins driven as a user's logic on CLK's fall (CLK through a buf_4, each pin from a buf_1, each Q
+  into an inv_1 and 10 fF): 0.3966 mA (a copy of the deck). Mends 1 and 2 alone gave 0.3984 mA,
+  and 0.4013 mA in that drive: over the limit. Mends 1, 2 and 3 gave 0.3742 mA (TMAX 0.1 ns).
+
+### The first read after a wake at ss_cold did not run
+
+- Run: wake_glitch at ss_cold on mends 1 and 2 (the write latch a dlhrq_1 reset by PWR_OK): the
+  row wake_words 32 bits (the CI run of 9c5fa80 too): after the third wake (set A, SLEEP falling
+  in the CLK-low phase 1 ns before the access) the read of word 15 gave no cycle, Q kept word 0,
+  and the hold check of the next SLEEP counted the same 16 bits. 178030b: 0 bits.
+- Cause: t_pwr_ok_ns 0.938 against 0.919 on 178030b: the latch's reset input loads PWR_OK. PWR_OK
+  then rose 20 ps before CLK (40 ps on 178030b); the enable latch came out of reset 0.45 ns
+  after CLK rose, and the CEN latch, still open, took the next cycle's CEN = 1 (at it 0.33 ns
+  after CLK): no flops' clock. A probe run: PWR_OK 95.10 ns, CLK 95.12 ns, EN 95.55 ns, cen_d
+  rising 95.45 ns.
+- Fix: the write latch without a reset (dlhq_1, gated by GCLK_N as before): while PWR_OK holds
+  EN at 0 the latch is open and the data flops' clock is held low. wake_glitch at ss_cold:
+  wake_words 0, t_pwr_ok_ns 0.9193 (`signoff sim` on this change). A form with the latch on
+  fck_n and the data clock a NAND2 of fck_i and the latch, off EN and the CEN latch too, also
+  gave 0 bits (t_pwr_ok_ns 0.9195) but put the flops' clock 0.261 ns and the data clock
+  0.314 ns after CLK (0.221 both; control_tt at tt), past D's hold contract: not taken.
+- At ss_cold the wake is narrow on every form: PWR_OK 0.92 ns after SLEEP's fall against the
+  access 1 ns after it, and whether the first access runs turns on tens of ps.
 
 ### The deck's length
 
-- Runs side by side on the mended circuits, 8 runs on the 8 cores: two idle cycles at the start,
-  0.374376 mA in 598 s; one, 0.374401 mA in 551 s. With the closing idle cycle left out as well
-  (the last read's Q read 4.5 ns after its CLK rise, the cells checked at the end): 0.374179 mA in
+- Runs side by side on the circuits with mends 1, 2 and 3, 8 runs on the 8 cores: two idle
+  cycles at the start, 0.374376 mA in 598 s; one, 0.374401 mA in 551 s. With the closing idle
+  cycle left out as well (the last read's Q read 4.5 ns after its CLK rise, the cells checked at the end): 0.374179 mA in
   476 s, beside the deck it replaced on 178030b's circuits, 454 s. The warm-up write and read stay:
   the 8 cycles from the first write (10 to 90 ns, no warm-up) averaged 0.3633 mA, from 20 ns
   0.3739 mA, against 0.3742 mA after it.
 
-### The whole macro with the own chain stages stopped at a read's end
+### The whole macro with the own chain stages stopped at the chain's end
 
-- Runs: the deck at tt with the three mends, TMAX 0.2 ns: "timestep too small" at 39.1 to 39.8 ns,
-  the end of the read at 35 ns, in every variant of the stage tried (as drawn; drain and source
-  areas given; the NOR's pMOS swapped; a kit nor2_1 as its output; every minimum device at
-  0.3 um), with rshunt 1e12, gmin 1e-11, itl4 100; method=trap stopped at 79.4 ns. The stages
-  alone on the periphery deck ran through.
-- Cause, as far as the runs show: the last accepted step (0.18 ns) carried the last stage's output
-  (tw, the WLEN end) from 0.01 to 0.61 V; the stage's slow nodes hold about 1 fC, below ngspice's
-  charge tolerance (1e-14 C), so its truncation error barely limits the step. The node named
-  (xcore.xslp.s1d) is plumram_core's first: with sleep_ctrl's instance moved last it named vddp.
-- Fix: TMAX 0.1 ns in this deck (ran through; 0.15 ns stopped at 39.3 ns). Run beside it and not
-  taken: reltol 5e-4 (ran, 592 s against 435 s), chgtol 1e-16 (ran, about twice as slow).
+- Runs: the active_current deck at tt with mends 1, 2 and 3, TMAX 0.2 ns: "timestep too small" at
+  39.1 to 39.8 ns, the end of the read at 35 ns, in every variant of the stage tried (as drawn;
+  drain and source areas given; the NOR's pMOS swapped; a kit nor2_1 as its output; every minimum
+  device at 0.3 um), with rshunt 1e12, gmin 1e-11, itl4 100; method=trap stopped at 79.4 ns. The
+  stages alone on the periphery deck ran through. The last accepted step (0.18 ns) carried the
+  last stage's output (tw, the WLEN end) from 0.01 to 0.61 V; the stage's slow nodes hold about
+  1 fC, below ngspice's charge tolerance (1e-14 C), so its truncation error barely limits the
+  step. The node named (xcore.xslp.s1d) is plumram_core's first: with sleep_ctrl's instance moved
+  last it named vddp. TMAX 0.1 ns in that deck ran through (0.15 ns stopped at 39.3 ns); reltol
+  5e-4 ran (592 s against 435 s), chgtol 1e-16 ran at about twice the time.
+- The clean-clone CI run of 9c5fa80 (the stages as above, TMAX 0.1 ns in active_current alone)
+  then stopped with "timestep too small" in checkerboard, checkerboard_inverse (rshunt 1e12),
+  write_read, sleep, weak_write and sleep_entry, 20 of those six benches' 23 runs (checkerboard,
+  checkerboard_inverse, write_read and sleep at tt 4.24 to 4.25 ns after a CLK rise: the chain's
+  end, as in the active_current deck).
+- Two more forms of the stage, at TMAX 0.2 ns: the kit delay cell's four inverters at narrow
+  widths (L 0.58 um) into an own AND2, 24.8 fC a stage a cycle, ran active_current through with
+  rshunt 1e12 and stopped without it, active_current at 29.15 ns (as tw rose) and checkerboard at
+  229.2 ns (tt); the same four inverters at 0.42/0.3 um and L 0.7 um into a kit and2_1 ran
+  active_current through at 0.3929 mA (tt), 5.4 uA under the kit stages: a gain too small to
+  carry a form that the other decks had not run.
+- Fix: the kit's sd3 and and2 stages kept (the chain as before: WA 2.086 ns at tt against
+  2.085, so write1's window and the write margin that rests on it are unchanged), and the
+  active_current deck back at TMAX 0.2 ns as the other macro decks; mends 1, 2 and 4 carry the
+  row. On mends 1 and 2 the six decks that had stopped ran through, one `signoff sim`
+  run each at tt (sleep_entry at ss_hot): checkerboard 0 bits and read_disturb 0 cells,
+  checkerboard_inverse 0 and 0, function 0 bits, sleep_retention 0 bits, sleep_precharge 0
+  windows, t_wake 1 ns, weak_write 0 bits, sleep_entry_tt 0 bits.
