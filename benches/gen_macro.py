@@ -404,7 +404,9 @@ def weak_write():
         ctl.append(f"meas tran ww{bit} find v({CELL.format(bit=bit, word=6)}q) at={t:g}n")
         ctl.append(f"let weak_kept_bits = weak_kept_bits + (ww{bit} lt vh)")
     ctl.append("let weak_flipped_bits = 16 - weak_kept_bits")
-    return b.deck("\n".join(ctl), figures=("errors", "weak_flipped_bits"), trtol=12)
+    # the default trtol: at 12 this deck stopped with "timestep too small" at 28.97 ns (tt, the
+    # WLEN end of the unassisted write; CI run of 1ad20c9; doc/failures.md)
+    return b.deck("\n".join(ctl), figures=("errors", "weak_flipped_bits"))
 
 
 def sleep():

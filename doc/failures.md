@@ -1167,3 +1167,15 @@ sharing the 8 cores.
   run each at tt (sleep_entry at ss_hot): checkerboard 0 bits and read_disturb 0 cells,
   checkerboard_inverse 0 and 0, function 0 bits, sleep_retention 0 bits, sleep_precharge 0
   windows, t_wake 1 ns, weak_write 0 bits, sleep_entry_tt 0 bits.
+
+### weak_write at trtol 12
+
+- Run: the clean-clone CI run of 1ad20c9: weak_write at tt stopped with "timestep too small" at
+  28.97 ns, the WLEN end of the unassisted write (28.98 ns in the CI run of 9c5fa80); every other
+  whole-macro deck ran.
+- Cause: trtol 12, twelve times the default truncation-error allowance, over the edge of the
+  chain's end and WLEN's fall (the checkerboard and write_read decks left trtol 12 after stops of
+  the same kind).
+- Fix: the default trtol: 0 errors, 0 flipped bits on a copy of that run's deck (229 s with the CI
+  run sharing the machine); TMAX 0.1 ns at trtol 12 also ran (217 s); rshunt 1e12 at trtol 12
+  stopped at the same time.
