@@ -87,7 +87,11 @@ outside CI) on the control alone, schematic, each pin through the same kit buffe
 from the CLK rise at the sources (at the pins an input's edge comes 7 to 19 ps earlier than there:
 pintim below), a negative setup meaning the input may still move after the edge.
 Runs: `make pin-timing` (`signoff sim signoff/plumram.toml pin_timing --corner C` at the five
-corners) on the control with the data flops clocked only in writes. Each figure is a bound on the
+corners) on the control as it stands at ss_hot, ss_cold and fs_hot; at tt and ff_hot that run
+stopped at signoff's 30-minute limit while a CI run shared the machine, and the figures are the
+same make target's on the control before a read ended as SAE falls and before the write latch
+lost its reset (its chain and clocks as now), which gave the figures of this table at ss_hot and
+fs_hot too, and at ss_cold all but the WEN flop's (-0.06 / 0.10 there). Each figure is a bound on the
 test grid (D: 50 and 30 ps steps; A: 5 and 10 ps steps from 0.02 to 0.15 ns, 50 to 150 ps
 outside; WEN: -0.15, -0.1, -0.05, 0, 0.03, 0.06, 0.1, 0.4 ns; CEN, WEN as the write gate and
 SLEEP: the offsets listed in the generator). WEN has two figures: the WEN flop (read or write for
@@ -98,15 +102,12 @@ latch, so its setup is CEN's); the contract takes the larger.
 |---|---|---|---|---|---|---|
 | D setup / hold (ns) | -0.04 / 0.07 | -0.07 / 0.10 | -0.07 / 0.10 | -0.04 / 0.07 | -0.04 / 0.07 | 0 / 0.15 |
 | A setup / hold | -0.065 / 0.07 | -0.08 / 0.095 | -0.08 / 0.095 | -0.04 / 0.07 | -0.07 / 0.095 | 0 / 0.15 |
-| WEN setup / hold, the WEN flop | -0.03 / 0.06 | -0.03 / 0.06 | -0.06 / 0.10 | 0 / 0.03 | -0.03 / 0.06 | |
+| WEN setup / hold, the WEN flop | -0.03 / 0.06 | -0.03 / 0.06 | -0.03 / 0.06 | 0 / 0.03 | -0.03 / 0.06 | |
 | WEN setup / hold, the write gate | 0.20 / 0 | 0.30 / 0 | 0.30 / 0 | 0.10 / 0 | 0.20 / 0 | 0.3 / 0.15 |
 | CEN setup (falling) / hold (rising) | 0.20 / 0 | 0.30 / 0 | 0.30 / 0 | 0.10 / 0 | 0.20 / 0 | 0.3 / 0.15 |
 | SLEEP setup (falling, wake) / hold (rising) | 0.20 / 0.05 | 0.50 / 0.05 | 0.50 / 0.05 | 0.20 / 0.05 | 0.30 / 0.05 | see t_wake / 0.15 |
 
-A CEN or write-gate setup of 0.30 means the case 0.3 ns before the edge passed and 0.2 ns failed. The
-control before the write gate (178030b) gave the same CEN setup at tt and ss_hot (0.2 and 0.3 ns,
-`signoff sim` runs beside these; the table before this one, from commit 43dd80d, had 0.10 and
-0.20), A -0.09 / 0.095 and WEN -0.06 / 0.10 at ss_hot.
+A CEN or write-gate setup of 0.30 means the case 0.3 ns before the edge passed and 0.2 ns failed.
 
 ### The whole-macro decks' launch (design review H1)
 
