@@ -115,6 +115,15 @@ From `signoff run signoff/plumram.toml` on commit 6bf0d29, verdict OPEN; the who
 | sleep_entry | sleep_entry | pass | 0 bits (at most 0) at ss_hot; 2 values from 0 to 0 |
 | sleep_entry_tt | sleep_entry | pass | 0 bits (at most 0) at tt |
 
+The table above is the CI run of 6bf0d29. The control changed since: its data flops are clocked only
+in writes, AR comes straight from the address flops, a read ends as SAE falls, and active_current
+runs the whole macro through the test mux with the address and every Q changing. The spec runs of
+the clean-clone CI run of 0c1a824 that had finished when this was written (it was still running
+bist_power_up, control_tt, wake_glitch and sleep_entry, then the planted faults) gave: active_current
+0.392847 mA at tt (rows active_current and active_current_pattern, at most 0.4), errors 0 and
+cell_errors 0; checkerboard, checkerboard_inverse, write_read and sleep 0 errors and 0 cell errors
+at all five corners; weak_write 0 flipped bits. No run stopped.
+
 Stretch rows, printed and gating nothing: access time against 3.5 ns and hold DRV against 0.45 V
 (both met, in the table). Rows not met and listed in `signoff/pending`: write_margin (96.76 mV
 against 100, design review R1) and power_up_glitch (one WE edge at ss_cold in the power-up with
