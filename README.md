@@ -72,19 +72,19 @@ final netlist; the flow bench fails while it differs from the flow's own, row
 
 The clean-clone CI run (`bash .ci/run`, ../shared beside it, HOME empty).
 
-From `signoff run signoff/plumram.toml` on commit 6bf0d29, verdict OPEN; the whole-macro benches simulate the drawn column from its extraction in all 16 places, the other blocks (control, row decoder, replica) from their schematics with estimated wire loads; the block benches run on schematics (signoff prints "met on the schematic" while any block has no layout).
+From `signoff run signoff/plumram.toml` on commit 0c1a824, verdict OPEN; the whole-macro benches simulate the drawn column from its extraction in all 16 places, the other blocks (control, row decoder, replica) from their schematics with estimated wire loads; the block benches run on schematics (signoff prints "met on the schematic" while any block has no layout).
 
 | row | bench | status | figure (limit) and corners |
 |---|---|---|---|
-| access_time | read_access | pass | 3.40258 ns (at most 5) at ss_hot; 5 values from 1.659 to 3.4026 |
+| access_time | read_access | pass | 3.37055 ns (at most 5) at ss_hot; 5 values from 1.6338 to 3.3706 |
 | checkerboard | checkerboard | pass | 0 bits (at most 0) at tt; 5 values from 0 to 0 |
 | checkerboard_inverse | checkerboard_inverse | pass | 0 bits (at most 0) at tt; 5 values from 0 to 0 |
 | read_snm | read_snm | pass | 97.38921 mV (at least 60) at fs_hot, 3sigma of 30 samples; 10 values from 97.389 to 197.11 |
 | hold_drv | hold_drv | pass | 0.2484169 V (at most 0.6) at tt temp=125, 3sigma of 30 samples; 6 values from 0.11513 to 0.24842 |
-| standby_tt | standby | pass | 72.1246 nA (at most 200) at tt |
-| standby_ff | standby | pass | 12651.5 nA (at most 20000) at ff_hot |
-| active_current | active_current | pass | 0.384233 mA (at most 0.4) at tt |
-| model_access | model_access | pass | 3.094 % (at most 15) at ss_cold; 5 values from 1.991 to 3.094 |
+| standby_tt | standby | pass | 72.2524 nA (at most 200) at tt |
+| standby_ff | standby | pass | 12650.9 nA (at most 20000) at ff_hot |
+| active_current | active_current | pass | 0.392847 mA (at most 0.4) at tt |
+| model_access | model_access | pass | 3.128 % (at most 15) at ss_cold; 5 values from 2.016 to 3.128 |
 | function_tt | write_read | pass | 0 bits (at most 0) at tt |
 | function | write_read | pass | 0 bits (at most 0) at tt; 5 values from 0 to 0 |
 | sleep_retention | sleep | pass | 0 bits (at most 0) at tt; 5 values from 0 to 0 |
@@ -96,6 +96,7 @@ From `signoff run signoff/plumram.toml` on commit 6bf0d29, verdict OPEN; the who
 | flow_hold_slack | flow | pass | 0.0764 ns (at least 0) at tt |
 | flow_violations | flow | pass | 0 (at most 0) at tt |
 | write_margin | write1 | fail (in signoff/pending) | 96.75858 mV (at least 100) at ss_cold temp=-40, 3sigma of 30 samples; 4 values from 96.759 to 333.24, 1 outside |
+| active_current_pattern | active_current | pass | 0.392847 mA (at most 0.4) at tt |
 | read_margin | read_margin | pass | 284.5944 mV (at least 150) at ss_hot, 3sigma of 30 samples; 4 values from 284.59 to 473.38 |
 | weak_write | weak_write | pass | 0 bits (at most 0) at tt |
 | column_tt | column_rw | pass | 0 bits (at most 0) at tt |
@@ -115,15 +116,6 @@ From `signoff run signoff/plumram.toml` on commit 6bf0d29, verdict OPEN; the who
 | sleep_entry | sleep_entry | pass | 0 bits (at most 0) at ss_hot; 2 values from 0 to 0 |
 | sleep_entry_tt | sleep_entry | pass | 0 bits (at most 0) at tt |
 
-The table above is the CI run of 6bf0d29. The control changed since: its data flops are clocked only
-in writes, AR comes straight from the address flops, a read ends as SAE falls, and active_current
-runs the whole macro through the test mux with the address and every Q changing. The spec runs of
-the clean-clone CI run of 0c1a824 that had finished when this was written (it was still running
-bist_power_up, control_tt, wake_glitch and sleep_entry, then the planted faults) gave: active_current
-0.392847 mA at tt (rows active_current and active_current_pattern, at most 0.4), errors 0 and
-cell_errors 0; checkerboard, checkerboard_inverse, write_read and sleep 0 errors and 0 cell errors
-at all five corners; weak_write 0 flipped bits. No run stopped.
-
 Stretch rows, printed and gating nothing: access time against 3.5 ns and hold DRV against 0.45 V
 (both met, in the table). Rows not met and listed in `signoff/pending`: write_margin (96.76 mV
 against 100, design review R1) and power_up_glitch (one WE edge at ss_cold in the power-up with
@@ -139,8 +131,8 @@ the assist polarity and the narrow WL driver (function_tt), TFAIL not sticky (bi
 The drawn column's own sign-off in the same CI run (`signoff run signoff/column.toml`): SIGNOFF PASS, DRC clean, LVS match, column_rw on the extraction 0 errors at all five corners, the planted via fault caught by LVS.
 `make layout-rules` on its GDS: LU.b worst 2.65 um (limit 20 um), no wide-line spacing violation.
 
-CI took 3822 s of wall time; its spec runs summed 411.8 ngspice CPU-minutes by
-`scripts/bench_times.py` (checkerboard 4,247 s, checkerboard_inverse 4,225 s, sleep 3,300 s, wake_glitch 1,905 s); against the previous issue's 362.2 (`ci_time` in
+CI took 6151 s of wall time; its spec runs summed 659.6 ngspice CPU-minutes by
+`scripts/bench_times.py` (checkerboard 6,444 s, checkerboard_inverse 6,371 s, sleep 5,454 s, wake_glitch 3,087 s); against the previous issue's 362.2 (`ci_time` in
 `signoff/pending`, not met).
 
 `benches/replica_tt.sp`, `benches/pin_timing.sp` and `benches/standby_pattern.sp` are design benches
