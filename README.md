@@ -132,7 +132,7 @@ The drawn column's own sign-off in the same CI run (`signoff run signoff/column.
 `make layout-rules` on its GDS: LU.b worst 2.65 um (limit 20 um), no wide-line spacing violation.
 
 CI took 6151 s of wall time; its spec runs summed 659.6 ngspice CPU-minutes by
-`scripts/bench_times.py` (checkerboard 6,444 s, checkerboard_inverse 6,371 s, sleep 5,454 s, wake_glitch 3,087 s); against the previous issue's 362.2 (`ci_time` in
+`scripts/bench_times.py` (checkerboard 6,444 s, checkerboard_inverse 6,371 s, sleep 5,454 s, wake_glitch 3,087 s); against 362.2 in the CI run of 1b6f64e (`ci_time` in
 `signoff/pending`, not met).
 
 `benches/replica_tt.sp`, `benches/pin_timing.sp` and `benches/standby_pattern.sp` are design benches
