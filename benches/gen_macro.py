@@ -280,27 +280,28 @@ def write_read():
 
 
 def read_access():
-    # Far word 15 and word 0 hold complements, so every Q bit moves on every read; the figure is
-    # the slowest bit of the two reads of word 15 (bits 0-7 rise, bits 8-15 fall on each).
+    # Far word 15 and word 0 hold complements, so every Q bit moves on the read of 15 after the read
+    # of 0; the figure is that read's slowest bit (bits 0-7 rise, bits 8-15 fall), and VDDP's drop
+    # is taken over both reads. Q is sampled 5.4 ns after the last CLK rise (the slowest access is
+    # 3.4 ns) and the deck ends 0.6 ns later: a second pair of reads and two idle cycles doubled
+    # the run at ss_cold and moved t_access_ns by 1.3 ps (doc/failures.md).
     preset = [0x0F0F] * WORDS
     preset[15], preset[0] = 0x00FF, 0xFF00
-    b = Bench("read_access", "read access time, CLK 50% at the pin to Q 50%, far word 15, both Q "
-              "transitions (4 reads)", preset)
-    b.idle(2)
-    edges = [b.cycle("r", w) for w in (0, 15, 0, 15)]
+    b = Bench("read_access", "read access time, CLK 50% at the pin to Q 50%, far word 15 after word 0, "
+              "both Q transitions (2 reads)", preset)
     b.idle(1)
-    ctl = ["let t_access_ns = 0", "let t_rise_ns = 0", "let t_fall_ns = 0"]
-    for k in (1, 3):
-        e = edges[k]
-        ctl.append(f"meas tran tclk{k} when v(clk)=vh rise=1 td={e - 1:g}n")
-        for bit in range(BITS):
-            ctl.append(f"meas tran tq{k}b{bit} when v(q{bit})=vh cross=1 td={e:g}n")
-            ctl.append(f"let d = (tq{k}b{bit} - tclk{k})*1e9")
-            kind = "rise" if bit < 8 else "fall"
-            ctl.append(f"if d gt t_{kind}_ns\n  let t_{kind}_ns = d\nend")
-    # R18: the periphery's rail at the far reads (its header's drop at a read's peak)
+    first = b.cycle("r", 0)
+    edge = b.cycle("r", 15, sample=5.4)
+    ctl = ["let t_access_ns = 0", "let t_rise_ns = 0", "let t_fall_ns = 0",
+           f"meas tran tclk when v(clk)=vh rise=1 td={edge - 1:g}n"]
+    for bit in range(BITS):
+        ctl.append(f"meas tran tqb{bit} when v(q{bit})=vh cross=1 td={edge:g}n")
+        ctl.append(f"let d = (tqb{bit} - tclk)*1e9")
+        kind = "rise" if bit < 8 else "fall"
+        ctl.append(f"if d gt t_{kind}_ns\n  let t_{kind}_ns = d\nend")
+    # R18: the periphery's rail at the two reads (its header's drop at a read's peak)
     b.probes.append("vddp")
-    ctl.append(f"meas tran vddp_min min v(vddp) from={edges[1]:g}n to={edges[3] + PERIOD:g}n")
+    ctl.append(f"meas tran vddp_min min v(vddp) from={first:g}n to={edge + PERIOD / 2 + 0.5:g}n")
     ctl.append("let vddp_drop_mv = (v(vdd)[0] - vddp_min)*1e3")
     ctl.append("let t_access_ns = t_rise_ns")
     ctl.append("if t_fall_ns gt t_access_ns\n  let t_access_ns = t_fall_ns\nend")

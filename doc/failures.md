@@ -1179,3 +1179,23 @@ sharing the 8 cores.
 - Fix: the default trtol: 0 errors, 0 flipped bits on a copy of that run's deck (229 s with the CI
   run sharing the machine); TMAX 0.1 ns at trtol 12 also ran (217 s); rshunt 1e12 at trtol 12
   stopped at the same time.
+
+## The first access after a wake, a write at t_wake
+
+### The CI cost of the wake_write deck, paid by read_access
+
+- Run: wake_write (41 ns of the whole macro) took 127 to 160 s of ngspice a corner in the
+  `signoff sim` runs of its first commit, about 12 CPU-minutes over the five corners: CI's total
+  grows by that unless another deck gives it back.
+- Lever: read_access ran two idle cycles, reads of words 0, 15, 0 and 15 and an idle cycle, and
+  took the slowest bit of the two reads of word 15. One idle cycle, a read of word 0 and one of
+  word 15 give the same case (every Q bit moving, the far word): on the circuits of 3489434 at
+  ss_cold (`signoff sim`, two runs minutes apart, each beside about seven other ngspice runs on the
+  eight cores), 378.3 s against 196.2 s of ngspice, t_access_ns 3.20472 against 3.20339 (the second read of 15 was 1.3 ps slower than
+  the first), errors 0 in both. About 180 s a corner, 15 CPU-minutes over five.
+- What it changes: vddp_drop_mv (VDDP's lowest point under VDD, R18's record, not a row) is taken
+  over the two reads, 6.793 mV against 7.629 mV over the four reads of the old deck in those runs:
+  a figure of this deck is not comparable with one before it.
+- Not used: one idle cycle less at the start of write_read and of the checkerboard (write_read at
+  tt 286.7 s against 275.6 s, the checkerboard at ss_cold 1007.9 s against 1015.3 s: no gain
+  beyond the runs' spread), and a third read (15, 0, 15: 265.0 s, t_access_ns 3.20241).
