@@ -234,7 +234,7 @@ xld15 dr15 vddb 0 drload
 
 .save v(vddc) v(clk) v(sleep) v(gclk) v(pre_n) v(wlen) v(rwlen) v(we) v(wa) v(sae) v(rdet)
 + v(ar0) v(dr0) i(vc) v(xdut.en) v(xdut.le) v(xdut.gclk_n) v(xdut.fck_n) v(xdut.fck)
-+ v(xdut.cel) v(xdut.go) v(xdut.same) v(xdut.fckd) v(xdut.fckd_n) v(xdut.wrl)
++ v(xdut.cel) v(xdut.go) v(xdut.en_n) v(xdut.fckd) v(xdut.fckd_n) v(xdut.wrl)
 
 .control
 set num_threads=1
@@ -466,7 +466,7 @@ end
 let wsl = ((time gt 56e-9) * (time lt 71.9e-9)) + ((time gt 87e-9) * (time lt 96.9e-9))
 let wsl1 = wsl[1,nt-1]
 let n_toggle_sleep = 0
-foreach nd gclk xdut.fck xdut.fckd pre_n wlen rwlen we wa sae xdut.gclk_n xdut.fck_n xdut.fckd_n xdut.le xdut.en xdut.same xdut.cel xdut.go
+foreach nd gclk xdut.fck xdut.fckd pre_n wlen rwlen we wa sae xdut.gclk_n xdut.fck_n xdut.fckd_n xdut.le xdut.en xdut.en_n xdut.cel xdut.go
   let xk = v($nd) gt vh
   let nx = mean(abs(xk[1,nt-1] - xk[0,nt-2]) * wsl1)*(nt-1)
   if nx gt 0.5
@@ -774,7 +774,7 @@ let wr1 = wr[1,nt2-1]
 let ckk = v(clk) gt 0.5*vd
 let n_clk_sb = mean((ckk[1,nt2-1] - ckk[0,nt2-2]) gt 0.5)*(nt2-1)
 let n_toggle_standby = 0
-foreach nd gclk xdut.fck xdut.fckd pre_n wlen rwlen we wa sae xdut.gclk_n xdut.fck_n xdut.fckd_n xdut.le xdut.en xdut.same xdut.cel xdut.go
+foreach nd gclk xdut.fck xdut.fckd pre_n wlen rwlen we wa sae xdut.gclk_n xdut.fck_n xdut.fckd_n xdut.le xdut.en xdut.en_n xdut.cel xdut.go
   let xk = v($nd) gt 0.5*vd
   let nx = mean(abs(xk[1,nt2-1] - xk[0,nt2-2]) * wr1)*(nt2-1)
   if nx gt 0.5

@@ -70,7 +70,7 @@ DUMP_BEFORE = 0.2          # ns before SLEEP's fall: the bench switches open
 WAKE_HIGH = 1.0            # ns after a CLK rise: SLEEP falls in the CLK-high phase
 T_WAKE = 1.0               # ns before the first access's CLK rise: SLEEP falls in the CLK-low phase
 PRESET_OFF = 0.8           # share of VDD on VDDP above which the preset devices are off: the
-                           # release 0.25 to 0.60 ns before PWR_OK's rise on a wake (at 0.7 the
+                           # release 0.10 to 0.23 ns before PWR_OK's rise on a wake (at 0.7 the
                            # planted GO-reset fault went uncaught; doc/failures.md)
 PRESET_WINDOW = 0.6        # ns after SLEEP's fall (power-up: after the ramp) the bench window closes
 PRESET_CLEAR = 0.2         # ns: the window is closed at least this long before the first access's CLK rise

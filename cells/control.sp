@@ -6,7 +6,8 @@
 + DR0 DR1 DR2 DR3 DR4 DR5 DR6 DR7 DR8 DR9 DR10 DR11 DR12 DR13 DR14 DR15
 + PRE_N WLEN RWLEN WE WA SAE GCLK IDLE PWR_OK HLD VDDP VDD VSS
 * VDDP: the switched periphery rail (architecture Revision 3), off in SLEEP; every gate is on it
-* but the last stages of PRE_N, WE, SAE and GCLK, which sit on VDD with a HLD clamp (R14).
+* but the last stages of PRE_N, WE, SAE and GCLK, which sit on VDD with a HLD clamp (R14), and
+* CEN's and WEN's delay cells, on VDD with the test mux's stages before them.
 * PWR_OK (sleep_ctrl) holds GO, the enable latch and the CEN latch reset until VDDP has
 * ramped (R15); IDLE tells sleep_ctrl that no cycle runs (R17).
 
@@ -18,9 +19,23 @@ xsln  sleep_n SLEEP VDDP VSS sg13g2_inv_1
 * enable latch: transparent only while LE = NOT CLK AND (EN = SLEEP); held at 0 while PWR_OK is
 * low, so after a wake it is set again only in a CLK-low phase (R15)
 xen   en sleep_n le PWR_OK VDDP VSS sg13g2_dlhrq_1
-xsame same en SLEEP VDDP VSS sg13g2_xor2_1
-* first gates on CLK (input order chosen so no series node follows CLK in SLEEP)
-xle   le CLK same VDDP VSS sg13g2_nor2_1
+xenn  en_n en VDDP VSS sg13g2_inv_1
+* LE, one gate of own devices, so that with CLK, EN and SLEEP at 0 it rises with VDDP's ramp
+* (kit XOR2 and XNOR2 forms settled 0.3 ns after VDDP and held the latch shut past the first
+* access's CLK). Pull-up: CLK next to the output, then (EN and SLEEP at 0) or (EN_N and SLEEP_N
+* at 0); in SLEEP only that node sits between CLK and the rest, cut off from VDDP
+xlpc  le    CLK     lp1  VDDP sg13_lv_pmos w=1.5u l=0.13u ng=1
+xlpa  lp1   en      lp2  VDDP sg13_lv_pmos w=1.5u l=0.13u ng=1
+xlpb  lp2   SLEEP   VDDP VDDP sg13_lv_pmos w=1.5u l=0.13u ng=1
+xlpd  lp1   en_n    lp3  VDDP sg13_lv_pmos w=1.5u l=0.13u ng=1
+xlpe  lp3   sleep_n VDDP VDDP sg13_lv_pmos w=1.5u l=0.13u ng=1
+* pull-down: CLK, or (EN and SLEEP_N) or (EN_N and SLEEP) at 1
+xlnc  le    CLK     VSS  VSS  sg13_lv_nmos w=0.74u l=0.13u ng=1
+xlna  le    en      ln1  VSS  sg13_lv_nmos w=0.74u l=0.13u ng=1
+xlnb  ln1   sleep_n VSS  VSS  sg13_lv_nmos w=0.74u l=0.13u ng=1
+xlnd  le    en_n    ln2  VSS  sg13_lv_nmos w=0.74u l=0.13u ng=1
+xlne  ln2   SLEEP   VSS  VSS  sg13_lv_nmos w=0.74u l=0.13u ng=1
+* first gates on CLK
 xgn   gclk_n en CLK VDDP VSS sg13g2_nand2_1
 xfn   fck_n en cel CLK VDDP VSS sg13g2_nand3_1
 * GCLK port: the self-test logic's clock tree input; last stage on VDD, held low by HLD
@@ -48,8 +63,10 @@ xcl   cel ce gclk_n PWR_OK VDDP VSS sg13g2_dlhrq_1
 
 * ---- input hold: each pin through a delay cell that outlasts the flops' clock lag ------
 * (nand3 + inv_4, 0.36 ns at ss_hot); the user's flop on the same CLK edge may launch at once
-xhcen cen_d CEN VDDP VSS sg13g2_dlygate4sd1_1
-xhwen wen_d WEN VDDP VSS sg13g2_dlygate4sd1_1
+* CEN's and WEN's on VDD, as is their path through the test mux: settled before VDDP ramps, so the
+* latches that take them while CLK is low are ready for the first access after a wake
+xhcen cen_d CEN VDD VSS sg13g2_dlygate4sd1_1
+xhwen wen_d WEN VDD VSS sg13g2_dlygate4sd1_1
 xha0  a0_d A0 VDDP VSS sg13g2_dlygate4sd1_1
 xha1  a1_d A1 VDDP VSS sg13g2_dlygate4sd1_1
 xha2  a2_d A2 VDDP VSS sg13g2_dlygate4sd1_1

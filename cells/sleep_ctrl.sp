@@ -41,18 +41,17 @@ xrc  VDD  r    cap_cmim w=4.5u l=4.5u
 * s keeps VDD's level on a MIM (54 fF) through a pMOS diode, both on s's own well (long L: the
 * lower threshold; s about 0.7 V at ss_cold 30 ns after a power-up). An inverter powered from s,
 * its input at VDD, raises bo once VDD has fallen about a threshold below s; bo empties rb,
-* pok, POR_OK and PWR_OK and lifts r through the fall, the time at 0 V and the next ramp's first
+* POR_OK and PWR_OK and lifts r through the fall, the time at 0 V and the next ramp's first
 * half, so that no node keeps a high level into the next ramp
 xsd  s    s    VDD  s   sg13_lv_pmos w=2.0u l=1.0u ng=1
 xsc  s    VSS  cap_cmim w=6u l=6u
 xbp  bo   VDD  s    s   sg13_lv_pmos w=0.3u l=0.13u ng=1
 xbn  bo   VDD  VSS  VSS sg13_lv_nmos w=0.15u l=0.13u ng=1
-* bo's loads small, so bo rises within a 1.5 ns power-down at ss_cold; pok's and PWR_OK's wider
-* (they drive an inv_8 and the resets, and leak only while awake)
+* bo's loads small, so bo rises within a 1.5 ns power-down at ss_cold; PWR_OK's wider (it drives
+* the resets and HLD's first stage, and leaks only while awake)
 xbr  rb   bo   VSS  VSS sg13_lv_nmos w=0.15u l=0.13u ng=1
-xbk  pok  bo   VSS  VSS sg13_lv_nmos w=1.0u l=0.13u ng=1
 xbo  por_ok bo VSS  VSS sg13_lv_nmos w=0.15u l=0.13u ng=1
-xbw  PWR_OK bo VSS  VSS sg13_lv_nmos w=0.5u l=0.13u ng=1
+xbw  PWR_OK bo VSS  VSS sg13_lv_nmos w=1.0u l=0.13u ng=1
 xbf  s    bo   r    VSS sg13_lv_nmos w=0.15u l=0.13u ng=1
 * delay
 * q charged while rb is low (during the reset), emptied by a starved nMOS once rb has risen:
@@ -82,25 +81,28 @@ xvp2 vlo  por_ok VDD VDD sg13_lv_pmos w=0.5u l=0.13u ng=1
 xvn  vlo  VDDP  vn  VSS sg13_lv_nmos w=0.8u l=0.25u ng=1
 xvn2 vn   por_ok VSS VSS sg13_lv_nmos w=0.8u l=0.25u ng=1
 * power-good
-* PWR_OK = NOT ENT AND VDDP high: falls at once on entry, rises once VDDP has ramped on exit;
-* nor2_2: it drives HLD's inv_8 and PWR_OK's buffer
-xpo  pok  vlo ent VDD VSS sg13g2_nor2_2
-* r holds pok low while VDD ramps (ent and vlo follow VDD a little late); pok is low through
-* SLEEP, so it leaks only while awake
-xpr  pok  r   VSS VSS sg13_lv_nmos w=1.0u l=0.13u ng=1
-* PWR_OK: GO's, the enable latch's and the CEN latch's resets and 6 fF of wire
-* PWR_OK = NOR (NOT pok, r): buf_2's output stage with a pMOS gated by r in series, so PWR_OK
-* cannot follow a level that pok kept from before a power-down while r is high (buf_2 gave a
-* 0.55 V pulse at ss_cold); the series pMOS 1 um, to keep r's load small
-xpoi pokn pok VDD VSS sg13g2_inv_1
-xpwp pw   r    VDD  VDD sg13_lv_pmos w=1.0u l=0.13u ng=1
-xpwq PWR_OK pokn pw VDD sg13_lv_pmos w=2.24u l=0.13u ng=2
-xpwn PWR_OK pokn VSS VSS sg13_lv_nmos w=1.48u l=0.13u ng=2
-xpw  PWR_OK r   VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1
+* PWR_OK = NOT (VLO OR (ENT AND SLEEP) OR R), one gate of own devices after the level detector:
+* falls at once on entry (ENT), rises once VDDP has ramped on exit; SLEEP's fall takes ENT out at
+* once (ENT clears about 0.43 ns after SLEEP at ss_cold, after the detector), and R's pMOS in series
+* keeps PWR_OK from following a level held from before a power-down while R is high. Load: GO's,
+* the enable latch's and the CEN latch's resets, HLD's first stage and 6 fF of wire
+* pull-up, late input at the output: R (0 once reset), ENT or SLEEP, VLO; 3 um each, so the
+* three in series raise PWR_OK about 0.16 ns after VLO falls at ss_cold
+xpgr pg1    r      VDD  VDD sg13_lv_pmos w=3.0u l=0.13u ng=2
+xpge pg2    ent    pg1  VDD sg13_lv_pmos w=3.0u l=0.13u ng=2
+xpgs pg2    SLEEP  pg1  VDD sg13_lv_pmos w=3.0u l=0.13u ng=2
+xpgv PWR_OK vlo    pg2  VDD sg13_lv_pmos w=3.0u l=0.13u ng=2
+* pull-down: VLO and R each alone, ENT and SLEEP in series (the entry, not timed)
+xngv PWR_OK vlo    VSS  VSS sg13_lv_nmos w=0.74u l=0.13u ng=1
+xngr PWR_OK r      VSS  VSS sg13_lv_nmos w=0.5u l=0.13u ng=1
+xnge PWR_OK ent    ng1  VSS sg13_lv_nmos w=1.0u l=0.13u ng=1
+xngs ng1    SLEEP  VSS  VSS sg13_lv_nmos w=1.0u l=0.13u ng=1
 * holds
-* HLD: two 120 um WL headers (about 0.5 pF), 17 hold nMOS and the control's clamps (its fall
-* on a wake comes long before the first WL)
-xhl  HLD  pok VDD VSS sg13g2_inv_8
+* HLD = NOT PWR_OK three stages on, so it falls after PWR_OK's rise on a wake and rises after its
+* fall on an entry: two 120 um WL headers (about 0.5 pF), 17 hold nMOS and the control's clamps
+xhl1 hl1  PWR_OK VDD VSS sg13g2_inv_1
+xhl2 hl2  hl1    VDD VSS sg13g2_inv_2
+xhl  HLD  hl2    VDD VSS sg13g2_inv_8
 * switch drive
 * PSW = NOT (SLEEP_N OR NOT (ENT AND HLD)): a NOR2 of own devices on the header's gate (about
 * 0.9 pF). mn1 takes PSW low two gates after SLEEP falls (the wake's first step); the series

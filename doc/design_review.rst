@@ -201,10 +201,11 @@ the design's own runs.
        with its input clamped by HLD: PRE_N high, WE, SAE and GCLK low (``cells/control.sp``), WL
        and RWL low through a header and a hold nMOS, WAZ high through its own WL
        (``cells/row_decoder.sp``, ``cells/replica.sp``). The columns stay on VDD whole. The
-       self-test's test mux on VDDP but for its clock gate and its TDONE, TFAIL and TADDR stages,
-       which stay on VDD with inputs from VDD and VDDT only (``scripts/bist_netlist.py
-       --split-supply`` stops on a VDD stage fed from VDDP); its outputs to the core reach only
-       the control's VDDP gates.
+       self-test's test mux on VDDP but for its clock gate, its TDONE, TFAIL and TADDR stages and
+       CEN's and WEN's stages (settled for the first access after a wake), which stay on VDD with
+       inputs from VDD and VDDT only (``scripts/bist_netlist.py --split-supply`` stops on a VDD
+       stage fed from VDDP); its VDDP outputs to the core reach only the control's VDDP gates,
+       CEN_C and WEN_C its two VDD delay cells.
      - ``benches/standby.sp`` with the switches as devices and VDDP and VDDT left free (each copy
        with its own test mux on its VDDP): VDDP 46.6 to 51.2 mV (tt) and 53.1 to 55.1 mV (ff_hot)
        settled in every window, PRE_N at VDD, every BL of the all-0 copy printed, and the largest
@@ -225,13 +226,14 @@ the design's own runs.
        state (VDDP, every BL and RBL at 0 V), GO, rd, EN and the CEN latch pushed to each bad state
        while VDDP ramps, SLEEP falling in both CLK phases; rows ``wake_glitch`` and
        ``wake_glitch_tt`` (0 edges at every corner) and ``wake_words`` (0 bits at every corner), the
-       presets let go at 0.8 VDD on VDDP, 0.25 to 0.60 ns before PWR_OK's rise (``signoff sim``
-       runs of b7fa25b's cells; the clean-clone CI run of this change below). Planted fault: GO's
+       presets let go at 0.8 VDD on VDDP, 0.10 to 0.23 ns before PWR_OK's rise (``signoff sim``
+       runs of the change that made PWR_OK one gate; 0.25 to 0.60 ns on b7fa25b's cells). Planted fault: GO's
        reset without PWR_OK (``tests/faults/go_reset_without_pwr_ok.patch``), aimed at
        ``wake_glitch_tt``: 4 edges and 128 bits at tt (missed at the earlier release, 0.7 VDD, in
-       the CI run of 0adc48c). Power-up (row ``power_up_glitch``): 0 WL or WE edges at all five
-       corners with the release at 0.7 VDD (runs of da9fa00); at 0.8 VDD one WE edge at ss_cold
-       in the power-up with SLEEP = 1, 0 at the other four: in ``signoff/pending``. The RC
+       the CI run of 0adc48c; the same at tt on the one-gate PWR_OK). Power-up (row
+       ``power_up_glitch``): 0 WL or WE edges at all five corners with the release at 0.8 VDD
+       (``signoff sim`` runs of the change that made PWR_OK one gate; before it, one WE edge at
+       ss_cold in the power-up with SLEEP = 1). The RC
        power-on delay before the level-reading reset gave 3, 2 and 3 at tt, ss_hot and fs_hot.
    * - R16
      - Every rise of TM: the self-test's 24 flops had RESET_B = TM while their rail follows TM, so
@@ -283,3 +285,8 @@ the design's own runs.
      - medium
      - Data flops clocked only in writes; AR unbuffered; reads end as SAE falls.
      - Row ``active_current``: 0.393 mA (``signoff sim``).
+   * - A2
+     - First access after a wake, a write, inputs moving at the hold: lost at ss_hot, ss_cold.
+     - high
+     - PWR_OK one gate; enable latch's gate term opens on the ramp; CEN, WEN paths on VDD.
+     - Row ``wake_write``: 0 bits, five corners.

@@ -1,8 +1,10 @@
 // plumram test mux and isolation: kit cells
 // Supplies (architecture Revision 3; scripts/bist_netlist.py --split-supply): on VDDP, the
 // periphery's switched rail, but the clock gate and the TDONE, TFAIL and TADDR stages, which drive
-// nets that stay powered through SLEEP (the controller on VDDT in test mode, the user's side) and
-// sit on VDD; their inputs come from VDD and VDDT only (design review R14, R18)
+// nets that stay powered through SLEEP (the controller on VDDT in test mode, the user's side), and
+// CEN's and WEN's stages with the isolation before them (the core latches those two while CLK is
+// low: settled before VDDP ramps, they are ready for the first access after a wake), which sit on
+// VDD; their inputs come from VDD and VDDT only (design review R14, R18)
 
 module plumram_testmux (
   input  wire        GCLK,     // the core's SLEEP-gated clock

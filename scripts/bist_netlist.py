@@ -18,6 +18,7 @@ stops the script (exit 1).
 
 --split-supply (the test mux, architecture Revision 3): every cell goes on VDDP, the periphery's
 switched rail, but the cells that drive a pin of ALWAYS_ON (a net that the always-on side holds),
+and the cells that drive a pin of SETTLED or feed one through other cells (the pin's whole cone),
 which stay on VDD; the subcircuit's supplies are then VDD VDDP VSS. Boundary rule (design review
 R14, R18): a VDD cell with an input driven by a VDDP cell stops the script, since such an input
 floats or falls when VDDP is off in SLEEP.
@@ -51,6 +52,9 @@ TITLE = {"plumram_bist_ctrl": "the self-test controller (VDDT) as the flow route
 # outputs (held by the always-on side); GCLK_T clocks the controller on VDDT, which stays powered
 # through SLEEP in test mode
 ALWAYS_ON = {"plumram_testmux": ["TDONE", "TFAIL", "TADDR", "GCLK_T"]}
+# --split-supply: pins whose whole cone stays on VDD. CEN_C and WEN_C reach latches that take them
+# while CLK is low: settled before VDDP ramps, they are ready for the first access after a wake
+SETTLED = {"plumram_testmux": ["CEN_C", "WEN_C"]}
 STDCELL = "ihp-sg13g2/libs.ref/sg13g2_stdcell"
 LIBERTY = "sg13g2_stdcell_typ_1p20V_25C.lib"
 
@@ -126,9 +130,11 @@ def netlist(data, kit, version, source, top, subckt, split=False):
     lower = {p.lower() for p in pins}
     if split and top not in ALWAYS_ON:
         fail(f"no always-on pins listed for {top}: --split-supply knows {sorted(ALWAYS_ON)}")
-    aon_bits = set()
+    aon_bits, cone_bits = set(), set()
     for name in ALWAYS_ON.get(top, []) if split else []:
         aon_bits.update(mod["ports"][name]["bits"])
+    for name in SETTLED.get(top, []) if split else []:
+        cone_bits.update(mod["ports"][name]["bits"])
     count = 0
 
     def net(bit, where):
@@ -144,6 +150,7 @@ def netlist(data, kit, version, source, top, subckt, split=False):
         return names[bit]
 
     # supply of each cell: VDD unless split, then VDD only for a cell that drives an always-on pin
+    # or lies in a settled pin's cone
     rail, drives, feeds = {}, {}, {}
     for cname, cell in mod["cells"].items():
         dirs = cell.get("port_directions", {})
@@ -155,6 +162,13 @@ def netlist(data, kit, version, source, top, subckt, split=False):
         for b in outs:
             drives[b] = cname
         feeds[cname] = ins
+    todo, seen = [drives[b] for b in cone_bits if b in drives], set()
+    while todo:
+        cname = todo.pop()
+        if cname not in seen:
+            seen.add(cname)
+            rail[cname] = "VDD"
+            todo += [drives[b] for b in feeds[cname] if b in drives]
     for cname, ins in feeds.items():
         if rail[cname] == "VDD":
             bad = [drives[b] for b in ins if b in drives and rail[drives[b]] == "VDDP"]
@@ -195,10 +209,12 @@ def netlist(data, kit, version, source, top, subckt, split=False):
     if split:
         n_aon = sum(1 for r in rail.values() if r == "VDD")
         aon = ", ".join(ALWAYS_ON[top])
+        settled = " and ".join(SETTLED.get(top, []))
+        cone = f" and the cones of {settled} (settled before VDDP ramps on a wake)" if settled else ""
         head += ["* " + line for line in textwrap.wrap(
             f"Supplies (architecture Revision 3, design review R14, R18): {len(body) - n_aon} cells on "
             f"VDDP, the periphery's switched rail; the {n_aon} that drive {aon} (nets the always-on "
-            f"side holds) on VDD, none of them fed by a VDDP cell.", 96)]
+            f"side holds){cone} on VDD, none of them fed by a VDDP cell.", 96)]
         supplies = "VDD VDDP VSS"
     head.append(f".subckt {subckt} {' '.join(pins)} {supplies}")
     return "\n".join(head + body + [f".ends {subckt}"]) + "\n"

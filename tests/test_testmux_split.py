@@ -1,6 +1,7 @@
 """The test mux's supply split (scripts/bist_netlist.py --split-supply, architecture Revision 3):
-the committed netlist puts on VDD exactly the cells that drive the always-on pins, feeds none of
-them from a VDDP cell, and the script stops on a netlist that would."""
+the committed netlist puts on VDD exactly the cells that drive the always-on pins and the cones of
+the settled pins (CEN_C, WEN_C), feeds none of them from a VDDP cell, and the script stops on a
+netlist that would."""
 import importlib.util
 import re
 from pathlib import Path
@@ -28,12 +29,17 @@ def test_committed_mux_split():
     on_vdd = [c for c in cells if c[-3] == "VDD"]
     on_vddp = [c for c in cells if c[-3] == "VDDP"]
     assert len(on_vdd) + len(on_vddp) == len(cells) == 38
-    assert {c[1] for c in on_vdd} == aon
+    vdd_outs = {c[1] for c in on_vdd}
     vddp_outs = {c[1] for c in on_vddp}
     for c in on_vdd:
         assert not vddp_outs.intersection(c[2:-3]), c
-    # the core's inputs all come from VDDP cells
-    assert {"CEN_C", "WEN_C", "ADIS_C", "A_C0", "D_C15"} <= vddp_outs
+    # on VDD: the always-on pins' stages, CEN_C's and WEN_C's, and only cells feeding those two
+    assert aon | {"CEN_C", "WEN_C"} <= vdd_outs
+    vdd_ins = {n for c in on_vdd for n in c[2:-3]}
+    for out in vdd_outs - aon - {"CEN_C", "WEN_C"}:
+        assert out.startswith("n") and out in vdd_ins, out
+    # the core's other inputs come from VDDP cells
+    assert {"ADIS_C", "A_C0", "D_C15"} <= vddp_outs
 
 
 def tiny(top_cells):
@@ -73,10 +79,23 @@ def test_split_puts_the_always_on_stage_on_vdd():
         return all_pins_used(ports, {tdone: ("aon", buf(ports["TDONE_T"]["bits"][0], tdone))})
     text = bn.netlist(tiny(cells), kit(), "Yosys test", "test", "plumram_testmux", "plumram_testmux", split=True)
     assert re.search(r"^x\d+ TDONE TDONE_T VDD VSS sg13g2_buf_1$", text, re.M)
-    assert re.search(r"^x\d+ CEN_C \S+ VDDP VSS sg13g2_buf_1$", text, re.M)
+    assert re.search(r"^x\d+ ADIS_C \S+ VDDP VSS sg13g2_buf_1$", text, re.M)
     assert " VDD VDDP VSS\n" in text
     unsplit = bn.netlist(tiny(cells), kit(), "Yosys test", "test", "plumram_testmux", "plumram_testmux")
     assert "VDDP" not in unsplit
+
+
+def test_split_puts_a_settled_pins_cone_on_vdd():
+    def cells(ports):
+        cen_c = ports["CEN_C"]["bits"][0]
+        # CEN_C's stage fed from an internal net that a pin's buffer drives: both on VDD
+        c = all_pins_used(ports, {cen_c: ("mux", buf(500, cen_c))})
+        c["iso"] = buf(ports["CEN_T"]["bits"][0], 500)
+        return c
+    text = bn.netlist(tiny(cells), kit(), "Yosys test", "test", "plumram_testmux", "plumram_testmux", split=True)
+    assert re.search(r"^x\d+ CEN_C n\d+ VDD VSS sg13g2_buf_1$", text, re.M)
+    assert re.search(r"^x\d+ n\d+ CEN_T VDD VSS sg13g2_buf_1$", text, re.M)
+    assert re.search(r"^x\d+ ADIS_C \S+ VDDP VSS sg13g2_buf_1$", text, re.M)
 
 
 def test_split_stops_on_a_vddp_cell_feeding_an_always_on_stage(capsys):

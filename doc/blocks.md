@@ -14,13 +14,13 @@ between the blocks; the plan behind it is the architecture (shared with the spec
 | column | WL0..WL15 WAZ0..WAZ15 PRE_N SAE WE D Q FGND VDD VSS | 16 wacells on one BL (net `bl`), precharge, sense_amp, write_driver; BL wire load |
 | row_decoder | AR0 AR1 AR2 AR3 WLEN WA WL0..WL15 WAZ0..WAZ15 HLD VDDP VDD VSS | 2-to-4 predecoders; WLi = SELi & WLEN (NAND3 + inverter); WAZi = NAND2(WLi, WA). Predecoders and NAND3s on VDDP; WL inverters on VDD through one header (VDDW, off while HLD = 1) with a hold nMOS a row; WAZ chains on VDD |
 | replica | RWLEN PRE_N RDET HLD VDDP VDD VSS | NAND3 on VDDP, RWL inverter on VDD through its own copy of the WL header; copy of the WL driver (NAND3 + inverter, 16-cell load on RWL); 6 cells with QZ tied to VDD on 3 BL loads (RBL falls twice as fast as a read-0 BL); RBL precharged by PRE_N; detector = copy of the sense amp's input stage; RDET rises when RBL has fallen past it and falls when RWLEN falls |
-| control | CLK CEN WEN SLEEP ADIS A0..A3 D0..D15 RDET AR0..AR3 DR0..DR15 PRE_N WLEN RWLEN WE WA SAE GCLK IDLE PWR_OK HLD VDDP VDD VSS | clock gate (SLEEP), input flops, self-completing one-shot, all on VDDP; the last stages of PRE_N, WE, SAE and GCLK on VDD, clamped by HLD (PRE_N high, the others low); GO, the enable latch and the CEN latch held reset while PWR_OK = 0; IDLE out (no cycle runs) |
-| sleep_ctrl | SLEEP IDLE VDDP PWR_OK HLD PSW VDD VSS | always-on SLEEP sequencer: entry after two slow-rise delay stages from SLEEP (at least 1 ns at ss_hot) once IDLE, latched (ENT); PWR_OK = NOT ENT AND VDDP above a level detector's trip; HLD = NOT PWR_OK; PSW (the header's gate) high only while SLEEP, ENT and HLD, low two gates after SLEEP falls |
+| control | CLK CEN WEN SLEEP ADIS A0..A3 D0..D15 RDET AR0..AR3 DR0..DR15 PRE_N WLEN RWLEN WE WA SAE GCLK IDLE PWR_OK HLD VDDP VDD VSS | clock gate (SLEEP), input flops, self-completing one-shot, all on VDDP; the last stages of PRE_N, WE, SAE and GCLK on VDD, clamped by HLD (PRE_N high, the others low), and CEN's and WEN's delay cells on VDD; GO, the enable latch and the CEN latch held reset while PWR_OK = 0; IDLE out (no cycle runs) |
+| sleep_ctrl | SLEEP IDLE VDDP PWR_OK HLD PSW VDD VSS | always-on SLEEP sequencer: entry after two slow-rise delay stages from SLEEP (at least 1 ns at ss_hot) once IDLE, latched (ENT); PWR_OK = NOT (VLO OR (ENT AND SLEEP) OR R), one gate after the VDDP level detector (VLO) and the power-on reset (R); HLD = NOT PWR_OK three inverters on; PSW (the header's gate) high only while SLEEP, ENT and HLD, low two gates after SLEEP falls |
 | vddp_switch | PSW VDDP VDD | the periphery's header: one lv pMOS 280/0.25 um, on while PSW = 0 |
 | plumram_core | CLK CEN WEN SLEEP ADIS A0..A3 D0..D15 Q0..Q15 GCLK VDDP FGND VDD VSS | top netlist (not a listed cell); decks .include it; GCLK out to the self-test logic; VDDP (switched) out to the self-test's test mux; internal nets IDLE, PWR_OK, HLD, PSW |
 | plumram_bist (cells/plumram_bist.sp; rtl/plumram_bist.sv takes VDDT_OK as a port) | GCLK TM TSTART WADIS CEN WEN A0..A3 D0..D15 Q0..Q15 CEN_C WEN_C ADIS_C A_C0..A_C3 D_C0..D_C15 TDONE TFAIL TADDR0..TADDR3 VDDP VDD VSS | the self-test: vddt_switch, plumram_testmux (on the core's VDDP) and plumram_bist_ctrl (not a listed cell; decks .include the four files) |
 | vddt_switch | TM VDDT VDDT_OK VDD VSS | header (two lv pMOS 10/0.3 um) from VDD to VDDT, on while TM = 1; decoupling on VDDT; VDDT_OK = TM and TM delayed past VDDT's ramp (starved pMOS into a MOS capacitor), falls with TM at once |
-| plumram_testmux (rtl/plumram_testmux.sv, 38 kit cells; cells/plumram_testmux.sp typed out by scripts/bist_netlist.py --split-supply) | GCLK TM VDDT_OK CEN WEN A0..A3 D0..D15 CEN_T WEN_T ADIS_T A_T0..A_T3 D_T TDONE_T TFAIL_T TADDR_T0..TADDR_T3 GCLK_T CEN_C WEN_C ADIS_C A_C0..A_C3 D_C0..D_C15 TDONE TFAIL TADDR0..TADDR3 VDD VDDP VSS | on VDDP (31 cells): isolation (CEN_T, WEN_T held 1, the rest 0 while VDDT_OK = 0) and one mux2 a pin selected by TM, feeding only the control's VDDP gates; on VDD (7 cells, inputs from VDD and VDDT only, design review R14, R18): the controller's clock gate (lgcp_1 opened by VDDT_OK) and the TDONE, TFAIL and TADDR and2 isolation stages |
+| plumram_testmux (rtl/plumram_testmux.sv, 38 kit cells; cells/plumram_testmux.sp typed out by scripts/bist_netlist.py --split-supply) | GCLK TM VDDT_OK CEN WEN A0..A3 D0..D15 CEN_T WEN_T ADIS_T A_T0..A_T3 D_T TDONE_T TFAIL_T TADDR_T0..TADDR_T3 GCLK_T CEN_C WEN_C ADIS_C A_C0..A_C3 D_C0..D_C15 TDONE TFAIL TADDR0..TADDR3 VDD VDDP VSS | on VDDP (26 cells): isolation (the controller's A, D and ADIS held 0 while VDDT_OK = 0) and one mux2 a pin selected by TM, feeding only the control's VDDP gates; on VDD (12 cells, inputs from VDD and VDDT only, design review R14, R18): the controller's clock gate (lgcp_1 opened by VDDT_OK), the TDONE, TFAIL and TADDR and2 isolation stages, and CEN's and WEN's mux2 with their isolation (or2_1 each, CEN_T and WEN_T held 1 while VDDT_OK = 0, and VDDT_OK's inv_1), which feed the control's VDD delay cells (settled before VDDP ramps on a wake) |
 | plumram_bist_ctrl (rtl/plumram_bist_ctrl.sv; cells/plumram_bist_ctrl_routed.sp, the flow's routed netlist, typed out by scripts/bist_netlist.py) | GCLK RST_N TSTART WADIS Q0..Q15 CEN_T WEN_T ADIS_T A_T0..A_T3 D_T TDONE_T TFAIL_T TADDR_T0..TADDR_T3 VDD VSS | on VDDT: March C- and the weak-write screen; RST_N (VDDT_OK) resets every flop and is released inside over two GCLK rises |
 
 ## Cycle (all events from the rising CLK edge; GCLK = CLK gated by SLEEP)
@@ -57,12 +57,18 @@ SLEEP's rail sequence (architecture Revision 3, design review R14, R15, R17, R18
    once IDLE (GO, SAE, WE and WLEN low) ENT latches: PWR_OK falls, HLD rises (WL and RWL held
    low, PRE_N high, WE, SAE and GCLK low; the WL headers off), then PSW turns VDDP's header off.
    VDDP then decays to the level its leakage sets (tens of mV).
-2. Exit: SLEEP low pulls PSW low two gates later (the header on) and clears ENT; VDDP ramps; a
-   skewed gate on VDDP lets PWR_OK rise once VDDP is within about a pMOS threshold of VDD (PWR_OK
-   came after VDDP's 95% at every corner run, the sleep and wake_glitch decks); HLD falls with
-   it. While PWR_OK = 0, GO, the enable latch and the CEN latch are held reset, so the first GCLK
-   or flop-clock edge comes at the first CLK rise after a CLK-low phase with PWR_OK = 1 and CEN = 0
-   latched. PRE_N falls (precharge on) as HLD releases, IDLE being high.
+2. Exit: SLEEP low pulls PSW low two gates later (the header on) and takes ENT out of PWR_OK's
+   gate at once (ENT itself clears about 0.4 ns later); VDDP ramps; a skewed gate on VDDP (VLO)
+   falls once VDDP is within about a pMOS threshold of VDD, and PWR_OK rises one gate after it
+   (0.29 to 0.58 ns after SLEEP's fall, VDDP at 95% 0.30 to 0.51 ns: PWR_OK 13 ps before VDDP's
+   95% at ff_hot, after it at the other four; wake_glitch, `signoff sim` runs of that change); HLD falls three inverters after PWR_OK. While PWR_OK = 0, GO, the enable latch and the
+   CEN latch are held reset, so the first GCLK or flop-clock edge comes at the first CLK rise after
+   a CLK-low phase with PWR_OK = 1 and CEN = 0 latched. The enable latch's gate term (LE = NOT CLK
+   AND (EN = SLEEP), one gate of own devices whose pull-up conducts from its inputs alone) comes up
+   open as VDDP ramps, and CEN and WEN reach their latches through stages on VDD, so with SLEEP's fall t_wake (1 ns) before
+   a CLK rise, EN and the CEN latch are set before that rise (ss_cold: EN 0.06 ns and the CEN
+   latch 0.17 ns before it, the flops' clock 0.36 ns after it, a probe of the wake_write deck's
+   first form; the row `wake_write` at all five corners). PRE_N falls (precharge on) as HLD releases, IDLE being high.
 3. Q holds the last read word through SLEEP (the sense amplifiers' latches are on VDD, SAE low).
 4. Power-up runs as a wake: a power-on reset holds ENT set and PWR_OK low until VDD has passed a
    thick-oxide nMOS's threshold (0.50 to 0.83 V over the five corners, a DC sweep of the detector)
@@ -76,7 +82,7 @@ Input hold: every synchronous input (CEN, WEN, A0..A3, D0..D15) reaches its flop
 kit delay cell (sg13g2_dlygate4sd1_1) that outlasts the flops' clock insertion (CLK through a
 NAND3 and an inv_4 for the data flops, a NAND3, an inv_1 and a buf_1 for the others, about
 0.22 ns at tt), so an input launched by a kit flip-flop on the same CLK edge is captured right
-(design review H1).
+(design review H1). CEN's and WEN's delay cells are on VDD, the others on VDDP.
 
 GCLK is the SLEEP-gated clock, an output for the self-test logic (it must pause with the core).
 
@@ -143,7 +149,11 @@ whole-macro decks' launch and trtol").
 t_wake, SLEEP falling to the first access's CLK rise with every BL and RBL at 0 V (sleep deck,
 row `t_wake`, at most 1 ns), CI run of 85a2ae0 on the extracted column: 0.25 ns at tt and ff_hot,
 0.5 ns at ss_hot, ss_cold and fs_hot (the 0.25 ns release misread there: it is inside SLEEP's
-setup to CLK).
+setup to CLK). The first access at t_wake may be a write with every input moving at the pins'
+hold (row `wake_write`: SLEEP 0.94 to 0.97 ns before the CLK rise at the pins, the inputs 0.09
+to 0.11 ns after it): 0 bits at all five corners (`signoff sim` runs of the change that made
+the enable latch's gate term come up open and put CEN's and WEN's paths on VDD; 18 bits at ss_hot and ss_cold
+before it, the write lost).
 Contract: t_wake = 1 ns. SLEEP may rise at any phase (R4); a SLEEP rise within about 0.2 ns before
 a CLK rise gives GCLK a runt (design review S1), which the flops' clock does not see.
 

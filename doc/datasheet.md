@@ -81,8 +81,9 @@ estimated wire loads), **schematic** (hand-written netlists with estimated wire 
 - In SLEEP the always-on domain holds CEN = 1 and WEN = 1 and the other inputs at static levels
   (design review R4). SLEEP may rise at any phase of CLK; a cycle already started completes.
 - Wake: SLEEP falls at least **t_wake = 1 ns** before the CLK rise of the first access, from the
-  deepest state (VDDP and every bitline at 0 V after a long SLEEP; section SLEEP and wake). An
-  access sooner is not defined (no cycle starts, or the word read is unknown; the model gives X).
+  deepest state (VDDP and every bitline at 0 V after a long SLEEP; section SLEEP and wake); that
+  access may be a read or a write, and its inputs hold 0.1 ns after its CLK rise as every
+  access's do (row `wake_write`). An access sooner is not defined (no cycle starts, or the word read is unknown; the model gives X).
 - Power-up: see SLEEP and wake; the power-on reset reads VDD's level, and restarts after 1.5 ns
   and 1 us at 0 V (not after 1.0 ns at ss_cold).
 - Test mode (TM = 1): SLEEP changes at least **1 ns before a CLK rise**. A SLEEP rise in a window
@@ -141,22 +142,27 @@ self-test controller).
 - **Entry.** SLEEP high starts a fixed delay of two slow-rise stages (at least 1 ns at ss_hot,
   longer than CLK to the cycle's start), from SLEEP alone; then, once no cycle runs, the
   controller latches the entry: PWR_OK falls, the holds come on (every WL and RWL low, PRE_N high,
-  WE, SAE and GCLK low), and VDDP's header turns off. SLEEP to the header off: 2.6 to 5.1 ns over the five corners (bench
-  wake_glitch, an idle cycle); with an access in flight the entry waits for its end (bench
+  WE, SAE and GCLK low), and VDDP's header turns off. SLEEP to the header off: 2.7 to 5.4 ns over the five corners (bench
+  wake_glitch, an idle cycle, `signoff sim` runs of the change that made PWR_OK one gate); with an access in flight the entry waits for its end (bench
   sleep_entry: 5.8 to 11.8 ns at ff_hot, tt and ss_hot). A cycle whose CLK rise came before SLEEP completes: SLEEP raised 0.1
   to 0.8 ns after a write's or a read's CLK rise, with CLK then stopped high, stopped low or
   running, loses no bit (rows `sleep_entry` and `sleep_entry_tt`: 0 bits at tt, ss_hot and ff_hot, CI run of be06563).
 - **In SLEEP.** VDDP settles at 46.6 to 51.2 mV at tt and 53.1 to 55.1 mV at ff_hot (standby deck, every window, with the test mux on it; `signoff sim` runs of a9d4566); nothing inside toggles
   whatever CLK does; Q holds the last read word.
-- **Exit.** SLEEP low turns the header on two gates later; PWR_OK rises once VDDP has passed a
-  level detector (PWR_OK 0.44 to 0.92 ns after SLEEP falls, bench wake_glitch in the clean-clone CI run of be06563);
-  until then the cycle flop, the enable latch and the CEN latch are held reset and the holds stay
-  on, so no WL, WE, SAE, GCLK or flop-clock edge comes before the first CLK rise with CEN = 0, from
-  any state those flops and latches come up in (row `wake_glitch`: 0 edges at all five corners, four wakes each). The first access's
+- **Exit.** SLEEP low turns the header on two gates later; PWR_OK rises one gate after VDDP has
+  passed a level detector (PWR_OK 0.29 to 0.58 ns after SLEEP falls, bench wake_glitch, `signoff sim`
+  runs of the change that made it one gate); until then the cycle flop, the enable latch and the
+  CEN latch are held reset and the holds stay on, so no WL, WE, SAE, GCLK or flop-clock edge comes
+  before the first CLK rise with CEN = 0, from any state those flops and latches come up in (row
+  `wake_glitch`: 0 edges at all five corners, four wakes each, same runs). The first access's
   CLK rise may come **t_wake = 1 ns** after SLEEP falls (row `t_wake`; the sleep deck's release
-  distances 2, 1, 0.5 and 0.25 ns: 1 ns at tt, ss_hot, ss_cold and fs_hot, 0.5 ns at ff_hot).
-  The pins pass through the self-test's test mux on VDDP, so each wake ramps the mux as well
-  (the same figures in the clean-clone CI run of be06563, every word and cell right).
+  distances 2, 1, 0.5 and 0.25 ns: 1 ns at tt, ss_hot, ss_cold and fs_hot, 0.5 ns at ff_hot, CI
+  run of be06563). That access may be a write with every input moving 0.1 ns after its CLK rise
+  at the pins (row `wake_write`: 0 bits at all five corners, SLEEP falling 0.94 to 0.97 ns before
+  the CLK rise at the pins, `signoff sim` runs of that change): the enable latch's gate term comes
+  up open as VDDP ramps, and CEN's and WEN's paths through the test mux and into the control sit
+  on VDD, so at t_wake the latches that take them while CLK is low are set before the CLK rise. The other pins
+  pass through the test mux on VDDP, so each wake ramps it with the periphery.
 - **Wake current.** VDD's peak current while VDDP ramps: 7.5 (ss_hot) to 18.3 mA (ff_hot) over
   the five corners, 12.9 mA at tt (the sleep deck's wakes, with the test mux on VDDP; CI run of
   be06563); the plan's aim is 10 mA at ff_hot: 18.3 mA, **over the aim**. One round trip from the
@@ -167,12 +173,11 @@ self-test controller).
 - **Power-up.** Power-up runs as a wake: a power-on reset holds the entry latch set and PWR_OK
   low until VDD has passed a thick-oxide nMOS's threshold (0.50 to 0.83 V over the five corners,
   a DC sweep of the detector) and a delay after it. In the wake deck's power-ups (1.5 ns at 0 V,
-  a 1 ns ramp, the flops pushed towards a write) PWR_OK rose 4.4 (tt), 8.3 (ss_hot), 6.7
-  (ss_cold), 3.5 (ff_hot) and 6.0 ns (fs_hot) after the ramp's start, and no WL or WE rose at any
-  corner (`signoff sim` runs of wake_glitch on da9fa00, the bench's presets let go at 0.7 VDD on
-  VDDP). With the presets let go at 0.8 VDD, as the deck now has them, one WE edge rose to 1.07 V
-  at ss_cold in the power-up with SLEEP = 1, none at the other four corners (CI run of be06563):
-  row `power_up_glitch`, **not met**, in `signoff/pending`. With a 10 us ramp
+  a 1 ns ramp, the flops pushed towards a write, the presets let go at 0.8 VDD on VDDP) PWR_OK
+  rose 4.1 (tt), 8.0 (ss_hot), 6.4 (ss_cold), 3.4 (ff_hot) and 5.7 ns (fs_hot) after the ramp's
+  start, and no WL or WE rose at any corner, with SLEEP at 0 or at 1 (row `power_up_glitch`;
+  `signoff sim` runs of wake_glitch on the change that made PWR_OK one gate; before it, one WE
+  edge rose to 1.07 V at ss_cold in the power-up with SLEEP = 1, CI run of be06563). With a 10 us ramp
   from 0 V (a deck of sleep_ctrl alone, da9fa00) PWR_OK rose at VDD = 0.70 (tt), 0.69 (ss_hot),
   0.82 (ss_cold), 0.66 (ff_hot) and 0.54 V (fs_hot); slow ramps were not run on the whole macro.
   A restart needs at least 1.5 ns at 0 V at ss_cold: after 0.5 or 1.0 ns PWR_OK rose 1.5 to
@@ -286,16 +291,16 @@ hold slack 0.076 ns, 0 routing violations, 206 cells, CI run of 1b6f64e (bench f
 |---|---|---|
 | bitline column (16 cells, precharge, sense amp, write driver) | 539.8 um2 (9.89 x 54.58 um) | drawn, `signoff run signoff/column.toml` (column.area_um2) |
 | 16 columns | 8,637 um2 | 16 x the drawn column |
-| control | 2,167 um2 | estimate: kit cells' LEF footprints and hand devices |
+| control | 2,203 um2 | estimate: kit cells' LEF footprints and hand devices |
 | row decoder | 1,928 um2 | estimate: kit cells and hand devices |
 | replica column | 1,035 um2 | estimate: hand devices |
-| SLEEP controller | 344 um2 | estimate: kit cells, hand devices and MIM plates |
+| SLEEP controller | 362 um2 | estimate: kit cells, hand devices and MIM plates |
 | VDDP switch | 873 um2 | estimate: one 360/0.25 um header |
 | test mux and isolation | 559 um2 (38 kit cells) | estimate: kit cells' LEF footprints |
 | VDDT switch | 571 um2 | estimate: two 10 um headers, 200 um2 of decoupling gates, the delay |
-| all but the self-test controller | about 16,100 um2 | `python3 scripts/area_estimate.py --column-um2 539.8` |
+| all but the self-test controller | about 16,200 um2 | `python3 scripts/area_estimate.py --column-um2 539.8` |
 | self-test controller | 2,782 um2 of cells (206) | the flow's placed cells, CI run of 1b6f64e (bench flow; die 13,350 um2 with the platform's power ring) |
-| macro | about 18,895 um2 | `python3 scripts/area_estimate.py --column-um2 539.8 --bist-um2 2781.5`: before top-level wiring, on the netlists of this change |
+| macro | about 18,949 um2 | `python3 scripts/area_estimate.py --column-um2 539.8 --bist-um2 2781.5`: before top-level wiring, on the netlists of this change |
 
 A hand device counts (W + 0.62 um)(L + 0.96 um), doubled for wells, taps and local wiring; the
 same rule gives 26.6 um2 for the cell, whose drawn pitch is 21.8 um2, so the estimate errs large.

@@ -1182,6 +1182,75 @@ sharing the 8 cores.
 
 ## The first access after a wake, a write at t_wake
 
+### The write lost at ss_hot and ss_cold
+
+- Run: benches/wake_write.sp (a write 1 ns after SLEEP's fall at the source, 0.94 to 0.97 ns at
+  the pins, from the deepest state; every input moving 0.09 to 0.11 ns after each CLK rise at the
+  pins; then reads of words 5 and 7), `signoff sim` runs on the circuits of 3489434 at the five
+  corners: word 7 read 0x0F0F, its old word, in place of 0x1234 at ss_hot and ss_cold (9 read
+  bits and 9 cells wrong at each); 0 at tt, ff_hot and fs_hot.
+- Probe at ss_cold (a copy of the deck's first form, the same wake 10 ns later in the run, with
+  the control's and the SLEEP controller's nets saved; times from the write's CLK rise at the
+  pins; the attempts below were probed on the same copy): SLEEP -0.945 ns, PSW -0.763, VDDP at 50%
+  -0.665 and at 95% -0.492, the level detector's VLO -0.564, ENT -0.524, POK -0.307, PWR_OK
+  -0.022, EN +0.269, the CEN latch +0.238, the flops' clock +0.656 and the data flops' +0.730,
+  while the next access's D reached its flop at +0.433 and A at +0.511: both clocks took the
+  next access's inputs (WEN = 1: the cycle ran as a read).
+- Cause, in three parts: the detector's output path (POK, a NOR2 loaded by HLD's inv_8, then an
+  inverter and PWR_OK's stage with a 1 um series pMOS) took 0.54 ns after VLO; the enable
+  latch's gate term, NOR (CLK, XOR (EN, SLEEP)), opened only 0.45 ns after VDDP's 50% (the XOR2
+  rose with VDDP and fell slowly), so EN came after the CLK rise whatever PWR_OK did; and CEN
+  and WEN reach their latches through the test mux and a delay cell on VDDP, which settled 0.5
+  ns after VDDP's 50% (cen_d at -0.06 ns), so the CEN latch took CEN = 0 only after the CLK
+  rise, and took it through a gate that stayed open while EN was 0.
+- Attempt 1: POK an a21oi_2 of VLO and ENT AND SLEEP (SLEEP's fall takes ENT out at once) on a
+  small load, PWR_OK's series pMOS 2.24 um, HLD through an inv_2 and the inv_8 from POK's
+  inverse. PWR_OK -0.247 ns at ss_cold (-0.213 at ss_hot), EN +0.015, the CEN latch +0.202,
+  the flops' clock +0.568: 18 bits at ss_cold, 16 at ss_hot (a copy of the deck on this form).
+- Attempt 2: PWR_OK one gate of own devices, NOT (VLO OR (ENT AND SLEEP) OR R), HLD three
+  inverters after it. PWR_OK -0.382 ns at ss_cold (-0.339 at ss_hot), but EN +0.016 and the
+  CEN latch +0.207: 18 and 16 bits. A copy writing the waveforms showed the XOR2 and the input
+  path above (LE open at -0.22 ns, cen_d settled at -0.06 ns).
+- Attempt 3: attempt 2's PWR_OK, the enable latch a kit dllrq_1 gated by CLK itself, and CEN's
+  and WEN's whole path on VDD (below). Probe at ss_cold: EN -0.166 ns, the CEN latch -0.184, the
+  flops' clock +0.352: 0 bits at all five corners (`signoff sim` of wake_write). But control_tt
+  at tt: errors 1, the control's current in SLEEP with CLK running 1,227 nA against the bench's
+  40 nA share (23.8 nA with CLK stopped): the latch's own gate inverters follow CLK. Not adopted.
+- Attempt 4: the gate term as a kit XNOR2 of EN and SLEEP into a NOR2B with CLK. The XNOR2's
+  output rises through two pMOS in series and the NOR2B's inverter came up 1 before it: LE open
+  at -0.2 ns, EN +0.040 at ss_cold and +0.047 at ss_hot, the flops' clock +0.414 (0 bits, 36 ps
+  before the next D). Not adopted.
+- Fix (attempt 5): attempt 2's PWR_OK; LE = NOT CLK AND (EN = SLEEP) as one gate of own devices,
+  whose pull-up (EN and SLEEP at 0) conducts from the inputs alone, so LE rises with VDDP's ramp
+  (and in SLEEP, as before, no node between CLK and VDDP follows CLK); and CEN's and WEN's whole
+  path on VDD: their test-mux stages with the isolation before them (scripts/bist_netlist.py's
+  settled pins) and their delay cells in the control, so both are settled before VDDP ramps.
+  Probe at ss_cold: PWR_OK -0.390 ns, EN -0.059, the CEN latch -0.175, the flops' clock +0.364
+  and the data flops' +0.362, the next D at +0.444 and A at +0.519 (ss_hot: PWR_OK -0.345, EN
+  -0.029, the flops' clock +0.375). `signoff sim` of wake_write on this form: 0 bits at all five corners
+  (t_wake at the pins 0.94 to 0.97 ns). control_tt at tt: errors 0, the control's current in SLEEP with
+  CLK running 32.1 nA (the share 40 nA), 23.9 nA with CLK stopped, sleep_bump_mv 108.9 (the largest
+  bump on a gated net, a record, not a check).
+- Cost: seven kit cells more on VDD through SLEEP (two mux2_1, two or2_1, one inv_1 and the two
+  delay cells); HLD falls later after PWR_OK (three inverters), +0.016 ns at ss_cold and
+  +0.087 ns at ss_hot after the CLK rise against -0.011 before, which shortens the precharge
+  before the first access; the sleep deck's wakes still read right from 1 ns at ss_hot and
+  ss_cold (`signoff sim` of sleep on the fix: t_wake_ns 1, errors 0, cell_errors 0 at both).
+  sleep_entry at tt: 0 bits.
+
+### The power-up WE edge at ss_cold gone with the one-gate PWR_OK
+
+- Run: wake_glitch at the five corners on the fix above (`signoff sim`): power_up_edges 0 at every
+  corner, ss_cold included (1 WE edge there in the CI run of be06563 and since); glitch_edges 0,
+  errors 0; t_pwr_ok_ns 0.291 (ff_hot) to 0.579 (ss_hot); the presets let go 0.096 (ff_hot) to
+  0.232 ns (ss_hot) before PWR_OK's rise, against 0.25 to 0.60 before. The same at attempt 3.
+- Cause, not probed: in the power-up with SLEEP = 1, PWR_OK's pull-up now passes through SLEEP's
+  own pMOS, off throughout, and HLD follows PWR_OK through three inverters, where HLD was the
+  inverse of a NOR2 of the detector and ENT. The row power_up_glitch left `signoff/pending`.
+- The planted GO-reset fault (tests/faults/go_reset_without_pwr_ok.patch) on a copy of the fix,
+  wake_glitch at tt: 4 edges and 128 bits, as before: still caught with the presets let go
+  0.139 ns before PWR_OK's rise at tt.
+
 ### The CI cost of the wake_write deck, paid by read_access
 
 - Run: wake_write (41 ns of the whole macro) took 127 to 160 s of ngspice a corner in the
