@@ -275,8 +275,10 @@ def write_read():
     b.idle(1)
     b.check_cells("end")
     # the default trtol: at 12 the planted assist fault's copy stopped with "timestep too small"
-    # at tt, and the fault went uncaught (doc/failures.md)
-    return b.deck(figures=("errors", "cell_errors"))
+    # at tt, and the fault went uncaught (doc/failures.md); rshunt 1e12 (1 pA a node at 1.2 V; its
+    # rows judge logic values only): without it that copy stopped at 3.12 ns at tt, "timestep too
+    # small", on the one-gate PWR_OK (doc/failures.md)
+    return b.deck(figures=("errors", "cell_errors"), rshunt="1e12")
 
 
 def read_access():

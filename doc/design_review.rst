@@ -207,11 +207,11 @@ the design's own runs.
        stage fed from VDDP); its VDDP outputs to the core reach only the control's VDDP gates,
        CEN_C and WEN_C its two VDD delay cells.
      - ``benches/standby.sp`` with the switches as devices and VDDP and VDDT left free (each copy
-       with its own test mux on its VDDP): VDDP 46.6 to 51.2 mV (tt) and 53.1 to 55.1 mV (ff_hot)
+       with its own test mux on its VDDP): VDDP 44.9 to 52.5 mV (tt) and 54.7 to 57.8 mV (ff_hot)
        settled in every window, PRE_N at VDD, every BL of the all-0 copy printed, and the largest
        of its 16 write drivers' pull-up currents, 23.4 pA (tt) and 8.81 nA (ff_hot) in every
-       window; ``signoff sim`` runs of a9d4566; rows ``standby_tt`` and ``standby_ff`` met (72.3 nA,
-       12.66 uA).
+       window; the clean-clone CI run of f8abc56; rows ``standby_tt`` and ``standby_ff`` met
+       (73.6 nA, 12.83 uA; 72.3 nA and 12.66 uA on a9d4566, CEN's and WEN's paths then on VDDP).
    * - R15
      - Every wake, and power-up: GO, the WEN flop, the enable latch and the CEN latch come up as
        mismatch decides; GO = 1 writes a random word, EN = 1 with SLEEP falling in CLK high gives

@@ -147,7 +147,7 @@ self-test controller).
   sleep_entry: 5.8 to 11.8 ns at ff_hot, tt and ss_hot). A cycle whose CLK rise came before SLEEP completes: SLEEP raised 0.1
   to 0.8 ns after a write's or a read's CLK rise, with CLK then stopped high, stopped low or
   running, loses no bit (rows `sleep_entry` and `sleep_entry_tt`: 0 bits at tt, ss_hot and ff_hot, CI run of be06563).
-- **In SLEEP.** VDDP settles at 46.6 to 51.2 mV at tt and 53.1 to 55.1 mV at ff_hot (standby deck, every window, with the test mux on it; `signoff sim` runs of a9d4566); nothing inside toggles
+- **In SLEEP.** VDDP settles at 44.9 to 52.5 mV at tt and 54.7 to 57.8 mV at ff_hot (standby deck, every window, with the test mux on it; clean-clone CI run of f8abc56); nothing inside toggles
   whatever CLK does; Q holds the last read word.
 - **Exit.** SLEEP low turns the header on two gates later; PWR_OK rises one gate after VDDP has
   passed a level detector (PWR_OK 0.29 to 0.58 ns after SLEEP falls, bench wake_glitch, `signoff sim`
@@ -195,34 +195,36 @@ which hold the worst count at both corners: `doc/standby_pattern.md`) and of thr
 (CLK stopped high, running at 100 MHz, stopped low), with the periphery's rail VDDP switched off
 and left free, and the self-test beside the core at TM = 0 as built: its controller as the flow
 routes it on VDDT, switched off, its test mux and isolation on the core's VDDP, and its clock
-gate, its TDONE, TFAIL and TADDR stages and its switch on the always-on supply (rows `standby_tt`
-at most 200 nA, `standby_ff` at most 20 uA). Extracted; `signoff sim signoff/plumram.toml standby`
-at tt and at ff_hot on a9d4566 (the self-test's own current is its figure i_bist_*_na; each copy
-of the macro in the deck has its own test mux on its own VDDP). Printed settled in every window
-(design review R14): VDDP 46.6 to 51.2 mV at tt and 53.1 to 55.1 mV at ff_hot, VDDT 9.7 and 4.6
-mV, PRE_N at VDD (its lowest 1.1997 V and 1.3197 V), the all-0 copy's bitlines at 1.5 and 3.1 mV,
-and the largest of its 16 write drivers' pull-up currents (the xpu1 pair's channel current, both
-stacks held off) 23.4 pA at tt and 8.81 nA at ff_hot, the same in the three clock cases. The
-columns' line is 16 times one column's current at the worst count (one-column deck,
-`make standby-pattern`, run before the periphery's rail; the columns did not change since); the
-always-on periphery's is the core's figure less the columns'.
+gate, its TDONE, TFAIL and TADDR stages, its CEN and WEN stages and its switch on the always-on
+supply (rows `standby_tt` at most 200 nA, `standby_ff` at most 20 uA). Extracted; the standby
+bench in the clean-clone CI run of f8abc56 (the self-test's own current is its figure
+i_bist_*_na; each copy of the macro in the deck has its own test mux on its own VDDP). Printed
+settled in every window (design review R14): VDDP 44.9 to 52.5 mV at tt and 54.7 to 57.8 mV at
+ff_hot, VDDT 11.7 and 4.7 mV, PRE_N at VDD (its lowest 1.1997 V and 1.3196 V), the all-0 copy's
+bitlines at 1.5 and 3.1 mV, and the largest of its 16 write drivers' pull-up currents (the xpu1
+pair's channel current, both stacks held off) 23.4 pA at tt and 8.81 nA at ff_hot, the same in
+the three clock cases. The columns' line is 16 times one column's current at the worst count
+(one-column deck, `make standby-pattern`, run before the periphery's rail; the columns did not
+change since); the always-on periphery's is the core's figure less the columns'.
 
 | line | tt, 1.2 V, 27 C | ff, 1.32 V, 125 C |
 |---|---|---|
 | 16 columns (cells, precharge, sense amp, write driver) | 50.1 nA (10 zeros a column) | 9.44 uA (15 zeros) |
-| always-on periphery: WL and WAZ last stages and their headers, PRE_N, WE, SAE and GCLK last stages, SLEEP controller, the VDDP header off (VDDP's logic and the test mux unpowered) | 20.6 nA | 2.96 uA |
-| self-test at TM = 0: the clock gate and TDONE, TFAIL, TADDR stages, VDDT switch (controller unpowered); the test mux's other 31 cells are on VDDP, in the line above | 1.57 nA (1.32 with CLK stopped) | 0.259 uA |
-| **macro** | **72.3 nA** (10 zeros, CLK running) | **12.66 uA** (15 zeros, CLK stopped high) |
-| macro, clean-clone CI run of be06563 | 72.1 nA | 12.65 uA |
+| always-on periphery: WL and WAZ last stages and their headers, PRE_N, WE, SAE and GCLK last stages, CEN's and WEN's delay cells, SLEEP controller, the VDDP header off (VDDP's logic and the test mux's other stages unpowered) | 21.0 nA | 3.03 uA |
+| self-test at TM = 0: the clock gate, the TDONE, TFAIL, TADDR stages and CEN's and WEN's stages, VDDT switch (controller unpowered); the test mux's other 26 cells are on VDDP, in the line above | 2.44 nA (1.93 with CLK stopped) | 0.360 uA |
+| **macro** | **73.6 nA** (10 zeros, CLK running) | **12.83 uA** (15 zeros, CLK stopped high) |
+| macro, `signoff sim` runs of a9d4566 (CEN's and WEN's paths on VDDP) | 72.3 nA | 12.66 uA |
 
-The self-test's line was 6.3 nA and 1.02 uA with the whole test mux on VDD (CI run of 0adc48c);
-of its 1.32 nA and 0.259 uA now, the mux's seven VDD stages draw 0.91 nA and 0.166 uA (the deck's
-other copies' muxes, on supplies of their own). Revision 3's aims for this step, 60 nA at tt and
-11 uA at ff_hot, are **not met** (`signoff/pending`, standby_aim): the columns' line waits for the
-cells' lifted ground (VSSA). Before the periphery's rail (CI run of 1b6f64e) the periphery
-leaked 37.9 nA and 5.46 uA at full supply and the macro 94.3 nA and 15.92 uA. With CLK running in
-SLEEP the clock's edges reach the first gates of the unpowered control (their inputs), 4.6 nA more
-at tt.
+The self-test's line was 6.3 nA and 1.02 uA with the whole test mux on VDD (CI run of 0adc48c),
+and 1.57 nA and 0.259 uA with only its clock gate and output stages on VDD (a9d4566); of its
+1.93 nA and 0.360 uA now (CLK stopped), the mux's twelve VDD stages draw 1.52 nA and 0.267 uA
+(the deck's other copies' muxes, on supplies of their own). CEN's and WEN's paths went to VDD
+so that the first access after a wake registers its own inputs (row `wake_write`). Revision 3's
+aims for this step, 60 nA at tt and 11 uA at ff_hot, are **not met** (`signoff/pending`,
+standby_aim): the columns' line waits for the cells' lifted ground (VSSA). Before the
+periphery's rail (CI run of 1b6f64e) the periphery leaked 37.9 nA and 5.46 uA at full supply and the macro 94.3 nA and 15.92 uA. With CLK running in
+SLEEP the clock's edges reach the first gates of the unpowered control (their inputs), 5.1 nA more
+at tt (10 zeros, this run).
 
 Active current, alternating writes and reads at 100 MHz, tt (row `active_current`, at most
 0.4 mA; the plan's line 0.39 mA): **0.393 mA**, extracted (`signoff sim signoff/plumram.toml

@@ -1251,6 +1251,24 @@ sharing the 8 cores.
   wake_glitch at tt: 4 edges and 128 bits, as before: still caught with the presets let go
   0.139 ns before PWR_OK's rise at tt.
 
+### The planted assist fault's write_read stopped at 3.12 ns
+
+- Run: the clean-clone CI run of f8abc56: SIGNOFF FAIL on faults, 5 of 6: the copy with
+  tests/faults/assist_enable_polarity.patch ran write_read at tt into "timestep too small" at
+  3.12 ns (trouble at xcore.xslp.s1d, the entry delay's first cell, with SLEEP static at 0), so
+  function_tt gave no value and the fault was not caught. The unpatched write_read ran at all five
+  corners (function 0 bits) and every other row and fault ran as in the `signoff sim` runs.
+- Cause, not isolated: it comes in the settling from the .ic state, before the first CLK rise. The
+  one-gate PWR_OK and the control's LE gate each add stack nodes that float while both their
+  devices are off (ng1 in the SLEEP controller, ln2 in the control); rshunt gives every node a
+  path. A copy of that run's deck (`ngspice -b`, the CI's cells and .spiceinit) stopped at the
+  same time.
+- Fix: rshunt 1e12 on write_read (1 pA a node at 1.2 V; its rows judge logic values only, as on
+  checkerboard_inverse): the same copy ran through, errors 32 and cell_errors 32 (caught; 297 s).
+  TMAX 0.1 ns also ran through (32 and 32, 333 s). The
+  unpatched deck with rshunt (`signoff sim`, five corners): errors 0, cell_errors 0 at each; the
+  planted narrow-WL fault's copy with it: errors 24 at tt (caught, as in that CI run).
+
 ### The CI cost of the wake_write deck, paid by read_access
 
 - Run: wake_write (41 ns of the whole macro) took 127 to 160 s of ngspice a corner in the
