@@ -22,8 +22,8 @@ its reset test in Icarus (`tb/`), and its route through the kit's OpenROAD flow 
 Architecture Revision 3 is two parts in: the self-test controller sits on its own rail VDDT,
 switched on only while TM = 1 (`cells/vddt_switch.sp`), behind a test mux and isolation of kit
 cells (`rtl/plumram_testmux.sv`); and the periphery (control, predecoders and
-row NAND3s, the replica's row NAND3, and the test mux but for its clock gate and its TDONE, TFAIL
-and TADDR stages, which stay on VDD) sits on VDDP behind one header (`cells/vddp_switch.sp`) that
+row NAND3s, the replica's row NAND3, and the test mux but for its clock gate, its TDONE, TFAIL
+and TADDR stages and its CEN and WEN stages, which stay on VDD) sits on VDDP behind one header (`cells/vddp_switch.sp`) that
 the always-on SLEEP controller (`cells/sleep_ctrl.sp`) turns off after a fixed delay and an idle
 cycle, and on again at once when SLEEP falls, holding the flops and latches reset and the row
 lines, PRE_N, WE, SAE and GCLK clamped until VDDP has ramped. The cells' lifted ground (VSSA) is not
@@ -63,7 +63,7 @@ Blocks, one file each in `cells/`: `wacell`, `precharge`, `sense_amp`, `write_dr
 `cells/plumram_bist.sp`: its VDDT switch (`cells/vddt_switch.sp`), its test mux and isolation
 (`rtl/plumram_testmux.sv`, kit cells; `cells/plumram_testmux.sp` typed out by
 `scripts/bist_netlist.py --split-supply`, on the core's VDDP but for the stages that drive the
-always-on side) and its controller (`rtl/plumram_bist_ctrl.sv`) as the flow routes it
+always-on side and CEN's and WEN's, settled before VDDP ramps on a wake) and its controller (`rtl/plumram_bist_ctrl.sv`) as the flow routes it
 (`cells/plumram_bist_ctrl_routed.sp`, typed out by `scripts/bist_netlist.py` from the flow's
 final netlist; the flow bench fails while it differs from the flow's own, row
 `bist_routed_netlist`). `rtl/plumram_bist.sv` joins the controller and the mux for Icarus. Ports and the cycle's timing contract: `doc/blocks.md`.
@@ -72,19 +72,19 @@ final netlist; the flow bench fails while it differs from the flow's own, row
 
 The clean-clone CI run (`bash .ci/run`, ../shared beside it, HOME empty).
 
-From `signoff run signoff/plumram.toml` on commit 0c1a824, verdict OPEN; the whole-macro benches simulate the drawn column from its extraction in all 16 places, the other blocks (control, row decoder, replica) from their schematics with estimated wire loads; the block benches run on schematics (signoff prints "met on the schematic" while any block has no layout).
+From `signoff run signoff/plumram.toml` on commit 47a264d, verdict OPEN; the whole-macro benches simulate the drawn column from its extraction in all 16 places, the other blocks (control, row decoder, replica) from their schematics with estimated wire loads; the block benches run on schematics (signoff prints "met on the schematic" while any block has no layout).
 
 | row | bench | status | figure (limit) and corners |
 |---|---|---|---|
-| access_time | read_access | pass | 3.37055 ns (at most 5) at ss_hot; 5 values from 1.6338 to 3.3706 |
+| access_time | read_access | pass | 3.37082 ns (at most 5) at ss_hot; 5 values from 1.6341 to 3.3708 |
 | checkerboard | checkerboard | pass | 0 bits (at most 0) at tt; 5 values from 0 to 0 |
 | checkerboard_inverse | checkerboard_inverse | pass | 0 bits (at most 0) at tt; 5 values from 0 to 0 |
 | read_snm | read_snm | pass | 97.38921 mV (at least 60) at fs_hot, 3sigma of 30 samples; 10 values from 97.389 to 197.11 |
 | hold_drv | hold_drv | pass | 0.2484169 V (at most 0.6) at tt temp=125, 3sigma of 30 samples; 6 values from 0.11513 to 0.24842 |
-| standby_tt | standby | pass | 72.2524 nA (at most 200) at tt |
-| standby_ff | standby | pass | 12650.9 nA (at most 20000) at ff_hot |
-| active_current | active_current | pass | 0.392847 mA (at most 0.4) at tt |
-| model_access | model_access | pass | 3.128 % (at most 15) at ss_cold; 5 values from 2.016 to 3.128 |
+| standby_tt | standby | pass | 73.5909 nA (at most 200) at tt |
+| standby_ff | standby | pass | 12828.5 nA (at most 20000) at ff_hot |
+| active_current | active_current | pass | 0.392649 mA (at most 0.4) at tt |
+| model_access | model_access | pass | 3.119 % (at most 15) at ss_cold; 5 values from 2.058 to 3.119 |
 | function_tt | write_read | pass | 0 bits (at most 0) at tt |
 | function | write_read | pass | 0 bits (at most 0) at tt; 5 values from 0 to 0 |
 | sleep_retention | sleep | pass | 0 bits (at most 0) at tt; 5 values from 0 to 0 |
@@ -96,43 +96,45 @@ From `signoff run signoff/plumram.toml` on commit 0c1a824, verdict OPEN; the who
 | flow_hold_slack | flow | pass | 0.0764 ns (at least 0) at tt |
 | flow_violations | flow | pass | 0 (at most 0) at tt |
 | write_margin | write1 | fail (in signoff/pending) | 96.75858 mV (at least 100) at ss_cold temp=-40, 3sigma of 30 samples; 4 values from 96.759 to 333.24, 1 outside |
-| active_current_pattern | active_current | pass | 0.392847 mA (at most 0.4) at tt |
+| active_current_pattern | active_current | pass | 0.392649 mA (at most 0.4) at tt |
 | read_margin | read_margin | pass | 284.5944 mV (at least 150) at ss_hot, 3sigma of 30 samples; 4 values from 284.59 to 473.38 |
 | weak_write | weak_write | pass | 0 bits (at most 0) at tt |
 | column_tt | column_rw | pass | 0 bits (at most 0) at tt |
 | decoder_tt | decoder_tt | pass | 0 lines (at most 0) at tt |
 | control_tt | control_tt | pass | 0 checks (at most 0) at tt |
 | sleep_precharge | sleep | pass | 0 windows (at most 0) at tt; 5 values from 0 to 0 |
-| t_wake | sleep | pass | 1 ns (at most 1) at tt; 5 values from 0.5 to 1 |
+| t_wake | sleep | pass | 1 ns (at most 1) at ss_hot; 5 values from 0.5 to 1 |
 | bist_power_up | bist_power_up | pass | 0 events (at most 0) at ss_hot; 2 values from 0 to 0 |
 | bist_power_up_tt | bist_power_up | pass | 0 events (at most 0) at tt |
 | bist_march_start | bist_power_up | pass | 0 bits (at most 0) at tt |
-| vddt_ok_margin | bist_power_up | pass | 12.4623 ns (at least 0) at tt; 3 values from 12.462 to 24.426 |
+| vddt_ok_margin | bist_power_up | pass | 12.461 ns (at least 0) at tt; 3 values from 12.461 to 24.427 |
 | bist_routed_netlist | flow | pass | 0 (at most 0) at tt |
 | wake_glitch | wake_glitch | pass | 0 edges (at most 0) at ss_hot; 4 values from 0 to 0 |
 | wake_glitch_tt | wake_glitch | pass | 0 edges (at most 0) at tt |
-| power_up_glitch | wake_glitch | fail (in signoff/pending) | 1 edges (at most 0) at ss_cold; 5 values from 0 to 1, 1 outside |
+| power_up_glitch | wake_glitch | pass | 0 edges (at most 0) at tt; 5 values from 0 to 0 |
 | wake_words | wake_glitch | pass | 0 bits (at most 0) at tt; 5 values from 0 to 0 |
+| wake_write | wake_write | pass | 0 bits (at most 0) at tt; 5 values from 0 to 0 |
 | sleep_entry | sleep_entry | pass | 0 bits (at most 0) at ss_hot; 2 values from 0 to 0 |
 | sleep_entry_tt | sleep_entry | pass | 0 bits (at most 0) at tt |
 
 Stretch rows, printed and gating nothing: access time against 3.5 ns and hold DRV against 0.45 V
-(both met, in the table). Rows not met and listed in `signoff/pending`: write_margin (96.76 mV
-against 100, design review R1) and power_up_glitch (one WE edge at ss_cold in the power-up with
-SLEEP = 1, since the wake deck's presets let go at 0.8 VDD on VDDP; 0 at the other four corners).
+(both met, in the table). The one row not met, listed in `signoff/pending`: write_margin (96.76 mV
+against 100, design review R1). power_up_glitch, not met before PWR_OK became one gate after the
+level detector (one WE edge at ss_cold), is met at all five corners.
 
 Revision 3's second part in this run (design review R14, R15, R17, R18; `doc/design_review.rst`):
 the periphery, and the test mux but for its clock gate and output stages, on VDDP behind one
 header, the SLEEP controller with a power-on reset that reads VDD's level; wake_glitch, wake_words,
-sleep_entry and t_wake met at every corner they run at; standby and the wake's current and charge
+power_up_glitch, sleep_entry, t_wake and wake_write (the first access after a wake a write, its
+inputs moving at the pins' hold) met at every corner they run at; standby and the wake's current and charge
 in `doc/datasheet.md` ("SLEEP and wake", "Current"). The planted faults, each applied to a copy:
 the assist polarity and the narrow WL driver (function_tt), TFAIL not sticky (bist_bench), the self-test reset by TM (bist_power_up_tt), the SLEEP entry delay left out (sleep_entry_tt) and GO's reset without PWR_OK (wake_glitch_tt): 6 of 6 caught.
 
 The drawn column's own sign-off in the same CI run (`signoff run signoff/column.toml`): SIGNOFF PASS, DRC clean, LVS match, column_rw on the extraction 0 errors at all five corners, the planted via fault caught by LVS.
 `make layout-rules` on its GDS: LU.b worst 2.65 um (limit 20 um), no wide-line spacing violation.
 
-CI took 6151 s of wall time; its spec runs summed 659.6 ngspice CPU-minutes by
-`scripts/bench_times.py` (checkerboard 6,444 s, checkerboard_inverse 6,371 s, sleep 5,454 s, wake_glitch 3,087 s); against 362.2 in the CI run of 1b6f64e (`ci_time` in
+CI took 5182 s of wall time; its spec runs summed 553.4 ngspice CPU-minutes by
+`scripts/bench_times.py` (checkerboard 5,069 s, checkerboard_inverse 5,354 s, sleep 4,707 s, wake_glitch 2,609 s); against 362.2 in the CI run of 1b6f64e (`ci_time` in
 `signoff/pending`, not met).
 
 `benches/replica_tt.sp`, `benches/pin_timing.sp` and `benches/standby_pattern.sp` are design benches

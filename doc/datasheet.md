@@ -156,8 +156,8 @@ self-test controller).
   before the first CLK rise with CEN = 0, from any state those flops and latches come up in (row
   `wake_glitch`: 0 edges at all five corners, four wakes each, same runs). The first access's
   CLK rise may come **t_wake = 1 ns** after SLEEP falls (row `t_wake`; the sleep deck's release
-  distances 2, 1, 0.5 and 0.25 ns: 1 ns at tt, ss_hot, ss_cold and fs_hot, 0.5 ns at ff_hot, CI
-  run of be06563). That access may be a write with every input moving 0.1 ns after its CLK rise
+  distances 2, 1, 0.5 and 0.25 ns: 1 ns at ss_hot, ss_cold and fs_hot, 0.5 ns at tt and ff_hot,
+  clean-clone CI run of 47a264d). That access may be a write with every input moving 0.1 ns after its CLK rise
   at the pins (row `wake_write`: 0 bits at all five corners, SLEEP falling 0.94 to 0.97 ns before
   the CLK rise at the pins, `signoff sim` runs of that change): the enable latch's gate term comes
   up open as VDDP ramps, and CEN's and WEN's paths through the test mux and into the control sit
