@@ -123,7 +123,7 @@ against 100, design review R1). power_up_glitch, not met before PWR_OK became on
 level detector (one WE edge at ss_cold), is met at all five corners.
 
 Revision 3's second part in this run (design review R14, R15, R17, R18; `doc/design_review.rst`):
-the periphery, and the test mux but for its clock gate and output stages, on VDDP behind one
+the periphery, and the test mux but for its clock gate, output stages and CEN and WEN stages, on VDDP behind one
 header, the SLEEP controller with a power-on reset that reads VDD's level; wake_glitch, wake_words,
 power_up_glitch, sleep_entry, t_wake and wake_write (the first access after a wake a write, its
 inputs moving at the pins' hold) met at every corner they run at; standby and the wake's current and charge
