@@ -102,7 +102,9 @@ test grid (D: 50 and 30 ps steps; A: 5 and 10 ps steps from 0.02 to 0.15 ns, 50 
 outside; WEN: -0.15, -0.1, -0.05, 0, 0.03, 0.06, 0.1, 0.4 ns; CEN, WEN as the write gate and
 SLEEP: the offsets listed in the generator). WEN has two figures: the WEN flop (read or write for
 the cycle) and WEN latched while CLK is low, which clocks the data flops in a write (as CEN's
-latch, so its setup is CEN's); the contract takes the larger.
+latch, so its setup is CEN's); the contract takes the larger. `make pin-timing` has not been rerun since CEN's and WEN's delay
+cells moved to VDD and the enable latch's gate term became one gate of own devices (f8abc56: the
+same cells and logic; the wake_write row holds the first access after a wake to this contract).
 
 | pin | tt | ss_hot | ss_cold | ff_hot | fs_hot | contract |
 |---|---|---|---|---|---|---|
