@@ -412,6 +412,15 @@ def weak_write():
     return b.deck("\n".join(ctl), figures=("errors", "weak_flipped_bits"))
 
 
+def deepest_state_switches(b, dump):
+    """Bench switches that pull every BL, the RBL and the periphery's rail VDDP to 0 V while the
+    Pin `dump` is 1: the deepest state (R12, R15), as a long SLEEP over zeros leaves it."""
+    b.extra_sources.append(dump.source())
+    b.extra_sources += [f"Sdump{bit} xcore.xcol{bit}.bl 0 bldump_s 0 bldump" for bit in range(BITS)]
+    b.extra_sources += ["Sdumpr xcore.xrep.rbl 0 bldump_s 0 bldump", "Sdumpp vddp 0 bldump_s 0 bldump",
+                        ".model bldump sw vt={0.5*vdd} vh=0 ron=100 roff=1e13"]
+
+
 def sleep():
     # R4 and the second review's case 1: SLEEP raised 0.2, 0.8, 2 and 4 ns after a write's CLK edge,
     # with CLK running, stopped low or stopped high (R9), released in either CLK phase with CEN = 1,
@@ -509,11 +518,7 @@ def sleep():
     ctl.append("let wake_ok = 1")
     for k, t, _, _ in sorted(wake, key=lambda w: -w[1]):
         ctl.append(f"if wake_ok & (wake_{k} eq 0)\n  let t_wake_ns = {t:g}\nelse\n  let wake_ok = 0\nend")
-    b.extra_sources.append(dump.source())
-    b.extra_sources += [f"Sdump{bit} xcore.xcol{bit}.bl 0 bldump_s 0 bldump" for bit in range(BITS)]
-    # the deepest state (R15): the periphery's rail VDDP at 0 V too, as a long SLEEP leaves it
-    b.extra_sources += ["Sdumpr xcore.xrep.rbl 0 bldump_s 0 bldump", "Sdumpp vddp 0 bldump_s 0 bldump",
-                        ".model bldump sw vt={0.5*vdd} vh=0 ron=100 roff=1e13"]
+    deepest_state_switches(b, dump)
     # the default trtol: at 12 this deck stopped with "timestep too small" at tt (doc/failures.md)
     return b.deck("\n".join(ctl), figures=("errors", "cell_errors", "precharge_in_sleep", "t_wake_ns"))
 
@@ -539,7 +544,7 @@ def wake_write():
     t_sleep = 1.1                                  # SLEEP high once the start has settled, CLK running
     sl.set(t_sleep, 1)
     b.idle(1)
-    # entry done 2.6 to 5.1 ns after SLEEP (datasheet, idle entry); VDDP and the bitlines pulled
+    # entry done 2.7 to 5.4 ns after SLEEP (datasheet, idle entry); VDDP and the bitlines pulled
     # to 0 V from 7 ns after it to 0.1 ns before the release
     dump.set(t_sleep + 7.0, 1)
     t_rel = b.t + PERIOD / 2 - 1.0
@@ -553,20 +558,17 @@ def wake_write():
            f"meas tran tslpw when v(sleep)=vh fall=1 td={t_rel - 1:g}n",
            "let t_wake_pins_ns = (tclkw - tslpw)*1e9",
            "let lag_min_ns = 1", "let lag_max_ns = 0"]
-    moved = ["cen", "wen"] + [f"a{i}" for i in range(4) if ((7 ^ 5) >> i) & 1] \
+    moved = ["wen"] + [f"a{i}" for i in range(4) if ((7 ^ 5) >> i) & 1] \
         + [f"d{bit}" for bit in range(BITS) if ((0x1234 ^ complement(0x1234)) >> bit) & 1]
-    for n in moved[1:]:
+    for n in moved:
         ctl.append(f"meas tran tp_{n} when v({n})=vh cross=1 td={edge - 0.2:g}n")
         ctl.append(f"let lag = (tp_{n} - tclkw)*1e9")
         ctl.append("if lag lt lag_min_ns\n  let lag_min_ns = lag\nend")
         ctl.append("if lag gt lag_max_ns\n  let lag_max_ns = lag\nend")
-    b.probes += moved[1:]
+    b.probes += moved
     ctl.append('echo "pins moved $&lag_min_ns to $&lag_max_ns ns after CLK at the pins"')
     ctl.append("let wake_write_bits = errors + cell_errors")
-    b.extra_sources.append(dump.source())
-    b.extra_sources += [f"Sdump{bit} xcore.xcol{bit}.bl 0 bldump_s 0 bldump" for bit in range(BITS)]
-    b.extra_sources += ["Sdumpr xcore.xrep.rbl 0 bldump_s 0 bldump", "Sdumpp vddp 0 bldump_s 0 bldump",
-                        ".model bldump sw vt={0.5*vdd} vh=0 ron=100 roff=1e13"]
+    deepest_state_switches(b, dump)
     return b.deck("\n".join(ctl), figures=("errors", "cell_errors", "wake_write_bits", "t_wake_pins_ns",
                                            "lag_min_ns", "lag_max_ns"), launch=0.085)
 

@@ -289,4 +289,4 @@ the design's own runs.
      - First access after a wake, a write, inputs moving at the hold: lost at ss_hot, ss_cold.
      - high
      - PWR_OK one gate; enable latch's gate term opens on the ramp; CEN, WEN paths on VDD.
-     - Row ``wake_write``: 0 bits, five corners.
+     - Row ``wake_write``: 0 bits, five corners (CI run of 47a264d).
